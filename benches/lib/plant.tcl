@@ -1,0 +1,328 @@
+# Deck pieces shared by the qvco, pump and loop benches
+
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval plant {
+    # kit cells that the benches place themselves
+    variable kitCells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2}
+    variable bandBits {b0 b1 b2 b3}
+    variable curveVolts {0.40 0.55 0.70 0.85 1.00 1.15 1.30}
+}
+
+# Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
+proc plant::kit_cells {folder} {
+    variable kitCells
+    set netlist [string tolower [bench::read [bench::env SIGNOFF_NETLIST]]]
+    set library [bench::read [file join [bench::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set text "* kit cells for the bench\n"
+    foreach cell $kitCells {
+        if {[string first ".subckt $cell " $netlist] >= 0} {
+            continue
+        }
+        if {![regexp -nocase "\n(\\.subckt $cell .*?\n\\.ends\[^\n\]*)" $library -> body]} {
+            error "plant: the kit has no cell $cell"
+        }
+        append text $body \n
+    }
+    set path [file join $folder kit_cells.spice]
+    bench::write $path $text
+    return ".include \"$path\""
+}
+
+# A static control bit: a source behind a kit buffer, so the pin sees a real driver
+proc plant::bit {name level} {
+    return [join [list \
+        "v${name} ${name}_source 0 dc $level" \
+        "x${name} ${name}_source 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"] \n]
+}
+
+proc plant::band_bits {band} {
+    variable bandBits
+    set lines {}
+    foreach bit $bandBits weight {1 2 4 8} {
+        lappend lines [bit $bit [expr {($band & $weight) ? "{vdd}" : 0}]]
+    }
+    return [join $lines \n]
+}
+
+# Source of a band bit, for alter between runs of one session
+proc plant::alter_band {band} {
+    variable bandBits
+    set lines {}
+    foreach bit $bandBits weight {1 2 4 8} {
+        lappend lines "alter v$bit dc = [expr {($band & $weight) ? [bench::vdd] : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Bias, regulator, oscillator with its coils, both output buffers and both divider input stages
+proc plant::oscillator {band vctrl} {
+    return [join [list \
+        "vdd vdd 0 {vdd}" \
+        [bit en "{vdd}"] [bit sel_lo 0] [bit sel_hi 0] [bit ldo_en "{vdd}"] [bit buf_en "{vdd}"] \
+        [band_bits $band] \
+        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "* receiving diode of the pump, not simulated here" \
+        "xpump_diode ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo" \
+        "xvco vdd vdd_vco 0 vctrl b0 b1 b2 b3 ip in qp qn qvco" \
+        "xcoil_i ip in 0 coil q={coil_q}" \
+        "xcoil_q qp qn 0 coil q={coil_q}" \
+        "xbuffer_i vdd 0 buf_en ip in clk_i_p clk_i_n ib_bufi buffer" \
+        "xbuffer_q vdd 0 buf_en qp qn clk_q_p clk_q_n ib_bufq buffer" \
+        "* wire, clock distribution" \
+        "cload_ip clk_i_p 0 50f" \
+        "cload_in clk_i_n 0 50f" \
+        "cload_qp clk_q_p 0 50f" \
+        "cload_qn clk_q_n 0 50f" \
+        "xinput_i vdd 0 ip in input_i_p input_i_n ib_div cml23_in" \
+        "xinput_q vdd 0 qp qn input_q_p input_q_n ib_dum cml23_in" \
+        "* wire, as the 2/3 cell's inputs" \
+        "cinput_ip input_i_p 0 6f" \
+        "cinput_in input_i_n 0 6f" \
+        "cinput_qp input_q_p 0 6f" \
+        "cinput_qn input_q_n 0 6f" \
+        "* control voltage through the filter's R3" \
+        "vvctrl vctrl_source 0 dc $vctrl" \
+        "xr3 vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=19" \
+        "* start-up kick" \
+        ".ic v(ip)=0.70 v(in)=0.65"] \n]
+}
+
+# Frequency, I/Q phase and duty of the CMOS outputs over the end of a run
+proc plant::clock_figures {path start} {
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set level [expr {[bench::vdd] / 2.0}]
+    set figures [dict create]
+    foreach name {clk_i_p clk_q_p clk_i_n} {
+        lassign [measure::window $times [measure::column $table v($name)] $start [lindex $times end]] windowTimes values
+        dict set figures $name,rise [measure::crossings $windowTimes $values $level rise]
+        dict set figures $name,fall [measure::crossings $windowTimes $values $level fall]
+    }
+    set frequency [measure::frequency [dict get $figures clk_i_p,rise]]
+    dict set figures frequency $frequency
+    dict set figures iq_phase [measure::mean [measure::phases [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] [expr {1.0 / $frequency}]]]
+    dict set figures duty_i [measure::duty [dict get $figures clk_i_p,rise] [dict get $figures clk_i_p,fall]]
+    dict set figures duty_q [measure::duty [dict get $figures clk_q_p,rise] [dict get $figures clk_q_p,fall]]
+    return $figures
+}
+
+# Control lines that run one transient and keep the CMOS outputs
+proc plant::transient_lines {name stop} {
+    return [join [list \
+        "tran 8p $stop" \
+        "wrdata $name.txt v(clk_i_p) v(clk_q_p) v(clk_i_n)" \
+        "destroy all"] \n]
+}
+
+# The modulator and the manual presets in cosimulation, with kit buffers on every output.
+# Nodes rst_n, run and preset come from the bench's own drivers; div is the divider's output.
+# The bench aids share the modulator's Icarus image, because libvvp runs one simulation a
+# process. Image settle adds the fitted divider's threshold; image cycles adds the aligned
+# reference, driven onto node ref, and arms it from the preset input.
+proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {dither 0}} {
+    set fittedDivider [expr {$image eq "settle"}]
+    set vvp [file join $bench::root build cosim [dict get {plain mash11_cosim settle settle_logic cycles cycles_logic} $image].vvp]
+    if {![file exists $vvp]} {
+        error "plant: $vvp is missing; run make cosim"
+    }
+    set level [list logic_low logic_high]
+    set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither] \
+        [lindex $level $selLow] [lindex $level $selHigh] [lindex $level [expr {$integer == 24}]]]
+    for {set bit 15} {$bit >= 0} {incr bit -1} {
+        lappend inputs [lindex $level [expr {($frac >> $bit) & 1}]]
+    }
+    foreach code [list $band $trim] {
+        for {set bit 3} {$bit >= 0} {incr bit -1} {
+            lappend inputs [lindex $level [expr {($code >> $bit) & 1}]]
+        }
+    }
+    lappend inputs preset_digital
+    set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en sel_lo sel_hi en buf_en gate clr}
+    set digitalOutputs [lmap name $outputs {string cat ${name}_digital}]
+    if {$fittedDivider} {
+        for {set bit 14} {$bit >= 0} {incr bit -1} {
+            lappend digitalOutputs threshold${bit}_digital
+        }
+    }
+    if {$image eq "cycles"} {
+        lappend digitalOutputs ref_digital
+    }
+    set lines [list \
+        "vlogic vlogic 0 {vdd}" \
+        ".model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)" \
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)" \
+        ".model logic_one d_pullup" \
+        ".model logic_zero d_pulldown" \
+        "alogic_high logic_high logic_one" \
+        "alogic_low logic_low logic_zero" \
+        "alogic_in \[div rst_n run preset\] \[div_digital rst_n_digital run_digital preset_digital\] logic_in" \
+        ".model modulator d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p" \
+        "amodulator \[$inputs\] \[$digitalOutputs\] modulator" \
+        "alogic_out \[[lmap name $outputs {string cat ${name}_digital}]\] \[[lmap name $outputs {string cat ${name}_bridge}]\] logic_out"]
+
+    # The enables are static bench bits, because the cosimulation's outputs are low at the
+    # operating point. Around a fitted divider, P is read straight from the modulator and the
+    # blocks that are not simulated get no drivers, to keep the long run short.
+    set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
+    set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"]]
+    if {$fittedDivider} {
+        set driven {t0 t1 t2 t3 pre_en sel_lo sel_hi}
+    }
+
+    # The pump's down mirror takes over 100 ns to recover from its disable, so the loop benches
+    # enable it from the operating point rather than at release
+    set driven [lsearch -all -inline -not -regexp $driven {^pump_en$}]
+    lappend static [bit pump_en "{vdd}"]
+    if {$image eq "cycles"} {
+        set driven [lsearch -all -inline -not -regexp $driven {^pre_en$}]
+        lappend static [bit pre_en 0]
+    }
+    foreach name $driven {
+        lappend lines "xlogic_$name ${name}_bridge 0 0 vlogic vlogic $name sky130_fd_sc_hd__buf_2"
+    }
+    if {$image eq "cycles"} {
+        lappend lines "* board reference behind a kit buffer" \
+            "aref_out \[ref_digital\] \[ref_bridge\] logic_out" \
+            "xref_driver ref_bridge 0 0 vlogic vlogic ref sky130_fd_sc_hd__buf_2"
+    }
+    lappend lines {*}$static
+    return [join $lines \n]
+}
+
+# Transistor bias, pfd, pump and filter around a behavioural oscillator and divider, the
+# oscillator fitted to a measured curve {vctrl frequency ...} and the divider to its delay.
+# Goes with plant::logic and a fitted divider, whose threshold the divider model moves.
+proc plant::fitted_loop {curve delay} {
+    set table {}
+    foreach {vctrl frequency} $curve {
+        lappend table $vctrl [format %.6f [expr {$frequency / 1e9}]]
+    }
+    set centre [lindex $curve [expr {[llength $curve] / 2}]]
+    set offset [format %.4f [expr {$delay * $centre}]]
+    set bits {}
+    set weights {}
+    for {set bit 14} {$bit >= 0} {incr bit -1} {
+        lappend bits threshold${bit}_digital
+        lappend weights "v(threshold$bit)*[expr {1 << $bit}]"
+    }
+    return [join [list \
+        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "* receiving diodes of the blocks that are behavioural here" \
+        [join [lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
+            string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+        }] \n] \
+        "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
+        "xpump vdd 0 ib_pump t0 t1 t2 t3 up upb dn dnb pump_en pre_en vpre vcp c1 pump" \
+        "xfilter vcp c1 vctrl 0 loop_filter" \
+        "* wire, the logic's input" \
+        "cwide wide 0 5f" \
+        "* behavioural oscillator: its phase in cycles, from the fitted f(vctrl) in GHz" \
+        "boscillator 0 phase i=(time>0)*1e-3*pwl(v(vctrl), [join $table {, }])" \
+        "cphase phase 0 1p" \
+        "rphase phase 0 1e15" \
+        "* behavioural divider: div rises where the phase reaches the threshold, less the fitted delay" \
+        ".model threshold_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)" \
+        "athreshold \[$bits\] \[[lmap bit $bits {string map {_digital {}} $bit}]\] threshold_out" \
+        "bthreshold threshold 0 v=[join $weights +]" \
+        "bdivider div_count 0 v={vdd}*0.5*(1+tanh(10*(v(phase)-v(threshold)+$offset)))" \
+        "xdiv_driver div_count 0 0 vdd_divider vdd_divider div sky130_fd_sc_hd__buf_2" \
+        "vdd_divider vdd_divider 0 {vdd}" \
+        "* wire, the pfd's input" \
+        "cdiv div 0 10f"] \n]
+}
+
+# QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}
+proc plant::oscillator_curve {band} {
+    variable curveVolts
+    set folder [bench::env SIGNOFF_DIR]
+    set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
+    foreach vctrl $curveVolts {
+        lappend control "alter vvctrl dc = $vctrl" [transient_lines curve_${band}_$vctrl 20n]
+    }
+    lappend control ".endc"
+    bench::run curve_$band [join [list \
+        [bench::preamble "Kutiq QVCO curve at band $band"] \
+        [kit_cells $folder] \
+        ".include \"$bench::root/spice/coil.spice\"" \
+        [oscillator $band 0.85] \
+        [join $control \n] \
+        ".end"] \n]
+    set curve {}
+    foreach vctrl $curveVolts {
+        set figures [clock_figures [file join $folder curve_${band}_$vctrl.txt] 9e-9]
+        lappend curve $vctrl [dict get $figures frequency]
+    }
+    return $curve
+}
+
+# Control voltage that gives a frequency on a measured curve, or "" outside it
+proc plant::voltage_for {curve frequency} {
+    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+        if {($frequency - $f0) * ($frequency - $f1) <= 0 && $f1 != $f0} {
+            return [expr {$v0 + ($v1 - $v0) * ($frequency - $f0) / ($f1 - $f0)}]
+        }
+    }
+    return ""
+}
+
+# Slope of a measured curve at a control voltage, from the segment that holds it
+proc plant::slope_at {curve vctrl} {
+    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+        if {$vctrl >= $v0 && $vctrl <= $v1} {
+            return [expr {($f1 - $f0) / ($v1 - $v0)}]
+        }
+    }
+    error "plant: $vctrl V lies outside the measured curve"
+}
+
+# Sequencer stand-ins: reset pulsed at the start, run rising at runAt, preset held until
+# presetEnd, or with armAt, preset rising there instead
+proc plant::sequence {runAt presetEnd {armAt 0}} {
+    set lines [list \
+        "vrst rst_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd})" \
+        "xrst_driver rst_source 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_2" \
+        "vrun run_source 0 pwl(0 0 $runAt 0 [expr {$runAt + 50e-12}] {vdd})" \
+        "xrun_driver run_source 0 0 vlogic vlogic run sky130_fd_sc_hd__buf_2"]
+    if {$armAt > 0} {
+        lappend lines "vpreset preset_source 0 pwl(0 0 $armAt 0 [expr {$armAt + 50e-12}] {vdd})"
+    } elseif {$presetEnd > 0} {
+        lappend lines "vpreset preset_source 0 pwl(0 {vdd} $presetEnd {vdd} [expr {$presetEnd + 50e-12}] 0)"
+    } else {
+        lappend lines "vpreset preset_source 0 dc 0"
+    }
+    lappend lines "xpreset_driver preset_source 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2"
+    return [join $lines \n]
+}
+
+# Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
+# measured steps. Returns {band lockVolts curve}.
+proc plant::preset_band {target} {
+    set curves [dict create]
+    set band 8
+    set tried [list $band]
+    while 1 {
+        if {![dict exists $curves $band]} {
+            dict set curves $band [oscillator_curve $band]
+        }
+        set curve [dict get $curves $band]
+        set lockVolts [voltage_for $curve $target]
+        if {$lockVolts ne "" && $lockVolts >= 0.5 && $lockVolts <= 1.2} {
+            return [list $band $lockVolts $curve]
+        }
+        set centre [expr {([lindex $curve 1] + [lindex $curve end]) / 2.0}]
+        set other [expr {$band < 15 ? $band + 1 : $band - 1}]
+        if {![dict exists $curves $other]} {
+            dict set curves $other [oscillator_curve $other]
+        }
+        set neighbour [dict get $curves $other]
+        set step [expr {(([lindex $neighbour 1] + [lindex $neighbour end]) / 2.0 - $centre) / ($other - $band)}]
+        set band [expr {$band + round(($target - $centre) / $step)}]
+        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 3} {
+            error "plant: no band reaches [format %.4f [expr {$target / 1e9}]] GHz inside 0.5 to 1.2 V"
+        }
+        lappend tried $band
+    }
+}

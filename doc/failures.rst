@@ -1,0 +1,257 @@
+Design failures
+===============
+
+Each failure met while building the first loop, with its cause and fix. All were seen in
+schematic simulation.
+
+Modulator and cosimulation
+--------------------------
+
+``ngspice passes a missing Icarus image``
+   With the .vvp file missing, ngspice prints "Unable to open input file" and a count
+   mismatch, then exits 0 with P stuck at 0. The benches now treat both messages as a failed
+   run, and the modulator test checks for them.
+
+``A wire label broke a capacitor line``
+   A bare word after a capacitor's value was read as a parameter. Wire labels are written as
+   comments.
+
+``The RTL dump bench gave unknown values``
+   Reset started low at time 0, so there was no falling edge to trigger it. The bench now
+   starts reset high and drops it.
+
+Pump and loop filter
+--------------------
+
+``No model bin for short low-threshold PMOS``
+   pfet_01v8_lvt at L = 0.15 um has no model bin, and ngspice stopped with "could not find a
+   valid modelname". Every low-threshold PMOS uses L of 0.35 um or more.
+
+``PMOS threshold left no headroom``
+   pfet_01v8 needs about 1.1 to 1.2 V of Vsg at 1 uA/um. The OTA loads, the up switches and
+   the PMOS preset switches moved to low-threshold devices.
+
+``Dummy node railed on long pulses``
+   The unity-gain buffer gives 40 to 80 uA, but a long one-sided pulse steers up to 155 uA
+   into the dummy node. The node went to a rail and kicked the mirror gate lines, so Icp
+   measured with 30 ns pulses was up to 18% off. Each bias line got 4 pF and the dummy node
+   2 pF of MIM. The node still rails on one-sided pulses longer than a few ns (open).
+
+``Net charge on every lock edge``
+   In lock each edge leaves about -100 ps of equivalent net charge (-84 to -123 ps over the
+   corners). The likely cause is the down dummy switch opening before the main switch
+   closes, because the bench drives dnb one inverter ahead of dn. Open, to be judged with the
+   PFD's own dn and dnb timing on the reference spur.
+
+``Preset slower than planned``
+   A 1 kOhm buffer into about 104 pF gives a 0.1 us time constant before the switches, so the
+   preset settles to 1% in 0.48 to 0.66 us, not in the 0.3 us that calibration allows before
+   a count. Open: a lower buffer output resistance or a longer wait in the logic.
+
+Regulator
+---------
+
+``Bias mirror in triode``
+   Mirrors of L = 2 um put the ib port at 0.98 V, and the PMOS bias devices went into triode
+   because pfet_01v8's threshold is near 1.0 V there. Mirrors of L = 1 um and wider PMOS fixed
+   it.
+
+``Bottom mirror out of saturation``
+   The NMOS cascode mirror had 0.20 V across it against 0.26 V of Vdsat. Wider mirror devices
+   and a longer cascode diode fixed it.
+
+``Ringing at 10 mA``
+   With 9 kOhm in series with the Miller capacitor, the pass device looked inductive at the
+   output and rang with the 100 pF near 40 to 80 MHz (3 deg of phase margin). The resistor
+   went down to about 2 kOhm and the capacitor up to 20 pF, for 69 deg at no load and 122 deg
+   at 10 mA.
+
+``Cascode compensation`` and ``a conducting PSR boost diode``
+   Both were tried for better mid-band PSR. Cascode compensation lost all phase margin, and a
+   diode sized to conduct cost 12 mV of load regulation without helping PSR from 100 kHz to
+   1 MHz, where the Miller capacitor holds the pass gate. The boost diode now carries under
+   0.2 uA.
+
+Bias
+----
+
+``Node-name collision``
+   The buffer's ``nb`` node was also the node between the PTAT resistor and the eight pnp
+   devices, which gave a false operating point. The nodes were renamed.
+
+``Start-up deadlock``
+   The cascode gate bias came from a branch that was itself cascoded, so the kick raised only
+   the string and vref while the core stayed off. The NMOS bias branch now has no cascode.
+
+``No headroom with plain PMOS``
+   pfet_01v8 needs about 1.17 V of Vsg at 10 uA (W/L = 10), too much at 1.71 V. Every
+   mirror and both buffer input pairs use the low-threshold devices.
+
+``Buffer input pair in triode at the low preset``
+   Diode loads of nfet_01v8 sat at 0.82 V, for 1.4 kOhm of output resistance and +1.5% of
+   offset. Wide low-threshold NMOS loads fixed it.
+
+``Buffer offset at the ends of the preset range``
+   Channel-length modulation in the output mirrors gave +1.6% at 0.45 V. Mirrors of
+   L = 3 um bring it to +0.6%.
+
+``vref moving with the supply``
+   The string's PMOS has no cascode, so vref moved 1.8% from 1.71 to 1.89 V. Longer unit
+   mirrors (4 um) and a matched core cascode bias bring it to about 1.3%.
+
+``Slow start-up``
+   The kick's overshoot and a slow amplifier took about 0.9 us. A 10 uA amplifier tail and
+   50 fF of compensation give about 0.5 us.
+
+``Class-A preset buffer is slow`` (open)
+   About 130 uA of output drive moves 100 pF by 0.8 V in 0.74 to 0.99 us, against 0.3 us
+   allowed before each Kvco count. Its output resistance at the low preset is 1.1 kOhm at
+   ss_hot, over the 1 kOhm asked. A class-AB output stage is needed.
+
+Output buffer and first divider cell
+------------------------------------
+
+``Buffer drew 438 uA when disabled``
+   Both first-stage outputs were parked low, so the cross-coupled pair fought the second
+   stage. A header and a footer now park the two sides in opposite states (0.15 uA).
+
+``No output at ss_hot from a 0.25 V tank``
+   A 1/2 um first stage had too little gain at 2.46 GHz. The stages grew to 2/4 um and 3/6 um,
+   raising the tank load to 7.1 fF.
+
+``Duty-cycle error from uneven edges``
+   The output stage rose more slowly than it fell, for -1.1% (tt) to -2.5% (ff_cold). A
+   17 um output PMOS gives at most 1.5% at nominal amplitude. A wider one pushed the
+   weak-input case to 3.1% at ss_hot. At ss_hot with a 0.25 V tank the error is still 2.38%
+   (open, on a stretch row).
+
+``Input-stage gate bias high``
+   The narrow replica device sits at 1.58 V instead of about 1.1 V, because of its high
+   threshold. The tail keeps 0.56 V of headroom at tt, so it was kept, but the replica does
+   not match the pair's current density.
+
+``Divide-by-2 speed at ss_hot set by the output swing``
+   At 4 GHz input fo only falls to 0.34 V at ss_hot, which sets the divide-by-2 limit
+   (3.875 GHz). Divide-by-3 works to 4.8 GHz.
+
+``Parameters inside .control``
+   ``{param}`` is not expanded inside a .control block, so the benches measure the input
+   period and vdd from the waveforms.
+
+QVCO and coil
+-------------
+
+``First cut ran at 3.8 GHz on 1.9 mA``
+   Too little tank capacitance and too narrow devices. The coil went from 3 to 4 nH, the
+   devices were widened, and the bank, varactor and fixed MIM were sized to the band plan.
+
+``I/Q error of 2.1 deg with no mismatch``
+   The varactor gate-bias resistors (40 kOhm) and a 1 pF bias decoupling capacitor settled
+   in 25 to 37 ns, so the two cores drifted apart after the kick. 5 kOhm and 0.2 pF bring the
+   error under 0.1 deg at tt.
+
+``No start-up at ss, 1.71 V, -40 C``
+   Only 0.35 mA flowed at balance, so the four-device stack on 1.35 V had too little gm.
+   The core devices were made 1.5 times wider and the fixed MIM cut from 0.61 pF to 72 fF.
+   It now starts in 2.8 ns on 4.2 mA.
+
+``The coil's default Q overrode the corner``
+   A ``.param coil_q`` default in the coil model replaced the corner's value, because
+   ngspice keeps the last ``.param``. Q is now a subcircuit parameter, and every instance
+   passes ``q={coil_q}``. The first loop bench runs still left it out (Q 11 at every
+   corner) until the instances were corrected.
+
+``Core current below plan`` (open)
+   The core draws 5.1 mA at tt, not 7 mA. The swing is already about 1.39 V differential
+   peak on 1.35 V, and more current would push the devices into triode.
+
+``Low Kvco at the top of the window at ss_hot`` (open)
+   The accumulation varactor's S-shaped C(V) leaves 10 MHz/V near 1.22 V at ss_hot.
+
+Divider and counter
+-------------------
+
+``2/3 cell swallowed twice per period at 2.5 GHz, ss_hot``
+   modin was sampled one clock after the next cell had changed it, which needed two cell
+   delays within one input period. p and modin are now sampled on the edge where fo rises,
+   and the swallow extends the high phase.
+
+``Last cell toggled while its clock was high``
+   The clock PMOS of the first stage sat on the supply side, and the pull-up's inner node
+   shared charge into the stage during a long high phase. The clock PMOS now sits next to the
+   output node.
+
+``Counter fails at 2.0 GHz at ss_hot`` (open)
+   The synchroniser flip-flop's clock-to-output plus the clock gate's setup exceed 500 ps.
+   It counts correctly at 1.3 GHz at every corner; the margin between was not measured.
+
+Phase-frequency detector
+------------------------
+
+``Timestep too small``
+   A 4.95 ns high time on the reference pulse stopped ngspice at 130 ns. Every bench uses
+   4.9 ns.
+
+``Lock-window flag set at +-1 ns at ff_cold``
+   An RC ramp into a mid-supply inverter spread 1.16 to 1.72 ns, below 1 ns plus the reset
+   width at ff_cold. A ratioed low-trip detector, a longer resistor and a wider ramp switch
+   fixed it, and a slow NOR2 edge that kept the ramp charging was replaced by an AND2 of the
+   inverted flip-flop outputs.
+
+``Skew on the up outputs``
+   The AND2's load skewed up against upb by about 20 ps. A dummy inverter on each pass-gate
+   node brought the skew within 15 ps.
+
+``Flag threshold spread`` (open)
+   The 1.5 ns threshold reads 1.31 to 1.91 ns over the corners, +27% at ss_hot, because it
+   follows res_high_po. A reference-locked timer would hold it.
+
+Loop bench
+----------
+
+``Waveforms written to the project root``
+   ngspice ran in the folder the bench started in, so ``wrdata`` wrote there and the bench
+   found no file. Each deck now runs in its own run folder.
+
+``The enables were low at the operating point``
+   The cosimulation's outputs are 0 until their first change, so bias, regulator and
+   buffers started disabled and the oscillator never started in the first transistor run.
+   The enables are static bench bits.
+
+``Two Icarus images in one ngspice run``
+   libvvp runs one simulation a process ("This VVP simulation has already run"), so the
+   modulator and a behavioural divider can't be two d_cosim instances. The bench aids and
+   the modulator's wrapper share one image for each run.
+
+``The fitted oscillator jittered by 45 ps``
+   XSPICE's d_osc places its edges from the previous analog step, so with steps of 0.5 ns
+   its period wandered by 45 ps peak to peak at a constant input. The settling run now
+   integrates the oscillator's phase on a node in cycles and lets the behavioural divider
+   fire where that phase crosses a threshold, which the transistor pfd sees as a real edge.
+
+``A threshold set at time 0 was never seen``
+   The cosimulation reports changes only, and the operating point's div edge at time 0
+   came before the modulator's reset, so the threshold went unknown. The divider model sets
+   its first threshold 1 ps after time 0 and ignores edges while P is unknown.
+
+``The run was too slow``
+   A 300 ns settling run took 170 s. XSPICE devices cut trtol to 1; ``xtrtol=7`` restores
+   ngspice's default, which halved the time. The fitted oscillator's phase integrator then
+   removed the 2.4 GHz events. A second transistor pass that only found the divider's
+   timing was replaced by a reference aligned to the divider inside the cosimulation.
+
+``The pump's down mirror was dead for 100 ns after enable``
+   With the pump enabled only when the loop closed, its bias lines and their 4 pF of
+   decoupling were still charging, so the first cycles saw only up current and vcp rose by
+   about 30 mV a cycle. The loop benches now enable the pump from the operating point. Open
+   for the sequencer, which must enable the pump during the preset, well before release.
+
+``Fractional-N noise folded by the detector's dead band``
+   With the modulator's phase error swinging +-0.4 ns around zero, the pump worked across
+   the up/down crossover, where its mismatch and switch charge make it nonlinear. The
+   settling run's phase then wandered by 110 ps peak to peak and its frequency by 23 ppm
+   over the last 1.5 us, where a linear phase-domain model of the same loop gives about
+   10 ps. An always-on sink of 1.25 unit currents (6.25 uA) now holds div about 0.5 ns late
+   at trim code 8, so the detector stays on one side of zero. It does not scale with the trim
+   code, so at code 0 the up pulse reaches about 1.5 ns on the modulator's peaks, near the
+   lock-window flag's threshold (open).

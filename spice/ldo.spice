@@ -1,0 +1,82 @@
+* ldo: QVCO supply regulator, unity-gain follower of vref
+
+.subckt ldo vdd vss en vref ib vdd_vco
+
+* enable inverter
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias input and nmos mirrors
+* input diode sized for about 0.78 V at 20 uA
+xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiboff ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2x, 40 uA tail
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1x, 20 uA into the pmos bias diode
+xnbp vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5x, 10 uA into the pmos cascode bias
+xnbpc vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5x, 100 uA minimum load keeps the pass device's gm up at no load
+xbleed vdd_vco ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=2.9 as=2.9 pd=21.45 ps=21.45
+
+* pmos bias from vdd
+* same density as the top sources
+xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak diode puts vbpc about 1.5 V under vdd, top sources keep 0.3 V
+xpbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5x of vbp, 10 uA
+xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long diode sets vbnc near 1.17 V for the wide-swing mirror
+xnbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* feedback goes to the mirror side so the loop is negative
+xin1 fa vdd_vco tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin2 fb vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* folded cascode
+* 40 uA sources, l=1 for output resistance
+xsa fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xca mir vbpc fa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb pg vbpc fb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna mir vbnc ma vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb pg vbnc mb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide for 0.18 V vdsat under the cascodes
+xma ma mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb mb mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* diode psr boost
+* long and narrow, under 0.2 uA even at full load, to keep the loop gain
+xboost pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpgoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pass device
+* 800 um total holds 10 mA with 0.2 V across it at ss, 105 C
+xp1 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp2 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp3 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp4 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp5 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp6 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp7 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xp8 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+
+* miller compensation
+* about 2 kOhm, zero near the light-load output pole
+xrz pg pgc vss sky130_fd_pr__res_high_po_0p35 l=1
+* 20 pF
+xcc pgc vdd_vco sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* output decoupling
+* 4 x 25 pF, low impedance for the cores at 2.4 GHz and above
+xcd1 vdd_vco vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xcd2 vdd_vco vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xcd3 vdd_vco vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xcd4 vdd_vco vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+
+* off-state pulldown
+xoutoff vdd_vco enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+.ends ldo

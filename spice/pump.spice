@@ -1,0 +1,105 @@
+* Kutiq current-steering charge pump with trim, enable and Vctrl preset
+
+.subckt pump vdd vss iref t0 t1 t2 t3 up upb dn dnb en pre_en vpre vcp c1
+
+* Enable, minimum-size inverter
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pull the bias lines to the rails so every source and the buffer are off
+xoff_n iref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Reference mirrors
+* NMOS unit is 8/4, L=4 for output resistance at 0.35 V of Vds
+xref_n iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
+xref_np vbp iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
+* PMOS unit is 10/2, flat to 0.4 V of Vsd
+xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
+
+* Trim gate switching
+* minimum devices, because the trim bits are static
+xtinv0_p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv0_n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtinv1_p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv1_n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtinv2_p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv2_n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtinv3_p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv3_n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xtn0_on gn0 t0 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn0_off gn0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn1_on gn1 t1 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn1_off gn1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn2_on gn2 t2 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn3_on gn3 t3 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xtp0_on gp0 t0b vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp1_on gp1 t1b vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp1_off gp1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp2_on gp2 t2b vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp2_off gp2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp3_on gp3 t3b vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp3_off gp3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Down sources, 16 + trim units into node sn
+xsn_base sn iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=19.7 as=19.7 pd=141 ps=141
+xsn_t0 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsn_t1 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xsn_t2 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
+xsn_t3 sn gn3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.4 as=10.4 pd=74.6 ps=74.6
+
+* Offset sink, 1.25 units always on, so the loop locks with div about 0.5 ns late and the
+* detector stays on one side of zero across the modulator's +-0.4 ns swing
+xbleed vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* Up sources into node sp
+xsp_base sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=24.6 as=24.6 pd=175 ps=175
+xsp_t0 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsp_t1 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xsp_t2 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
+xsp_t3 sp gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=13 as=13 pd=92.6 ps=92.6
+
+* Steering switches
+* lvt up switches keep their drop small at vcp = 1.3 V and vdd = 1.71 V
+* down switch W=4 is enough because it cascodes the source at high vcp
+xsw_up vcp upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xsw_upd dum up sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xsw_dn vcp dn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_dnd dum dnb sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Dummy buffer
+* Two single-stage OTAs in parallel on the same output, so the input range covers 0.4 to 1.3 V at 1.71 V.
+xbn_tail bnt iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.4 as=10.4 pd=74.6 ps=74.6
+xbn_in bnd vcp bnt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xbn_fb dum dum bnt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xbn_ld bnd bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xbn_lo dum bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+
+xbp_tail bpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=13 as=13 pd=92.6 ps=92.6
+xbp_in bpd vcp bpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
+xbp_fb dum dum bpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
+xbp_ld bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xbp_lo dum bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* The buffer gives only 40 to 80 uA, so the dummy node rides on this cap through pulses shorter than a few ns.
+xc_dum dum vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* Bias line decoupling
+* keeps the mirror gates steady when a long pulse rails the dummy node
+xc_ref iref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xc_vbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Preset switches
+* about 200 Ohm beside the 1 kOhm buffer, L=0.35 on the lvt side to hold leakage down
+xpre_inv_p pre_enb pre_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre_inv_n pre_enb pre_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_cn c1 pre_en vpre vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xpre_cp c1 pre_enb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
+xpre_vn vcp pre_en vpre vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre_vp vcp pre_enb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+
+.ends pump

@@ -1,0 +1,239 @@
+# MASH 1-1 modulator and its ngspice cosimulation
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set image [file join $root build cosim mash11_cosim.vvp]
+set deck [file join $root benches mash_cosim.sp]
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mash_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Textbook MASH 1-1 with the LSB dither, one accumulation a step
+proc reference {integer frac dither steps} {
+    set acc1 0
+    set acc2 0
+    set carry2 0
+    set lfsr 0xACE1
+    set result {}
+    for {set step 0} {$step < $steps} {incr step} {
+        set bit [expr {$dither ? $lfsr & 1 : 0}]
+        set sum1 [expr {$acc1 + $frac + $bit}]
+        set acc1 [expr {$sum1 & 0xFFFF}]
+        set sum2 [expr {$acc2 + $acc1}]
+        set acc2 [expr {$sum2 & 0xFFFF}]
+        set y [expr {($sum1 >> 16) + ($sum2 >> 16) - $carry2}]
+        set carry2 [expr {$sum2 >> 16}]
+        lappend result [expr {$integer + $y}]
+        if {$dither} {
+            set lfsr [expr {($lfsr >> 1) ^ (($lfsr & 1) ? 0xB400 : 0)}]
+        }
+    }
+    return $result
+}
+
+proc lfsr_period {} {
+    set lfsr 0xACE1
+    for {set count 1} {$count <= 70000} {incr count} {
+        set lfsr [expr {($lfsr >> 1) ^ (($lfsr & 1) ? 0xB400 : 0)}]
+        if {$lfsr == 0xACE1} {
+            return $count
+        }
+    }
+    return 0
+}
+
+# RTL run, moduli after each div_clk edge
+set dump [file join $scratch mash11_dump.vvp]
+set compiled [expr {![catch {
+    exec iverilog -g2012 -Wall -o $dump \
+        [file join $root tests cases mash11_dump.sv] [file join $root rtl mash11.sv] 2>@1
+} message]}]
+if {!$compiled} {
+    puts "iverilog failed: $message"
+}
+
+proc rtl {integer frac cycles {dither 0} {enable 1}} {
+    global dump compiled
+    if {!$compiled} {
+        error "mash11 did not compile"
+    }
+    set text [exec vvp -n $dump +int=$integer +frac=$frac +dither=$dither \
+        +enable=$enable +cycles=$cycles]
+    set moduli {}
+    foreach line [split [string trim $text] \n] {
+        if {![string is integer -strict $line] || $line < 0 || $line > 15} {
+            error "bad P value '$line'"
+        }
+        lappend moduli [expr {$line + 16}]
+    }
+    if {[llength $moduli] != $cycles} {
+        error "expected $cycles values, got [llength $moduli]"
+    }
+    return $moduli
+}
+
+proc mean {values} {
+    set total 0
+    foreach value $values {
+        incr total $value
+    }
+    expr {double($total) / [llength $values]}
+}
+
+# Largest accumulated phase error of the divider, in VCO cycles
+proc phase_excursion {moduli target} {
+    set phase 0.0
+    set worst 0.0
+    foreach modulus $moduli {
+        set phase [expr {$phase + $modulus - $target}]
+        set worst [expr {max($worst, abs($phase))}]
+    }
+    return $worst
+}
+
+# P per cycle from the cosimulation log
+proc cosim_codes {text cycles} {
+    if {[regexp -line {Unable to open input file|mismatched XSPICE/co-simulator} $text line]} {
+        error "cosim image not loaded: $line"
+    }
+    set codes {}
+    for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
+        if {![regexp -line "^p_$cycle = (\\S+)\\s*$" $text -> code]} {
+            error "no P for cycle $cycle"
+        }
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "bad P '$code' in cycle $cycle"
+        }
+        lappend codes $code
+    }
+    if {![regexp -line {^meas_failures = (\d+)\s*$} $text -> failures]} {
+        error "no meas count"
+    }
+    if {$failures != 0} {
+        error "$failures measurements found no window"
+    }
+    return $codes
+}
+
+proc cosim_figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name"
+    }
+    return $value
+}
+
+# Deck copied to its own folder with the image's absolute path
+proc run_cosim {image} {
+    global deck scratch
+    set folder [file join $scratch cosim]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set paths [list build/cosim/mash11_cosim.vvp $image]
+    if {[info exists ::env(PDK_ROOT)]} {
+        lappend paths /opt/pdk $::env(PDK_ROOT)
+    }
+    set text [string map $paths $text]
+    set channel [open [file join $folder mash_cosim.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b mash_cosim.sp 2>@1} output
+    cd $here
+    return $output
+}
+
+set n2437 [expr {24 + 24248 / 65536.0}]
+
+test mash-image-1 {cosim image is built} -body {
+    set channel [open $image]
+    set text [read $channel]
+    close $channel
+    list [string match "#!*vvp*" $text] [string match "*mash11_cosim*" $text]
+} -result {1 1}
+
+test mash-lfsr-1 {LFSR is maximal length} -body {
+    lfsr_period
+} -result 65535
+
+test mash-mean-1 {mean modulus is exact at three words} -body {
+    set errors {}
+    foreach {integer frac} {24 24248 23 26214 24 39322} {
+        set moduli [lrange [rtl $integer $frac 65537] 1 end]
+        lappend errors [expr {abs([mean $moduli] - $integer - $frac / 65536.0) < 1e-6}]
+    }
+    set errors
+} -result {1 1 1}
+
+test mash-range-1 {output stays in -1 to +2} -body {
+    set moduli [rtl 24 24248 65537]
+    set seen [lsort -unique -integer $moduli]
+    set low [rtl 23 26214 65537]
+    list $seen [::tcl::mathfunc::min {*}$low] [::tcl::mathfunc::max {*}$low]
+} -result {{23 24 25 26} 22 25}
+
+test mash-shaping-1 {accumulated phase stays within two VCO cycles} -body {
+    set worst [phase_excursion [lrange [rtl 24 24248 65537] 1 end] $n2437]
+    expr {$worst < 2.0}
+} -result 1
+
+test mash-reference-1 {RTL equals the textbook modulator one cycle later} -body {
+    set matches {}
+    foreach dither {0 1} {
+        set moduli [rtl 24 24248 20001 $dither]
+        set expected [concat 24 [reference 24 24248 $dither 20000]]
+        lappend matches [expr {$moduli eq $expected}]
+    }
+    set matches
+} -result {1 1}
+
+test mash-dither-1 {dither changes the sequence, not the mean} -body {
+    set plain [lrange [rtl 24 24248 131073] 1 end]
+    set dithered [lrange [rtl 24 24248 131073 1] 1 end]
+    set short [expr {abs([mean [lrange $dithered 0 65535]] - $n2437)}]
+    set long [expr {abs([mean $dithered] - $n2437)}]
+    list [expr {[lrange $plain 0 999] ne [lrange $dithered 0 999]}] \
+        [expr {$short <= 1 / 65536.0}] [expr {$long <= 1 / 65536.0}]
+} -result {1 1 1}
+
+test mash-enable-1 {disabled modulator holds the integer modulus} -body {
+    lsort -unique [rtl 26 24248 200 1 0]
+} -result 26
+
+test mash-parse-1 {garbled or missing cosim output fails} -body {
+    set good "p_1 = 8\np_2 = 9\nmeas_failures = 0\n"
+    list [cosim_codes $good 2] \
+        [catch {cosim_codes "p_1 = 8\nmeas_failures = 0\n" 2}] \
+        [catch {cosim_codes "p_1 = 8\np_2 = 9.5\nmeas_failures = 0\n" 2}] \
+        [catch {cosim_codes "p_1 = 8\np_2 = 9\nmeas_failures = 1\n" 2}] \
+        [catch {cosim_codes "p_1 = 8\np_2 = 9\n" 2}] \
+        [catch {cosim_codes "" 2}] \
+        [catch {cosim_codes "build/cosim/mash11_cosim.vvp: Unable to open input file.\n$good" 2}] \
+        [catch {cosim_codes "Warning: mismatched XSPICE/co-simulator input counts: 32/0.\n$good" 2}] \
+        [catch {cosim_figure "latency_rise = fast" latency_rise}]
+} -result {{8 9} 1 1 1 1 1 1 1 1}
+
+test mash-cosim-1 {ngspice cosimulation follows the RTL} -body {
+    set output [run_cosim $image]
+    set codes [cosim_codes $output 200]
+    set expected {}
+    foreach modulus [rtl 24 24248 200] {
+        lappend expected [expr {$modulus - 16}]
+    }
+    set rise [cosim_figure $output latency_rise]
+    set fall [cosim_figure $output latency_fall]
+    list [expr {[lrange $codes 0 49] eq [lrange $expected 0 49]}] \
+        [expr {$codes eq $expected}] \
+        [expr {$rise > 0.2e-9 && $rise < 2e-9}] [expr {$fall > 0.2e-9 && $fall < 2e-9}]
+} -result {1 1 1 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,30 @@
+# Known-answer tests of the curve helpers that choose the band and the gain
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib plant.tcl]
+
+set rising {0.40 2.400e9 0.85 2.430e9 1.30 2.445e9}
+set falling {0.40 2.445e9 0.85 2.430e9 1.30 2.400e9}
+
+test voltage-rising {a frequency inside a rising curve gives its voltage} -body {
+    format %.4f [plant::voltage_for $rising 2.415e9]
+} -result 0.6250
+
+test voltage-falling {the same on a falling curve, from the other end} -body {
+    format %.4f [plant::voltage_for $falling 2.415e9]
+} -result 1.0750
+
+test voltage-outside {a frequency outside the curve gives nothing} -body {
+    list [plant::voltage_for $rising 2.39e9] [plant::voltage_for $rising 2.45e9]
+} -result {{} {}}
+
+test slope-segments {the local slope comes from the segment that holds the voltage, not the chord} -body {
+    list [format %.1f [expr {[plant::slope_at $rising 0.6] / 1e6}]] [format %.1f [expr {[plant::slope_at $rising 1.0] / 1e6}]] [format %.1f [expr {[plant::slope_at $falling 1.0] / 1e6}]]
+} -result {66.7 33.3 -66.7}
+
+test slope-outside {a voltage outside the curve fails} -body {
+    plant::slope_at $rising 1.4
+} -returnCodes error -match glob -result {*outside*}
+
+cleanupTests
