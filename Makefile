@@ -43,5 +43,9 @@ check: test
 loop: all
 	signoff sim signoff/kutiq.toml loop --corner tt
 
+# hours a corner; record its result in doc/loop_full.rst, whatever it is
+loop-full: all
+	signoff sim signoff/kutiq.toml loop_full --corner tt
+
 clean:
 	rm -rf $(BUILD)

@@ -139,6 +139,15 @@ set gain [measure::slope $phases $charges]
 set lockPoint [measure::zero_of_fit $phases $charges]
 bench::figure cycles_gain_mv_per_ns [expr {$gain * 1e3 * 1e-9}] %.2f
 bench::figure cycles_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
+
+# A sign is judged only where the fitted correction stands clear of twice the scatter about
+# the fit, because vcp also carries the switches' charge, which varies from edge to edge
+set residuals [lmap phase $phases charge $charges {expr {$charge - $gain * ($phase - $lockPoint)}}]
+set scatter [expr {sqrt([measure::mean [lmap residual $residuals {expr {$residual ** 2}}]])}]
+if {$gain > 0} {
+    set signThreshold [expr {max($signThreshold, 2.0 * $scatter / $gain)}]
+}
+bench::figure cycles_sign_threshold_ps [expr {$signThreshold * 1e12}] %.1f
 set errors 0
 set checked 0
 set signs 0

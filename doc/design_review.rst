@@ -108,5 +108,7 @@ items list (signoff/pending) that stands for it is named.
      - serious
      - The PFD stores any wide event and presents it, registered on the reference, for the
        whole following reference cycle, then clears it.
-     - PFD bench (``pfd_tran``) at +-4 and +-1 ns and a lone wide cycle. Not built: the
-       logic's lock detection against the transistor PFD (``kutiq_ctrl``).
+     - The project's rows wide_flag_lag, wide_flag_lead, wide_flag_single and
+       wide_flag_narrow on the PFD bench (``pfd_tran``) at every corner, with a kit
+       flip-flop on the reference as the logic's stand-in. Not built: the logic's lock
+       detection against the transistor PFD (``case_wide_flag_logic``).

@@ -235,10 +235,16 @@ Loop bench
    its first threshold 1 ps after time 0 and ignores edges while P is unknown.
 
 ``The run was too slow``
-   A 300 ns settling run took 170 s. XSPICE devices cut trtol to 1; ``xtrtol=7`` restores
-   ngspice's default, which halved the time. The fitted oscillator's phase integrator then
-   removed the 2.4 GHz events. A second transistor pass that only found the divider's
-   timing was replaced by a reference aligned to the divider inside the cosimulation.
+   A 300 ns settling run took 170 s. The fitted oscillator's phase integrator removed the
+   2.4 GHz events, and a second transistor pass that only found the divider's timing was
+   replaced by a reference aligned to the divider inside the cosimulation. XSPICE devices cut
+   trtol to 1, and ``xtrtol=7`` restores ngspice's default, which halves the time of the
+   short runs (the ten cycles and the pump bench).
+
+``Time reversal in the Icarus shim``
+   At trtol 7 the 5 us settling run rejected time steps after Icarus had already passed
+   them ("time reversal in Icarus Shim VPI"), and the loop lost lock and slipped cycles.
+   The same deck at trtol 1 locked cleanly, so the settling run keeps trtol at 1.
 
 ``The pump's down mirror was dead for 100 ns after enable``
    With the pump enabled only when the loop closed, its bias lines and their 4 pF of
@@ -250,8 +256,34 @@ Loop bench
    With the modulator's phase error swinging +-0.4 ns around zero, the pump worked across
    the up/down crossover, where its mismatch and switch charge make it nonlinear. The
    settling run's phase then wandered by 110 ps peak to peak and its frequency by 23 ppm
-   over the last 1.5 us, where a linear phase-domain model of the same loop gives about
-   10 ps. An always-on sink of 1.25 unit currents (6.25 uA) now holds div about 0.5 ns late
-   at trim code 8, so the detector stays on one side of zero. It does not scale with the trim
-   code, so at code 0 the up pulse reaches about 1.5 ns on the modulator's peaks, near the
-   lock-window flag's threshold (open).
+   over the last 1.5 us (29 ppm and 94 ps with the modulator's dither on), where a linear
+   phase-domain model of the same loop gives about 10 ps. An always-on sink of 1.25 unit
+   currents (6.25 uA) now holds div about 0.5 ns late at trim code 8, so the detector stays
+   on one side of zero, and the phase then wanders by 4 to 10 ps over each 0.5 us after
+   1.7 us. The sink does not scale with the trim code, so at code 0 the up pulse reaches
+   about 1.5 ns on the modulator's peaks, near the lock-window flag's threshold (open).
+
+``The pump's switch charge moves its lock point``
+   In the ten transistor cycles, errors of +0.1 to +0.3 ns still left vcp lower after the
+   pulse, because each edge's switch charge (about -100 ps of equivalent current) and the
+   offset sink outweigh a short up pulse. The bench judges each correction's sign against
+   the pump's own lock point, the phase error at which its charge is zero, fitted over the
+   ten cycles, and prints that point. The charge also scatters from edge to edge by about
+   +-15 fC (+-5 mV on vcp) for equal phase errors, most at ff_cold, so a sign is judged only
+   where the fitted correction stands clear of twice that scatter: 3 of 10 cycles at tt and
+   ss_hot and 2 at ff_cold. The scatter itself is open: it points at the dummy node and the
+   switches' source nodes, whose state depends on the previous edges.
+
+Recorded attempts at lock_typical
+---------------------------------
+
+``Attempt 1``
+   No offset sink, settling run of 5 us at trtol 7, judged over its last 1.5 us: 22.6 ppm and
+   111 ps at tt. With the modulator's dither on: 29.0 ppm and 94 ps.
+
+``Attempt 2``
+   The pump's offset sink, 6 us at trtol 1, judged over the last 2 us by a least-squares fit
+   of the oscillator's phase: 13.05 ppm and 29.3 ps at tt, 11.83 ppm and 29.7 ps at ss_hot.
+   The phase wander is met. The remaining frequency error is the slow tail of the filter's
+   zero (R1 C1 = 2 us), so the next attempt needs a longer run or a smaller preset error.
+   At ff_cold the run stopped on the Icarus shim's time-reversal error even at trtol 1.

@@ -37,19 +37,42 @@ preset codes come from the cosimulation wrapper `tb/mash11_cosim.sv` as manual p
 
 ## Results
 
-The figures below are from the schematic, run by `signoff sim signoff/kutiq.toml qvco pump
---corner tt` on this tree (the QVCO bench with its twelve mismatch samples). The whole sign-off
-at every corner is what CI runs; its report is build/signoff/kutiq/report.json.
+Every figure below comes from the schematic (no block is drawn yet), from one run of
+`.ci/run` on a clean clone of this tree, whose `signoff run signoff/kutiq.toml` report is
+build/signoff/kutiq/report.json. The loop figures come from the loop bench's two runs, named
+in each row: the settling run (transistor bias, PFD, pump and filter around an oscillator
+and divider fitted to the transistor curve and delay at that corner, mash11 in cosimulation,
+N = 24.37) and ten reference cycles with every analog block on transistors. The cycle-check
+figures were computed from that run's waveforms with the bench's final sign rule, which was
+settled after the run began; the simulations behind them are the same.
 
-| Row | Limit | tt (schematic) | Run |
-|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.220 GHz | qvco bench |
-| cover_high, highest frequency | at least 2.46 GHz | 2.634 GHz | qvco bench |
-| band_overlap | at least 30% | 87.4% | qvco bench |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.06 to 2.24 deg, one sample over (open) | qvco bench |
-| duty_error (stretch) | at most 2% | 0.42% | qvco bench |
-| pushing (stretch) | at most 1 MHz/V | 41 MHz/V (missed) | qvco bench |
-| ref_spur, 16 trim codes | at most -40 dBc | -78.7 to -77.6 dBc | pump bench, before the pump's offset sink |
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| cover_low, lowest frequency | at most 2.34 GHz | 2.220 GHz | 2.181 GHz | 2.266 GHz | qvco bench |
+| cover_high, highest frequency | at least 2.46 GHz | 2.634 GHz | 2.619 GHz | 2.649 GHz | qvco bench |
+| band_overlap | at least 30% | 87.4% | 57.2% | 104.4% | qvco bench |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.06 to 2.24 deg, one over | | 0.10 to 3.10 deg, three over | qvco bench (open) |
+| duty_error (stretch) | at most 2% | 0.42% | 0.15% | 1.21% | qvco bench |
+| pushing (stretch) | at most 1 MHz/V | 41 MHz/V | 114 MHz/V | 17 MHz/V | qvco bench (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -65.4 dBc worst | -87.6 dBc worst | -56.8 dBc worst | pump bench |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -65.3 dBc worst | | | pump bench |
+| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench |
+| lock_typical, settling run, frequency error over the last 2 of 6 us | at most 10 ppm | 13.05 ppm | 11.83 ppm | no figure | loop bench, settling run (open) |
+| lock_typical_phase, settling run, phase wander over the last 2 us | at most 50 ps | 29.3 ps | 29.7 ps | no figure | loop bench, settling run |
+| lock_typical_cycles, wrong counts or signs in ten transistor cycles | 0 | 0 | 0 | no figure | loop bench, ten cycles |
+| lock_typical_checked, cycles checked | at least 10 | 10 | 10 | no figure | loop bench, ten cycles |
+| power, analog blocks in lock | at most 32 mW | 18.5 mW | 16.0 mW | 20.6 mW | loop bench, ten cycles |
+
+At ff_cold the loop bench's ten cycles ran (no wrong count, two signs judged), but its
+settling run stopped on the Icarus cosimulation's time-reversal error, and a failed run voids
+the bench's figures there. The ten-cycle sign check judges each correction against the pump's
+own lock point and only where the fitted correction stands clear of the pump's edge-to-edge
+charge scatter: 3 of the 10 cycles at tt and ss_hot, 2 at ff_cold.
+
+The local gain of the middle band along the Vctrl window runs from 31 to 66 MHz/V at tt and
+from 6.5 to 72 MHz/V at ss_hot (qvco bench, figures kvco_min and kvco_max), because the
+accumulation varactor's C(V) is S-shaped. The model that will judge bandwidth and phase margin
+must use this local slope, which is an open item.
 
 ## Running it
 
@@ -64,6 +87,10 @@ whole sign-off, then the open items:
     make check
 
 `.ci/run` installs the packages, builds everything from source and calls `make check`.
+
+`make loop-full` runs the settle with every analog block on transistors, from the preset to
+lock, for 6 us of simulated time. It takes hours at one corner, so it stays outside CI, and it
+has not been run yet.
 
 ## Sign-off
 
@@ -81,7 +108,8 @@ missed.
 |---|---|---|
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: 16 bands at both ends of the Vctrl window, the middle band at seven voltages, I/Q error and duty at the CMOS outputs, pushing with vdd moved 50 mV |
 | pump | `benches/pump.tcl` | the middle band's gain on transistors, then bias, PFD, pump and filter in lock around a fitted oscillator and divider at all 16 trim codes, for the reference spur |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors, an open-loop transistor run for the oscillator's frequency and the divider's delay, the settling run, and ten reference cycles with every analog block on transistors |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; ten reference cycles with every analog block on transistors, started in lock, checking each cycle's VCO count against the modulus mash11 asked for and the sign of the pump's correction, with the power of the analog blocks; then the settling run from the 0.85 V preset and 2 ns of phase error, for 6 us, judged over the last 2 us |
+| loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 
 The block design benches (`benches/*_dc.sp`, `benches/*_tran.sp`) run with `signoff sim
