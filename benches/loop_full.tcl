@@ -31,15 +31,7 @@ bench::run full [join [list \
     "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
     [plant::sequence $release $release] \
     [plant::logic $fraction $integer $band $trim] \
-    "xkutiq vdd 0 ref en en buf_en sel_lo sel_hi pre_en pump_en b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 gate clr" \
-    "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl kutiq" \
-    "* wire, clock distribution and the logic's inputs" \
-    "cload_ip clk_i_p 0 50f" \
-    "cload_in clk_i_n 0 50f" \
-    "cload_qp clk_q_p 0 50f" \
-    "cload_qn clk_q_n 0 50f" \
-    "cdiv div 0 10f" \
-    "cwide wide 0 5f" \
+    [plant::top] \
     "* the preset holds the filter until release; this only gives the operating point" \
     ".ic v(vctrl)=0.85 v(xkutiq.vcp)=0.85 v(xkutiq.c1)=0.85 v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
     ".control" \
