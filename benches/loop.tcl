@@ -26,12 +26,7 @@ foreach {vctrl frequency} $curve {
 proc transistor_deck {name vctrl arm stop} {
     global folder band trim integer fraction
     return [join [list \
-        [bench::preamble "Kutiq loop bench, transistors, $name"] \
-        [plant::kit_cells $folder] \
-        ".include \"$bench::root/spice/coil.spice\"" \
-        ".include \"$bench::root/spice/divider.spice\"" \
-        ".include \"$bench::root/spice/kutiq.spice\"" \
-        "vdd vdd 0 {vdd}" \
+        [plant::top_header "Kutiq loop bench, transistors, $name"] \
         "* sequencer stand-ins; the modulator runs from the start, and the reference is armed at arm" \
         [plant::sequence 2e-9 0 $arm] \
         [plant::logic $fraction $integer $band $trim cycles] \

@@ -21,12 +21,7 @@ set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
 set refStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
 
 bench::run full [join [list \
-    [bench::preamble "Kutiq whole-transistor settle"] \
-    [plant::kit_cells $folder] \
-    ".include \"$bench::root/spice/coil.spice\"" \
-    ".include \"$bench::root/spice/divider.spice\"" \
-    ".include \"$bench::root/spice/kutiq.spice\"" \
-    "vdd vdd 0 {vdd}" \
+    [plant::top_header "Kutiq whole-transistor settle"] \
     "vref_source ref_source 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
     "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
     [plant::sequence $release $release] \

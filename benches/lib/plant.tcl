@@ -340,3 +340,14 @@ proc plant::top {} {
         "cdiv div 0 10f" \
         "cwide wide 0 5f"] \n]
 }
+
+# Models, cells and the levels above the leaf blocks, for a deck of the whole synthesizer
+proc plant::top_header {title} {
+    return [join [list \
+        [bench::preamble $title] \
+        [kit_cells [bench::env SIGNOFF_DIR]] \
+        ".include \"$bench::root/spice/coil.spice\"" \
+        ".include \"$bench::root/spice/divider.spice\"" \
+        ".include \"$bench::root/spice/kutiq.spice\"" \
+        "vdd vdd 0 {vdd}"] \n]
+}
