@@ -9,7 +9,7 @@ set fraction 24248
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
-set settleStop 6e-6
+set settleStop 9e-6
 set settleWindow 2e-6
 set warmup 15e-9
 set cycles 10
@@ -189,6 +189,9 @@ proc settle_deck {curve refStart release} {
 # The preset holds Vctrl at 0.85 V, where the divider's edges can be foretold; the reference
 # is placed 2 ns ahead of the first div edge after release, on top of the preset's frequency error
 set release 200e-9
+if {[lindex $curve end] * $settleStop > 32000} {
+    error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
+}
 set presetFrequency [lindex $curve [expr {[lsearch -real $curve 0.85] + 1}]]
 set presetPeriod [expr {24.0 / $presetFrequency}]
 set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
@@ -207,14 +210,13 @@ if {abs($initialError) < 1e-9} {
     error "loop: the settling run starts with less than 1 ns of phase error"
 }
 
-# Frequency and phase of the fitted oscillator over the last window
+# Frequency and phase of the fitted oscillator over the last window, and over the window
+# before it, so the printed figures show whether the loop has settled
 set times [measure::column $table time]
-lassign [measure::window $times [measure::column $table v(phase)] [expr {$settleStop - $settleWindow}] $settleStop] windowTimes turns
-set first [lindex $windowTimes 0]
-set settledFrequency [measure::slope $windowTimes $turns]
-set wander [lmap time $windowTimes turn $turns {
-    expr {($turn - [lindex $turns 0]) / $target - ($time - $first)}
-}]
-bench::figure settle_lock_ppm [expr {abs([measure::ppm $settledFrequency $target])}] %.3f
-bench::figure settle_phase_pp_ps [expr {[measure::peak_to_peak $wander] * 1e12}] %.3f
-
+set turns [measure::column $table v(phase)]
+lassign [measure::phase_window $times $turns [expr {$settleStop - 2 * $settleWindow}] [expr {$settleStop - $settleWindow}] $target] previousPpm previousWander
+lassign [measure::phase_window $times $turns [expr {$settleStop - $settleWindow}] $settleStop $target] lastPpm lastWander
+bench::figure settle_previous_ppm $previousPpm %+.3f
+bench::figure settle_previous_phase_pp_ps [expr {$previousWander * 1e12}] %.3f
+bench::figure settle_lock_ppm [expr {abs($lastPpm)}] %.3f
+bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f

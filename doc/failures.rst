@@ -48,6 +48,27 @@ Pump and loop filter
    preset settles to 1% in 0.48 to 0.66 us, not in the 0.3 us that calibration allows before
    a count. Open: a lower buffer output resistance or a longer wait in the logic.
 
+``Up trim segments switched through a PMOS that could not pass vbp``
+   The gate lines of the up sources' trim segments reached vbp through PMOS switches, but
+   vbp sits near 0.61 V at tt, where a PMOS with its gate at 0 V and its body at vdd is off.
+   The trim bits are low at the operating point, so a selected segment's gate line started at
+   vdd and drained toward vbp only by subthreshold current, over several microseconds. The
+   up current, and with it the pump's lock point, crept through the whole settling run: the
+   mean phase offset fell from about 930 ps to 600 ps over 10 us, which read as +13 ppm at
+   6 us and hid the filter's own tail. The same creep gave the ten transistor cycles their
+   apparent -100 ps of net charge per edge and a low gain (15.7 mV/ns on vcp at tt, 27.9
+   mV/ns after the fix, with 7 of 10 signs judged instead of 3). A pump driven at a fixed
+   phase from an operating point with the bits already set showed no creep, which pointed at
+   the bits' start-up. NMOS pass devices, with about 1.2 V of gate drive, now connect the
+   lines.
+
+``Dead zone below about 350 ps of lag`` (open)
+   With the trim bits settled, the net charge per cycle against div lag (tt, code 8, fixed
+   phase, 200 ns windows) is flat from 200 to 300 ps, steep from 300 to 400 ps and straight
+   above, with its zero near 540 ps. The modulator's +-0.4 ns swing reaches into the flat
+   part, so the pump still folds the modulator's noise. A longer reset pulse or a larger
+   offset share would move the swing clear of it.
+
 Regulator
 ---------
 
@@ -273,6 +294,21 @@ Loop bench
    where the fitted correction stands clear of twice that scatter: 3 of 10 cycles at tt and
    ss_hot and 2 at ff_cold. The scatter itself is open: it points at the dummy node and the
    switches' source nodes, whose state depends on the previous edges.
+
+``A cosimulation error left ngspice running``
+   At ff_cold the settling run printed the Icarus shim's time-reversal errors from 52 ns on,
+   but ngspice went on stepping until the bench's 100-minute limit. The benches now read the
+   log as ngspice writes it and stop a run at its first error, so the failure is reported at
+   once.
+
+``The settling run ended on the filter's tail``
+   With the pump's trim creep removed, the settling run behaves like a linear type-II loop.
+   The 57 mV between the 0.85 V preset and the 0.793 V lock voltage at tt leaves the tail of
+   R1 C1 (2 us): -19.5 ppm over 4 to 6 us and -15.6 ppm over 4.5 to 6.5 us, falling by
+   about a fifth every 0.5 us (a scratch run of the settling deck, schematic). The run now
+   lasts 9 us and is judged over its last 2 us, with the 2 us before printed beside it. A preset near
+   the lock voltage would shorten the tail, and at ss_hot and ff_cold, whose lock voltages
+   sit about 0.13 V below the preset, it is needed.
 
 Recorded attempts at lock_typical
 ---------------------------------

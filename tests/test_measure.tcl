@@ -229,4 +229,44 @@ test zero-of-fit-flat {a flat fit fails} -body {
     measure::zero_of_fit {1 2 3} {1 1 1}
 } -returnCodes error -match glob -result {*flat*}
 
+# Phase in cycles of a clock at target times (1 + ppm), with a sine of time wander on top
+proc phase_ramp {target ppm span step {wander 0.0} {wanderFrequency 1e6}} {
+    set times {}
+    set turns {}
+    for {set index 0} {$index * $step <= $span} {incr index} {
+        set t [expr {$index * $step}]
+        set shift [expr {$wander * sin(2.0 * acos(-1) * $wanderFrequency * $t)}]
+        lappend times $t
+        lappend turns [expr {$target * (1.0 + $ppm * 1e-6) * ($t + $shift)}]
+    }
+    return [list $times $turns]
+}
+
+test phase-window-fast {a clock 10 ppm fast reads +10 ppm, and its 2 us window drifts 20 ps} -body {
+    lassign [phase_ramp 2.437e9 10 6e-6 1e-9] times turns
+    lassign [measure::phase_window $times $turns 4e-6 6e-6 2.437e9] ppm wander
+    list [near $ppm 10 0.01] [near $wander 20e-12 0.1e-12]
+} -result {1 1}
+
+test phase-window-slow {a slow clock keeps its sign} -body {
+    lassign [phase_ramp 2.437e9 -7 6e-6 1e-9] times turns
+    lassign [measure::phase_window $times $turns 4e-6 6e-6 2.437e9] ppm wander
+    near $ppm -7 0.01
+} -result 1
+
+test phase-window-wander {a 15 ps sine of wander on an exact clock reads 30 ps peak to peak, not 15 or 60} -body {
+    lassign [phase_ramp 2.437e9 0 6e-6 1e-9 15e-12 1e6] times turns
+    lassign [measure::phase_window $times $turns 4e-6 6e-6 2.437e9] ppm wander
+    near $wander 30e-12 0.5e-12
+} -result 1
+
+test phase-window-outside {a window past the record fails} -body {
+    lassign [phase_ramp 2.437e9 0 6e-6 1e-9] times turns
+    measure::phase_window $times $turns 8e-6 10e-6 2.437e9
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test phase-window-target {a target of zero fails} -body {
+    measure::phase_window {0 1e-9 2e-9} {0 2 4} 0 2e-9 0
+} -returnCodes error -match glob -result {*positive target*}
+
 cleanupTests

@@ -65,17 +65,32 @@ proc bench::run {name text} {
     variable folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set text [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $text]
     write $deck $text
+    set pattern {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open).*$}
+
+    # The log is read as ngspice writes it. A run that reports an error is stopped there,
+    # because a cosimulation error can leave ngspice stepping on for hours.
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set channel [open |[list ngspice -b $deck 2>@1] r]
     cd $here
-    set output [read $log]
-    set bad [regexp -inline -line -nocase {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open).*$} $output]
-    if {$status || [llength $bad]} {
-        error "bench: ngspice run $name failed: [expr {[llength $bad] ? [lindex $bad 0] : $message}] (see $log)"
+    set logChannel [open $log w]
+    set failure ""
+    while {[gets $channel line] >= 0} {
+        puts $logChannel $line
+        if {[regexp -nocase $pattern $line]} {
+            set failure $line
+            catch {exec kill {*}[pid $channel]}
+            break
+        }
     }
-    return $output
+    close $logChannel
+    set status [catch {close $channel} message]
+    if {$failure ne "" || $status} {
+        error "bench: ngspice run $name failed: [expr {$failure ne "" ? $failure : $message}] (see $log)"
+    }
+    return [read $log]
 }
 
 # Value of a .meas or print result in a log, which must be there and be a number

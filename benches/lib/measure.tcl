@@ -384,3 +384,17 @@ proc measure::zero_of_fit {xs ys} {
     }
     return [expr {[mean $xs] - [mean $ys] / $gradient}]
 }
+
+# Frequency error in ppm and peak-to-peak time wander of an oscillator's phase, in cycles,
+# over a window, against a target frequency. The wander keeps the window's frequency error.
+proc measure::phase_window {times turns start stop target} {
+    if {$target <= 0} {
+        error "measure: a phase window needs a positive target frequency"
+    }
+    lassign [window $times $turns $start $stop] windowTimes windowTurns
+    set first [lindex $windowTimes 0]
+    set wander [lmap time $windowTimes turn $windowTurns {
+        expr {($turn - [lindex $windowTurns 0]) / $target - ($time - $first)}
+    }]
+    return [list [ppm [slope $windowTimes $windowTurns] $target] [peak_to_peak $wander]]
+}

@@ -160,8 +160,7 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
         "alogic_low logic_low logic_zero" \
         "alogic_in \[div rst_n run preset\] \[div_digital rst_n_digital run_digital preset_digital\] logic_in" \
         ".model modulator d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p" \
-        "amodulator \[$inputs\] \[$digitalOutputs\] modulator" \
-        "alogic_out \[[lmap name $outputs {string cat ${name}_digital}]\] \[[lmap name $outputs {string cat ${name}_bridge}]\] logic_out"]
+        "amodulator \[$inputs\] \[$digitalOutputs\] modulator"]
 
     # The enables are static bench bits, because the cosimulation's outputs are low at the
     # operating point. Around a fitted divider, P is read straight from the modulator and the
@@ -180,6 +179,9 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
         set driven [lsearch -all -inline -not -regexp $driven {^pre_en$}]
         lappend static [bit pre_en 0]
     }
+
+    # Only the outputs that drive a pin get a bridge, because every bridge edge is a breakpoint
+    lappend lines "alogic_out \[[lmap name $driven {string cat ${name}_digital}]\] \[[lmap name $driven {string cat ${name}_bridge}]\] logic_out"
     foreach name $driven {
         lappend lines "xlogic_$name ${name}_bridge 0 0 vlogic vlogic $name sky130_fd_sc_hd__buf_2"
     }

@@ -81,6 +81,8 @@ kind of machine (ngspice 45 with d_cosim, Icarus Verilog, Tcl and `signoff`):
 
     make loop
 
+It runs on one core and takes about an hour.
+
 The tests, as CI runs them: the unit tests of the measurement code and the modulator, then the
 whole sign-off, then the open items:
 
@@ -108,7 +110,7 @@ missed.
 |---|---|---|
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: 16 bands at both ends of the Vctrl window, the middle band at seven voltages, I/Q error and duty at the CMOS outputs, pushing with vdd moved 50 mV |
 | pump | `benches/pump.tcl` | the middle band's gain on transistors, then bias, PFD, pump and filter in lock around a fitted oscillator and divider at all 16 trim codes, for the reference spur |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors; ten reference cycles with every analog block on transistors, started in lock, checking each cycle's VCO count against the modulus mash11 asked for and the sign of the pump's correction, with the power of the analog blocks; then the settling run from the 0.85 V preset and 2 ns of phase error, for 6 us, judged over the last 2 us |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; ten reference cycles with every analog block on transistors, started in lock, checking each cycle's VCO count against the modulus mash11 asked for and the sign of the pump's correction, with the power of the analog blocks; then the settling run from the 0.85 V preset and 2 ns of phase error, for 9 us, judged over the last 2 us with the 2 us before printed beside it |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 
