@@ -307,8 +307,8 @@ Loop bench
    R1 C1 (2 us): -19.5 ppm over 4 to 6 us and -15.6 ppm over 4.5 to 6.5 us, falling by
    about a fifth every 0.5 us (a scratch run of the settling deck, schematic). The run now
    lasts 9 us and is judged over its last 2 us, with the 2 us before printed beside it. A preset near
-   the lock voltage would shorten the tail, and at ss_hot and ff_cold, whose lock voltages
-   sit about 0.13 V below the preset, it is needed.
+   the lock voltage would shorten the tail and the run, most at ss_hot and ff_cold, whose
+   lock voltages sit about 0.13 V below the preset.
 
 Recorded attempts at lock_typical
 ---------------------------------
@@ -323,3 +323,10 @@ Recorded attempts at lock_typical
    The phase wander is met. The remaining frequency error is the slow tail of the filter's
    zero (R1 C1 = 2 us), so the next attempt needs a longer run or a smaller preset error.
    At ff_cold the run stopped on the Icarus shim's time-reversal error even at trtol 1.
+
+``Attempt 3``
+   The pump's up trim gates passed by NMOS devices, and a settling run of 9 us judged over
+   its last 2 us. In the ``.ci/run`` of commit 21dd541: 3.70 ppm and 10.2 ps at tt (the 2 us
+   before: -11.03 ppm), 4.42 ppm and 10.5 ps at ss_hot. Before the pump was mended, a 12 us run
+   of the old pump read 5.9 ppm over its last 2 us at tt, but its tail and its drift
+   pulled in opposite directions, and the loop bench took 94 minutes at that corner.

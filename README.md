@@ -38,13 +38,12 @@ preset codes come from the cosimulation wrapper `tb/mash11_cosim.sv` as manual p
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from one run of
-`.ci/run` on a clean clone of this tree, whose `signoff run signoff/kutiq.toml` report is
-build/signoff/kutiq/report.json. The loop figures come from the loop bench's two runs, named
-in each row: the settling run (transistor bias, PFD, pump and filter around an oscillator
-and divider fitted to the transistor curve and delay at that corner, mash11 in cosimulation,
-N = 24.37) and ten reference cycles with every analog block on transistors. The cycle-check
-figures were computed from that run's waveforms with the bench's final sign rule, which was
-settled after the run began; the simulations behind them are the same.
+`.ci/run` on a clean clone of this tree (commit 21dd541), whose `signoff run
+signoff/kutiq.toml` report is build/signoff/kutiq/report.json. The loop figures come from the
+loop bench's two runs, named in each row: the settling run (transistor bias, PFD, pump and
+filter around an oscillator and divider fitted to the transistor curve and delay at that
+corner, mash11 in cosimulation, N = 24.37, 9 us from the 0.85 V preset) and ten reference
+cycles with every analog block on transistors.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -54,20 +53,22 @@ settled after the run began; the simulations behind them are the same.
 | iq_error, 12 mismatch samples | at most 2.0 deg | 0.06 to 2.24 deg, one over | | 0.10 to 3.10 deg, three over | qvco bench (open) |
 | duty_error (stretch) | at most 2% | 0.42% | 0.15% | 1.21% | qvco bench |
 | pushing (stretch) | at most 1 MHz/V | 41 MHz/V | 114 MHz/V | 17 MHz/V | qvco bench (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -65.4 dBc worst | -87.6 dBc worst | -56.8 dBc worst | pump bench |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -65.3 dBc worst | | | pump bench |
+| ref_spur, 16 trim codes | at most -40 dBc | -74.1 dBc worst | -91.5 dBc worst | -78.3 dBc worst | pump bench |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -71.3 dBc worst | | | pump bench |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench |
-| lock_typical, settling run, frequency error over the last 2 of 6 us | at most 10 ppm | 13.05 ppm | 11.83 ppm | no figure | loop bench, settling run (open) |
-| lock_typical_phase, settling run, phase wander over the last 2 us | at most 50 ps | 29.3 ps | 29.7 ps | no figure | loop bench, settling run |
+| lock_typical, frequency error over the last 2 of 9 us | at most 10 ppm | 3.70 ppm | 4.42 ppm | no figure | loop bench, settling run |
+| the same over the 2 us before | | -11.03 ppm | +8.38 ppm | no figure | loop bench, settling run |
+| lock_typical_phase, phase wander over the last 2 us | at most 50 ps | 10.2 ps | 10.5 ps | no figure | loop bench, settling run |
 | lock_typical_cycles, wrong counts or signs in ten transistor cycles | 0 | 0 | 0 | no figure | loop bench, ten cycles |
 | lock_typical_checked, cycles checked | at least 10 | 10 | 10 | no figure | loop bench, ten cycles |
-| power, analog blocks in lock | at most 32 mW | 18.5 mW | 16.0 mW | 20.6 mW | loop bench, ten cycles |
+| power, analog blocks in lock | at most 32 mW | 18.5 mW | 16.1 mW | no figure | loop bench, ten cycles |
 
-At ff_cold the loop bench's ten cycles ran (no wrong count, two signs judged), but its
-settling run stopped on the Icarus cosimulation's time-reversal error, and a failed run voids
-the bench's figures there. The ten-cycle sign check judges each correction against the pump's
-own lock point and only where the fitted correction stands clear of the pump's edge-to-edge
-charge scatter: 3 of the 10 cycles at tt and ss_hot, 2 at ff_cold.
+At ss_hot and ff_cold the lock rows are the specification's lock_corners rows, met at ss_hot
+and open because of ff_cold. At ff_cold the settling run stops on the Icarus cosimulation's time-reversal error
+52 ns after it starts, and a failed run voids the bench's figures there. The ten-cycle sign
+check judges each correction against the pump's own lock point, and only where the fitted
+correction stands clear of the pump's edge-to-edge charge scatter: 7 of the 10 cycles at tt
+and 5 at ss_hot.
 
 The local gain of the middle band along the Vctrl window runs from 31 to 66 MHz/V at tt and
 from 6.5 to 72 MHz/V at ss_hot (qvco bench, figures kvco_min and kvco_max), because the
@@ -81,7 +82,7 @@ kind of machine (ngspice 45 with d_cosim, Icarus Verilog, Tcl and `signoff`):
 
     make loop
 
-It runs on one core and takes about an hour.
+It runs on one core and took 77 minutes at tt in CI.
 
 The tests, as CI runs them: the unit tests of the measurement code and the modulator, then the
 whole sign-off, then the open items:
