@@ -54,12 +54,14 @@ Pump and loop filter
    The trim bits are low at the operating point, so a selected segment's gate line started at
    vdd and drained toward vbp only by subthreshold current, over several microseconds. The
    up current, and with it the pump's lock point, crept through the whole settling run: the
-   mean phase offset fell from about 930 ps to 600 ps over 10 us, which read as +13 ppm at
-   6 us and hid the filter's own tail. The same creep gave the ten transistor cycles their
-   apparent -100 ps of net charge per edge and a low gain (15.7 mV/ns on vcp at tt, 27.9
-   mV/ns after the fix, with 7 of 10 signs judged instead of 3). A pump driven at a fixed
-   phase from an operating point with the bits already set showed no creep, which pointed at
-   the bits' start-up. NMOS pass devices, with about 1.2 V of gate drive, now connect the
+   mean lag fell from 677 ps at 3.5 us to 595 ps at 11.5 us while the filter's current still
+   asked for the opposite, so the lag of zero net charge (from the mean lag and the current
+   through R1) fell from about 930 ps to 600 ps. That read as +13 ppm at 6 us and hid the
+   filter's own tail. In the ten transistor cycles the fitted lock point moved from 496 to
+   213 ps with the fix, the gain on vcp from 15.7 to 27.9 mV/ns at tt, and the signs judged
+   from 3 to 7 of 10. A pump driven at a fixed phase for 8 us, from an operating point with
+   the bits already set, held its net current within 0.15 uA, which pointed at the bits'
+   start-up. NMOS pass devices, with about 1.2 V of gate drive, now connect the
    lines.
 
 ``Dead zone below about 350 ps of lag`` (open)
@@ -306,8 +308,8 @@ Loop bench
    The 57 mV between the 0.85 V preset and the 0.793 V lock voltage at tt leaves the tail of
    R1 C1 (2 us): -19.5 ppm over 4 to 6 us and -15.6 ppm over 4.5 to 6.5 us, falling by
    about a fifth every 0.5 us (a scratch run of the settling deck, schematic). The run now
-   lasts 9 us and is judged over its last 2 us, with the 2 us before printed beside it. A preset near
-   the lock voltage would shorten the tail and the run, most at ss_hot and ff_cold, whose
+   lasts 9 us and is judged over its last 2 us, with the 2 us before printed beside
+   it. A preset near the lock voltage would shorten the tail and the run, most at ss_hot and ff_cold, whose
    lock voltages sit about 0.13 V below the preset.
 
 Recorded attempts at lock_typical

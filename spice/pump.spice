@@ -36,7 +36,8 @@ xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xtn3_on gn3 t3 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbp sits near 0.6 V, which only an NMOS passes; a PMOS here left the gate lines floating
+* vbp sits near 0.6 V, which only an NMOS passes; through a PMOS a line switched on from vdd
+* crept down for microseconds
 xtp0_on gp0 t0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp1_on gp1 t1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

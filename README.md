@@ -70,6 +70,12 @@ check judges each correction against the pump's own lock point, and only where t
 correction stands clear of the pump's edge-to-edge charge scatter: 7 of the 10 cycles at tt
 and 5 at ss_hot.
 
+Three figures above do not yet show a steady state in their own run, and stand as open
+items. The pump bench takes its tone within 200 ns of its start, not from a settled lock
+point. The QVCO bench reads frequency and I/Q phase from 9 to 20 ns, while the regulator and
+the coupling still settle. The ten cycles start about 600 ppm off the target frequency, not in
+lock.
+
 The local gain of the middle band along the Vctrl window runs from 31 to 66 MHz/V at tt and
 from 6.5 to 72 MHz/V at ss_hot (qvco bench, figures kvco_min and kvco_max), because the
 accumulation varactor's C(V) is S-shaped. The model that will judge bandwidth and phase margin
