@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test signoff check loop loop-full clean
+.PHONY: all cosim test signoff check loop loop-full synth logic clean
 
 all: cosim
 
@@ -27,6 +27,16 @@ $(BUILD)/cosim/settle_logic.vvp: $(SETTLE_SOURCES)
 $(BUILD)/cosim/cycles_logic.vvp: $(CYCLES_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cycles_logic -o $@ $(CYCLES_SOURCES)
+
+# kutiq_ctrl to the kit's cells; fails on a latch
+synth:
+	mkdir -p $(BUILD)/synth
+	SYNTH_DIR=$(BUILD)/synth TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c benches/logic_synth.tcl
+	@grep -E "cells$$" $(BUILD)/synth/stat.txt
+
+# synthesis, every case of the testbench and the reset test
+logic:
+	signoff sim signoff/kutiq.toml logic
 
 test: all
 	tclsh tests/all.tcl

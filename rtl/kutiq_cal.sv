@@ -1,0 +1,455 @@
+// Start-up sequencer and calibration of band, pump trim and preset voltage.
+// After bias, LDO and QVCO start, a binary search on calcnt's 32-cycle count at the middle
+// preset picks the band, and the neighbour whose count lies nearer the target is taken so
+// that Vctrl sits near the middle. Counts over 256 cycles at the low and high presets then
+// give the band's reach and Kvco, from which we move one band if needed, pick the trim code
+// and predict the lock voltage. The loop is released from that preset and watched for lock.
+`timescale 1ps / 1ps
+
+module kutiq_cal (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        enable,
+    input  logic        manual,
+    input  logic        auto_relock,
+    input  logic        int_sel,
+    input  logic [15:0] frac,
+    input  logic [3:0]  band_override,
+    input  logic [3:0]  trim_override,
+    input  logic [3:0]  preset_override,
+    input  logic [11:0] wait_power,
+    input  logic [11:0] wait_start,
+    input  logic [11:0] wait_preset,
+    input  logic [11:0] wait_band,
+
+    output logic        count_start,
+    output logic        count_long,
+    input  logic        count_done,
+    input  logic [15:0] count,
+
+    input  logic        locked,
+    input  logic        lost,
+    output logic        lock_armed,
+
+    output logic        en,
+    output logic        buf_en,
+    output logic        pre_en,
+    output logic        pump_en,
+    output logic        run,
+    output logic [3:0]  band,
+    output logic [3:0]  trim,
+    output logic [3:0]  pre,
+
+    output logic [4:0]  state,
+    output logic        cal_fail,
+    output logic [15:0] count_search,
+    output logic [15:0] count_low,
+    output logic [15:0] count_high
+);
+
+    typedef enum logic [4:0] {
+        OFF, POWER, START,
+        SEARCH_SETTLE, SEARCH_COUNT, CHOOSE, CENTRE_SETTLE, CENTRE_COUNT,
+        LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
+        SOLVE, SCAN, PRESET, ACQUIRE, RUN, FAIL
+    } state_t;
+
+    localparam logic [3:0]  MIDDLE_CODE  = 4'd8;
+    localparam logic [3:0]  HIGH_CODE    = 4'd15;
+    localparam logic [12:0] LOCK_TIMEOUT = 13'd1000;
+    // Codes of preset by which the lock voltage shifts after a one-band move; a band
+    // reaches about 1.6 band steps over the 15 codes
+    localparam int          MOVE_SHIFT   = 9;
+    // (16 + trim) x D / N aims at this, D being the 256-cycle count from code 0 to code 15
+    localparam int          GAIN_TARGET  = 46;
+
+    state_t       current;
+    logic [12:0]  timer;
+    logic         started;
+    logic [1:0]   bit_index;
+    logic [3:0]   band_found, band_trial, trim_code, preset_code;
+    logic         have_below, have_above, measure_above;
+    logic [15:0]  count_below, count_above;
+
+    // Frequency word and targets, in 1/65536 of a count
+    logic [20:0]  n_word;
+    logic [32:0]  target_short, target_long, scaled_count;
+    assign n_word       = {int_sel ? 5'd24 : 5'd23, frac};
+    assign target_short = {8'd0, n_word, 4'd0};
+    assign target_long  = {5'd0, n_word, 7'd0};
+    assign scaled_count = {1'b0, count, 16'd0};
+
+    // Solve registers, counts in 1/16 of a count for the preset scan
+    logic [8:0]         slope;
+    logic               moved_up, moved_down;
+    logic signed [27:0] preset_error, preset_best_error;
+    logic signed [6:0]  preset_index, preset_best;
+    logic [24:0]        gain_unit;
+    logic [26:0]        gain_goal;
+    logic signed [28:0] gain_error, gain_best_error;
+    logic [4:0]         trim_index;
+    logic [5:0]         scan_step;
+
+    function automatic logic signed [28:0] magnitude29(input logic signed [28:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    function automatic logic signed [27:0] magnitude28(input logic signed [27:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    // Centre choice: distances of the two neighbours' counts from the target
+    logic signed [33:0] distance_below, distance_above;
+    assign distance_below = $signed({1'b0, target_short}) - $signed({2'b0, count_below, 16'd0});
+    assign distance_above = $signed({2'b0, count_above, 16'd0}) - $signed({1'b0, target_short});
+
+    // Solve inputs
+    logic [15:0]        mean_count, factor, target_sixteenths;
+    logic [11:0]        target_count;
+    logic signed [21:0] lock_offset;
+    logic [31:0]        goal_product;
+    assign mean_count        = 16'(({1'b0, count_low} + {1'b0, count_high}) >> 1);
+    assign target_count      = target_long[27:16];
+    assign target_sixteenths = n_word[20:5];
+    assign lock_offset       = $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0});
+    assign goal_product      = target_sixteenths * mean_count;
+
+    // Kvco of the new band after a move, scaled by (f_new / f_old)^3 to first order
+    assign factor = (moved_up || moved_down)
+                  ? 16'($signed({1'b0, mean_count}) + 17'sd3 * ($signed({5'd0, target_count}) - $signed({1'b0, mean_count})))
+                  : mean_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            current           <= OFF;
+            timer             <= '0;
+            started           <= 1'b0;
+            bit_index         <= '0;
+            band_found        <= '0;
+            band_trial        <= MIDDLE_CODE;
+            trim_code         <= MIDDLE_CODE;
+            preset_code       <= MIDDLE_CODE;
+            have_below        <= 1'b0;
+            have_above        <= 1'b0;
+            measure_above     <= 1'b0;
+            count_below       <= '0;
+            count_above       <= '0;
+            count_search      <= '0;
+            count_low         <= '0;
+            count_high        <= '0;
+            cal_fail          <= 1'b0;
+            count_start       <= 1'b0;
+            count_long        <= 1'b0;
+            slope             <= '0;
+            moved_up          <= 1'b0;
+            moved_down        <= 1'b0;
+            preset_error      <= '0;
+            preset_best_error <= '0;
+            preset_index      <= '0;
+            preset_best       <= '0;
+            gain_unit         <= '0;
+            gain_error        <= '0;
+            gain_best_error   <= '0;
+            gain_goal         <= '0;
+            trim_index        <= '0;
+            scan_step         <= '0;
+        end else begin
+            count_start <= 1'b0;
+
+            if (!enable) begin
+                current <= OFF;
+            end else begin
+                case (current)
+                    OFF: begin
+                        current  <= POWER;
+                        timer    <= {1'b0, wait_power};
+                        cal_fail <= 1'b0;
+                    end
+
+                    POWER:
+                        if (timer == '0)
+                            current <= START;
+                        else
+                            timer <= timer - 13'd1;
+
+                    // QVCO starts at the middle band and preset, then the preset settles
+                    START: begin
+                        if (!started) begin
+                            started     <= 1'b1;
+                            cal_fail    <= 1'b0;
+                            timer       <= {1'b0, wait_start} + {1'b0, wait_preset};
+                            band_trial  <= manual ? band_override : MIDDLE_CODE;
+                            trim_code   <= manual ? trim_override : MIDDLE_CODE;
+                            preset_code <= manual ? preset_override : MIDDLE_CODE;
+                            band_found  <= manual ? band_override : 4'd0;
+                            bit_index   <= 2'd3;
+                            scan_step   <= '0;
+                            have_below  <= 1'b0;
+                            have_above  <= 1'b0;
+                        end else if (timer == '0) begin
+                            started <= 1'b0;
+                            if (manual) begin
+                                current <= PRESET;
+                                timer   <= {1'b0, wait_preset};
+                            end else begin
+                                current <= SEARCH_SETTLE;
+                                timer   <= {1'b0, wait_band};
+                            end
+                        end else
+                            timer <= timer - 13'd1;
+                    end
+
+                    // Binary band search at the middle preset
+                    SEARCH_SETTLE:
+                        if (timer == '0) begin
+                            current     <= SEARCH_COUNT;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b0;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    SEARCH_COUNT:
+                        if (count_done) begin
+                            count_search <= count;
+                            if (scaled_count <= target_short) begin
+                                band_found  <= band_trial;
+                                count_below <= count;
+                                have_below  <= 1'b1;
+                            end else if (bit_index == 2'd0) begin
+                                count_above <= count;
+                                have_above  <= 1'b1;
+                            end
+                            if (bit_index == 2'd0) begin
+                                current <= CHOOSE;
+                            end else begin
+                                bit_index  <= bit_index - 2'd1;
+                                band_trial <= (scaled_count <= target_short ? band_trial : band_found)
+                                            | (4'd1 << (bit_index - 2'd1));
+                                current    <= SEARCH_SETTLE;
+                                timer      <= {1'b0, wait_band};
+                            end
+                        end
+
+                    // Take the neighbour nearer the target, measuring whichever is missing
+                    CHOOSE:
+                        if (!have_below) begin
+                            current       <= CENTRE_SETTLE;
+                            band_trial    <= band_found;
+                            measure_above <= 1'b0;
+                            timer         <= {1'b0, wait_band};
+                        end else if (!have_above && band_found != 4'd15) begin
+                            current       <= CENTRE_SETTLE;
+                            band_trial    <= band_found + 4'd1;
+                            measure_above <= 1'b1;
+                            timer         <= {1'b0, wait_band};
+                        end else begin
+                            if (band_found != 4'd15 && distance_above < distance_below)
+                                band_found <= band_found + 4'd1;
+                            current     <= LOW_SETTLE;
+                            preset_code <= 4'd0;
+                            timer       <= {1'b0, wait_preset};
+                        end
+
+                    CENTRE_SETTLE:
+                        if (timer == '0) begin
+                            current     <= CENTRE_COUNT;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b0;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    CENTRE_COUNT:
+                        if (count_done) begin
+                            current <= CHOOSE;
+                            if (measure_above) begin
+                                count_above <= count;
+                                have_above  <= 1'b1;
+                            end else begin
+                                count_below <= count;
+                                have_below  <= 1'b1;
+                            end
+                        end
+
+                    // Reach and Kvco of the chosen band
+                    LOW_SETTLE:
+                        if (timer == '0) begin
+                            current     <= LOW_COUNT;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    LOW_COUNT:
+                        if (count_done) begin
+                            count_low   <= count;
+                            current     <= HIGH_SETTLE;
+                            preset_code <= HIGH_CODE;
+                            timer       <= {1'b0, wait_preset};
+                        end
+
+                    HIGH_SETTLE:
+                        if (timer == '0) begin
+                            current     <= HIGH_COUNT;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    HIGH_COUNT:
+                        if (count_done) begin
+                            count_high <= count;
+                            current    <= SOLVE;
+                        end
+
+                    // Band move and the set-up of both scans
+                    SOLVE: begin
+                        slope      <= 9'(count_high - count_low);
+                        moved_up   <= 1'b0;
+                        moved_down <= 1'b0;
+                        if (count_high <= count_low || count_high - count_low > 16'd511) begin
+                            current <= FAIL;
+                        end else if (target_long < {1'b0, count_low, 16'd0}) begin
+                            if (band_found == 4'd0)
+                                current <= FAIL;
+                            else begin
+                                band_found <= band_found - 4'd1;
+                                moved_down <= 1'b1;
+                                current    <= SCAN;
+                            end
+                        end else if (target_long > {1'b0, count_high, 16'd0}) begin
+                            if (band_found == 4'd15)
+                                current <= FAIL;
+                            else begin
+                                band_found <= band_found + 4'd1;
+                                moved_up   <= 1'b1;
+                                current    <= SCAN;
+                            end
+                        end else
+                            current <= SCAN;
+                        scan_step <= '0;
+                    end
+
+                    // Preset code over -16 to 31 and trim code over 0 to 15, one of each a cycle
+                    SCAN: begin
+                        scan_step <= scan_step + 6'd1;
+                        if (scan_step == 6'd0) begin
+                            gain_unit         <= slope * factor;
+                            gain_goal         <= 27'((38'(goal_product) * 38'(GAIN_TARGET)) >> 11);
+                            preset_error      <= 28'sd15 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 8);
+                            preset_index      <= -7'sd16;
+                            preset_best_error <= {1'b0, {27{1'b1}}};
+                            trim_index        <= '0;
+                            gain_best_error   <= {1'b0, {28{1'b1}}};
+                        end else begin
+                            // preset
+                            if (magnitude28(preset_error) < preset_best_error) begin
+                                preset_best_error <= magnitude28(preset_error);
+                                preset_best       <= preset_index;
+                            end
+                            preset_error <= preset_error - 28'($signed({1'b0, slope}) <<< 4);
+                            preset_index <= preset_index + 7'sd1;
+
+                            // trim
+                            if (scan_step == 6'd1)
+                                gain_error <= $signed({4'd0, gain_unit} <<< 4) - $signed({2'd0, gain_goal});
+                            else if (trim_index != 5'd16) begin
+                                if (magnitude29(gain_error) < gain_best_error) begin
+                                    gain_best_error <= magnitude29(gain_error);
+                                    trim_code       <= trim_index[3:0];
+                                end
+                                gain_error <= gain_error + $signed({4'd0, gain_unit});
+                                trim_index <= trim_index + 5'd1;
+                            end
+
+                            if (scan_step == 6'd48) begin
+                                current <= PRESET;
+                                timer   <= {1'b0, wait_preset};
+                                if (31 * {5'd0, gain_unit} > {2'd0, gain_goal, 1'b0}
+                                    || 63 * {5'd0, gain_unit} < {2'd0, gain_goal, 1'b0})
+                                    current <= FAIL;
+                            end
+                        end
+                    end
+
+                    PRESET: begin
+                        if (scan_step == 6'd49) begin
+                            scan_step   <= '0;
+                            preset_code <= clamp_code(preset_best
+                                         + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
+                                         + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
+                        end
+                        if (timer == '0) begin
+                            current <= ACQUIRE;
+                            timer   <= LOCK_TIMEOUT;
+                        end else
+                            timer <= timer - 13'd1;
+                    end
+
+                    // Loop closed, modulator running
+                    ACQUIRE:
+                        if (locked)
+                            current <= RUN;
+                        else if (timer == '0) begin
+                            current <= FAIL;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    RUN:
+                        if (lost && auto_relock && !manual) begin
+                            current <= START;
+                        end
+
+                    FAIL:
+                        cal_fail <= 1'b1;
+
+                    default:
+                        current <= OFF;
+                endcase
+            end
+        end
+    end
+
+    function automatic logic [3:0] clamp_code(input logic signed [6:0] code);
+        if (code < 0)
+            return 4'd0;
+        else if (code > 7'sd15)
+            return 4'd15;
+        else
+            return code[3:0];
+    endfunction
+
+    // Analog-side controls, registered so that they change cleanly
+    logic calibrating, closed, searching;
+    assign closed      = current == ACQUIRE || current == RUN;
+    assign calibrating = current != OFF && current != POWER && !closed;
+    assign searching   = current == START || current == SEARCH_SETTLE || current == SEARCH_COUNT
+                      || current == CHOOSE || current == CENTRE_SETTLE || current == CENTRE_COUNT;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en         <= 1'b0;
+            buf_en     <= 1'b0;
+            pre_en     <= 1'b0;
+            pump_en    <= 1'b0;
+            run        <= 1'b0;
+            lock_armed <= 1'b0;
+            band       <= MIDDLE_CODE;
+            trim       <= MIDDLE_CODE;
+            pre        <= MIDDLE_CODE;
+        end else begin
+            en         <= current != OFF;
+            buf_en     <= calibrating || closed;
+            pre_en     <= calibrating;
+            pump_en    <= calibrating || closed;
+            run        <= closed || current == PRESET;
+            lock_armed <= closed;
+            band       <= searching ? band_trial : band_found;
+            trim       <= trim_code;
+            pre        <= preset_code;
+        end
+    end
+
+    assign state = current;
+
+endmodule
