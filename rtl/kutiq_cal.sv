@@ -2,8 +2,10 @@
 // After bias, LDO and QVCO start, a binary search on calcnt's 32-cycle count at the middle
 // preset picks the band, and the neighbour whose count lies nearer the target is taken so
 // that Vctrl sits near the middle. Counts over 256 cycles at the low and high presets then
-// give the band's reach and Kvco, from which we move one band if needed, pick the trim code
-// and predict the lock voltage. The loop is released from that preset and watched for lock.
+// at the middle, low and high presets give the band's reach and a quadratic fit of its curve.
+// We move one band if the target lies outside the reach, predict the lock voltage by linear
+// interpolation within the half of the curve that holds the target, and pick the trim code from
+// the fitted slope there. The loop is released from that preset and watched for lock.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -44,6 +46,7 @@ module kutiq_cal (
     output logic [4:0]  state,
     output logic        cal_fail,
     output logic [15:0] count_search,
+    output logic [15:0] count_mid,
     output logic [15:0] count_low,
     output logic [15:0] count_high
 );
@@ -51,18 +54,21 @@ module kutiq_cal (
     typedef enum logic [4:0] {
         OFF, POWER, START,
         SEARCH_SETTLE, SEARCH_COUNT, CHOOSE, CENTRE_SETTLE, CENTRE_COUNT,
-        LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
+        MID_SETTLE, MID_COUNT, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
         SOLVE, SCAN, PRESET, ACQUIRE, RUN, FAIL
     } state_t;
 
     localparam logic [3:0]  MIDDLE_CODE  = 4'd8;
     localparam logic [3:0]  HIGH_CODE    = 4'd15;
     localparam logic [12:0] LOCK_TIMEOUT = 13'd1000;
-    // Codes of preset by which the lock voltage shifts after a one-band move; a band
-    // reaches about 1.6 band steps over the 15 codes
+    // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
+    // reaches about 1.6 band steps over the 15 codes.
     localparam int          MOVE_SHIFT   = 9;
-    // (16 + trim) x D / N aims at this, D being the 256-cycle count from code 0 to code 15
-    localparam int          GAIN_TARGET  = 46;
+    // (16 + trim) x D / N aims at 46, D being the local slope in 256-cycle counts per 15 codes.
+    // Slopes are kept as 56 D, so that both halves of the curve need only integer factors, and
+    // the goal 46 x 56 = 2576 is applied by shifts.
+    localparam int          LOWER_FACTOR = 105;
+    localparam int          UPPER_FACTOR = 120;
 
     state_t       current;
     logic [12:0]  timer;
@@ -82,16 +88,17 @@ module kutiq_cal (
 
     // Solve registers, counts in 1/16 of a count for the preset scan
     logic [8:0]         slope;
-    logic               moved_up, moved_down;
+    logic               moved_up, moved_down, upper_fit;
     logic signed [27:0] preset_error, preset_best_error;
     logic signed [6:0]  preset_index, preset_best;
-    logic [24:0]        gain_unit;
-    logic [26:0]        gain_goal;
-    logic signed [28:0] gain_error, gain_best_error;
+    logic [15:0]        local_slope;
+    logic [31:0]        gain_unit;
+    logic [33:0]        gain_goal;
+    logic signed [37:0] gain_error, gain_best_error;
     logic [4:0]         trim_index;
-    logic [5:0]         scan_step;
+    logic [6:0]         scan_step;
 
-    function automatic logic signed [28:0] magnitude29(input logic signed [28:0] value);
+    function automatic logic signed [37:0] magnitude38(input logic signed [37:0] value);
         return value < 0 ? -value : value;
     endfunction
 
@@ -105,15 +112,51 @@ module kutiq_cal (
     assign distance_above = $signed({2'b0, count_above, 16'd0}) - $signed({1'b0, target_short});
 
     // Solve inputs
-    logic [15:0]        mean_count, factor, target_sixteenths;
+    logic [15:0]        mean_count, factor, target_sixteenths, lower_rise, upper_rise;
     logic [11:0]        target_count;
     logic signed [21:0] lock_offset;
-    logic [31:0]        goal_product;
+    logic               multiply_start;
+    logic [15:0]        multiply_a, multiply_b;
+    logic [31:0]        product;
     assign mean_count        = 16'(({1'b0, count_low} + {1'b0, count_high}) >> 1);
     assign target_count      = target_long[27:16];
     assign target_sixteenths = n_word[20:5];
-    assign lock_offset       = $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0});
-    assign goal_product      = target_sixteenths * mean_count;
+    assign lock_offset       = $signed({6'd0, target_sixteenths})
+                             - $signed({2'd0, upper_fit ? count_mid : count_low, 4'd0});
+    assign lower_rise        = count_mid - count_low;
+    assign upper_rise        = count_high - count_mid;
+
+    // The chord of each half is the fitted slope at its centre (codes 4 and 11.5), and the slope
+    // is linear in between: 56 D = 105 lower + (120 upper - 105 lower) (2 code - 8) / 15
+    logic signed [17:0] lower_term, upper_term;
+    logic signed [22:0] bend;
+    logic signed [31:0] bend_fifteenth;
+    logic signed [23:0] fitted_slope;
+    assign lower_term     = 18'(lower_rise[8:0] * LOWER_FACTOR);
+    assign upper_term     = 18'(upper_rise[8:0] * UPPER_FACTOR);
+    assign bend           = 23'(upper_term - lower_term) * 23'($signed({2'b0, preset_code, 1'b0}) - 23'sd8);
+    // Division by 15 as 273 / 4096
+    assign bend_fifteenth = (32'(bend) * 32'sd273) >>> 12;
+    assign fitted_slope   = 24'(lower_term) + 24'(bend_fifteenth);
+
+    // Trim range: the best code must lie within half a step of 0 to 15
+    logic gain_low, gain_high;
+    assign gain_high = 39'd31 * {7'd0, gain_unit} > {4'd0, gain_goal, 1'b0};
+    assign gain_low  = 39'd63 * {7'd0, gain_unit} < {4'd0, gain_goal, 1'b0};
+
+    // One multiplier serves the gain goal (N x mean count) and then the gain unit (slope x factor)
+    assign multiply_start = scan_step == 7'd0 || scan_step == 7'd51;
+    assign multiply_a     = scan_step < 7'd51 ? target_sixteenths : local_slope;
+    assign multiply_b     = scan_step < 7'd51 ? mean_count : factor;
+
+    kutiq_multiply multiplier (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (multiply_start && current == SCAN),
+        .a       (multiply_a),
+        .b       (multiply_b),
+        .product (product)
+    );
 
     // Kvco of the new band after a move, scaled by (f_new / f_old)^3 to first order
     assign factor = (moved_up || moved_down)
@@ -136,6 +179,7 @@ module kutiq_cal (
             count_below       <= '0;
             count_above       <= '0;
             count_search      <= '0;
+            count_mid         <= '0;
             count_low         <= '0;
             count_high        <= '0;
             cal_fail          <= 1'b0;
@@ -144,6 +188,8 @@ module kutiq_cal (
             slope             <= '0;
             moved_up          <= 1'b0;
             moved_down        <= 1'b0;
+            upper_fit         <= 1'b0;
+            local_slope       <= '0;
             preset_error      <= '0;
             preset_best_error <= '0;
             preset_index      <= '0;
@@ -184,7 +230,6 @@ module kutiq_cal (
                             preset_code <= manual ? preset_override : MIDDLE_CODE;
                             band_found  <= manual ? band_override : 4'd0;
                             bit_index   <= 2'd3;
-                            scan_step   <= '0;
                             have_below  <= 1'b0;
                             have_above  <= 1'b0;
                         end else if (timer == '0) begin
@@ -246,9 +291,8 @@ module kutiq_cal (
                         end else begin
                             if (band_found != 4'd15 && distance_above < distance_below)
                                 band_found <= band_found + 4'd1;
-                            current     <= LOW_SETTLE;
-                            preset_code <= 4'd0;
-                            timer       <= {1'b0, wait_preset};
+                            current <= MID_SETTLE;
+                            timer   <= {1'b0, wait_band};
                         end
 
                     CENTRE_SETTLE:
@@ -271,7 +315,23 @@ module kutiq_cal (
                             end
                         end
 
-                    // Reach and Kvco of the chosen band
+                    // Reach and slopes of the chosen band, starting at the middle preset it already has
+                    MID_SETTLE:
+                        if (timer == '0) begin
+                            current     <= MID_COUNT;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    MID_COUNT:
+                        if (count_done) begin
+                            count_mid   <= count;
+                            current     <= LOW_SETTLE;
+                            preset_code <= 4'd0;
+                            timer       <= {1'b0, wait_preset};
+                        end
+
                     LOW_SETTLE:
                         if (timer == '0) begin
                             current     <= LOW_COUNT;
@@ -304,7 +364,9 @@ module kutiq_cal (
 
                     // Band move and the set-up of both scans
                     SOLVE: begin
-                        slope      <= 9'(count_high - count_low);
+                        upper_fit  <= target_long > {1'b0, count_mid, 16'd0};
+                        slope      <= target_long > {1'b0, count_mid, 16'd0}
+                                    ? 9'(count_high - count_mid) : 9'(count_mid - count_low);
                         moved_up   <= 1'b0;
                         moved_down <= 1'b0;
                         if (count_high <= count_low || count_high - count_low > 16'd511) begin
@@ -330,61 +392,82 @@ module kutiq_cal (
                         scan_step <= '0;
                     end
 
-                    // Preset code over -16 to 31 and trim code over 0 to 15, one of each a cycle
+                    // Preset code over -16 to 31, then trim code over 0 to 15, one a cycle. The
+                    // lower half spans codes 0 to 8 and the upper half codes 8 to 15.
                     SCAN: begin
-                        scan_step <= scan_step + 6'd1;
-                        if (scan_step == 6'd0) begin
-                            gain_unit         <= slope * factor;
-                            gain_goal         <= 27'((38'(goal_product) * 38'(GAIN_TARGET)) >> 11);
-                            preset_error      <= 28'sd15 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 8);
+                        scan_step <= scan_step + 7'd1;
+                        if (scan_step == 7'd0) begin
+                            preset_error      <= upper_fit
+                                               ? 28'sd7 * 28'(lock_offset) + 28'sd24 * 28'($signed({1'b0, slope}) <<< 4)
+                                               : 28'sd8 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 8);
                             preset_index      <= -7'sd16;
                             preset_best_error <= {1'b0, {27{1'b1}}};
-                            trim_index        <= '0;
-                            gain_best_error   <= {1'b0, {28{1'b1}}};
-                        end else begin
-                            // preset
+                        end else if (scan_step <= 7'd48) begin
+                            // 2576 / 2048 = 1 + 1/4 + 1/128
+                            if (scan_step == 7'd20)
+                                gain_goal <= {2'd0, product} + {4'd0, product[31:2]} + {9'd0, product[31:7]};
                             if (magnitude28(preset_error) < preset_best_error) begin
                                 preset_best_error <= magnitude28(preset_error);
                                 preset_best       <= preset_index;
                             end
                             preset_error <= preset_error - 28'($signed({1'b0, slope}) <<< 4);
                             preset_index <= preset_index + 7'sd1;
-
-                            // trim
-                            if (scan_step == 6'd1)
-                                gain_error <= $signed({4'd0, gain_unit} <<< 4) - $signed({2'd0, gain_goal});
-                            else if (trim_index != 5'd16) begin
-                                if (magnitude29(gain_error) < gain_best_error) begin
-                                    gain_best_error <= magnitude29(gain_error);
-                                    trim_code       <= trim_index[3:0];
-                                end
-                                gain_error <= gain_error + $signed({4'd0, gain_unit});
-                                trim_index <= trim_index + 5'd1;
+                        end else if (scan_step == 7'd49) begin
+                            preset_code <= clamp_code(preset_best
+                                         + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
+                                         + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
+                        end else if (scan_step == 7'd50) begin
+                            // A curve that does not rise in both halves leaves the slope at zero,
+                            // which fails the range check below
+                            if (count_mid > count_low && count_high > count_mid && lower_rise <= 16'd511
+                                && upper_rise <= 16'd511 && fitted_slope > 0)
+                                local_slope <= fitted_slope > 24'sd65535 ? 16'hFFFF : fitted_slope[15:0];
+                            else
+                                local_slope <= '0;
+                        end else if (scan_step < 7'd70) begin
+                            gain_unit <= product;
+                        end else if (scan_step == 7'd70) begin
+                            gain_error      <= $signed({2'd0, gain_unit, 4'd0}) - $signed({4'd0, gain_goal});
+                            gain_best_error <= {1'b0, {37{1'b1}}};
+                            trim_index      <= '0;
+                        end else if (trim_index != 5'd16) begin
+                            if (magnitude38(gain_error) < gain_best_error) begin
+                                gain_best_error <= magnitude38(gain_error);
+                                trim_code       <= trim_index[3:0];
                             end
+                            gain_error <= gain_error + $signed({6'd0, gain_unit});
+                            trim_index <= trim_index + 5'd1;
+                        end else begin
+                            current <= PRESET;
+                            timer   <= {1'b0, wait_preset};
 
-                            if (scan_step == 6'd48) begin
-                                current <= PRESET;
-                                timer   <= {1'b0, wait_preset};
-                                if (31 * {5'd0, gain_unit} > {2'd0, gain_goal, 1'b0}
-                                    || 63 * {5'd0, gain_unit} < {2'd0, gain_goal, 1'b0})
-                                    current <= FAIL;
+                            // Outside the trim range, try once the neighbour band that puts the
+                            // lock voltage on the other half of the curve, then give up
+                            if (gain_low || gain_high) begin
+                                current <= FAIL;
+                                if (!moved_up && !moved_down) begin
+                                    if (gain_low && preset_code > MIDDLE_CODE && band_found != 4'd15) begin
+                                        band_found <= band_found + 4'd1;
+                                        moved_up   <= 1'b1;
+                                        current    <= SCAN;
+                                        scan_step  <= 7'd49;
+                                    end else if (gain_high && preset_code < MIDDLE_CODE && band_found != 4'd0) begin
+                                        band_found <= band_found - 4'd1;
+                                        moved_down <= 1'b1;
+                                        current    <= SCAN;
+                                        scan_step  <= 7'd49;
+                                    end
+                                end
                             end
                         end
                     end
 
-                    PRESET: begin
-                        if (scan_step == 6'd49) begin
-                            scan_step   <= '0;
-                            preset_code <= clamp_code(preset_best
-                                         + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
-                                         + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
-                        end
+                    PRESET:
                         if (timer == '0) begin
                             current <= ACQUIRE;
                             timer   <= LOCK_TIMEOUT;
                         end else
                             timer <= timer - 13'd1;
-                    end
 
                     // Loop closed, modulator running
                     ACQUIRE:

@@ -43,7 +43,7 @@ module kutiq_ctrl (
     logic [11:0] wait_power, wait_start, wait_preset, wait_band;
     logic [4:0]  state;
     logic        cal_fail, locked, lost, lock_armed, run;
-    logic [15:0] count_search, count_low, count_high, count;
+    logic [15:0] count_search, count_mid, count_low, count_high, count;
     logic        count_start, count_long, count_done;
     logic        wide_sync, wrap;
     logic [7:0]  q_sync;
@@ -115,6 +115,7 @@ module kutiq_ctrl (
         .trim            (trim),
         .pre             (pre),
         .count_search    (count_search),
+        .count_mid       (count_mid),
         .count_low       (count_low),
         .count_high      (count_high)
     );
@@ -174,6 +175,7 @@ module kutiq_ctrl (
         .state           (state),
         .cal_fail        (cal_fail),
         .count_search    (count_search),
+        .count_mid       (count_mid),
         .count_low       (count_low),
         .count_high      (count_high)
     );

@@ -36,6 +36,7 @@ module kutiq_regs (
     input  logic [3:0]  trim,
     input  logic [3:0]  pre,
     input  logic [15:0] count_search,
+    input  logic [15:0] count_mid,
     input  logic [15:0] count_low,
     input  logic [15:0] count_high
 );
@@ -142,7 +143,7 @@ module kutiq_regs (
                 WAIT_COUNT: prdata = {4'd0, wait_band, 4'd0, wait_preset};
                 STATUS:     prdata = {12'd0, pre, trim, band, cal_fail, locked, lost_sticky, state};
                 COUNTS:     prdata = {count_high, count_low};
-                SEARCH:     prdata = {16'd0, count_search};
+                SEARCH:     prdata = {count_mid, count_search};
                 default:    prdata = '0;
             endcase
         end

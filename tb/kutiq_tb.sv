@@ -12,8 +12,8 @@ module kutiq_tb;
     localparam logic [7:0] COUNTS     = 8'h18;
     localparam logic [7:0] SEARCH     = 8'h1C;
 
-    localparam int RUN  = 16;
-    localparam int FAIL = 17;
+    localparam int RUN  = 18;
+    localparam int FAIL = 19;
 
     logic        ref_clk = 1'b0;
     logic        rst_n;
@@ -175,7 +175,7 @@ module kutiq_tb;
     endtask
 
     // Expected trim code from a slope in Hz/V: (16 + code) x D / N nearest 46, D in counts of
-    // 256 reference cycles over 0.75 V
+    // 256 reference cycles over 15 preset codes
     function automatic int expected_trim(input real hz_per_volt, input real n);
         real ideal;
         ideal = 46.0 * n / (hz_per_volt * 0.75 * 1.28e-6) - 16.0;
@@ -184,8 +184,8 @@ module kutiq_tb;
 
     // Checks of a normal calibration and lock
     task automatic judge_lock(input real n, input real lock_us);
-        real ppm, ppm_flag, v_lock, chord, v_preset;
-        int  trim_chord, trim_local;
+        real ppm, ppm_flag, v_lock, half_slope, v_preset;
+        int  trim_half, trim_local;
         check("no_loss", !dut.registers.lost_sticky, "no loss of lock since enable");
         check("locked", lock_us > 0.0, $sformatf("lock_us = %0.2f", lock_us));
         check("no_cal_fail", !dut.cal_fail, "");
@@ -200,8 +200,13 @@ module kutiq_tb;
         #2000000;
         frequency_error(n, 2.0, ppm);
         v_lock = plant.vctrl();
-        chord = (plant.frequency(band, 1.20) - plant.frequency(band, 0.45)) / 0.75;
-        trim_chord = expected_trim(chord, n);
+        begin
+            real lower, upper;
+            lower = (plant.frequency(band, 0.85) - plant.frequency(band, 0.45)) / 0.40;
+            upper = (plant.frequency(band, 1.20) - plant.frequency(band, 0.85)) / 0.35;
+            half_slope = lower + (upper - lower) * (pre - 4.0) / 7.5;
+        end
+        trim_half = expected_trim(half_slope, n);
         trim_local = expected_trim(plant.gain(band, v_lock), n);
         $display("figure band = %0d", band);
         $display("figure trim = %0d", trim);
@@ -213,11 +218,11 @@ module kutiq_tb;
         check("vctrl_window", v_lock >= 0.40 && v_lock <= 1.30, $sformatf("%0.3f V", v_lock));
         check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm over 4 to 6 us after the flag", ppm));
         check("held", dut.locked, "flag set at the end of the window");
-        check("trim_chord", trim >= trim_chord - 1 && trim <= trim_chord + 1,
-              $sformatf("code %0d, chord gives %0d", trim, trim_chord));
+        check("trim_fit", int'(trim) >= trim_half - 1 && int'(trim) <= trim_half + 1,
+              $sformatf("code %0d, the plant's three-point slope at the preset gives %0d", trim, trim_half));
         check("preset_prediction", v_preset - v_lock < 0.15 && v_lock - v_preset < 0.15,
               $sformatf("preset %0.2f V, lock %0.3f V", v_preset, v_lock));
-        note("trim_local", trim >= trim_local - 2 && trim <= trim_local + 2,
+        note("trim_local", int'(trim) >= trim_local - 2 && int'(trim) <= trim_local + 2,
              $sformatf("code %0d, local slope at lock gives %0d", trim, trim_local));
     endtask
 
@@ -391,7 +396,7 @@ module kutiq_tb;
                 wait_lock(30.0, lock_us);
                 check("locked", lock_us > 0.0, $sformatf("lock_us = %0.2f", lock_us));
                 check("no_search", gate_openings == 0, $sformatf("%0d counts", gate_openings));
-                check("override_codes", band == 4'(best) && trim == 4'd6,
+                check("override_codes", int'(band) == best && trim == 4'd6,
                       $sformatf("band %0d trim %0d", band, trim));
                 #4000000;
                 frequency_error(n_of(word_of(n)), 2.0, ppm);
