@@ -1,11 +1,10 @@
 // Start-up sequencer and calibration of band, pump trim and preset voltage.
-// After bias, LDO and QVCO start, a binary search on calcnt's 32-cycle count at the middle
-// preset picks the band, and the neighbour whose count lies nearer the target is taken so
-// that Vctrl sits near the middle. Counts over 256 cycles at the low and high presets then
-// at the middle, low and high presets give the band's reach and a quadratic fit of its curve.
-// We move one band if the target lies outside the reach, predict the lock voltage by linear
-// interpolation within the half of the curve that holds the target, and pick the trim code from
-// the fitted slope there. The loop is released from that preset and watched for lock.
+// A binary search on calcnt's 32-cycle count at the middle preset picks the band, and of it
+// and its upper neighbour we keep the one whose count lies nearer the target. Counts over
+// 256 cycles at the middle, low and high presets then give the band's reach and a quadratic
+// fit of its curve, from which we move one band if needed, place the lock voltage by linear
+// interpolation in the half that holds the target, and pick the trim code from the fitted
+// slope there. The loop is released from that preset and watched for lock.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -127,27 +126,25 @@ module kutiq_cal (
     assign upper_rise        = count_high - count_mid;
 
     // The chord of each half is the fitted slope at its centre (codes 4 and 11.5), and the slope
-    // is linear in between: 56 D = 105 lower + (120 upper - 105 lower) (2 code - 8) / 15
+    // is linear in between: 56 D = 105 lower + (120 upper - 105 lower) (2 code - 8) / 15.
+    // It takes three registered steps of the scan, to keep each one short.
     logic signed [17:0] lower_term, upper_term;
     logic signed [22:0] bend;
-    logic signed [31:0] bend_fifteenth;
+    logic signed [19:0] bend_fifteenth;
     logic signed [23:0] fitted_slope;
-    assign lower_term     = 18'(lower_rise[8:0] * LOWER_FACTOR);
-    assign upper_term     = 18'(upper_rise[8:0] * UPPER_FACTOR);
-    assign bend           = 23'(upper_term - lower_term) * 23'($signed({2'b0, preset_code, 1'b0}) - 23'sd8);
-    // Division by 15 as 273 / 4096
-    assign bend_fifteenth = (32'(bend) * 32'sd273) >>> 12;
-    assign fitted_slope   = 24'(lower_term) + 24'(bend_fifteenth);
+    assign lower_term   = 18'(lower_rise[8:0] * LOWER_FACTOR);
+    assign upper_term   = 18'(upper_rise[8:0] * UPPER_FACTOR);
+    assign fitted_slope = 24'(lower_term) + 24'(bend_fifteenth);
 
-    // Trim range: the best code must lie within half a step of 0 to 15
+    // The best trim code must lie within half a step of 0 to 15
     logic gain_low, gain_high;
     assign gain_high = 39'd31 * {7'd0, gain_unit} > {4'd0, gain_goal, 1'b0};
     assign gain_low  = 39'd63 * {7'd0, gain_unit} < {4'd0, gain_goal, 1'b0};
 
     // One multiplier serves the gain goal (N x mean count) and then the gain unit (slope x factor)
-    assign multiply_start = scan_step == 7'd0 || scan_step == 7'd51;
-    assign multiply_a     = scan_step < 7'd51 ? target_sixteenths : local_slope;
-    assign multiply_b     = scan_step < 7'd51 ? mean_count : factor;
+    assign multiply_start = scan_step == 7'd0 || scan_step == 7'd53;
+    assign multiply_a     = scan_step < 7'd53 ? target_sixteenths : local_slope;
+    assign multiply_b     = scan_step < 7'd53 ? mean_count : factor;
 
     kutiq_multiply multiplier (
         .clk     (clk),
@@ -190,6 +187,8 @@ module kutiq_cal (
             moved_down        <= 1'b0;
             upper_fit         <= 1'b0;
             local_slope       <= '0;
+            bend              <= '0;
+            bend_fifteenth    <= '0;
             preset_error      <= '0;
             preset_best_error <= '0;
             preset_index      <= '0;
@@ -219,12 +218,12 @@ module kutiq_cal (
                         else
                             timer <= timer - 13'd1;
 
-                    // QVCO starts at the middle band and preset, then the preset settles
+                    // QVCO start-up and the first preset settle at the same time
                     START: begin
                         if (!started) begin
                             started     <= 1'b1;
                             cal_fail    <= 1'b0;
-                            timer       <= {1'b0, wait_start} + {1'b0, wait_preset};
+                            timer       <= {1'b0, wait_start > wait_preset ? wait_start : wait_preset};
                             band_trial  <= manual ? band_override : MIDDLE_CODE;
                             trim_code   <= manual ? trim_override : MIDDLE_CODE;
                             preset_code <= manual ? preset_override : MIDDLE_CODE;
@@ -417,6 +416,11 @@ module kutiq_cal (
                                          + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
                                          + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
                         end else if (scan_step == 7'd50) begin
+                            bend <= 23'(upper_term - lower_term) * 23'($signed({2'b0, preset_code, 1'b0}) - 23'sd8);
+                        end else if (scan_step == 7'd51) begin
+                            // division by 15 as 273 / 4096
+                            bend_fifteenth <= 20'((32'(bend) * 32'sd273) >>> 12);
+                        end else if (scan_step == 7'd52) begin
                             // A curve that does not rise in both halves leaves the slope at zero,
                             // which fails the range check below
                             if (count_mid > count_low && count_high > count_mid && lower_rise <= 16'd511
@@ -424,9 +428,9 @@ module kutiq_cal (
                                 local_slope <= fitted_slope > 24'sd65535 ? 16'hFFFF : fitted_slope[15:0];
                             else
                                 local_slope <= '0;
-                        end else if (scan_step < 7'd70) begin
+                        end else if (scan_step < 7'd72) begin
                             gain_unit <= product;
-                        end else if (scan_step == 7'd70) begin
+                        end else if (scan_step == 7'd72) begin
                             gain_error      <= $signed({2'd0, gain_unit, 4'd0}) - $signed({4'd0, gain_goal});
                             gain_best_error <= {1'b0, {37{1'b1}}};
                             trim_index      <= '0;

@@ -248,201 +248,201 @@ module kutiq_tb;
         rst_n = 1'b1;
         repeat (5) @(posedge ref_clk);
 
-            // Both ends of the range and the middle at each corner
-            if (case_name == "tt_low" || case_name == "ss_low" || case_name == "ff_low") begin
-                start_word({15'd0, 1'b0, 16'd26215}, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n_of({15'd0, 1'b0, 16'd26215}), lock_us);
-            end
-            else if (case_name == "tt_high" || case_name == "ss_high" || case_name == "ff_high") begin
-                start_word({15'd0, 1'b1, 16'd39321}, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n_of({15'd0, 1'b1, 16'd39321}), lock_us);
-            end
-            else if (case_name == "tt_middle" || case_name == "ss_middle" || case_name == "ff_middle") begin
-                n = 24.0;
-                start(n, 4'b0101);
-                wait_lock(30.0, lock_us);
-                judge_lock(n_of(word_of(n)), lock_us);
-            end
+        // Both ends of the range and the middle at each corner
+        if (case_name == "tt_low" || case_name == "ss_low" || case_name == "ff_low") begin
+            start_word({15'd0, 1'b0, 16'd26215}, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n_of({15'd0, 1'b0, 16'd26215}), lock_us);
+        end
+        else if (case_name == "tt_high" || case_name == "ss_high" || case_name == "ff_high") begin
+            start_word({15'd0, 1'b1, 16'd39321}, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n_of({15'd0, 1'b1, 16'd39321}), lock_us);
+        end
+        else if (case_name == "tt_middle" || case_name == "ss_middle" || case_name == "ff_middle") begin
+            n = 24.0;
+            start(n, 4'b0101);
+            wait_lock(30.0, lock_us);
+            judge_lock(n_of(word_of(n)), lock_us);
+        end
 
-            // Band edges: a target past the high preset of one band, and one near the
-            // low end of the window
-            else if (case_name == "tt_edge_high") begin
-                n = n_of(word_of(n_at(8, 1.25)));
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n, lock_us);
-            end
-            else if (case_name == "ss_edge_low") begin
-                n = n_of(word_of(n_at(9, 0.42)));
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n, lock_us);
-            end
-            else if (case_name == "ff_edge_between") begin
-                n = n_of(word_of((n_at(7, 0.85) + n_at(8, 0.85)) / 2.0));
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n, lock_us);
-            end
+        // Band edges: a target past the high preset of one band, and one near the
+        // low end of the window
+        else if (case_name == "tt_edge_high") begin
+            n = n_of(word_of(n_at(8, 1.25)));
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n, lock_us);
+        end
+        else if (case_name == "ss_edge_low") begin
+            n = n_of(word_of(n_at(9, 0.42)));
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n, lock_us);
+        end
+        else if (case_name == "ff_edge_between") begin
+            n = n_of(word_of((n_at(7, 0.85) + n_at(8, 0.85)) / 2.0));
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n, lock_us);
+        end
 
-            // Every band 7% low, so 2.46 GHz lies above the reach of band 15
-            else if (case_name == "tt_reach_fail") begin
-                plant.frequency_scale = 0.93;
-                start_word({15'd0, 1'b1, 16'd39321}, 4'b0001);
-                wait_lock(30.0, lock_us);
-                check("cal_fail", dut.cal_fail === 1'b1, "target above band 15");
-                check("not_locked", !dut.locked, "");
-                check("open_at_preset", pre_en && dut.sequencer.current == FAIL, "");
-                check("band_15", band == 4'd15, $sformatf("band %0d", band));
-            end
+        // Every band 7% low, so 2.46 GHz lies above the reach of band 15
+        else if (case_name == "tt_reach_fail") begin
+            plant.frequency_scale = 0.93;
+            start_word({15'd0, 1'b1, 16'd39321}, 4'b0001);
+            wait_lock(30.0, lock_us);
+            check("cal_fail", dut.cal_fail === 1'b1, "target above band 15");
+            check("not_locked", !dut.locked, "");
+            check("open_at_preset", pre_en && dut.sequencer.current == FAIL, "");
+            check("band_15", band == 4'd15, $sformatf("band %0d", band));
+        end
 
-            // Kvco 2.2 times the fitted one, beyond code 0
-            else if (case_name == "tt_kvco_fail") begin
-                plant.kvco_scale = 2.2;
-                n = 24.0;
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                check("cal_fail", dut.cal_fail === 1'b1, "Kvco count beyond the trim range");
-                check("not_locked", !dut.locked, "");
-                check("open_at_preset", pre_en && dut.sequencer.current == FAIL, "");
-            end
+        // Kvco 2.2 times the fitted one, beyond code 0
+        else if (case_name == "tt_kvco_fail") begin
+            plant.kvco_scale = 2.2;
+            n = 24.0;
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            check("cal_fail", dut.cal_fail === 1'b1, "Kvco count beyond the trim range");
+            check("not_locked", !dut.locked, "");
+            check("open_at_preset", pre_en && dut.sequencer.current == FAIL, "");
+        end
 
-            // Phase step of 8 oscillator cycles in lock, with and without auto_relock
-            else if (case_name == "tt_relock") begin
-                n = 24.2;
-                start(n, 4'b1001);
-                wait_lock(30.0, lock_us);
-                check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
-                #2000000;
-                gate_openings = 0;
-                plant.frequency_scale = 1.02;
-                wait (dut.registers.lost_sticky === 1'b1 || $realtime * 1.0e-12 > enable_time + 40.0e-6);
-                check("lost", dut.registers.lost_sticky === 1'b1, "sticky loss after a 2% step of the oscillator");
-                apb_read(STATUS, data, error);
-                check("status_lost", data[5] === 1'b1, $sformatf("status %08h", data));
-                enable_time = $realtime * 1.0e-12;
-                write_ok(STATUS, 32'h20);
-                apb_read(STATUS, data, error);
-                check("lost_cleared", data[5] === 1'b0, $sformatf("status %08h", data));
-                wait_lock(30.0, lock_us);
-                check("recalibrated", gate_openings >= 6, $sformatf("%0d counts", gate_openings));
-                judge_lock(n_of(word_of(n)), lock_us);
-            end
+        // Phase step of 8 oscillator cycles in lock, with and without auto_relock
+        else if (case_name == "tt_relock") begin
+            n = 24.2;
+            start(n, 4'b1001);
+            wait_lock(30.0, lock_us);
+            check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
+            #2000000;
+            gate_openings = 0;
+            plant.frequency_scale = 1.02;
+            wait (dut.registers.lost_sticky === 1'b1 || $realtime * 1.0e-12 > enable_time + 40.0e-6);
+            check("lost", dut.registers.lost_sticky === 1'b1, "sticky loss after a 2% step of the oscillator");
+            apb_read(STATUS, data, error);
+            check("status_lost", data[5] === 1'b1, $sformatf("status %08h", data));
+            enable_time = $realtime * 1.0e-12;
+            write_ok(STATUS, 32'h20);
+            apb_read(STATUS, data, error);
+            check("lost_cleared", data[5] === 1'b0, $sformatf("status %08h", data));
+            wait_lock(30.0, lock_us);
+            check("recalibrated", gate_openings >= 6, $sformatf("%0d counts", gate_openings));
+            judge_lock(n_of(word_of(n)), lock_us);
+        end
 
-            else if (case_name == "tt_hold") begin
-                n = 23.8;
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
-                #2000000;
-                gate_openings = 0;
-                repeat (8) begin
-                    @(posedge ref_clk);
-                    plant.kick(-1.0);
+        else if (case_name == "tt_hold") begin
+            n = 23.8;
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
+            #2000000;
+            gate_openings = 0;
+            repeat (8) begin
+                @(posedge ref_clk);
+                plant.kick(-1.0);
+            end
+            repeat (40) @(posedge ref_clk);
+            check("lost", dut.registers.lost_sticky === 1'b1, "sticky loss after the step");
+            check("unlocked", !dut.locked, "");
+            enable_time = $realtime * 1.0e-12;
+            wait_lock(15.0, lock_us);
+            check("relocked", lock_us > 0.0, $sformatf("%0.2f us after the step", lock_us));
+            check("no_recalibration", gate_openings == 0 && dut.sequencer.current == RUN,
+                  $sformatf("%0d counts", gate_openings));
+        end
+
+        // Reset in the middle of the band search, then a clean calibration
+        else if (case_name == "tt_reset") begin
+            n = 24.37;
+            start(n, 4'b0001);
+            wait (dut.sequencer.current == 4);
+            repeat (20) @(posedge ref_clk);
+            rst_n = 1'b0;
+            repeat (3) @(posedge ref_clk);
+            check("reset_outputs", {en, buf_en, pre_en, pump_en, gate, clr} === 6'b0
+                  && band === 4'd8 && trim === 4'd8 && pre === 4'd8,
+                  $sformatf("en %b buf %b pre_en %b pump %b gate %b clr %b", en, buf_en, pre_en, pump_en, gate, clr));
+            rst_n = 1'b1;
+            repeat (3) @(posedge ref_clk);
+            apb_read(CONTROL, data, error);
+            check("reset_registers", data === 32'd0, $sformatf("control %08h", data));
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            judge_lock(n_of(word_of(n)), lock_us);
+        end
+
+        // Manual mode from override codes, no search
+        else if (case_name == "tt_manual") begin
+            int code, best;
+            real error_now, best_error, v;
+            n = 24.37;
+            best = 0;
+            best_error = 1.0e12;
+            for (code = 0; code < 16; code++) begin
+                error_now = plant.frequency(code, 0.85) - n * 100.0e6;
+                error_now = error_now < 0.0 ? -error_now : error_now;
+                if (error_now < best_error) begin
+                    best_error = error_now;
+                    best = code;
                 end
-                repeat (40) @(posedge ref_clk);
-                check("lost", dut.registers.lost_sticky === 1'b1, "sticky loss after the step");
-                check("unlocked", !dut.locked, "");
-                enable_time = $realtime * 1.0e-12;
-                wait_lock(15.0, lock_us);
-                check("relocked", lock_us > 0.0, $sformatf("%0.2f us after the step", lock_us));
-                check("no_recalibration", gate_openings == 0 && dut.sequencer.current == RUN,
-                      $sformatf("%0d counts", gate_openings));
             end
+            v = 0.45;
+            while (v < 1.2 && plant.frequency(best, v) < n * 100.0e6)
+                v = v + 0.05;
+            write_ok(OVERRIDE, {20'd0, 4'(int'((v - 0.45) / 0.05 + 0.5)), 4'd6, 4'(best)});
+            gate_openings = 0;
+            start(n, 4'b0011);
+            wait_lock(30.0, lock_us);
+            check("locked", lock_us > 0.0, $sformatf("lock_us = %0.2f", lock_us));
+            check("no_search", gate_openings == 0, $sformatf("%0d counts", gate_openings));
+            check("override_codes", int'(band) == best && trim == 4'd6,
+                  $sformatf("band %0d trim %0d", band, trim));
+            #4000000;
+            frequency_error(n_of(word_of(n)), 2.0, ppm);
+            check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm over 4 to 6 us after the flag", ppm));
+            $display("figure lock_us = %0.2f", lock_us);
+        end
 
-            // Reset in the middle of the band search, then a clean calibration
-            else if (case_name == "tt_reset") begin
-                n = 24.37;
-                start(n, 4'b0001);
-                wait (dut.sequencer.current == 4);
-                repeat (20) @(posedge ref_clk);
-                rst_n = 1'b0;
-                repeat (3) @(posedge ref_clk);
-                check("reset_outputs", {en, buf_en, pre_en, pump_en, gate, clr} === 6'b0
-                      && band === 4'd8 && trim === 4'd8 && pre === 4'd8,
-                      $sformatf("en %b buf %b pre_en %b pump %b gate %b clr %b", en, buf_en, pre_en, pump_en, gate, clr));
-                rst_n = 1'b1;
-                repeat (3) @(posedge ref_clk);
-                apb_read(CONTROL, data, error);
-                check("reset_registers", data === 32'd0, $sformatf("control %08h", data));
-                start(n, 4'b0001);
-                wait_lock(30.0, lock_us);
-                judge_lock(n_of(word_of(n)), lock_us);
-            end
+        // Out-of-range and illegal register writes
+        else if (case_name == "registers") begin
+            write_ok(FREQUENCY, word_of(24.0));
+            apb_write(FREQUENCY, {15'd0, 1'b0, 16'd26214}, error);
+            check("n_below_range", error === 1'b1, "23.39999 refused");
+            apb_write(FREQUENCY, {15'd0, 1'b1, 16'd39322}, error);
+            check("n_above_range", error === 1'b1, "24.60001 refused");
+            apb_read(FREQUENCY, data, error);
+            check("n_kept", data === word_of(24.0) && !error, $sformatf("%08h", data));
+            apb_write(FREQUENCY, {15'd0, 1'b0, 16'd26215}, error);
+            apb_read(FREQUENCY, data, error);
+            check("n_low_end", data === {15'd0, 1'b0, 16'd26215}, $sformatf("%08h", data));
+            write_ok(WAIT_START, {4'd0, 12'd0, 4'd0, 12'd10});
+            apb_read(WAIT_START, data, error);
+            check("wait_clamped", data === {4'd0, 12'd10, 4'd0, 12'd200}, $sformatf("%08h", data));
+            write_ok(WAIT_COUNT, {4'hF, 12'd2, 4'hF, 12'd20});
+            apb_read(WAIT_COUNT, data, error);
+            check("preset_wait_clamped", data === {4'd0, 12'd4, 4'd0, 12'd50}, $sformatf("%08h", data));
+            write_ok(WAIT_COUNT, {4'd0, 12'd300, 4'd0, 12'd400});
+            apb_read(WAIT_COUNT, data, error);
+            check("wait_written", data === {4'd0, 12'd300, 4'd0, 12'd400}, $sformatf("%08h", data));
+            apb_write(8'h40, 32'hFFFF_FFFF, error);
+            check("unmapped_write", error === 1'b1, "");
+            apb_read(8'h42, data, error);
+            check("unaligned_read", error === 1'b1 && data === 32'd0, "");
+            apb_write(COUNTS, 32'h1234_5678, error);
+            check("count_read_only", error === 1'b1, "");
+            apb_write(CONTROL, 32'hFFFF_FFF0, error);
+            apb_read(CONTROL, data, error);
+            check("control_reserved", data === 32'd0 && !dut.en, $sformatf("%08h", data));
+            apb_write(OVERRIDE, 32'hFFFF_F5A3, error);
+            apb_read(OVERRIDE, data, error);
+            check("override_fields", data === 32'h0000_05A3, $sformatf("%08h", data));
+        end
 
-            // Manual mode from override codes, no search
-            else if (case_name == "tt_manual") begin
-                int code, best;
-                real error_now, best_error, v;
-                n = 24.37;
-                best = 0;
-                best_error = 1.0e12;
-                for (code = 0; code < 16; code++) begin
-                    error_now = plant.frequency(code, 0.85) - n * 100.0e6;
-                    error_now = error_now < 0.0 ? -error_now : error_now;
-                    if (error_now < best_error) begin
-                        best_error = error_now;
-                        best = code;
-                    end
-                end
-                v = 0.45;
-                while (v < 1.2 && plant.frequency(best, v) < n * 100.0e6)
-                    v = v + 0.05;
-                write_ok(OVERRIDE, {20'd0, 4'(int'((v - 0.45) / 0.05 + 0.5)), 4'd6, 4'(best)});
-                gate_openings = 0;
-                start(n, 4'b0011);
-                wait_lock(30.0, lock_us);
-                check("locked", lock_us > 0.0, $sformatf("lock_us = %0.2f", lock_us));
-                check("no_search", gate_openings == 0, $sformatf("%0d counts", gate_openings));
-                check("override_codes", int'(band) == best && trim == 4'd6,
-                      $sformatf("band %0d trim %0d", band, trim));
-                #4000000;
-                frequency_error(n_of(word_of(n)), 2.0, ppm);
-                check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm over 4 to 6 us after the flag", ppm));
-                $display("figure lock_us = %0.2f", lock_us);
-            end
-
-            // Out-of-range and illegal register writes
-            else if (case_name == "registers") begin
-                write_ok(FREQUENCY, word_of(24.0));
-                apb_write(FREQUENCY, {15'd0, 1'b0, 16'd26214}, error);
-                check("n_below_range", error === 1'b1, "23.39999 refused");
-                apb_write(FREQUENCY, {15'd0, 1'b1, 16'd39322}, error);
-                check("n_above_range", error === 1'b1, "24.60001 refused");
-                apb_read(FREQUENCY, data, error);
-                check("n_kept", data === word_of(24.0) && !error, $sformatf("%08h", data));
-                apb_write(FREQUENCY, {15'd0, 1'b0, 16'd26215}, error);
-                apb_read(FREQUENCY, data, error);
-                check("n_low_end", data === {15'd0, 1'b0, 16'd26215}, $sformatf("%08h", data));
-                write_ok(WAIT_START, {4'd0, 12'd0, 4'd0, 12'd10});
-                apb_read(WAIT_START, data, error);
-                check("wait_clamped", data === {4'd0, 12'd10, 4'd0, 12'd200}, $sformatf("%08h", data));
-                write_ok(WAIT_COUNT, {4'hF, 12'd2, 4'hF, 12'd20});
-                apb_read(WAIT_COUNT, data, error);
-                check("preset_wait_clamped", data === {4'd0, 12'd4, 4'd0, 12'd50}, $sformatf("%08h", data));
-                write_ok(WAIT_COUNT, {4'd0, 12'd300, 4'd0, 12'd400});
-                apb_read(WAIT_COUNT, data, error);
-                check("wait_written", data === {4'd0, 12'd300, 4'd0, 12'd400}, $sformatf("%08h", data));
-                apb_write(8'h40, 32'hFFFF_FFFF, error);
-                check("unmapped_write", error === 1'b1, "");
-                apb_read(8'h42, data, error);
-                check("unaligned_read", error === 1'b1 && data === 32'd0, "");
-                apb_write(COUNTS, 32'h1234_5678, error);
-                check("count_read_only", error === 1'b1, "");
-                apb_write(CONTROL, 32'hFFFF_FFF0, error);
-                apb_read(CONTROL, data, error);
-                check("control_reserved", data === 32'd0 && !dut.en, $sformatf("%08h", data));
-                apb_write(OVERRIDE, 32'hFFFF_F5A3, error);
-                apb_read(OVERRIDE, data, error);
-                check("override_fields", data === 32'h0000_05A3, $sformatf("%08h", data));
-            end
-
-            else begin
-                $display("unknown case %s", case_name);
-                failures++;
-            end
+        else begin
+            $display("unknown case %s", case_name);
+            failures++;
+        end
 
         check("monitors", monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
         check("divider_clock", shortest_div > 1.0 / 112.0e6,
