@@ -22,18 +22,20 @@ proc figure {text name} {
     return $value
 }
 
-# Synthesis; a latch is a failure, any other error stops the bench
+# Synthesis, where a latch counts as a failure and any other error stops the bench
 set synth [file join $work synth]
+file delete -force $synth
 file mkdir $synth
 set ::env(SYNTH_DIR) $synth
 set ::env(TMPDIR) /tmp
 set status [catch {exec yosys -q -l [file join $synth yosys.log] -c benches/logic_synth.tcl >@ stdout 2>@ stderr} message]
-set latches [llength [split [string trim [read [set channel [open [file join $synth latches.txt]]]]] \n]]
-close $channel
-if {[string trim [read [set channel [open [file join $synth latches.txt]]]]] eq ""} {
-    set latches 0
+if {![file exists [file join $synth latches.txt]]} {
+    stop "synthesis stopped before its latch check: $message"
 }
+set channel [open [file join $synth latches.txt]]
+set listed [string trim [read $channel]]
 close $channel
+set latches [expr {$listed eq "" ? 0 : [llength [split $listed \n]]}]
 if {$status && $latches == 0} {
     stop "synthesis failed: $message"
 }

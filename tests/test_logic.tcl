@@ -61,5 +61,31 @@ test logic-reset-2 {reset test sees an unreset register} -body {
     expr {[figure $output reset_unknown] > 0}
 } -result 1
 
+# The synthesis script run on a one-file rtl/ of its own
+proc synthesise {source} {
+    global root scratch
+    set folder [file join $scratch synth_[file rootname [file tail $source]]]
+    file mkdir [file join $folder rtl] [file join $folder out]
+    file copy -force $source [file join $folder rtl kutiq_ctrl.sv]
+    set ::env(SYNTH_DIR) [file join $folder out]
+    set ::env(TMPDIR) /tmp
+    set here [pwd]
+    cd $folder
+    set status [catch {exec yosys -q -c [file join $root benches logic_synth.tcl] 2>@1} output]
+    cd $here
+    set channel [open [file join $folder out latches.txt]]
+    set latches [string trim [read $channel]]
+    close $channel
+    return [list $status [expr {$latches ne ""}] [file exists [file join $folder out stat.txt]]]
+}
+
+test logic-synth-1 {a latch stops synthesis and is listed} -body {
+    synthesise [file join $root tests cases latch_ctrl.sv]
+} -result {1 1 0}
+
+test logic-synth-2 {a design with no latch is mapped} -body {
+    synthesise [file join $root tests cases plain_ctrl.sv]
+} -result {0 0 1}
+
 file delete -force $scratch
 cleanupTests
