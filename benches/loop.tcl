@@ -11,8 +11,10 @@ set target [expr {$ratio * $reference}]
 set trim 8
 set settleStop 9e-6
 set settleWindow 2e-6
-set warmup 15e-9
+set release 200e-9
+set warmup 35e-9
 set cycles 10
+set phaseStep 300e-12
 set signThreshold 100e-12
 
 # Preset band and its curve on transistors
@@ -22,148 +24,14 @@ foreach {vctrl frequency} $curve {
     bench::note [format "band %d, %.2f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
 }
 
-# Whole synthesizer on transistors; the reference follows the divider until it is armed
-proc transistor_deck {name vctrl arm stop} {
-    global folder band trim integer fraction
-    return [join [list \
-        [plant::top_header "Kutiq loop bench, transistors, $name"] \
-        "* sequencer stand-ins; the modulator runs from the start, and the reference is armed at arm" \
-        [plant::sequence 2e-9 0 $arm] \
-        [plant::logic $fraction $integer $band $trim cycles] \
-        [plant::top] \
-        ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
-        "* the bridges alone would cut trtol to 1" \
-        ".options xtrtol=7" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 8p $stop" \
-        "wrdata $name.txt v(xkutiq.ip,xkutiq.in) v(div) v(ref) v(xkutiq.vcp) v(p0) v(p1) v(p2) v(p3) i(vdd)" \
-        ".endc" \
-        ".end"] \n]
-}
-
 proc edges_of {table name} {
     global vdd
     return [measure::crossings [measure::column $table time] [measure::column $table $name] [expr {$vdd / 2.0}] rise]
 }
 
-# Modulus the divider uses for the division that starts at a div edge
-proc modulus_at {table time {suffix ""}} {
-    global vdd
-    set times [measure::column $table time]
-    set value 16
-    foreach bit {p0 p1 p2 p3} weight {1 2 4 8} {
-        if {[measure::value_at $times [measure::column $table v($bit$suffix)] [expr {$time - 100e-12}]] > $vdd / 2.0} {
-            incr value $weight
-        }
-    }
-    return $value
-}
-
-# Ten reference cycles on transistors, started in lock with the reference just ahead of the divider
-set stop [expr {$warmup + 15e-9 + ($cycles + 0.5) * 10e-9}]
-bench::run cycles [transistor_deck cycles $lockVolts $warmup $stop]
-set table [measure::read_table [file join $folder cycles.txt]]
-set times [measure::column $table time]
-set divEdges [edges_of $table v(div)]
-set refEdges [edges_of $table v(ref)]
-set vcoEdges [measure::crossings $times [measure::column $table v(xkutiq.ip,xkutiq.in)] 0.0 rise]
-set vcp [measure::column $table v(xkutiq.vcp)]
-
-# The reference follows the divider until the first div edge after arming, then runs free
-set armed [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $warmup]+1]
-if {$armed eq ""} {
-    error "loop: no div edge after the reference was armed"
-}
-set refEdges [lrange $refEdges [lsearch -real -sorted -bisect $refEdges [expr {$armed + 1e-9}]]+1 end]
-if {[llength $refEdges] < $cycles} {
-    error "loop: the reference gave [llength $refEdges] free-running edges, fewer than $cycles"
-}
-
-# Oscillator and divider over the warm-up, for the fitted settling run
-set before [lrange $vcoEdges 0 [lsearch -real -sorted -bisect $vcoEdges $armed]]
-set before [lrange $before [lsearch -real -sorted -bisect $before [expr {$warmup - 10e-9}]] end]
-set openFrequency [measure::frequency $before]
-bench::figure cycles_warmup_ppm [measure::ppm $openFrequency $target] %.1f
-set period [expr {1.0 / $openFrequency}]
-set delays {}
-foreach edge $divEdges {
-    set index [lsearch -real -sorted -bisect $vcoEdges $edge]
-    if {$edge > $warmup - 10e-9 && $edge <= $armed && $index >= 0} {
-        lappend delays [expr {fmod($edge - [lindex $vcoEdges $index], $period)}]
-    }
-}
-set dividerDelay [measure::mean $delays]
-bench::note [format "divider delay %.1f ps after a tank edge, modulo one period" [expr {$dividerDelay * 1e12}]]
-
-# Each cycle's count against the modulus the modulator asked for, and the pump's charge on vcp
-set cycleRows {}
-foreach ref $refEdges {
-    set index [lsearch -real -sorted -bisect $divEdges [expr {$ref + 5e-9}]]
-    if {$index < 0 || $index + 1 >= [llength $divEdges]} {
-        continue
-    }
-    set div [lindex $divEdges $index]
-    if {abs($div - $ref) > 5e-9} {
-        continue
-    }
-    set next [lindex $divEdges $index+1]
-    set counted [lindex [measure::cycle_counts $vcoEdges [list $div $next]] 0]
-    set earlier [measure::value_at $times $vcp [expr {min($div, $ref) - 200e-12}]]
-    set later [measure::value_at $times $vcp [expr {max($div, $ref) + 600e-12}]]
-    lappend cycleRows [list $counted [modulus_at $table $div] [expr {$div - $ref}] [expr {$later - $earlier}]]
-    if {[llength $cycleRows] == $cycles} {
-        break
-    }
-}
-
-# The pump corrects toward its lock point, the phase error at which its charge is zero,
-# which its own switch charge moves away from zero, so each sign is judged against that point
-set phases [lmap row $cycleRows {lindex $row 2}]
-set charges [lmap row $cycleRows {lindex $row 3}]
-set gain [measure::slope $phases $charges]
-set lockPoint [measure::zero_of_fit $phases $charges]
-bench::figure cycles_gain_mv_per_ns [expr {$gain * 1e3 * 1e-9}] %.2f
-bench::figure cycles_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
-
-# A sign is judged only where the fitted correction stands clear of twice the scatter about
-# the fit, because vcp also carries the switches' charge, which varies from edge to edge
-set residuals [lmap phase $phases charge $charges {expr {$charge - $gain * ($phase - $lockPoint)}}]
-set scatter [expr {sqrt([measure::mean [lmap residual $residuals {expr {$residual ** 2}}]])}]
-if {$gain > 0} {
-    set signThreshold [expr {max($signThreshold, 2.0 * $scatter / $gain)}]
-}
-bench::figure cycles_sign_threshold_ps [expr {$signThreshold * 1e12}] %.1f
-set errors 0
-set checked 0
-set signs 0
-foreach row $cycleRows {
-    lassign $row counted asked phase correction
-    set wrong [expr {$counted != $asked}]
-    set offset [expr {$phase - $lockPoint}]
-    if {abs($offset) >= $signThreshold} {
-        incr signs
-        if {($offset > 0) != ($correction > 0) || $gain <= 0} {
-            set wrong 1
-        }
-    }
-    incr errors $wrong
-    incr checked
-    bench::note [format "cycle %d: count %d of %d, phase %+.1f ps, vcp %+.2f mV%s" $checked $counted $asked [expr {$phase * 1e12}] [expr {$correction * 1e3}] [expr {$wrong ? ", wrong" : ""}]]
-}
-bench::figure cycles_errors $errors %d
-bench::figure cycles_checked $checked %d
-bench::figure cycles_signs_checked $signs %d
-
-# Power of the analog blocks over the checked cycles
-set supply [lmap current [measure::column $table i(vdd)] {expr {-$current}}]
-set mean [measure::average $times $supply [lindex $refEdges 0] [lindex $times end]]
-bench::figure power_mw [expr {$mean * $vdd * 1e3}] %.3f
-
 # Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
-proc settle_deck {curve refStart release} {
-    global folder band trim integer fraction dividerDelay settleStop
+proc settle_deck {curve refStart} {
+    global folder band trim integer fraction settleStop release
     return [join [list \
         [bench::preamble "Kutiq loop bench, settling run"] \
         [plant::kit_cells $folder] \
@@ -172,7 +40,9 @@ proc settle_deck {curve refStart release} {
         "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
         [plant::sequence $release $release] \
         [plant::logic $fraction $integer $band $trim settle] \
-        [plant::fitted_loop $curve $dividerDelay] \
+        "* the divider's delay only moves the oscillator's phase, which the loop takes up, so it" \
+        "* is left out here; the ten cycles measure it" \
+        [plant::fitted_loop $curve 0] \
         "* the preset holds the filter from the start; this only gives the operating point" \
         ".ic v(vctrl)=0.85 v(vcp)=0.85 v(c1)=0.85" \
         "* trtol stays at the 1 that XSPICE sets: at 7 the long run rejected steps that Icarus had" \
@@ -188,7 +58,6 @@ proc settle_deck {curve refStart release} {
 
 # The preset holds Vctrl at 0.85 V, where the divider's edges can be foretold; the reference
 # is placed 2 ns ahead of the first div edge after release, on top of the preset's frequency error
-set release 200e-9
 if {[lindex $curve end] * $settleStop > 32000} {
     error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
 }
@@ -196,7 +65,7 @@ set presetFrequency [lindex $curve [expr {[lsearch -real $curve 0.85] + 1}]]
 set presetPeriod [expr {24.0 / $presetFrequency}]
 set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
 set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
-bench::run settle [settle_deck $curve $settleRefStart $release]
+bench::run settle [settle_deck $curve $settleRefStart]
 set table [measure::read_table [file join $folder settle.txt]]
 set divEdges [edges_of $table v(div)]
 set refEdges [edges_of $table v(ref)]
@@ -220,3 +89,144 @@ bench::figure settle_previous_ppm $previousPpm %+.3f
 bench::figure settle_previous_phase_pp_ps [expr {$previousWander * 1e12}] %.3f
 bench::figure settle_lock_ppm [expr {abs($lastPpm)}] %.3f
 bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f
+
+# The pump's lock point: the mean div-to-reference lag over the last window
+set windowDiv [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {$settleStop - $settleWindow}]]+1 end]
+set lockPoint [measure::mean [measure::edge_offsets $windowDiv $refEdges 5e-9]]
+bench::figure settle_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
+
+# Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
+# reference that keeps the pump at its lock point, then steps it early and late once armed
+proc transistor_deck {name vctrl arm stop image} {
+    global band trim integer fraction
+    return [join [list \
+        [plant::top_header "Kutiq loop bench, transistors, $name"] \
+        "* sequencer stand-ins; the modulator runs from the start, and the reference is armed at arm" \
+        [plant::sequence 2e-9 0 $arm] \
+        [plant::logic $fraction $integer $band $trim $image] \
+        [plant::top] \
+        ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
+        "* the bridges alone would cut trtol to 1" \
+        ".options xtrtol=7" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 8p $stop" \
+        "wrdata $name.txt v(xkutiq.ip,xkutiq.in) v(div) v(ref) v(xkutiq.vcp) v(p0) v(p1) v(p2) v(p3) i(vdd)" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Modulus the divider uses for the division that starts at a div edge
+proc modulus_at {table time} {
+    global vdd
+    set times [measure::column $table time]
+    set value 16
+    foreach bit {p0 p1 p2 p3} weight {1 2 4 8} {
+        if {[measure::value_at $times [measure::column $table v($bit)] [expr {$time - 100e-12}]] > $vdd / 2.0} {
+            incr value $weight
+        }
+    }
+    return $value
+}
+
+# The aligner's image is built here, because its lead comes from this corner's lock point.
+# The reference reaches the detector about 400 ps after the image's edge (the cosimulation's
+# 300 ps and the bridge and buffer), so the lead is given that much more.
+set image [file join $folder cycles_logic.vvp]
+set sources [lmap path {rtl/mash11.sv tb/mash11_cosim.sv benches/behavioural/reference_aligner.v benches/behavioural/cycles_logic.v} {
+    file join $bench::root $path
+}]
+exec iverilog -g2012 -Wall -s cycles_logic \
+    -Pcycles_logic.LEAD=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
+    -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
+
+set stop [expr {$warmup + 10e-9 + ($cycles + 0.5) * 10e-9}]
+bench::run cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
+set table [measure::read_table [file join $folder cycles.txt]]
+set times [measure::column $table time]
+set divEdges [edges_of $table v(div)]
+set refEdges [edges_of $table v(ref)]
+set vcoEdges [measure::crossings $times [measure::column $table v(xkutiq.ip,xkutiq.in)] 0.0 rise]
+set vcp [measure::column $table v(xkutiq.vcp)]
+
+# Checked cycles start at the first div edge after arming
+set armed [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $warmup]+1]
+if {$armed eq ""} {
+    error "loop: no div edge after the reference was armed"
+}
+
+# Oscillator over the last 10 ns of the warm-up and over the checked cycles
+proc frequency_between {edges start stop} {
+    set first [lsearch -real -sorted -bisect $edges $start]
+    set last [lsearch -real -sorted -bisect $edges $stop]
+    return [measure::frequency [lrange $edges $first+1 $last]]
+}
+bench::figure cycles_warmup_ppm [measure::ppm [frequency_between $vcoEdges [expr {$armed - 10e-9}] $armed] $target] %+.1f
+
+# Divider delay after a tank edge, modulo one period, for the record
+set period [expr {1.0 / $target}]
+set delays {}
+foreach edge $divEdges {
+    set index [lsearch -real -sorted -bisect $vcoEdges $edge]
+    if {$edge > $warmup - 20e-9 && $edge <= $armed && $index >= 0} {
+        lappend delays [expr {fmod($edge - [lindex $vcoEdges $index], $period)}]
+    }
+}
+bench::note [format "divider delay %.1f ps after a tank edge, modulo one period" [expr {[measure::mean $delays] * 1e12}]]
+
+# Each cycle's count against the modulus the modulator asked for, and the pump's charge on vcp
+set cycleRows {}
+foreach div [lrange $divEdges [lsearch -real -sorted $divEdges $armed]+1 end] {
+    set index [lsearch -real -sorted $divEdges $div]
+    if {$index + 1 >= [llength $divEdges]} {
+        break
+    }
+    set offsets [measure::edge_offsets [list $div] $refEdges 5e-9]
+    set ref [expr {$div - [lindex $offsets 0]}]
+    set next [lindex $divEdges $index+1]
+    set counted [lindex [measure::cycle_counts $vcoEdges [list $div $next]] 0]
+    set earlier [measure::value_at $times $vcp [expr {min($div, $ref) - 200e-12}]]
+    set later [measure::value_at $times $vcp [expr {max($div, $ref) + 600e-12}]]
+    lappend cycleRows [list $counted [modulus_at $table $div] [expr {$div - $ref}] [expr {$later - $earlier}]]
+    if {[llength $cycleRows] == $cycles} {
+        break
+    }
+}
+if {[llength $cycleRows] < $cycles} {
+    error "loop: the ten-cycle run gave [llength $cycleRows] cycles after arming, fewer than $cycles"
+}
+set lastDiv [lindex $divEdges [lsearch -real -sorted $divEdges $armed]+$cycles]
+bench::figure cycles_frequency_ppm [measure::ppm [frequency_between $vcoEdges $armed $lastDiv] $target] %+.1f
+
+# The pump's correction against the phase error; its zero should sit near the settling run's
+# lock point
+set phases [lmap row $cycleRows {lindex $row 2}]
+set charges [lmap row $cycleRows {lindex $row 3}]
+set gain [measure::slope $phases $charges]
+bench::figure cycles_gain_mv_per_ns [expr {$gain * 1e3 * 1e-9}] %.2f
+bench::figure cycles_lock_point_ps [expr {[measure::zero_of_fit $phases $charges] * 1e12}] %.1f
+
+# A cycle is checked when its count and the sign of its correction were both judged
+set errors 0
+set checked 0
+foreach row $cycleRows {
+    lassign $row counted asked phase correction
+    set wrong [expr {$counted != $asked}]
+    set offset [expr {$phase - $lockPoint}]
+    set judged [expr {abs($offset) >= $signThreshold}]
+    if {$judged && ($offset > 0) != ($correction > 0)} {
+        set wrong 1
+    }
+    incr errors $wrong
+    incr checked $judged
+    bench::note [format "cycle: count %d of %d, phase %+.1f ps from the lock point, vcp %+.2f mV%s%s" $counted $asked [expr {$offset * 1e12}] [expr {$correction * 1e3}] [expr {$judged ? "" : ", sign not judged"}] [expr {$wrong ? ", wrong" : ""}]]
+}
+bench::figure cycles_errors $errors %d
+bench::figure cycles_checked $checked %d
+
+# Power of the analog blocks over the checked cycles
+set supply [lmap current [measure::column $table i(vdd)] {expr {-$current}}]
+set mean [measure::average $times $supply $armed $lastDiv]
+bench::figure power_mw [expr {$mean * $vdd * 1e3}] %.3f
+bench::wall_time

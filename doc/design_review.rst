@@ -112,3 +112,91 @@ items list (signoff/pending) that stands for it is named.
        wide_flag_narrow on the PFD bench (``pfd_tran``) at every corner, with a kit
        flip-flop on the reference as the logic's stand-in. Not built: the logic's lock
        detection against the transistor PFD (``case_wide_flag_logic``).
+
+Review of the preset change
+---------------------------
+
+The slow tail after a release from the 0.85 V preset (finding 16 below) is shortened by a
+change to the plan. The bias block's preset takes a 4-bit code, vpre = 0.45 V + 0.05 V x code
+from taps 9 to 24 of its string. Calibration counts at codes 0, 8 and 15, and the filter is
+then preset to the code nearest the lock voltage that the two counts predict before release.
+The change also fixed one lock criterion and started the ten transistor cycles in lock. One
+reviewer, given only the specification, the plan and the change, worked cases through it with
+a linear phase-domain script of the planned loop, a time-domain run of the modulator and an
+event model of the tri-state PFD. No circuit was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A1
+     - The change adds waits and a 2 us window but no time budget. With the 1 us preset wait
+       before each count, 15.9 us pass before release, and even a perfect preset with 1 ns
+       of phase error locks at 20.8 to 21.6 us, against the 20 us row. With the wait only
+       where the code changes, a 25 mV preset error locks at 18.8 to 19.7 us.
+     - serious
+     - The wait is taken only where the preset code changes, and the buffer's settling is to
+       be shown so the wait can shrink. The calibration table's budget is to be redone
+       with the real waits.
+     - Model row lock_time (``model``), which runs the logic's algorithm and waits.
+   * - A2
+     - After a one-band move the counts belong to the old band. A target at 1.22 V on band b
+       moves to band b+1, where it locks near 0.72 V, but the old counts predict code 15, a
+       0.49 V preset error, and lock takes 22.6 to 23.5 us.
+     - serious
+     - Count again on the new band (at least one count at code 8), or preset code 8 after a
+       move.
+     - Not built: a logic bench case with a band move (``case_band_move_preset``).
+   * - A3
+     - The preset error is not bounded by half a code. The chord across a curve whose slope
+       falls from 55 to 40 MHz/V misses by about 30 mV, and one count at each end adds 14 to
+       20 mV, about 71 mV in all.
+     - minor
+     - The bound is carried into the settling run's start case. A quadratic through codes 0,
+       8 and 15 would cut it.
+     - Loop bench settling run, which starts from the code predicted by counts on the
+       transistor curve; the bound itself is open (``case_band_move_preset``).
+   * - A4
+     - With the pump enabled while the preset holds, the divider at modulus 26 slips cycles
+       against the reference and the pump's average output of about half of Icp flows into
+       the buffer, moving the preset by 42 to 81 mV through 1 kOhm. The phase error at
+       release is then anywhere within 10 ns.
+     - serious
+     - Enable the pump with UP and DN held off until release, or give the buffer a DC load
+       regulation of 5 mV at 155 uA.
+     - Not built: the pump's held-off state during the preset (``pump_preset_hold``).
+   * - A5
+     - Once vref follows a replica of the core (findings 24 to 28), the string's taps move
+       with it. At 1.51 V code 15 gives 1.34 V, past the pump's compliance, and Kvco reads
+       11.9% high.
+     - serious
+     - Feed the string from a fixed bandgap ratio, never from the replica's vref.
+     - Not built with the replica (``qvco_core_current``).
+   * - A6
+     - The modulator alone moves the output by up to 16 ps peak to peak in a 2 us window, and
+       a frequency read end to end can reach 7 ppm of the 10 ppm bar.
+     - serious
+     - The frequency is the least-squares slope of the output phase over the window and the
+       wander is taken on the output phase, not at the PFD, which is how the settling run
+       measures both. The rows use N = 24.37.
+     - Loop bench figures settle_lock_ppm and settle_phase_pp_ps, and the tests of
+       measure::phase_window.
+   * - A7
+     - With 1 kOhm into 104 pF the preset settles a 0.75 V step to 5 mV in 0.52 us at tt, so
+       the 0.3 us target needs 500 Ohm or less, switches included.
+     - minor
+     - The target stands and the logic waits 1 us until the bias bench shows less.
+     - Bias bench settling time (``preset_buffer_speed``).
+   * - A8
+     - The settling run's start case is not the worst. A 25 mV preset error with a phase
+       error of the favourable sign settles in 0.5 to 1 us, of the adverse sign in 3.9 to
+       4.8 us.
+     - minor
+     - The run starts 2 ns ahead of the first div edge, whatever the preset's sign; the
+       adverse case is left to the model's lock time.
+     - Model row lock_time over the start cases (``model``).

@@ -269,4 +269,28 @@ test phase-window-target {a target of zero fails} -body {
     measure::phase_window {0 1e-9 2e-9} {0 2 4} 0 2e-9 0
 } -returnCodes error -match glob -result {*positive target*}
 
+test edge-offsets-signs {a late and an early edge keep their signs and sizes} -body {
+    set offsets [measure::edge_offsets {10.3e-9 20.0e-9 29.8e-9} {10e-9 20e-9 30e-9} 5e-9]
+    list [near [lindex $offsets 0] 0.3e-9 1e-15] [near [lindex $offsets 1] 0 1e-15] [near [lindex $offsets 2] -0.2e-9 1e-15]
+} -result {1 1 1}
+
+test edge-offsets-nearest {each edge pairs with its nearest partner, in either list order} -body {
+    set forward [measure::edge_offsets {12e-9} {10e-9 13e-9} 5e-9]
+    set backward [measure::edge_offsets {12e-9} {13e-9 10e-9} 5e-9]
+    list [near [lindex $forward 0] -1e-9 1e-15] [near [lindex $backward 0] -1e-9 1e-15]
+} -result {1 1}
+
+test edge-offsets-limit {a partner beyond the limit leaves the edge out} -body {
+    set offsets [measure::edge_offsets {10e-9 26e-9} {10.5e-9 20e-9} 5e-9]
+    list [llength $offsets] [near [lindex $offsets 0] -0.5e-9 1e-15]
+} -result {1 1}
+
+test edge-offsets-empty {an empty list fails} -body {
+    measure::edge_offsets {} {10e-9} 5e-9
+} -returnCodes error -match glob -result {*both lists*}
+
+test edge-offsets-none {no pair inside the limit fails} -body {
+    measure::edge_offsets {10e-9} {30e-9} 5e-9
+} -returnCodes error -match glob -result {*no edge pairs*}
+
 cleanupTests

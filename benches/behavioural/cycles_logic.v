@@ -1,7 +1,15 @@
 // Modulator wrapper and reference aligner in one Icarus image for the ten-cycle run
 // (a bench aid, not part of the IP); the wrapper's preset input arms the aligner here
 `timescale 1ps/1ps
-module cycles_logic(input [31:0] din, output [19:0] dout, output reference);
-    reference_aligner aligner(.div(din[31]), .arm(din[0]), .reference(reference));
+module cycles_logic #(
+    parameter integer LEAD = 300,
+    parameter integer STEP = 300
+) (
+    input [31:0] din,
+    output [19:0] dout,
+    output reference
+);
+    reference_aligner #(.LEAD(LEAD), .STEP(STEP)) aligner(
+        .div(din[31]), .arm(din[0]), .p(dout[19:16]), .reference(reference));
     mash11_cosim logic_side(.din({din[31:1], 1'b0}), .dout(dout));
 endmodule

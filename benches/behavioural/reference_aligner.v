@@ -1,37 +1,54 @@
-// Board reference for the ten-cycle run (a bench aid, not part of the IP). Until armed, each
-// reference edge follows a div edge, so the pump runs from the operating point with almost
-// no phase error. Once armed, the next div edge sets the phase of a steady 100 MHz reference,
-// and the loop runs on in lock without a second run to find the divider's timing.
+// Board reference for the ten-cycle run (a bench aid, not part of the IP). After the first
+// divisions, each reference edge is placed LEAD ps ahead of the div edge that the last division foretells (its length over
+// its modulus, times the next modulus), so the pump runs at its lock point from the start and
+// no lone edge opens the detector. Once armed, the edges are moved STEP ps early and late on
+// alternate cycles, the deliberate phase steps whose corrections the bench judges.
 `timescale 1ps/1ps
-module reference_aligner(input div, input arm, output reg reference);
-    parameter integer PERIOD = 10000;
-    parameter integer LEAD = 650;
-    parameter integer HIGH = 2000;
-
-    reg aligned;
-    event start;
+module reference_aligner #(
+    parameter integer LEAD = 300,
+    parameter integer STEP = 300,
+    parameter integer HIGH = 2000,
+    parameter integer FOLLOW = 2
+) (
+    input div,
+    input arm,
+    input [3:0] p,
+    output reg reference
+);
+    realtime now, last_edge, next_edge;
+    real vco_period;
+    integer modulus, last_modulus, edges, steps, offset;
 
     initial begin
         reference = 1'b0;
-        aligned = 1'b0;
+        edges = 0;
+        steps = 0;
     end
 
+    // p still holds the modulus of the division that starts at this edge
     always @(posedge div) begin
-        if (arm && !aligned) begin
-            aligned = 1'b1;
-            -> start;
-        end else if (!aligned) begin
-            reference = 1'b1;
-            #HIGH reference = 1'b0;
+        now = $realtime;
+        modulus = 16 + p;
+        if (edges >= FOLLOW) begin
+            vco_period = (now - last_edge) / last_modulus;
+            offset = 0;
+            if (arm) begin
+                steps = steps + 1;
+                offset = (steps % 2) ? STEP : -STEP;
+            end
+            next_edge = now + modulus * vco_period - LEAD - offset;
+        end else begin
+            // the first divisions come while the tank starts, so the reference just follows them
+            next_edge = now + 1;
         end
-    end
-
-    always @(start) begin
-        #(PERIOD - LEAD);
-        forever begin
-            reference = 1'b1;
-            #(PERIOD / 2) reference = 1'b0;
-            #(PERIOD / 2);
-        end
+        fork
+            begin
+                #(next_edge - now) reference = 1'b1;
+                #HIGH reference = 1'b0;
+            end
+        join_none
+        last_edge = now;
+        last_modulus = modulus;
+        edges = edges + 1;
     end
 endmodule

@@ -14,6 +14,7 @@ proc bench::env {name} {
 
 proc bench::setup {} {
     variable folder
+    variable started [clock milliseconds]
     set folder [env SIGNOFF_DIR]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         env $name
@@ -110,4 +111,10 @@ proc bench::figure {name value {format %.4g}} {
 
 proc bench::note {text} {
     puts "# $text"
+}
+
+# Wall time since setup, printed at the end of a bench
+proc bench::wall_time {} {
+    variable started
+    bench::figure wall_time_min [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
 }

@@ -398,3 +398,33 @@ proc measure::phase_window {times turns start stop target} {
     }]
     return [list [ppm [slope $windowTimes $windowTurns] $target] [peak_to_peak $wander]]
 }
+
+# Time of each later edge less its nearest earlier-list edge, for pairs closer than limit;
+# a later edge with no partner inside the limit is left out
+proc measure::edge_offsets {later earlier limit} {
+    if {[llength $later] == 0 || [llength $earlier] == 0} {
+        error "measure: edge offsets need edges in both lists"
+    }
+    set earlier [lsort -real $earlier]
+    set offsets {}
+    foreach edge $later {
+        set index [lsearch -real -sorted -bisect $earlier $edge]
+        set best ""
+        foreach candidate [list $index [expr {$index + 1}]] {
+            if {$candidate < 0 || $candidate >= [llength $earlier]} {
+                continue
+            }
+            set offset [expr {$edge - [lindex $earlier $candidate]}]
+            if {$best eq "" || abs($offset) < abs($best)} {
+                set best $offset
+            }
+        }
+        if {abs($best) < $limit} {
+            lappend offsets $best
+        }
+    }
+    if {[llength $offsets] == 0} {
+        error "measure: no edge pairs closer than $limit s"
+    }
+    return $offsets
+}

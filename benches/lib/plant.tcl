@@ -121,10 +121,17 @@ proc plant::transient_lines {name stop} {
 # Nodes rst_n, run and preset come from the bench's own drivers; div is the divider's output.
 # The bench aids share the modulator's Icarus image, because libvvp runs one simulation a
 # process. Image settle adds the fitted divider's threshold; image cycles adds the aligned
-# reference, driven onto node ref, and arms it from the preset input.
+# reference, driven onto node ref, and arms it from the preset input. An image may also be
+# given as the path of a .vvp built by the bench, named after one of these.
 proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {dither 0}} {
+    set images {plain mash11_cosim settle settle_logic cycles cycles_logic}
+    if {[file extension $image] eq ".vvp"} {
+        set vvp $image
+        set image [lindex $images [expr {[lsearch -exact $images [file rootname [file tail $vvp]]] - 1}]]
+    } else {
+        set vvp [file join $bench::root build cosim [dict get $images $image].vvp]
+    }
     set fittedDivider [expr {$image eq "settle"}]
-    set vvp [file join $bench::root build cosim [dict get {plain mash11_cosim settle settle_logic cycles cycles_logic} $image].vvp]
     if {![file exists $vvp]} {
         error "plant: $vvp is missing; run make cosim"
     }
