@@ -10,19 +10,27 @@ all: cosim
 # cosim: modulator for ngspice's d_cosim (filled in below)
 COSIM_SOURCES := rtl/mash11.sv tb/mash11_cosim.sv
 
-cosim: $(BUILD)/cosim/mash11_cosim.vvp $(BUILD)/cosim/settle_logic.vvp $(BUILD)/cosim/cycles_logic.vvp
+cosim: $(BUILD)/cosim/mash11_cosim.vvp $(BUILD)/cosim/settle_cosim.so $(BUILD)/cosim/cycles_logic.vvp
 
 $(BUILD)/cosim/mash11_cosim.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s mash11_cosim -o $@ $(COSIM_SOURCES)
 
 # the modulator with the bench aids of the loop bench
-SETTLE_SOURCES := $(COSIM_SOURCES) benches/behavioural/divider_model.v benches/behavioural/settle_logic.v
+SETTLE_SOURCES := benches/behavioural/settle_cosim.v benches/behavioural/divider_model.v $(COSIM_SOURCES)
 CYCLES_SOURCES := $(COSIM_SOURCES) benches/behavioural/reference_aligner.v benches/behavioural/cycles_logic.v
 
-$(BUILD)/cosim/settle_logic.vvp: $(SETTLE_SOURCES)
+# vlnggen names the library after the first .v file, works in the current folder and exits
+# with status 0 even when Verilator or g++ fails, so the rule checks for the library itself
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+
+$(BUILD)/cosim/settle_cosim.so: $(SETTLE_SOURCES)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s settle_logic -o $@ $(SETTLE_SOURCES)
+	rm -rf $@ $(@D)/settle_cosim_obj_dir
+	cd $(@D) && ngspice -b $(VLNGGEN) -- --top-module settle_cosim \
+		$(addprefix $(CURDIR)/,$(SETTLE_SOURCES)) > settle_cosim.log 2>&1 \
+		|| { cat settle_cosim.log; exit 1; }
+	test -f $@ || { cat $(@D)/settle_cosim.log; exit 1; }
 
 $(BUILD)/cosim/cycles_logic.vvp: $(CYCLES_SOURCES)
 	mkdir -p $(@D)

@@ -201,6 +201,19 @@ set table [measure::read_table [file join $folder settle.txt]]
 set divEdges [edges_of $table v(div)]
 set refEdges [edges_of $table v(ref)]
 
+# From one div edge to the next the fitted oscillator turns exactly one modulus, which MASH 1-1
+# keeps within -1 to +2 of the integer. Any other count means the cosimulation lost a threshold
+# update, so the run is void.
+set phaseTimes [measure::column $table time]
+set phaseTurns [measure::column $table v(phase)]
+set turnsAtEdges [lmap edge $divEdges {measure::value_at $phaseTimes $phaseTurns $edge}]
+foreach earlier [lrange $turnsAtEdges 0 end-1] later [lrange $turnsAtEdges 1 end] edge [lrange $divEdges 1 end] {
+    set count [expr {$later - $earlier}]
+    if {abs($count - round($count)) > 0.25 || round($count) < $integer - 1 || round($count) > $integer + 2} {
+        error [format "loop: the settling run's divider turned %.2f cycles before its edge at %.4f us" $count [expr {$edge * 1e6}]]
+    }
+}
+
 # Phase error at release, from the edges that follow it
 set firstDiv [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $release]+1]
 set firstRef [lindex $refEdges [lsearch -real -sorted -bisect $refEdges $release]+1]

@@ -4,7 +4,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set image [file join $root build cosim mash11_cosim.vvp]
+set library [file join $root build cosim settle_cosim.so]
 set deck [file join $root benches mash_cosim.sp]
+set settleDeck [file join $root tests cases settle_cosim.sp]
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mash_test_[pid]]
 file delete -force $scratch
@@ -124,9 +126,27 @@ proc cosim_figure {text name} {
     return $value
 }
 
+# Threshold per cycle from the settle library's log
+proc cosim_thresholds {text cycles} {
+    set levels {}
+    for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+        if {![regexp -line "^threshold_$cycle = (\\S+)\\s*$" $text -> level]} {
+            error "no threshold for cycle $cycle"
+        }
+        if {![string is integer -strict $level]} {
+            error "bad threshold '$level' in cycle $cycle"
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
 # Deck copied to its own folder with the image's absolute path
-proc run_cosim {image} {
-    global deck scratch
+proc run_cosim {image {deck ""} {relative build/cosim/mash11_cosim.vvp}} {
+    global scratch
+    if {$deck eq ""} {
+        set deck $::deck
+    }
     set folder [file join $scratch cosim]
     file delete -force $folder
     file mkdir $folder
@@ -136,17 +156,17 @@ proc run_cosim {image} {
     set channel [open $deck]
     set text [read $channel]
     close $channel
-    set paths [list build/cosim/mash11_cosim.vvp $image]
+    set paths [list $relative $image]
     if {[info exists ::env(PDK_ROOT)]} {
         lappend paths /opt/pdk $::env(PDK_ROOT)
     }
     set text [string map $paths $text]
-    set channel [open [file join $folder mash_cosim.sp] w]
+    set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $text
     close $channel
     set here [pwd]
     cd $folder
-    catch {exec ngspice -b mash_cosim.sp 2>@1} output
+    catch {exec ngspice -b deck.sp 2>@1} output
     cd $here
     return $output
 }
@@ -234,6 +254,43 @@ test mash-cosim-1 {ngspice cosimulation follows the RTL} -body {
         [expr {$codes eq $expected}] \
         [expr {$rise > 0.2e-9 && $rise < 2e-9}] [expr {$fall > 0.2e-9 && $fall < 2e-9}]
 } -result {1 1 1 1}
+
+test settle-library-1 {Verilator library is built with one input and one output vector} -body {
+    set header [file join $root build cosim settle_cosim_obj_dir Vlng.h]
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    list [file exists $library] [regexp -all {VL_IN[0-9]*\(} $text] [regexp -all {VL_OUT[0-9]*\(} $text] \
+        [regexp {VL_IN\(&din,31,0\)} $text] [regexp {VL_OUT\(&dout,30,0\)} $text]
+} -result {1 1 1 1 1}
+
+test settle-parse-1 {missing or garbled thresholds fail} -body {
+    list [cosim_thresholds "threshold_0 = 96\nthreshold_1 = 120\n" 1] \
+        [catch {cosim_thresholds "threshold_0 = 96\n" 1}] \
+        [catch {cosim_thresholds "threshold_0 = 96\nthreshold_1 = 120.5\n" 1}] \
+        [catch {cosim_thresholds "" 0}]
+} -result {{96 120} 1 1 1}
+
+test settle-cosim-1 {settle library gives the RTL's P and moves the threshold by each modulus} -body {
+    set output [run_cosim $library $settleDeck build/cosim/settle_cosim.so]
+    if {[regexp -line {Cannot open shared library.*|d_cosim failed.*|mismatched XSPICE/co-simulator.*} $output line]} {
+        error "settle library not loaded: $line"
+    }
+    set codes [cosim_codes $output 200]
+    set levels [cosim_thresholds $output 200]
+    if {![regexp -line {^p_0 = (\d+)\s*$} $output -> before]} {
+        error "no P before run"
+    }
+    set expected {}
+    foreach modulus [rtl 24 24248 200] {
+        lappend expected [expr {$modulus - 16}]
+    }
+    set steps {}
+    foreach previous [concat $before [lrange $codes 0 end-1]] low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        lappend steps [expr {$high - $low == 16 + $previous}]
+    }
+    list [expr {$codes eq $expected}] [lindex $levels 0] [lsort -unique $steps]
+} -result {1 96 1}
 
 file delete -force $scratch
 cleanupTests

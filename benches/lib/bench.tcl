@@ -67,7 +67,9 @@ proc bench::run {name text} {
     set log [file join $folder $name.log]
     set text [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $text]
     write $deck $text
-    set pattern {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open).*$}
+    # d_cosim reports a library it cannot load, or a port count that does not match, without
+    # the word error, and then runs on with its outputs stuck
+    set pattern {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open|cannot open shared library|d_cosim failed|mismatched XSPICE/co-simulator).*$}
 
     # The log is read as ngspice writes it. A run that reports an error is stopped there,
     # because a cosimulation error can leave ngspice stepping on for hours.

@@ -119,14 +119,18 @@ proc plant::transient_lines {name stop} {
 
 # The modulator and the manual presets in cosimulation, with kit buffers on every output.
 # Nodes rst_n, run and preset come from the bench's own drivers; div is the divider's output.
-# The bench aids share the modulator's Icarus image, because libvvp runs one simulation a
-# process. Image settle adds the fitted divider's threshold; image cycles adds the aligned
-# reference, driven onto node ref, and arms it from the preset input.
+# The bench aids share the modulator's image, because libvvp runs one simulation a process
+# and every library that vlnggen builds names its model class Vlng. Image settle is a
+# Verilator library that adds the fitted divider's threshold to the outputs; image cycles is
+# an Icarus image that adds the aligned reference, driven onto node ref, and arms it from the
+# preset input.
 proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {dither 0}} {
     set fittedDivider [expr {$image eq "settle"}]
-    set vvp [file join $bench::root build cosim [dict get {plain mash11_cosim settle settle_logic cycles cycles_logic} $image].vvp]
-    if {![file exists $vvp]} {
-        error "plant: $vvp is missing; run make cosim"
+    set path [file join $bench::root build cosim [dict get {
+        plain mash11_cosim.vvp settle settle_cosim.so cycles cycles_logic.vvp
+    } $image]]
+    if {![file exists $path]} {
+        error "plant: $path is missing; run make cosim"
     }
     set level [list logic_low logic_high]
     set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither] \
@@ -142,14 +146,21 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
     lappend inputs preset_digital
     set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en sel_lo sel_hi en buf_en gate clr}
     set digitalOutputs [lmap name $outputs {string cat ${name}_digital}]
-    if {$fittedDivider} {
-        for {set bit 14} {$bit >= 0} {incr bit -1} {
-            lappend digitalOutputs threshold${bit}_digital
-        }
-    }
+
+    set model ".model modulator d_cosim simulation=\"ivlng\" sim_args=\[\"$path\"\] delay=300p"
     if {$image eq "cycles"} {
         lappend digitalOutputs ref_digital
     }
+
+    # The settle library passes out the first 16 of these, then the threshold
+    if {$fittedDivider} {
+        set digitalOutputs [lrange $digitalOutputs 0 15]
+        for {set bit 14} {$bit >= 0} {incr bit -1} {
+            lappend digitalOutputs threshold${bit}_digital
+        }
+        set model ".model modulator d_cosim simulation=\"$path\" delay=300p"
+    }
+
     set lines [list \
         "vlogic vlogic 0 {vdd}" \
         ".model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)" \
@@ -159,7 +170,7 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
         "alogic_high logic_high logic_one" \
         "alogic_low logic_low logic_zero" \
         "alogic_in \[div rst_n run preset\] \[div_digital rst_n_digital run_digital preset_digital\] logic_in" \
-        ".model modulator d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p" \
+        $model \
         "amodulator \[$inputs\] \[$digitalOutputs\] modulator"]
 
     # The enables are static bench bits, because the cosimulation's outputs are low at the
@@ -206,9 +217,11 @@ proc plant::fitted_loop {curve delay} {
     set offset [format %.4f [expr {$delay * $centre}]]
     set bits {}
     set weights {}
+    set delays {}
     for {set bit 14} {$bit >= 0} {incr bit -1} {
-        lappend bits threshold${bit}_digital
+        lappend bits threshold${bit}_late
         lappend weights "v(threshold$bit)*[expr {1 << $bit}]"
+        lappend delays "athreshold_delay$bit threshold${bit}_digital threshold${bit}_late threshold_delay"
     }
     return [join [list \
         "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
@@ -226,8 +239,13 @@ proc plant::fitted_loop {curve delay} {
         "cphase phase 0 1p" \
         "rphase phase 0 1e15" \
         "* behavioural divider: div rises where the phase reaches the threshold, less the fitted delay" \
+        "* The threshold moves on 3 ns after each div edge, which ends the div pulse. The delay" \
+        "* is an XSPICE buffer, which a rejected step undoes, and the logic library keeps no time" \
+        "* of its own, so it never runs ahead of the time points that ngspice accepts." \
+        ".model threshold_delay d_buffer(rise_delay=3n fall_delay=3n)" \
+        [join $delays \n] \
         ".model threshold_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)" \
-        "athreshold \[$bits\] \[[lmap bit $bits {string map {_digital {}} $bit}]\] threshold_out" \
+        "athreshold \[$bits\] \[[lmap bit $bits {string map {_late {}} $bit}]\] threshold_out" \
         "bthreshold threshold 0 v=[join $weights +]" \
         "bdivider div_count 0 v={vdd}*0.5*(1+tanh(10*(v(phase)-v(threshold)+$offset)))" \
         "xdiv_driver div_count 0 0 vdd_divider vdd_divider div sky130_fd_sc_hd__buf_2" \
