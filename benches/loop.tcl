@@ -201,17 +201,35 @@ set table [measure::read_table [file join $folder settle.txt]]
 set divEdges [edges_of $table v(div)]
 set refEdges [edges_of $table v(ref)]
 
-# From one div edge to the next the fitted oscillator turns exactly one modulus, which MASH 1-1
-# keeps within -1 to +2 of the integer. Any other count means the cosimulation lost a threshold
-# update, so the run is void.
+# From one div edge to the next the fitted oscillator turns exactly the modulus that mash11
+# asked for: the integer up to its first enabled edge, then its sequence. Any other count means
+# the cosimulation lost a threshold update, so the run is void.
+proc division_error {turns edges firstEnabled} {
+    global integer fraction
+    set moduli [plant::moduli $integer $fraction [llength $edges]]
+    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
+        set count [expr {[lindex $turns $index+1] - [lindex $turns $index]}]
+        set modulus [expr {$index <= $firstEnabled ? $integer : [lindex $moduli [expr {$index - 1 - $firstEnabled}]]}]
+        if {abs($count - $modulus) > 0.4} {
+            return [format "the settling run's divider turned %.2f cycles for a modulus of %d after its edge at %.4f us" \
+                $count $modulus [expr {[lindex $edges $index] * 1e6}]]
+        }
+    }
+    return ""
+}
+
 set phaseTimes [measure::column $table time]
 set phaseTurns [measure::column $table v(phase)]
 set turnsAtEdges [lmap edge $divEdges {measure::value_at $phaseTimes $phaseTurns $edge}]
-foreach earlier [lrange $turnsAtEdges 0 end-1] later [lrange $turnsAtEdges 1 end] edge [lrange $divEdges 1 end] {
-    set count [expr {$later - $earlier}]
-    if {abs($count - round($count)) > 0.25 || round($count) < $integer - 1 || round($count) > $integer + 2} {
-        error [format "loop: the settling run's divider turned %.2f cycles before its edge at %.4f us" $count [expr {$edge * 1e6}]]
-    }
+set firstEnabled [expr {[lsearch -real -sorted -bisect $divEdges $release] + 1}]
+set problem [division_error $turnsAtEdges $divEdges $firstEnabled]
+
+# An edge within 0.5 ns of release can come before run reaches the modulator
+if {$problem ne "" && [lindex $divEdges $firstEnabled] - $release < 0.5e-9} {
+    set problem [division_error $turnsAtEdges $divEdges [expr {$firstEnabled + 1}]]
+}
+if {$problem ne ""} {
+    error "loop: $problem"
 }
 
 # Phase error at release, from the edges that follow it

@@ -3,6 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib plant.tcl]
 set image [file join $root build cosim mash11_cosim.vvp]
 set library [file join $root build cosim settle_cosim.so]
 set deck [file join $root benches mash_cosim.sp]
@@ -213,6 +214,11 @@ test mash-reference-1 {RTL equals the textbook modulator one cycle later} -body 
         lappend matches [expr {$moduli eq $expected}]
     }
     set matches
+} -result {1 1}
+
+test mash-bench-1 {the loop bench's modulus sequence equals the RTL} -body {
+    list [expr {[plant::moduli 24 24248 20001] eq [rtl 24 24248 20001]}] \
+        [expr {[plant::moduli 23 26214 5000] eq [rtl 23 26214 5000]}]
 } -result {1 1}
 
 test mash-dither-1 {dither changes the sequence, not the mean} -body {

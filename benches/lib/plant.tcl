@@ -205,6 +205,24 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
     return [join $lines \n]
 }
 
+# Moduli of mash11 without dither, one for each div edge from its first enabled edge on. The
+# first is the integer, because the second accumulator works on the first one's registered sum.
+proc plant::moduli {integer frac count} {
+    set acc1 0
+    set acc2 0
+    set carry2 0
+    set result [list $integer]
+    while {[llength $result] < $count} {
+        set sum1 [expr {$acc1 + $frac}]
+        set acc1 [expr {$sum1 & 0xFFFF}]
+        set sum2 [expr {$acc2 + $acc1}]
+        set acc2 [expr {$sum2 & 0xFFFF}]
+        lappend result [expr {$integer + ($sum1 >> 16) + ($sum2 >> 16) - $carry2}]
+        set carry2 [expr {$sum2 >> 16}]
+    }
+    return [lrange $result 0 [expr {$count - 1}]]
+}
+
 # Transistor bias, pfd, pump and filter around a behavioural oscillator and divider, the
 # oscillator fitted to a measured curve {vctrl frequency ...} and the divider to its delay.
 # Goes with plant::logic and a fitted divider, whose threshold the divider model moves.

@@ -25,32 +25,32 @@ asettle [div_q rst_n_q run_q lo lo lo hi
 +        lo hi lo hi hi hi hi lo hi lo hi hi hi lo lo lo
 +        hi lo lo lo hi lo lo lo preset_q]
 +       [p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en sel_lo sel_hi
-+        thr14 thr13 thr12 thr11 thr10 thr9 thr8 thr7
-+        thr6 thr5 thr4 thr3 thr2 thr1 thr0] settle
++        threshold14 threshold13 threshold12 threshold11 threshold10 threshold9 threshold8 threshold7
++        threshold6 threshold5 threshold4 threshold3 threshold2 threshold1 threshold0] settle
 
 * Threshold 3 ns late, as in the settling run
 .model threshold_delay d_buffer rise_delay=3n fall_delay=3n
-adelay14 thr14 late14 threshold_delay
-adelay13 thr13 late13 threshold_delay
-adelay12 thr12 late12 threshold_delay
-adelay11 thr11 late11 threshold_delay
-adelay10 thr10 late10 threshold_delay
-adelay9 thr9 late9 threshold_delay
-adelay8 thr8 late8 threshold_delay
-adelay7 thr7 late7 threshold_delay
-adelay6 thr6 late6 threshold_delay
-adelay5 thr5 late5 threshold_delay
-adelay4 thr4 late4 threshold_delay
-adelay3 thr3 late3 threshold_delay
-adelay2 thr2 late2 threshold_delay
-adelay1 thr1 late1 threshold_delay
-adelay0 thr0 late0 threshold_delay
+adelay14 threshold14 threshold14_late threshold_delay
+adelay13 threshold13 threshold13_late threshold_delay
+adelay12 threshold12 threshold12_late threshold_delay
+adelay11 threshold11 threshold11_late threshold_delay
+adelay10 threshold10 threshold10_late threshold_delay
+adelay9 threshold9 threshold9_late threshold_delay
+adelay8 threshold8 threshold8_late threshold_delay
+adelay7 threshold7 threshold7_late threshold_delay
+adelay6 threshold6 threshold6_late threshold_delay
+adelay5 threshold5 threshold5_late threshold_delay
+adelay4 threshold4 threshold4_late threshold_delay
+adelay3 threshold3 threshold3_late threshold_delay
+adelay2 threshold2 threshold2_late threshold_delay
+adelay1 threshold1 threshold1_late threshold_delay
+adelay0 threshold0 threshold0_late threshold_delay
 abridge_out [p3 p2 p1 p0
-+            late14 late13 late12 late11 late10 late9 late8 late7
-+            late6 late5 late4 late3 late2 late1 late0]
++            threshold14_late threshold13_late threshold12_late threshold11_late threshold10_late threshold9_late threshold8_late threshold7_late
++            threshold6_late threshold5_late threshold4_late threshold3_late threshold2_late threshold1_late threshold0_late]
 +           [p3_a p2_a p1_a p0_a
-+            thr14_a thr13_a thr12_a thr11_a thr10_a thr9_a thr8_a thr7_a
-+            thr6_a thr5_a thr4_a thr3_a thr2_a thr1_a thr0_a] to_analog
++            threshold14_a threshold13_a threshold12_a threshold11_a threshold10_a threshold9_a threshold8_a threshold7_a
++            threshold6_a threshold5_a threshold4_a threshold3_a threshold2_a threshold1_a threshold0_a] to_analog
 
 .control
 set num_threads=1
@@ -58,9 +58,9 @@ tran 10p 2.04u 0 200p
 
 * P and threshold 7 ns after each edge, from the last edge before run
 let code = v(p3_a) * 8 + v(p2_a) * 4 + v(p1_a) * 2 + v(p0_a)
-let threshold = v(thr14_a) * 16384 + v(thr13_a) * 8192 + v(thr12_a) * 4096 + v(thr11_a) * 2048 + v(thr10_a) * 1024
-let threshold = threshold + v(thr9_a) * 512 + v(thr8_a) * 256 + v(thr7_a) * 128 + v(thr6_a) * 64 + v(thr5_a) * 32
-let threshold = threshold + v(thr4_a) * 16 + v(thr3_a) * 8 + v(thr2_a) * 4 + v(thr1_a) * 2 + v(thr0_a) * 1
+let threshold = v(threshold14_a) * 16384 + v(threshold13_a) * 8192 + v(threshold12_a) * 4096 + v(threshold11_a) * 2048 + v(threshold10_a) * 1024
+let threshold = threshold + v(threshold9_a) * 512 + v(threshold8_a) * 256 + v(threshold7_a) * 128 + v(threshold6_a) * 64 + v(threshold5_a) * 32
+let threshold = threshold + v(threshold4_a) * 16 + v(threshold3_a) * 8 + v(threshold2_a) * 4 + v(threshold1_a) * 2 + v(threshold0_a) * 1
 let failed = 0
 let cycle = 0
 while cycle <= 200
