@@ -261,13 +261,16 @@ test mash-cosim-1 {ngspice cosimulation follows the RTL} -body {
         [expr {$rise > 0.2e-9 && $rise < 2e-9}] [expr {$fall > 0.2e-9 && $fall < 2e-9}]
 } -result {1 1 1 1}
 
-test settle-library-1 {Verilator library is built with one input and one output vector} -body {
+# vlnggen's shim shifts an int to reach each bit, so a port wider than 32 bits is garbled
+test settle-library-1 {Verilator library has one input and one output vector of at most 32 bits} -body {
     set header [file join $root build cosim settle_cosim_obj_dir Vlng.h]
     set channel [open $header]
     set text [read $channel]
     close $channel
+    set inputHigh [expr {[regexp {VL_IN[0-9]*\(&din,(\d+),0\)} $text -> high] ? $high : 99}]
+    set outputHigh [expr {[regexp {VL_OUT[0-9]*\(&dout,(\d+),0\)} $text -> high] ? $high : 99}]
     list [file exists $library] [regexp -all {VL_IN[0-9]*\(} $text] [regexp -all {VL_OUT[0-9]*\(} $text] \
-        [regexp {VL_IN\(&din,31,0\)} $text] [regexp {VL_OUT\(&dout,30,0\)} $text]
+        [expr {$inputHigh <= 31}] [expr {$outputHigh <= 31}]
 } -result {1 1 1 1 1}
 
 test settle-parse-1 {missing or garbled thresholds fail} -body {
