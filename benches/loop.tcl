@@ -70,6 +70,37 @@ set table [measure::read_table [file join $folder settle.txt]]
 set divEdges [edges_of $table v(div)]
 set refEdges [edges_of $table v(ref)]
 
+# From one div edge to the next the fitted oscillator turns exactly the modulus that mash11
+# asked for: the integer up to its first enabled edge, then its sequence. Any other count means
+# the cosimulation lost a threshold update, so the run is void.
+proc division_error {turns edges firstEnabled} {
+    global integer fraction
+    set moduli [plant::moduli $integer $fraction [llength $edges]]
+    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
+        set count [expr {[lindex $turns $index+1] - [lindex $turns $index]}]
+        set modulus [expr {$index <= $firstEnabled ? $integer : [lindex $moduli [expr {$index - 1 - $firstEnabled}]]}]
+        if {abs($count - $modulus) > 0.4} {
+            return [format "the settling run's divider turned %.2f cycles for a modulus of %d after its edge at %.4f us" \
+                $count $modulus [expr {[lindex $edges $index] * 1e6}]]
+        }
+    }
+    return ""
+}
+
+set phaseTimes [measure::column $table time]
+set phaseTurns [measure::column $table v(phase)]
+set turnsAtEdges [lmap edge $divEdges {measure::value_at $phaseTimes $phaseTurns $edge}]
+set firstEnabled [expr {[lsearch -real -sorted -bisect $divEdges $release] + 1}]
+set problem [division_error $turnsAtEdges $divEdges $firstEnabled]
+
+# An edge within 0.5 ns of release can come before run reaches the modulator
+if {$problem ne "" && [lindex $divEdges $firstEnabled] - $release < 0.5e-9} {
+    set problem [division_error $turnsAtEdges $divEdges [expr {$firstEnabled + 1}]]
+}
+if {$problem ne ""} {
+    error "loop: $problem"
+}
+
 # Phase error at release, from the edges that follow it
 set firstDiv [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $release]+1]
 set firstRef [lindex $refEdges [lsearch -real -sorted -bisect $refEdges $release]+1]
