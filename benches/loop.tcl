@@ -9,12 +9,11 @@ set fraction 24248
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
-set settleStop 9e-6
+set settleStop 8e-6
 set settleWindow 2e-6
 set release 200e-9
-set warmup 35e-9
+set warmup 45e-9
 set cycles 10
-set phaseStep 300e-12
 set signThreshold 100e-12
 
 # Preset band and its curve on transistors
@@ -163,7 +162,11 @@ proc modulus_at {table time} {
 
 # The aligner's image is built here, because its lead comes from this corner's lock point.
 # The reference reaches the detector about 400 ps after the image's edge (the cosimulation's
-# 300 ps and the bridge and buffer), so the lead is given that much more.
+# 300 ps and the bridge and buffer), so the lead is given that much more. The steps put div
+# 200 ps ahead of the reference on early cycles, because edges closer than that stalled the
+# time step (at 52 ps apart).
+set phaseStep [expr {$lockPoint + 200e-12}]
+bench::figure cycles_step_ps [expr {$phaseStep * 1e12}] %.1f
 set image [file join $folder cycles_logic.vvp]
 set sources [lmap path {rtl/mash11.sv tb/mash11_cosim.sv benches/behavioural/reference_aligner.v benches/behavioural/cycles_logic.v} {
     file join $bench::root $path

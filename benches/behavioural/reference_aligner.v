@@ -1,14 +1,15 @@
-// Board reference for the ten-cycle run (a bench aid, not part of the IP). After the first
-// divisions, each reference edge is placed LEAD ps ahead of the div edge that the last division foretells (its length over
-// its modulus, times the next modulus), so the pump runs at its lock point from the start and
-// no lone edge opens the detector. Once armed, the edges are moved STEP ps early and late on
-// alternate cycles, the deliberate phase steps whose corrections the bench judges.
+// Board reference for the ten-cycle run (a bench aid, not part of the IP). Each reference edge
+// is placed LEAD ps ahead of the div edge that the last division foretells (its length over
+// its modulus, times the next modulus), so the pump runs at its lock point and no lone edge
+// opens the detector. Once armed, the edges are moved STEP ps early and late on alternate
+// cycles, the deliberate phase steps whose corrections the bench judges.
 `timescale 1ps/1ps
 module reference_aligner #(
     parameter integer LEAD = 300,
     parameter integer STEP = 300,
     parameter integer HIGH = 2000,
-    parameter integer FOLLOW = 2
+    parameter integer PERIOD = 10000,
+    parameter integer IGNORE = 1000
 ) (
     input div,
     input arm,
@@ -18,6 +19,7 @@ module reference_aligner #(
     realtime now, last_edge, next_edge;
     real vco_period;
     integer modulus, last_modulus, edges, steps, offset;
+    reg regular;
 
     initial begin
         reference = 1'b0;
@@ -25,11 +27,14 @@ module reference_aligner #(
         steps = 0;
     end
 
-    // p still holds the modulus of the division that starts at this edge
-    always @(posedge div) begin
+    // div starts high at the operating point, which is no edge. The first divisions come
+    // while the tank starts and are short, so until one lasts about a reference period the
+    // reference just follows div. p still holds the modulus of the division that starts here.
+    always @(posedge div) if ($realtime >= IGNORE) begin
         now = $realtime;
         modulus = 16 + p;
-        if (edges >= FOLLOW) begin
+        regular = edges > 0 && now - last_edge > 0.9 * PERIOD && now - last_edge < 1.1 * PERIOD;
+        if (regular) begin
             vco_period = (now - last_edge) / last_modulus;
             offset = 0;
             if (arm) begin
@@ -38,7 +43,6 @@ module reference_aligner #(
             end
             next_edge = now + modulus * vco_period - LEAD - offset;
         end else begin
-            // the first divisions come while the tank starts, so the reference just follows them
             next_edge = now + 1;
         end
         fork
