@@ -1,6 +1,6 @@
 * Kutiq bias: Banba bandgap, reference string and preset buffer
 
-.subckt bias vdd vss en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq
+.subckt bias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq
 
 * enable
 xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -100,35 +100,35 @@ xinv_st vref vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
 xmsu1 gp kick sk vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long L limits the kick
 xmsu2 sk en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick only while enabled
 
-* reference string, 27 units: taps at 9, 17 and 25 give 0.45, 0.85 and 1.25 V
+* reference string, 27 units of 50 mV, taps 9 to 24 feed the preset mux
 xms vref gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for vref = 1.35 V
-xrs1 vref rs26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
-xrs2 rs26 tap_hi vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3 tap_hi rs24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4 rs24 rs23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5 rs23 rs22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6 rs22 rs21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7 rs21 rs20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8 rs20 rs19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9 rs19 rs18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10 rs18 tap_mid vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11 tap_mid rs16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12 rs16 rs15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13 rs15 rs14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14 rs14 rs13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15 rs13 rs12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16 rs12 rs11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17 rs11 rs10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18 rs10 tap_lo vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19 tap_lo rs8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20 rs8 rs7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21 rs7 rs6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22 rs6 rs5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23 rs5 rs4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24 rs4 rs3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25 rs3 rs2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26 rs2 rs1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27 rs1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs1 vref t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
+xrs2 t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3 t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4 t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5 t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6 t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7 t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8 t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9 t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10 t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11 t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12 t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13 t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14 t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15 t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16 t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17 t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18 t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19 t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20 t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21 t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22 t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23 t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27 t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
 
 * output currents
 * The current is a bandgap voltage over res_high_po, so it follows 1/R over the
@@ -146,52 +146,133 @@ xmic_bufi ib_bufi gpc si_bufi vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad
 xmi_bufq si_bufq gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
 xmic_bufq ib_bufq gpc si_bufq vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode, port may sit at 0.5 to 0.9 V
 
-* preset select, sel_lo wins if both are set
-xinv_lo sel_lo vss vss vdd vdd sel_lo_b sky130_fd_sc_hd__inv_1
-xnor_mid sel_lo sel_hi vss vss vdd vdd mid sky130_fd_sc_hd__nor2_1
-xinv_mid mid vss vss vdd vdd mid_b sky130_fd_sc_hd__inv_1
-xinv_hi sel_hi vss vss vdd vdd sel_hi_b sky130_fd_sc_hd__inv_1
-xnor_hi sel_hi_b sel_lo vss vss vdd vdd hi sky130_fd_sc_hd__nor2_1
-xinv_hib hi vss vss vdd vdd hi_b sky130_fd_sc_hd__inv_1
-xmtn_lo tap_lo sel_lo vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min size, gate load only
-xmtp_lo tap_lo sel_lo_b vsel vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate load only
-xmtn_mid tap_mid mid vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min size, gate load only
-xmtp_mid tap_mid mid_b vsel vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate load only
-xmtn_hi tap_hi hi vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min size, gate load only
-xmtp_hi tap_hi hi_b vsel vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate load only
+* preset code, one inverter load on each port
+xinv_pre0 pre0 vss vss vdd vdd preb0 sky130_fd_sc_hd__inv_1
+xbuf_pre0 preb0 vss vss vdd vdd prel0 sky130_fd_sc_hd__inv_1
+xinv_pre1 pre1 vss vss vdd vdd preb1 sky130_fd_sc_hd__inv_1
+xbuf_pre1 preb1 vss vss vdd vdd prel1 sky130_fd_sc_hd__inv_1
+xinv_pre2 pre2 vss vss vdd vdd preb2 sky130_fd_sc_hd__inv_1
+xbuf_pre2 preb2 vss vss vdd vdd prel2 sky130_fd_sc_hd__inv_1
+xinv_pre3 pre3 vss vss vdd vdd preb3 sky130_fd_sc_hd__inv_1
+xbuf_pre3 preb3 vss vss vdd vdd prel3 sky130_fd_sc_hd__inv_1
 
-* preset buffer
-* Two complementary pairs feed one class-A output, because no single pair covers
-* 0.45 to 1.25 V at 1.71 V. The 100 pF load sets the dominant pole.
+* preset mux, a binary tree of transmission gates from tap 9 + code
+xmux0_0a t9 preb0 m1_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 4 kOhm against the string's 14 kOhm
+xmux0_0ap t9 prel0 m1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, passes the high taps
+xmux0_0b t10 prel0 m1_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_0bp t10 preb0 m1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_1a t11 preb0 m1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_1ap t11 prel0 m1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_1b t12 prel0 m1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_1bp t12 preb0 m1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_2a t13 preb0 m1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_2ap t13 prel0 m1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_2b t14 prel0 m1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_2bp t14 preb0 m1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_3a t15 preb0 m1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_3ap t15 prel0 m1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_3b t16 prel0 m1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_3bp t16 preb0 m1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_4a t17 preb0 m1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_4ap t17 prel0 m1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_4b t18 prel0 m1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_4bp t18 preb0 m1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_5a t19 preb0 m1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_5ap t19 prel0 m1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_5b t20 prel0 m1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_5bp t20 preb0 m1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_6a t21 preb0 m1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_6ap t21 prel0 m1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_6b t22 prel0 m1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_6bp t22 preb0 m1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_7a t23 preb0 m1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_7ap t23 prel0 m1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_7b t24 prel0 m1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux0_7bp t24 preb0 m1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_0a m1_0 preb1 m2_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_0ap m1_0 prel1 m2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_0b m1_1 prel1 m2_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_0bp m1_1 preb1 m2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_1a m1_2 preb1 m2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_1ap m1_2 prel1 m2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_1b m1_3 prel1 m2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_1bp m1_3 preb1 m2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_2a m1_4 preb1 m2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_2ap m1_4 prel1 m2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_2b m1_5 prel1 m2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_2bp m1_5 preb1 m2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_3a m1_6 preb1 m2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_3ap m1_6 prel1 m2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_3b m1_7 prel1 m2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux1_3bp m1_7 preb1 m2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_0a m2_0 preb2 m3_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_0ap m2_0 prel2 m3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_0b m2_1 prel2 m3_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_0bp m2_1 preb2 m3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_1a m2_2 preb2 m3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_1ap m2_2 prel2 m3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_1b m2_3 prel2 m3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux2_1bp m2_3 preb2 m3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux3_0a m3_0 preb3 vsel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux3_0ap m3_0 prel3 vsel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux3_0b m3_1 prel3 vsel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux3_0bp m3_1 preb3 vsel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer nmos pair
-xmbn1 bpa vsel tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, covers 0.85 to 1.25 V
-xmbn2 bpb vpre tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, covers 0.85 to 1.25 V
+* preset amplifier
+* Two complementary pairs cover 0.45 to 1.20 V at 1.71 V. The amplifier holds the replica
+* below at the tap and drives only the follower gates, so the filter stays outside its loop.
+xmbn1 bpa vsel tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, covers 0.85 to 1.20 V
+xmbn2 bpb r tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, covers 0.85 to 1.20 V
 xmbn3 tn gn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 uA tail
-
-* buffer pmos pair
 xmbp3 tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA tail
 xmbp1 bna vsel tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, bulk at source, covers 0.45 to 0.85 V
-xmbp2 bnb vpre tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, bulk at source, covers 0.45 to 0.85 V
+xmbp2 bnb r tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, bulk at source, covers 0.45 to 0.85 V
 
-* buffer loads
-xmla bpa bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 6 uA diode
-xmlb bpb bpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 6 uA diode
-xmlc bna bna vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt keeps the pmos pair drains low
-xmld bnb bnb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt keeps the pmos pair drains low
+* amplifier loads
+xmla bpa bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 6 uA diode, long L for matching
+xmlb bpb bpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 6 uA diode, long L for matching
+xmlc bna bna vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ wide lvt, low Vgs for the output at 0.25 V
+xmld bnb bnb vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ wide lvt, low Vgs for the output at 0.25 V
 
-* buffer crossing mirrors
-xmxb nx bpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=3 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ x5 of mlb
-xmxn nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=3 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ lvt, low Vdsat
-xmyb px bnb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ x8 of mld
-xmyp px px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 64 uA diode
+* crossing mirrors
+* Cascodes hold each mirror's Vds near its diode's, which sets the offset at the ends of the range.
+xmxb nxc bpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ x3 of mlb
+xmxc nx gpc nxc vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ cascode
+xmxn nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=3 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ x3 of mld's density
+xmyb pxc bnb vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=3 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ x3 of mld
+xmyc px gn pxc vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.5 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ cascode
+xmyp px px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ x3 of mlb's density
 
-* buffer output
-xmoa vpre bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=3 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ x5, L=3 for output offset
-xmop vpre px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ x8, L=3 for output offset
-xmon vpre nx vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=3 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ x5, L=3 for output offset
-xmoc vpre bna vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ x8, L=3 for output offset
-xco vpre vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF holds phase margin with the switch open
+* amplifier output
+xmoa gnd_r bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ x3, 36 uA slews the follower gates
+xmop opc px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ x3
+xmopc gnd_r gpc opc vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ cascode, this side works at low codes
+xmon onc nx vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=3 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ x3
+xmonc gnd_r gn onc vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.5 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ cascode, this side works at high codes
+xmoc gnd_r bna vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=3 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ x3, no cascode since it works down to 0.25 V
+xcg gnd_r vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, damps the loop through the followers' gate capacitance
+
+* level shift between the follower gates, 5 uA
+* The native device runs as a follower with its drain at vdd. As a diode it would sit at
+* Vds = Vgs near zero and set the quiescent current several times too high.
+xmsn dn_r gnd_r bm vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so the gate stays below vdd at 1.20 V
+xmsp gpd_r gpd_r bm bm sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16  $ sets about 100 uA in the followers, gate above 0.15 V at 0.45 V
+xmsk gpd_r gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ half unit
+xccp gnd_r gpd_r sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ 1.5 pF moves the pmos gates with gnd_r at once
+
+* replica of the output stage
+* The amplifier senses this copy, whose drains sit where the followers' do, so vpre matches
+* the tap with no load. Finger widths match the followers' because the models are binned.
+xmenr dn_r enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own switch, so the output current never moves the replica's drain
+xmrn dn_r gnd_r r vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1/5 of xmfn
+xmrp vss gpd_r r r sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  $ 1/5 of xmfp
+
+* output followers
+* A push-pull source follower of about 100 uA drives the pump's switches and the filter.
+* A large step drives one follower hard, so C1 charges in one slew.
+xmen dn_o enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  $ cuts the native follower off, it conducts at Vgs = 0
+xmfn dn_o gnd_r vpre vss sky130_fd_pr__nfet_03v3_nvt w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38  $ 21 fingers against 20, sources the pump's 6 uA offset sink
+xmfp vss gpd_r vpre vpre sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18  $ x5 of the replica, bulk at source
 xmnpre vpre enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ grounds vpre when off
+xmngn gnd_r enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the native gates low when off
 .ends bias
-

@@ -2,26 +2,25 @@
 `timescale 1ps / 1ps
 
 module mash11_cosim (
-    input  logic [31:0] din,
-    output logic [19:0] dout
+    input  logic [33:0] din,
+    output logic [21:0] dout
 );
 
-    // Input fields, din[31] is the first node in the deck's list
-    logic        div_clk, rst_n, run, dither, sel_lo, sel_hi, int_sel, preset;
+    // Input fields, din[33] is the first node in the deck's list
+    logic        div_clk, rst_n, run, dither, int_sel, preset;
     logic [15:0] frac;
-    logic [3:0]  band, trim, p;
+    logic [3:0]  preset_code, band, trim, p;
 
-    assign div_clk  = din[31];
-    assign rst_n    = din[30];
-    assign run      = din[29];
-    assign dither   = din[28];
-    assign sel_lo   = din[27];
-    assign sel_hi   = din[26];
-    assign int_sel  = din[25];
-    assign frac     = din[24:9];
-    assign band     = din[8:5];
-    assign trim     = din[4:1];
-    assign preset   = din[0];
+    assign div_clk     = din[33];
+    assign rst_n       = din[32];
+    assign run         = din[31];
+    assign dither      = din[30];
+    assign preset_code = din[29:26];
+    assign int_sel     = din[25];
+    assign frac        = din[24:9];
+    assign band        = din[8:5];
+    assign trim        = din[4:1];
+    assign preset      = din[0];
 
     mash11 modulator (
         .clk    (div_clk),
@@ -37,7 +36,7 @@ module mash11_cosim (
     assign dout = {p, band, trim,
                    run & rst_n,         // pump en
                    preset & ~run,       // pre_en
-                   sel_lo, sel_hi,
+                   preset_code,
                    1'b1, 1'b1,          // bias en, buffer en
                    1'b0, ~rst_n};       // calcnt gate closed, clr
 

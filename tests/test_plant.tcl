@@ -27,4 +27,8 @@ test slope-outside {a voltage outside the curve fails} -body {
     plant::slope_at $rising 1.4
 } -returnCodes error -match glob -result {*outside*}
 
+test preset-bits {a preset code drives pre0 to pre3 with pre0 as its LSB} -body {
+    regexp -all -inline {vpre[0-3] \S+ 0 dc \S+} [plant::preset_bits 9]
+} -result {{vpre0 pre0_source 0 dc {vdd}} {vpre1 pre1_source 0 dc 0} {vpre2 pre2_source 0 dc 0} {vpre3 pre3_source 0 dc {vdd}}}
+
 cleanupTests

@@ -56,13 +56,22 @@ proc plant::alter_band {band} {
     return [join $lines \n]
 }
 
+# Static preset code on the bias block's pre0 to pre3
+proc plant::preset_bits {code} {
+    set lines {}
+    foreach bit {pre0 pre1 pre2 pre3} weight {1 2 4 8} {
+        lappend lines [bit $bit [expr {($code & $weight) ? "{vdd}" : 0}]]
+    }
+    return [join $lines \n]
+}
+
 # Bias, regulator, oscillator with its coils, both output buffers and both divider input stages
 proc plant::oscillator {band vctrl} {
     return [join [list \
         "vdd vdd 0 {vdd}" \
-        [bit en "{vdd}"] [bit sel_lo 0] [bit sel_hi 0] [bit ldo_en "{vdd}"] [bit buf_en "{vdd}"] \
+        [bit en "{vdd}"] [preset_bits 8] [bit ldo_en "{vdd}"] [bit buf_en "{vdd}"] \
         [band_bits $band] \
-        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         "* receiving diode of the pump, not simulated here" \
         "xpump_diode ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo" \
@@ -122,15 +131,18 @@ proc plant::transient_lines {name stop} {
 # The bench aids share the modulator's Icarus image, because libvvp runs one simulation a
 # process. Image settle adds the fitted divider's threshold; image cycles adds the aligned
 # reference, driven onto node ref, and arms it from the preset input.
-proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {dither 0}} {
+proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0}} {
     set fittedDivider [expr {$image eq "settle"}]
     set vvp [file join $bench::root build cosim [dict get {plain mash11_cosim settle settle_logic cycles cycles_logic} $image].vvp]
     if {![file exists $vvp]} {
         error "plant: $vvp is missing; run make cosim"
     }
     set level [list logic_low logic_high]
-    set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither] \
-        [lindex $level $selLow] [lindex $level $selHigh] [lindex $level [expr {$integer == 24}]]]
+    set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither]]
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend inputs [lindex $level [expr {($presetCode >> $bit) & 1}]]
+    }
+    lappend inputs [lindex $level [expr {$integer == 24}]]
     for {set bit 15} {$bit >= 0} {incr bit -1} {
         lappend inputs [lindex $level [expr {($frac >> $bit) & 1}]]
     }
@@ -140,7 +152,7 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
         }
     }
     lappend inputs preset_digital
-    set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en sel_lo sel_hi en buf_en gate clr}
+    set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en pre3 pre2 pre1 pre0 en buf_en gate clr}
     set digitalOutputs [lmap name $outputs {string cat ${name}_digital}]
     if {$fittedDivider} {
         for {set bit 14} {$bit >= 0} {incr bit -1} {
@@ -168,7 +180,7 @@ proc plant::logic {frac integer band trim {image plain} {selLow 0} {selHigh 0} {
     set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
     set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"]]
     if {$fittedDivider} {
-        set driven {t0 t1 t2 t3 pre_en sel_lo sel_hi}
+        set driven {t0 t1 t2 t3 pre_en pre0 pre1 pre2 pre3}
     }
 
     # The pump's down mirror takes over 100 ns to recover from its disable, so the loop benches
@@ -211,7 +223,7 @@ proc plant::fitted_loop {curve delay} {
         lappend weights "v(threshold$bit)*[expr {1 << $bit}]"
     }
     return [join [list \
-        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         "* receiving diodes of the blocks that are behavioural here" \
         [join [lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -332,7 +344,7 @@ proc plant::preset_band {target} {
 # The whole synthesizer with its loads: clock distribution on the outputs, the logic's inputs
 proc plant::top {} {
     return [join [list \
-        "xkutiq vdd 0 ref en en buf_en sel_lo sel_hi pre_en pump_en b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 gate clr" \
+        "xkutiq vdd 0 ref en en buf_en pre0 pre1 pre2 pre3 pre_en pump_en b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 gate clr" \
         "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl kutiq" \
         "* wire, clock distribution and the logic's inputs" \
         "cload_ip clk_i_p 0 50f" \
