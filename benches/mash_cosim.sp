@@ -31,18 +31,17 @@ alow lo zero
 * project root. A bench that runs it elsewhere replaces the path with an absolute one.
 * The output delay stands in for a kit flip-flop's clock-to-output at tt.
 .model mash11 d_cosim simulation="ivlng" sim_args=["build/cosim/mash11_cosim.vvp"] delay=300p
-* Inputs MSB first: div_clk rst_n run dither, preset code 8, int_sel, frac 0x5EB8, band 8,
-* trim 8, preset
-amash [div_q rst_n_q hi lo hi lo lo lo hi
+* Inputs MSB first: div_clk rst_n run dither int_sel, frac 0x5EB8, band 8, trim 8, preset
+amash [div_q rst_n_q hi lo hi
 +      lo hi lo hi hi hi hi lo hi lo hi hi hi lo lo lo
 +      hi lo lo lo hi lo lo lo lo]
 +     [p3_q p2_q p1_q p0_q b3_q b2_q b1_q b0_q t3_q t2_q t1_q t0_q
-+      pump_en_q pre_en_q pre3_q pre2_q pre1_q pre0_q bias_en_q buf_en_q cal_gate_q cal_clr_q] mash11
++      pump_en_q pre_en_q bias_en_q buf_en_q cal_gate_q cal_clr_q] mash11
 
 abridge_out [p3_q p2_q p1_q p0_q b3_q b2_q b1_q b0_q t3_q t2_q t1_q t0_q
-+            pump_en_q pre_en_q pre3_q pre2_q pre1_q pre0_q bias_en_q buf_en_q cal_gate_q cal_clr_q]
++            pump_en_q pre_en_q bias_en_q buf_en_q cal_gate_q cal_clr_q]
 +           [p3_a p2_a p1_a p0_a b3_a b2_a b1_a b0_a t3_a t2_a t1_a t0_a
-+            pump_en_a pre_en_a pre3_a pre2_a pre1_a pre0_a bias_en_a buf_en_a cal_gate_a cal_clr_a] to_analog
++            pump_en_a pre_en_a bias_en_a buf_en_a cal_gate_a cal_clr_a] to_analog
 
 * Output drivers
 xbp3 p3_a vss vss vdd vdd p3 sky130_fd_sc_hd__buf_2

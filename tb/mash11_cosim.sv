@@ -2,25 +2,26 @@
 `timescale 1ps / 1ps
 
 module mash11_cosim (
-    input  logic [33:0] din,
-    output logic [21:0] dout
+    input  logic [29:0] din,
+    output logic [17:0] dout
 );
 
-    // Input fields, din[33] is the first node in the deck's list
+    // Input fields, din[29] is the first node in the deck's list
     logic        div_clk, rst_n, run, dither, int_sel, preset;
     logic [15:0] frac;
-    logic [3:0]  preset_code, band, trim, p;
+    logic [3:0]  band, trim, p;
 
-    assign div_clk     = din[33];
-    assign rst_n       = din[32];
-    assign run         = din[31];
-    assign dither      = din[30];
-    assign preset_code = din[29:26];
-    assign int_sel     = din[25];
-    assign frac        = din[24:9];
-    assign band        = din[8:5];
-    assign trim        = din[4:1];
-    assign preset      = din[0];
+    // The preset code is a static bench bit, because the Icarus shim carries at most 32 bits
+    // in a port and one input vector is kept for Verilator's reordering
+    assign div_clk = din[29];
+    assign rst_n   = din[28];
+    assign run     = din[27];
+    assign dither  = din[26];
+    assign int_sel = din[25];
+    assign frac    = din[24:9];
+    assign band    = din[8:5];
+    assign trim    = din[4:1];
+    assign preset  = din[0];
 
     mash11 modulator (
         .clk    (div_clk),
@@ -36,7 +37,6 @@ module mash11_cosim (
     assign dout = {p, band, trim,
                    run & rst_n,         // pump en
                    preset & ~run,       // pre_en
-                   preset_code,
                    1'b1, 1'b1,          // bias en, buffer en
                    1'b0, ~rst_n};       // calcnt gate closed, clr
 

@@ -1,7 +1,7 @@
 // Modulator wrapper and reference aligner in one Icarus image for the ten-cycle run
 // (a bench aid, not part of the IP); the wrapper's preset input arms the aligner here
 `timescale 1ps/1ps
-module cycles_logic(input [33:0] din, output [21:0] dout, output reference);
-    reference_aligner aligner(.div(din[33]), .arm(din[0]), .reference(reference));
-    mash11_cosim logic_side(.din({din[33:1], 1'b0}), .dout(dout));
+module cycles_logic(input [29:0] din, output [17:0] dout, output reference);
+    reference_aligner aligner(.div(din[29]), .arm(din[0]), .reference(reference));
+    mash11_cosim logic_side(.din({din[29:1], 1'b0}), .dout(dout));
 endmodule

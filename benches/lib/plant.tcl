@@ -138,11 +138,8 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
         error "plant: $vvp is missing; run make cosim"
     }
     set level [list logic_low logic_high]
-    set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither]]
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        lappend inputs [lindex $level [expr {($presetCode >> $bit) & 1}]]
-    }
-    lappend inputs [lindex $level [expr {$integer == 24}]]
+    set inputs [list div_digital rst_n_digital run_digital [lindex $level $dither] \
+        [lindex $level [expr {$integer == 24}]]]
     for {set bit 15} {$bit >= 0} {incr bit -1} {
         lappend inputs [lindex $level [expr {($frac >> $bit) & 1}]]
     }
@@ -152,7 +149,7 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
         }
     }
     lappend inputs preset_digital
-    set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en pre3 pre2 pre1 pre0 en buf_en gate clr}
+    set outputs {p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en en buf_en gate clr}
     set digitalOutputs [lmap name $outputs {string cat ${name}_digital}]
     if {$fittedDivider} {
         for {set bit 14} {$bit >= 0} {incr bit -1} {
@@ -175,12 +172,12 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
         "amodulator \[$inputs\] \[$digitalOutputs\] modulator"]
 
     # The enables are static bench bits, because the cosimulation's outputs are low at the
-    # operating point. Around a fitted divider, P is read straight from the modulator and the
+    # operating point. The preset code is one too, since the cosimulation's ports are full. Around a fitted divider, P is read straight from the modulator and the
     # blocks that are not simulated get no drivers, to keep the long run short.
     set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
-    set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"]]
+    set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"] [preset_bits $presetCode]]
     if {$fittedDivider} {
-        set driven {t0 t1 t2 t3 pre_en pre0 pre1 pre2 pre3}
+        set driven {t0 t1 t2 t3 pre_en}
     }
 
     # The pump's down mirror takes over 100 ns to recover from its disable, so the loop benches
