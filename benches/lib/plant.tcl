@@ -172,8 +172,9 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
         "amodulator \[$inputs\] \[$digitalOutputs\] modulator"]
 
     # The enables are static bench bits, because the cosimulation's outputs are low at the
-    # operating point. The preset code is one too, since the cosimulation's ports are full. Around a fitted divider, P is read straight from the modulator and the
-    # blocks that are not simulated get no drivers, to keep the long run short.
+    # operating point. So is the preset code, because the Icarus shim carries at most 32 bits
+    # a port. Around a fitted divider, P is read straight from the modulator and the blocks
+    # that are not simulated get no drivers, to keep the long run short.
     set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
     set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"] [preset_bits $presetCode]]
     if {$fittedDivider} {
