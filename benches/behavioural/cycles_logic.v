@@ -5,11 +5,11 @@ module cycles_logic #(
     parameter integer LEAD = 300,
     parameter integer STEP = 300
 ) (
-    input [31:0] din,
-    output [19:0] dout,
+    input [29:0] din,
+    output [17:0] dout,
     output reference
 );
     reference_aligner #(.LEAD(LEAD), .STEP(STEP)) aligner(
-        .div(din[31]), .arm(din[0]), .p(dout[19:16]), .reference(reference));
-    mash11_cosim logic_side(.din({din[31:1], 1'b0}), .dout(dout));
+        .div(din[29]), .arm(din[0]), .p(dout[17:14]), .reference(reference));
+    mash11_cosim logic_side(.din({din[29:1], 1'b0}), .dout(dout));
 endmodule

@@ -18,13 +18,12 @@ alow lo zero
 * Modulator and divider model
 * The library is named relative to the working folder, so this deck runs from the project
 * root. A test that runs it elsewhere replaces the path with an absolute one.
-* Inputs MSB first: div rst_n run dither sel_lo sel_hi int_sel, frac 0x5EB8, band 8,
-* trim 8, preset
+* Inputs MSB first: div rst_n run dither int_sel, frac 0x5EB8, band 8, trim 8, preset
 .model settle d_cosim simulation="build/cosim/settle_cosim.so" delay=300p
-asettle [div_q rst_n_q run_q lo lo lo hi
+asettle [div_q rst_n_q run_q lo hi
 +        lo hi lo hi hi hi hi lo hi lo hi hi hi lo lo lo
 +        hi lo lo lo hi lo lo lo preset_q]
-+       [p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en sel_lo sel_hi
++       [p3 p2 p1 p0 b3 b2 b1 b0 t3 t2 t1 t0 pump_en pre_en
 +        threshold14 threshold13 threshold12 threshold11 threshold10 threshold9 threshold8 threshold7
 +        threshold6 threshold5 threshold4 threshold3 threshold2 threshold1 threshold0] settle
 
