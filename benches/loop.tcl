@@ -29,7 +29,7 @@ proc edges_of {table name} {
 }
 
 # Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
-proc settle_deck {curve refStart} {
+proc settle_deck {curve refStart presetCode presetVolts} {
     global folder band trim integer fraction settleStop release
     return [join [list \
         [bench::preamble "Kutiq loop bench, settling run"] \
@@ -38,12 +38,12 @@ proc settle_deck {curve refStart} {
         "vref_source ref_source 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
         "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
         [plant::sequence $release $release] \
-        [plant::logic $fraction $integer $band $trim settle] \
+        [plant::logic $fraction $integer $band $trim settle $presetCode] \
         "* the divider's delay only moves the oscillator's phase, which the loop takes up, so it" \
         "* is left out here; the ten cycles measure it" \
         [plant::fitted_loop $curve 0] \
         "* the preset holds the filter from the start; this only gives the operating point" \
-        ".ic v(vctrl)=0.85 v(vcp)=0.85 v(c1)=0.85" \
+        ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
         "* trtol stays at the 1 that XSPICE sets: at 7 the long run rejected steps that Icarus had" \
         "* already passed (time reversal) and lost lock" \
         ".control" \
@@ -55,16 +55,20 @@ proc settle_deck {curve refStart} {
         ".end"] \n]
 }
 
-# The preset holds Vctrl at 0.85 V, where the divider's edges can be foretold; the reference
-# is placed 2 ns ahead of the first div edge after release, on top of the preset's frequency error
+# The preset holds Vctrl at the code that the calibration's counts predict, where the
+# divider's edges can be foretold; the reference is placed 2 ns ahead of the first div edge
+# after release, on top of the preset's frequency error
 if {[lindex $curve end] * $settleStop > 32000} {
     error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
 }
-set presetFrequency [lindex $curve [expr {[lsearch -real $curve 0.85] + 1}]]
-set presetPeriod [expr {24.0 / $presetFrequency}]
+set presetCode [plant::preset_code $curve $target]
+set presetVolts [expr {0.45 + 0.05 * $presetCode}]
+bench::figure settle_preset_code $presetCode %d
+bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
+set presetPeriod [expr {24.0 / [plant::frequency_at $curve $presetVolts]}]
 set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
 set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
-bench::run settle [settle_deck $curve $settleRefStart]
+bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
 set table [measure::read_table [file join $folder settle.txt]]
 set divEdges [edges_of $table v(div)]
 set refEdges [edges_of $table v(ref)]
@@ -136,8 +140,8 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::logic $fraction $integer $band $trim $image] \
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
-        "* the bridges alone would cut trtol to 1" \
-        ".options xtrtol=7" \
+        "* trtol stays at the 1 that XSPICE sets: at 7 the time step stalled at a stepped" \
+        "* reference edge" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -163,8 +167,7 @@ proc modulus_at {table time} {
 # The aligner's image is built here, because its lead comes from this corner's lock point.
 # The reference reaches the detector about 400 ps after the image's edge (the cosimulation's
 # 300 ps and the bridge and buffer), so the lead is given that much more. The steps put div
-# 200 ps ahead of the reference on early cycles, because edges closer than that stalled the
-# time step (at 52 ps apart).
+# 200 ps ahead of the reference on early cycles, so the two edges stay apart.
 set phaseStep [expr {$lockPoint + 200e-12}]
 bench::figure cycles_step_ps [expr {$phaseStep * 1e12}] %.1f
 set image [file join $folder cycles_logic.vvp]

@@ -312,6 +312,41 @@ Loop bench
    it. A preset near the lock voltage would shorten the tail and the run, most at ss_hot and ff_cold, whose
    lock voltages sit about 0.13 V below the preset.
 
+``The ten cycles opened with a lone edge``
+   The reference followed div until it was armed, then ran free from the next div edge, so
+   the detector saw a div edge with no reference near it and opened with a DN pulse of
+   9.75 ns, and the oscillator drifted by about 600 ppm over the cycles. The aligner now
+   places each reference edge at the pump's lock point ahead of the div edge that the last
+   division foretells, and once armed moves it early and late on alternate cycles. Two
+   further lone edges showed up in scratch runs at tt and were removed. div sits high at the
+   operating point, which the aligner took as an edge and measured the next division from.
+   The first division after reset is short (3.3 ns), which made its forecast wrong and
+   left div alone for 9.4 ns. The aligner now ignores the first nanosecond, follows div
+   until a division lasts about a reference period, and gives the detector one early edge
+   to clear the DN state that it wakes with.
+
+``The time step stalled at a stepped reference edge``
+   At trtol 7 the ten-cycle run stopped on "timestep too small" at 78.6 ns and, after the
+   steps were widened, at 77.7 ns, each time at a reference edge moved by the deliberate
+   step. At trtol 1 the same deck runs through, so the ten cycles keep trtol at 1, which
+   makes them slower.
+
+``trtol 7 moved the fitted divider's edges``
+   With the Verilator library the settling run ran three times faster at trtol 7, but the
+   fitted divider's edges moved by up to 0.7 of an oscillator cycle from one division to the
+   next during the preset, where at trtol 1 they fall 9.93 ns apart. The settling run keeps
+   trtol at 1.
+
+``A preset near the lock voltage left the tail``
+   A scratch settling run at tt from a 0.80 V preset, 7 mV from the lock voltage, read
+   -29.4, -17.1, -9.1, -5.7 and -3.5 ppm in 2 us windows starting at 2, 3, 4, 5 and 6 us,
+   about what the 0.85 V preset gave. The tail comes mostly from the 2 ns of phase error
+   at release, through the loop's slow closed-loop pole near the filter's zero (about
+   1.7 us). The preset code still takes the corners' larger preset errors out, and at
+   ff_cold the 0.85 V preset ran div so far ahead during the preset that the detector
+   opened with 7.5 ns DN pulses. The run is 8 us, judged over 6 to 8 us with 4 to 6 us
+   printed beside it.
+
 Recorded attempts at lock_typical
 ---------------------------------
 

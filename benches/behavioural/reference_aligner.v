@@ -19,12 +19,16 @@ module reference_aligner #(
     realtime now, last_edge, next_edge;
     real vco_period;
     integer modulus, last_modulus, edges, steps, offset;
-    reg regular;
+    reg regular, foretold;
 
+    // The detector wakes from the operating point with DN set, so one early edge clears it
     initial begin
         reference = 1'b0;
         edges = 0;
         steps = 0;
+        foretold = 1'b0;
+        #100 reference = 1'b1;
+        #HIGH reference = 1'b0;
     end
 
     // div starts high at the operating point, which is no edge. The first divisions come
@@ -42,15 +46,24 @@ module reference_aligner #(
                 offset = (steps % 2) ? STEP : -STEP;
             end
             next_edge = now + modulus * vco_period - LEAD - offset;
-        end else begin
-            next_edge = now + 1;
         end
-        fork
-            begin
-                #(next_edge - now) reference = 1'b1;
-                #HIGH reference = 1'b0;
-            end
-        join_none
+        if (!foretold) begin
+            fork
+                begin
+                    #1 reference = 1'b1;
+                    #HIGH reference = 1'b0;
+                end
+            join_none
+        end
+        if (regular) begin
+            fork
+                begin
+                    #(next_edge - now) reference = 1'b1;
+                    #HIGH reference = 1'b0;
+                end
+            join_none
+        end
+        foretold = regular;
         last_edge = now;
         last_modulus = modulus;
         edges = edges + 1;

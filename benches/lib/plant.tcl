@@ -321,6 +321,36 @@ proc plant::voltage_for {curve frequency} {
     return ""
 }
 
+# Frequency of a measured curve at a control voltage, linear between its points
+proc plant::frequency_at {curve vctrl} {
+    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+        if {$vctrl >= $v0 && $vctrl <= $v1} {
+            return [expr {$f0 + ($f1 - $f0) * ($vctrl - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "plant: $vctrl V lies outside the measured curve"
+}
+
+# Preset code that the calibration's 256-cycle counts of fvco/2 at codes 0, 8 and 15 predict
+# for a target frequency, as kutiq_ctrl does it: interpolated within the half of the curve
+# that holds the target count, rounded to the nearest code of 50 mV from 0.45 V
+proc plant::preset_code {curve target {reference 100e6}} {
+    set counts [lmap vctrl {0.45 0.85 1.20} {
+        expr {floor([frequency_at $curve $vctrl] / 2.0 * 256 / $reference)}
+    }]
+    lassign $counts low middle high
+    if {$low >= $high} {
+        error "plant: the curve does not rise from 0.45 to 1.20 V"
+    }
+    set goal [expr {$target / 2.0 * 256 / $reference}]
+    if {$goal <= $middle} {
+        set vctrl [expr {0.45 + 0.40 * ($goal - $low) / ($middle - $low)}]
+    } else {
+        set vctrl [expr {0.85 + 0.35 * ($goal - $middle) / ($high - $middle)}]
+    }
+    return [expr {max(0, min(15, round(($vctrl - 0.45) / 0.05)))}]
+}
+
 # Slope of a measured curve at a control voltage, from the segment that holds it
 proc plant::slope_at {curve vctrl} {
     foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
