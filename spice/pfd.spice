@@ -21,9 +21,12 @@ xffup ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
 xffdn div vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
 
 * reset path, about 150 ps
+* The release waits for a delayed copy of rst0. With both clocks high, the faster flip-flop
+* cleared first and ended a bare 0.25 ns reset while the other's master still held a one, which
+* then set UP again without a ref edge.
 xrstand qu qd vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
-xrstdly1 rst0 vss vss vdd vdd rst1 sky130_fd_sc_hd__inv_1
-xrstdly2 rst1 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+xrsthold rst0 vss vss vdd vdd rsthold sky130_fd_sc_hd__clkdlybuf4s25_1
+xrstgate rst0 rsthold vss vss vdd vdd rstb sky130_fd_sc_hd__and2_1
 
 * UP drivers
 * The complement goes through an always-on pass gate in place of the first

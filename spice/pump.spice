@@ -54,9 +54,25 @@ xsn_t1 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=2
 xsn_t2 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
 xsn_t3 sn gn3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.4 as=10.4 pd=74.6 ps=74.6
 
-* Offset sink, 1.25 units always on, so the loop locks with div about 0.5 ns late and the
-* detector stays on one side of zero across the modulator's +-0.4 ns swing
-xbleed vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Offset sink, 1/24 of the down sources with the same trim gates, always on into vcp
+* The loop then locks with div about 0.42 ns late at every code, and the modulator's +-0.4 ns
+* keeps the detector on the up side. Each leg is three L=4 devices in series, which mirror the
+* L=4 sources like one device of L=12 without a threshold of their own.
+xoff_base_a vcp iref off_base_b vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_base_b off_base_b iref off_base_c vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_base_c off_base_c iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_t3_a vcp gn3 off_t3_b vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xoff_t3_b off_t3_b gn3 off_t3_c vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xoff_t3_c off_t3_c gn3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xoff_t2_a vcp gn2 off_t2_b vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_t2_b off_t2_b gn2 off_t2_c vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_t2_c off_t2_c gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_t1_a vcp gn1 off_t1_b vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_t1_b off_t1_b gn1 off_t1_c vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_t1_c off_t1_c gn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_t0_a vcp gn0 off_t0_b vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_t0_b off_t0_b gn0 off_t0_c vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_t0_c off_t0_c gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Up sources into node sp
 xsp_base sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=24.6 as=24.6 pd=175 ps=175

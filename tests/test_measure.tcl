@@ -269,4 +269,99 @@ test phase-window-target {a target of zero fails} -body {
     measure::phase_window {0 1e-9 2e-9} {0 2 4} 0 2e-9 0
 } -returnCodes error -match glob -result {*positive target*}
 
+# Pump current of reference cycles: an offset sink throughout and an up pulse of a given width
+# and height 1 ns after each cycle's start, sampled every 2 ps
+proc pump_cycles {count period offset pulses} {
+    set times {}
+    set values {}
+    set samples [expr {int(round($count * $period / 2e-12))}]
+    for {set index 0} {$index <= $samples} {incr index} {
+        set t [expr {$index * 2e-12}]
+        set cycle [expr {int($t / $period)}]
+        set inside [expr {$t - $cycle * $period}]
+        set value [expr {-$offset}]
+        if {$cycle < [llength $pulses]} {
+            lassign [lindex $pulses $cycle] width height
+            if {$inside >= 1e-9 && $inside < 1e-9 + $width} {
+                set value [expr {$value + $height}]
+            }
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test integral-known {5 uA for 10 ns is 50 fC, on steps that miss both ends} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend times [expr {$index * 0.37e-9}]
+        lappend values 5e-6
+    }
+    near [measure::integral $times $values 1e-9 11e-9] 50e-15 1e-20
+} -result 1
+
+test integral-ramp {a ramp cut inside one step is split where it is cut} -body {
+    near [measure::integral {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+} -result 1
+
+test integral-outside {a window past the record fails} -body {
+    measure::integral {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test charges-per-cycle {charges of each cycle keep their order and sign} -body {
+    lassign [pump_cycles 4 10e-9 5e-6 {{0.5e-9 100e-6} {0.7e-9 100e-6} {0.2e-9 100e-6}}] times values
+    set charges [measure::charges $times $values {0.5e-12 10.0005e-9 20.0005e-9} 10e-9]
+    lmap charge $charges expected {0 20e-15 -30e-15} {near $charge $expected 0.5e-15}
+} -result {1 1 1}
+
+test deviation-known {the sample deviation of 1, 2, 3 is 1} -body {
+    near [measure::deviation {1 2 3}] 1.0 1e-12
+} -result 1
+
+test deviation-one {one value has no deviation} -body {
+    measure::deviation {1}
+} -returnCodes error -match glob -result {*two or more*}
+
+test lag-curve-average {equal lags are averaged and the curve is sorted, in either order} -body {
+    list [measure::lag_curve {{0.3 3} {0.1 1} {0.3 5}}] [measure::lag_curve {{0.3 5} {0.3 3} {0.1 1}}]
+} -result {{{0.1 1.0} {0.3 4.0}} {{0.1 1.0} {0.3 4.0}}}
+
+test charge-zero-known {a line of 100 uA through zero at 0.45 ns reads 0.45 ns, not its mirror} -body {
+    set points [lmap lag {0.05e-9 0.45e-9 0.85e-9} {list $lag [expr {100e-6 * ($lag - 0.45e-9)}]}]
+    list [near [measure::charge_zero $points] 0.45e-9 1e-15] [near [measure::charge_zero [lreverse $points]] 0.45e-9 1e-15]
+} -result {1 1}
+
+test charge-zero-falling {a charge that falls with lag has no rising zero} -body {
+    measure::charge_zero {{0.1e-9 1e-15} {0.5e-9 -1e-15}}
+} -returnCodes error -match glob -result {*never rises*}
+
+test charge-zero-twice {two rising zeros fail rather than pick one} -body {
+    measure::charge_zero {{0.1 -1} {0.2 1} {0.3 -1} {0.4 1}}
+} -returnCodes error -match glob -result {*2 times*}
+
+test charge-curve-linear {a straight line gives its gain, equal halves and no distance} -body {
+    set points [lmap lag {0.05e-9 0.45e-9 0.85e-9} {list $lag [expr {100e-6 * ($lag - 0.45e-9)}]}]
+    lassign [measure::charge_curve $points 0.45e-9 0.4e-9 0.4e-9] gain low high residual
+    list [near $gain 100e-6 1e-9] [near $low 100e-6 1e-9] [near $high 100e-6 1e-9] [near $residual 0 1e-15]
+} -result {1 1 1 1}
+
+test charge-curve-dead-zone {a flat lower half shows as the least half gain, whichever side is flat} -body {
+    set flatLow {{0.05e-9 0} {0.45e-9 0} {0.85e-9 40e-15}}
+    set flatHigh {{0.05e-9 -40e-15} {0.45e-9 0} {0.85e-9 0}}
+    lassign [measure::charge_curve $flatLow 0.45e-9 0.4e-9 0.4e-9] gain low high
+    set first [list [near $gain 50e-6 1e-9] [near $low 0 1e-9] [near $high 100e-6 1e-9]]
+    lassign [measure::charge_curve $flatHigh 0.45e-9 0.4e-9 0.4e-9] gain low high
+    concat $first [list [near $low 0 1e-9] [near $high 100e-6 1e-9]]
+} -result {1 1 1 1 1}
+
+test charge-curve-short {lags that do not reach across the swing fail} -body {
+    measure::charge_curve {{0.4e-9 -1e-15} {0.45e-9 0} {0.5e-9 1e-15}} 0.45e-9 0.4e-9 0.1e-9
+} -returnCodes error -match glob -result {*do not cover*}
+
+test charge-curve-garbled {a point that is no pair fails} -body {
+    measure::charge_curve {{0.05e-9 -1e-15} {0.45e-9} {0.85e-9 1e-15}} 0.45e-9 0.4e-9 0.4e-9
+} -returnCodes error -match glob -result {*pair*}
+
 cleanupTests

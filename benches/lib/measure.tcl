@@ -398,3 +398,132 @@ proc measure::phase_window {times turns start stop target} {
     }]
     return [list [ppm [slope $windowTimes $windowTurns] $target] [peak_to_peak $wander]]
 }
+
+# Integral of a sampled signal between two times, interpolated at both ends
+proc measure::integral {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: an integral needs two or more samples of equal lists"
+    }
+    if {$stop <= $start} {
+        error "measure: an integral needs a window that ends after it starts"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: the window $start to $stop lies outside the record"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $start || $t0 >= $stop || $t1 <= $t0} {
+            continue
+        }
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * ($b - $a) * ($va + $vb)}]
+    }
+    return $area
+}
+
+# Integrals over windows of one span, one from each start
+proc measure::charges {times values starts span} {
+    return [lmap start $starts {integral $times $values $start [expr {$start + $span}]}]
+}
+
+# Sample standard deviation
+proc measure::deviation {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: a deviation needs two or more values"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Points {lag charge} averaged over equal lags and sorted by lag
+proc measure::lag_curve {points} {
+    if {[llength $points] < 2} {
+        error "measure: a charge curve needs two or more points"
+    }
+    set sums [dict create]
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "measure: a charge point is a pair {lag charge}, not {$point}"
+        }
+        lassign $point lag charge
+        set key [format %.4e $lag]
+        dict lappend sums $key $charge
+    }
+    set curve {}
+    foreach key [lsort -real [dict keys $sums]] {
+        lappend curve [list [expr {double($key)}] [mean [dict get $sums $key]]]
+    }
+    return $curve
+}
+
+# Lag at which the charge per cycle crosses zero going up, interpolated on the averaged curve
+proc measure::charge_zero {points} {
+    set curve [lag_curve $points]
+    set found {}
+    foreach lower [lrange $curve 0 end-1] upper [lrange $curve 1 end] {
+        lassign $lower l0 q0
+        lassign $upper l1 q1
+        if {$q0 < 0 && $q1 >= 0} {
+            lappend found [expr {$l0 + ($l1 - $l0) * (-$q0) / ($q1 - $q0)}]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "measure: the charge never rises through zero over the lags"
+    }
+    if {[llength $found] > 1} {
+        error "measure: the charge rises through zero [llength $found] times, at [join $found {, }]"
+    }
+    return [lindex $found 0]
+}
+
+# Charge against lag over lock +- swing: the fitted gain, the least and greatest gain of one
+# step of the averaged curve, and the worst distance of a point from the fitted line in lag
+proc measure::charge_curve {points lock swing step} {
+    set low [expr {$lock - $swing}]
+    set high [expr {$lock + $swing}]
+    set lags {}
+    set charges {}
+    foreach point $points {
+        lassign $point lag charge
+        if {$lag >= $low - 0.5 * $step && $lag <= $high + 0.5 * $step} {
+            lappend lags $lag
+            lappend charges $charge
+        }
+    }
+    set inside {}
+    foreach point [lag_curve $points] {
+        set lag [lindex $point 0]
+        if {$lag >= $low - 0.5 * $step && $lag <= $high + 0.5 * $step} {
+            lappend inside $point
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "measure: fewer than three lags lie inside the swing"
+    }
+    if {[lindex $inside 0 0] > $low + $step || [lindex $inside end 0] < $high - $step} {
+        error "measure: the lags do not cover the swing from $low to $high"
+    }
+    set gain [slope $lags $charges]
+    if {$gain <= 0} {
+        error "measure: the charge does not rise with lag"
+    }
+    set intercept [expr {[mean $charges] - $gain * [mean $lags]}]
+    set steps {}
+    foreach lower [lrange $inside 0 end-1] upper [lrange $inside 1 end] {
+        lappend steps [expr {([lindex $upper 1] - [lindex $lower 1]) / ([lindex $upper 0] - [lindex $lower 0])}]
+    }
+    set residual 0.0
+    foreach lag $lags charge $charges {
+        set distance [expr {abs($charge - $intercept - $gain * $lag) / $gain}]
+        set residual [expr {max($residual, $distance)}]
+    }
+    return [list $gain [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps] $residual]
+}

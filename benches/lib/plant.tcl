@@ -236,13 +236,17 @@ proc plant::fitted_loop {curve delay} {
         "cdiv div 0 10f"] \n]
 }
 
-# QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}
-proc plant::oscillator_curve {band} {
+# QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}. Frequency is
+# read from 9 ns to the end of each run.
+proc plant::oscillator_curve {band {volts {}} {stop 20e-9}} {
     variable curveVolts
+    if {[llength $volts] == 0} {
+        set volts $curveVolts
+    }
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
-    foreach vctrl $curveVolts {
-        lappend control "alter vvctrl dc = $vctrl" [transient_lines curve_${band}_$vctrl 20n]
+    foreach vctrl $volts {
+        lappend control "alter vvctrl dc = $vctrl" [transient_lines curve_${band}_$vctrl $stop]
     }
     lappend control ".endc"
     bench::run curve_$band [join [list \
@@ -253,7 +257,7 @@ proc plant::oscillator_curve {band} {
         [join $control \n] \
         ".end"] \n]
     set curve {}
-    foreach vctrl $curveVolts {
+    foreach vctrl $volts {
         set figures [clock_figures [file join $folder curve_${band}_$vctrl.txt] 9e-9]
         lappend curve $vctrl [dict get $figures frequency]
     }
@@ -300,14 +304,14 @@ proc plant::sequence {runAt presetEnd {armAt 0}} {
 }
 
 # Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
-# measured steps. Returns {band lockVolts curve}.
-proc plant::preset_band {target} {
+# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves.
+proc plant::preset_band {target {volts {}} {stop 20e-9}} {
     set curves [dict create]
     set band 8
     set tried [list $band]
     while 1 {
         if {![dict exists $curves $band]} {
-            dict set curves $band [oscillator_curve $band]
+            dict set curves $band [oscillator_curve $band $volts $stop]
         }
         set curve [dict get $curves $band]
         set lockVolts [voltage_for $curve $target]
@@ -317,7 +321,7 @@ proc plant::preset_band {target} {
         set centre [expr {([lindex $curve 1] + [lindex $curve end]) / 2.0}]
         set other [expr {$band < 15 ? $band + 1 : $band - 1}]
         if {![dict exists $curves $other]} {
-            dict set curves $other [oscillator_curve $other]
+            dict set curves $other [oscillator_curve $other $volts $stop]
         }
         set neighbour [dict get $curves $other]
         set step [expr {(([lindex $neighbour 1] + [lindex $neighbour end]) / 2.0 - $centre) / ($other - $band)}]
