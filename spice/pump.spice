@@ -55,7 +55,7 @@ xsn_t2 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.
 xsn_t3 sn gn3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.4 as=10.4 pd=74.6 ps=74.6
 
 * Offset sink, 1/24 of the down sources with the same trim gates, always on into vcp
-* The loop then locks with div about 0.42 ns late at every code, and the modulator's +-0.4 ns
+* The loop then locks with div about 0.4 ns late at every code, and the modulator's +-0.4 ns
 * keeps the detector on the up side. Each leg is three L=4 devices in series, which mirror the
 * L=4 sources like one device of L=12 without a threshold of their own.
 xoff_base_a vcp iref off_base_b vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
