@@ -152,9 +152,11 @@ proc deck {} {
         "vprobe vcp_pump vcp 0" \
         "xfilter vcp c1 vctrl 0 loop_filter" \
         ".ic v(vctrl)=$lockVolts v(c1)=$lockVolts v(vcp)={vcpstart} v(vcp_pump)={vcpstart}" \
-        "* Plain trap left the pump's current ringing for nanoseconds after each pulse, which moved" \
-        "* the charge of a cycle by up to 6 fC; a little damping ends the ringing within a few steps." \
-        ".options xmu=0.45" \
+        "* Plain trap left the probe current ringing for nanoseconds after each pulse, which moved" \
+        "* the charge of a cycle by a few fC; a little damping ends the ringing within a few steps." \
+        "* At reltol 1e-3 the charge of a code's cycles moved by up to 8 fC from code to code, which" \
+        "* read as a lock point wandering by 40 ps and half gains 10% apart. At 2e-4 both settle." \
+        ".options xmu=0.45 reltol=2e-4" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -175,8 +177,8 @@ proc deck {} {
         }
     }
 
-    # Every code from the last code's lock point, with vcp where the sawtooth of the offset puts
-    # it 2 ns before an edge
+    # Every code at the lock point estimated so far, with vcp where the sawtooth of the offset
+    # puts it 2 ns before an edge
     set sawtooth [expr {0.28 / $vcpCapacitance}]
     for {set code 0} {$code < 16} {incr code} {
         foreach bit {0 1 2 3} {
