@@ -427,6 +427,8 @@ proc measure::edge_offsets {later earlier limit} {
         error "measure: no edge pairs closer than $limit s"
     }
     return $offsets
+}
+
 # Integral of a sampled signal between two times, interpolated at both ends
 proc measure::integral {times values start stop} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
