@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test signoff check loop loop-full clean
+.PHONY: all cosim test signoff check loop loop-full crossings clean
 
 all: cosim
 
@@ -46,6 +46,10 @@ loop: all
 # hours a corner; record its result in doc/loop_full.rst, whatever it is
 loop-full: all
 	signoff sim signoff/kutiq.toml loop_full --corner tt
+
+# each block bench once at every crossing corner; record the results in doc/crossings.rst
+crossings:
+	tclsh benches/crossings.tcl
 
 clean:
 	rm -rf $(BUILD)
