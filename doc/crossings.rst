@@ -90,7 +90,8 @@ build/crossings/summary.tsv. A subset runs with CORNERS and BENCHES set, for exa
 
 The block benches take about 80 minutes for the eight corners. Their 72 runs here came from one
 ``make crossings``, before the QVCO bench proper (``qvco``) was added to the configuration. That
-bench comes last because it takes about 20 minutes a corner. It has not been run at any crossing yet.
+bench comes last because it takes about 15 minutes a corner. It was run at ff_hot_low and
+ss_cold only, by ``CORNERS=ff_hot_low BENCHES=qvco make crossings`` and the same for ss_cold.
 
 For comparison, the tt row of each table comes from ``signoff sim signoff/kutiq.toml BENCH
 --corner tt`` at the same commit. The PFD and counter benches were not run at tt here.
@@ -104,7 +105,7 @@ tests (oscillation, regulation, division, a count, a flag). The tables below giv
 .. csv-table::
    :header: "Block", "ss_cold", "ff_hot_low", "sf", "fs", "tt_passives_high", "tt_passives_low", "ss_hot_passives_low", "ff_cold_passives_high"
 
-   "QVCO", "starts, range short", "starts", "starts", "starts", "starts", "starts", "starts", "starts"
+   "QVCO", "low bands do not start", "starts", "starts", "starts", "starts", "starts", "starts", "starts"
    "Regulator", "works", "works", "works", "works", "works", "works", "works", "works"
    "Bias", "works, slow preset", "works", "works", "works", "works", "works", "works", "works"
    "2/3 cell", "fails", "fails", "works", "works", "works", "works", "fails", "works"
@@ -116,7 +117,8 @@ tests (oscillation, regulation, division, a count, a flag). The tables below giv
 
 Of the 72 runs, three stopped on a failed measure (the 2/3 cell at ss_cold and
 ss_hot_passives_low, the buffer at ss_cold). The 2/3 cell's wrong division at ff_hot_low ran
-to the end and shows only in its figure.
+to the end and shows only in its figure. Of the two runs of the QVCO bench proper, the one at
+ss_cold stopped, and the QVCO row of the table reads from both benches.
 
 QVCO (qvco_osc)
 ~~~~~~~~~~~~~~~
@@ -128,7 +130,7 @@ cycles after 12 ns of a 20 ns run. At tt this bench reads 10 MHz below the QVCO 
 low end (2.210 against 2.220 GHz) and 18 MHz below it at the high end (2.616 against 2.634
 GHz), and the QVCO circuit and bench have not changed since the CI run that gave the latter.
 
-The QVCO starts at every crossing, slowest at ss_cold (2.84 ns against 0.29 ns at tt). At
+On this bench the QVCO starts at every crossing, slowest at ss_cold (2.84 ns against 0.29 ns at tt). At
 ss_cold its lowest band end is 2.345 GHz, above the 2.34 GHz that the specification's
 cover_low row allows, and band 0 falls as Vctrl rises (2.394 to 2.345 GHz) where it rises at
 every other corner. The highest band end is closest to cover_high at ff_hot_low (2.466 GHz)
@@ -146,6 +148,29 @@ and fs (2.513 GHz).
    "tt_passives_low", "0.27", "2.430", "1.42", "0.02", "5.01", "2.253", "2.291", "2.570", "2.625", "50.7"
    "ss_hot_passives_low", "0.27", "2.423", "1.34", "0.03", "4.83", "2.245", "2.280", "2.557", "2.606", "46.1"
    "ff_cold_passives_high", "0.65", "2.370", "1.42", "0.26", "5.51", "2.168", "2.205", "2.557", "2.615", "51.1"
+
+QVCO bench (qvco)
+~~~~~~~~~~~~~~~~~
+
+The QVCO bench runs the bias block, the regulator, the QVCO with its coils, both buffers and
+both divider input stages, and reads every band at both ends of the 0.40 to 1.30 V window
+from 9 ns of a 20 ns run. Its first three figures are the specification's rows cover_low (at
+most 2.34 GHz), cover_high (at least 2.46 GHz) and band_overlap (at least 30%). In the CI run
+of commit 21dd541, whose QVCO and bench are those used here, tt gave 2.220 and 2.634 GHz and
+87.4%, with a local gain of 31 to 66 MHz/V on band 8.
+
+.. csv-table::
+   :header: "Corner", "Lowest (GHz)", "Highest (GHz)", "Band overlap (%)", "Least gain, band 8 (MHz/V)", "Most gain, band 8 (MHz/V)", "I/Q error (deg)", "Duty error (%)", "Pushing (MHz/V)"
+
+   "ff_hot_low", "2.1566", "2.4736", "64.3", "0.8", "54.7", "0.102", "0.303", "46.9"
+   "ss_cold", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure"
+
+At ff_hot_low the bench meets all three rows, with 14 MHz to spare at the high end. The
+local gain of band 8 falls to 0.8 MHz/V between 1.15 and 1.30 V, so the loop has almost no gain
+at the top of the window there. Pushing misses its stretch row, as it does at the CI corners.
+
+At ss_cold the bench stopped with no figure, because the low bands give no clock at the CMOS
+outputs (see Failures).
 
 Regulator (ldo_dc)
 ~~~~~~~~~~~~~~~~~~
@@ -325,12 +350,12 @@ These checks are not part of ``make crossings``.
      - Checks beside the bench
    * - 2/3 cell
      - ss_cold
-     - Stopped: "the measure a1, a2, b1, b2, tfo and 4 more found nothing", and ngspice's
-       "meas tran tdout when v(divout)=8.550000e-01 rise=1 failed!". The latches toggle (0.48
+     - Stopped on "the measure a1, a2, b1, b2, tfo and 4 more found nothing" from signoff,
+       after ngspice's "meas tran tdout when v(divout)=8.550000e-01 rise=1 failed!". The latches toggle (0.48
        V of swing) but fo stays between 1.55 and 1.74 V, so the self-biased CMOS converter
        never switches and the cell gives no output.
      - With 18.3 uA and 0.25 V a side, fo falls only to 1.22 V. With 18.3 uA and 0.5 V a side,
-       only to 0.95 V. The converter fails at ss, -40 C and 1.71 V whatever the tank's swing.
+       only to 0.95 V. The converter fails at ss, -40 C and 1.71 V at both swings.
    * - 2/3 cell
      - ff_hot_low
      - Ran to the end, but divides by 2 with p0 high (divide by 3 reads 1.990). The latch swing
@@ -346,28 +371,39 @@ These checks are not part of ``make crossings``.
        to fo.
    * - Output buffer
      - ss_cold
-     - Stopped: "the measure r3, f3, s3, r4, f4 and 1 more found nothing", and ngspice's
-       "meas tran s3 when v(outp2)=8.550000e-01 rise=2 td=8n failed!". Fed 0.25 V a side, the
+     - Stopped on "the measure r3, f3, s3, r4, f4 and 1 more found nothing" from signoff,
+       after ngspice's "meas tran s3 when v(outp2)=8.550000e-01 rise=2 td=8n failed!". Fed 0.25 V a side, the
        buffer's outputs never cross mid-supply after 8 ns (0.28 mW against 1.76 mW at 0.5 V).
      - None. Fed 0.5 V a side it works (duty 49.2%).
    * - QVCO
      - ss_cold
-     - Starts, but the lowest band end is 2.345 GHz (band 0 at 1.30 V), above the 2.34 GHz of
-       cover_low.
-     - None.
+     - The design bench starts band 8 in 2.84 ns (0.29 ns at tt), and its lowest band end is
+       2.345 GHz (band 0 at 1.30 V), above the 2.34 GHz of cover_low. The QVCO bench proper
+       stopped on "the command of bench qvco exited with 1" and "measure: 0 edges are too few
+       for a frequency" at band 0. Between 9 and 20 ns its CMOS outputs give no edge on bands
+       0 and 1 at both ends of the window and on bands 2 to 4 at 0.40 V, and only 5 and 10
+       rising edges on band 2 at 1.30 V and band 5 at 0.40 V, against 24 to 32 on the others.
+     - Edges counted in the bench's own waveform files. No longer run was made, so whether
+       the low bands start later than 20 ns is not known.
 
 At ff_hot_low and ss_hot_passives_low the 2/3 cell needs more than the bench's smallest tank
 swing, with low res_high_po and heat. The QVCO design bench swings about 0.71 and 0.67 V a side
 there, so the cell will probably divide in the loop, but the bench's margin down to 0.25 V a
-side is gone at those corners. At ss_cold the converter fails with any swing, so the divider,
-and with it the loop, will not work at slow and cold. The buffer at ss_cold is the same kind
-of case as the first two: it fails only at the smallest tank swing.
+side is gone at those corners. At ss_cold the converter fails at both swings tried, and its
+input is the latch's own swing, so the divider and with it the loop are expected to fail at
+slow and cold. The buffer at ss_cold fails only at the smallest tank swing, against about
+0.65 V a side from the QVCO design bench there.
+
+The QVCO at ss_cold is the most serious case. On its design bench, with an ideal supply and
+lighter loads, it starts on every band tried, late and with its range too high by 5 MHz at the
+low end. With the regulator, the buffers and the divider inputs, bands 0 to 4 give no clock
+within the bench's 20 ns, and the lowest bands are the ones that cover_low needs.
 
 Not run
 -------
 
 - The PFD and counter benches at tt, for comparison.
-- The QVCO bench proper at the crossings.
+- The QVCO bench proper at the crossings other than ff_hot_low and ss_cold.
 - The divider, pump and loop benches, and mismatch samples, at any crossing.
 - Any extracted layout, since no block is drawn yet.
 - Any change to a circuit. The failures above stand as found.
