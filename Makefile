@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test signoff check loop loop-full clean
+.PHONY: all cosim test model-test signoff check loop loop-full clean
 
 all: cosim
 
@@ -28,8 +28,12 @@ $(BUILD)/cosim/cycles_logic.vvp: $(CYCLES_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cycles_logic -o $@ $(CYCLES_SOURCES)
 
-test: all
+test: all model-test
 	tclsh tests/all.tcl
+
+# the phase-domain model needs numpy and scipy
+model-test:
+	python3 -m unittest discover -s model -p 'test_*.py'
 
 signoff: all
 	signoff run signoff/kutiq.toml -j $(JOBS)

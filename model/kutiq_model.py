@@ -1,0 +1,797 @@
+#!/usr/bin/env python3
+"""Phase-domain model of the Kutiq loop, fitted to block measurements at one corner."""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+from scipy import interpolate, optimize
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_HZ = 100e6
+N_LOW, N_HIGH = 23.4, 24.6
+VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
+JITTER_LOW_HZ, JITTER_HIGH_HZ = 10e3, 50e6
+TARGET_BANDWIDTH_HZ = 1.0e6
+
+# design values the logic's trim target is computed from
+DESIGN_FILTER = {"r1": 20e3, "c1": 100e-12, "c2": 3e-12, "r3": 20e3, "c3": 0.8e-12}
+DESIGN_KVCO = 47e6
+DESIGN_N = 24.0
+
+# calibration sequence, times in seconds
+STARTUP_WAIT = 2.0e-6
+OSCILLATOR_WAIT = 0.5e-6
+SEARCH_STEP = 0.42e-6
+SEARCH_CYCLES = 32
+COUNT_CYCLES = 256
+PRESET_WAIT = 1.0e-6
+DECISION_TIME = 0.1e-6
+COUNT_CODES = (0, 8, 15)
+TRIM_UNIT = 5e-6
+TRIM_BASE = 16
+
+# lock definition
+LOCK_PPM = 10.0
+LOCK_WANDER = 50e-12
+LOCK_WINDOW = 2e-6
+LOCK_FLAG_CYCLES = 64
+WIDE_PULSE = 1.5e-9
+ACQUIRE_LIMIT = 10e-6
+
+MASH_BITS = 16
+
+
+class ModelInputError(Exception):
+    pass
+
+
+def preset_volts(code):
+    return 0.45 + 0.05 * code
+
+
+# Inputs
+
+REQUIRED = {
+    "corner": None,
+    "temperature_c": None,
+    "curves": None,
+    "pump": ["codes", "vcp_v", "up_a", "down_a", "idle_a"],
+    "filter": ["r1", "c1", "c2", "r3", "c3"],
+    "divider_delay_s": None,
+    "divider_jitter_s": None,
+    "charge": ["phase_s", "charge_c", "code", "up_width_s", "down_width_s"],
+    "isf": ["phase_rad", "shift_rad_per_c", "frequency_hz"],
+    "qvco_noise": ["frequency_hz", "current_a2_hz", "carrier_a2_hz"],
+    "pump_noise": ["frequency_hz", "up_a2_hz", "down_a2_hz", "idle_a2_hz"],
+    "ldo_noise": ["frequency_hz", "voltage_v2_hz"],
+    "supply_gain_hz_per_v": None,
+}
+
+
+def check_parameters(parameters):
+    for key, fields in REQUIRED.items():
+        if key not in parameters:
+            raise ModelInputError(f"measurement {key} is missing")
+        if fields:
+            for field in fields:
+                if field not in parameters[key]:
+                    raise ModelInputError(f"measurement {key}.{field} is missing")
+    for name, value in parameters["filter"].items():
+        if not value > 0:
+            raise ModelInputError(f"filter {name} = {value} is not positive")
+    if len(parameters["curves"]) < 2:
+        raise ModelInputError("tuning curves of two or more bands are needed")
+    charge = np.asarray(parameters["charge"]["charge_c"], float)
+    phase = np.asarray(parameters["charge"]["phase_s"], float)
+    if len(phase) < 4 or np.any(np.diff(phase) <= 0):
+        raise ModelInputError("the charge curve needs four or more phases in rising order")
+    if np.polyfit(phase, charge, 1)[0] <= 0:
+        raise ModelInputError("the pump's charge falls as div lags: the correction has the wrong sign")
+    for name in ("up_a", "down_a"):
+        if np.any(np.asarray(parameters["pump"][name], float) <= 0):
+            raise ModelInputError(f"pump {name} holds a current that is not positive")
+    return parameters
+
+
+def load_parameters(path):
+    try:
+        with open(path) as handle:
+            parameters = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelInputError(f"cannot read {path}: {error}") from error
+    return check_parameters(parameters)
+
+
+# Plant fitted to the measurements
+
+class Oscillator:
+    """f(band, vctrl) with 1/f^2 linear in the band code at each control voltage."""
+
+    def __init__(self, curves):
+        bands = sorted(int(band) for band in curves)
+        volts = np.asarray([point[0] for point in curves[str(bands[0])]], float)
+        table = []
+        for band in bands:
+            points = np.asarray(curves[str(band)], float)
+            if points.shape != (len(volts), 2) or np.any(np.abs(points[:, 0] - volts) > 1e-9):
+                raise ModelInputError(f"band {band} is not measured at the same control voltages")
+            table.append(points[:, 1])
+        table = np.asarray(table)
+        self.volts = volts
+        self.measured = dict(zip(bands, table))
+        inverse = 1.0 / table ** 2
+        design = np.vstack([np.ones(len(bands)), bands]).T
+        fit, *_ = np.linalg.lstsq(design, inverse, rcond=None)
+        self.offset, self.step = fit
+        predicted = 1.0 / np.sqrt(design @ fit)
+        self.fit_error = float(np.max(np.abs(predicted / table - 1.0)))
+
+    def curve(self, band):
+        inverse = self.offset + self.step * band
+        return 1.0 / np.sqrt(inverse)
+
+    def spline(self, band):
+        if band in self.measured:
+            values = self.measured[band]
+        else:
+            values = self.curve(band)
+        return interpolate.PchipInterpolator(self.volts, values)
+
+    def frequency(self, band, vctrl):
+        return float(self.spline(band)(np.clip(vctrl, self.volts[0], self.volts[-1])))
+
+    def gain(self, band, vctrl):
+        slope = float(self.spline(band).derivative()(vctrl))
+        if slope <= 0:
+            raise ModelInputError(f"band {band} falls with vctrl at {vctrl:.3f} V: the tuning sign is swapped")
+        return slope
+
+    def lock_volts(self, band, target):
+        spline = self.spline(band)
+        low, high = self.volts[0], self.volts[-1]
+        if not spline(low) <= target <= spline(high):
+            return None
+        return optimize.brentq(lambda v: float(spline(v)) - target, low, high, xtol=1e-7)
+
+
+class Pump:
+    def __init__(self, pump, charge, reference_hz):
+        self.codes = np.asarray(pump["codes"], int)
+        self.vcp = np.asarray(pump["vcp_v"], float)
+        self.up = np.asarray(pump["up_a"], float)
+        self.down = np.asarray(pump["down_a"], float)
+        self.idle = float(np.mean(pump["idle_a"]))
+        self.period = 1.0 / reference_hz
+        self.curve_code = int(charge["code"])
+        self.phase = np.asarray(charge["phase_s"], float)
+        self.charge = np.asarray(charge["charge_c"], float)
+        self.up_width = float(charge["up_width_s"])
+        self.down_width = float(charge["down_width_s"])
+
+    def currents(self, code, vcp):
+        row = list(self.codes).index(code)
+        up = np.interp(vcp, self.vcp, self.up[row])
+        down = np.interp(vcp, self.vcp, self.down[row])
+        return float(up), float(down)
+
+    def gain(self, code, vcp):
+        up, down = self.currents(code, vcp)
+        return 0.5 * (up + down)
+
+    def charge_map(self, code, vcp):
+        """Charge per cycle against div lag (s): the measured curve, its switched part scaled
+        to the code's current, then extended by the pump's currents outside the measured span."""
+        scale = self.gain(code, vcp) / self.gain(self.curve_code, vcp)
+        standing = self.idle * self.period
+        switched = (self.charge - standing) * scale
+        charge = switched + standing
+        up, down = self.currents(code, vcp)
+        phase = self.phase
+
+        def evaluate(lag):
+            lag = np.asarray(lag, float)
+            inside = np.interp(lag, phase, charge)
+            above = charge[-1] + up * (lag - phase[-1])
+            below = charge[0] + down * (lag - phase[0])
+            return np.where(lag > phase[-1], above, np.where(lag < phase[0], below, inside))
+
+        return evaluate
+
+    def lock_point(self, code, vcp):
+        charge = self.charge_map(code, vcp)
+        low, high = self.phase[0] - 5e-9, self.phase[-1] + 5e-9
+        return optimize.brentq(lambda lag: float(charge(lag)), low, high, xtol=1e-15)
+
+
+class Filter:
+    def __init__(self, values):
+        self.r1 = values["r1"]
+        self.c1 = values["c1"]
+        self.c2 = values["c2"]
+        self.r3 = values["r3"]
+        self.c3 = values["c3"]
+
+    def _branches(self, s):
+        series = self.r1 + 1.0 / (s * self.c1)
+        rest = s * self.c2 + (1.0 / (self.r3 + 1.0 / (s * self.c3)) if self.c3 > 0 else 0)
+        return series, rest
+
+    def impedance(self, s):
+        """Vctrl over pump current."""
+        series, rest = self._branches(s)
+        vcp = 1.0 / (1.0 / series + rest)
+        return vcp / (1.0 + s * self.r3 * self.c3)
+
+    def resistor_noise(self, s, temperature):
+        """Squared transfer of each resistor's thermal noise to vctrl, times 4kTR."""
+        series, rest = self._branches(s)
+        four_kt = 4.0 * BOLTZMANN * temperature
+        from_r1 = 1.0 / (1.0 + series * rest) / (1.0 + s * self.r3 * self.c3)
+        node = 1.0 / (s * self.c2 + 1.0 / series)
+        from_r3 = (1.0 / (s * self.c3)) / (node + self.r3 + 1.0 / (s * self.c3))
+        return {
+            "r1": four_kt * self.r1 * np.abs(from_r1) ** 2,
+            "r3": four_kt * self.r3 * np.abs(from_r3) ** 2,
+        }
+
+    def state_matrices(self):
+        """dx/dt = A x + B i for x = (v_c1, v_vcp, v_vctrl)."""
+        a = np.array([
+            [-1 / (self.r1 * self.c1), 1 / (self.r1 * self.c1), 0],
+            [1 / (self.r1 * self.c2), -1 / (self.r1 * self.c2) - 1 / (self.r3 * self.c2), 1 / (self.r3 * self.c2)],
+            [0, 1 / (self.r3 * self.c3), -1 / (self.r3 * self.c3)],
+        ])
+        b = np.array([0, 1 / self.c2, 0])
+        return a, b
+
+
+# Loop response
+
+def open_loop(frequency, icp, kvco, ratio, loop_filter, delay=0.0):
+    """Icp Z(s) Kvco / (N s), with Kvco in Hz/V (the 2 pi of the detector and of the
+    oscillator cancel), and the divider's delay."""
+    if icp <= 0 or kvco <= 0:
+        raise ModelInputError("a loop needs a positive pump current and oscillator gain")
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return icp * loop_filter.impedance(s) * kvco / (ratio * s) * np.exp(-s * delay)
+
+
+def jitter_transfer(frequency, *loop):
+    gain = open_loop(frequency, *loop)
+    return gain / (1.0 + gain)
+
+
+def bandwidth(icp, kvco, ratio, loop_filter, delay=0.0):
+    """-3 dB frequency of the closed-loop jitter transfer, above any peaking."""
+    def excess(log_frequency):
+        value = abs(jitter_transfer(10 ** log_frequency, icp, kvco, ratio, loop_filter, delay))
+        return value - 1 / math.sqrt(2)
+
+    grid = np.linspace(3, 9, 601)
+    values = np.array([excess(x) for x in grid])
+    above = np.nonzero(values >= 0)[0]
+    if len(above) == 0 or above[-1] + 1 >= len(grid):
+        raise ModelInputError("the jitter transfer has no -3 dB point between 1 kHz and 1 GHz")
+    last = above[-1]
+    return 10 ** optimize.brentq(excess, grid[last], grid[last + 1], xtol=1e-9)
+
+
+def phase_margin(icp, kvco, ratio, loop_filter, delay=0.0):
+    def excess(log_frequency):
+        return abs(open_loop(10 ** log_frequency, icp, kvco, ratio, loop_filter, delay)) - 1.0
+
+    grid = np.linspace(2, 10, 801)
+    values = np.array([excess(x) for x in grid])
+    crossings = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if len(crossings) != 1:
+        raise ModelInputError(f"the open loop crosses unity gain {len(crossings)} times")
+    index = crossings[0]
+    crossover = 10 ** optimize.brentq(excess, grid[index], grid[index + 1], xtol=1e-9)
+    angle = np.angle(open_loop(crossover, icp, kvco, ratio, loop_filter, delay), deg=True)
+    return 180.0 + angle, crossover
+
+
+def trim_target(reference_hz=REFERENCE_HZ):
+    """Icp Kvco / N that gives the target bandwidth on the design's filter."""
+    loop_filter = Filter(DESIGN_FILTER)
+    icp = optimize.brentq(
+        lambda current: bandwidth(current, DESIGN_KVCO, DESIGN_N, loop_filter) - TARGET_BANDWIDTH_HZ,
+        5e-6, 2e-3, xtol=1e-10)
+    return icp * DESIGN_KVCO / DESIGN_N
+
+
+# Worst of a set
+
+def worst(values, key=lambda value: value, lowest=False):
+    """Item of values with the largest key, or the smallest with lowest."""
+    values = list(values)
+    if not values:
+        raise ModelInputError("worst of nothing")
+    keys = [key(value) for value in values]
+    index = int(np.argmin(keys) if lowest else np.argmax(keys))
+    return values[index]
+
+
+# MASH 1-1 and the pump's charge
+
+def mash_sequence(fraction_word, cycles, bits=MASH_BITS):
+    """MASH 1-1 output (-1 to +2) for a constant input, from reset."""
+    modulus = 1 << bits
+    first = 0
+    second = 0
+    carry_before = 0
+    output = np.empty(cycles, dtype=int)
+    for index in range(cycles):
+        first += fraction_word
+        carry_first = first >> bits
+        first &= modulus - 1
+        second += first
+        carry_second = second >> bits
+        second &= modulus - 1
+        output[index] = carry_first + carry_second - carry_before
+        carry_before = carry_second
+    return output
+
+
+def divider_lag(sequence, fraction, vco_period):
+    """Lag of each div edge behind its ideal place, in seconds."""
+    return np.cumsum(sequence - fraction) * vco_period
+
+
+def line_spectrum(sequence, reference_hz):
+    """One-sided power of each line of a periodic sequence, and the line frequencies."""
+    count = len(sequence)
+    transform = np.fft.rfft(sequence - np.mean(sequence)) / count
+    power = 2.0 * np.abs(transform) ** 2
+    power[-1] /= 2.0 if count % 2 == 0 else 1.0
+    frequency = np.arange(len(power)) * reference_hz / count
+    return frequency[1:], power[1:]
+
+
+# Phase noise by source
+
+def reference_noise(frequency):
+    """Reference phase noise (dBc/Hz): -130 at 1 kHz, -150 at 10 kHz, then a -160 floor."""
+    frequency = np.asarray(frequency, float)
+    slope = -130.0 - 20.0 * np.log10(frequency / 1e3)
+    return np.maximum(slope, -160.0)
+
+
+def integrate_jitter(frequency, phase_psd, carrier_hz, low=JITTER_LOW_HZ, high=JITTER_HIGH_HZ):
+    """rms jitter (s) of a one-sided phase PSD (rad^2/Hz) between two offsets."""
+    frequency = np.asarray(frequency, float)
+    phase_psd = np.asarray(phase_psd, float)
+    keep = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(keep) < 2:
+        raise ModelInputError("the noise grid does not cover the jitter band")
+    variance = np.trapezoid(phase_psd[keep], frequency[keep])
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)
+
+
+def log_interpolate(frequency, grid, values):
+    grid = np.asarray(grid, float)
+    values = np.maximum(np.asarray(values, float), 1e-300)
+    return np.exp(np.interp(np.log(frequency), np.log(grid), np.log(values)))
+
+
+class Noise:
+    def __init__(self, parameters):
+        isf = parameters["isf"]
+        phase = np.asarray(isf["phase_rad"], float)
+        shift = np.asarray(isf["shift_rad_per_c"], float)
+        if len(phase) < 8:
+            raise ModelInputError("the impulse sensitivity needs eight or more kicks")
+        # three harmonics by least squares, so the kicks need not be evenly spread
+        columns = [np.ones_like(phase)]
+        for harmonic in (1, 2, 3):
+            columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+        design = np.vstack(columns).T
+        self.isf_fit, *_ = np.linalg.lstsq(design, shift, rcond=None)
+        self.isf_residual = float(np.sqrt(np.mean((design @ self.isf_fit - shift) ** 2)))
+        self.isf_dc = self.isf_fit[0]
+        self.isf_rms = math.sqrt(self.isf_dc ** 2 + 0.5 * np.sum(self.isf_fit[1:] ** 2))
+        self.carrier = float(isf["frequency_hz"])
+        qvco = parameters["qvco_noise"]
+        self.qvco_grid = np.asarray(qvco["frequency_hz"], float)
+        self.qvco_current = np.mean(np.asarray(qvco["current_a2_hz"], float), axis=0)
+        self.qvco_carrier = float(np.mean(qvco["carrier_a2_hz"]))
+        pump = parameters["pump_noise"]
+        self.pump_grid = np.asarray(pump["frequency_hz"], float)
+        self.pump_up = np.asarray(pump["up_a2_hz"], float)
+        self.pump_down = np.asarray(pump["down_a2_hz"], float)
+        self.pump_idle = np.asarray(pump["idle_a2_hz"], float)
+        ldo = parameters["ldo_noise"]
+        self.ldo_grid = np.asarray(ldo["frequency_hz"], float)
+        self.ldo_voltage = np.asarray(ldo["voltage_v2_hz"], float)
+        self.supply_gain = float(parameters["supply_gain_hz_per_v"])
+        self.divider_jitter = float(parameters["divider_jitter_s"])
+        self.temperature = float(parameters["temperature_c"]) + 273.15
+
+    def qvco_free(self, frequency):
+        """Free-running phase PSD (rad^2/Hz, one-sided) of the QVCO. The white part is the
+        noise at the carrier weighted by the rms sensitivity, the flicker part the excess at
+        the offset weighted by the sensitivity's mean; both tanks add alike."""
+        flicker = np.maximum(log_interpolate(frequency, self.qvco_grid, self.qvco_current) - self.qvco_carrier, 0)
+        current = self.isf_rms ** 2 * self.qvco_carrier + self.isf_dc ** 2 * flicker
+        return 2.0 * current / (2 * np.pi * frequency) ** 2
+
+    def pump_current(self, frequency, up_width, down_width, period):
+        return (log_interpolate(frequency, self.pump_grid, self.pump_up) * up_width / period
+                + log_interpolate(frequency, self.pump_grid, self.pump_down) * down_width / period
+                + log_interpolate(frequency, self.pump_grid, self.pump_idle))
+
+
+# One locked operating point
+
+class Plant:
+    def __init__(self, parameters):
+        check_parameters(parameters)
+        self.parameters = parameters
+        self.reference = float(parameters.get("reference_hz", REFERENCE_HZ))
+        self.period = 1.0 / self.reference
+        self.oscillator = Oscillator(parameters["curves"])
+        self.pump = Pump(parameters["pump"], parameters["charge"], self.reference)
+        self.filter = Filter(parameters["filter"])
+        self.delay = float(parameters["divider_delay_s"])
+        self.noise = Noise(parameters)
+        self.target_gain = trim_target(self.reference)
+
+    # calibration as the logic runs it
+
+    def count(self, band, vctrl, cycles):
+        return math.floor(self.oscillator.frequency(band, vctrl) / 2 * cycles * self.period)
+
+    def calibrate(self, ratio):
+        """Band, trim and preset code chosen by the calibration, and its time from reset."""
+        elapsed = STARTUP_WAIT + OSCILLATOR_WAIT
+        target_search = 16 * ratio * SEARCH_CYCLES / 32
+        band = 0
+        for bit in (8, 4, 2, 1):
+            trial = band | bit
+            elapsed += SEARCH_STEP
+            if self.count(trial, preset_volts(8), SEARCH_CYCLES) <= target_search:
+                band = trial
+        target = ratio * self.reference / 2 * COUNT_CYCLES * self.period
+        window = COUNT_CYCLES * self.period
+        counts = {}
+        for order, code in enumerate((8, 0, 15)):
+            elapsed += (PRESET_WAIT if order else 0) + window
+            counts[code] = self.count(band, preset_volts(code), COUNT_CYCLES)
+        moved = 0
+        if target < counts[0] or target > counts[15]:
+            moved = 1 if target > counts[15] else -1
+            if not 0 <= band + moved <= 15:
+                return {"failed": "the target lies outside the reach of the end band", "time": elapsed}
+            old_middle = counts[8]
+            band += moved
+            elapsed += PRESET_WAIT + window
+            counts[8] = self.count(band, preset_volts(8), COUNT_CYCLES)
+            scale = counts[8] / old_middle
+            counts[0] *= scale
+            counts[15] *= scale
+            # gain scales as f^3 on a fixed varactor, which the two outer counts then carry
+            counts[0] = counts[8] - (counts[8] - counts[0]) * scale ** 2
+            counts[15] = counts[8] + (counts[15] - counts[8]) * scale ** 2
+        volts = [preset_volts(code) for code in COUNT_CODES]
+        values = [counts[code] for code in COUNT_CODES]
+        if not values[0] < values[1] < values[2]:
+            return {"failed": "the counts do not rise with the preset", "time": elapsed}
+        predicted = float(np.interp(target, values, volts, left=volts[0] - 1, right=volts[-1] + 1))
+        if predicted < volts[0] or predicted > volts[-1]:
+            return {"failed": "the target lies outside the band's reach", "time": elapsed}
+        segment = 0 if predicted < volts[1] else 1
+        kvco = 2 * (values[segment + 1] - values[segment]) / window / (volts[segment + 1] - volts[segment])
+        errors = [abs((TRIM_BASE + code) * TRIM_UNIT * kvco / ratio - self.target_gain) for code in range(16)]
+        trim = int(np.argmin(errors))
+        preset = int(np.clip(round((predicted - 0.45) / 0.05), 0, 15))
+        elapsed += DECISION_TIME + PRESET_WAIT
+        return {"failed": "", "band": band, "trim": trim, "preset": preset, "predicted": predicted,
+                "kvco_counted": kvco, "moved": moved, "time": elapsed}
+
+    # small-signal loop at the lock voltage
+
+    def operating_point(self, ratio, band, trim):
+        target = ratio * self.reference
+        lock = self.oscillator.lock_volts(band, target)
+        if lock is None or not VCTRL_LOW <= lock <= VCTRL_HIGH:
+            return None
+        kvco = self.oscillator.gain(band, lock)
+        icp = self.pump.gain(trim, lock)
+        return {"ratio": ratio, "band": band, "trim": trim, "lock_v": lock, "kvco": kvco, "icp": icp,
+                "loop": (icp, kvco, ratio, self.filter, self.delay)}
+
+    def response(self, point):
+        width = bandwidth(*point["loop"])
+        margin, crossover = phase_margin(*point["loop"])
+        return width, margin, crossover
+
+    # phase noise by source, at the VCO output
+
+    def noise_sources(self, point, frequency):
+        loop = point["loop"]
+        icp, kvco, ratio = point["icp"], point["kvco"], point["ratio"]
+        gain = open_loop(frequency, *loop)
+        low_pass = np.abs(gain / (1 + gain)) ** 2
+        high_pass = np.abs(1 / (1 + gain)) ** 2
+        vco_gain = (kvco / frequency) ** 2
+        noise = self.noise
+        sources = {}
+        sources["reference"] = 2 * 10 ** (reference_noise(frequency) / 10) * ratio ** 2 * low_pass
+        lag = self.pump.lock_point(point["trim"], point["lock_v"])
+        up_width = self.pump.up_width + max(lag, 0.0)
+        down_width = self.pump.down_width + max(-lag, 0.0)
+        current = noise.pump_current(frequency, up_width, down_width, self.period)
+        sources["pump"] = current * (2 * np.pi / icp) ** 2 * ratio ** 2 * low_pass
+        resistors = self.filter.resistor_noise(2j * np.pi * frequency, noise.temperature)
+        sources["filter_r1"] = resistors["r1"] * vco_gain * high_pass
+        sources["filter_r3"] = resistors["r3"] * vco_gain * high_pass
+        sources["qvco"] = noise.qvco_free(frequency) * high_pass
+        divider = 2 * noise.divider_jitter ** 2 * self.period * (2 * np.pi * self.reference) ** 2
+        sources["divider"] = divider * np.ones_like(frequency) * ratio ** 2 * low_pass
+        supply = log_interpolate(frequency, noise.ldo_grid, noise.ldo_voltage)
+        sources["ldo"] = supply * (noise.supply_gain / frequency) ** 2 * high_pass
+        return sources
+
+    def mash_jitter(self, point, fraction_word):
+        """Jitter and worst line of the modulator's lag, alone and through the pump's curve."""
+        cycles = 1 << MASH_BITS
+        ratio = point["ratio"]
+        fraction = fraction_word / float(1 << MASH_BITS)
+        carrier = ratio * self.reference
+        sequence = mash_sequence(fraction_word, cycles + 64)[64:]
+        lag = divider_lag(sequence, fraction, 1.0 / carrier)
+        lag -= np.mean(lag)
+        charge_map = self.pump.charge_map(point["trim"], point["lock_v"])
+        lock = self.pump.lock_point(point["trim"], point["lock_v"])
+        charge = charge_map(lock + lag)
+        step = 2e-12
+        slope = (charge_map(lock + step) - charge_map(lock - step)) / (2 * step)
+        equivalent = (charge - np.mean(charge)) / slope
+        results = {}
+        for name, series in (("linear", lag), ("total", equivalent), ("folded", equivalent - lag)):
+            frequency, power = line_spectrum(series, self.reference)
+            gain = open_loop(frequency, *point["loop"])
+            shaped = power * np.abs(gain / (1 + gain)) ** 2
+            keep = (frequency >= JITTER_LOW_HZ) & (frequency <= JITTER_HIGH_HZ)
+            jitter = math.sqrt(np.sum(shaped[keep]))
+            phase_power = shaped * (2 * np.pi * carrier) ** 2
+            spur = 10 * np.log10(np.max(phase_power) / 2 + 1e-300)
+            results[name] = (jitter, spur, float(frequency[np.argmax(phase_power)]))
+        return results
+
+    # time-domain acquisition
+
+    def acquire(self, ratio, band, trim, preset_v, phase_error, duration, fraction_word=None, substeps=8):
+        """Cycle-by-cycle run from a released preset. Returns ref edge times, div lag behind
+        each ref edge, the oscillator's phase in cycles at each ref edge and the wide flags."""
+        if fraction_word is None:
+            fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
+        integer = math.floor(ratio)
+        cycles = int(round(duration / self.period))
+        sequence = mash_sequence(fraction_word, cycles + 2) + integer
+        spline = self.oscillator.spline(band)
+        low_volts, high_volts = self.oscillator.volts[0], self.oscillator.volts[-1]
+        a, b = self.filter.state_matrices()
+        step = self.period / substeps
+        propagate = _expm(a * step)
+        state = np.array([preset_v, preset_v, preset_v], float)
+        charge_map = self.pump.charge_map(trim, preset_v)
+        frequency = float(spline(preset_v))
+        lag = phase_error
+        # oscillator phase in cycles at the first ref edge; div edge when it reaches threshold
+        phase = 0.0
+        threshold = frequency * lag
+        lags = np.empty(cycles)
+        phases = np.empty(cycles)
+        for index in range(cycles):
+            lags[index] = lag
+            phases[index] = phase
+            state[1] += float(charge_map(lag)) * b[1]
+            threshold += sequence[index]
+            previous = float(spline(np.clip(state[2], low_volts, high_volts)))
+            for _ in range(substeps):
+                state = propagate @ state
+                present = float(spline(np.clip(state[2], low_volts, high_volts)))
+                phase += 0.5 * (previous + present) * step
+                previous = present
+            # next div edge, on the frequency the cycle ended with where it falls past the ref edge
+            lag = (threshold - phase) / previous
+            if abs(lag) > self.period:
+                lag = math.copysign(self.period * 0.999, lag)
+                threshold = phase + lag * previous
+        times = np.arange(cycles) * self.period
+        return times, lags, phases, np.abs(lags) > WIDE_PULSE
+
+    def lock_time(self, ratio, times, phases, wide):
+        """First time the lock definition holds: frequency within 10 ppm and phase wander
+        within 50 ps over the last 2 us, with the flag set."""
+        target = ratio * self.reference
+        span = int(round(LOCK_WINDOW / self.period))
+        clean = 0
+        for index in range(len(times)):
+            clean = 0 if wide[index] else clean + 1
+            if index < span or clean < LOCK_FLAG_CYCLES:
+                continue
+            first = index - span
+            window_times = times[first:index + 1]
+            window_phases = phases[first:index + 1]
+            measured = (window_phases[-1] - window_phases[0]) / (window_times[-1] - window_times[0])
+            ppm = 1e6 * (measured - target) / target
+            wander = (window_phases - window_phases[0]) / target - (window_times - window_times[0])
+            if abs(ppm) <= LOCK_PPM and np.ptp(wander) <= LOCK_WANDER:
+                return times[index]
+        return None
+
+
+def _expm(matrix):
+    from scipy.linalg import expm
+    return expm(matrix)
+
+
+# Step response for the comparison with the transistor settling run
+
+def step_figures(times, lags, smoothing=16):
+    """10% settling time and first overshoot of the div lag about its final value."""
+    if len(lags) < 4 * smoothing:
+        raise ModelInputError("the run is too short for a step response")
+    kernel = np.ones(smoothing) / smoothing
+    smooth = np.convolve(lags, kernel, mode="valid")
+    smooth_times = times[:len(smooth)] + 0.5 * (smoothing - 1) * (times[1] - times[0])
+    final = np.mean(smooth[-len(smooth) // 5:])
+    error = smooth - final
+    initial = lags[0] - final
+    if abs(initial) < 1e-15:
+        raise ModelInputError("the step starts with no phase error")
+    outside = np.nonzero(np.abs(error) > 0.1 * abs(initial))[0]
+    settle = smooth_times[outside[-1]] - times[0] if len(outside) else 0.0
+    opposite = error * math.copysign(1, initial) < 0
+    overshoot = 0.0
+    if np.any(opposite):
+        first = np.argmax(opposite)
+        after = np.nonzero(~opposite[first:])[0]
+        end = first + (after[0] if len(after) else len(error) - first)
+        overshoot = float(np.max(np.abs(error[first:end]))) / abs(initial)
+    return settle, overshoot
+
+
+def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None):
+    times, lags, phases, wide = plant.acquire(ratio, band, trim, vctrl, phase_error, duration, fraction_word)
+    return step_figures(times, lags)
+
+
+def comparison_error(model, transistors):
+    """Larger relative difference of settling time and first overshoot."""
+    differences = []
+    for mine, theirs in zip(model, transistors):
+        if theirs == 0:
+            raise ModelInputError("a transistor figure of zero cannot be compared")
+        differences.append(abs(mine - theirs) / abs(theirs))
+    return max(differences)
+
+
+# The whole corner
+
+def ratio_grid(step=0.025):
+    count = int(round((N_HIGH - N_LOW) / step))
+    return [round(N_LOW + index * step, 6) for index in range(count + 1)]
+
+
+def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
+    plant = Plant(parameters)
+    ratios = ratios or ratio_grid()
+    log(f"# tuning fit: largest error {100 * plant.oscillator.fit_error:.3f}% over the measured bands")
+    log(f"# trim target Icp Kvco / N = {plant.target_gain:.4g} A/(V s)")
+    log(f"# isf: rms {plant.noise.isf_rms:.4g} rad/C, mean {plant.noise.isf_dc:.4g} rad/C, fit residual {plant.noise.isf_residual:.3g} rad/C")
+    frequency = np.logspace(np.log10(JITTER_LOW_HZ), np.log10(JITTER_HIGH_HZ), 600)
+    rows = []
+    for ratio in ratios:
+        calibration = plant.calibrate(ratio)
+        if calibration["failed"]:
+            raise ModelInputError(f"calibration fails at N = {ratio}: {calibration['failed']}")
+        point = plant.operating_point(ratio, calibration["band"], calibration["trim"])
+        if point is None:
+            raise ModelInputError(f"N = {ratio} has no lock voltage inside the window on band {calibration['band']}")
+        width, margin, crossover = plant.response(point)
+        sources = plant.noise_sources(point, frequency)
+        carrier = ratio * plant.reference
+        jitters = {name: integrate_jitter(frequency, psd, carrier) for name, psd in sources.items()}
+        fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
+        mash = plant.mash_jitter(point, fraction_word)
+        jitters["mash_quantization"] = mash["linear"][0]
+        jitters["mash_folded"] = mash["folded"][0]
+        independent = [value for name, value in jitters.items() if not name.startswith("mash")]
+        total = math.sqrt(sum(value ** 2 for value in independent) + mash["total"][0] ** 2)
+        slowest = None
+        for phase_error in phase_errors:
+            times, lags, phases, wide = plant.acquire(
+                ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
+                phase_error, ACQUIRE_LIMIT, fraction_word)
+            locked = plant.lock_time(ratio, times, phases, wide)
+            if locked is None:
+                log(f"# N {ratio:.3f}, start {phase_error * 1e9:+.1f} ns: no lock within "
+                    f"{ACQUIRE_LIMIT * 1e6:.0f} us of release, so calibration fails and the lock time "
+                    f"printed is its lower bound")
+            acquisition = ACQUIRE_LIMIT if locked is None else locked
+            slowest = acquisition if slowest is None else max(slowest, acquisition)
+        rows.append({"ratio": ratio, "calibration": calibration, "point": point, "bandwidth": width,
+                     "margin": margin, "crossover": crossover, "jitters": jitters, "jitter": total,
+                     "spur": mash["total"][1], "spur_offset": mash["total"][2],
+                     "lock_time": calibration["time"] + slowest})
+        log(f"# N {ratio:.3f}: band {calibration['band']:2d}, trim {calibration['trim']:2d}, preset "
+            f"{preset_volts(calibration['preset']):.2f} V, lock at {point['lock_v']:.3f} V, Kvco "
+            f"{point['kvco'] / 1e6:.1f} MHz/V, Icp {point['icp'] * 1e6:.1f} uA, bandwidth {width / 1e6:.3f} MHz, "
+            f"PM {margin:.1f} deg, jitter {total * 1e12:.3f} ps, lock {rows[-1]['lock_time'] * 1e6:.2f} us")
+    return plant, rows
+
+
+def report(parameters, ratios=None, log=print):
+    plant, rows = evaluate(parameters, ratios, log=log)
+    narrowest = worst(rows, key=lambda row: row["bandwidth"], lowest=True)
+    widest = worst(rows, key=lambda row: row["bandwidth"])
+    least_margin = worst(rows, key=lambda row: row["margin"], lowest=True)
+    noisiest = worst(rows, key=lambda row: row["jitter"])
+    spurious = worst(rows, key=lambda row: row["spur"])
+    slowest = worst(rows, key=lambda row: row["lock_time"])
+    log("# figures from the phase-domain model, fitted to this corner's block measurements;")
+    log("# jitter and phase noise are estimates from simulated sensitivities and device noise")
+    log(f"# narrowest at N {narrowest['ratio']:.3f}, widest at N {widest['ratio']:.3f}")
+    figures = [
+        ("lock_time_us", slowest["lock_time"] * 1e6, "%.3f"),
+        ("bandwidth_mhz", narrowest["bandwidth"] / 1e6, "%.4f"),
+        ("bandwidth_mhz", widest["bandwidth"] / 1e6, "%.4f"),
+        ("phase_margin_deg", least_margin["margin"], "%.2f"),
+        ("jitter_ps", noisiest["jitter"] * 1e12, "%.4f"),
+    ]
+    for name, value in noisiest["jitters"].items():
+        figures.append((f"jitter_{name}_ps", value * 1e12, "%.4f"))
+    figures += [
+        ("jitter_worst_n", noisiest["ratio"], "%.4f"),
+        ("frac_spur_dbc", spurious["spur"], "%.2f"),
+        ("frac_spur_offset_mhz", spurious["spur_offset"] / 1e6, "%.4f"),
+        ("frac_spur_n", spurious["ratio"], "%.4f"),
+        ("qvco_pn_1mhz_dbc_hz", 10 * math.log10(plant.noise.qvco_free(np.array([1e6]))[0] / 2), "%.2f"),
+        ("lock_time_worst_n", slowest["ratio"], "%.4f"),
+    ]
+    for name, value, form in figures:
+        print(f"{name} = {form % value}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Kutiq phase-domain loop model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    corner = commands.add_parser("corner", help="every figure of one corner")
+    corner.add_argument("parameters")
+    corner.add_argument("--step", type=float, default=0.025, help="step of the N sweep")
+    step = commands.add_parser("step", help="10%% settling time and first overshoot from a start")
+    step.add_argument("parameters")
+    step.add_argument("--band", type=int, required=True)
+    step.add_argument("--trim", type=int, required=True)
+    step.add_argument("--vctrl", type=float, required=True)
+    step.add_argument("--phase-error-ns", type=float, required=True)
+    step.add_argument("--ratio", type=float, required=True)
+    step.add_argument("--fraction-word", type=int)
+    step.add_argument("--duration-us", type=float, default=9.0)
+    arguments = parser.parse_args(argv)
+    try:
+        parameters = load_parameters(arguments.parameters)
+        if arguments.command == "corner":
+            report(parameters, ratio_grid(arguments.step))
+        else:
+            plant = Plant(parameters)
+            settle, overshoot = step_response(
+                plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
+                arguments.ratio, arguments.duration_us * 1e-6, arguments.fraction_word)
+            print(f"model_settle_us = {settle * 1e6:.4f}")
+            print(f"model_overshoot_pct = {overshoot * 100:.3f}")
+    except ModelInputError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+"""Known-answer tests of the phase-domain model."""
+
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kutiq_model as model  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def synthetic_parameters():
+    """A plant near the design: bands 1% apart, 45 MHz/V near the middle, 5 uA trim steps.
+    Each band switches a unit of capacitance, so 1/f^2 falls linearly with the code."""
+    volts = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
+    curves = {}
+    for band in (0, 8, 15):
+        centre = 2.22e9 / math.sqrt(1 - 0.02 * band)
+        curves[str(band)] = [[v, centre + 45e6 * (v - 0.85)] for v in volts]
+    codes = list(range(16))
+    vcp = [0.45, 0.85, 1.25]
+    up = [[(16 + code) * 5e-6] * 3 for code in codes]
+    down = [[(16 + code) * 5e-6 * 1.02] * 3 for code in codes]
+    icp = 120e-6
+    phase = [-1.0e-9, -0.5e-9, 0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.5e-9]
+    idle = -6.25e-6
+    charge = [icp * p + idle * 10e-9 + 0.2e-15 * math.sin(p / 0.3e-9) for p in phase]
+    grid = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
+    return {
+        "corner": "synthetic",
+        "temperature_c": 27,
+        "reference_hz": 100e6,
+        "curves": curves,
+        "pump": {"codes": codes, "vcp_v": vcp, "up_a": up, "down_a": down, "idle_a": [idle] * 3},
+        "filter": dict(model.DESIGN_FILTER),
+        "divider_delay_s": 100e-12,
+        "divider_jitter_s": 50e-15,
+        "charge": {"phase_s": phase, "charge_c": charge, "code": 8, "up_width_s": 0.2e-9,
+                   "down_width_s": 0.2e-9},
+        "isf": {"phase_rad": list(np.linspace(0, 2 * math.pi, 24, endpoint=False)),
+                "shift_rad_per_c": list(1e12 * np.cos(np.linspace(0, 2 * math.pi, 24, endpoint=False)) + 5e10),
+                "frequency_hz": 2.4e9},
+        "qvco_noise": {"frequency_hz": grid, "current_a2_hz": [[1e-22 * (1 + 1e6 / f) for f in grid]] * 2,
+                       "carrier_a2_hz": [1e-22, 1e-22]},
+        "pump_noise": {"frequency_hz": grid, "up_a2_hz": [1e-23] * 6, "down_a2_hz": [1e-23] * 6,
+                       "idle_a2_hz": [1e-25] * 6},
+        "ldo_noise": {"frequency_hz": grid, "voltage_v2_hz": [1e-15] * 6},
+        "supply_gain_hz_per_v": 20e6,
+    }
+
+
+class SecondOrderLoop(unittest.TestCase):
+    """R1 and C1 alone: G = wn^2 (1 + s tau) / s^2 has closed forms."""
+
+    icp, kvco, ratio, r1, c1 = 100e-6, 50e6, 24.0, 20e3, 100e-12
+
+    def setUp(self):
+        self.filter = model.Filter({"r1": self.r1, "c1": self.c1, "c2": 0.0, "r3": 0.0, "c3": 0.0})
+        self.wn = math.sqrt(self.icp * self.kvco / (self.ratio * self.c1))
+        self.tau = self.r1 * self.c1
+
+    def test_bandwidth(self):
+        zeta = self.tau * self.wn / 2
+        a = 1 + 2 * zeta ** 2
+        expected = self.wn * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+        found = model.bandwidth(self.icp, self.kvco, self.ratio, self.filter)
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.005)
+
+    def test_phase_margin(self):
+        wn4 = self.wn ** 4
+        crossover = math.sqrt((wn4 * self.tau ** 2 + math.sqrt(wn4 ** 2 * self.tau ** 4 + 4 * wn4)) / 2)
+        expected = math.degrees(math.atan(crossover * self.tau))
+        margin, found = model.phase_margin(self.icp, self.kvco, self.ratio, self.filter)
+        self.assertAlmostEqual(margin, expected, delta=0.1)
+        self.assertAlmostEqual(found * 2 * math.pi / crossover, 1.0, delta=0.005)
+
+    def test_delay_costs_phase(self):
+        margin, crossover = model.phase_margin(self.icp, self.kvco, self.ratio, self.filter)
+        delayed, _ = model.phase_margin(self.icp, self.kvco, self.ratio, self.filter, delay=10e-9)
+        self.assertAlmostEqual(margin - delayed, 360 * crossover * 10e-9, delta=0.05)
+
+    def test_swapped_gain_fails(self):
+        with self.assertRaises(model.ModelInputError):
+            model.bandwidth(self.icp, -self.kvco, self.ratio, self.filter)
+
+
+class ThirdOrderFilter(unittest.TestCase):
+    def test_impedance_limits(self):
+        loop_filter = model.Filter(model.DESIGN_FILTER)
+        low = loop_filter.impedance(2j * math.pi * 1.0)
+        total = model.DESIGN_FILTER["c1"] + model.DESIGN_FILTER["c2"] + model.DESIGN_FILTER["c3"]
+        self.assertAlmostEqual(abs(low) * 2 * math.pi * total, 1.0, delta=0.01)
+
+    def test_resistor_noise_above_poles(self):
+        """Far above every corner, R1's noise reaches vctrl through C2 and C3 alone."""
+        values = model.DESIGN_FILTER
+        loop_filter = model.Filter(values)
+        frequency = 1e9
+        s = 2j * math.pi * frequency
+        found = loop_filter.resistor_noise(s, 300.0)["r1"]
+        divider = 1 / abs(1 + values["r1"] * s * values["c2"]) / abs(1 + s * values["r3"] * values["c3"])
+        expected = 4 * model.BOLTZMANN * 300 * values["r1"] * divider ** 2
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.02)
+
+
+class Noise(unittest.TestCase):
+    def test_white_integral(self):
+        frequency = np.logspace(4, math.log10(5e7), 2000)
+        psd = 2 * 10 ** (-100 / 10) * np.ones_like(frequency)
+        expected = math.sqrt(2e-10 * (5e7 - 1e4)) / (2 * math.pi * 2.4e9)
+        self.assertAlmostEqual(model.integrate_jitter(frequency, psd, 2.4e9) / expected, 1.0, delta=1e-3)
+
+    def test_integral_needs_band(self):
+        with self.assertRaises(model.ModelInputError):
+            model.integrate_jitter([1e3, 2e3], [1.0, 1.0], 2.4e9)
+
+    def test_reference_profile(self):
+        levels = model.reference_noise(np.array([1e3, 1e4, 1e6]))
+        np.testing.assert_allclose(levels, [-130, -150, -160])
+
+    def test_line_power(self):
+        count = 4096
+        index = np.arange(count)
+        sequence = 3.0 * np.cos(2 * math.pi * 64 * index / count)
+        frequency, power = model.line_spectrum(sequence, 100e6)
+        self.assertAlmostEqual(power[63], 4.5, places=9)
+        self.assertAlmostEqual(frequency[63], 64 * 100e6 / count)
+        self.assertAlmostEqual(power.sum(), 4.5, places=9)
+
+    def test_isf_white_level(self):
+        """A pure cosine sensitivity h has h_rms^2 = h^2 / 2; two tanks double it."""
+        parameters = synthetic_parameters()
+        parameters["isf"]["shift_rad_per_c"] = list(
+            1e12 * np.cos(np.array(parameters["isf"]["phase_rad"])))
+        parameters["qvco_noise"]["current_a2_hz"] = [[1e-22] * 6] * 2
+        noise = model.Noise(parameters)
+        expected = 2 * 0.5 * 1e24 * 1e-22 / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(noise.qvco_free(np.array([1e6]))[0] / expected, 1.0, delta=1e-6)
+
+
+class Modulator(unittest.TestCase):
+    def test_mean_and_range(self):
+        word = 24248
+        sequence = model.mash_sequence(word, 1 << 16)
+        self.assertEqual(sequence.sum(), word)
+        self.assertEqual((sequence.min(), sequence.max()), (-1, 2))
+
+    def test_lag_is_bounded(self):
+        word = 40000
+        sequence = model.mash_sequence(word, 1 << 16)
+        lag = model.divider_lag(sequence, word / 65536, 1 / 2.4e9)
+        self.assertLess(np.ptp(lag) * 2.4e9, 2.01)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(model.worst([1.2, 0.8]), 1.2)
+        self.assertEqual(model.worst([0.8, 1.2]), 1.2)
+        self.assertEqual(model.worst([1.2, 0.8], lowest=True), 0.8)
+        self.assertEqual(model.worst([0.8, 1.2], lowest=True), 0.8)
+
+    def test_comparison_both_orders(self):
+        self.assertAlmostEqual(model.comparison_error((1.1, 0.3), (1.0, 0.2)), 0.5)
+        self.assertAlmostEqual(model.comparison_error((1.0, 0.2), (1.1, 0.3)), 1 / 3)
+
+    def test_nothing(self):
+        with self.assertRaises(model.ModelInputError):
+            model.worst([])
+
+
+class Step(unittest.TestCase):
+    def test_exponential(self):
+        period = 10e-9
+        times = np.arange(2000) * period
+        lags = 1e-9 * np.exp(-times / 1e-6)
+        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        self.assertAlmostEqual(settle / (1e-6 * math.log(10)), 1.0, delta=0.01)
+        self.assertLess(overshoot, 1e-4)
+
+    def test_overshoot(self):
+        period = 10e-9
+        times = np.arange(4000) * period
+        omega = 2 * math.pi * 1e6
+        lags = -2e-9 * np.exp(-times / 1e-6) * np.cos(omega * times)
+        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        expected = math.exp(-0.5e-6 / 1e-6)
+        self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.02)
+
+
+class Inputs(unittest.TestCase):
+    def test_swapped_pump_sign(self):
+        parameters = synthetic_parameters()
+        parameters["charge"]["charge_c"] = [-value for value in parameters["charge"]["charge_c"]]
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
+
+    def test_swapped_tuning_sign(self):
+        parameters = synthetic_parameters()
+        for band, points in parameters["curves"].items():
+            parameters["curves"][band] = [[v, 2 * points[3][1] - f] for v, f in points]
+        plant = model.Plant(parameters)
+        with self.assertRaises(model.ModelInputError):
+            plant.oscillator.gain(8, 0.85)
+
+    def test_missing_measurement(self):
+        parameters = synthetic_parameters()
+        del parameters["filter"]
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
+        parameters = synthetic_parameters()
+        del parameters["pump"]["down_a"]
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
+
+    def test_command_fails_on_missing_file(self):
+        result = subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "corner", "/nonexistent.json"],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("cannot read", result.stderr)
+
+    def test_command_fails_on_garbled_file(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
+            handle.write("{\"corner\": ")
+        result = subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "corner", handle.name],
+                                capture_output=True, text=True)
+        os.unlink(handle.name)
+        self.assertNotEqual(result.returncode, 0)
+
+
+class Plant(unittest.TestCase):
+    def setUp(self):
+        self.plant = model.Plant(synthetic_parameters())
+
+    def test_trim_target_gives_bandwidth(self):
+        target = model.trim_target()
+        width = model.bandwidth(target * model.DESIGN_N / model.DESIGN_KVCO, model.DESIGN_KVCO,
+                                model.DESIGN_N, model.Filter(model.DESIGN_FILTER))
+        self.assertAlmostEqual(width / 1e6, 1.0, delta=1e-4)
+
+    def test_calibration_finds_band(self):
+        """Band 8 is centred on 2.22 GHz / sqrt(0.84) = 2.4222 GHz at 0.85 V."""
+        result = self.plant.calibrate(24.222)
+        self.assertEqual(result["failed"], "")
+        self.assertEqual(result["band"], 8)
+        self.assertEqual(result["preset"], 8)
+        self.assertAlmostEqual(result["kvco_counted"] / 45e6, 1.0, delta=0.05)
+
+    def test_calibration_fails_outside_reach(self):
+        result = self.plant.calibrate(27.0)
+        self.assertNotEqual(result["failed"], "")
+
+    def test_lock_point_and_wide_flag(self):
+        point = self.plant.operating_point(24.222, 8, 8)
+        lag = self.plant.pump.lock_point(8, point["lock_v"])
+        self.assertAlmostEqual(lag / (6.25e-6 * 10e-9 / 120e-6), 1.0, delta=0.05)
+
+    def test_acquisition_locks(self):
+        times, lags, phases, wide = self.plant.acquire(24.222, 8, 8, 0.85, 4e-9, 8e-6)
+        locked = self.plant.lock_time(24.222, times, phases, wide)
+        self.assertIsNotNone(locked)
+        self.assertLess(locked, 8e-6)
+        self.assertGreater(locked, model.LOCK_WINDOW)
+
+    def test_step_sign(self):
+        """A div that starts late must be pulled earlier: the lag falls toward the lock point."""
+        times, lags, phases, wide = self.plant.acquire(24.222, 8, 8, 0.85, 3e-9, 2e-6)
+        self.assertLess(lags[20], lags[0])
+
+
+if __name__ == "__main__":
+    unittest.main()
