@@ -108,37 +108,54 @@ def load_parameters(path):
 # Plant fitted to the measurements
 
 class Oscillator:
-    """f(band, vctrl) with 1/f^2 linear in the band code at each control voltage."""
+    """f(band, vctrl) from the middle band's curve. Each band step switches a fixed capacitance,
+    so 1/f^2 of band b is that of the middle band plus (b - middle) times a step that is fitted
+    at each voltage where other bands were measured, and interpolated between them."""
 
     def __init__(self, curves):
-        bands = sorted(int(band) for band in curves)
-        volts = np.asarray([point[0] for point in curves[str(bands[0])]], float)
-        table = []
-        for band in bands:
-            points = np.asarray(curves[str(band)], float)
-            if points.shape != (len(volts), 2) or np.any(np.abs(points[:, 0] - volts) > 1e-9):
-                raise ModelInputError(f"band {band} is not measured at the same control voltages")
-            table.append(points[:, 1])
-        table = np.asarray(table)
-        self.volts = volts
-        self.measured = dict(zip(bands, table))
-        inverse = 1.0 / table ** 2
-        design = np.vstack([np.ones(len(bands)), bands]).T
-        fit, *_ = np.linalg.lstsq(design, inverse, rcond=None)
-        self.offset, self.step = fit
-        predicted = 1.0 / np.sqrt(design @ fit)
-        self.fit_error = float(np.max(np.abs(predicted / table - 1.0)))
+        bands = {int(band): np.asarray(points, float) for band, points in curves.items()}
+        for band, points in bands.items():
+            if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2 or np.any(np.diff(points[:, 0]) <= 0):
+                raise ModelInputError(f"band {band} needs two or more points in rising vctrl")
+        self.middle = max(bands, key=lambda band: (len(bands[band]), -abs(band - 7.5)))
+        reference = bands[self.middle]
+        if len(reference) < 4:
+            raise ModelInputError("the middle band needs four or more points along the window")
+        self.volts = reference[:, 0]
+        self.reference = interpolate.PchipInterpolator(self.volts, reference[:, 1])
+        others = [band for band in bands if band != self.middle]
+        if not others:
+            raise ModelInputError("tuning points of a second band are needed")
+        step_volts = sorted({round(v, 6) for band in others for v in bands[band][:, 0]})
+        steps = []
+        for volts in step_volts:
+            offsets, deltas = [], []
+            for band in others:
+                match = np.nonzero(np.abs(bands[band][:, 0] - volts) < 1e-6)[0]
+                if len(match):
+                    frequency = bands[band][match[0], 1]
+                    offsets.append(band - self.middle)
+                    deltas.append(1 / frequency ** 2 - 1 / float(self.reference(volts)) ** 2)
+            offsets = np.asarray(offsets, float)
+            steps.append(float(np.dot(offsets, deltas) / np.dot(offsets, offsets)))
+        self.step_volts = np.asarray(step_volts)
+        self.steps = np.asarray(steps)
+        errors = [abs(self.frequency(band, v) / f - 1) for band in others for v, f in bands[band]]
+        self.fit_error = float(max(errors))
+
+    def step_at(self, vctrl):
+        if len(self.step_volts) == 1:
+            return np.full_like(np.asarray(vctrl, float), self.steps[0])
+        return np.interp(vctrl, self.step_volts, self.steps)
 
     def curve(self, band):
-        inverse = self.offset + self.step * band
+        inverse = 1 / self.reference(self.volts) ** 2 + (band - self.middle) * self.step_at(self.volts)
         return 1.0 / np.sqrt(inverse)
 
     def spline(self, band):
-        if band in self.measured:
-            values = self.measured[band]
-        else:
-            values = self.curve(band)
-        return interpolate.PchipInterpolator(self.volts, values)
+        if band == self.middle:
+            return self.reference
+        return interpolate.PchipInterpolator(self.volts, self.curve(band))
 
     def frequency(self, band, vctrl):
         return float(self.spline(band)(np.clip(vctrl, self.volts[0], self.volts[-1])))
@@ -396,8 +413,14 @@ class Noise:
         self.carrier = float(isf["frequency_hz"])
         qvco = parameters["qvco_noise"]
         self.qvco_grid = np.asarray(qvco["frequency_hz"], float)
-        self.qvco_current = np.mean(np.asarray(qvco["current_a2_hz"], float), axis=0)
-        self.qvco_carrier = float(np.mean(qvco["carrier_a2_hz"]))
+        self.qvco_current = np.atleast_2d(np.asarray(qvco["current_a2_hz"], float))
+        self.qvco_carrier = np.asarray(qvco["carrier_a2_hz"], float)
+        if len(self.qvco_current) != len(self.qvco_carrier):
+            raise ModelInputError("the tank noise has unequal numbers of bias points")
+        # bias points spread evenly over the cycle unless their phases are given
+        points = len(self.qvco_carrier)
+        self.qvco_phase = np.asarray(qvco.get("phase_rad", 2 * np.pi * np.arange(points) / points), float)
+        self.qvco_weight = self.isf(self.qvco_phase)
         pump = parameters["pump_noise"]
         self.pump_grid = np.asarray(pump["frequency_hz"], float)
         self.pump_up = np.asarray(pump["up_a2_hz"], float)
@@ -410,13 +433,25 @@ class Noise:
         self.divider_jitter = float(parameters["divider_jitter_s"])
         self.temperature = float(parameters["temperature_c"]) + 273.15
 
+    def isf(self, phase):
+        phase = np.asarray(phase, float)
+        value = self.isf_fit[0] * np.ones_like(phase)
+        for harmonic in (1, 2, 3):
+            value += self.isf_fit[2 * harmonic - 1] * np.cos(harmonic * phase)
+            value += self.isf_fit[2 * harmonic] * np.sin(harmonic * phase)
+        return value
+
     def qvco_free(self, frequency):
-        """Free-running phase PSD (rad^2/Hz, one-sided) of the QVCO. The white part is the
-        noise at the carrier weighted by the rms sensitivity, the flicker part the excess at
-        the offset weighted by the sensitivity's mean; both tanks add alike."""
-        flicker = np.maximum(log_interpolate(frequency, self.qvco_grid, self.qvco_current) - self.qvco_carrier, 0)
-        current = self.isf_rms ** 2 * self.qvco_carrier + self.isf_dc ** 2 * flicker
-        return 2.0 * current / (2 * np.pi * frequency) ** 2
+        """Free-running phase PSD (rad^2/Hz, one-sided) of the QVCO. Each bias point's noise at
+        the carrier is weighted by the sensitivity squared at its phase (white part), and its
+        excess at the offset is weighted by the sensitivity's cycle mean (flicker part). Both
+        tanks add alike."""
+        frequency = np.atleast_1d(np.asarray(frequency, float))
+        white = np.mean(self.qvco_weight ** 2 * self.qvco_carrier)
+        excess = np.array([np.maximum(log_interpolate(frequency, self.qvco_grid, row) - carrier, 0)
+                           for row, carrier in zip(self.qvco_current, self.qvco_carrier)])
+        flicker = np.mean(self.qvco_weight[:, None] * np.sqrt(excess), axis=0) ** 2
+        return 2.0 * (white + flicker) / (2 * np.pi * frequency) ** 2
 
     def pump_current(self, frequency, up_width, down_width, period):
         return (log_interpolate(frequency, self.pump_grid, self.pump_up) * up_width / period

@@ -17,14 +17,20 @@ import kutiq_model as model  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
+def synthetic_frequency(band, vctrl):
+    """A varactor of 0.2 pF/V on a tank of 2 pF less 20 fF a band step, with 2.2 nH."""
+    capacitance = 2e-12 - 20e-15 * band - 0.2e-12 * (vctrl - 0.85)
+    return 1 / (2 * math.pi * math.sqrt(2.2e-9 * capacitance))
+
+
+MIDDLE_RATIO = synthetic_frequency(8, 0.85) / 1e8
+
+
 def synthetic_parameters():
-    """A plant near the design: bands 1% apart, 45 MHz/V near the middle, 5 uA trim steps.
-    Each band switches a unit of capacitance, so 1/f^2 falls linearly with the code."""
-    volts = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
+    """A plant near the design: bands about 0.5% apart, 60 MHz/V, 5 uA trim steps."""
     curves = {}
-    for band in (0, 8, 15):
-        centre = 2.22e9 / math.sqrt(1 - 0.02 * band)
-        curves[str(band)] = [[v, centre + 45e6 * (v - 0.85)] for v in volts]
+    for band, volts in ((8, [0.40, 0.625, 0.85, 1.075, 1.30]), (0, [0.40, 0.85, 1.30]), (15, [0.40, 0.85, 1.30])):
+        curves[str(band)] = [[v, synthetic_frequency(band, v)] for v in volts]
     codes = list(range(16))
     vcp = [0.45, 0.85, 1.25]
     up = [[(16 + code) * 5e-6] * 3 for code in codes]
@@ -48,8 +54,8 @@ def synthetic_parameters():
         "isf": {"phase_rad": list(np.linspace(0, 2 * math.pi, 24, endpoint=False)),
                 "shift_rad_per_c": list(1e12 * np.cos(np.linspace(0, 2 * math.pi, 24, endpoint=False)) + 5e10),
                 "frequency_hz": 2.4e9},
-        "qvco_noise": {"frequency_hz": grid, "current_a2_hz": [[1e-22 * (1 + 1e6 / f) for f in grid]] * 2,
-                       "carrier_a2_hz": [1e-22, 1e-22]},
+        "qvco_noise": {"frequency_hz": grid, "current_a2_hz": [[1e-22 * (1 + 1e6 / f) for f in grid]] * 8,
+                       "carrier_a2_hz": [1e-22] * 8},
         "pump_noise": {"frequency_hz": grid, "up_a2_hz": [1e-23] * 6, "down_a2_hz": [1e-23] * 6,
                        "idle_a2_hz": [1e-25] * 6},
         "ldo_noise": {"frequency_hz": grid, "voltage_v2_hz": [1e-15] * 6},
@@ -140,10 +146,21 @@ class Noise(unittest.TestCase):
         parameters = synthetic_parameters()
         parameters["isf"]["shift_rad_per_c"] = list(
             1e12 * np.cos(np.array(parameters["isf"]["phase_rad"])))
-        parameters["qvco_noise"]["current_a2_hz"] = [[1e-22] * 6] * 2
+        parameters["qvco_noise"]["current_a2_hz"] = [[1e-22] * 6] * 8
         noise = model.Noise(parameters)
         expected = 2 * 0.5 * 1e24 * 1e-22 / (2 * math.pi * 1e6) ** 2
         self.assertAlmostEqual(noise.qvco_free(np.array([1e6]))[0] / expected, 1.0, delta=1e-6)
+
+    def test_isf_weights_each_point(self):
+        """Noise only where the sensitivity is zero (phases pi/2 and 3 pi/2) leaves no phase noise."""
+        parameters = synthetic_parameters()
+        phases = np.array(parameters["isf"]["phase_rad"])
+        parameters["isf"]["shift_rad_per_c"] = list(1e12 * np.cos(phases))
+        quiet = [0, 0, 1e-22, 0, 0, 0, 1e-22, 0]
+        parameters["qvco_noise"]["carrier_a2_hz"] = quiet
+        parameters["qvco_noise"]["current_a2_hz"] = [[value] * 6 for value in quiet]
+        noise = model.Noise(parameters)
+        self.assertLess(noise.qvco_free(np.array([1e6]))[0], 1e-12 * 1e24 * 1e-22 / (2 * math.pi * 1e6) ** 2)
 
 
 class Modulator(unittest.TestCase):
@@ -205,7 +222,7 @@ class Inputs(unittest.TestCase):
     def test_swapped_tuning_sign(self):
         parameters = synthetic_parameters()
         for band, points in parameters["curves"].items():
-            parameters["curves"][band] = [[v, 2 * points[3][1] - f] for v, f in points]
+            parameters["curves"][band] = [[v, 2 * points[len(points) // 2][1] - f] for v, f in points]
         plant = model.Plant(parameters)
         with self.assertRaises(model.ModelInputError):
             plant.oscillator.gain(8, 0.85)
@@ -225,6 +242,19 @@ class Inputs(unittest.TestCase):
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("cannot read", result.stderr)
+
+    def test_step_command(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
+            json.dump(synthetic_parameters(), handle)
+        result = subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "step", handle.name,
+                                 "--band", "8", "--trim", "8", "--vctrl", "0.85", "--phase-error-ns", "2",
+                                 "--ratio", f"{MIDDLE_RATIO:.6f}", "--duration-us", "6"],
+                                capture_output=True, text=True)
+        os.unlink(handle.name)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        settle = float(result.stdout.split("model_settle_us = ")[1].split()[0])
+        self.assertGreater(settle, 0.2)
+        self.assertLess(settle, 6.0)
 
     def test_command_fails_on_garbled_file(self):
         with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
@@ -246,32 +276,41 @@ class Plant(unittest.TestCase):
         self.assertAlmostEqual(width / 1e6, 1.0, delta=1e-4)
 
     def test_calibration_finds_band(self):
-        """Band 8 is centred on 2.22 GHz / sqrt(0.84) = 2.4222 GHz at 0.85 V."""
-        result = self.plant.calibrate(24.222)
+        """N that puts band 8 at 0.85 V, a little above the middle so the counts' floor stays on this side."""
+        result = self.plant.calibrate(synthetic_frequency(8, 0.86) / 1e8)
         self.assertEqual(result["failed"], "")
         self.assertEqual(result["band"], 8)
         self.assertEqual(result["preset"], 8)
-        self.assertAlmostEqual(result["kvco_counted"] / 45e6, 1.0, delta=0.05)
+        slope = (synthetic_frequency(8, 1.20) - synthetic_frequency(8, 0.85)) / 0.35
+        self.assertAlmostEqual(result["kvco_counted"] / slope, 1.0, delta=0.05)
+
+    def test_band_fit(self):
+        """Bands fitted from the middle curve and two end bands land on the formula."""
+        oscillator = self.plant.oscillator
+        self.assertLess(oscillator.fit_error, 1e-6)
+        for band in (3, 12):
+            for vctrl in (0.5, 1.1):
+                self.assertAlmostEqual(oscillator.frequency(band, vctrl) / synthetic_frequency(band, vctrl), 1.0, delta=1e-5)
 
     def test_calibration_fails_outside_reach(self):
         result = self.plant.calibrate(27.0)
         self.assertNotEqual(result["failed"], "")
 
     def test_lock_point_and_wide_flag(self):
-        point = self.plant.operating_point(24.222, 8, 8)
+        point = self.plant.operating_point(MIDDLE_RATIO, 8, 8)
         lag = self.plant.pump.lock_point(8, point["lock_v"])
         self.assertAlmostEqual(lag / (6.25e-6 * 10e-9 / 120e-6), 1.0, delta=0.05)
 
     def test_acquisition_locks(self):
-        times, lags, phases, wide = self.plant.acquire(24.222, 8, 8, 0.85, 4e-9, 8e-6)
-        locked = self.plant.lock_time(24.222, times, phases, wide)
+        times, lags, phases, wide = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 4e-9, 8e-6)
+        locked = self.plant.lock_time(MIDDLE_RATIO, times, phases, wide)
         self.assertIsNotNone(locked)
         self.assertLess(locked, 8e-6)
         self.assertGreater(locked, model.LOCK_WINDOW)
 
     def test_step_sign(self):
         """A div that starts late must be pulled earlier: the lag falls toward the lock point."""
-        times, lags, phases, wide = self.plant.acquire(24.222, 8, 8, 0.85, 3e-9, 2e-6)
+        times, lags, phases, wide = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 3e-9, 2e-6)
         self.assertLess(lags[20], lags[0])
 
 

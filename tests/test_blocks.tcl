@@ -1,0 +1,85 @@
+# Known-answer tests of the model bench's measurement procs
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib blocks.tcl]
+
+# Tank edges of a 400 ps oscillator whose period drifts, shifted by a known time after each kick
+proc drifting_edges {kickTimes shifts} {
+    set edges {}
+    set time 1e-9
+    set period 400e-12
+    set offset 0.0
+    set kick 0
+    while {$time < [lindex $kickTimes end] + 8 * 400e-12} {
+        while {$kick < [llength $kickTimes] && [lindex $kickTimes $kick] < $time} {
+            set offset [expr {$offset + [lindex $shifts $kick]}]
+            incr kick
+        }
+        lappend edges [expr {$time + $offset}]
+        set period [expr {$period * (1 + 2e-4)}]
+        set time [expr {$time + $period}]
+    }
+    return $edges
+}
+
+test step-fit-known {a known shift on a drifting line is found, and its sign kept} -body {
+    set numbers {-3 -2 -1 0 1 2 3 4}
+    set times [lmap n $numbers {expr {1e-9 + 400e-12 * $n + 0.05e-12 * $n * $n + ($n > 0.5 ? 1.5e-12 : 0)}}]
+    lassign [blocks::step_fit $numbers $times 0.5] shift period
+    set timesLate [lmap n $numbers {expr {1e-9 + 400e-12 * $n + 0.05e-12 * $n * $n - ($n > 0.5 ? 1.5e-12 : 0)}}]
+    lassign [blocks::step_fit $numbers $timesLate 0.5] shiftLate
+    list [format %.3f [expr {$shift * 1e12}]] [format %.3f [expr {$shiftLate * 1e12}]] [format %.2f [expr {$period * 1e12}]]
+} -result {1.500 -1.500 400.05}
+
+test step-fit-too-few {fewer than six edges fail} -body {
+    blocks::step_fit {-1 0 1 2} {0 1 2 3} 0.5
+} -returnCodes error -match glob -result {*six or more*}
+
+test isf-points-known {kicks that delay the tank give a negative shift per coulomb, and the kick phase is kept} -body {
+    set period 400e-12
+    set kickTimes [lmap index {0 1 2 3} {expr {3e-9 + $index * 6.25 * $period + 0.1 * $period}}]
+    set shifts {1e-12 -2e-12 0.5e-12 0}
+    set edges [drifting_edges $kickTimes $shifts]
+    set points [blocks::isf_points $edges $kickTimes 40e-15]
+    set phases {}
+    set values {}
+    foreach {phase value} $points {
+        lappend phases [format %.2f [expr {$phase / (2 * acos(-1))}]]
+        lappend values [format %.2f [expr {$value * 40e-15 / (2 * acos(-1) * 1e-12 / 400e-12)}]]
+    }
+    list $values [lindex $phases 0]
+} -result {{-1.00 2.00 -0.50 0.00} 0.10}
+
+test isf-points-few-edges {a record too short for the kicks fails} -body {
+    blocks::isf_points {1e-9 1.4e-9 1.8e-9} {1.5e-9} 40e-15
+} -returnCodes error -match glob -result {*too few*}
+
+test pulse-width {the pulse that rises next to the time is measured} -body {
+    format %.0f [expr {1e12 * [blocks::pulse_width {5e-9 10.1e-9 20e-9} {5.2e-9 10.45e-9 20.3e-9} 10e-9]}]
+} -result 350
+
+test pulse-width-missing {no pulse near the time fails} -body {
+    blocks::pulse_width {5e-9} {5.2e-9} 10e-9
+} -returnCodes error -match glob -result {*no pulse*}
+
+test json-garbled {a value that is no finite number is refused} -body {
+    list [catch {blocks::json_number nan}] [catch {blocks::json_number abc}] [blocks::json_list {1 2.5e-3}]
+} -result {1 1 {[1, 0.0025]}}
+
+test edge-sources-lag {div follows ref by the asked lag in each cycle, either way} -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    lassign [blocks::edge_sources {0.5e-9 -0.3e-9}] ref div
+    list [format %.2f [expr {([lindex $div 2] - [lindex $ref 2]) * 1e9}]] [format %.2f [expr {([lindex $div 10] - [lindex $ref 10]) * 1e9}]]
+} -result {0.50 -0.30}
+
+test coil-noise {the coil's series loss at Q 10 gives 4kT/Rp across a 4 nH tank at 2.4 GHz} -body {
+    set ::env(SIGNOFF_COIL_Q) 10
+    set ::env(SIGNOFF_TEMP) 27
+    set found [blocks::coil_noise 2.4e9 4e-9 2.4e9 40e-15 1e30]
+    set series [expr {2 * acos(-1) * 2.4e9 * 4e-9 / 10}]
+    set parallel [expr {$series * (1 + 100)}]
+    format %.3f [expr {$found / (4 * 1.380649e-23 * 300.15 / $parallel)}]
+} -result 1.000
+
+cleanupTests
