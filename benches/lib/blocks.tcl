@@ -577,11 +577,12 @@ proc blocks::filter_values {} {
 }
 
 # Divider at modulus 24 on a tank-like drive: delay of div after the last tank edge, modulo
-# one period, and the kT/C estimate of its edge jitter from the div edge's slew
+# one period, and the kT/C estimate of its edge jitter from the div edge's slew. The first
+# div edge comes about 16 ns in, so the run holds two.
 proc blocks::divider {frequency} {
     variable dividerLoad
     set folder [bench::env SIGNOFF_DIR]
-    set stop 40e-9
+    set stop 27e-9
     set deck [join [list \
         [bench::preamble "Kutiq model bench, divider delay"] \
         [plant::kit_cells $folder] \
@@ -602,16 +603,15 @@ proc blocks::divider {frequency} {
         "* wire, the pfd's input" \
         "cdiv div 0 10f" \
         ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 2p $stop 0 4p" "wrdata divider.txt v(div) v(clkp,clkn)" ".endc" ".end"] \n]
+        "tran 2p $stop 0 8p" "wrdata divider.txt v(div) v(clkp,clkn)" ".endc" ".end"] \n]
     bench::run divider $deck
     set table [measure::read_table [file join $folder divider.txt]]
     set times [measure::column $table time]
     set level [expr {[bench::vdd] / 2.0}]
     set divEdges [measure::crossings $times [measure::column $table v(div)] $level rise]
     set clockEdges [measure::crossings $times [measure::column $table v(clkp,clkn)] 0.0 rise]
-    set divEdges [lrange $divEdges 1 end]
     if {[llength $divEdges] < 2} {
-        error "blocks: the divider gave [llength $divEdges] settled edges"
+        error "blocks: the divider gave [llength $divEdges] edges, too few for its ratio"
     }
     set period [expr {1.0 / $frequency}]
     set ratio [expr {([lindex $divEdges end] - [lindex $divEdges 0]) / ([llength $divEdges] - 1) / $period}]
