@@ -280,7 +280,7 @@ proc blocks::tank_noise {points carrier} {
         lassign $point phase ip in qp qn
         incr index
         lappend control "alter vhold_ip dc = $ip" "alter vhold_in dc = $in" "alter vhold_qp dc = $qp" "alter vhold_qn dc = $qn"
-        lappend control {*}[noise_lines tank_noise vhold_ip tank_$index [concat [noise_grid] $carrier]]
+        lappend control {*}[noise_lines tank_noise vhold_ip tank_$index [concat [tank_grid] $carrier]]
     }
     lassign [lindex $points 0] phase ip in qp qn
     lappend control "alter vhold_ip dc = $ip" "alter vhold_in dc = $in" "alter vhold_qp dc = $qp" "alter vhold_qn dc = $qn"
@@ -304,17 +304,22 @@ proc blocks::tank_noise {points carrier} {
     set tank {}
     set carriers {}
     for {set index 1} {$index <= [llength $points]} {incr index} {
-        set values [noise_values $log tank_$index [concat [noise_grid] $carrier]]
+        set values [noise_values $log tank_$index [concat [tank_grid] $carrier]]
         lappend tank [lrange $values 0 end-1]
         lappend carriers [lindex $values end]
     }
-    return [dict create grid [noise_grid] tank $tank carrier $carriers ldo [noise_values $log ldo]]
+    return [dict create grid [tank_grid] tank $tank carrier $carriers ldo [noise_values $log ldo]]
 }
 
 # Noise at single frequencies: a swept .noise leaves its spectrum in a plot whose name
 # depends on the runs before it, while a single point leaves it in the current plot
 proc blocks::noise_grid {} {
     return {1e3 1e4 1e5 1e6 1e7 1e8}
+}
+
+# Each noise point costs an operating point, so the tank's eight bias points get fewer
+proc blocks::tank_grid {} {
+    return {1e4 1e6 1e7}
 }
 
 proc blocks::noise_lines {output input prefix {frequencies {}}} {
@@ -708,7 +713,7 @@ proc blocks::measure_all {} {
             carrier_a2_hz [json_list $carriers] phase_rad [json_list [lmap point [dict get $sensitivity points] {lindex $point 0}]]]] \
         pump_noise [json_object [list frequency_hz [json_list [dict get $pump grid]] up_a2_hz [json_list [dict get $pump noise,up]] \
             down_a2_hz [json_list [dict get $pump noise,down]] idle_a2_hz [json_list [dict get $pump noise,idle]]]] \
-        ldo_noise [json_object [list frequency_hz [json_list [dict get $noise grid]] voltage_v2_hz [json_list [dict get $noise ldo]]]]]]
+        ldo_noise [json_object [list frequency_hz [json_list [noise_grid]] voltage_v2_hz [json_list [dict get $noise ldo]]]]]]
     set path [file join $folder parameters.json]
     bench::write $path $text\n
     return $path
@@ -717,7 +722,7 @@ proc blocks::measure_all {} {
 # The model on a parameter file; its figures go to the bench's output, and any failure is fatal
 proc blocks::run_model {path} {
     set script [file join $bench::root model kutiq_model.py]
-    if {[catch {exec python3 $script corner $path 2>@1} output]} {
+    if {[catch {exec python3 $script corner $path --step 0.05 2>@1} output]} {
         error "blocks: the model failed: $output"
     }
     puts $output
