@@ -684,7 +684,7 @@ proc blocks::measure_all {} {
         foreach {vctrl frequency} [dict get $tuning curves $band] {
             lappend pairs "\[[json_number $vctrl], [json_number $frequency]\]"
         }
-        lappend curves "\"$band\"" "\[[join $pairs {, }]\]"
+        lappend curves $band "\[[join $pairs {, }]\]"
     }
     set ups {}
     set downs {}
