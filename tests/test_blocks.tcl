@@ -82,4 +82,23 @@ test coil-noise {the coil's series loss at Q 10 gives 4kT/Rp across a 4 nH tank 
     format %.3f [expr {$found / (4 * 1.380649e-23 * 300.15 / $parallel)}]
 } -result 1.000
 
+test single-value {the named column of a one-row table is read} -setup {
+    set path [file join [tcltest::temporaryDirectory] single.txt]
+    bench::write $path " frequency        onoise_spectrum\n 1.00000000e+06  4.07137200e-12\n"
+} -body {
+    blocks::single_value $path onoise_spectrum
+} -cleanup {
+    file delete $path
+} -result 4.07137200e-12
+
+test single-value-garbled {a cut value, a missing column or a missing file fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] garbled.txt]
+    bench::write $path " frequency        onoise_spectrum\n 1.00000000e+06  4.0713Note:\n"
+} -body {
+    list [catch {blocks::single_value $path onoise_spectrum}] [catch {blocks::single_value $path inoise_spectrum}] \
+        [catch {blocks::single_value [file join [tcltest::temporaryDirectory] none.txt] onoise_spectrum}]
+} -cleanup {
+    file delete $path
+} -result {1 1 1}
+
 cleanupTests

@@ -304,15 +304,16 @@ proc blocks::tank_noise {points carrier} {
     set tank {}
     set carriers {}
     for {set index 1} {$index <= [llength $points]} {incr index} {
-        set values [noise_values $log tank_$index [concat [tank_grid] $carrier]]
+        set values [noise_values tank_$index [concat [tank_grid] $carrier]]
         lappend tank [lrange $values 0 end-1]
         lappend carriers [lindex $values end]
     }
-    return [dict create grid [tank_grid] tank $tank carrier $carriers ldo [noise_values $log ldo]]
+    return [dict create grid [tank_grid] tank $tank carrier $carriers ldo [noise_values ldo]]
 }
 
 # Noise at single frequencies: a swept .noise leaves its spectrum in a plot whose name
-# depends on the runs before it, while a single point leaves it in the current plot
+# depends on the runs before it, while a single point leaves it in the current plot. Each
+# density goes to its own file, because ngspice's notes can cut into a printed line.
 proc blocks::noise_grid {} {
     return {1e3 1e4 1e5 1e6 1e7 1e8}
 }
@@ -329,20 +330,43 @@ proc blocks::noise_lines {output input prefix {frequencies {}}} {
     set lines {}
     set index 0
     foreach frequency $frequencies {
-        lappend lines "noise v($output) $input lin 1 $frequency $frequency" "let ${prefix}_$index = onoise_spectrum" "print ${prefix}_$index"
+        lappend lines "noise v($output) $input lin 1 $frequency $frequency" "wrdata ${prefix}_$index.txt onoise_spectrum"
         incr index
     }
     return $lines
 }
 
-# Squared densities printed by noise_lines
-proc blocks::noise_values {log prefix {frequencies {}}} {
+# One value of a one-row table written by wrdata with wr_singlescale and wr_vecnames
+proc blocks::single_value {path name} {
+    if {![file readable $path]} {
+        error "blocks: no file $path"
+    }
+    set lines [split [string trim [bench::read $path]] \n]
+    if {[llength $lines] != 2} {
+        error "blocks: $path holds [expr {[llength $lines] - 1}] rows, not one"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines 1]]
+    set column [lsearch -exact $names $name]
+    if {$column < 0 || [llength $values] != [llength $names]} {
+        error "blocks: $path has no column $name"
+    }
+    set value [lindex $values $column]
+    if {![string is double -strict $value]} {
+        error "blocks: $path gives $name = $value, which is no number"
+    }
+    return $value
+}
+
+# Squared densities written by noise_lines
+proc blocks::noise_values {prefix {frequencies {}}} {
     if {$frequencies eq ""} {
         set frequencies [noise_grid]
     }
+    set folder [bench::env SIGNOFF_DIR]
     set values {}
     for {set index 0} {$index < [llength $frequencies]} {incr index} {
-        lappend values [expr {[bench::result $log ${prefix}_$index] ** 2}]
+        lappend values [expr {[single_value [file join $folder ${prefix}_$index.txt] onoise_spectrum] ** 2}]
     }
     return $values
 }
@@ -457,7 +481,7 @@ proc blocks::pump_currents {} {
         dict set result down,$code [lmap value $downSweep {expr {$down * $value / [lindex $downSweep $middle]}}]
     }
     foreach state {idle up down} {
-        dict set result noise,$state [noise_values $log pump_$state]
+        dict set result noise,$state [noise_values pump_$state]
     }
     dict set result grid [noise_grid]
     return $result
