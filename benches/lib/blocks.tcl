@@ -439,7 +439,7 @@ proc blocks::pump_currents {} {
     }
     lappend control "alter vprobe dc = [lindex $pumpVolts 1]"
     foreach state {idle up down} {
-        lappend control {*}[alter_state $state] {*}[noise_lines pump_noise vprobe pump_$state]
+        lappend control {*}[alter_state $state] {*}[noise_lines pump_noise vprobe pump_noise_$state]
     }
     set deck [join [list \
         [bench::preamble "Kutiq model bench, pump currents and noise"] \
@@ -481,7 +481,7 @@ proc blocks::pump_currents {} {
         dict set result down,$code [lmap value $downSweep {expr {$down * $value / [lindex $downSweep $middle]}}]
     }
     foreach state {idle up down} {
-        dict set result noise,$state [noise_values pump_$state]
+        dict set result noise,$state [noise_values pump_noise_$state]
     }
     dict set result grid [noise_grid]
     return $result
