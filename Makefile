@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test signoff check loop loop-full synth logic crossings clean
+.PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings clean
 
 all: cosim
 
@@ -46,8 +46,12 @@ synth:
 logic:
 	signoff sim signoff/kutiq.toml logic
 
-test: all
+test: all model-test
 	tclsh tests/all.tcl
+
+# the phase-domain model needs numpy and scipy
+model-test:
+	python3 -m unittest discover -s model -p 'test_*.py'
 
 signoff: all
 	signoff run signoff/kutiq.toml -j $(JOBS)
