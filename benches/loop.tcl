@@ -12,7 +12,7 @@ set trim 8
 set settleStop 8e-6
 set settleWindow 2e-6
 set release 200e-9
-set warmup 45e-9
+set warmup 30e-9
 set cycles 10
 set signThreshold 100e-12
 
