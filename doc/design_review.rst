@@ -24,9 +24,9 @@ items list (signoff/pending) that stands for it is named.
      - Counts at vpre_lo and vpre_hi also give the band's reach, and the search moves one band
        when the target lies outside. Bands tune at least 1.5 steps. A 10 us acquisition
        timeout sets cal_fail.
-     - Not built: the logic bench (``kutiq_ctrl``) and the model's lock time (``model``).
-       The loop bench already moves its preset band by measured steps until the target
-       lies inside 0.5 to 1.2 V.
+     - Logic bench cases at both ends of the range and on band edges at every plant corner,
+       each checking Vctrl at lock within 0.40 to 1.30 V, and the cal_fail case with a
+       target out of reach. The model's lock time sweeps N from 23.4 to 24.6.
    * - 2
      - MASH 1-1 noise through a loop with a 1.0 MHz open-loop crossover is 2.3 ps rms alone
        from 10 kHz to 50 MHz, and 2.7 to 3.4 ps at 15 to 30% more bandwidth.
@@ -34,13 +34,14 @@ items list (signoff/pending) that stands for it is named.
      - Bandwidth is the -3 dB point of the closed-loop jitter transfer, held at 1.0 MHz, so
        the crossover sits near 0.6 MHz. Filter C1 100 pF, R1 20 kOhm, C2 3 pF, R3 20 kOhm,
        C3 0.8 pF.
-     - Not built: model rows bandwidth and jitter (``model``).
+     - Model rows bandwidth and jitter at every corner, with the modulator's term printed on
+       its own.
    * - 3
      - With the earlier filter every RC grows by 1.33 at ss_hot while Icp x R1 holds the
        crossover, and C3 loads C2: PM is 43 to 47 deg.
      - serious
      - The filter of finding 2, with PM of 56 deg or more at every corner.
-     - Not built: model row phase_margin (``model``).
+     - Model row phase_margin at every corner over N and trim.
    * - 4
      - Presets from a resistor string with 10 kOhm of source resistance settle through R1 and
        C1 in about 1 us, but the Kvco counts started 0.24 us after each move, so Kvco read
@@ -48,14 +49,16 @@ items list (signoff/pending) that stands for it is named.
      - serious
      - Presets through a unity-gain buffer of at most 1 kOhm, switches on both vcp and the C1
        node, 0.3 us of settling before each count.
-     - The bias bench (buffer output resistance) and the pump bench's preset settling time;
-       the Kvco comparison needs the model (``model``).
+     - bias_dc at every corner on the pump's switches and the filter: output resistance 92
+       to 254 Ohm and the settling after the worst code steps. The preset wait is a register
+       of kutiq_ctrl, 1 us by default.
    * - 5
      - Count error, trim step, reference spread and mirror error stacked to 20% of bandwidth.
      - serious
      - Presets 0.8 V apart, 256-cycle windows, Icp = (16 + code) x 5 uA, bandgap voltages
        within 3%, about 14% in all.
-     - Not built: model bandwidth row and logic bench (``model``, ``kutiq_ctrl``).
+     - Model row bandwidth, which runs the counts with their quantisation against the
+       measured curves, and the logic bench's trim check in every locking case.
    * - 6
      - The LDO gave 1.45 V with 0.25 V of dropout, leaving 10 mV of headroom at 1.71 V.
      - serious
@@ -74,7 +77,8 @@ items list (signoff/pending) that stands for it is named.
        112 MHz the logic is timed at.
      - minor
      - Calibrate at modulus 26 (P = 10, p0 = 0).
-     - Not built: logic bench and flow row flow_clock (``kutiq_ctrl``, ``flow``).
+     - Monitors in every logic bench case that P = 10 while calcnt's gate is open and that
+       div_clk stays under 112 MHz. Not built: flow row flow_clock (``flow``).
    * - 9
      - The power budget left out the Q-side dummy input stage and the pump's steering current.
      - minor
@@ -112,6 +116,122 @@ items list (signoff/pending) that stands for it is named.
        wide_flag_narrow on the PFD bench (``pfd_tran``) at every corner, with a kit
        flip-flop on the reference as the logic's stand-in. Not built: the logic's lock
        detection against the transistor PFD (``case_wide_flag_logic``).
+
+Review of the first loop
+------------------------
+
+The first complete loop was reviewed by reading every leaf netlist and the waveforms of one
+clean CI run at all three corners. One reviewer then worked the replica-supply change of
+finding 24 by hand (findings 25 to 28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 13
+     - The pump bench opened with a lone UP pulse of a whole reference period and took the
+       100 MHz tone while Vctrl still slewed 0.8 to 2.1 mV/ns.
+     - serious
+     - ref and div come from kit buffers with both edges in every cycle. Each code starts at
+       its lock point with the filter at the lock voltage. The bench prints Vctrl's drift
+       between two one-cycle windows and takes the tone in the second.
+     - Pump bench at every corner and sample: the drift figure and the per-code notes, rows
+       ref_spur and ref_spur_mismatch.
+   * - 14
+     - The QVCO bench read frequency and I/Q phase from 9 to 20 ns, while the period still
+       moved from 413.3 to 414.1 ps and the phase from 89.2 to 90.0 deg.
+     - serious
+     - Open.
+     - Not built (``qvco_bench_steady``).
+   * - 15
+     - The ten cycles did not start in lock: a 9.75 ns DN pulse at arming, the QVCO drifting
+       from 2.435 to 2.421 GHz, and only 3 signs judged while 10 cycles were counted as
+       checked.
+     - serious
+     - The reference is placed at the pump's lock point from the settling run ahead of each
+       foretold div edge, with no lone edge, and once armed it steps 200 ps past the lock
+       point early and late on alternate cycles. A cycle counts as checked only when its
+       count and its sign were both judged. The QVCO's frequency error over the warm-up and
+       the cycles is printed.
+     - Loop bench figures cycles_warmup_ppm, cycles_frequency_ppm, cycles_step_ps, and rows
+       lock_typical_cycles and lock_typical_checked with their corner rows
+       (``cycles_start_in_lock`` until a whole run shows them).
+   * - 16
+     - The settling run ended on the tail of the filter's zero after a release from the
+       0.85 V preset.
+     - serious
+     - One lock definition (10 ppm and 50 ps over 2 us, with the flag set). The preset is a
+       4-bit code, and the settling run starts from the code that the calibration's counts
+       predict on the transistor curve. The tail turned out to come mostly from the phase
+       error at release, so the run lasts 8 us and prints the window before the last.
+     - Loop bench figures settle_preset_code, settle_preset_error_mv, settle_previous_ppm and
+       rows lock_typical and lock_corners. The amendment's own review is below.
+   * - 17
+     - Each lock edge left about -100 ps of net charge with +-15 fC of scatter, the offset
+       sink did not follow the trim code, and the charge against lag was flat inside the
+       modulator's swing.
+     - serious
+     - The offset sink is 1/24 of the trimmed down sources. The PFD's reset is held until
+       both flip-flops have cleared. The pump bench measures the charge against lag at every
+       code.
+     - Pump bench figures of the lock point, the two half gains and the charge scatter at
+       every code. The model's jitter carries the modulator folded through the measured
+       curve, not yet checked against the settling run's wander.
+   * - 18
+     - The middle band's local gain runs 31 to 66 MHz/V at tt and 6.5 to 72 MHz/V at ss_hot.
+     - serious
+     - kutiq_ctrl trims from a quadratic fit of counts at codes 0, 8 and 15 at the predicted
+       lock voltage. The model judges bandwidth and PM with the local slope at every lock
+       voltage.
+     - Model rows bandwidth and phase_margin; logic bench trim check, with its listed misses
+       (``case_kvco_curvature``).
+   * - 19
+     - No lock figure at ff_cold: the settling run stopped on "time reversal in Icarus Shim
+       VPI".
+     - serious
+     - The settling run's logic is a Verilator library built by vlnggen, with one input and
+       one output vector and no delays, so it keeps no time of its own. The divider's 3 ns
+       threshold delay is a d_buffer in the deck.
+     - Unit tests settle-cosim-1 and mash-bench-1, and the loop bench's check of every
+       division against the modulator's sequence, at every corner.
+   * - 20
+     - The preset buffer settled 100 pF in 0.5 to 1 us, and the pump's down mirror needs over
+       100 ns after enable.
+     - serious
+     - A class-AB buffer, a push-pull source follower biased from a replica. kutiq_ctrl
+       enables the pump whenever the preset is on and waits 1 us by default.
+     - bias_dc settling figures at every corner (C1 within 5 mV in 0.30 us at worst; vcp open
+       as ``preset_vcp_switch``), and a monitor in every logic bench case.
+   * - 21
+     - calcnt was shown at 1.3 GHz, while fvco/2 reaches 1.32 GHz.
+     - serious
+     - None needed in the circuit.
+     - calcnt_tran at 1.5 GHz through a real source: no count error at tt, ss_hot and ff_cold.
+   * - 22
+     - The LDO's mid-band PSR is -7.5 dB at 1 MHz at ss_hot and peaks at +1.2 dB at ff_cold,
+       and pushing cannot be resolved by an 11 ns window.
+     - minor
+     - Open. The regulator's output noise through the measured supply gain is a source in
+       the model's jitter, where it dominates.
+     - Model row jitter, by source (``stretch_pushing``).
+   * - 23
+     - A tank that barely oscillates aborts the QVCO bench with no figure.
+     - serious
+     - Open.
+     - Not built (``qvco_startup_margin``); the crossing runs found no clock on the low bands
+       at ss_cold (``crossing_qvco_cold``).
+   * - 24 to 28
+     - A tail-less core on a fixed supply sits on its thresholds at slow and cold, would draw
+       far more at fast and hot, and a replica supply brings its own limits on headroom,
+       rating, ripple and the varactor bias.
+     - serious
+     - Open.
+     - Not built (``qvco_core_current``).
 
 Review of the preset change
 ---------------------------
