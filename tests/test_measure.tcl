@@ -73,6 +73,52 @@ test iq-error-known {Q at 93 degrees gives 3 degrees of error} -body {
     near $error 3.0 0.2
 } -result 1
 
+test iq-error-leading {Q leading I by 90 degrees is a 180 degree error} -body {
+    set period [expr {1 / 2.4e9}]
+    lassign [sine 2.4e9 0 5e-9 1e-12] times iValues
+    lassign [sine 2.4e9 90 5e-9 1e-12] times qValues
+    set error [measure::iq_error [measure::crossings $times $iValues 0 rise] [measure::crossings $times $qValues 0 rise] $period]
+    near $error 180.0 0.2
+} -result 1
+
+test iq-error-both-sides {87 and 93 degrees both read 3 degrees} -body {
+    set period [expr {1 / 2.4e9}]
+    lassign [sine 2.4e9 0 5e-9 1e-12] times iValues
+    lassign [sine 2.4e9 -87 5e-9 1e-12] times early
+    lassign [sine 2.4e9 -93 5e-9 1e-12] times late
+    set iEdges [measure::crossings $times $iValues 0 rise]
+    list [near [measure::iq_error $iEdges [measure::crossings $times $early 0 rise] $period] 3.0 0.2] \
+        [near [measure::iq_error $iEdges [measure::crossings $times $late 0 rise] $period] 3.0 0.2]
+} -result {1 1}
+
+test swing-known {two 0.6 V sides in antiphase swing 2.4 V peak to peak} -body {
+    lassign [sine 2.4e9 0 5e-9 1e-12 0.7 0.6] times plus
+    lassign [sine 2.4e9 180 5e-9 1e-12 0.7 0.6] times minus
+    near [measure::swing $times $plus $minus 1e-9 5e-9] 2.4 0.01
+} -result 1
+
+test swing-common-mode {a common-mode tone gives no swing} -body {
+    lassign [sine 2.4e9 0 5e-9 1e-12 0.7 0.6] times plus
+    near [measure::swing $times $plus $plus 1e-9 5e-9] 0.0 1e-9
+} -result 1
+
+test swing-uneven {sides of unequal length fail} -body {
+    measure::swing {0 1 2} {0 1 2} {0 1} 0 2
+} -returnCodes error -match glob -result {*differ in length*}
+
+test first-reach-known {a ramp of 1 V/ns reaches 0.3 V at 0.3 ns, and its magnitude counts} -body {
+    set times {0 0.1e-9 0.2e-9 0.3e-9 0.4e-9}
+    list [near [measure::first_reach $times {0 0.1 0.2 0.3 0.4} 0.3] 0.3e-9 1e-15] [near [measure::first_reach $times {0 -0.1 -0.2 -0.3 -0.4} 0.3] 0.3e-9 1e-15]
+} -result {1 1}
+
+test first-reach-never {a tank that dies out never reaches the level} -body {
+    measure::first_reach {0 1e-9 2e-9} {0.05 0.01 0.0} 0.3
+} -result {}
+
+test first-reach-garbled {an empty record fails} -body {
+    measure::first_reach {} {} 0.3
+} -returnCodes error -match glob -result {*two or more samples*}
+
 test duty-known {a 40% clock reads 40, not 60} -body {
     lassign [clock_edges 1e-9 0.4e-9 20] rising falling
     near [measure::duty $rising $falling] 40.0 1e-6

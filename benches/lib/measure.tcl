@@ -122,11 +122,37 @@ proc measure::phases {reference later period} {
     return $result
 }
 
-# Quadrature error: distance of the mean I-to-Q phase from 90 degrees
+# Quadrature error: distance of the mean I-to-Q phase from Q lagging I by 90 degrees.
+# Q leading I is a 180 degree error, because the Q edges must centre the strobe after I.
 proc measure::iq_error {iEdges qEdges period} {
     set phases [phases $iEdges $qEdges $period]
-    set mean [mean $phases]
-    return [expr {abs(abs($mean) - 90.0)}]
+    return [expr {abs([mean $phases] - 90.0)}]
+}
+
+# Differential peak-to-peak swing of two nodes between two times
+proc measure::swing {times plus minus start stop} {
+    if {[llength $plus] != [llength $minus]} {
+        error "measure: the two sides of a swing differ in length"
+    }
+    set difference [lmap high $plus low $minus {expr {$high - $low}}]
+    lassign [window $times $difference $start $stop] -> values
+    return [peak_to_peak $values]
+}
+
+# First time a signal's magnitude reaches a level, or "" where it never does
+proc measure::first_reach {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: a reach time needs two or more samples of equal length"
+    }
+    if {$level <= 0} {
+        error "measure: a reach time needs a positive level"
+    }
+    foreach time $times value $values {
+        if {abs($value) >= $level} {
+            return $time
+        }
+    }
+    return ""
 }
 
 # High time as a share of the period, in percent, from matched rising and falling edges

@@ -8,6 +8,11 @@ namespace eval plant {
     variable kitCells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2}
     variable bandBits {b0 b1 b2 b3}
     variable curveVolts {0.40 0.55 0.70 0.85 1.00 1.15 1.30}
+    # The regulator and the varactor bias settle far slower than the tank: the regulator's
+    # Miller loop in about 100 ns, and the varactors' gate bias, which the swing pulls down
+    # by rectification, in about 90 ns through its 23 kOhm divider. A settle run from the
+    # operating point gives their running state, and later runs start from it.
+    variable stateProbes {v(vdd_vco) v(xldo.pg) v(xvco.vbias)}
 }
 
 # Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
@@ -90,31 +95,103 @@ proc plant::oscillator {band vctrl} {
         ".ic v(ip)=0.70 v(in)=0.65"] \n]
 }
 
-# Frequency, I/Q phase and duty of the CMOS outputs over the end of a run
-proc plant::clock_figures {path start} {
-    set table [measure::read_table $path]
+# Frequency, I/Q phase and duty of the CMOS outputs, and the tank swings, between two times.
+# A tank that does not oscillate gives its swing and an empty frequency.
+proc plant::clock_figures {table start stop} {
     set times [measure::column $table time]
-    set level [expr {[bench::vdd] / 2.0}]
     set figures [dict create]
-    foreach name {clk_i_p clk_q_p clk_i_n} {
-        lassign [measure::window $times [measure::column $table v($name)] $start [lindex $times end]] windowTimes values
+    dict set figures swing_i [measure::swing $times [measure::column $table v(ip)] [measure::column $table v(in)] $start $stop]
+    dict set figures swing_q [measure::swing $times [measure::column $table v(qp)] [measure::column $table v(qn)] $start $stop]
+    set level [expr {[bench::vdd] / 2.0}]
+    foreach name {clk_i_p clk_q_p} {
+        lassign [measure::window $times [measure::column $table v($name)] $start $stop] windowTimes values
         dict set figures $name,rise [measure::crossings $windowTimes $values $level rise]
         dict set figures $name,fall [measure::crossings $windowTimes $values $level fall]
     }
+    if {[llength [dict get $figures clk_i_p,rise]] < 3 || [llength [dict get $figures clk_q_p,rise]] < 3} {
+        dict set figures frequency ""
+        return $figures
+    }
     set frequency [measure::frequency [dict get $figures clk_i_p,rise]]
     dict set figures frequency $frequency
-    dict set figures iq_phase [measure::mean [measure::phases [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] [expr {1.0 / $frequency}]]]
+    dict set figures iq_error [measure::iq_error [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] [expr {1.0 / $frequency}]]
     dict set figures duty_i [measure::duty [dict get $figures clk_i_p,rise] [dict get $figures clk_i_p,fall]]
     dict set figures duty_q [measure::duty [dict get $figures clk_q_p,rise] [dict get $figures clk_q_p,fall]]
     return $figures
 }
 
-# Control lines that run one transient and keep the CMOS outputs
-proc plant::transient_lines {name stop} {
+# Figures over the last two windows of a run, {earlier later}, so that a reading shows
+# how much it still moves
+proc plant::two_windows {path span} {
+    set table [measure::read_table $path]
+    set end [lindex [measure::column $table time] end]
+    return [list \
+        [clock_figures $table [expr {$end - 2 * $span}] [expr {$end - $span}]] \
+        [clock_figures $table [expr {$end - $span}] $end]]
+}
+
+# Time at which both tanks first reach 90% of the amplitude they hold at the end, or ""
+proc plant::start_time {path span} {
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set end [lindex $times end]
+    set start 0.0
+    foreach {plus minus} {v(ip) v(in) v(qp) v(qn)} {
+        set high [measure::column $table $plus]
+        set low [measure::column $table $minus]
+        set amplitude [expr {[measure::swing $times $high $low [expr {$end - $span}] $end] / 2.0}]
+        if {$amplitude <= 0} {
+            return ""
+        }
+        set reached [measure::first_reach $times [lmap a $high b $low {expr {$a - $b}}] [expr {0.9 * $amplitude}]]
+        if {$reached eq ""} {
+            return ""
+        }
+        set start [expr {max($start, $reached)}]
+    }
+    return $start
+}
+
+# Control lines that run one transient and keep the CMOS outputs, the tanks and any probes
+proc plant::transient_lines {name stop {probes {}}} {
     return [join [list \
         "tran 8p $stop" \
-        "wrdata $name.txt v(clk_i_p) v(clk_q_p) v(clk_i_n)" \
+        "wrdata $name.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn) [join $probes]" \
         "destroy all"] \n]
+}
+
+# Running state from a settle run: regulator output and pass gate, and the varactor bias
+# at rest and its drop once the tanks swing
+proc plant::running_state {path} {
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set end [lindex $times end]
+    set bias [measure::column $table v(xvco.vbias)]
+    if {$end < 20e-9} {
+        error "plant: a settle run of [format %.1f [expr {$end * 1e9}]] ns is too short for the running state"
+    }
+    return [dict create \
+        supply [lindex [measure::column $table v(vdd_vco)] 0] \
+        pass_gate [measure::average $times [measure::column $table v(xldo.pg)] [expr {$end - 5e-9}] $end] \
+        bias [lindex $bias 0] \
+        drop [expr {[lindex $bias 0] - [measure::average $times $bias 8e-9 12e-9]}]]
+}
+
+# Initial conditions from a running state. With lift, the varactor gates start above their
+# bias by the drop at 0.85 V, so that the swing brings them down to it instead of pulling the
+# bias along. The drop is smaller toward the window ends, where the varactor is flat and its
+# bias hardly moves the frequency, so band ends start without it.
+proc plant::preload {state {lift 1}} {
+    set supply [format %.5f [dict get $state supply]]
+    set gate [format %.5f [dict get $state pass_gate]]
+    set bias [format %.5f [dict get $state bias]]
+    set lifted [format %.5f [expr {[dict get $state bias] + $lift * [dict get $state drop]}]]
+    set lines [list "* running state of the regulator and varactor bias, from the settle run" \
+        ".ic v(vdd_vco)=$supply v(xldo.pg)=$gate v(xldo.pgc)=$gate v(xvco.vbias)=$bias"]
+    foreach core {xcorei xcoreq} {
+        lappend lines ".ic v(xvco.$core.gp)=$lifted v(xvco.$core.gn)=$lifted"
+    }
+    return [join $lines \n]
 }
 
 # The modulator and the manual presets in cosimulation, with kit buffers on every output.
@@ -236,25 +313,54 @@ proc plant::fitted_loop {curve delay} {
         "cdiv div 0 10f"] \n]
 }
 
-# QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}
-proc plant::oscillator_curve {band} {
-    variable curveVolts
+# One deck of oscillator runs in a single session, so the models load once. Each point is
+# {name band vctrl supply stop}; preload holds .ic lines or nothing.
+proc plant::oscillator_session {name points {preload ""} {probes {}}} {
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
-    foreach vctrl $curveVolts {
-        lappend control "alter vvctrl dc = $vctrl" [transient_lines curve_${band}_$vctrl 20n]
+    foreach point $points {
+        lassign $point run band vctrl supply stop
+        lappend control [alter_band $band] "alter vvctrl dc = $vctrl" "alter vdd dc = $supply"
+        lappend control [transient_lines $run $stop $probes]
     }
     lappend control ".endc"
-    bench::run curve_$band [join [list \
-        [bench::preamble "Kutiq QVCO curve at band $band"] \
+    lassign [lindex $points 0] -> band vctrl
+    bench::run $name [join [list \
+        [bench::preamble "Kutiq QVCO, $name"] \
         [kit_cells $folder] \
         ".include \"$bench::root/spice/coil.spice\"" \
-        [oscillator $band 0.85] \
+        [oscillator $band $vctrl] \
+        $preload \
         [join $control \n] \
         ".end"] \n]
+}
+
+# QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}: a settle run at
+# 0.85 V, then every point from the running state, read over the last 2.5 ns of 15 ns
+proc plant::oscillator_curve {band} {
+    variable curveVolts
+    variable stateProbes
+    set folder [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
+    oscillator_session curve_${band}_settle [list [list curve_${band}_settle $band 0.85 $vdd 20e-9]] "" $stateProbes
+    set state [running_state [file join $folder curve_${band}_settle.txt]]
+    set ends {}
+    set middle {}
+    foreach vctrl $curveVolts {
+        if {$vctrl == [lindex $curveVolts 0] || $vctrl == [lindex $curveVolts end]} {
+            lappend ends [list curve_${band}_$vctrl $band $vctrl $vdd 15e-9]
+        } else {
+            lappend middle [list curve_${band}_$vctrl $band $vctrl $vdd 15e-9]
+        }
+    }
+    oscillator_session curve_${band}_middle $middle [preload $state]
+    oscillator_session curve_${band}_ends $ends [preload $state 0]
     set curve {}
     foreach vctrl $curveVolts {
-        set figures [clock_figures [file join $folder curve_${band}_$vctrl.txt] 9e-9]
+        lassign [two_windows [file join $folder curve_${band}_$vctrl.txt] 2.5e-9] -> figures
+        if {[dict get $figures frequency] eq ""} {
+            error "plant: band $band does not oscillate at $vctrl V"
+        }
         lappend curve $vctrl [dict get $figures frequency]
     }
     return $curve
