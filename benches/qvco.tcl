@@ -33,7 +33,7 @@ if {[dict get $later frequency] eq "" || [dict get $earlier frequency] eq ""} {
     exit 0
 }
 bench::figure iq_error_deg [dict get $later iq_error] %.3f
-bench::figure iq_change_deg [expr {[dict get $later iq_error] - [dict get $earlier iq_error]}] %.4f
+bench::figure iq_change_deg [expr {[dict get $later iq_phase] - [dict get $earlier iq_phase]}] %.4f
 if {[bench::sample] > 0} {
     report_wall_time
     exit 0

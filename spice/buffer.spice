@@ -17,9 +17,10 @@ xoffn firstn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * coupling caps, about 6x the first stage's input
 xccp inp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 40 kOhm feedback sets each input at its own trip point
-xrfp gatep firstp vss sky130_fd_pr__res_high_po_0p35 l=40
-xrfn gaten firstn vss sky130_fd_pr__res_high_po_0p35 l=40
+* 10 kOhm feedback sets each input at its own trip point, and with the coupling cap keeps the
+* corner near 80 MHz so the input settles in about 2 ns
+xrfp gatep firstp vss sky130_fd_pr__res_high_po_0p35 l=10
+xrfn gaten firstn vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * first stage, sized for gain at 2.46 GHz within the tank load. The first two stages are
 * four times the minimum for drive, because the second stage's threshold mismatch against

@@ -27,4 +27,99 @@ test slope-outside {a voltage outside the curve fails} -body {
     plant::slope_at $rising 1.4
 } -returnCodes error -match glob -result {*outside*}
 
+# Synthetic oscillator records in wrdata form: CMOS outputs from sines, tanks with an envelope
+set ::env(SIGNOFF_VDD) 1.8
+set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] kutiq_plant_[pid]]
+file mkdir $folder
+
+proc write_record {path stop step frequencies qLag amplitude {envelope 0} {probes {}}} {
+    set pi [expr {acos(-1)}]
+    set names {time v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)}
+    foreach {name value} $probes {
+        lappend names $name
+    }
+    set lines [list [join $names " "]]
+    set phase 0.0
+    set previous 0.0
+    for {set index 0} {$index * $step <= $stop + 1e-18} {incr index} {
+        set time [expr {$index * $step}]
+        set frequency [expr {$time < 0.75 * $stop ? [lindex $frequencies 0] : [lindex $frequencies 1]}]
+        set phase [expr {$phase + 2 * $pi * $frequency * ($time - $previous)}]
+        set previous $time
+        set grow [expr {$envelope > 0 ? 1.0 - exp(-$time / $envelope) : 1.0}]
+        set i [expr {sin($phase)}]
+        set q [expr {sin($phase - $qLag * $pi / 180.0)}]
+        set row [list $time [expr {0.9 + 0.9 * $i}] [expr {0.9 + 0.9 * $q}] [expr {0.9 - 0.9 * $i}] \
+            [expr {0.7 + $grow * $amplitude * $i}] [expr {0.7 - $grow * $amplitude * $i}] \
+            [expr {0.7 + $grow * $amplitude * $q}] [expr {0.7 - $grow * $amplitude * $q}]]
+        foreach {name value} $probes {
+            lappend row [apply [list t $value] $time]
+        }
+        lappend lines [join $row " "]
+    }
+    bench::write $path [join $lines \n]\n
+}
+
+test two-windows-order {the later window reads the later frequency, swing and lag} -setup {
+    write_record [file join $folder chirp.txt] 8e-9 2e-12 {2.4e9 2.5e9} 90 0.6
+} -body {
+    lassign [plant::two_windows [file join $folder chirp.txt] 2e-9] earlier later
+    list [format %.3f [expr {[dict get $earlier frequency] / 1e9}]] [format %.3f [expr {[dict get $later frequency] / 1e9}]] \
+        [format %.2f [dict get $later swing_i]] [format %.1f [dict get $later iq_phase]] [format %.1f [dict get $later duty_i]]
+} -result {2.400 2.500 2.40 90.0 50.0}
+
+test two-windows-leading {Q leading I reads -90 degrees and a 180 degree error} -setup {
+    write_record [file join $folder leading.txt] 4e-9 2e-12 {2.4e9 2.4e9} -90 0.6
+} -body {
+    lassign [plant::two_windows [file join $folder leading.txt] 2e-9] -> later
+    list [format %.1f [dict get $later iq_phase]] [format %.1f [dict get $later iq_error]]
+} -result {-90.0 180.0}
+
+test two-windows-dead {a tank that does not swing gives no frequency and zero swing, not an error} -setup {
+    write_record [file join $folder dead.txt] 4e-9 2e-12 {0 0} 90 0.0
+} -body {
+    lassign [plant::two_windows [file join $folder dead.txt] 2e-9] -> later
+    list [dict get $later frequency] [format %.3f [dict get $later swing_i]]
+} -result {{} 0.000}
+
+test start-time-known {a tank growing with a 1 ns envelope reaches 90% at 2.3 ns} -setup {
+    write_record [file join $folder growing.txt] 12e-9 2e-12 {2.4e9 2.4e9} 90 0.6 1e-9
+} -body {
+    expr {abs([plant::start_time [file join $folder growing.txt] 2e-9] - 2.3e-9) < 0.25e-9}
+} -result 1
+
+test start-time-dead {a tank that never swings has no start-up time} -setup {
+    write_record [file join $folder dead.txt] 4e-9 2e-12 {0 0} 90 0.0
+} -body {
+    plant::start_time [file join $folder dead.txt] 2e-9
+} -result {}
+
+test running-state-known {supply at the start, pass gate at the end, bias drop from 8 to 12 ns} -setup {
+    write_record [file join $folder state.txt] 24e-9 20e-12 {2.4e9 2.4e9} 90 0.6 0 \
+        {v(vdd_vco) {expr {1.35}} v(xldo.pg) {expr {$t < 19e-9 ? 0.85 : 0.80}} v(xvco.vbias) {expr {$t < 1e-9 ? 1.04 : 0.99}}}
+} -body {
+    set state [plant::running_state [file join $folder state.txt]]
+    lmap key {supply pass_gate bias drop} {format %.3f [dict get $state $key]}
+} -result {1.350 0.800 1.040 0.050}
+
+test running-state-short {a settle run shorter than 20 ns fails} -setup {
+    write_record [file join $folder short.txt] 10e-9 20e-12 {2.4e9 2.4e9} 90 0.6 0 \
+        {v(vdd_vco) {expr {1.35}} v(xldo.pg) {expr {0.8}} v(xvco.vbias) {expr {1.0}}}
+} -body {
+    plant::running_state [file join $folder short.txt]
+} -returnCodes error -match glob -result {*too short*}
+
+test running-state-missing {a settle run without the regulator probe fails} -setup {
+    write_record [file join $folder bare.txt] 24e-9 20e-12 {2.4e9 2.4e9} 90 0.6
+} -body {
+    plant::running_state [file join $folder bare.txt]
+} -returnCodes error -match glob -result {*no column*}
+
+test preload-lift {gates start above the bias by the drop only with lift} -body {
+    set state [dict create supply 1.35 pass_gate 0.8 bias 1.04 drop 0.05]
+    list [regexp {gp\)=1\.09000} [plant::preload $state]] [regexp {gp\)=1\.04000} [plant::preload $state 0]]
+} -result {1 1}
+
+file delete -force $folder
+
 cleanupTests

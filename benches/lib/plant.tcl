@@ -114,7 +114,9 @@ proc plant::clock_figures {table start stop} {
     }
     set frequency [measure::frequency [dict get $figures clk_i_p,rise]]
     dict set figures frequency $frequency
-    dict set figures iq_error [measure::iq_error [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] [expr {1.0 / $frequency}]]
+    set period [expr {1.0 / $frequency}]
+    dict set figures iq_phase [measure::mean [measure::phases [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] $period]]
+    dict set figures iq_error [measure::iq_error [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] $period]
     dict set figures duty_i [measure::duty [dict get $figures clk_i_p,rise] [dict get $figures clk_i_p,fall]]
     dict set figures duty_q [measure::duty [dict get $figures clk_q_p,rise] [dict get $figures clk_q_p,fall]]
     return $figures
