@@ -59,11 +59,15 @@ set middle {}
 foreach vctrl [lrange $curve 1 end-1] {
     lappend middle [list curve$vctrl $middleBand $vctrl $vdd $curveStop]
 }
-lappend middle [list supply_low $middleBand 0.85 [expr {$vdd - 0.025}] $curveStop] \
-    [list supply_high $middleBand 0.85 [expr {$vdd + 0.025}] $curveStop]
 plant::oscillator_session middle $middle [plant::preload $state]
 plant::oscillator_session ends $ends [plant::preload $state 0]
-set points [concat $ends $middle]
+set supplies {}
+foreach {run step} {supply_low -0.025 supply_high 0.025} {
+    set point [list $run $middleBand 0.85 [expr {$vdd + $step}] $curveStop]
+    plant::oscillator_session $run [list $point] [plant::preload $state 1 $step]
+    lappend supplies $point
+}
+set points [concat $ends $middle $supplies]
 
 # Reading of each point, with its change from the window before in ppm
 set readings [dict create]

@@ -95,12 +95,16 @@ proc plant::oscillator {band vctrl} {
         ".ic v(ip)=0.70 v(in)=0.65"] \n]
 }
 
-# Frequency, I/Q phase and duty of the CMOS outputs, and the tank swings, between two times.
-# A tank that does not oscillate gives its swing and an empty frequency.
+# I/Q phase and duty of the CMOS outputs, frequency and swing of the tanks, between two times.
+# The frequency comes from the I tank's zero crossings, because a sine interpolates between
+# time steps far better than a CMOS edge. A tank whose outputs do not toggle gives its swing
+# and an empty frequency.
 proc plant::clock_figures {table start stop} {
     set times [measure::column $table time]
     set figures [dict create]
-    dict set figures swing_i [measure::swing $times [measure::column $table v(ip)] [measure::column $table v(in)] $start $stop]
+    set plus [measure::column $table v(ip)]
+    set minus [measure::column $table v(in)]
+    dict set figures swing_i [measure::swing $times $plus $minus $start $stop]
     dict set figures swing_q [measure::swing $times [measure::column $table v(qp)] [measure::column $table v(qn)] $start $stop]
     set level [expr {[bench::vdd] / 2.0}]
     foreach name {clk_i_p clk_q_p} {
@@ -112,7 +116,9 @@ proc plant::clock_figures {table start stop} {
         dict set figures frequency ""
         return $figures
     }
-    set frequency [measure::frequency [dict get $figures clk_i_p,rise]]
+    set difference [lmap high $plus low $minus {expr {$high - $low}}]
+    lassign [measure::window $times $difference $start $stop] windowTimes values
+    set frequency [measure::frequency [measure::crossings $windowTimes $values 0.0 rise]]
     dict set figures frequency $frequency
     set period [expr {1.0 / $frequency}]
     dict set figures iq_phase [measure::mean [measure::phases [dict get $figures clk_i_p,rise] [dict get $figures clk_q_p,rise] $period]]
@@ -182,10 +188,11 @@ proc plant::running_state {path} {
 # Initial conditions from a running state. With lift, the varactor gates start above their
 # bias by the drop at 0.85 V, so that the swing brings them down to it instead of pulling the
 # bias along. The drop is smaller toward the window ends, where the varactor is flat and its
-# bias hardly moves the frequency, so band ends start without it.
-proc plant::preload {state {lift 1}} {
+# bias hardly moves the frequency, so band ends start without it. A step of vdd moves the
+# pass gate with it, because the regulator holds its output and so the pass device's Vsg.
+proc plant::preload {state {lift 1} {supplyStep 0}} {
     set supply [format %.5f [dict get $state supply]]
-    set gate [format %.5f [dict get $state pass_gate]]
+    set gate [format %.5f [expr {[dict get $state pass_gate] + $supplyStep}]]
     set bias [format %.5f [dict get $state bias]]
     set lifted [format %.5f [expr {[dict get $state bias] + $lift * [dict get $state drop]}]]
     set lines [list "* running state of the regulator and varactor bias, from the settle run" \
