@@ -8,10 +8,12 @@ set middleBand 8
 set curve {0.40 0.55 0.70 0.85 1.00 1.15 1.30}
 
 # Run lengths and reading windows
-# The I/Q phase settles with the varactor gates, about 7 ns at ff_cold, so 40 ns from the
-# operating point leaves it still by under 0.01 deg.
-set settleStop 40e-9
-set settleSpan 5e-9
+# The I/Q phase settles with the varactor gates, about 7 ns at ff_cold, so 30 ns from the
+# operating point leaves it moving by about 0.05 deg. The settle run takes 4 ps steps,
+# because at 8 ps the CMOS edges' timing is off by up to 0.4 deg of I/Q phase.
+set settleStop 30e-9
+set settleSpan 4e-9
+set settleStep 4p
 # Band ends sit on the flat ends of the varactor, where the gate bias hardly matters
 set endStop 12e-9
 set endSpan 2e-9
@@ -24,7 +26,7 @@ proc report_wall_time {} {
 }
 
 # Quadrature and duty at the middle band, from the operating point
-plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $settleStop]] "" $plant::stateProbes
+plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]] "" $plant::stateProbes
 lassign [plant::two_windows [file join $folder settle.txt] $settleSpan] earlier later
 if {[dict get $later frequency] eq "" || [dict get $earlier frequency] eq ""} {
     bench::figure swing_min_v [expr {min([dict get $later swing_i], [dict get $later swing_q])}] %.3f

@@ -161,9 +161,9 @@ proc plant::start_time {path span} {
 }
 
 # Control lines that run one transient and keep the CMOS outputs, the tanks and any probes
-proc plant::transient_lines {name stop {probes {}}} {
+proc plant::transient_lines {name stop {probes {}} {step 8p}} {
     return [join [list \
-        "tran 8p $stop" \
+        "tran $step $stop" \
         "wrdata $name.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn) [join $probes]" \
         "destroy all"] \n]
 }
@@ -323,14 +323,17 @@ proc plant::fitted_loop {curve delay} {
 }
 
 # One deck of oscillator runs in a single session, so the models load once. Each point is
-# {name band vctrl supply stop}; preload holds .ic lines or nothing.
+# {name band vctrl supply stop ?step?}; preload holds .ic lines or nothing.
 proc plant::oscillator_session {name points {preload ""} {probes {}}} {
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
     foreach point $points {
-        lassign $point run band vctrl supply stop
+        lassign $point run band vctrl supply stop step
+        if {$step eq ""} {
+            set step 8p
+        }
         lappend control [alter_band $band] "alter vvctrl dc = $vctrl" "alter vdd dc = $supply"
-        lappend control [transient_lines $run $stop $probes]
+        lappend control [transient_lines $run $stop $probes $step]
     }
     lappend control ".endc"
     lassign [lindex $points 0] -> band vctrl
