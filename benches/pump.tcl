@@ -127,13 +127,13 @@ proc deck {} {
         "vlogic vlogic 0 {vdd}" \
         "* the pump's own supply, for its power" \
         "vdd_pump vdd_pump 0 {vdd}" \
-        [plant::bit en "{vdd}"] [plant::bit sel_lo 0] [plant::bit sel_hi 0] \
+        [plant::bit en "{vdd}"] [plant::preset_bits 8] \
         [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0]]
     foreach bit {0 1 2 3} {
         lappend lines [plant::bit t$bit "{vdd*tb$bit}"]
     }
     lappend lines \
-        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         [join [lmap node {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${node}_diode $node $node 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"

@@ -24,6 +24,12 @@ namespace eval blocks {
 
 # Numbers and lists as JSON
 
+
+# Clock figures of a run from a time to its end
+proc blocks::figures_after {path start} {
+    set table [measure::read_table $path]
+    return [plant::clock_figures $table $start [lindex [measure::column $table time] end]]
+}
 proc blocks::json_number {value} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "blocks: $value is no finite number"
@@ -87,16 +93,16 @@ proc blocks::tuning {} {
     foreach {band volts} $curvePoints {
         set curve {}
         foreach vctrl $volts {
-            set figures [plant::clock_figures [file join $folder tune_${band}_$vctrl.txt] $tuneFrom]
+            set figures [blocks::figures_after [file join $folder tune_${band}_$vctrl.txt] $tuneFrom]
             lappend curve $vctrl [dict get $figures frequency]
         }
         dict set curves $band $curve
     }
-    set plain [dict get [plant::clock_figures [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] frequency]
-    set pushed [dict get [plant::clock_figures [file join $folder pushed.txt] $tuneFrom] frequency]
+    set plain [dict get [blocks::figures_after [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] frequency]
+    set pushed [dict get [blocks::figures_after [file join $folder pushed.txt] $tuneFrom] frequency]
 
     # change of the middle point between the halves of its window, so a settling oscillator shows
-    set edges [dict get [plant::clock_figures [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] clk_i_p,rise]
+    set edges [dict get [blocks::figures_after [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] clk_i_p,rise]
     set half [expr {[llength $edges] / 2}]
     set drift [measure::ppm [measure::frequency [lrange $edges $half end]] [measure::frequency [lrange $edges 0 $half]]]
     return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] drift $drift]
@@ -382,8 +388,8 @@ proc blocks::sparse_check {log} {
 proc blocks::pump_lines {code} {
     set lines [list \
         "vdd vdd 0 {vdd}" \
-        [plant::bit en "{vdd}"] [plant::bit sel_lo 0] [plant::bit sel_hi 0] [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0] \
-        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        [plant::bit en "{vdd}"] [plant::preset_bits 8] [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0] \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         {*}[lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -617,8 +623,8 @@ proc blocks::divider {frequency} {
         [plant::kit_cells $folder] \
         ".include \"$bench::root/spice/divider.spice\"" \
         "vdd vdd 0 {vdd}" \
-        [plant::bit en "{vdd}"] [plant::bit sel_lo 0] [plant::bit sel_hi 0] \
-        "xbias vdd 0 en sel_lo sel_hi vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        [plant::bit en "{vdd}"] [plant::preset_bits 8] \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         {*}[lmap name {ib_ldo ib_pump ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         }] \
