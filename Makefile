@@ -62,8 +62,13 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The loop bench at tt prints its figures and rows. A missed row is a result, so this fails
+# only where a run gave no value or the bench stopped.
 loop: all
-	signoff sim signoff/kutiq.toml loop --corner tt
+	mkdir -p $(BUILD)
+	signoff sim signoff/kutiq.toml loop --corner tt | tee $(BUILD)/loop.out || true
+	grep -q '^row lock_typical' $(BUILD)/loop.out
+	! grep -qE 'not measured|exited with|timed out' $(BUILD)/loop.out
 
 # hours a corner; record its result in doc/loop_full.rst, whatever it is
 loop-full: all

@@ -31,9 +31,86 @@ ref_in -->| pfd |------>| pump |---->| loop_filter |------>| qvco            |--
 
 The leaf blocks are in `spice/`, one a file: bias, ldo, qvco, buffer, cml23, tspc23, pfd, pump,
 loop_filter and calcnt. `spice/divider.spice` and `spice/kutiq.spice` are the levels above, and
-`spice/coil.spice` is the pi model of the coils, which sit outside the drawn block. The
-modulator is `rtl/mash11.sv`. Of kutiq_ctrl only mash11 is built so far. The band, trim and
-preset codes come from the cosimulation wrapper `tb/mash11_cosim.sv` as manual presets.
+`spice/coil.spice` is the pi model of the coils, which sit outside the drawn block. The logic
+is `rtl/`, with kutiq_ctrl at the top and mash11 inside it. The phase-domain model is
+`model/kutiq_model.py`.
+
+The transistor decks do not yet run kutiq_ctrl itself. They run mash11 in cosimulation
+through the wrapper `tb/mash11_cosim.sv`, with the band and trim codes as its manual
+presets, and the 4-bit Vctrl preset code (0.45 V plus 50 mV a code) as a static bench bit,
+because ngspice's Icarus shim carries at most 32 bits a port.
+
+## Logic
+
+kutiq_ctrl holds the start-up sequencer, calibration, lock detection, an APB3 register block
+on ref_clk and mash11. mash11 and its modulus register run on div_clk, everything else on
+ref_clk.
+
+After enable we power the bias and the LDO and wait 2 us. We then start the QVCO at band 8
+with the preset at code 8 and the pump enabled, because the pump's down mirror needs over
+100 ns after enable. While calcnt counts, the divider runs at modulus 26 (P = 10), so calcnt
+sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle counts at code
+8, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
+whose count lies nearer the target. On that band, 256-cycle counts at codes 8, 0 and 15 give
+its reach and a quadratic fit of its curve, each count after a preset wait (1 us by default).
+If the target lies outside the reach we move one band. The lock voltage is interpolated within
+the half of the curve that holds the target, and the trim code is the one whose
+(16 + code) x D / N lies nearest 46, where D is the fitted slope there in 256-cycle counts over
+15 codes. If no code fits, the neighbour band is tried once. The loop is then preset to the
+predicted code, and released.
+
+The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
+and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
+set. cal_fail is set, and the loop left open at its preset, when the target lies outside the
+reach of band 0 or 15, when the slope lies outside the trim range after the retry, or when no
+lock is declared within 10 us of release. Manual mode runs the same start-up and releases
+from the override codes with no search.
+
+| Crossing | Scheme | Module |
+|---|---|---|
+| frequency word and run bit into div_clk | toggle handshake | kutiq_word_sync |
+| calcnt's ovf toggle into ref_clk | three flip-flops, a pulse for each change | kutiq_toggle_sync |
+| q[7:0] into ref_clk | two flip-flops a bit, read 8 cycles after the gate closes | kutiq_sync_bit |
+| PFD's wide flag into ref_clk | two flip-flops | kutiq_sync_bit |
+| rst_n and presetn | asserted at once, released on the second edge, per domain | kutiq_reset_sync |
+
+| Offset | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read/write | 0 enable, 1 manual, 2 dither, 3 auto_relock | 0x00000000 |
+| 0x04 | FREQUENCY | read/write | 15:0 fraction, 16 integer part (0 for 23, 1 for 24) | 0x00015EB8 (N = 24.370) |
+| 0x08 | OVERRIDE | read/write | 3:0 band, 7:4 trim, 11:8 preset code | 0x00000888 |
+| 0x0C | WAIT_START | read/write | 11:0 power wait, 27:16 QVCO start wait (reference cycles) | 0x003200C8 |
+| 0x10 | WAIT_COUNT | read/write | 11:0 preset wait, 27:16 band wait (reference cycles) | 0x000A0064 |
+| 0x14 | STATUS | read, write 1 to bit 5 to clear it | 4:0 state, 5 loss of lock (sticky), 6 locked, 7 cal_fail, 11:8 band, 15:12 trim, 19:16 preset code | 0x00088800 |
+| 0x18 | COUNTS | read | 15:0 count at code 0, 31:16 count at code 15 (256 cycles) | 0x00000000 |
+| 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 8 (256 cycles) | 0x00000000 |
+
+pready is always high. pslverr is asserted for an unmapped or unaligned address, for a write
+to COUNTS or SEARCH, and for a FREQUENCY write whose N lies outside 23.4 to 24.6 (fractions of
+at least 26215 with integer part 23, at most 39321 with 24), and a refused write leaves the
+register unchanged. Wait fields written below their minimum are clamped to it (power 200,
+start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 START,
+3 SEARCH_SETTLE, 4 SEARCH_COUNT, 5 CHOOSE, 6 CENTRE_SETTLE, 7 CENTRE_COUNT, 8 MID_SETTLE,
+9 MID_COUNT, 10 LOW_SETTLE, 11 LOW_COUNT, 12 HIGH_SETTLE, 13 HIGH_COUNT, 14 SOLVE, 15 SCAN,
+16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL.
+
+The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
+read_slang and fails on any latch or combinational loop (7403 cells). It then runs 19 cases of
+the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
+Icarus reset test.
+
+## Model
+
+The model bench (`benches/model.tcl`, with its measurements in `benches/lib/blocks.tcl`)
+measures the blocks on transistors at the corner and fits the phase-domain model
+(`model/kutiq_model.py`, NumPy and SciPy) to them: the QVCO's tuning points and supply gain,
+the pump's currents at every code, its noise and its charge against phase, the filter's R and
+C, the divider's delay, the tank's sensitivity from 20 charge kicks in one run, and .noise at
+eight points of the cycle. The model sweeps N from 23.4 to 24.6 in steps of 0.05, runs the
+calibration against the fitted plant, and prints the worst of each figure. Jitter and phase
+noise are estimates from simulated sensitivities and device noise. Most of the jitter comes
+from the regulator's output noise (272 nV/rtHz at 1 MHz at tt) through the QVCO's 409 MHz/V
+supply gain.
 
 ## Results
 
@@ -83,23 +160,32 @@ must use this local slope, which is an open item.
 
 ## Running it
 
-The main job, the closed loop at the typical corner, on a fresh machine with the tools of this
-kind of machine (ngspice 45 with d_cosim, Icarus Verilog, Tcl and `signoff`):
+The tools are those of this kind of machine: ngspice 45 with d_cosim and its vlnggen script,
+Verilator 5 and g++, Icarus Verilog, Yosys with read_slang, Tcl, Python 3 with NumPy and
+SciPy, and `signoff`. `make cosim` builds the logic images in build/cosim/ in about 20 s. The
+settling run and the pump bench load settle_cosim.so, a Verilator library that vlnggen builds
+from mash11, its wrapper and the divider model. The ten-cycle run and the modulator test use
+Icarus images.
+
+The main job, the closed loop at the typical corner:
 
     make loop
 
-It runs on one core and took 77 minutes at tt in CI.
+It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
+or the bench stopped; a missed row is a result, printed as such. It runs on one core and takes
+about an hour (an 8 us settling run and 145 ns of transistor cycles, both at trtol 1).
 
-The tests, as CI runs them: the unit tests of the measurement code and the modulator, then the
-whole sign-off, then the open items:
+The tests, as CI runs them: the model's tests and the unit tests of the measurement code, the
+modulator and the logic checks, then the whole sign-off, then the open items:
 
     make check
 
 `.ci/run` installs the packages, builds everything from source and calls `make check`.
 
 `make loop-full` runs the settle with every analog block on transistors, from the preset to
-lock, for 6 us of simulated time. It takes hours at one corner, so it stays outside CI, and it
-has not been run yet.
+lock. It takes hours at one corner, so it stays outside CI, and it has not been run yet.
+`make crossings` runs each block's design bench at eight crossing corners of the
+specification's ranges (about 3.5 hours), which doc/crossings.rst records.
 
 ## Sign-off
 
@@ -115,14 +201,19 @@ missed.
 
 | Bench | Script | What it runs |
 |---|---|---|
-| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: 16 bands at both ends of the Vctrl window, the middle band at seven voltages, I/Q error and duty at the CMOS outputs, pushing with vdd moved 50 mV |
-| pump | `benches/pump.tcl` | the middle band's gain on transistors, then bias, PFD, pump and filter in lock around a fitted oscillator and divider at all 16 trim codes, for the reference spur |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors; ten reference cycles with every analog block on transistors, started in lock, checking each cycle's VCO count against the modulus mash11 asked for and the sign of the pump's correction, with the power of the analog blocks; then the settling run from the 0.85 V preset and 2 ns of phase error, for 9 us, judged over the last 2 us with the 2 us before printed beside it |
-| loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
+| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 30 ns settle run of band 8 at 0.85 V for I/Q error and duty, read over two windows; every band end and five more points on band 8, started from the settle run's state; tank swing and start-up at every band end; pushing with vdd moved 25 mV each way. Mismatch samples run the settle run alone |
+| pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 8 us, judged over 6 to 8 us with 4 to 6 us printed beside; ten reference cycles with every analog block on transistors, started at the pump's lock point from the settling run, with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against the step; power over those cycles |
+| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise |
+| logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
+| loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 
 The block design benches (`benches/*_dc.sp`, `benches/*_tran.sp`) run with `signoff sim
-signoff/kutiq.toml NAME --corner tt`. No row reads them.
+signoff/kutiq.toml NAME --corner tt`. No row reads them, except the PFD bench's own lock-window
+rows. Three planted faults run in every whole run, each a patch in tests/faults/ applied to a
+copy: the band search stepping the wrong way (logic_bench), the pump's output mirror at half
+width (bandwidth), and the I-to-Q coupling cross-wired (iq_error).
 
 ## Layout of the repository
 
@@ -130,7 +221,8 @@ signoff/kutiq.toml NAME --corner tt`. No row reads them.
 |---|---|
 | spice/ | one leaf block a file, the levels above, the coil model |
 | benches/ | ngspice decks and the Tcl scripts that drive them, the shared measurement code in `benches/lib/`, behavioural aids of the settling run in `benches/behavioural/` |
-| rtl/, tb/ | mash11 and its cosimulation wrapper |
+| rtl/, tb/ | kutiq_ctrl and its modules, mash11, the cosimulation wrapper, the logic's testbench and reset test |
+| model/ | the phase-domain model and its tests |
 | signoff/ | kutiq.toml, the copy of the locked limits, pending |
-| doc/ | design_review.rst, failures.rst |
+| doc/ | design_review.rst, failures.rst, crossings.rst |
 | tests/ | unit tests (tcltest), cases/ (written here), fixtures/ (from elsewhere), faults/ (planted patches) |
