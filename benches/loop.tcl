@@ -35,7 +35,10 @@ proc settle_deck {curve refStart presetCode presetVolts} {
         [bench::preamble "Kutiq loop bench, settling run"] \
         [plant::kit_cells $folder] \
         "vdd vdd 0 {vdd}" \
-        "vref_source ref_source 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
+        "* The detector can wake from the operating point with DN set, which would pair each" \
+        "* reference edge with the div edge before it, so a clearing pulse comes first" \
+        "vref_source ref_train 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
+        "vref_clear ref_train ref_source pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0)" \
         "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
         [plant::sequence $release $release] \
         [plant::logic $fraction $integer $band $trim settle $presetCode] \
