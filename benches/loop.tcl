@@ -181,7 +181,7 @@ exec iverilog -g2012 -Wall -s cycles_logic \
     -Pcycles_logic.LEAD=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
     -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
 
-set stop [expr {$warmup + 10e-9 + ($cycles + 0.5) * 10e-9}]
+set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]
 bench::run cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
 set table [measure::read_table [file join $folder cycles.txt]]
 set times [measure::column $table time]

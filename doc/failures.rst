@@ -337,6 +337,15 @@ Loop bench
    next during the preset, where at trtol 1 they fall 9.93 ns apart. The settling run keeps
    trtol at 1.
 
+``The detector paired each reference edge with the div edge before it``
+   In a short settling run at tt after the pump's and the bias block's changes, vctrl fell
+   from 0.75 V to 0.10 V within 100 ns of release and the loop slipped cycles. The detector
+   woke from the operating point with DN set (div sits high there), so the first reference
+   edge only cleared it, and from then on each reference edge met the div edge before it.
+   The detector saw div 8 ns early instead of 2 ns late. The settling run's reference now
+   starts with one clearing pulse at 0.15 ns, and the same run then pulled vctrl up with
+   the phase error falling from 1.9 ns at release to 0.3 ns at 485 ns.
+
 ``A preset near the lock voltage left the tail``
    A scratch settling run at tt from a 0.80 V preset, 7 mV from the lock voltage, read
    -29.4, -17.1, -9.1, -5.7 and -3.5 ppm in 2 us windows starting at 2, 3, 4, 5 and 6 us,
