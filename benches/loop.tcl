@@ -9,7 +9,7 @@ set fraction 24248
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
-set settleStop 8e-6
+set settleStop 7e-6
 set settleWindow 2e-6
 set release 200e-9
 set warmup 30e-9
@@ -143,8 +143,8 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::logic $fraction $integer $band $trim $image] \
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
-        "* trtol stays at the 1 that XSPICE sets: at 7 the time step stalled at a stepped" \
-        "* reference edge" \
+        "* the bridges alone would cut trtol to 1" \
+        ".options xtrtol=7" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \

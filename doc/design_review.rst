@@ -168,7 +168,7 @@ finding 24 by hand (findings 25 to 28).
      - One lock definition (10 ppm and 50 ps over 2 us, with the flag set). The preset is a
        4-bit code, and the settling run starts from the code that the calibration's counts
        predict on the transistor curve. The tail turned out to come mostly from the phase
-       error at release, so the run lasts 8 us and prints the window before the last.
+       error at release, so the run lasts 7 us and prints the window before the last.
      - Loop bench figures settle_preset_code, settle_preset_error_mv, settle_previous_ppm and
        rows lock_typical and lock_corners. The amendment's own review is below.
    * - 17

@@ -326,10 +326,11 @@ Loop bench
    to clear the DN state that it wakes with.
 
 ``The time step stalled at a stepped reference edge``
-   At trtol 7 the ten-cycle run stopped on "timestep too small" at 78.6 ns and, after the
-   steps were widened, at 77.7 ns, each time at a reference edge moved by the deliberate
-   step. At trtol 1 the same deck runs through, so the ten cycles keep trtol at 1, which
-   makes them slower.
+   Two scratch ten-cycle runs at trtol 7 stopped on "timestep too small" at 78.6 and 77.7 ns,
+   each at a reference edge moved by the deliberate step. Both decks were broken in other
+   ways, the first by a 9.4 ns lone DN pulse at its start and the second by a wrapper of the
+   wrong width, and a deck free of both ran at trtol 1. Whether trtol 7 alone stalls a sound
+   deck is not known from those runs.
 
 ``trtol 7 moved the fitted divider's edges``
    With the Verilator library the settling run ran three times faster at trtol 7, but the
@@ -353,8 +354,8 @@ Loop bench
    at release, through the loop's slow closed-loop pole near the filter's zero (about
    1.7 us). The preset code still takes the corners' larger preset errors out, and at
    ff_cold the 0.85 V preset ran div so far ahead during the preset that the detector
-   opened with 7.5 ns DN pulses. The run is 8 us, judged over 6 to 8 us with 4 to 6 us
-   printed beside it.
+   opened with 7.5 ns DN pulses. The run is 7 us, judged over 5 to 7 us with 3 to 5 us
+   printed beside it, to keep the loop bench inside CI's time.
 
 Recorded attempts at lock_typical
 ---------------------------------

@@ -114,49 +114,53 @@ supply gain.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of
-`.ci/run` on a clean clone of this tree (commit 21dd541), whose `signoff run
-signoff/kutiq.toml` report is build/signoff/kutiq/report.json. The loop figures come from the
-loop bench's two runs, named in each row: the settling run (transistor bias, PFD, pump and
-filter around an oscillator and divider fitted to the transistor curve and delay at that
-corner, mash11 in cosimulation, N = 24.37, 9 us from the 0.85 V preset) and ten reference
-cycles with every analog block on transistors.
+Every figure below comes from the schematic (no block is drawn yet), from one `.ci/run` on a
+clean clone of commit f7939ce. That run was stopped during its ten-cycle runs, after every
+other bench had finished, because those runs stopped too early to give ten checked cycles
+(mended since). Its settling runs lasted 8 us and were judged over 6 to 8 us; the bench now
+runs 7 us to stay inside CI's time. Model figures are estimates where the row says so, from
+the phase-domain model fitted to the block benches at that corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.220 GHz | 2.181 GHz | 2.266 GHz | qvco bench |
-| cover_high, highest frequency | at least 2.46 GHz | 2.634 GHz | 2.619 GHz | 2.649 GHz | qvco bench |
-| band_overlap | at least 30% | 87.4% | 57.2% | 104.4% | qvco bench |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.06 to 2.24 deg, one over | | 0.10 to 3.10 deg, three over | qvco bench (open) |
-| duty_error (stretch) | at most 2% | 0.42% | 0.15% | 1.21% | qvco bench |
-| pushing (stretch) | at most 1 MHz/V | 41 MHz/V | 114 MHz/V | 17 MHz/V | qvco bench (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -74.1 dBc worst | -91.5 dBc worst | -78.3 dBc worst | pump bench |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -71.3 dBc worst | | | pump bench |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.210 GHz | 2.168 GHz | 2.258 GHz | qvco bench |
+| cover_high, highest frequency | at least 2.46 GHz | 2.616 GHz | 2.597 GHz | 2.636 GHz | qvco bench |
+| band_overlap | at least 30% | 85.9% | 55.7% | 104.6% | qvco bench |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.598 V | 2.154 V | 2.811 V | qvco bench |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.07 to 0.69 deg | | 0.02 to 0.81 deg | qvco bench, 30 ns settle run |
+| duty_error (stretch) | at most 2% | 1.24% | 0.89% | 1.80% | qvco bench |
+| pushing (stretch) | at most 1 MHz/V | 25 MHz/V | 49 MHz/V | 18 MHz/V | qvco bench (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.1 dBc worst | -82.4 dBc worst | -69.4 dBc worst | pump bench |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.0 dBc worst | | | pump bench |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench |
-| lock_typical, frequency error over the last 2 of 9 us | at most 10 ppm | 3.70 ppm | 4.42 ppm | no figure | loop bench, settling run |
-| the same over the 2 us before | | -11.03 ppm | +8.38 ppm | no figure | loop bench, settling run |
-| lock_typical_phase, phase wander over the last 2 us | at most 50 ps | 10.2 ps | 10.5 ps | no figure | loop bench, settling run |
-| lock_typical_cycles, wrong counts or signs in ten transistor cycles | 0 | 0 | 0 | no figure | loop bench, ten cycles |
-| lock_typical_checked, cycles checked | at least 10 | 10 | 10 | no figure | loop bench, ten cycles |
-| power, analog blocks in lock | at most 32 mW | 18.5 mW | 16.1 mW | no figure | loop bench, ten cycles |
+| lock_typical and lock_corners, frequency error over the last 2 us | at most 10 ppm | 0.36 ppm | 0.48 ppm | 2.30 ppm | loop bench, settling run |
+| the same over the 2 us before | | -0.24 ppm | +0.38 ppm | -8.06 ppm | loop bench, settling run |
+| lock_typical_phase and lock_corners_phase, wander over the last 2 us | at most 50 ps | 7.9 ps | 9.8 ps | 12.1 ps | loop bench, settling run |
+| lock_time, from reset | at most 20 us | 27.1 us | 27.9 us | 25.9 us | model bench (missed) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.692 to 1.299 MHz | 0.401 to 1.564 MHz | 0.790 to 1.229 MHz | model bench (missed at tt and ss_hot) |
+| phase_margin | at least 50 deg | 60.0 deg | 50.7 deg | 64.0 deg | model bench |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 17.8 ps | 32.4 ps | 11.7 ps | model bench (missed) |
+| frac_spur (stretch) | at most -45 dBc | -48.3 dBc | -50.3 dBc | -42.7 dBc | model bench |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -115.2 dBc/Hz | -114.2 dBc/Hz | -104.8 dBc/Hz | model bench (missed) |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | logic bench (RTL, no corner) |
 
-At ss_hot and ff_cold the lock rows are the specification's lock_corners rows, met at ss_hot
-and open because of ff_cold. At ff_cold the settling run stops on the Icarus cosimulation's time-reversal error
-52 ns after it starts, and a failed run voids the bench's figures there. The ten-cycle sign
-check judges each correction against the pump's own lock point, and only where the fitted
-correction stands clear of the pump's edge-to-edge charge scatter: 7 of the 10 cycles at tt
-and 5 at ss_hot.
+The ten transistor cycles (rows lock_typical_cycles, lock_typical_checked, their corner rows,
+and power, which is read over those cycles) have no figure from a whole run in this tree. One
+ten-cycle deck built by the loop bench at tt was run on its own at trtol 7, outside signoff,
+after the run above: all ten steps of 550 ps from the lock point, five of each sign, gave a
+correction of the right sign (+11.2 to +21.7 mV and -9.4 to -10.8 mV on vcp). Its
+transistor QVCO ran about 4500 ppm above the target during the warm-up, which stands as an
+open item.
 
-Three figures above do not yet show a steady state in their own run, and stand as open
-items. The pump bench takes its tone within 200 ns of its start, not from a settled lock
-point. The QVCO bench reads frequency and I/Q phase from 9 to 20 ns, while the regulator and
-the coupling still settle. The ten cycles start about 600 ppm off the target frequency, not in
-lock.
+The settling run starts from the preset code that the calibration's counts predict (codes 4,
+3 and 10 at tt, ss_hot and ff_cold, 27, 22 and 29 mV from the lock voltage) with 2.0 ns of
+phase error. With the pump's linear charge curve, it settles well within the first 4 us at
+tt and ss_hot, and the modulator's wander through the loop is 8 to 12 ps.
 
-The local gain of the middle band along the Vctrl window runs from 31 to 66 MHz/V at tt and
-from 6.5 to 72 MHz/V at ss_hot (qvco bench, figures kvco_min and kvco_max), because the
-accumulation varactor's C(V) is S-shaped. The model that will judge bandwidth and phase margin
-must use this local slope, which is an open item.
+The pump bench also prints its charge against lag at every code. Over 16 codes the lock
+point sits at 415 to 432 ps at tt (407 to 423 at ss_hot, 429 to 445 at ff_cold), the two
+halves of lock +-0.4 ns are within 3% of the fitted gain, the charge of a cycle in lock
+scatters by at most 1.25 fC, and Vctrl drifts by at most 28 uV/ns between the two windows.
 
 ## Running it
 
@@ -173,7 +177,7 @@ The main job, the closed loop at the typical corner:
 
 It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
 or the bench stopped; a missed row is a result, printed as such. It runs on one core and takes
-about an hour (an 8 us settling run and 145 ns of transistor cycles, both at trtol 1).
+about an hour (a 7 us settling run at trtol 1 and 155 ns of transistor cycles).
 
 The tests, as CI runs them: the model's tests and the unit tests of the measurement code, the
 modulator and the logic checks, then the whole sign-off, then the open items:
@@ -204,7 +208,7 @@ missed.
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 30 ns settle run of band 8 at 0.85 V for I/Q error and duty, read over two windows; every band end and five more points on band 8, started from the settle run's state; tank swing and start-up at every band end; pushing with vdd moved 25 mV each way. Mismatch samples run the settle run alone |
 | pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 8 us, judged over 6 to 8 us with 4 to 6 us printed beside; ten reference cycles with every analog block on transistors, started at the pump's lock point from the settling run, with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against the step; power over those cycles |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, started at the pump's lock point from the settling run, with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against the step; power over those cycles |
 | model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
