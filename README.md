@@ -146,9 +146,10 @@ the phase-domain model fitted to the block benches at that corner.
 
 The ten transistor cycles (rows lock_typical_cycles, lock_typical_checked, their corner rows,
 and power, which is read over those cycles) have no figure from a whole run in this tree. One
-ten-cycle deck built by the loop bench at tt was run on its own at trtol 7, outside signoff,
-after the run above: all ten steps of 550 ps from the lock point, five of each sign, gave a
-correction of the right sign (+11.2 to +21.7 mV and -9.4 to -10.8 mV on vcp). Its
+ten-cycle deck built by the loop bench at tt, with its lock point from a settling run cut to
+0.8 us, was run on its own at trtol 7, outside signoff, after the run above: all ten steps of
+550 ps from that lock point, five of each sign, gave a correction of the right sign (+11.2 to
++21.7 mV and -9.4 to -10.8 mV on vcp). Its
 transistor QVCO ran about 4500 ppm above the target during the warm-up, which stands as an
 open item.
 
