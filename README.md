@@ -149,9 +149,11 @@ and power, which is read over those cycles) have no figure from a whole run in t
 ten-cycle deck built by the loop bench at tt, with its lock point from a settling run cut to
 0.8 us, was run on its own at trtol 7, outside signoff, after the run above: all ten steps of
 550 ps from that lock point, five of each sign, gave a correction of the right sign (+11.2 to
-+21.7 mV and -9.4 to -10.8 mV on vcp). Its
-transistor QVCO ran about 4500 ppm above the target during the warm-up, which stands as an
-open item.
++21.7 mV and -9.4 to -10.8 mV on vcp). The ten-cycle decks that the whole run had built at
+ss_hot and ff_cold, with their lock points from its 8 us settling runs, were run the same way
+with the mended length: every one of their ten steps also gave a correction of the right
+sign, with no time-step failure. In all three the transistor QVCO ran 3400 to 8300 ppm above
+the target during the warm-up, which stands as an open item.
 
 The settling run starts from the preset code that the calibration's counts predict (codes 4,
 3 and 10 at tt, ss_hot and ff_cold, 27, 22 and 29 mV from the lock voltage) with 2.0 ns of
