@@ -167,9 +167,9 @@ proc modulus_at {table time} {
     return $value
 }
 
-# The aligner's image is built here, because its lead comes from this corner's lock point.
+# The aligner's image is built here, because its advance comes from this corner's lock point.
 # The reference reaches the detector about 400 ps after the image's edge (the cosimulation's
-# 300 ps and the bridge and buffer), so the lead is given that much more. The steps put div
+# 300 ps and the bridge and buffer), so the advance is that much more. The steps put div
 # 200 ps ahead of the reference on early cycles, so the two edges stay apart.
 set phaseStep [expr {$lockPoint + 200e-12}]
 bench::figure cycles_step_ps [expr {$phaseStep * 1e12}] %.1f
@@ -178,7 +178,7 @@ set sources [lmap path {rtl/mash11.sv tb/mash11_cosim.sv benches/behavioural/ref
     file join $bench::root $path
 }]
 exec iverilog -g2012 -Wall -s cycles_logic \
-    -Pcycles_logic.LEAD=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
+    -Pcycles_logic.ADVANCE=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
     -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
 
 set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]

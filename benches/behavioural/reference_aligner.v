@@ -1,11 +1,11 @@
 // Board reference for the ten-cycle run (a bench aid, not part of the IP). Each reference edge
-// is placed LEAD ps ahead of the div edge that the last division foretells (its length over
+// is placed ADVANCE ps ahead of the div edge that the last division foretells (its length over
 // its modulus, times the next modulus), so the pump runs at its lock point and no lone edge
 // opens the detector. Once armed, the edges are moved STEP ps early and late on alternate
 // cycles, the deliberate phase steps whose corrections the bench judges.
 `timescale 1ps/1ps
 module reference_aligner #(
-    parameter integer LEAD = 300,
+    parameter integer ADVANCE = 300,
     parameter integer STEP = 300,
     parameter integer HIGH = 2000,
     parameter integer PERIOD = 10000,
@@ -45,7 +45,7 @@ module reference_aligner #(
                 steps = steps + 1;
                 offset = (steps % 2) ? STEP : -STEP;
             end
-            next_edge = now + modulus * vco_period - LEAD - offset;
+            next_edge = now + modulus * vco_period - ADVANCE - offset;
         end
         if (!foretold) begin
             fork
