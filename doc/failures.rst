@@ -377,3 +377,51 @@ Recorded attempts at lock_typical
    before: -11.03 ppm), 4.42 ppm and 10.5 ps at ss_hot. Before the pump was mended, a 12 us run
    of the old pump read 5.9 ppm over its last 2 us at tt, but its tail and its drift
    pulled in opposite directions, and the loop bench took 94 minutes at that corner.
+
+Changes of the corners step
+---------------------------
+
+Each entry was met while building the logic, the model and the repaired benches; the runs are
+schematic runs of the block's own bench.
+
+``UP set again after a short reset``
+   With both clocks high, the DN flip-flop cleared first and ended a 0.25 ns reset while the
+   UP flip-flop's master still held a one, so UP rose with no ref edge (+450 fC in one cycle,
+   pump bench, tt, code 0). The reset now releases only when a delayed copy of rst0 has risen.
+
+``Offset split from the down switch``
+   A 24th finger of the down switch as the offset followed the dummy node and cut the gain to
+   62% of Icp. The offset is its own sink, 1/24 of the trimmed down sources.
+
+``Charge per cycle moved with the tolerance``
+   At reltol 1e-3 the pump bench's lock point wandered by 40 ps from code to code. The bench
+   runs at 2e-4, which costs about 1.7 times the CPU time.
+
+``Native diode set the follower current far too high``
+   In the class-AB preset buffer a native device connected as a diode sat in triode and the
+   output stood 22 to 100 mV above the tap. The amplifier now holds a replica of the output
+   stage, and the replica uses the follower's finger width, because the kit's models are
+   binned on it.
+
+``Cosimulation port cut to 32 bits``
+   The Icarus shim keeps one 32-bit word a port, so a 34-bit input lost div_clk. The preset
+   code is a static bench bit, and the wrapper has 30 bits in and 18 out.
+
+``I/Q error set by the output buffers``
+   Settled, ff_cold mismatch sample 2 read 1.76 deg, 0.84 deg of it from the buffers' second
+   stage and cross-coupled pair. Those stages are four times wider, and the worst of 24
+   samples reads 1.20 deg. CMOS edges at 8 ps steps read up to 0.4 deg off, so the QVCO's
+   settle run uses 4 ps.
+
+``Trim from the chord at ss_hot``
+   With the slope taken from the 0.45 to 1.20 V chord, N = 24.0 at ss_hot locked at 1.03 V
+   with code 6 where the local slope asks for 15. kutiq_ctrl adds a count at code 8 and
+   trims from a quadratic fit at the predicted lock voltage.
+
+``Latch check blind to read_slang``
+   An incomplete always_comb comes out of read_slang as a combinational loop, not a latch,
+   so the synthesis check refuses loops too.
+
+``Noise values cut by ngspice notes``
+   In the model bench a "Note:" line cut into a printed noise value at ss_hot and ff_cold.
+   The values are read from wrdata files, and a cut value fails the run.
