@@ -27,9 +27,13 @@ test slope-outside {a voltage outside the curve fails} -body {
     plant::slope_at $rising 1.4
 } -returnCodes error -match glob -result {*outside*}
 
-test preset-bits {a preset code drives pre0 to pre3 with pre0 as its LSB} -body {
-    regexp -all -inline {vpre[0-3] \S+ 0 dc \S+} [plant::preset_bits 9]
-} -result {{vpre0 pre0_source 0 dc {vdd}} {vpre1 pre1_source 0 dc 0} {vpre2 pre2_source 0 dc 0} {vpre3 pre3_source 0 dc {vdd}}}
+test preset-bits {a preset code ties pre0 to pre3 high or low with pre0 as its LSB} -body {
+    regexp -all -inline {xpre[0-3] 0 0 vdd vdd \S+ \S+} [plant::preset_bits 9]
+} -result {{xpre0 0 0 vdd vdd pre0 pre0_low} {xpre1 0 0 vdd vdd pre1_high pre1} {xpre2 0 0 vdd vdd pre2_high pre2} {xpre3 0 0 vdd vdd pre3 pre3_low}}
+
+test bit-parameter {a level that a parameter sets goes through a kit buffer, not a tie cell} -body {
+    plant::bit t0 "{vdd*tb0}"
+} -result "vt0 t0_source 0 dc {vdd*tb0}\nxt0 t0_source 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2"
 
 test preset-code-line {a straight curve gives the code of the target's voltage, in either half} -body {
     set line {0.40 2.400e9 1.30 2.445e9}
@@ -52,6 +56,22 @@ test preset-code-falling {a curve that does not rise fails} -body {
 test frequency-outside {a voltage outside the curve fails} -body {
     plant::frequency_at $rising 0.3
 } -returnCodes error -match glob -result {*outside*}
+
+test band-predict {bands 8 and 9 at 2.40 and 2.43 GHz foretell band 10 for 2.458 GHz and band 6 for 2.345 GHz} -body {
+    list [plant::predict_band 8 2.40e9 9 2.43e9 2.458e9] [plant::predict_band 8 2.40e9 9 2.43e9 2.345e9]
+} -result {10 6}
+
+test band-predict-order {the neighbour may be the lower band, and far targets stop at the end bands} -body {
+    list [plant::predict_band 9 2.43e9 8 2.40e9 2.458e9] [plant::predict_band 8 2.40e9 9 2.43e9 2.9e9] [plant::predict_band 8 2.40e9 9 2.43e9 1.9e9]
+} -result {10 15 0}
+
+test band-predict-falling {a frequency that falls with the band fails} -body {
+    plant::predict_band 8 2.43e9 9 2.40e9 2.41e9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test band-predict-same {one band twice gives no step and fails} -body {
+    plant::predict_band 8 2.40e9 8 2.43e9 2.41e9
+} -returnCodes error -match glob -result {*two different bands*}
 
 # Synthetic oscillator records in wrdata form: CMOS outputs from sines, tanks with an envelope
 set ::env(SIGNOFF_VDD) 1.8
@@ -145,6 +165,12 @@ test preload-lift {gates start above the bias by the drop only with lift} -body 
     set state [dict create supply 1.35 pass_gate 0.8 bias 1.04 drop 0.05]
     list [regexp {gp\)=1\.09000} [plant::preload $state]] [regexp {gp\)=1\.04000} [plant::preload $state 0]]
 } -result {1 1}
+
+test preload-prefix {a prefix reaches every node of the state, and no node goes without it} -body {
+    set state [dict create supply 1.35 pass_gate 0.8 bias 1.04 drop 0.05]
+    set text [plant::preload $state 1 0 xkutiq.]
+    list [regexp -all {v\(xkutiq\.} $text] [regexp -all {v\((?!xkutiq\.)} $text]
+} -result {8 0}
 
 file delete -force $folder
 

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval plant {
     # kit cells that the benches place themselves
-    variable kitCells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2}
+    variable kitCells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}
     variable bandBits {b0 b1 b2 b3}
     variable curveVolts {0.40 0.55 0.70 0.85 1.00 1.15 1.30}
     # The regulator and the varactor bias settle far slower than the tank: the regulator's
@@ -13,6 +13,8 @@ namespace eval plant {
     # by rectification, in about 90 ns through its 23 kOhm divider. A settle run from the
     # operating point gives their running state, and later runs start from it.
     variable stateProbes {v(vdd_vco) v(xldo.pg) v(xvco.vbias)}
+    # bands whose settle run this bench has made
+    variable settled {}
 }
 
 # Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
@@ -36,7 +38,17 @@ proc plant::kit_cells {folder} {
 }
 
 # A static control bit: a source behind a kit buffer, so the pin sees a real driver
+# A static bit comes from a kit tie cell, which costs the simulator no transistors; a level
+# that a parameter sets goes through a kit buffer
 proc plant::bit {name level} {
+    switch -- $level {
+        "{vdd}" {
+            return "x${name} 0 0 vdd vdd $name ${name}_low sky130_fd_sc_hd__conb_1"
+        }
+        0 {
+            return "x${name} 0 0 vdd vdd ${name}_high $name sky130_fd_sc_hd__conb_1"
+        }
+    }
     return [join [list \
         "v${name} ${name}_source 0 dc $level" \
         "x${name} ${name}_source 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"] \n]
@@ -199,15 +211,16 @@ proc plant::running_state {path} {
 # bias along. The drop is smaller toward the window ends, where the varactor is flat and its
 # bias hardly moves the frequency, so band ends start without it. A step of vdd moves the
 # pass gate with it, because the regulator holds its output and so the pass device's Vsg.
-proc plant::preload {state {lift 1} {supplyStep 0}} {
+# A prefix names the instance that holds the regulator and the oscillator.
+proc plant::preload {state {lift 1} {supplyStep 0} {prefix ""}} {
     set supply [format %.5f [dict get $state supply]]
     set gate [format %.5f [expr {[dict get $state pass_gate] + $supplyStep}]]
     set bias [format %.5f [dict get $state bias]]
     set lifted [format %.5f [expr {[dict get $state bias] + $lift * [dict get $state drop]}]]
     set lines [list "* running state of the regulator and varactor bias, from the settle run" \
-        ".ic v(vdd_vco)=$supply v(xldo.pg)=$gate v(xldo.pgc)=$gate v(xvco.vbias)=$bias"]
+        ".ic v(${prefix}vdd_vco)=$supply v(${prefix}xldo.pg)=$gate v(${prefix}xldo.pgc)=$gate v(${prefix}xvco.vbias)=$bias"]
     foreach core {xcorei xcoreq} {
-        lappend lines ".ic v(xvco.$core.gp)=$lifted v(xvco.$core.gn)=$lifted"
+        lappend lines ".ic v(${prefix}xvco.$core.gp)=$lifted v(${prefix}xvco.$core.gn)=$lifted"
     }
     return [join $lines \n]
 }
@@ -275,12 +288,15 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
 
     # The enables are static bench bits, because the cosimulation's outputs are low at the
     # operating point. So is the preset code, because the Icarus shim carries at most 32 bits
-    # a port. Around a fitted divider, P is read straight from the modulator and the blocks
-    # that are not simulated get no drivers, to keep the long run short.
+    # a port. Around a fitted divider, P is read straight from the modulator, the trim code is
+    # tied, and the blocks that are not simulated get no drivers, to keep the long run short.
     set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
     set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"] [preset_bits $presetCode]]
     if {$fittedDivider} {
-        set driven {t0 t1 t2 t3 pre_en}
+        set driven {pre_en}
+        foreach bit {0 1 2 3} {
+            lappend static [bit t$bit [expr {($trim >> $bit) & 1 ? "{vdd}" : 0}]]
+        }
     }
 
     # The pump's down mirror takes over 100 ns to recover from its disable, so the loop benches
@@ -408,7 +424,7 @@ proc plant::oscillator_curve {band {volts {}} {stop 15e-9}} {
     }
     set folder [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
-    oscillator_session curve_${band}_settle [list [list curve_${band}_settle $band 0.85 $vdd 20e-9]] "" $stateProbes
+    settled_frequency $band
     set state [running_state [file join $folder curve_${band}_settle.txt]]
     set ends {}
     set middle {}
@@ -501,33 +517,54 @@ proc plant::sequence {runAt presetEnd {armAt 0}} {
     return [join $lines \n]
 }
 
-# Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
-# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves.
+# Frequency of a band at 0.85 V from its settle run, over the run's last 2.5 ns
+proc plant::settled_frequency {band} {
+    variable settled
+    set folder [bench::env SIGNOFF_DIR]
+    if {![dict exists $settled $band]} {
+        oscillator_session curve_${band}_settle [list [list curve_${band}_settle $band 0.85 [bench::vdd] 20e-9]] "" $plant::stateProbes
+        dict set settled $band 1
+    }
+    lassign [two_windows [file join $folder curve_${band}_settle.txt] 2.5e-9] -> figures
+    set frequency [dict get $figures frequency]
+    if {$frequency eq ""} {
+        error "plant: band $band does not oscillate at 0.85 V"
+    }
+    return $frequency
+}
+
+# Band nearest a target from two bands' frequencies at 0.85 V, taking the step between
+# bands as even, within 0 to 15
+proc plant::predict_band {band frequency other otherFrequency target} {
+    if {$other == $band || $otherFrequency == $frequency} {
+        error "plant: two different bands with different frequencies are needed"
+    }
+    set step [expr {($otherFrequency - $frequency) / ($other - $band)}]
+    if {$step <= 0} {
+        error "plant: the frequency does not rise with the band"
+    }
+    return [expr {max(0, min(15, $band + round(($target - $frequency) / $step)))}]
+}
+
+# Band whose window holds a target frequency inside 0.5 to 1.2 V. Settle runs at 0.85 V of
+# the middle band and its neighbour foretell the band, and only that band's curve is run;
+# a lock voltage outside the window moves it one band. Returns {band lockVolts curve}.
 proc plant::preset_band {target {volts {}} {stop 15e-9}} {
-    set curves [dict create]
     set band 8
-    set tried [list $band]
+    set band [predict_band $band [settled_frequency $band] 9 [settled_frequency 9] $target]
+    set tried {}
     while 1 {
-        if {![dict exists $curves $band]} {
-            dict set curves $band [oscillator_curve $band $volts $stop]
-        }
-        set curve [dict get $curves $band]
+        lappend tried $band
+        set curve [oscillator_curve $band $volts $stop]
         set lockVolts [voltage_for $curve $target]
         if {$lockVolts ne "" && $lockVolts >= 0.5 && $lockVolts <= 1.2} {
             return [list $band $lockVolts $curve]
         }
-        set centre [expr {([lindex $curve 1] + [lindex $curve end]) / 2.0}]
-        set other [expr {$band < 15 ? $band + 1 : $band - 1}]
-        if {![dict exists $curves $other]} {
-            dict set curves $other [oscillator_curve $other $volts $stop]
-        }
-        set neighbour [dict get $curves $other]
-        set step [expr {(([lindex $neighbour 1] + [lindex $neighbour end]) / 2.0 - $centre) / ($other - $band)}]
-        set band [expr {$band + round(($target - $centre) / $step)}]
-        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 3} {
+        set centre [frequency_at $curve 0.85]
+        set band [expr {$target > $centre ? $band + 1 : $band - 1}]
+        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 2} {
             error "plant: no band reaches [format %.4f [expr {$target / 1e9}]] GHz inside 0.5 to 1.2 V"
         }
-        lappend tried $band
     }
 }
 
