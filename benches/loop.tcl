@@ -47,8 +47,10 @@ proc settle_deck {curve refStart presetCode presetVolts} {
         [plant::fitted_loop $curve 0] \
         "* the preset holds the filter from the start; this only gives the operating point" \
         ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
-        "* trtol stays at the 1 that XSPICE sets: at 7 the long run rejected steps that Icarus had" \
-        "* already passed (time reversal) and lost lock" \
+        "* trtol stays at the 1 that XSPICE sets: at 7 the pump's charge went wrong and vctrl ran" \
+        "* down to 0.08 V within 0.35 us. reltol 2e-3 saves a fifth of the run, and moved the" \
+        "* frequency error over 1.5 to 2.5 us by 0.8 ppm and vctrl by 0.2 mV against 1e-3" \
+        ".options reltol=2e-3" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -135,7 +137,7 @@ bench::figure settle_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
 # Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
 # reference that keeps the pump at its lock point, then steps it early and late once armed
 proc transistor_deck {name vctrl arm stop image} {
-    global band trim integer fraction
+    global band trim integer fraction folder
     return [join [list \
         [plant::top_header "Kutiq loop bench, transistors, $name"] \
         "* sequencer stand-ins; the modulator runs from the start, and the reference is armed at arm" \
@@ -143,6 +145,7 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::logic $fraction $integer $band $trim $image] \
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
+        [plant::preload [plant::running_state [file join $folder curve_${band}_settle.txt]] 1 0 xkutiq.] \
         "* the bridges alone would cut trtol to 1" \
         ".options xtrtol=7" \
         ".control" \
