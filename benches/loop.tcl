@@ -49,7 +49,7 @@ proc settle_deck {curve refStart presetCode presetVolts} {
         ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
         "* trtol stays at the 1 that XSPICE sets: at 7 the pump's charge went wrong and vctrl ran" \
         "* down to 0.08 V within 0.35 us. reltol 2e-3 saves a fifth of the run, and moved the" \
-        "* frequency error over 1.5 to 2.5 us by 0.8 ppm and vctrl by 0.2 mV against 1e-3" \
+        "* frequency error over 1.5 to 2.5 us by 0.5 ppm and vctrl by 0.1 mV against 1e-3" \
         ".options reltol=2e-3" \
         ".control" \
         "set wr_singlescale" \

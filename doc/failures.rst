@@ -336,7 +336,20 @@ Loop bench
    With the Verilator library the settling run ran three times faster at trtol 7, but the
    fitted divider's edges moved by up to 0.7 of an oscillator cycle from one division to the
    next during the preset, where at trtol 1 they fall 9.93 ns apart. The settling run keeps
-   trtol at 1.
+   trtol at 1. In later 0.35 us scratch runs at tt the loop itself went wrong at trtol 7
+   (vctrl ran down to 0.08 V), and at trtol 3 the div edges moved by up to 114 ps against
+   trtol 1.
+
+``The settling run cost an hour a corner``
+   The loop bench took about 8 minutes for its band search (three curves of seven points)
+   and about 50 minutes for a 7 us settling run at trtol 1 on a loaded machine, over the
+   whole CI's time limit with the faults after it. The band is now foretold from two 20 ns
+   settle runs at 0.85 V, so only one curve is run. Static control bits come from the kit's
+   tie cell instead of a driven buffer, which takes 72 transistors out of the settling run.
+   The settling run runs at reltol 2e-3. Two 2.5 us scratch runs at tt, both with a gentler
+   slope of the fitted divider's edge, took 22% less CPU time at 2e-3 than at 1e-3, and their
+   frequency errors over 1.5 to 2.5 us were -4.1 and -3.6 ppm, with vctrl 0.1 mV apart at
+   the end. The gentler slope alone gave no gain, so the bench keeps the steep one.
 
 ``The detector paired each reference edge with the div edge before it``
    In a short settling run at tt after the pump's and the bias block's changes, vctrl fell
