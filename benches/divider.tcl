@@ -1,5 +1,6 @@
 # Divider speed: cml23 loaded by a tspc23, fmax search in /2 and /3
 
+set started [clock milliseconds]
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
@@ -134,3 +135,4 @@ puts [format "fmax_ghz = %.4f" [expr {min($f2, $f3) / 1e9}]]
 puts [format "fmax_div2_ghz = %.4f" [expr {$f2 / 1e9}]]
 puts [format "fmax_div3_ghz = %.4f" [expr {$f3 / 1e9}]]
 puts [format "delay_ps = %.1f" [expr {$d * 1e12}]]
+puts [format "wall_time_min = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]

@@ -345,7 +345,7 @@ Loop bench
    and about 50 minutes for a 7 us settling run at trtol 1 on a loaded machine, over the
    whole CI's time limit with the faults after it. The band is now foretold from two 20 ns
    settle runs at 0.85 V, so only one curve is run. Static control bits come from the kit's
-   tie cell instead of a driven buffer, which takes 72 transistors out of the settling run.
+   tie cell instead of a driven buffer, which takes 66 transistors out of the settling run.
    The settling run runs at reltol 2e-3. Two 2.5 us scratch runs at tt, both with a gentler
    slope of the fitted divider's edge, took 22% less CPU time at 2e-3 than at 1e-3, and their
    frequency errors over 1.5 to 2.5 us were -4.1 and -3.6 ppm, with vctrl 0.1 mV apart at

@@ -31,9 +31,13 @@ test preset-bits {a preset code ties pre0 to pre3 high or low with pre0 as its L
     regexp -all -inline {xpre[0-3] 0 0 vdd vdd \S+ \S+} [plant::preset_bits 9]
 } -result {{xpre0 0 0 vdd vdd pre0 pre0_low} {xpre1 0 0 vdd vdd pre1_high pre1} {xpre2 0 0 vdd vdd pre2_high pre2} {xpre3 0 0 vdd vdd pre3 pre3_low}}
 
-test bit-parameter {a level that a parameter sets goes through a kit buffer, not a tie cell} -body {
-    plant::bit t0 "{vdd*tb0}"
-} -result "vt0 t0_source 0 dc {vdd*tb0}\nxt0 t0_source 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2"
+test bit-alterable {a bit that a run may alter keeps its source, v and the bit's name, behind a kit buffer} -body {
+    plant::bit b0 0
+} -result "vb0 b0_source 0 dc 0\nxb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2"
+
+test tie-levels {a high tie takes the cell's HI pin and a low tie its LO pin} -body {
+    list [plant::tie en 1] [plant::tie pre_en 0]
+} -result {{xen 0 0 vdd vdd en en_low sky130_fd_sc_hd__conb_1} {xpre_en 0 0 vdd vdd pre_en_high pre_en sky130_fd_sc_hd__conb_1}}
 
 test preset-code-line {a straight curve gives the code of the target's voltage, in either half} -body {
     set line {0.40 2.400e9 1.30 2.445e9}

@@ -38,20 +38,20 @@ proc plant::kit_cells {folder} {
 }
 
 # A static control bit: a source behind a kit buffer, so the pin sees a real driver
-# A static bit comes from a kit tie cell, which costs the simulator no transistors; a level
-# that a parameter sets goes through a kit buffer
+# A control bit driven through a kit buffer from a source that a run can alter
 proc plant::bit {name level} {
-    switch -- $level {
-        "{vdd}" {
-            return "x${name} 0 0 vdd vdd $name ${name}_low sky130_fd_sc_hd__conb_1"
-        }
-        0 {
-            return "x${name} 0 0 vdd vdd ${name}_high $name sky130_fd_sc_hd__conb_1"
-        }
-    }
     return [join [list \
         "v${name} ${name}_source 0 dc $level" \
         "x${name} ${name}_source 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"] \n]
+}
+
+# A bit that no run alters comes from the kit's tie cell, which costs the simulator no
+# transistors
+proc plant::tie {name high} {
+    if {$high} {
+        return "x${name} 0 0 vdd vdd $name ${name}_low sky130_fd_sc_hd__conb_1"
+    }
+    return "x${name} 0 0 vdd vdd ${name}_high $name sky130_fd_sc_hd__conb_1"
 }
 
 proc plant::band_bits {band} {
@@ -77,7 +77,7 @@ proc plant::alter_band {band} {
 proc plant::preset_bits {code} {
     set lines {}
     foreach bit {pre0 pre1 pre2 pre3} weight {1 2 4 8} {
-        lappend lines [bit $bit [expr {($code & $weight) ? "{vdd}" : 0}]]
+        lappend lines [tie $bit [expr {($code & $weight) != 0}]]
     }
     return [join $lines \n]
 }
@@ -86,7 +86,7 @@ proc plant::preset_bits {code} {
 proc plant::oscillator {band vctrl} {
     return [join [list \
         "vdd vdd 0 {vdd}" \
-        [bit en "{vdd}"] [preset_bits 8] [bit ldo_en "{vdd}"] [bit buf_en "{vdd}"] \
+        [tie en 1] [preset_bits 8] [tie ldo_en 1] [tie buf_en 1] \
         [band_bits $band] \
         "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
         "* receiving diode of the pump, not simulated here" \
@@ -291,21 +291,21 @@ proc plant::logic {frac integer band trim {image plain} {presetCode 8} {dither 0
     # a port. Around a fitted divider, P is read straight from the modulator, the trim code is
     # tied, and the blocks that are not simulated get no drivers, to keep the long run short.
     set driven [lsearch -all -inline -not -regexp $outputs {^(en|buf_en)$}]
-    set static [list [bit en "{vdd}"] [bit buf_en "{vdd}"] [preset_bits $presetCode]]
+    set static [list [tie en 1] [tie buf_en 1] [preset_bits $presetCode]]
     if {$fittedDivider} {
         set driven {pre_en}
         foreach bit {0 1 2 3} {
-            lappend static [bit t$bit [expr {($trim >> $bit) & 1 ? "{vdd}" : 0}]]
+            lappend static [tie t$bit [expr {($trim >> $bit) & 1}]]
         }
     }
 
     # The pump's down mirror takes over 100 ns to recover from its disable, so the loop benches
     # enable it from the operating point rather than at release
     set driven [lsearch -all -inline -not -regexp $driven {^pump_en$}]
-    lappend static [bit pump_en "{vdd}"]
+    lappend static [tie pump_en 1]
     if {$image eq "cycles"} {
         set driven [lsearch -all -inline -not -regexp $driven {^pre_en$}]
-        lappend static [bit pre_en 0]
+        lappend static [tie pre_en 0]
     }
 
     # Only the outputs that drive a pin get a bridge, because every bridge edge is a breakpoint
