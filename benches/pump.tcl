@@ -127,8 +127,8 @@ proc deck {} {
         "vlogic vlogic 0 {vdd}" \
         "* the pump's own supply, for its power" \
         "vdd_pump vdd_pump 0 {vdd}" \
-        [plant::bit en "{vdd}"] [plant::preset_bits 8] \
-        [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0]]
+        [plant::tie en 1] [plant::preset_bits 8] \
+        [plant::tie pump_en 1] [plant::tie pre_en 0]]
     foreach bit {0 1 2 3} {
         lappend lines [plant::bit t$bit "{vdd*tb$bit}"]
     }
