@@ -21,15 +21,25 @@ DESIGN_FILTER = {"r1": 20e3, "c1": 100e-12, "c2": 3e-12, "r3": 20e3, "c3": 0.8e-
 DESIGN_KVCO = 47e6
 DESIGN_N = 24.0
 
-# calibration sequence, times in seconds
-STARTUP_WAIT = 2.0e-6
-OSCILLATOR_WAIT = 0.5e-6
-SEARCH_STEP = 0.42e-6
+# calibration as kutiq_ctrl runs it, in reference cycles at the register defaults
+WAIT_POWER = 200
+WAIT_START = 50
+WAIT_PRESET = 50
+WAIT_BAND = 10
 SEARCH_CYCLES = 32
 COUNT_CYCLES = 256
-PRESET_WAIT = 1.0e-6
-DECISION_TIME = 0.1e-6
-COUNT_CODES = (0, 8, 15)
+# calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
+COUNT_OVERHEAD = 13
+SCAN_CYCLES = 90
+RETRY_CYCLES = 41
+MIDDLE_CODE = 8
+SEARCH_CODE = 6
+CHORD_SPAN = 6
+MOVE_SHIFT = 9
+CHORD_FACTOR = 140
+# trim goal: (16 + trim) x D / N = 40, D in 256-cycle counts over 15 codes, applied as
+# 2048 N x mean count x (1 + 1/16 + 1/32) against 56 D
+TRIM_GOAL_SHIFTS = (0, 4, 5)
 TRIM_UNIT = 5e-6
 TRIM_BASE = 16
 
@@ -480,51 +490,106 @@ class Plant:
         return math.floor(self.oscillator.frequency(band, vctrl) / 2 * cycles * self.period)
 
     def calibrate(self, ratio):
-        """Band, trim and preset code chosen by the calibration, and its time from reset."""
-        elapsed = STARTUP_WAIT + OSCILLATOR_WAIT
-        target_search = 16 * ratio * SEARCH_CYCLES / 32
-        band = 0
-        for bit in (8, 4, 2, 1):
-            trial = band | bit
-            elapsed += SEARCH_STEP
-            if self.count(trial, preset_volts(8), SEARCH_CYCLES) <= target_search:
-                band = trial
-        target = ratio * self.reference / 2 * COUNT_CYCLES * self.period
-        window = COUNT_CYCLES * self.period
-        counts = {}
-        for order, code in enumerate((8, 0, 15)):
-            elapsed += (PRESET_WAIT if order else 0) + window
-            counts[code] = self.count(band, preset_volts(code), COUNT_CYCLES)
+        """Band, trim and preset code that kutiq_ctrl picks, in its own integer arithmetic, and
+        the time from the enable bit to the release of the loop."""
+        integer = 24 if ratio >= 24 else 23
+        word = integer * 65536 + int(round((ratio - integer) * 65536))
+        elapsed = 2 + WAIT_POWER + 1 + max(WAIT_START, WAIT_PRESET) + 2
+
+        def counted(band, code, cycles, settle):
+            nonlocal elapsed
+            elapsed += settle + 1 + cycles + COUNT_OVERHEAD
+            return self.count(band, preset_volts(code), cycles)
+
+        def result(failed, **values):
+            return {"failed": failed, "time": elapsed * self.period, **values}
+
+        # binary search at code 6, then the nearer of two neighbours
+        found, trial = 0, MIDDLE_CODE
+        below = above = None
+        for bit in (3, 2, 1, 0):
+            count = counted(trial, SEARCH_CODE, SEARCH_CYCLES, WAIT_BAND)
+            if count * 65536 <= word * 16:
+                found, below = trial, count
+            elif bit == 0:
+                above = count
+            if bit:
+                trial = (trial if count * 65536 <= word * 16 else found) | (1 << (bit - 1))
+        while True:
+            elapsed += 1
+            if below is None:
+                below = counted(found, SEARCH_CODE, SEARCH_CYCLES, WAIT_BAND)
+            elif above is None and found != 15:
+                above = counted(found + 1, SEARCH_CODE, SEARCH_CYCLES, WAIT_BAND)
+            else:
+                break
+        if found != 15 and above * 65536 - word * 16 < word * 16 - below * 65536:
+            found += 1
+
+        # a count at code 6 places the chord, three codes either side of the lock code that a
+        # nominal 64/17 counts a code gives
+        target_count = (word * 128) >> 16
+        middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
+        first = ((target_count - middle) * 17 + 32) >> 6
+        chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
+        low = counted(found, chord, COUNT_CYCLES, WAIT_PRESET)
+        high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, WAIT_PRESET)
+        elapsed += 1 + SCAN_CYCLES
+        counts = {"middle": middle, "low": low, "high": high, "chord": chord}
+        target = word * 128
         moved = 0
-        if target < counts[0] or target > counts[15]:
-            moved = 1 if target > counts[15] else -1
-            if not 0 <= band + moved <= 15:
-                return {"failed": "the target lies outside the reach of the end band", "time": elapsed}
-            old_middle = counts[8]
-            band += moved
-            elapsed += PRESET_WAIT + window
-            counts[8] = self.count(band, preset_volts(8), COUNT_CYCLES)
-            scale = counts[8] / old_middle
-            counts[0] *= scale
-            counts[15] *= scale
-            # gain scales as f^3 on a fixed varactor, which the two outer counts then carry
-            counts[0] = counts[8] - (counts[8] - counts[0]) * scale ** 2
-            counts[15] = counts[8] + (counts[15] - counts[8]) * scale ** 2
-        volts = [preset_volts(code) for code in COUNT_CODES]
-        values = [counts[code] for code in COUNT_CODES]
-        if not values[0] < values[1] < values[2]:
-            return {"failed": "the counts do not rise with the preset", "time": elapsed}
-        predicted = float(np.interp(target, values, volts, left=volts[0] - 1, right=volts[-1] + 1))
-        if predicted < volts[0] or predicted > volts[-1]:
-            return {"failed": "the target lies outside the band's reach", "time": elapsed}
-        segment = 0 if predicted < volts[1] else 1
-        kvco = 2 * (values[segment + 1] - values[segment]) / window / (volts[segment + 1] - volts[segment])
-        errors = [abs((TRIM_BASE + code) * TRIM_UNIT * kvco / ratio - self.target_gain) for code in range(16)]
-        trim = int(np.argmin(errors))
-        preset = int(np.clip(round((predicted - 0.45) / 0.05), 0, 15))
-        elapsed += DECISION_TIME + PRESET_WAIT
-        return {"failed": "", "band": band, "trim": trim, "preset": preset, "predicted": predicted,
-                "kvco_counted": kvco, "moved": moved, "time": elapsed}
+        if high <= low or high - low > 511:
+            return result("the counts do not rise with the preset", counts=counts)
+        if target < low * 65536 and chord == 0:
+            if found == 0:
+                return result("the target lies below the reach of band 0", counts=counts)
+            moved = -1
+        elif target > high * 65536 and chord == 15 - CHORD_SPAN:
+            if found == 15:
+                return result("the target lies above the reach of band 15", counts=counts)
+            moved = 1
+
+        # preset code nearest the target on the chord, from -16 to 31, with half a count added
+        # to the floored counts
+        rise = high - low
+        error = CHORD_SPAN * ((word >> 5) - 16 * low - 8) + 16 * rise * (16 + chord)
+        best, best_error = -16, None
+        for index in range(-16, 32):
+            if best_error is None or abs(error) < best_error:
+                best, best_error = index, abs(error)
+            error -= 16 * rise
+
+        # trim from the chord's slope
+        local = min(CHORD_FACTOR * rise, 65535)
+        mean = (low + high) >> 1
+        product = (word >> 5) * mean
+        goal = sum(product >> shift for shift in TRIM_GOAL_SHIFTS)
+
+        def trim_for(band_move):
+            preset = int(np.clip(best - MOVE_SHIFT * band_move, 0, 15))
+            factor = mean + 3 * (target_count - mean) if band_move else mean
+            unit = local * (factor & 0xFFFF)
+            errors = [abs((TRIM_BASE + code) * unit - goal) for code in range(16)]
+            code = int(np.argmin(errors))
+            high_gain = 23 * unit > 2 * goal
+            out_of_range = high_gain or 63 * unit < 2 * goal
+            kvco = local / 56 * factor / max(mean, 1) * 2 / (COUNT_CYCLES * self.period) / 0.75
+            return preset, code, out_of_range, high_gain, kvco
+
+        preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+        if out_of_range and not moved:
+            if not high_gain and preset > MIDDLE_CODE and found != 15:
+                moved = 1
+            elif high_gain and preset < MIDDLE_CODE and found != 0:
+                moved = -1
+            if moved:
+                elapsed += RETRY_CYCLES
+                preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+        if out_of_range:
+            return result("the counted slope lies outside the trim range", counts=counts)
+        elapsed += WAIT_PRESET + 1
+        return result("", band=found + moved, trim=trim, preset=preset, moved=moved, counts=counts,
+                      kvco_counted=kvco)
 
     # small-signal loop at the lock voltage
 
@@ -718,7 +783,8 @@ def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
     plant = Plant(parameters)
     ratios = ratios or ratio_grid()
     log(f"# tuning fit: largest error {100 * plant.oscillator.fit_error:.3f}% over the measured bands")
-    log(f"# trim target Icp Kvco / N = {plant.target_gain:.4g} A/(V s)")
+    aim = 2048 * sum(2.0 ** -shift for shift in TRIM_GOAL_SHIFTS) / 56 * TRIM_UNIT / (0.75 * COUNT_CYCLES * plant.period / 2)
+    log(f"# trim target Icp Kvco / N = {plant.target_gain:.4g} A/(V s), the logic aims at {aim:.4g}")
     log(f"# isf: rms {plant.noise.isf_rms:.4g} rad/C, mean {plant.noise.isf_dc:.4g} rad/C, fit residual {plant.noise.isf_residual:.3g} rad/C")
     frequency = np.logspace(np.log10(JITTER_LOW_HZ), np.log10(JITTER_HIGH_HZ), 600)
     rows = []

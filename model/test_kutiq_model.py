@@ -275,15 +275,6 @@ class Plant(unittest.TestCase):
                                 model.DESIGN_N, model.Filter(model.DESIGN_FILTER))
         self.assertAlmostEqual(width / 1e6, 1.0, delta=1e-4)
 
-    def test_calibration_finds_band(self):
-        """N that puts band 8 at 0.85 V, a little above the middle so the counts' floor stays on this side."""
-        result = self.plant.calibrate(synthetic_frequency(8, 0.86) / 1e8)
-        self.assertEqual(result["failed"], "")
-        self.assertEqual(result["band"], 8)
-        self.assertEqual(result["preset"], 8)
-        slope = (synthetic_frequency(8, 1.20) - synthetic_frequency(8, 0.85)) / 0.35
-        self.assertAlmostEqual(result["kvco_counted"] / slope, 1.0, delta=0.05)
-
     def test_band_fit(self):
         """Bands fitted from the middle curve and two end bands land on the formula."""
         oscillator = self.plant.oscillator
@@ -295,6 +286,58 @@ class Plant(unittest.TestCase):
     def test_calibration_fails_outside_reach(self):
         result = self.plant.calibrate(27.0)
         self.assertNotEqual(result["failed"], "")
+
+    def test_synthetic_varactor_is_beyond_trim(self):
+        """About 140 MHz/V, three times what code 0 of the trim suits."""
+        result = self.plant.calibrate(synthetic_frequency(8, 0.86) / 1e8)
+        self.assertIn("trim range", result["failed"])
+
+
+class Calibration(unittest.TestCase):
+    """The logic's arithmetic on a straight tuning curve, 25 MHz a band and 52 MHz/V."""
+
+    def setUp(self):
+        self.plant = model.Plant(synthetic_parameters())
+
+    def curve(self, lock, slope=52e6):
+        def frequency(band, vctrl):
+            return 2.4e9 + 25e6 * (band - 8) + slope * (vctrl - lock)
+        self.plant.count = lambda band, vctrl, cycles: math.floor(frequency(band, vctrl) / 2 * cycles * self.plant.period)
+
+    def test_known_answer(self):
+        """Band 8 locks at 0.81 V, so the chord spans codes 4 to 10 (rise 20 counts) and D = 50 gives
+        (16 + 3) x 50 / 24 nearest 40."""
+        self.curve(0.81)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertEqual((result["band"], result["preset"], result["trim"]), (8, 7, 3))
+        self.assertEqual(result["counts"]["chord"], 4)
+        self.assertEqual(result["counts"]["high"] - result["counts"]["low"], 20)
+        self.assertAlmostEqual(result["kvco_counted"] / 52e6, 1.0, delta=0.05)
+
+    def test_preset_both_sides(self):
+        """0.82 V lies nearer code 7 (0.80 V) and 0.83 V nearer code 8 (0.85 V)."""
+        self.curve(0.82)
+        self.assertEqual(self.plant.calibrate(24.0)["preset"], 7)
+        self.curve(0.83)
+        self.assertEqual(self.plant.calibrate(24.0)["preset"], 8)
+
+    def test_time_counts_every_wait(self):
+        """No neighbour to measure: 255 cycles to code 6, four searches of 56, one choice, the
+        counts at code 6 (280) and at the chord's ends (320 each), solve and scan (91), and the
+        preset (51): 1542 cycles."""
+        self.curve(0.81)
+        self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1542, delta=1e-6)
+
+    def test_gain_out_of_range(self):
+        """Twice or half the slope lies outside what the trim codes cover."""
+        for slope in (104e6, 26e6):
+            self.curve(0.81, slope)
+            self.assertIn("trim range", self.plant.calibrate(24.0)["failed"])
+
+    def test_falling_curve_fails(self):
+        self.curve(0.81, -52e6)
+        self.assertIn("do not rise", self.plant.calibrate(24.0)["failed"])
 
     def test_lock_point_and_wide_flag(self):
         point = self.plant.operating_point(MIDDLE_RATIO, 8, 8)

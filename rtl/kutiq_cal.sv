@@ -1,10 +1,10 @@
 // Start-up sequencer and calibration of band, pump trim and preset voltage.
-// A binary search on calcnt's 32-cycle count at the middle preset picks the band, and of it
-// and its upper neighbour we keep the one whose count lies nearer the target. Counts over
-// 256 cycles at the middle, low and high presets then give the band's reach and a quadratic
-// fit of its curve, from which we move one band if needed, place the lock voltage by linear
-// interpolation in the half that holds the target, and pick the trim code from the fitted
-// slope there. The loop is released from that preset and watched for lock.
+// A binary search on calcnt's 32-cycle count at preset code 6 picks the band, and of it and
+// its upper neighbour we keep the one whose count lies nearer the target, so the lock voltage
+// stays on the steep lower part of the varactor curve. A 256-cycle count at code 6 places the
+// lock code roughly, and two more at three codes either side of it give a chord centred on
+// the lock voltage, from which we move one band if needed, place the preset and pick the trim
+// code. The loop is released from that preset and watched for lock.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -58,22 +58,22 @@ module kutiq_cal (
     } state_t;
 
     localparam logic [3:0]  MIDDLE_CODE  = 4'd8;
-    localparam logic [3:0]  HIGH_CODE    = 4'd15;
+    localparam logic [3:0]  SEARCH_CODE  = 4'd6;
+    localparam logic [3:0]  CHORD_SPAN   = 4'd6;
     localparam logic [12:0] LOCK_TIMEOUT = 13'd1000;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
     // reaches about 1.6 band steps over the 15 codes.
     localparam int          MOVE_SHIFT   = 9;
-    // (16 + trim) x D / N aims at 46, D being the local slope in 256-cycle counts per 15 codes.
-    // Slopes are kept as 56 D, so that both halves of the curve need only integer factors, and
-    // the goal 46 x 56 = 2576 is applied by shifts.
-    localparam int          LOWER_FACTOR = 105;
-    localparam int          UPPER_FACTOR = 120;
+    // (16 + trim) x D / N aims at 40, D being the chord's slope in 256-cycle counts per 15
+    // codes. Slopes are kept as 56 D = 140 x the chord's rise over 6 codes, and the goal
+    // 40 x 56 = 2240 is applied by shifts.
+    localparam int          CHORD_FACTOR = 140;
 
     state_t       current;
     logic [12:0]  timer;
     logic         started;
     logic [1:0]   bit_index;
-    logic [3:0]   band_found, band_trial, trim_code, preset_code;
+    logic [3:0]   band_found, band_trial, trim_code, preset_code, chord_low;
     logic         have_below, have_above, measure_above;
     logic [15:0]  count_below, count_above;
 
@@ -87,7 +87,7 @@ module kutiq_cal (
 
     // Solve registers, counts in 1/16 of a count for the preset scan
     logic [8:0]         slope;
-    logic               moved_up, moved_down, upper_fit;
+    logic               moved_up, moved_down;
     logic signed [27:0] preset_error, preset_best_error;
     logic signed [6:0]  preset_index, preset_best;
     logic [15:0]        local_slope;
@@ -111,34 +111,39 @@ module kutiq_cal (
     assign distance_above = $signed({2'b0, count_above, 16'd0}) - $signed({1'b0, target_short});
 
     // Solve inputs
-    logic [15:0]        mean_count, factor, target_sixteenths, lower_rise, upper_rise;
+    logic [15:0]        mean_count, factor, target_sixteenths, rise;
     logic [11:0]        target_count;
     logic signed [21:0] lock_offset;
+    logic signed [17:0] chord_delta;
+    logic signed [23:0] chord_first;
+    logic [3:0]         chord_start;
     logic               multiply_start;
     logic [15:0]        multiply_a, multiply_b;
     logic [31:0]        product;
     assign mean_count        = 16'(({1'b0, count_low} + {1'b0, count_high}) >> 1);
     assign target_count      = target_long[27:16];
     assign target_sixteenths = n_word[20:5];
-    assign lock_offset       = $signed({6'd0, target_sixteenths})
-                             - $signed({2'd0, upper_fit ? count_mid : count_low, 4'd0});
-    assign lower_rise        = count_mid - count_low;
-    assign upper_rise        = count_high - count_mid;
+    // Counts are floored, so the target is set against the low count plus half a count
+    assign lock_offset       = $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0}) - 22'sd8;
+    assign rise              = count_high - count_low;
 
-    // The chord of each half is the fitted slope at its centre (codes 4 and 11.5), and the slope
-    // is linear in between: 56 D = 105 lower + (120 upper - 105 lower) (2 code - 8) / 15.
-    // It takes three registered steps of the scan, to keep each one short.
-    logic signed [17:0] lower_term, upper_term;
-    logic signed [22:0] bend;
-    logic signed [19:0] bend_fifteenth;
-    logic signed [23:0] fitted_slope;
-    assign lower_term   = 18'(lower_rise[8:0] * LOWER_FACTOR);
-    assign upper_term   = 18'(upper_rise[8:0] * UPPER_FACTOR);
-    assign fitted_slope = 24'(lower_term) + 24'(bend_fifteenth);
+    // First chord code: the lock code that the count at code 6 gives on a nominal slope of
+    // 64/17 counts a code (59 MHz/V), less 3, kept within 0 to 9
+    assign chord_delta = $signed({6'd0, target_count}) - $signed({2'd0, count});
+    assign chord_first = ((24'(chord_delta) * 24'sd17 + 24'sd32) >>> 6)
+                       + $signed({20'd0, SEARCH_CODE}) - $signed({20'd0, CHORD_SPAN >> 1});
+    assign chord_start = chord_first < 0 ? 4'd0
+                       : chord_first > $signed({20'd0, 4'd15 - CHORD_SPAN}) ? 4'd15 - CHORD_SPAN
+                       : chord_first[3:0];
 
-    // The best trim code must lie within half a step of 0 to 15
+    logic [16:0] chord_slope;
+    assign chord_slope = 17'(CHORD_FACTOR) * {8'd0, slope};
+
+    // The best trim code must lie within -4.5 to 15.5. Below code 0 the loop is only faster
+    // than aimed, by at most 16 / 11.5, and the bandwidth stays in its limits there, so we
+    // keep code 0 rather than fail.
     logic gain_low, gain_high;
-    assign gain_high = 39'd31 * {7'd0, gain_unit} > {4'd0, gain_goal, 1'b0};
+    assign gain_high = 39'd23 * {7'd0, gain_unit} > {4'd0, gain_goal, 1'b0};
     assign gain_low  = 39'd63 * {7'd0, gain_unit} < {4'd0, gain_goal, 1'b0};
 
     // One multiplier serves the gain goal (N x mean count) and then the gain unit (slope x factor)
@@ -170,6 +175,7 @@ module kutiq_cal (
             band_trial        <= MIDDLE_CODE;
             trim_code         <= MIDDLE_CODE;
             preset_code       <= MIDDLE_CODE;
+            chord_low         <= '0;
             have_below        <= 1'b0;
             have_above        <= 1'b0;
             measure_above     <= 1'b0;
@@ -185,10 +191,7 @@ module kutiq_cal (
             slope             <= '0;
             moved_up          <= 1'b0;
             moved_down        <= 1'b0;
-            upper_fit         <= 1'b0;
             local_slope       <= '0;
-            bend              <= '0;
-            bend_fifteenth    <= '0;
             preset_error      <= '0;
             preset_best_error <= '0;
             preset_index      <= '0;
@@ -226,7 +229,7 @@ module kutiq_cal (
                             timer       <= {1'b0, wait_start > wait_preset ? wait_start : wait_preset};
                             band_trial  <= manual ? band_override : MIDDLE_CODE;
                             trim_code   <= manual ? trim_override : MIDDLE_CODE;
-                            preset_code <= manual ? preset_override : MIDDLE_CODE;
+                            preset_code <= manual ? preset_override : SEARCH_CODE;
                             band_found  <= manual ? band_override : 4'd0;
                             bit_index   <= 2'd3;
                             have_below  <= 1'b0;
@@ -244,7 +247,7 @@ module kutiq_cal (
                             timer <= timer - 13'd1;
                     end
 
-                    // Binary band search at the middle preset
+                    // Binary band search at code 6
                     SEARCH_SETTLE:
                         if (timer == '0) begin
                             current     <= SEARCH_COUNT;
@@ -314,7 +317,7 @@ module kutiq_cal (
                             end
                         end
 
-                    // Reach and slopes of the chosen band, starting at the middle preset it already has
+                    // Chord of the chosen band around its lock code, starting at code 6 that it already has
                     MID_SETTLE:
                         if (timer == '0) begin
                             current     <= MID_COUNT;
@@ -327,7 +330,8 @@ module kutiq_cal (
                         if (count_done) begin
                             count_mid   <= count;
                             current     <= LOW_SETTLE;
-                            preset_code <= 4'd0;
+                            preset_code <= chord_start;
+                            chord_low   <= chord_start;
                             timer       <= {1'b0, wait_preset};
                         end
 
@@ -343,7 +347,7 @@ module kutiq_cal (
                         if (count_done) begin
                             count_low   <= count;
                             current     <= HIGH_SETTLE;
-                            preset_code <= HIGH_CODE;
+                            preset_code <= chord_low + CHORD_SPAN;
                             timer       <= {1'b0, wait_preset};
                         end
 
@@ -361,16 +365,15 @@ module kutiq_cal (
                             current    <= SOLVE;
                         end
 
-                    // Band move and the set-up of both scans
+                    // Band move where the target lies beyond an end of the curve, and the set-up of
+                    // both scans
                     SOLVE: begin
-                        upper_fit  <= target_long > {1'b0, count_mid, 16'd0};
-                        slope      <= target_long > {1'b0, count_mid, 16'd0}
-                                    ? 9'(count_high - count_mid) : 9'(count_mid - count_low);
+                        slope      <= rise[8:0];
                         moved_up   <= 1'b0;
                         moved_down <= 1'b0;
-                        if (count_high <= count_low || count_high - count_low > 16'd511) begin
+                        if (count_high <= count_low || rise > 16'd511) begin
                             current <= FAIL;
-                        end else if (target_long < {1'b0, count_low, 16'd0}) begin
+                        end else if (target_long < {1'b0, count_low, 16'd0} && chord_low == 4'd0) begin
                             if (band_found == 4'd0)
                                 current <= FAIL;
                             else begin
@@ -378,7 +381,7 @@ module kutiq_cal (
                                 moved_down <= 1'b1;
                                 current    <= SCAN;
                             end
-                        end else if (target_long > {1'b0, count_high, 16'd0}) begin
+                        end else if (target_long > {1'b0, count_high, 16'd0} && chord_low == 4'd15 - CHORD_SPAN) begin
                             if (band_found == 4'd15)
                                 current <= FAIL;
                             else begin
@@ -391,20 +394,18 @@ module kutiq_cal (
                         scan_step <= '0;
                     end
 
-                    // Preset code over -16 to 31, then trim code over 0 to 15, one a cycle. The
-                    // lower half spans codes 0 to 8 and the upper half codes 8 to 15.
+                    // Preset code over -16 to 31 on the chord, then trim code over 0 to 15, one a cycle
                     SCAN: begin
                         scan_step <= scan_step + 7'd1;
                         if (scan_step == 7'd0) begin
-                            preset_error      <= upper_fit
-                                               ? 28'sd7 * 28'(lock_offset) + 28'sd24 * 28'($signed({1'b0, slope}) <<< 4)
-                                               : 28'sd8 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 8);
+                            preset_error      <= 28'sd6 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 4)
+                                               * (28'sd16 + 28'(signed'({1'b0, chord_low})));
                             preset_index      <= -7'sd16;
                             preset_best_error <= {1'b0, {27{1'b1}}};
                         end else if (scan_step <= 7'd48) begin
-                            // 2576 / 2048 = 1 + 1/4 + 1/128
+                            // 2240 / 2048 = 1 + 1/16 + 1/32
                             if (scan_step == 7'd20)
-                                gain_goal <= {2'd0, product} + {4'd0, product[31:2]} + {9'd0, product[31:7]};
+                                gain_goal <= {2'd0, product} + {6'd0, product[31:4]} + {7'd0, product[31:5]};
                             if (magnitude28(preset_error) < preset_best_error) begin
                                 preset_best_error <= magnitude28(preset_error);
                                 preset_best       <= preset_index;
@@ -415,19 +416,8 @@ module kutiq_cal (
                             preset_code <= clamp_code(preset_best
                                          + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
                                          + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
-                        end else if (scan_step == 7'd50) begin
-                            bend <= 23'(upper_term - lower_term) * 23'($signed({2'b0, preset_code, 1'b0}) - 23'sd8);
-                        end else if (scan_step == 7'd51) begin
-                            // division by 15 as 273 / 4096
-                            bend_fifteenth <= 20'((32'(bend) * 32'sd273) >>> 12);
                         end else if (scan_step == 7'd52) begin
-                            // A curve that does not rise in both halves leaves the slope at zero,
-                            // which fails the range check below
-                            if (count_mid > count_low && count_high > count_mid && lower_rise <= 16'd511
-                                && upper_rise <= 16'd511 && fitted_slope > 0)
-                                local_slope <= fitted_slope > 24'sd65535 ? 16'hFFFF : fitted_slope[15:0];
-                            else
-                                local_slope <= '0;
+                            local_slope <= chord_slope > 17'd65535 ? 16'hFFFF : chord_slope[15:0];
                         end else if (scan_step < 7'd72) begin
                             gain_unit <= product;
                         end else if (scan_step == 7'd72) begin

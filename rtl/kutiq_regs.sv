@@ -91,7 +91,9 @@ module kutiq_regs (
             preset_override <= 4'd8;
             wait_power      <= POWER_MIN;
             wait_start      <= 12'd50;
-            wait_preset     <= 12'd100;
+            // The preset is within 5 mV in 0.41 us at worst (bias_dc, 0.4 V step at ss_hot),
+            // and the chord's steps are 0.3 V or less
+            wait_preset     <= 12'd50;
             wait_band       <= 12'd10;
             lost_sticky     <= 1'b0;
         end else begin

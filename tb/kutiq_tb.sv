@@ -174,18 +174,18 @@ module kutiq_tb;
               / (n * 100.0e6) - 1.0) * 1.0e6;
     endtask
 
-    // Expected trim code from a slope in Hz/V: (16 + code) x D / N nearest 46, D in counts of
+    // Expected trim code from a slope in Hz/V: (16 + code) x D / N nearest 40, D in counts of
     // 256 reference cycles over 15 preset codes
     function automatic int expected_trim(input real hz_per_volt, input real n);
         real ideal;
-        ideal = 46.0 * n / (hz_per_volt * 0.75 * 1.28e-6) - 16.0;
+        ideal = 40.0 * n / (hz_per_volt * 0.75 * 1.28e-6) - 16.0;
         return ideal < 0.0 ? 0 : (ideal > 15.0 ? 15 : int'($floor(ideal + 0.5)));
     endfunction
 
     // Checks of a normal calibration and lock
     task automatic judge_lock(input real n, input real lock_us);
-        real ppm, ppm_flag, v_lock, half_slope, v_preset;
-        int  trim_half, trim_local;
+        real ppm, ppm_flag, v_lock, chord_slope, v_chord, v_preset;
+        int  trim_chord, trim_local;
         check("no_loss", !dut.registers.lost_sticky, "no loss of lock since enable");
         check("locked", lock_us > 0.0, $sformatf("lock_us = %0.2f", lock_us));
         check("no_cal_fail", !dut.cal_fail, "");
@@ -200,13 +200,9 @@ module kutiq_tb;
         #2000000;
         frequency_error(n, 2.0, ppm);
         v_lock = plant.vctrl();
-        begin
-            real lower, upper;
-            lower = (plant.frequency(band, 0.85) - plant.frequency(band, 0.45)) / 0.40;
-            upper = (plant.frequency(band, 1.20) - plant.frequency(band, 0.85)) / 0.35;
-            half_slope = lower + (upper - lower) * (pre - 4.0) / 7.5;
-        end
-        trim_half = expected_trim(half_slope, n);
+        v_chord = 0.45 + 0.05 * dut.sequencer.chord_low;
+        chord_slope = (plant.frequency(band, v_chord + 0.30) - plant.frequency(band, v_chord)) / 0.30;
+        trim_chord = expected_trim(chord_slope, n);
         trim_local = expected_trim(plant.gain(band, v_lock), n);
         $display("figure band = %0d", band);
         $display("figure trim = %0d", trim);
@@ -218,8 +214,9 @@ module kutiq_tb;
         check("vctrl_window", v_lock >= 0.40 && v_lock <= 1.30, $sformatf("%0.3f V", v_lock));
         check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm over 4 to 6 us after the flag", ppm));
         check("held", dut.locked, "flag set at the end of the window");
-        check("trim_fit", int'(trim) >= trim_half - 1 && int'(trim) <= trim_half + 1,
-              $sformatf("code %0d, the plant's three-point slope at the preset gives %0d", trim, trim_half));
+        check("trim_fit", int'(trim) >= trim_chord - 1 && int'(trim) <= trim_chord + 1,
+              $sformatf("code %0d, the plant's chord from %0.2f to %0.2f V gives %0d",
+                        trim, v_chord, v_chord + 0.30, trim_chord));
         check("preset_prediction", v_preset - v_lock < 0.15 && v_lock - v_preset < 0.15,
               $sformatf("preset %0.2f V, lock %0.3f V", v_preset, v_lock));
         note("trim_local", int'(trim) >= trim_local - 2 && int'(trim) <= trim_local + 2,
