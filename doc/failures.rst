@@ -438,3 +438,37 @@ schematic runs of the block's own bench.
 ``Noise values cut by ngspice notes``
    In the model bench a "Note:" line cut into a printed noise value at ss_hot and ff_cold.
    The values are read from wrdata files, and a cut value fails the run.
+
+``The model's calibration time did not follow the logic``
+   The model summed fixed step times to 14.96 us, while kutiq_ctrl released the loop at
+   18.02 us in a trace of the logic bench's tt_middle case. The start wait, the neighbour
+   band's count, the counter's 13 cycles a count and the scan were missing. The model now
+   counts kutiq_ctrl's cycles, and agrees with the trace within 30 ns (model bench, tt).
+
+``Trim from the wrong slope``
+   The model trimmed from the chord of one half of the curve, while kutiq_ctrl used the slope
+   of a quadratic through codes 0, 8 and 15, and both missed the local gain by about 20%.
+   At ss_hot the gain above 1.075 V is only 13 MHz/V, which no trim code can make up. Both now
+   search at code 6, which keeps the lock voltage on the steep lower part of the curve, and
+   trim from a chord of six codes centred on the lock code (model bench at tt, ss_hot and
+   ff_cold; logic bench).
+
+Recorded attempts at lock_time
+------------------------------
+
+The row asks for lock within 20 us of reset, calibration included, by the model.
+
+``Attempt 1``
+   Calibration from counts at codes 0, 8 and 15 with 1 us preset waits, release from the
+   predicted preset: 27.1, 27.9 and 25.9 us at tt, ss_hot and ff_cold (model bench, whole
+   run of f7939ce).
+
+``Attempt 2``
+   Search at code 6, a chord about the lock code and 0.5 us preset waits, with the model
+   counting kutiq_ctrl's cycles: 25.99 us at every corner (model bench at each corner).
+   Calibration now takes 15.4 to 16.0 us. Acquisition from a release with 4 ns of phase
+   error takes up to 11.9 us whatever the preset, because the phase error at release is
+   worth 20 to 25 mV of charge on C1 a nanosecond. A preset DAC of half the step, or the
+   highest trim code during acquisition, changed nothing at 4 ns. Released at the best phase
+   for each N, the model locks in 2.9 to 3.4 us. A release aligned to the reference within
+   about 0.5 ns, and about 2 us less of counting, are what the analysis asks for.
