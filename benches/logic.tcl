@@ -1,4 +1,5 @@
 # Logic bench: synthesis to the kit's cells, the self-checking testbench and the reset test
+set started [clock milliseconds]
 set root [pwd]
 set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]
 file mkdir $work
@@ -106,3 +107,4 @@ puts "cases = $count"
 puts "misses = $misses"
 puts "failures = $failures"
 puts "reset_unknown = $unknown"
+puts [format "wall_time_min = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]

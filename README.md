@@ -47,17 +47,20 @@ on ref_clk and mash11. mash11 and its modulus register run on div_clk, everythin
 ref_clk.
 
 After enable we power the bias and the LDO and wait 2 us. We then start the QVCO at band 8
-with the preset at code 8 and the pump enabled, because the pump's down mirror needs over
+with the preset at code 6 and the pump enabled, because the pump's down mirror needs over
 100 ns after enable. While calcnt counts, the divider runs at modulus 26 (P = 10), so calcnt
 sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle counts at code
-8, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
-whose count lies nearer the target. On that band, 256-cycle counts at codes 8, 0 and 15 give
-its reach and a quadratic fit of its curve, each count after a preset wait (1 us by default).
-If the target lies outside the reach we move one band. The lock voltage is interpolated within
-the half of the curve that holds the target, and the trim code is the one whose
-(16 + code) x D / N lies nearest 46, where D is the fitted slope there in 256-cycle counts over
-15 codes. If no code fits, the neighbour band is tried once. The loop is then preset to the
-predicted code, and released.
+6, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
+whose count lies nearer the target. Searching at code 6 keeps the lock voltage on the steep
+lower part of the varactor curve. A 256-cycle count at code 6 then gives a first lock code
+from a nominal slope, and two more, three codes either side of it, give a chord centred on
+the lock voltage, each after a preset wait (0.5 us by default). If the target lies outside
+the reach of the chord at an end of the code range, we move one band. The preset is the code
+nearest the target on the chord, and the trim code is the one whose (16 + code) x D / N lies
+nearest 40, where D is the chord's slope in 256-cycle counts over 15 codes. A slope that
+wants a code below -4.5 or above 15.5 is out of range, and the neighbour band is then tried
+once. The loop is then preset and released. Calibration takes 15.4 to 16.0 us at the
+register defaults.
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
 and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
@@ -80,10 +83,10 @@ from the override codes with no search.
 | 0x04 | FREQUENCY | read/write | 15:0 fraction, 16 integer part (0 for 23, 1 for 24) | 0x00015EB8 (N = 24.370) |
 | 0x08 | OVERRIDE | read/write | 3:0 band, 7:4 trim, 11:8 preset code | 0x00000888 |
 | 0x0C | WAIT_START | read/write | 11:0 power wait, 27:16 QVCO start wait (reference cycles) | 0x003200C8 |
-| 0x10 | WAIT_COUNT | read/write | 11:0 preset wait, 27:16 band wait (reference cycles) | 0x000A0064 |
+| 0x10 | WAIT_COUNT | read/write | 11:0 preset wait, 27:16 band wait (reference cycles) | 0x000A0032 |
 | 0x14 | STATUS | read, write 1 to bit 5 to clear it | 4:0 state, 5 loss of lock (sticky), 6 locked, 7 cal_fail, 11:8 band, 15:12 trim, 19:16 preset code | 0x00088800 |
-| 0x18 | COUNTS | read | 15:0 count at code 0, 31:16 count at code 15 (256 cycles) | 0x00000000 |
-| 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 8 (256 cycles) | 0x00000000 |
+| 0x18 | COUNTS | read | 15:0 count at the chord's low end, 31:16 at its high end (256 cycles) | 0x00000000 |
+| 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 6 (256 cycles) | 0x00000000 |
 
 pready is always high. pslverr is asserted for an unmapped or unaligned address, for a write
 to COUNTS or SEARCH, and for a FREQUENCY write whose N lies outside 23.4 to 24.6 (fractions of
@@ -95,7 +98,7 @@ start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 ST
 16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (7403 cells). It then runs 19 cases of
+read_slang and fails on any latch or combinational loop (6328 cells). It then runs 19 cases of
 the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
 Icarus reset test.
 
