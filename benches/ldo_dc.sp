@@ -1,4 +1,4 @@
-ldo_dc: QVCO regulator, regulation, PSR, start-up and load step
+ldo_dc: QVCO regulator, regulation, PSR, noise, start-up and load step
 
 * supply, with ac 1 for the PSR run
 vsup vdd 0 dc {vdd} ac 1
@@ -13,6 +13,9 @@ vrefx vrx 0 dc 1.35
 xrref vrx vref 0 sky130_fd_pr__res_high_po_0p35 l=9
 
 x1 vdd 0 en vref ib out ldo
+
+* KLU gives wrong noise
+.options sparse
 
 * QVCO stand-in, load current 0 to 10 mA
 * the transient steps it 0 to 7 mA in 100 ps at 3 us and back at 5 us
@@ -67,6 +70,17 @@ set psr_1m = "$&psr_1m"
 set psr_2g4 = "$&psr_2g4"
 set psr_peak = "$&psr_peak"
 
+* output noise at 7 mA, the stand-in reference is quiet apart from its resistor
+noise v(out) vsup lin 1 100k 100k
+let noise_100k = onoise_spectrum*1e9
+set noise_100k = "$&noise_100k"
+noise v(out) vsup lin 1 1meg 1meg
+let noise_1m = onoise_spectrum*1e9
+set noise_1m = "$&noise_1m"
+noise v(out) vsup lin 1 10meg 10meg
+let noise_10m = onoise_spectrum*1e9
+set noise_10m = "$&noise_10m"
+
 * start-up at no load, then the 0 to 7 mA step
 alter iload dc=0
 tran 20p 6u 0 1n
@@ -90,6 +104,14 @@ set undershoot_mv = "$&undershoot_mv"
 set overshoot_mv = "$&overshoot_mv"
 set step_settle_ns = "$&step_settle_ns"
 
+* reference filter hand-over, and the output's drift between two windows after it
+meas tran t_handover when v(x1.run)=0.9 rise=1
+let handover_ns = (t_handover - t_en)*1e9
+meas tran vwin_a avg v(out) from=2.6u to=2.8u
+let startup_drift_mv = (vfinal - vwin_a)*1000
+set handover_ns = "$&handover_ns"
+set startup_drift_mv = "$&startup_drift_mv"
+
 * off current, last because it changes the sources
 * the bias block is disabled with the regulator, so its stand-in current goes too
 alter ven dc=0
@@ -108,12 +130,17 @@ echo "psr_db_100k = $psr_100k"
 echo "psr_db_1m = $psr_1m"
 echo "psr_db_2g4 = $psr_2g4"
 echo "psr_db_peak = $psr_peak"
+echo "noise_nv_100k = $noise_100k"
+echo "noise_nv_1m = $noise_1m"
+echo "noise_nv_10m = $noise_10m"
 echo "iq_ua = $iq_ua"
 echo "ioff_ua = $ioff_ua"
 echo "startup_ns = $startup_ns"
 echo "step_undershoot_mv = $undershoot_mv"
 echo "step_overshoot_mv = $overshoot_mv"
 echo "step_settle_ns = $step_settle_ns"
+echo "handover_ns = $handover_ns"
+echo "startup_drift_mv = $startup_drift_mv"
 .endc
 
 .end
