@@ -95,6 +95,30 @@ Regulator
    1 MHz, where the Miller capacitor holds the pass gate. The boost diode now carries under
    0.2 uA.
 
+``Reference noise through the follower``
+   The regulator's output carried 426 nV/rtHz at 100 kHz and 276 nV/rtHz at 1 MHz (model
+   bench, tt), nearly all of it the bias block's vref: the bandgap's mirror and amplifier, the
+   PTAT resistor and the string's mirror. Through 416 MHz/V of supply gain that made 17.7 ps
+   of the 17.8 ps of jitter. The pair now reads vref through a 4 MOhm, 10 pF filter, and the
+   error amplifier runs at 160 uA with a 120/1.5 um pair, so its own noise stays below the
+   filtered reference's. The regulator's share is now 0.63, 0.88 and 0.45 ps at tt, ss_hot
+   and ff_cold (model bench at each corner).
+
+``Filter charged from the reference string``
+   Switched across from vref, the filter loaded vref's 143 kOhm source and left vdd_vco tens
+   of mV low for microseconds. The filter is now charged from vdd_vco while a timer runs, and
+   the pair follows vref directly until the timer ends.
+
+``Turn-on charge of the filter switch``
+   A 16 um filter switch moved the filter by about 1 mV at the hand-over. At 8 um the drift
+   after the hand-over is under 0.1 mV (ldo_dc, all three corners).
+
+``Loop gain through the Miller resistor``
+   With the pair at 80 uA a side, the 2 kOhm Miller resistor let the loop regain unity gain
+   near 100 MHz (-14 deg at 7 mA, PSR peak +13 dB). About 0.75 kOhm with 40 pF gives 45 deg
+   with only the 100 uA bleed and 129 to 138 deg from 2 to 12 mA at tt, from a deck that
+   breaks the loop at the pair's gate.
+
 Bias
 ----
 
