@@ -168,9 +168,13 @@ finding 24 by hand (findings 25 to 28).
      - One lock definition (10 ppm and 50 ps over 2 us, with the flag set). The preset is a
        4-bit code, and the settling run starts from the code that the calibration's counts
        predict on the transistor curve. The tail turned out to come mostly from the phase
-       error at release, so the run lasts 7 us and prints the window before the last.
+       error at release, so the run lasts 7 us and prints the window before the last. The
+       model confirms it: from a release with 4 ns of phase error acquisition takes up to
+       11.9 us whatever the preset, against 2.9 to 3.4 us at the best phase, so lock_time
+       stays open until the release is aligned to the reference.
      - Loop bench figures settle_preset_code, settle_preset_error_mv, settle_previous_ppm and
-       rows lock_typical and lock_corners. The amendment's own review is below.
+       rows lock_typical and lock_corners. Model row lock_time (``release_phase``). The
+       amendment's own review is below.
    * - 17
      - Each lock edge left about -100 ps of net charge with +-15 fC of scatter, the offset
        sink did not follow the trim code, and the charge against lag was flat inside the
@@ -185,11 +189,12 @@ finding 24 by hand (findings 25 to 28).
    * - 18
      - The middle band's local gain runs 31 to 66 MHz/V at tt and 6.5 to 72 MHz/V at ss_hot.
      - serious
-     - kutiq_ctrl trims from a quadratic fit of counts at codes 0, 8 and 15 at the predicted
-       lock voltage. The model judges bandwidth and PM with the local slope at every lock
-       voltage.
-     - Model rows bandwidth and phase_margin; logic bench trim check, with its listed misses
-       (``case_kvco_curvature``).
+     - kutiq_ctrl searches at code 6, which keeps the lock voltage on the steep lower part of
+       the curve, and trims from a chord of six codes centred on the lock code. The model
+       repeats kutiq_ctrl's arithmetic and judges bandwidth and PM with the local slope at
+       every lock voltage.
+     - Model rows bandwidth and phase_margin at every corner; logic bench checks trim_fit and
+       trim_local, with one listed miss (``case_kvco_curvature``).
    * - 19
      - No lock figure at ff_cold: the settling run stopped on "time reversal in Icarus Shim
        VPI".
@@ -204,9 +209,11 @@ finding 24 by hand (findings 25 to 28).
        100 ns after enable.
      - serious
      - A class-AB buffer, a push-pull source follower biased from a replica. kutiq_ctrl
-       enables the pump whenever the preset is on and waits 1 us by default.
-     - bias_dc settling figures at every corner (C1 within 5 mV in 0.30 us at worst; vcp open
-       as ``preset_vcp_switch``), and a monitor in every logic bench case.
+       enables the pump whenever the preset is on and waits 0.5 us by default, and the model
+       counts kutiq_ctrl's real cycles, waits included.
+     - bias_dc settling figures at every corner (C1 within 5 mV in 0.30 us at worst, vcp in
+       0.41 us, open as ``preset_vcp_switch``), a monitor in every logic bench case, and the
+       model row lock_time.
    * - 21
      - calcnt was shown at 1.3 GHz, while fvco/2 reaches 1.32 GHz.
      - serious
@@ -216,22 +223,26 @@ finding 24 by hand (findings 25 to 28).
      - The LDO's mid-band PSR is -7.5 dB at 1 MHz at ss_hot and peaks at +1.2 dB at ff_cold,
        and pushing cannot be resolved by an 11 ns window.
      - minor
-     - Open. The regulator's output noise through the measured supply gain is a source in
-       the model's jitter, where it dominates.
-     - Model row jitter, by source (``stretch_pushing``).
+     - The regulator reads vref through a 4 MOhm, 10 pF filter with a quieter error
+       amplifier. Its PSR at 1 MHz is now -13.8, -11.8 and -15.8 dB at tt, ss_hot and
+       ff_cold, with a worst peak of +0.96 dB at ff_cold, and its share of the jitter is
+       under 0.9 ps. Pushing is still 18 to 49 MHz/V.
+     - ldo_dc figures at every corner; model row jitter, by source (``stretch_pushing``).
    * - 23
      - A tank that barely oscillates aborts the QVCO bench with no figure.
      - serious
-     - Open.
-     - Not built (``qvco_startup_margin``); the crossing runs found no clock on the low bands
-       at ss_cold (``crossing_qvco_cold``).
+     - The QVCO bench reads the tank swing and the start-up time at every band end, at both
+       ends of the window.
+     - Project row qvco_swing (at least 1.5 V) at every corner; the crossing runs found no
+       clock on the low bands at ss_cold (``crossing_qvco_cold``).
    * - 24 to 28
      - A tail-less core on a fixed supply sits on its thresholds at slow and cold, would draw
        far more at fast and hot, and a replica supply brings its own limits on headroom,
        rating, ripple and the varactor bias.
      - serious
-     - Open.
-     - Not built (``qvco_core_current``).
+     - Open. The regulator now filters its reference and is stable from 2 to 12 mA, which
+       covers 1.2 times the tt core current, but the replica-set supply is not built.
+     - ldo_dc at every corner for the regulator; the rest not built (``qvco_core_current``).
 
 Review of the preset change
 ---------------------------
