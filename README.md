@@ -112,8 +112,9 @@ C, the divider's delay, the tank's sensitivity from 20 charge kicks in one run, 
 eight points of the cycle. The model sweeps N from 23.4 to 24.6 in steps of 0.05, runs the
 calibration against the fitted plant, and prints the worst of each figure. Jitter and phase
 noise are estimates from simulated sensitivities and device noise. Most of the jitter comes
-from the regulator's output noise (272 nV/rtHz at 1 MHz at tt) through the QVCO's 409 MHz/V
-supply gain.
+from the pump and the modulator at the top of the N range. The regulator reads its reference
+through a 4 MOhm, 10 pF filter and gives about 10 nV/rtHz at 1 MHz at tt, so its share
+through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 
 ## Results
 
