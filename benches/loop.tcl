@@ -1,5 +1,5 @@
 # Loop bench: QVCO curve, settling run with fitted oscillator and divider, ten cycles on transistors
-source [file join [file dirname [info script]] lib plant.tcl]
+source [file join [file dirname [info script]] lib step.tcl]
 
 set folder [bench::setup]
 set vdd [bench::vdd]
@@ -131,6 +131,26 @@ bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f
 set windowDiv [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {$settleStop - $settleWindow}]]+1 end]
 set lockPoint [measure::mean [measure::edge_offsets $windowDiv $refEdges 5e-9]]
 bench::figure settle_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
+
+# Model against the settling run on the step response. The model gets this run's blocks: the
+# curve that the behavioural oscillator follows, the filter's netlist values at this corner,
+# and the pump's charge at the trim code from a short run at the voltage the preset left.
+set stepStarted [clock milliseconds]
+set startVolts [measure::value_at $times [measure::column $table v(vctrl)] $release]
+bench::note [format "step: vctrl %.4f V at release, against %.4f V for preset code %d" $startVolts $presetVolts $presetCode]
+set blocks::chargeCode $trim
+set blocks::chargeVolts $startVolts
+set blocks::chargeLags [step::charge_lags $initialError]
+set stepCharge [blocks::charge_curve]
+set stepFilter [blocks::filter_values]
+set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim]
+set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
+set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction]
+foreach name $step::figureNames {
+    bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
+}
+bench::note "model_error_pct compares the phase-domain model with the schematic settling run (fitted oscillator, transistor bias, pfd, pump and filter)"
+bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f
 
 # Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
 # reference that keeps the pump at its lock point, then steps it early and late once armed

@@ -707,6 +707,106 @@ def comparison_error(model, transistors):
     return max(differences)
 
 
+# The settling run's own blocks
+
+STEP_REQUIRED = {
+    "curves": None,
+    "filter": ["r1", "c1", "c2", "r3", "c3"],
+    "charge": ["phase_s", "charge_c", "code", "up_width_s", "down_width_s"],
+}
+
+
+def check_step_parameters(parameters):
+    for key, fields in STEP_REQUIRED.items():
+        if key not in parameters:
+            raise ModelInputError(f"measurement {key} is missing")
+        for field in fields or []:
+            if field not in parameters[key]:
+                raise ModelInputError(f"measurement {key}.{field} is missing")
+    for name, value in parameters["filter"].items():
+        if not value > 0:
+            raise ModelInputError(f"filter {name} = {value} is not positive")
+    charge = np.asarray(parameters["charge"]["charge_c"], float)
+    phase = np.asarray(parameters["charge"]["phase_s"], float)
+    if len(phase) < 4 or len(charge) != len(phase) or np.any(np.diff(phase) <= 0):
+        raise ModelInputError("the charge curve needs four or more phases in rising order")
+    if np.polyfit(phase, charge, 1)[0] <= 0:
+        raise ModelInputError("the pump's charge falls as div lags: the correction has the wrong sign")
+    return parameters
+
+
+class FittedOscillator:
+    """f(vctrl) of one band, linear between the measured points, as the settling run's
+    behavioural oscillator has it."""
+
+    def __init__(self, curves, band):
+        if str(band) not in curves:
+            raise ModelInputError(f"band {band} has no measured curve")
+        points = np.asarray(curves[str(band)], float)
+        if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2 or np.any(np.diff(points[:, 0]) <= 0):
+            raise ModelInputError(f"band {band} needs two or more points in rising vctrl")
+        if np.any(np.diff(points[:, 1]) <= 0):
+            raise ModelInputError(f"band {band} falls with vctrl: the tuning sign is swapped")
+        self.band = band
+        self.volts = points[:, 0]
+        self.frequencies = points[:, 1]
+
+    def spline(self, band):
+        if band != self.band:
+            raise ModelInputError(f"the fitted oscillator holds band {self.band}, not {band}")
+        return lambda vctrl: np.interp(vctrl, self.volts, self.frequencies)
+
+
+def pump_from_charge(charge, period):
+    """Pump table of the charge curve's own code. The currents are the curve's outer slopes,
+    which carry it past its measured lags, and the standing current is its charge per period
+    at zero lag."""
+    phase = np.asarray(charge["phase_s"], float)
+    values = np.asarray(charge["charge_c"], float)
+    up = (values[-1] - values[-2]) / (phase[-1] - phase[-2])
+    down = (values[1] - values[0]) / (phase[1] - phase[0])
+    if up <= 0 or down <= 0:
+        raise ModelInputError("the charge curve does not rise at its ends")
+    idle = float(np.interp(0.0, phase, values)) / period
+    return {"codes": [int(charge["code"])], "vcp_v": [0.0, 1.8], "up_a": [[up, up]],
+            "down_a": [[down, down]], "idle_a": [idle]}
+
+
+class SettlingPlant(Plant):
+    """The blocks of the settling run alone, for the step response: one band's fitted curve,
+    the filter, and the pump's charge curve at the trim code. The noise and calibration
+    measurements of a whole corner are not needed, so Plant's own set-up is skipped."""
+
+    def __init__(self, parameters, band):
+        check_step_parameters(parameters)
+        self.parameters = parameters
+        self.reference = float(parameters.get("reference_hz", REFERENCE_HZ))
+        self.period = 1.0 / self.reference
+        self.oscillator = FittedOscillator(parameters["curves"], band)
+        pump = parameters.get("pump") or pump_from_charge(parameters["charge"], self.period)
+        self.pump = Pump(pump, parameters["charge"], self.reference)
+        self.filter = Filter(parameters["filter"])
+        self.delay = float(parameters.get("divider_delay_s", 0.0))
+
+    def acquire(self, ratio, band, trim, preset_v, *arguments, **options):
+        if trim not in list(self.pump.codes):
+            raise ModelInputError(f"the pump holds no currents at trim code {trim}")
+        return super().acquire(ratio, band, trim, preset_v, *arguments, **options)
+
+
+def read_run_lags(path):
+    """Times and div lags of a run, two columns a reference cycle, in seconds."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelInputError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 or len(table) < 2:
+        raise ModelInputError(f"{path} needs two columns, time and lag, and two or more rows")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ModelInputError(f"{path} holds times that do not rise or values that are no numbers")
+    return table[:, 0], table[:, 1]
+
+
 # The whole corner
 
 def ratio_grid(step=0.025):
@@ -795,6 +895,29 @@ def report(parameters, ratios=None, log=print):
     return figures
 
 
+def step_command(arguments):
+    try:
+        with open(arguments.parameters) as handle:
+            parameters = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelInputError(f"cannot read {arguments.parameters}: {error}") from error
+    plant = SettlingPlant(parameters, arguments.band)
+    duration = arguments.duration_us * 1e-6
+    if arguments.run:
+        run_times, run_lags = read_run_lags(arguments.run)
+        duration = len(run_lags) * plant.period
+    settle, overshoot = step_response(
+        plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
+        arguments.ratio, duration, arguments.fraction_word)
+    print(f"model_step_settle_us = {settle * 1e6:.4f}")
+    print(f"model_step_overshoot_pct = {overshoot * 100:.3f}")
+    if arguments.run:
+        run = step_figures(run_times, run_lags)
+        print(f"run_step_settle_us = {run[0] * 1e6:.4f}")
+        print(f"run_step_overshoot_pct = {run[1] * 100:.3f}")
+        print(f"model_error_pct = {comparison_error((settle, overshoot), run) * 100:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Kutiq phase-domain loop model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -810,18 +933,14 @@ def main(argv=None):
     step.add_argument("--ratio", type=float, required=True)
     step.add_argument("--fraction-word", type=int)
     step.add_argument("--duration-us", type=float, default=9.0)
+    step.add_argument("--run", help="times and div lags of a run to compare with; the model then "
+                      "runs as many reference cycles as the run holds")
     arguments = parser.parse_args(argv)
     try:
-        parameters = load_parameters(arguments.parameters)
         if arguments.command == "corner":
-            report(parameters, ratio_grid(arguments.step))
+            report(load_parameters(arguments.parameters), ratio_grid(arguments.step))
         else:
-            plant = Plant(parameters)
-            settle, overshoot = step_response(
-                plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
-                arguments.ratio, arguments.duration_us * 1e-6, arguments.fraction_word)
-            print(f"model_settle_us = {settle * 1e6:.4f}")
-            print(f"model_overshoot_pct = {overshoot * 100:.3f}")
+            step_command(arguments)
     except ModelInputError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

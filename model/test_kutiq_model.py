@@ -252,7 +252,7 @@ class Inputs(unittest.TestCase):
                                 capture_output=True, text=True)
         os.unlink(handle.name)
         self.assertEqual(result.returncode, 0, result.stderr)
-        settle = float(result.stdout.split("model_settle_us = ")[1].split()[0])
+        settle = float(result.stdout.split("model_step_settle_us = ")[1].split()[0])
         self.assertGreater(settle, 0.2)
         self.assertLess(settle, 6.0)
 
@@ -312,6 +312,142 @@ class Plant(unittest.TestCase):
         """A div that starts late must be pulled earlier: the lag falls toward the lock point."""
         times, lags, phases, wide = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 3e-9, 2e-6)
         self.assertLess(lags[20], lags[0])
+
+
+def settling_parameters():
+    """The settling run's blocks alone: band 8's curve, the design filter and a clean pump of
+    120 uA each way with a standing current of -6.25 uA."""
+    phase = [-1.0e-9, -0.5e-9, 0.0, 0.5e-9, 1.0e-9, 1.5e-9, 2.5e-9]
+    return {
+        "corner": "synthetic",
+        "reference_hz": 100e6,
+        "curves": {"8": [[v, synthetic_frequency(8, v)] for v in (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)]},
+        "filter": dict(model.DESIGN_FILTER),
+        "divider_delay_s": 0.0,
+        "charge": {"phase_s": phase, "charge_c": [120e-6 * p - 6.25e-6 * 10e-9 for p in phase], "code": 8,
+                   "up_width_s": 0.2e-9, "down_width_s": 0.2e-9},
+    }
+
+
+def run_step(parameters, *options):
+    with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
+        json.dump(parameters, handle)
+    try:
+        return subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "step", handle.name,
+                               "--band", "8", "--trim", "8", "--vctrl", "0.85", "--phase-error-ns", "2",
+                               "--ratio", f"{MIDDLE_RATIO:.6f}", *options], capture_output=True, text=True)
+    finally:
+        os.unlink(handle.name)
+
+
+def printed(output, name):
+    return float(output.split(f"{name} = ")[1].split()[0])
+
+
+def write_lags(times, lags):
+    with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+        for time, lag in zip(times, lags):
+            handle.write(f"{time:.6e} {lag:.6e}\n")
+    return handle.name
+
+
+class SettlingPlant(unittest.TestCase):
+    def setUp(self):
+        self.plant = model.SettlingPlant(settling_parameters(), 8)
+
+    def test_oscillator_is_linear_between_points(self):
+        """The behavioural oscillator's pwl is linear, so the middle of a segment is the mean of its ends."""
+        spline = self.plant.oscillator.spline(8)
+        expected = 0.5 * (synthetic_frequency(8, 0.85) + synthetic_frequency(8, 1.00))
+        self.assertAlmostEqual(float(spline(0.925)) / expected, 1.0, delta=1e-9)
+
+    def test_other_band_fails(self):
+        with self.assertRaises(model.ModelInputError):
+            self.plant.oscillator.spline(9)
+        with self.assertRaises(model.ModelInputError):
+            model.SettlingPlant(settling_parameters(), 9)
+
+    def test_pump_from_outer_slopes(self):
+        up, down = self.plant.pump.currents(8, 0.85)
+        self.assertAlmostEqual(up / 120e-6, 1.0, delta=1e-6)
+        self.assertAlmostEqual(down / 120e-6, 1.0, delta=1e-6)
+        charge = self.plant.pump.charge_map(8, 0.85)
+        self.assertAlmostEqual(float(charge(4e-9)) / (120e-6 * 4e-9 - 6.25e-14), 1.0, delta=1e-6)
+        self.assertAlmostEqual(float(charge(-3e-9)) / (-120e-6 * 3e-9 - 6.25e-14), 1.0, delta=1e-6)
+
+    def test_other_trim_fails(self):
+        with self.assertRaises(model.ModelInputError):
+            self.plant.acquire(MIDDLE_RATIO, 8, 9, 0.85, 2e-9, 2e-6)
+
+    def test_step_sign(self):
+        """A div that starts late is pulled earlier, and one that starts early is pushed later."""
+        for start in (2e-9, -2e-9):
+            times, lags, phases, wide = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, start, 1e-6)
+            self.assertLess(abs(lags[30]), abs(lags[0]))
+            self.assertEqual(np.sign(lags[0]), np.sign(start))
+
+    def test_swapped_charge_fails(self):
+        parameters = settling_parameters()
+        parameters["charge"]["charge_c"] = [-value for value in parameters["charge"]["charge_c"]]
+        with self.assertRaises(model.ModelInputError):
+            model.SettlingPlant(parameters, 8)
+
+    def test_missing_filter_fails(self):
+        parameters = settling_parameters()
+        del parameters["filter"]["c2"]
+        with self.assertRaises(model.ModelInputError):
+            model.SettlingPlant(parameters, 8)
+
+
+class StepComparison(unittest.TestCase):
+    def test_run_equal_to_model(self):
+        """The model's own lags as the run give no difference, and the run's figures match the model's."""
+        plant = model.SettlingPlant(settling_parameters(), 8)
+        times, lags, phases, wide = plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 2e-9, 4e-6)
+        path = write_lags(times + 1.234e-6, lags)
+        try:
+            result = run_step(settling_parameters(), "--run", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(printed(result.stdout, "model_error_pct"), 0.0, delta=0.05)
+        self.assertAlmostEqual(printed(result.stdout, "run_step_settle_us"),
+                               printed(result.stdout, "model_step_settle_us"), delta=1e-3)
+        self.assertGreater(printed(result.stdout, "model_step_settle_us"), 0.1)
+
+    def test_slower_run(self):
+        """A run twice as slow as the model reads a settling time twice the model's, so 50%."""
+        plant = model.SettlingPlant(settling_parameters(), 8)
+        times, lags, phases, wide = plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 2e-9, 3e-6)
+        slow = np.interp(np.arange(2 * len(lags)) / 2.0, np.arange(len(lags)), lags)
+        path = write_lags(np.arange(len(slow)) * 10e-9, slow)
+        try:
+            result = run_step(settling_parameters(), "--run", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        model_settle = printed(result.stdout, "model_step_settle_us")
+        run_settle = printed(result.stdout, "run_step_settle_us")
+        self.assertAlmostEqual(run_settle / model_settle, 2.0, delta=0.1)
+        self.assertAlmostEqual(printed(result.stdout, "model_error_pct"), 50.0, delta=5.0)
+
+    def test_garbled_run_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("0 1e-9\n1e-8 oops\n")
+        result = run_step(settling_parameters(), "--run", handle.name)
+        os.unlink(handle.name)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("cannot read", result.stderr)
+
+    def test_missing_run_fails(self):
+        result = run_step(settling_parameters(), "--run", "/nonexistent.txt")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_times_out_of_order_fail(self):
+        path = write_lags([0.0, 2e-8, 1e-8], [1e-9, 0.5e-9, 0.2e-9])
+        result = run_step(settling_parameters(), "--run", path)
+        os.unlink(path)
+        self.assertNotEqual(result.returncode, 0)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,126 @@
+# Step response of the settling run against the phase-domain model
+
+source [file join [file dirname [info script]] blocks.tcl]
+
+namespace eval step {
+    variable figureNames {model_step_settle_us model_step_overshoot_pct run_step_settle_us run_step_overshoot_pct model_error_pct}
+}
+
+# Div lag behind each reference edge from a time on, as {time lag ...}. The edges are paired in
+# order from the first of each after start, as the detector pairs them. A lag of a whole
+# period means the detector slipped a cycle, and a missing div edge a stalled divider, and
+# either voids the step.
+proc step::cycle_lags {divEdges refEdges start period} {
+    set divs [lrange $divEdges [lsearch -real -sorted -bisect $divEdges $start]+1 end]
+    set refs [lrange $refEdges [lsearch -real -sorted -bisect $refEdges $start]+1 end]
+    if {[llength $refs] < 2 || [llength $divs] < 2} {
+        error "step: fewer than two div and reference edges after [format %.4f [expr {$start * 1e6}]] us"
+    }
+
+    # the last reference edge may come after the run's last div edge
+    if {[llength $divs] < [llength $refs] - 1} {
+        error "step: [llength $refs] reference edges but [llength $divs] div edges after the start"
+    }
+    set result {}
+    foreach ref $refs div [lrange $divs 0 [llength $refs]-1] {
+        if {$div eq ""} {
+            break
+        }
+        set lag [expr {$div - $ref}]
+        if {abs($lag) >= $period} {
+            error [format "step: div lags the reference edge at %.4f us by %.2f ns, a slipped cycle" [expr {$ref * 1e6}] [expr {$lag * 1e9}]]
+        }
+        lappend result $ref $lag
+    }
+    return $result
+}
+
+# Lags of the pump's charge run in ns: the model bench's set, carried past the initial error
+# on its side in steps of 0.75 ns. The charge window opens 3 ns before the reference edge, so
+# early lags stop at -2.5 ns; the model extends the curve beyond with its outer slopes.
+proc step::charge_lags {initial {base {-1.0 -0.5 -0.2 0.0 0.2 0.4 0.5 0.6 0.8 1.1 1.5}}} {
+    set reach [expr {abs($initial) * 1e9 + 0.5}]
+    set lags $base
+    if {$initial > 0} {
+        for {set lag [expr {[lindex $base end] + 0.75}]} {$lag < min($reach, 6.0) + 0.75} {set lag [expr {$lag + 0.75}]} {
+            lappend lags [format %.2f $lag]
+        }
+    } else {
+        for {set lag [expr {[lindex $base 0] - 0.75}]} {$lag > -min($reach, 2.5) - 0.75} {set lag [expr {$lag - 0.75}]} {
+            set lags [linsert $lags 0 [format %.2f [expr {max($lag, -2.5)}]]]
+        }
+    }
+    return [lsort -real -unique $lags]
+}
+
+# Parameters of the settling run's blocks for the model's step command: the band's curve,
+# the filter, the charge curve at the trim code, and no divider delay, which the run leaves out
+proc step::write_parameters {path band curve charge filter code} {
+    set pairs {}
+    foreach {vctrl frequency} $curve {
+        lappend pairs "\[[blocks::json_number $vctrl], [blocks::json_number $frequency]\]"
+    }
+    set text [blocks::json_object [list \
+        corner "\"[bench::corner]\"" \
+        reference_hz 1e8 \
+        curves [blocks::json_object [list $band "\[[join $pairs {, }]\]"]] \
+        filter [blocks::json_object [concat {*}[lmap {key value} $filter {list $key [blocks::json_number $value]}]]] \
+        divider_delay_s 0 \
+        charge [blocks::json_object [list \
+            phase_s [blocks::json_list [dict get $charge phases]] \
+            charge_c [blocks::json_list [dict get $charge charges]] \
+            code $code \
+            up_width_s [blocks::json_number [dict get $charge up_width]] \
+            down_width_s [blocks::json_number [dict get $charge down_width]]]]]]
+    bench::write $path $text\n
+    return $path
+}
+
+proc step::write_lags {path lags} {
+    set lines {}
+    foreach {time lag} $lags {
+        lappend lines [format "%.6e %.6e" $time $lag]
+    }
+    bench::write $path [join $lines \n]\n
+    return $path
+}
+
+# Figures of the step command's output as a dict. Every name must be printed once with a
+# number, because a figure that is silently missing would leave the row unjudged.
+proc step::read_figures {output} {
+    variable figureNames
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $figureNames} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            error "step: the model printed $name twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "step: the model printed $name = $value, which is no number"
+        }
+        dict set figures $name $value
+    }
+    foreach name $figureNames {
+        if {![dict exists $figures $name]} {
+            error "step: the model printed no $name"
+        }
+    }
+    return $figures
+}
+
+# The model's step command from the run's own start, compared with the run's lags
+proc step::model_figures {parameters lagsPath band trim vctrl initial ratio fraction} {
+    set script [file join $bench::root model kutiq_model.py]
+    set command [list python3 $script step $parameters --band $band --trim $trim \
+        --vctrl [format %.6f $vctrl] --phase-error-ns [format %.6f [expr {$initial * 1e9}]] \
+        --ratio [format %.9f $ratio] --fraction-word $fraction --run $lagsPath]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "step: the model failed: $output"
+    }
+    return [read_figures $output]
+}
