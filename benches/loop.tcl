@@ -145,7 +145,15 @@ set stepCharge [blocks::charge_curve]
 set stepFilter [blocks::filter_values]
 set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim]
 set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
-set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction]
+
+# The divider counts the integer up to the modulator's first enabled edge and once after it,
+# and the model must do the same, because each division out of step moves the lag by 0.4 ns
+set enabled $firstEnabled
+if {[division_error $turnsAtEdges $divEdges $enabled] ne ""} {
+    incr enabled
+}
+set integerCycles [expr {$enabled - [lsearch -real -sorted -bisect $divEdges $release] + 1}]
+set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
 foreach name $step::figureNames {
     bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
 }

@@ -599,14 +599,19 @@ class Plant:
 
     # time-domain acquisition
 
-    def acquire(self, ratio, band, trim, preset_v, phase_error, duration, fraction_word=None, substeps=8):
+    def acquire(self, ratio, band, trim, preset_v, phase_error, duration, fraction_word=None, substeps=8,
+                integer_cycles=0):
         """Cycle-by-cycle run from a released preset. Returns ref edge times, div lag behind
-        each ref edge, the oscillator's phase in cycles at each ref edge and the wide flags."""
+        each ref edge, the oscillator's phase in cycles at each ref edge and the wide flags.
+        The first integer_cycles divisions use the integer alone, as the divider does before
+        the modulator's first output."""
         if fraction_word is None:
             fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
         integer = math.floor(ratio)
         cycles = int(round(duration / self.period))
-        sequence = mash_sequence(fraction_word, cycles + 2) + integer
+        if not 0 <= integer_cycles <= cycles:
+            raise ModelInputError(f"{integer_cycles} integer divisions do not fit a run of {cycles} cycles")
+        sequence = np.concatenate([np.zeros(integer_cycles, int), mash_sequence(fraction_word, cycles + 2)]) + integer
         spline = self.oscillator.spline(band)
         low_volts, high_volts = self.oscillator.volts[0], self.oscillator.volts[-1]
         a, b = self.filter.state_matrices()
@@ -692,8 +697,9 @@ def step_figures(times, lags, smoothing=16):
     return settle, overshoot
 
 
-def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None):
-    times, lags, phases, wide = plant.acquire(ratio, band, trim, vctrl, phase_error, duration, fraction_word)
+def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None, integer_cycles=0):
+    times, lags, phases, wide = plant.acquire(ratio, band, trim, vctrl, phase_error, duration, fraction_word,
+                                              integer_cycles=integer_cycles)
     return step_figures(times, lags)
 
 
@@ -908,7 +914,7 @@ def step_command(arguments):
         duration = len(run_lags) * plant.period
     settle, overshoot = step_response(
         plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
-        arguments.ratio, duration, arguments.fraction_word)
+        arguments.ratio, duration, arguments.fraction_word, arguments.integer_cycles)
     print(f"model_step_settle_us = {settle * 1e6:.4f}")
     print(f"model_step_overshoot_pct = {overshoot * 100:.3f}")
     if arguments.run:
@@ -933,6 +939,8 @@ def main(argv=None):
     step.add_argument("--ratio", type=float, required=True)
     step.add_argument("--fraction-word", type=int)
     step.add_argument("--duration-us", type=float, default=9.0)
+    step.add_argument("--integer-cycles", type=int, default=0,
+                      help="divisions at the integer alone before the modulator's sequence")
     step.add_argument("--run", help="times and div lags of a run to compare with; the model then "
                       "runs as many reference cycles as the run holds")
     arguments = parser.parse_args(argv)

@@ -386,6 +386,24 @@ class SettlingPlant(unittest.TestCase):
             self.assertLess(abs(lags[30]), abs(lags[0]))
             self.assertEqual(np.sign(lags[0]), np.sign(start))
 
+    def test_integer_cycles(self):
+        """With the pump all but off, each lag step is the modulus less f T in VCO periods: the
+        first divisions at the integer alone, then the modulator's sequence from reset."""
+        parameters = settling_parameters()
+        parameters["charge"]["charge_c"] = [1e-9 * p for p in parameters["charge"]["phase_s"]]
+        plant = model.SettlingPlant(parameters, 8)
+        frequency = synthetic_frequency(8, 0.85)
+        ratio = 24 + 24248 / 65536
+        for integer_cycles in (0, 2):
+            times, lags, phases, wide = plant.acquire(ratio, 8, 8, 0.85, 1e-9, 0.1e-6, 24248,
+                                                      integer_cycles=integer_cycles)
+            moduli = [24] * integer_cycles + list(24 + model.mash_sequence(24248, 6))
+            for index in range(6):
+                expected = (moduli[index] - frequency * 10e-9) / frequency
+                self.assertAlmostEqual((lags[index + 1] - lags[index]) * 1e12, expected * 1e12, delta=1.0)
+        with self.assertRaises(model.ModelInputError):
+            plant.acquire(ratio, 8, 8, 0.85, 1e-9, 0.1e-6, 24248, integer_cycles=-1)
+
     def test_swapped_charge_fails(self):
         parameters = settling_parameters()
         parameters["charge"]["charge_c"] = [-value for value in parameters["charge"]["charge_c"]]

@@ -120,7 +120,7 @@ proc synthetic_step {folder sign} {
         lappend lags [expr {1e-6 + $index * 10e-9}] [expr {2e-9 * exp(-$index * 10e-9 / 0.5e-6)}]
     }
     set lagsPath [step::write_lags [file join $folder step_lags.txt] $lags]
-    return [step::model_figures $parameters $lagsPath 8 8 0.85 2e-9 [expr {2.4e9 / 1e8}] 0]
+    return [step::model_figures $parameters $lagsPath 8 8 0.85 2e-9 [expr {2.4e9 / 1e8}] 0 2]
 }
 
 test model-figures-known {the run's figures of an exponential come back through the model command} -setup {

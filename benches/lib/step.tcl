@@ -114,11 +114,11 @@ proc step::read_figures {output} {
 }
 
 # The model's step command from the run's own start, compared with the run's lags
-proc step::model_figures {parameters lagsPath band trim vctrl initial ratio fraction} {
+proc step::model_figures {parameters lagsPath band trim vctrl initial ratio fraction integerCycles} {
     set script [file join $bench::root model kutiq_model.py]
     set command [list python3 $script step $parameters --band $band --trim $trim \
         --vctrl [format %.6f $vctrl] --phase-error-ns [format %.6f [expr {$initial * 1e9}]] \
-        --ratio [format %.9f $ratio] --fraction-word $fraction --run $lagsPath]
+        --ratio [format %.9f $ratio] --fraction-word $fraction --integer-cycles $integerCycles --run $lagsPath]
     if {[catch {exec {*}$command 2>@1} output]} {
         error "step: the model failed: $output"
     }
