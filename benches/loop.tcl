@@ -157,7 +157,7 @@ set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $star
 foreach name $step::figureNames {
     bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
 }
-bench::note "model_error_pct compares the phase-domain model with the schematic settling run (fitted oscillator, transistor bias, pfd, pump and filter)"
+bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter), and model_error_pct compares the two"
 bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f
 
 # Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
