@@ -153,6 +153,7 @@ if {[division_error $turnsAtEdges $divEdges $enabled] ne ""} {
     incr enabled
 }
 set integerCycles [expr {$enabled - [lsearch -real -sorted -bisect $divEdges $release] + 1}]
+bench::note "step: $integerCycles divisions at the integer after release, then the modulator's sequence"
 set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
 foreach name $step::figureNames {
     bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
