@@ -673,8 +673,11 @@ def _expm(matrix):
 
 # Step response for the comparison with the transistor settling run
 
-def step_figures(times, lags, smoothing=16):
-    """10% settling time and first overshoot of the div lag about its final value."""
+def step_figures(times, lags, smoothing=16, hysteresis=0.05):
+    """10% settling time and first overshoot of the div lag about its final value. The
+    modulator's pattern survives the smoothing as a ripple of a few percent, so the
+    overshoot ends only where the lag comes back past the final value by the hysteresis, a
+    share of the step; a ripple at the crossing would otherwise end it on its first sample."""
     if len(lags) < 4 * smoothing:
         raise ModelInputError("the run is too short for a step response")
     kernel = np.ones(smoothing) / smoothing
@@ -688,10 +691,11 @@ def step_figures(times, lags, smoothing=16):
     outside = np.nonzero(np.abs(error) > 0.1 * abs(initial))[0]
     settle = smooth_times[outside[-1]] - times[0] if len(outside) else 0.0
     opposite = error * math.copysign(1, initial) < 0
+    returned = error * math.copysign(1, initial) > hysteresis * abs(initial)
     overshoot = 0.0
     if np.any(opposite):
         first = np.argmax(opposite)
-        after = np.nonzero(~opposite[first:])[0]
+        after = np.nonzero(returned[first:])[0]
         end = first + (after[0] if len(after) else len(error) - first)
         overshoot = float(np.max(np.abs(error[first:end]))) / abs(initial)
     return settle, overshoot

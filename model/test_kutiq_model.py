@@ -211,6 +211,20 @@ class Step(unittest.TestCase):
         expected = math.exp(-0.5e-6 / 1e-6)
         self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.02)
 
+    def test_overshoot_through_ripple(self):
+        """A ripple of 1.5% of the step that crosses the final value several times keeps the
+        whole first lobe, not the first sample below it."""
+        period = 10e-9
+        times = np.arange(4000) * period
+        omega = 2 * math.pi * 0.2e6
+        ripple = 0.03e-9 * (-1.0) ** np.arange(4000)
+        lags = 2e-9 * np.exp(-times / 5e-6) * np.cos(omega * times) + ripple
+        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        expected = math.exp(-2.5e-6 / 5e-6)
+        self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.04)
+        falling = model.step_figures(times, -lags, smoothing=1)[1]
+        self.assertAlmostEqual(falling / expected, 1.0, delta=0.04)
+
 
 class Inputs(unittest.TestCase):
     def test_swapped_pump_sign(self):
