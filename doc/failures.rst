@@ -394,6 +394,19 @@ Loop bench
    opened with 7.5 ns DN pulses. The run is 7 us, judged over 5 to 7 us with 3 to 5 us
    printed beside it, to keep the loop bench inside CI's time.
 
+``The model's modulator ran two divisions early``
+   On a loop bench run at tt with a 2 us settling run, model_error_pct read 32.55%. The
+   divider counts the integer up to the modulator's first enabled edge and once after it,
+   but the model started the sequence at release, which put its lag about 0.4 ns behind the
+   run's for the first 25 cycles. The model now takes the number of integer divisions from
+   the run, and the same data reads 9.23%.
+
+``Ripple ended the overshoot early``
+   At ff_cold the modulator's ripple in the smoothed lag crossed the final value on one
+   sample, so the run's overshoot read 0.35% against 10.2% and model_error_pct read 2870%.
+   The overshoot now ends only where the lag comes back past its final value by 5% of the
+   step.
+
 Recorded attempts at lock_typical
 ---------------------------------
 
