@@ -35,6 +35,7 @@ RETRY_CYCLES = 41
 MIDDLE_CODE = 8
 SEARCH_CODE = 6
 CHORD_SPAN = 6
+LOWEST_LOCK_CODE = 3
 MOVE_SHIFT = 9
 CHORD_FACTOR = 140
 # trim goal: (16 + trim) x D / N = 40, D in 256-cycle counts over 15 codes, applied as
@@ -531,11 +532,19 @@ class Plant:
         target_count = (word * 128) >> 16
         middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
         first = ((target_count - middle) * 17 + 32) >> 6
+
+        # a lock code below 3 would clip the chord at code 0 on the flat foot of the curve, so we
+        # count the band below once
+        stepped = first + SEARCH_CODE < LOWEST_LOCK_CODE and found != 0
+        if stepped:
+            found -= 1
+            middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
+            first = ((target_count - middle) * 17 + 32) >> 6
         chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
         low = counted(found, chord, COUNT_CYCLES, WAIT_PRESET)
         high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, WAIT_PRESET)
         elapsed += 1 + SCAN_CYCLES
-        counts = {"middle": middle, "low": low, "high": high, "chord": chord}
+        counts = {"middle": middle, "low": low, "high": high, "chord": chord, "stepped": stepped}
         target = word * 128
         moved = 0
         if high <= low or high - low > 511:

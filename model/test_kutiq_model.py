@@ -329,6 +329,34 @@ class Calibration(unittest.TestCase):
         self.curve(0.81)
         self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1542, delta=1e-6)
 
+    def test_low_lock_code_steps_down(self):
+        """Band 8 locking at 0.53 V puts the first chord below code 0, so band 7 is counted at
+        code 6 as well (280 more cycles) and its lock at 1.01 V gives preset code 11."""
+        self.curve(0.53)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertTrue(result["counts"]["stepped"])
+        self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (7, 11, 8))
+        self.assertAlmostEqual(result["time"] / 10e-9, 1879, delta=1e-6)
+
+    def test_lock_code_three_stays(self):
+        """At 0.55 V the first chord starts exactly at code 0, so band 8 is kept."""
+        self.curve(0.55)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertFalse(result["counts"]["stepped"])
+        self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (8, 2, 0))
+        self.assertAlmostEqual(result["time"] / 10e-9, 1599, delta=1e-6)
+
+    def test_step_to_falling_band_fails(self):
+        """A band below whose curve falls is not trusted after the step."""
+        self.curve(0.53)
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles: count(band, 2 * 0.53 - vctrl if band == 7 else vctrl, cycles)
+        result = self.plant.calibrate(24.0)
+        self.assertTrue(result["counts"]["stepped"])
+        self.assertIn("do not rise", result["failed"])
+
     def test_gain_out_of_range(self):
         """Twice or half the slope lies outside what the trim codes cover."""
         for slope in (104e6, 26e6):

@@ -2,9 +2,10 @@
 // A binary search on calcnt's 32-cycle count at preset code 6 picks the band, and of it and
 // its upper neighbour we keep the one whose count lies nearer the target, so the lock voltage
 // stays on the steep lower part of the varactor curve. A 256-cycle count at code 6 places the
-// lock code roughly, and two more at three codes either side of it give a chord centred on
-// the lock voltage, from which we move one band if needed, place the preset and pick the trim
-// code. The loop is released from that preset and watched for lock.
+// lock code roughly (a code below 3 sends us once to the band below, counted the same way),
+// and two more at three codes either side of it give a chord centred on the lock voltage,
+// from which we move one band if needed, place the preset and pick the trim code. The loop
+// is released from that preset and watched for lock.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -74,7 +75,7 @@ module kutiq_cal (
     logic         started;
     logic [1:0]   bit_index;
     logic [3:0]   band_found, band_trial, trim_code, preset_code, chord_low;
-    logic         have_below, have_above, measure_above;
+    logic         have_below, have_above, measure_above, stepped_down;
     logic [15:0]  count_below, count_above;
 
     // Frequency word and targets, in 1/65536 of a count
@@ -179,6 +180,7 @@ module kutiq_cal (
             have_below        <= 1'b0;
             have_above        <= 1'b0;
             measure_above     <= 1'b0;
+            stepped_down      <= 1'b0;
             count_below       <= '0;
             count_above       <= '0;
             count_search      <= '0;
@@ -234,6 +236,7 @@ module kutiq_cal (
                             bit_index   <= 2'd3;
                             have_below  <= 1'b0;
                             have_above  <= 1'b0;
+                            stepped_down <= 1'b0;
                         end else if (timer == '0) begin
                             started <= 1'b0;
                             if (manual) begin
@@ -326,13 +329,22 @@ module kutiq_cal (
                         end else
                             timer <= timer - 13'd1;
 
+                    // A chord that would start below code 0 means a lock code below 3, on the
+                    // flat foot of the curve, so we count the band below once instead
                     MID_COUNT:
                         if (count_done) begin
-                            count_mid   <= count;
-                            current     <= LOW_SETTLE;
-                            preset_code <= chord_start;
-                            chord_low   <= chord_start;
-                            timer       <= {1'b0, wait_preset};
+                            count_mid <= count;
+                            if (chord_first < 0 && !stepped_down && band_found != 4'd0) begin
+                                band_found   <= band_found - 4'd1;
+                                stepped_down <= 1'b1;
+                                current      <= MID_SETTLE;
+                                timer        <= {1'b0, wait_band};
+                            end else begin
+                                current     <= LOW_SETTLE;
+                                preset_code <= chord_start;
+                                chord_low   <= chord_start;
+                                timer       <= {1'b0, wait_preset};
+                            end
                         end
 
                     LOW_SETTLE:
