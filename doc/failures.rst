@@ -490,6 +490,15 @@ schematic runs of the block's own bench.
    trim from a chord of six codes centred on the lock code (model bench at tt, ss_hot and
    ff_cold; logic bench).
 
+``Bandwidth under 0.7 MHz at ff_cold``
+   At N = 24.2 at ff_cold band 8 locked at 0.493 V, where the gain is 37.1 MHz/V. The chord
+   was clipped at code 0, so its slope overstated the local gain, and the bandwidth after
+   trim was 0.682 MHz (model bench, ff_cold). A first lock code below 3 now moves the
+   calibration once to the band below, which is counted again at code 6. The model bench
+   gives 0.807 to 1.146 MHz at ff_cold, 0.906 to 1.179 MHz at tt and 0.865 to 1.204 MHz at
+   ss_hot, with a phase margin of at least 56.6 deg. The step costs 2.8 us of calibration
+   where it is taken.
+
 Recorded attempts at lock_time
 ------------------------------
 
@@ -509,3 +518,10 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    highest trim code during acquisition, changed nothing at 4 ns. Released at the best phase
    for each N, the model locks in 2.9 to 3.4 us. A release aligned to the reference within
    about 0.5 ns, and about 2 us less of counting, are what the analysis asks for.
+
+``Attempt 3``
+   The same calibration with a step to the band below where the first lock code falls under
+   3: 27.29, 28.79 and 25.99 us at tt, ss_hot and ff_cold (model bench at each corner). The
+   cases that do not lock within 10 us of release fell from 5 to 1 at tt and from 6 to 3 at
+   ff_cold and stayed at 10 at ss_hot, and the printed figure is their lower bound, the
+   calibration plus 10 us. Where the step is taken it adds 2.8 us of calibration.

@@ -53,13 +53,16 @@ sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle c
 6, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
 whose count lies nearer the target. Searching at code 6 keeps the lock voltage on the steep
 lower part of the varactor curve. A 256-cycle count at code 6 then gives a first lock code
-from a nominal slope, and two more, three codes either side of it, give a chord centred on
-the lock voltage, each after a preset wait (0.5 us by default). If the target lies outside
+from a nominal slope. If that code lies below 3, the chord would start below code 0 on the
+flat foot of the curve, where its slope overstates the local gain, so we move once to the
+band below and count it at code 6 again. Two more counts, three codes either side of the
+lock code, give a chord centred on the lock voltage, each after a preset wait (0.5 us by
+default). If the target lies outside
 the reach of the chord at an end of the code range, we move one band. The preset is the code
 nearest the target on the chord, and the trim code is the one whose (16 + code) x D / N lies
 nearest 40, where D is the chord's slope in 256-cycle counts over 15 codes. A slope that
 wants a code below -4.5 or above 15.5 is out of range, and the neighbour band is then tried
-once. The loop is then preset and released. Calibration takes 15.4 to 16.0 us at the
+once. The loop is then preset and released. Calibration takes 15.4 to 18.8 us at the
 register defaults.
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
@@ -95,10 +98,11 @@ register unchanged. Wait fields written below their minimum are clamped to it (p
 start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 START,
 3 SEARCH_SETTLE, 4 SEARCH_COUNT, 5 CHOOSE, 6 CENTRE_SETTLE, 7 CENTRE_COUNT, 8 MID_SETTLE,
 9 MID_COUNT, 10 LOW_SETTLE, 11 LOW_COUNT, 12 HIGH_SETTLE, 13 HIGH_COUNT, 14 SOLVE, 15 SCAN,
-16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL.
+16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL. MID_COUNT returns to MID_SETTLE once after a step to the
+band below.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (6328 cells). It then runs 19 cases of
+read_slang and fails on any latch or combinational loop (6386 cells). It then runs 19 cases of
 the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
 Icarus reset test.
 
