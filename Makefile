@@ -1,7 +1,10 @@
 # Kutiq build and checks
 SHELL := /bin/bash
 BUILD := build
-JOBS ?= $(shell nproc)
+# Half again as many workers as cores: signoff splits the workers evenly between the three
+# faults after the whole run, and at one worker a core the model bench's three corners of
+# pump_mirror ran two at a time, which alone took 25 minutes
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 .PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings clean
 

@@ -367,13 +367,33 @@ Loop bench
 ``The settling run cost an hour a corner``
    The loop bench took about 8 minutes for its band search (three curves of seven points)
    and about 50 minutes for a 7 us settling run at trtol 1 on a loaded machine, over the
-   whole CI's time limit with the faults after it. The band is now foretold from two 20 ns
-   settle runs at 0.85 V, so only one curve is run. Static control bits come from the kit's
+   whole CI's time limit with the faults after it. Static control bits come from the kit's
    tie cell instead of a driven buffer, which takes 66 transistors out of the settling run.
    The settling run runs at reltol 2e-3. Two 2.5 us scratch runs at tt, both with a gentler
    slope of the fitted divider's edge, took 22% less CPU time at 2e-3 than at 1e-3, and their
    frequency errors over 1.5 to 2.5 us were -4.1 and -3.6 ppm, with vctrl 0.1 mV apart at
    the end. The gentler slope alone gave no gain, so the bench keeps the steep one.
+
+``A band foretold at 0.85 V put the lock on the flat top``
+   To save two curves, the band was once foretold from the frequencies of bands 8 and 9 at
+   0.85 V, rounded to the nearest band. In the whole run of commit 49c1395 that chose band 9
+   at tt and band 10 at ss_hot, with the lock near 1.08 and 1.10 V where the curve is flat,
+   and the ss_hot settling run read 20.14 ppm over 5 to 7 us. The bench went back to moving
+   from band 8 by measured steps, which puts the lock at 0.68 and 0.63 V there.
+
+``Faults ran two workers each``
+   In the whole run of commit 49c1395 signoff ran the three faults after the spec with the
+   eight workers split between them, two each, so the model bench's three corners under
+   pump_mirror ran two at a time and the faults took about 25 minutes. `make check` now gives
+   signoff half again as many workers as cores.
+
+``The model's step response against 7 us settling runs``
+   On 2 us test runs model_error_pct read 9.2, 1.7 and 3.0% at tt, ss_hot and ff_cold. On the
+   7 us runs it read 36.23% at tt (band 10, the model overshoots 7.76% against 5.70%), 10.48%
+   at ss_hot and 20.08% at ff_cold, where the model settles to 10% in 1.435 us against the
+   run's 1.195 us. Two differences are known and not yet tried: on a 7 us run the final value
+   is the mean over its last 1.4 us, and the model's filter starts with all three nodes at
+   vctrl's value at release, because the settling run does not write vcp and C1. Open.
 
 ``The detector paired each reference edge with the div edge before it``
    In a short settling run at tt after the pump's and the bias block's changes, vctrl fell

@@ -61,22 +61,6 @@ test frequency-outside {a voltage outside the curve fails} -body {
     plant::frequency_at $rising 0.3
 } -returnCodes error -match glob -result {*outside*}
 
-test band-predict {bands 8 and 9 at 2.40 and 2.43 GHz foretell band 10 for 2.458 GHz and band 6 for 2.345 GHz} -body {
-    list [plant::predict_band 8 2.40e9 9 2.43e9 2.458e9] [plant::predict_band 8 2.40e9 9 2.43e9 2.345e9]
-} -result {10 6}
-
-test band-predict-order {the neighbour may be the lower band, and far targets stop at the end bands} -body {
-    list [plant::predict_band 9 2.43e9 8 2.40e9 2.458e9] [plant::predict_band 8 2.40e9 9 2.43e9 2.9e9] [plant::predict_band 8 2.40e9 9 2.43e9 1.9e9]
-} -result {10 15 0}
-
-test band-predict-falling {a frequency that falls with the band fails} -body {
-    plant::predict_band 8 2.43e9 9 2.40e9 2.41e9
-} -returnCodes error -match glob -result {*does not rise*}
-
-test band-predict-same {one band twice gives no step and fails} -body {
-    plant::predict_band 8 2.40e9 8 2.43e9 2.41e9
-} -returnCodes error -match glob -result {*two different bands*}
-
 # Synthetic oscillator records in wrdata form: CMOS outputs from sines, tanks with an envelope
 set ::env(SIGNOFF_VDD) 1.8
 set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] kutiq_plant_[pid]]

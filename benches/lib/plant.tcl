@@ -533,38 +533,33 @@ proc plant::settled_frequency {band} {
     return $frequency
 }
 
-# Band nearest a target from two bands' frequencies at 0.85 V, taking the step between
-# bands as even, within 0 to 15
-proc plant::predict_band {band frequency other otherFrequency target} {
-    if {$other == $band || $otherFrequency == $frequency} {
-        error "plant: two different bands with different frequencies are needed"
-    }
-    set step [expr {($otherFrequency - $frequency) / ($other - $band)}]
-    if {$step <= 0} {
-        error "plant: the frequency does not rise with the band"
-    }
-    return [expr {max(0, min(15, $band + round(($target - $frequency) / $step)))}]
-}
-
-# Band whose window holds a target frequency inside 0.5 to 1.2 V. Settle runs at 0.85 V of
-# the middle band and its neighbour foretell the band, and only that band's curve is run;
-# a lock voltage outside the window moves it one band. Returns {band lockVolts curve}.
+# Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
+# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves.
 proc plant::preset_band {target {volts {}} {stop 15e-9}} {
+    set curves [dict create]
     set band 8
-    set band [predict_band $band [settled_frequency $band] 9 [settled_frequency 9] $target]
-    set tried {}
+    set tried [list $band]
     while 1 {
-        lappend tried $band
-        set curve [oscillator_curve $band $volts $stop]
+        if {![dict exists $curves $band]} {
+            dict set curves $band [oscillator_curve $band $volts $stop]
+        }
+        set curve [dict get $curves $band]
         set lockVolts [voltage_for $curve $target]
         if {$lockVolts ne "" && $lockVolts >= 0.5 && $lockVolts <= 1.2} {
             return [list $band $lockVolts $curve]
         }
-        set centre [frequency_at $curve 0.85]
-        set band [expr {$target > $centre ? $band + 1 : $band - 1}]
-        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 2} {
+        set centre [expr {([lindex $curve 1] + [lindex $curve end]) / 2.0}]
+        set other [expr {$band < 15 ? $band + 1 : $band - 1}]
+        if {![dict exists $curves $other]} {
+            dict set curves $other [oscillator_curve $other $volts $stop]
+        }
+        set neighbour [dict get $curves $other]
+        set step [expr {(([lindex $neighbour 1] + [lindex $neighbour end]) / 2.0 - $centre) / ($other - $band)}]
+        set band [expr {$band + round(($target - $centre) / $step)}]
+        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 3} {
             error "plant: no band reaches [format %.4f [expr {$target / 1e9}]] GHz inside 0.5 to 1.2 V"
         }
+        lappend tried $band
     }
 }
 

@@ -122,56 +122,54 @@ through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `.ci/run` on a
-clean clone of commit f7939ce. That run was stopped during its ten-cycle runs, after every
-other bench had finished, because those runs stopped too early to give ten checked cycles
-(mended since). Its settling runs lasted 8 us and were judged over 6 to 8 us; the bench now
-runs 7 us to stay inside CI's time. Model figures are estimates where the row says so, from
-the phase-domain model fitted to the block benches at that corner.
+Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
+model fitted to the block benches at that corner, as the row says. Unless a row says
+otherwise, the run is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on
+8 cores (run A). In that run the loop bench foretold its band from settle runs at 0.85 V,
+which put the lock near 1.08 V at tt and 1.10 V at ss_hot, and the ss_hot settling run
+missed. The bench now moves from band 8 by measured steps, as before, and its tt and ss_hot
+figures come from `signoff sim signoff/kutiq.toml loop` at those corners on the committed
+bench (run B). At ff_cold both ways pick band 8, so run A's figures stand. Jitter and phase
+noise are estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.210 GHz | 2.168 GHz | 2.258 GHz | qvco bench |
-| cover_high, highest frequency | at least 2.46 GHz | 2.616 GHz | 2.597 GHz | 2.636 GHz | qvco bench |
-| band_overlap | at least 30% | 85.9% | 55.7% | 104.6% | qvco bench |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.598 V | 2.154 V | 2.811 V | qvco bench |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.07 to 0.69 deg | | 0.02 to 0.81 deg | qvco bench, 30 ns settle run |
-| duty_error (stretch) | at most 2% | 1.24% | 0.89% | 1.80% | qvco bench |
-| pushing (stretch) | at most 1 MHz/V | 25 MHz/V | 49 MHz/V | 18 MHz/V | qvco bench (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.1 dBc worst | -82.4 dBc worst | -69.4 dBc worst | pump bench |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.0 dBc worst | | | pump bench |
-| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench |
-| lock_typical and lock_corners, frequency error over the last 2 us | at most 10 ppm | 0.36 ppm | 0.48 ppm | 2.30 ppm | loop bench, settling run |
-| the same over the 2 us before | | -0.24 ppm | +0.38 ppm | -8.06 ppm | loop bench, settling run |
-| lock_typical_phase and lock_corners_phase, wander over the last 2 us | at most 50 ps | 7.9 ps | 9.8 ps | 12.1 ps | loop bench, settling run |
-| lock_time, from reset | at most 20 us | 27.1 us | 27.9 us | 25.9 us | model bench (missed) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.692 to 1.299 MHz | 0.401 to 1.564 MHz | 0.790 to 1.229 MHz | model bench (missed at tt and ss_hot) |
-| phase_margin | at least 50 deg | 60.0 deg | 50.7 deg | 64.0 deg | model bench |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 17.8 ps | 32.4 ps | 11.7 ps | model bench (missed) |
-| frac_spur (stretch) | at most -45 dBc | -48.3 dBc | -50.3 dBc | -42.7 dBc | model bench |
-| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -115.2 dBc/Hz | -114.2 dBc/Hz | -104.8 dBc/Hz | model bench (missed) |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | logic bench (RTL, no corner) |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.210 GHz | 2.167 GHz | 2.258 GHz | qvco bench, A |
+| cover_high, highest frequency | at least 2.46 GHz | 2.616 GHz | 2.596 GHz | 2.636 GHz | qvco bench, A |
+| band_overlap | at least 30% | 85.8% | 55.5% | 104.5% | qvco bench, A |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.603 V | 2.166 V | 2.814 V | qvco bench, A |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
+| duty_error (stretch) | at most 2% | 1.23% | 0.89% | 1.79% | qvco bench, A |
+| pushing (stretch) | at most 1 MHz/V | 28 MHz/V | 58 MHz/V | 18 MHz/V | qvco bench, A (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -69.6 dBc worst | pump bench, A |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -75.8 to -75.2 dBc worst | | | pump bench, A |
+| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.23 ppm | 3.42 ppm | 3.55 ppm | loop bench, settling run, B, B, A |
+| the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, B, B, A |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.1 ps | 11.0 ps | 12.3 ps | loop bench, settling run, B, B, A |
+| model_agreement, step response | at most 20% | 36.23% | 10.48% | 20.08% | loop bench, model against the settling run, B, B, A (missed at tt and ff_cold) |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, A |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, A |
+| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, A |
+| lock_time, from reset | at most 20 us | 27.3 us | 28.8 us | 26.0 us | model bench, A (missed, lower bounds) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.906 to 1.179 MHz | 0.865 to 1.204 MHz | 0.807 to 1.146 MHz | model bench, A |
+| phase_margin | at least 50 deg | 61.3 deg | 56.6 deg | 64.5 deg | model bench, A |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 2.86 ps | 3.45 ps | 2.59 ps | model bench, A (missed) |
+| frac_spur (stretch) | at most -45 dBc | -45.2 dBc | -48.7 dBc | -44.1 dBc | model bench, A |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.6 dBc/Hz | -121.6 dBc/Hz | -125.1 dBc/Hz | model bench, A |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | logic bench (RTL, no corner), A |
 
-The ten transistor cycles (rows lock_typical_cycles, lock_typical_checked, their corner rows,
-and power, which is read over those cycles) have no figure from a whole run in this tree. One
-ten-cycle deck built by the loop bench at tt, with its lock point from a settling run cut to
-0.8 us, was run on its own at trtol 7, outside signoff, after the run above: all ten steps of
-550 ps from that lock point, five of each sign, gave a correction of the right sign (+11.2 to
-+21.7 mV and -9.4 to -10.8 mV on vcp). The ten-cycle decks that the whole run had built at
-ss_hot and ff_cold, with their lock points from its 8 us settling runs, were run the same way
-with the mended length: every one of their ten steps also gave a correction of the right
-sign, with no time-step failure. In all three the transistor QVCO ran 3400 to 8300 ppm above
-the target during the warm-up, which stands as an open item.
+The ten cycles of run A were built on the bands that run chose (band 9 at tt, 10 at ss_hot,
+8 at ff_cold). With the regulator and the varactor bias started from the curve's running
+state, the QVCO ran -1.1, -45.5 and -28.1 ppm from the target over the warm-up, against 3400
+to 8300 ppm before. All ten deliberate steps at each corner gave a correction of the right
+sign. The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
+(1.37 ps), with the regulator under 0.9 ps at every corner.
 
-The settling run starts from the preset code that the calibration's counts predict (codes 4,
-3 and 10 at tt, ss_hot and ff_cold, 27, 22 and 29 mV from the lock voltage) with 2.0 ns of
-phase error. With the pump's linear charge curve, it settles well within the first 4 us at
-tt and ss_hot, and the modulator's wander through the loop is 8 to 12 ps.
-
-The pump bench also prints its charge against lag at every code. Over 16 codes the lock
-point sits at 415 to 432 ps at tt (407 to 423 at ss_hot, 429 to 445 at ff_cold), the two
-halves of lock +-0.4 ns are within 3% of the fitted gain, the charge of a cycle in lock
-scatters by at most 1.25 fC, and Vctrl drifts by at most 28 uV/ns between the two windows.
+Run A took about 118 minutes with other simulations on the machine. The loop bench took 61,
+57 and 74 minutes at tt, ss_hot and ff_cold, and signoff ran the three faults after the whole
+run with two workers each, which took about 25 minutes. `make check` now gives signoff half
+again as many workers as cores, so that each fault gets four.
 
 ## Running it
 
@@ -188,7 +186,8 @@ The main job, the closed loop at the typical corner:
 
 It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
 or the bench stopped; a missed row is a result, printed as such. It runs on one core and takes
-about an hour (a 7 us settling run at trtol 1 and 155 ns of transistor cycles).
+about an hour (a band search of up to three curves, a 7 us settling run, the model's step
+response and 155 ns of transistor cycles).
 
 The tests, as CI runs them: the model's tests and the unit tests of the measurement code, the
 modulator and the logic checks, then the whole sign-off, then the open items:
@@ -217,9 +216,9 @@ missed.
 | Bench | Script | What it runs |
 |---|---|---|
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 30 ns settle run of band 8 at 0.85 V for I/Q error and duty, read over two windows; every band end and five more points on band 8, started from the settle run's state; tank swing and start-up at every band end; pushing with vdd moved 25 mV each way. Mismatch samples run the settle run alone |
-| pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages (the band foretold as in the loop bench), then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
+| pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors, the band foretold from 20 ns settle runs of bands 8 and 9 at 0.85 V; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, started at the pump's lock point from the settling run, with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against the step; power over those cycles. Between the two runs, the pump's charge against lag at the trim code and the filter's values at the corner are measured, and the model's step response from the settling run's own start is compared with the run's 10% settling time and first overshoot (about 1.5 min) |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, started at the pump's lock point from the settling run, with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against the step; power over those cycles. Between the two runs, the pump's charge against lag at the trim code and the filter's values at the corner are measured, and the model's step response from the settling run's own start is compared with the run's 10% settling time and first overshoot (about 1.5 min) |
 | model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
