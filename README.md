@@ -166,10 +166,11 @@ to 8300 ppm before. All ten deliberate steps at each corner gave a correction of
 sign. The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
 (1.37 ps), with the regulator under 0.9 ps at every corner.
 
-Run A took about 118 minutes with other simulations on the machine. The loop bench took 61,
-57 and 74 minutes at tt, ss_hot and ff_cold, and signoff ran the three faults after the whole
-run with two workers each, which took about 25 minutes. `make check` now gives signoff half
-again as many workers as cores, so that each fault gets four.
+Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
+for part of it, and ended SIGNOFF FAIL on the two loop rows above. The loop bench took 61, 57
+and 74 minutes at tt, ss_hot and ff_cold, and signoff ran the three faults after the whole run
+with two workers each, which took 1357 s. All three faults were caught. `make check` now gives
+signoff half again as many workers as cores, so that each fault gets four.
 
 ## Running it
 
