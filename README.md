@@ -159,7 +159,9 @@ noise are estimates from simulated sensitivities and device noise.
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.6 dBc/Hz | -121.6 dBc/Hz | -125.1 dBc/Hz | model bench, A |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | logic bench (RTL, no corner), A |
 
-The ten cycles of run A were built on the bands that run chose (band 9 at tt, 10 at ss_hot,
+In run B the ten cycles gave 0 errors and 10 checked cycles at tt (band 10, 21.9 mW), and at
+ss_hot (band 11) they stopped on "timestep too small" at 88.7 ns, at a stepped reference
+edge, so those two rows are open at ss_hot. The ten cycles of run A were built on the bands that run chose (band 9 at tt, 10 at ss_hot,
 8 at ff_cold). With the regulator and the varactor bias started from the curve's running
 state, the QVCO ran -1.1, -45.5 and -28.1 ppm from the target over the warm-up, against 3400
 to 8300 ppm before. All ten deliberate steps at each corner gave a correction of the right
