@@ -28,141 +28,6 @@ proc edges_of {table name} {
     return [measure::crossings [measure::column $table time] [measure::column $table $name] [expr {$vdd / 2.0}] rise]
 }
 
-# Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
-proc settle_deck {curve refStart presetCode presetVolts} {
-    global folder band trim integer fraction settleStop release
-    return [join [list \
-        [bench::preamble "Kutiq loop bench, settling run"] \
-        [plant::kit_cells $folder] \
-        "vdd vdd 0 {vdd}" \
-        "* The detector can wake from the operating point with DN set, which would pair each" \
-        "* reference edge with the div edge before it, so a clearing pulse comes first" \
-        "vref_source ref_train 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
-        "vref_clear ref_train ref_source pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0)" \
-        "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
-        [plant::sequence $release $release] \
-        [plant::logic $fraction $integer $band $trim settle $presetCode] \
-        "* the divider's delay only moves the oscillator's phase, which the loop takes up, so it" \
-        "* is left out here; the ten cycles measure it" \
-        [plant::fitted_loop $curve 0] \
-        "* the preset holds the filter from the start; this only gives the operating point" \
-        ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
-        "* trtol stays at the 1 that XSPICE sets: at 7 the pump's charge went wrong and vctrl ran" \
-        "* down to 0.08 V within 0.35 us. reltol 2e-3 saves a fifth of the run, and moved the" \
-        "* frequency error over 1.5 to 2.5 us by 0.5 ppm and vctrl by 0.1 mV against 1e-3" \
-        ".options reltol=2e-3" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 1n $settleStop 0 0.5n" \
-        "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase)" \
-        ".endc" \
-        ".end"] \n]
-}
-
-# The preset holds Vctrl at the code that the calibration's counts predict, where the
-# divider's edges can be foretold; the reference is placed 2 ns ahead of the first div edge
-# after release, on top of the preset's frequency error
-if {[lindex $curve end] * $settleStop > 32000} {
-    error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
-}
-set presetCode [plant::preset_code $curve $target]
-set presetVolts [expr {0.45 + 0.05 * $presetCode}]
-bench::figure settle_preset_code $presetCode %d
-bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
-set presetPeriod [expr {24.0 / [plant::frequency_at $curve $presetVolts]}]
-set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
-set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
-bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
-set table [measure::read_table [file join $folder settle.txt]]
-set divEdges [edges_of $table v(div)]
-set refEdges [edges_of $table v(ref)]
-
-# From one div edge to the next the fitted oscillator turns exactly the modulus that mash11
-# asked for: the integer up to its first enabled edge, then its sequence. Any other count means
-# the cosimulation lost a threshold update, so the run is void.
-proc division_error {turns edges firstEnabled} {
-    global integer fraction
-    set moduli [plant::moduli $integer $fraction [llength $edges]]
-    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
-        set count [expr {[lindex $turns $index+1] - [lindex $turns $index]}]
-        set modulus [expr {$index <= $firstEnabled ? $integer : [lindex $moduli [expr {$index - 1 - $firstEnabled}]]}]
-        if {abs($count - $modulus) > 0.4} {
-            return [format "the settling run's divider turned %.2f cycles for a modulus of %d after its edge at %.4f us" \
-                $count $modulus [expr {[lindex $edges $index] * 1e6}]]
-        }
-    }
-    return ""
-}
-
-set phaseTimes [measure::column $table time]
-set phaseTurns [measure::column $table v(phase)]
-set turnsAtEdges [lmap edge $divEdges {measure::value_at $phaseTimes $phaseTurns $edge}]
-set firstEnabled [expr {[lsearch -real -sorted -bisect $divEdges $release] + 1}]
-set problem [division_error $turnsAtEdges $divEdges $firstEnabled]
-
-# An edge within 0.5 ns of release can come before run reaches the modulator
-if {$problem ne "" && [lindex $divEdges $firstEnabled] - $release < 0.5e-9} {
-    set problem [division_error $turnsAtEdges $divEdges [expr {$firstEnabled + 1}]]
-}
-if {$problem ne ""} {
-    error "loop: $problem"
-}
-
-# Phase error at release, from the edges that follow it
-set firstDiv [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $release]+1]
-set firstRef [lindex $refEdges [lsearch -real -sorted -bisect $refEdges $release]+1]
-set initialError [expr {$firstDiv - $firstRef}]
-bench::figure settle_initial_error_ns [expr {$initialError * 1e9}] %.3f
-if {abs($initialError) < 1e-9} {
-    error "loop: the settling run starts with less than 1 ns of phase error"
-}
-
-# Frequency and phase of the fitted oscillator over the last window, and over the window
-# before it, so the printed figures show whether the loop has settled
-set times [measure::column $table time]
-set turns [measure::column $table v(phase)]
-lassign [measure::phase_window $times $turns [expr {$settleStop - 2 * $settleWindow}] [expr {$settleStop - $settleWindow}] $target] previousPpm previousWander
-lassign [measure::phase_window $times $turns [expr {$settleStop - $settleWindow}] $settleStop $target] lastPpm lastWander
-bench::figure settle_previous_ppm $previousPpm %+.3f
-bench::figure settle_previous_phase_pp_ps [expr {$previousWander * 1e12}] %.3f
-bench::figure settle_lock_ppm [expr {abs($lastPpm)}] %.3f
-bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f
-
-# The pump's lock point: the mean div-to-reference lag over the last window
-set windowDiv [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {$settleStop - $settleWindow}]]+1 end]
-set lockPoint [measure::mean [measure::edge_offsets $windowDiv $refEdges 5e-9]]
-bench::figure settle_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
-
-# Model against the settling run on the step response. The model gets this run's blocks: the
-# curve that the behavioural oscillator follows, the filter's netlist values at this corner,
-# and the pump's charge at the trim code from a short run at the voltage the preset left.
-set stepStarted [clock milliseconds]
-set startVolts [measure::value_at $times [measure::column $table v(vctrl)] $release]
-bench::note [format "step: vctrl %.4f V at release, against %.4f V for preset code %d" $startVolts $presetVolts $presetCode]
-set blocks::chargeCode $trim
-set blocks::chargeVolts $startVolts
-set blocks::chargeLags [step::charge_lags $initialError]
-set stepCharge [blocks::charge_curve]
-set stepFilter [blocks::filter_values]
-set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim]
-set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
-
-# The divider counts the integer up to the modulator's first enabled edge and once after it,
-# and the model must do the same, because each division out of step moves the lag by 0.4 ns
-set enabled $firstEnabled
-if {[division_error $turnsAtEdges $divEdges $enabled] ne ""} {
-    incr enabled
-}
-set integerCycles [expr {$enabled - [lsearch -real -sorted -bisect $divEdges $release] + 1}]
-bench::note "step: $integerCycles divisions at the integer after release, then the modulator's sequence"
-set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
-foreach name $step::figureNames {
-    bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
-}
-bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter), and model_error_pct compares the two"
-bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f
-
 # Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
 # reference that keeps the pump at its lock point, then steps it early and late once armed
 proc transistor_deck {name vctrl arm stop image} {
@@ -175,8 +40,9 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
         [plant::preload [plant::running_state [file join $folder curve_${band}_settle.txt]] 1 0 xkutiq.] \
-        "* the bridges alone would cut trtol to 1" \
-        ".options xtrtol=7" \
+        "* the bridges alone would cut trtol to 1. At 7 the run at ss_hot on band 11 stopped on a" \
+        "* time step at a pump edge; reltol 2e-3 put vcp 30 mV off, and gear slowed the tank" \
+        ".options xtrtol=5" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -184,6 +50,173 @@ proc transistor_deck {name vctrl arm stop image} {
         "wrdata $name.txt v(xkutiq.ip,xkutiq.in) v(div) v(ref) v(xkutiq.vcp) v(p0) v(p1) v(p2) v(p3) i(vdd)" \
         ".endc" \
         ".end"] \n]
+}
+
+# The ten cycles run beside the settling run. They start at the pump's lock point at the lock
+# voltage, the zero of a charge run of PFD and pump at the trim code, which fell within 12 ps
+# of the settling runs' mean lag at the three corners. The aligner's image is built here,
+# because its advance comes from that lock point. The reference reaches the detector about
+# 400 ps after the image's edge (the cosimulation's 300 ps and the bridge and buffer), so the
+# advance is that much more. The steps put div 200 ps ahead of the reference on early cycles,
+# so the two edges stay apart.
+set blocks::chargeCode $trim
+set blocks::chargeVolts $lockVolts
+set blocks::chargeLags {-1.0 -0.5 -0.2 0.0 0.2 0.4 0.5 0.6 0.8 1.1 1.5}
+set lockCharge [blocks::charge_curve lock_charge]
+set lockPoint [measure::charge_zero [lmap lag [dict get $lockCharge phases] charge [dict get $lockCharge charges] {list $lag $charge}]]
+bench::figure cycles_pump_lock_point_ps [expr {$lockPoint * 1e12}] %.1f
+set phaseStep [expr {$lockPoint + 200e-12}]
+bench::figure cycles_step_ps [expr {$phaseStep * 1e12}] %.1f
+set image [file join $folder cycles_logic.vvp]
+set sources [lmap path {rtl/mash11.sv tb/mash11_cosim.sv benches/behavioural/reference_aligner.v benches/behavioural/cycles_logic.v} {
+    file join $bench::root $path
+}]
+exec iverilog -g2012 -Wall -s cycles_logic \
+    -Pcycles_logic.ADVANCE=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
+    -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
+
+set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]
+bench::start cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
+
+# A failure of the settling run or the step comparison stops the ten cycles with it
+try {
+    # Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
+    proc settle_deck {curve refStart presetCode presetVolts} {
+        global folder band trim integer fraction settleStop release
+        return [join [list \
+            [bench::preamble "Kutiq loop bench, settling run"] \
+            [plant::kit_cells $folder] \
+            "vdd vdd 0 {vdd}" \
+            "* The detector can wake from the operating point with DN set, which would pair each" \
+            "* reference edge with the div edge before it, so a clearing pulse comes first" \
+            "vref_source ref_train 0 pulse({vdd} 0 $refStart 50p 50p 4.9n 10n)" \
+            "vref_clear ref_train ref_source pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0)" \
+            "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
+            [plant::sequence $release $release] \
+            [plant::logic $fraction $integer $band $trim settle $presetCode] \
+            "* the divider's delay only moves the oscillator's phase, which the loop takes up, so it" \
+            "* is left out here; the ten cycles measure it" \
+            [plant::fitted_loop $curve 0] \
+            "* the preset holds the filter from the start; this only gives the operating point" \
+            ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
+            "* trtol stays at the 1 that XSPICE sets: at 7 the pump's charge went wrong and vctrl ran" \
+            "* down to 0.08 V within 0.35 us. reltol 2e-3 saves a fifth of the run, and moved the" \
+            "* frequency error over 1.5 to 2.5 us by 0.5 ppm and vctrl by 0.1 mV against 1e-3" \
+            ".options reltol=2e-3" \
+            ".control" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "tran 1n $settleStop 0 0.5n" \
+            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase)" \
+            ".endc" \
+            ".end"] \n]
+    }
+
+    # The preset holds Vctrl at the code that the calibration's counts predict, where the
+    # divider's edges can be foretold; the reference is placed 2 ns ahead of the first div edge
+    # after release, on top of the preset's frequency error
+    if {[lindex $curve end] * $settleStop > 32000} {
+        error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
+    }
+    set presetCode [plant::preset_code $curve $target]
+    set presetVolts [expr {0.45 + 0.05 * $presetCode}]
+    bench::figure settle_preset_code $presetCode %d
+    bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
+    set presetPeriod [expr {24.0 / [plant::frequency_at $curve $presetVolts]}]
+    set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
+    set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
+    bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
+    set table [measure::read_table [file join $folder settle.txt]]
+    set divEdges [edges_of $table v(div)]
+    set refEdges [edges_of $table v(ref)]
+
+    # From one div edge to the next the fitted oscillator turns exactly the modulus that mash11
+    # asked for: the integer up to its first enabled edge, then its sequence. Any other count means
+    # the cosimulation lost a threshold update, so the run is void.
+    proc division_error {turns edges firstEnabled} {
+        global integer fraction
+        set moduli [plant::moduli $integer $fraction [llength $edges]]
+        for {set index 0} {$index < [llength $edges] - 1} {incr index} {
+            set count [expr {[lindex $turns $index+1] - [lindex $turns $index]}]
+            set modulus [expr {$index <= $firstEnabled ? $integer : [lindex $moduli [expr {$index - 1 - $firstEnabled}]]}]
+            if {abs($count - $modulus) > 0.4} {
+                return [format "the settling run's divider turned %.2f cycles for a modulus of %d after its edge at %.4f us" \
+                    $count $modulus [expr {[lindex $edges $index] * 1e6}]]
+            }
+        }
+        return ""
+    }
+
+    set phaseTimes [measure::column $table time]
+    set phaseTurns [measure::column $table v(phase)]
+    set turnsAtEdges [lmap edge $divEdges {measure::value_at $phaseTimes $phaseTurns $edge}]
+    set firstEnabled [expr {[lsearch -real -sorted -bisect $divEdges $release] + 1}]
+    set problem [division_error $turnsAtEdges $divEdges $firstEnabled]
+
+    # An edge within 0.5 ns of release can come before run reaches the modulator
+    if {$problem ne "" && [lindex $divEdges $firstEnabled] - $release < 0.5e-9} {
+        set problem [division_error $turnsAtEdges $divEdges [expr {$firstEnabled + 1}]]
+    }
+    if {$problem ne ""} {
+        error "loop: $problem"
+    }
+
+    # Phase error at release, from the edges that follow it
+    set firstDiv [lindex $divEdges [lsearch -real -sorted -bisect $divEdges $release]+1]
+    set firstRef [lindex $refEdges [lsearch -real -sorted -bisect $refEdges $release]+1]
+    set initialError [expr {$firstDiv - $firstRef}]
+    bench::figure settle_initial_error_ns [expr {$initialError * 1e9}] %.3f
+    if {abs($initialError) < 1e-9} {
+        error "loop: the settling run starts with less than 1 ns of phase error"
+    }
+
+    # Frequency and phase of the fitted oscillator over the last window, and over the window
+    # before it, so the printed figures show whether the loop has settled
+    set times [measure::column $table time]
+    set turns [measure::column $table v(phase)]
+    lassign [measure::phase_window $times $turns [expr {$settleStop - 2 * $settleWindow}] [expr {$settleStop - $settleWindow}] $target] previousPpm previousWander
+    lassign [measure::phase_window $times $turns [expr {$settleStop - $settleWindow}] $settleStop $target] lastPpm lastWander
+    bench::figure settle_previous_ppm $previousPpm %+.3f
+    bench::figure settle_previous_phase_pp_ps [expr {$previousWander * 1e12}] %.3f
+    bench::figure settle_lock_ppm [expr {abs($lastPpm)}] %.3f
+    bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f
+
+    # The pump's lock point: the mean div-to-reference lag over the last window
+    set windowDiv [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {$settleStop - $settleWindow}]]+1 end]
+    set settleLockPoint [measure::mean [measure::edge_offsets $windowDiv $refEdges 5e-9]]
+    bench::figure settle_lock_point_ps [expr {$settleLockPoint * 1e12}] %.1f
+
+    # Model against the settling run on the step response. The model gets this run's blocks: the
+    # curve that the behavioural oscillator follows, the filter's netlist values at this corner,
+    # and the pump's charge at the trim code from a short run at the voltage the preset left.
+    set stepStarted [clock milliseconds]
+    set startVolts [measure::value_at $times [measure::column $table v(vctrl)] $release]
+    bench::note [format "step: vctrl %.4f V at release, against %.4f V for preset code %d" $startVolts $presetVolts $presetCode]
+    set blocks::chargeCode $trim
+    set blocks::chargeVolts $startVolts
+    set blocks::chargeLags [step::charge_lags $initialError]
+    set stepCharge [blocks::charge_curve]
+    set stepFilter [blocks::filter_values]
+    set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim]
+    set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
+
+    # The divider counts the integer up to the modulator's first enabled edge and once after it,
+    # and the model must do the same, because each division out of step moves the lag by 0.4 ns
+    set enabled $firstEnabled
+    if {[division_error $turnsAtEdges $divEdges $enabled] ne ""} {
+        incr enabled
+    }
+    set integerCycles [expr {$enabled - [lsearch -real -sorted -bisect $divEdges $release] + 1}]
+    bench::note "step: $integerCycles divisions at the integer after release, then the modulator's sequence"
+    set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
+    foreach name $step::figureNames {
+        bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
+    }
+    bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter), and model_error_pct compares the two"
+    bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f
+} on error {message options} {
+    bench::stop cycles
+    error $message [dict get $options -errorinfo]
 }
 
 # Modulus the divider uses for the division that starts at a div edge
@@ -199,22 +232,7 @@ proc modulus_at {table time} {
     return $value
 }
 
-# The aligner's image is built here, because its advance comes from this corner's lock point.
-# The reference reaches the detector about 400 ps after the image's edge (the cosimulation's
-# 300 ps and the bridge and buffer), so the advance is that much more. The steps put div
-# 200 ps ahead of the reference on early cycles, so the two edges stay apart.
-set phaseStep [expr {$lockPoint + 200e-12}]
-bench::figure cycles_step_ps [expr {$phaseStep * 1e12}] %.1f
-set image [file join $folder cycles_logic.vvp]
-set sources [lmap path {rtl/mash11.sv tb/mash11_cosim.sv benches/behavioural/reference_aligner.v benches/behavioural/cycles_logic.v} {
-    file join $bench::root $path
-}]
-exec iverilog -g2012 -Wall -s cycles_logic \
-    -Pcycles_logic.ADVANCE=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
-    -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
-
-set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]
-bench::run cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
+bench::finish cycles
 set table [measure::read_table [file join $folder cycles.txt]]
 set times [measure::column $table time]
 set divEdges [edges_of $table v(div)]

@@ -63,35 +63,76 @@ proc bench::read {path} {
 
 # Runs one deck in the bench's folder and returns its log; any ngspice error is fatal
 proc bench::run {name text} {
+    start $name $text
+    return [finish $name]
+}
+
+# Starts a deck and returns at once, so that two runs of one bench can overlap; finish waits
+# for it. The log is read as ngspice writes it, and a run that reports an error is stopped
+# there, because a cosimulation error can leave ngspice stepping on for hours.
+proc bench::start {name text} {
     variable folder
+    variable runs
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set text [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $text]
     write $deck $text
-    # d_cosim reports a library it cannot load, or a port count that does not match, without
-    # the word error, and then runs on with its outputs stuck
-    set pattern {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open|cannot open shared library|d_cosim failed|mismatched XSPICE/co-simulator).*$}
-
-    # The log is read as ngspice writes it. A run that reports an error is stopped there,
-    # because a cosimulation error can leave ngspice stepping on for hours.
     set here [pwd]
     cd $folder
     set channel [open |[list ngspice -b $deck 2>@1] r]
     cd $here
+    fconfigure $channel -blocking 0
     set logChannel [open $log w]
-    set failure ""
+    set runs($name) [dict create state running failure "" log $log channel $channel]
+    fileevent $channel readable [list bench::drain $name $channel $logChannel]
+}
+
+# d_cosim reports a library it cannot load, or a port count that does not match, without the
+# word error, and then runs on with its outputs stuck
+proc bench::drain {name channel logChannel} {
+    variable runs
+    set pattern {^.*(error|fatal|timestep too small|simulation\(s\) aborted|no such command|unable to open|cannot open shared library|d_cosim failed|mismatched XSPICE/co-simulator).*$}
     while {[gets $channel line] >= 0} {
         puts $logChannel $line
         if {[regexp -nocase $pattern $line]} {
-            set failure $line
+            dict set runs($name) failure $line
             catch {exec kill {*}[pid $channel]}
             break
         }
     }
+    if {![eof $channel] && [dict get $runs($name) failure] eq ""} {
+        return
+    }
+    fileevent $channel readable {}
     close $logChannel
-    set status [catch {close $channel} message]
-    if {$failure ne "" || $status} {
-        error "bench: ngspice run $name failed: [expr {$failure ne "" ? $failure : $message}] (see $log)"
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message] && [dict get $runs($name) failure] eq ""} {
+        dict set runs($name) failure $message
+    }
+    dict set runs($name) state done
+}
+
+# Stops a run that is no longer wanted, for a bench that fails while it is going
+proc bench::stop {name} {
+    variable runs
+    if {[info exists runs($name)] && [dict get $runs($name) state] eq "running"} {
+        catch {exec kill {*}[pid [dict get $runs($name) channel]]}
+    }
+}
+
+proc bench::finish {name} {
+    variable runs
+    if {![info exists runs($name)]} {
+        error "bench: no run named $name was started"
+    }
+    while {[dict get $runs($name) state] eq "running"} {
+        vwait ::bench::runs($name)
+    }
+    set failure [dict get $runs($name) failure]
+    set log [dict get $runs($name) log]
+    unset runs($name)
+    if {$failure ne ""} {
+        error "bench: ngspice run $name failed: $failure (see $log)"
     }
     return [read $log]
 }

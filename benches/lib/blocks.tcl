@@ -512,7 +512,7 @@ proc blocks::edge_sources {lags} {
 
 # Charge the pump delivers per reference cycle against the lag of div, from fixed-phase runs
 # of PFD and pump at the middle code, with the UP and DN widths at zero lag
-proc blocks::charge_curve {} {
+proc blocks::charge_curve {{name charge}} {
     variable chargeLags
     variable chargeVolts
     variable chargeCode
@@ -537,9 +537,9 @@ proc blocks::charge_curve {} {
         "* trap stopped on a timestep too small at a reference edge; gear serves a charge integral" \
         ".options method=gear" \
         ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 5p $stop 0 50p" "wrdata charge.txt i(vprobe) v(up) v(dn) v(ref) v(div)" ".endc" ".end"] \n]
-    bench::run charge $deck
-    set table [measure::read_table [file join $folder charge.txt]]
+        "tran 5p $stop 0 50p" "wrdata $name.txt i(vprobe) v(up) v(dn) v(ref) v(div)" ".endc" ".end"] \n]
+    bench::run $name $deck
+    set table [measure::read_table [file join $folder $name.txt]]
     set times [measure::column $table time]
     set current [measure::column $table i(vprobe)]
     set level [expr {[bench::vdd] / 2.0}]
