@@ -153,8 +153,8 @@ finding 24 by hand (findings 25 to 28).
        from 2.435 to 2.421 GHz, and only 3 signs judged while 10 cycles were counted as
        checked.
      - serious
-     - The reference is placed at the pump's lock point from the settling run ahead of each
-       foretold div edge, with no lone edge, and once armed it steps 200 ps past the lock
+     - The reference is placed at the pump's lock point (the zero of a charge run of PFD and
+       pump at the lock voltage and trim code) ahead of each foretold div edge, with no lone edge, and once armed it steps 200 ps past the lock
        point early and late on alternate cycles. A cycle counts as checked only when its
        count and its sign were both judged. The QVCO's frequency error over the warm-up and
        the cycles is printed.
