@@ -8,7 +8,7 @@ set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set cases {
     tt_low tt_middle tt_high ss_low ss_middle ss_high ff_low ff_middle ff_high
     tt_edge_high ss_edge_low ff_edge_between
-    tt_reach_fail tt_kvco_fail tt_relock tt_hold tt_reset tt_manual registers
+    tt_reach_fail tt_kvco_fail tt_relock tt_hold tt_reset tt_manual tt_release_sweep registers
 }
 
 proc stop {message} {

@@ -27,11 +27,16 @@ WAIT_START = 50
 WAIT_PRESET = 50
 WAIT_BAND = 10
 SEARCH_CYCLES = 32
+PLACE_CYCLES = 64
 COUNT_CYCLES = 256
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
 COUNT_OVERHEAD = 13
 SCAN_CYCLES = 90
 RETRY_CYCLES = 41
+# the preset wait after a retry, when the aligner starts with it
+ALIGN_WAIT = 80
+# the aligner leaves div within this many oscillator cycles of ref at release
+ALIGN_RESIDUAL_CYCLES = 2
 MIDDLE_CODE = 8
 SEARCH_CODE = 6
 CHORD_SPAN = 6
@@ -527,19 +532,24 @@ class Plant:
         if found != 15 and above * 65536 - word * 16 < word * 16 - below * 65536:
             found += 1
 
-        # a count at code 6 places the chord, three codes either side of the lock code that a
-        # nominal 64/17 counts a code gives
+        # a 64-cycle count at code 6 places the chord, three codes either side of the lock code
+        # that a nominal 64/17 counts a code gives; four times the count plus two stands for a
+        # 256-cycle count
         target_count = (word * 128) >> 16
-        middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
-        first = ((target_count - middle) * 17 + 32) >> 6
+
+        def first_code(count):
+            return ((target_count - (4 * count + 2)) * 17 + 32) >> 6
+
+        middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
+        first = first_code(middle)
 
         # a lock code below 3 would clip the chord at code 0 on the flat foot of the curve, so we
         # count the band below once
         stepped = first + SEARCH_CODE < LOWEST_LOCK_CODE and found != 0
         if stepped:
             found -= 1
-            middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
-            first = ((target_count - middle) * 17 + 32) >> 6
+            middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
+            first = first_code(middle)
         chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
         low = counted(found, chord, COUNT_CYCLES, WAIT_PRESET)
         high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, WAIT_PRESET)
@@ -586,17 +596,19 @@ class Plant:
             return preset, code, out_of_range, high_gain, kvco
 
         preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+        retried = False
         if out_of_range and not moved:
             if not high_gain and preset > MIDDLE_CODE and found != 15:
                 moved = 1
             elif high_gain and preset < MIDDLE_CODE and found != 0:
                 moved = -1
             if moved:
+                retried = True
                 elapsed += RETRY_CYCLES
                 preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
         if out_of_range:
             return result("the counted slope lies outside the trim range", counts=counts)
-        elapsed += WAIT_PRESET + 1
+        elapsed += (max(WAIT_PRESET, ALIGN_WAIT) if retried else WAIT_PRESET) + 1
         return result("", band=found + moved, trim=trim, preset=preset, moved=moved, counts=counts,
                       kvco_counted=kvco)
 
@@ -898,7 +910,13 @@ def ratio_grid(step=0.025):
     return [round(N_LOW + index * step, 6) for index in range(count + 1)]
 
 
-def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
+def release_errors(ratio, reference_hz=REFERENCE_HZ):
+    """div's lag at release, each way: the aligner's residual in oscillator cycles."""
+    lag = ALIGN_RESIDUAL_CYCLES / (ratio * reference_hz)
+    return (-lag, lag)
+
+
+def evaluate(parameters, ratios=None, phase_errors=None, log=print):
     plant = Plant(parameters)
     ratios = ratios or ratio_grid()
     log(f"# tuning fit: largest error {100 * plant.oscillator.fit_error:.3f}% over the measured bands")
@@ -925,7 +943,7 @@ def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
         independent = [value for name, value in jitters.items() if not name.startswith("mash")]
         total = math.sqrt(sum(value ** 2 for value in independent) + mash["total"][0] ** 2)
         slowest = None
-        for phase_error in phase_errors:
+        for phase_error in phase_errors or release_errors(ratio, plant.reference):
             times, lags, phases, wide = plant.acquire(
                 ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
                 phase_error, ACQUIRE_LIMIT, fraction_word)

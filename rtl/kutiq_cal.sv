@@ -1,11 +1,12 @@
 // Start-up sequencer and calibration of band, pump trim and preset voltage.
 // A binary search on calcnt's 32-cycle count at preset code 6 picks the band, and of it and
 // its upper neighbour we keep the one whose count lies nearer the target, so the lock voltage
-// stays on the steep lower part of the varactor curve. A 256-cycle count at code 6 places the
+// stays on the steep lower part of the varactor curve. A 64-cycle count at code 6 places the
 // lock code roughly (a code below 3 sends us once to the band below, counted the same way),
-// and two more at three codes either side of it give a chord centred on the lock voltage,
-// from which we move one band if needed, place the preset and pick the trim code. The loop
-// is released from that preset and watched for lock.
+// and two 256-cycle counts at three codes either side of it give a chord centred on the lock
+// voltage, from which we move one band if needed, place the preset and pick the trim code.
+// The modulator and the aligner start while the preset settles, and the loop is released
+// with div next to ref and watched for lock.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -26,7 +27,7 @@ module kutiq_cal (
     input  logic [11:0] wait_band,
 
     output logic        count_start,
-    output logic        count_long,
+    output logic [1:0]  count_window,
     input  logic        count_done,
     input  logic [15:0] count,
 
@@ -62,6 +63,14 @@ module kutiq_cal (
     localparam logic [3:0]  SEARCH_CODE  = 4'd6;
     localparam logic [3:0]  CHORD_SPAN   = 4'd6;
     localparam logic [12:0] LOCK_TIMEOUT = 13'd1000;
+    localparam logic [1:0]  WINDOW_SEARCH = 2'd0;
+    localparam logic [1:0]  WINDOW_PLACE  = 2'd1;
+    localparam logic [1:0]  WINDOW_CHORD  = 2'd2;
+    // The modulator starts, and the aligner with it, once the scan has set the preset code.
+    // The aligner needs up to 80 reference cycles, which the rest of the scan and the preset
+    // wait cover; after a retry or in manual mode it starts with the preset wait instead.
+    localparam logic [6:0]  ALIGN_STEP    = 7'd56;
+    localparam logic [11:0] ALIGN_WAIT    = 12'd80;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
     // reaches about 1.6 band steps over the 15 codes.
     localparam int          MOVE_SHIFT   = 9;
@@ -75,8 +84,11 @@ module kutiq_cal (
     logic         started;
     logic [1:0]   bit_index;
     logic [3:0]   band_found, band_trial, trim_code, preset_code, chord_low;
-    logic         have_below, have_above, measure_above, stepped_down;
+    logic         have_below, have_above, measure_above, stepped_down, retried;
     logic [15:0]  count_below, count_above;
+
+    logic [11:0]  aligned_wait;
+    assign aligned_wait = wait_preset > ALIGN_WAIT ? wait_preset : ALIGN_WAIT;
 
     // Frequency word and targets, in 1/65536 of a count
     logic [20:0]  n_word;
@@ -129,8 +141,10 @@ module kutiq_cal (
     assign rise              = count_high - count_low;
 
     // First chord code: the lock code that the count at code 6 gives on a nominal slope of
-    // 64/17 counts a code (59 MHz/V), less 3, kept within 0 to 9
-    assign chord_delta = $signed({6'd0, target_count}) - $signed({2'd0, count});
+    // 64/17 counts a code (59 MHz/V), less 3, kept within 0 to 9. The count runs over 64
+    // cycles, so four times it plus two, for the floor, stands for a 256-cycle count. One
+    // count is then about a code, finer than the nominal slope is known.
+    assign chord_delta = $signed({6'd0, target_count}) - $signed({2'd0, count[13:0], 2'd2});
     assign chord_first = ((24'(chord_delta) * 24'sd17 + 24'sd32) >>> 6)
                        + $signed({20'd0, SEARCH_CODE}) - $signed({20'd0, CHORD_SPAN >> 1});
     assign chord_start = chord_first < 0 ? 4'd0
@@ -181,6 +195,7 @@ module kutiq_cal (
             have_above        <= 1'b0;
             measure_above     <= 1'b0;
             stepped_down      <= 1'b0;
+            retried           <= 1'b0;
             count_below       <= '0;
             count_above       <= '0;
             count_search      <= '0;
@@ -189,7 +204,7 @@ module kutiq_cal (
             count_high        <= '0;
             cal_fail          <= 1'b0;
             count_start       <= 1'b0;
-            count_long        <= 1'b0;
+            count_window      <= WINDOW_SEARCH;
             slope             <= '0;
             moved_up          <= 1'b0;
             moved_down        <= 1'b0;
@@ -237,11 +252,12 @@ module kutiq_cal (
                             have_below  <= 1'b0;
                             have_above  <= 1'b0;
                             stepped_down <= 1'b0;
+                            retried     <= 1'b0;
                         end else if (timer == '0) begin
                             started <= 1'b0;
                             if (manual) begin
                                 current <= PRESET;
-                                timer   <= {1'b0, wait_preset};
+                                timer   <= {1'b0, aligned_wait};
                             end else begin
                                 current <= SEARCH_SETTLE;
                                 timer   <= {1'b0, wait_band};
@@ -253,9 +269,9 @@ module kutiq_cal (
                     // Binary band search at code 6
                     SEARCH_SETTLE:
                         if (timer == '0) begin
-                            current     <= SEARCH_COUNT;
-                            count_start <= 1'b1;
-                            count_long  <= 1'b0;
+                            current      <= SEARCH_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_SEARCH;
                         end else
                             timer <= timer - 13'd1;
 
@@ -302,9 +318,9 @@ module kutiq_cal (
 
                     CENTRE_SETTLE:
                         if (timer == '0) begin
-                            current     <= CENTRE_COUNT;
-                            count_start <= 1'b1;
-                            count_long  <= 1'b0;
+                            current      <= CENTRE_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_SEARCH;
                         end else
                             timer <= timer - 13'd1;
 
@@ -323,9 +339,9 @@ module kutiq_cal (
                     // Chord of the chosen band around its lock code, starting at code 6 that it already has
                     MID_SETTLE:
                         if (timer == '0) begin
-                            current     <= MID_COUNT;
-                            count_start <= 1'b1;
-                            count_long  <= 1'b1;
+                            current      <= MID_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_PLACE;
                         end else
                             timer <= timer - 13'd1;
 
@@ -349,9 +365,9 @@ module kutiq_cal (
 
                     LOW_SETTLE:
                         if (timer == '0) begin
-                            current     <= LOW_COUNT;
-                            count_start <= 1'b1;
-                            count_long  <= 1'b1;
+                            current      <= LOW_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_CHORD;
                         end else
                             timer <= timer - 13'd1;
 
@@ -365,9 +381,9 @@ module kutiq_cal (
 
                     HIGH_SETTLE:
                         if (timer == '0) begin
-                            current     <= HIGH_COUNT;
-                            count_start <= 1'b1;
-                            count_long  <= 1'b1;
+                            current      <= HIGH_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_CHORD;
                         end else
                             timer <= timer - 13'd1;
 
@@ -445,7 +461,7 @@ module kutiq_cal (
                             trim_index <= trim_index + 5'd1;
                         end else begin
                             current <= PRESET;
-                            timer   <= {1'b0, wait_preset};
+                            timer   <= {1'b0, retried ? aligned_wait : wait_preset};
 
                             // Outside the trim range, try once the neighbour band that puts the
                             // lock voltage on the other half of the curve, then give up
@@ -455,11 +471,13 @@ module kutiq_cal (
                                     if (gain_low && preset_code > MIDDLE_CODE && band_found != 4'd15) begin
                                         band_found <= band_found + 4'd1;
                                         moved_up   <= 1'b1;
+                                        retried    <= 1'b1;
                                         current    <= SCAN;
                                         scan_step  <= 7'd49;
                                     end else if (gain_high && preset_code < MIDDLE_CODE && band_found != 4'd0) begin
                                         band_found <= band_found - 4'd1;
                                         moved_down <= 1'b1;
+                                        retried    <= 1'b1;
                                         current    <= SCAN;
                                         scan_step  <= 7'd49;
                                     end
@@ -509,7 +527,8 @@ module kutiq_cal (
     endfunction
 
     // Analog-side controls, registered so that they change cleanly
-    logic calibrating, closed, searching;
+    logic calibrating, closed, searching, aligning;
+    assign aligning    = current == SCAN && scan_step >= ALIGN_STEP && !retried;
     assign closed      = current == ACQUIRE || current == RUN;
     assign calibrating = current != OFF && current != POWER && !closed;
     assign searching   = current == START || current == SEARCH_SETTLE || current == SEARCH_COUNT
@@ -531,7 +550,7 @@ module kutiq_cal (
             buf_en     <= calibrating || closed;
             pre_en     <= calibrating;
             pump_en    <= calibrating || closed;
-            run        <= closed || current == PRESET;
+            run        <= closed || current == PRESET || aligning;
             lock_armed <= closed;
             band       <= searching ? band_trial : band_found;
             trim       <= trim_code;

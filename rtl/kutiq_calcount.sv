@@ -5,7 +5,7 @@ module kutiq_calcount (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic        long_window,
+    input  logic [1:0]  window,
     input  logic [7:0]  q_sync,
     input  logic        wrap,
     output logic        gate,
@@ -14,8 +14,9 @@ module kutiq_calcount (
     output logic [15:0] count
 );
 
-    localparam logic [8:0] SHORT_WINDOW = 9'd32;
-    localparam logic [8:0] LONG_WINDOW  = 9'd256;
+    localparam logic [8:0] SHORT_WINDOW  = 9'd32;
+    localparam logic [8:0] MIDDLE_WINDOW = 9'd64;
+    localparam logic [8:0] LONG_WINDOW   = 9'd256;
     localparam logic [8:0] CLEAR_CYCLES = 9'd2;
     // q and the last ovf change pass two synchroniser flops after the gate closes
     localparam logic [8:0] HOLD_CYCLES  = 9'd8;
@@ -59,7 +60,7 @@ module kutiq_calcount (
                 GAP: begin
                     phase <= OPEN;
                     gate  <= 1'b1;
-                    timer <= (long_window ? LONG_WINDOW : SHORT_WINDOW) - 9'd1;
+                    timer <= (window == 2'd2 ? LONG_WINDOW : window == 2'd1 ? MIDDLE_WINDOW : SHORT_WINDOW) - 9'd1;
                 end
 
                 OPEN:

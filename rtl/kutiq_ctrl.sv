@@ -1,6 +1,6 @@
 // Kutiq controller: start-up, calibration, lock detection, registers and the modulator.
-// Everything but the modulator runs on ref_clk. mash11 and its modulus run on div_clk and get
-// the frequency word and the run bit through a toggle handshake; calcnt's q bits, its overflow
+// Everything but the modulator runs on ref_clk. mash11, the aligner and the modulus run on
+// div_clk and get the frequency word and the run bit through a toggle handshake; calcnt's q bits, its overflow
 // toggle and the PFD's wide flag come in through synchronisers.
 `timescale 1ps / 1ps
 
@@ -44,7 +44,8 @@ module kutiq_ctrl (
     logic [4:0]  state;
     logic        cal_fail, locked, lost, lock_armed, run;
     logic [15:0] count_search, count_mid, count_low, count_high, count;
-    logic        count_start, count_long, count_done;
+    logic        count_start, count_done;
+    logic [1:0]  count_window;
     logic        wide_sync, wrap;
     logic [7:0]  q_sync;
 
@@ -124,7 +125,7 @@ module kutiq_ctrl (
         .clk         (ref_clk),
         .rst_n       (ref_rst_n),
         .start       (count_start),
-        .long_window (count_long),
+        .window      (count_window),
         .q_sync      (q_sync),
         .wrap        (wrap),
         .gate        (gate),
@@ -158,7 +159,7 @@ module kutiq_ctrl (
         .wait_preset     (wait_preset),
         .wait_band       (wait_band),
         .count_start     (count_start),
-        .count_long      (count_long),
+        .count_window    (count_window),
         .count_done      (count_done),
         .count           (count),
         .locked          (locked),
@@ -183,6 +184,8 @@ module kutiq_ctrl (
     // Modulator on div_clk; modulus 26 (P = 10) whenever it is not running
     logic [18:0] word_ref, word_div;
     logic [4:0]  n_int;
+    logic [3:0]  p_modulator;
+    logic [2:0]  slip;
 
     assign word_ref = {run, dither, int_sel, frac};
 
@@ -207,7 +210,19 @@ module kutiq_ctrl (
         .dither (word_div[17]),
         .n_int  (n_int),
         .n_frac (word_div[15:0]),
-        .p      (p)
+        .p      (p_modulator)
     );
+
+    // Phase alignment before release, by divisions longer than the modulator's
+    kutiq_align aligner (
+        .clk     (div_clk),
+        .rst_n   (div_rst_n),
+        .run     (word_div[18]),
+        .ref_clk (ref_clk),
+        .slip    (slip)
+    );
+
+    // Both terms come from div_clk registers, and the sum stays within 2 to 14
+    assign p = p_modulator + {1'b0, slip};
 
 endmodule

@@ -130,6 +130,43 @@ module kutiq_tb;
         end
     end
 
+    // Phase at release: the first div edge after the preset lets go, against the nearest ref
+    // edge. No slip may reach the divider once the loop is closed.
+    real last_ref = 0.0;
+    real release_lag = 0.0;
+    real release_cycles = 0.0;
+    int  releases = 0;
+    bit  released = 1'b0;
+
+    always @(posedge ref_clk)
+        last_ref = $realtime * 1.0e-12;
+
+    always @(negedge pre_en)
+        if (en && pump_en)
+            released = 1'b1;
+
+    always @(posedge div_clk) begin
+        real lag, cycles;
+        if (released) begin
+            released = 1'b0;
+            lag = $realtime * 1.0e-12 - last_ref;
+            if (lag > 5.0e-9)
+                lag = lag - 10.0e-9;
+            plant.advance();
+            cycles = lag * plant.frequency(band, plant.vctrl());
+            cycles = cycles < 0.0 ? -cycles : cycles;
+            releases++;
+            if (cycles > release_cycles) begin
+                release_cycles = cycles;
+                release_lag = lag;
+            end
+        end
+        if (en && pump_en && !pre_en && dut.slip != 3'd0) begin
+            monitor_errors++;
+            $display("monitor: slip of %0d with the loop closed at %0.3f us", dut.slip, $realtime * 1.0e-6);
+        end
+    end
+
     // Gate openings since the last clear of this count
     int gate_openings = 0;
     always @(posedge gate) gate_openings++;
@@ -226,6 +263,32 @@ module kutiq_tb;
     // Word at a given band and voltage of the plant
     function automatic real n_at(input int code, input real v);
         return plant.frequency(code, v) / 100.0e6;
+    endfunction
+
+    // Override codes for manual starts: the band nearest the target at 0.85 V, and the first
+    // preset code at or above the target on it
+    function automatic int manual_band(input real n);
+        int best;
+        real error_now, best_error;
+        best = 0;
+        best_error = 1.0e12;
+        for (int code = 0; code < 16; code++) begin
+            error_now = plant.frequency(code, 0.85) - n * 100.0e6;
+            error_now = error_now < 0.0 ? -error_now : error_now;
+            if (error_now < best_error) begin
+                best_error = error_now;
+                best = code;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic int manual_preset(input real n);
+        real v;
+        v = 0.45;
+        while (v < 1.2 && plant.frequency(manual_band(n), v) < n * 100.0e6)
+            v = v + 0.05;
+        return int'((v - 0.45) / 0.05 + 0.5);
     endfunction
 
     string case_name;
@@ -371,23 +434,10 @@ module kutiq_tb;
 
         // Manual mode from override codes, no search
         else if (case_name == "tt_manual") begin
-            int code, best;
-            real error_now, best_error, v;
+            int best;
             n = 24.37;
-            best = 0;
-            best_error = 1.0e12;
-            for (code = 0; code < 16; code++) begin
-                error_now = plant.frequency(code, 0.85) - n * 100.0e6;
-                error_now = error_now < 0.0 ? -error_now : error_now;
-                if (error_now < best_error) begin
-                    best_error = error_now;
-                    best = code;
-                end
-            end
-            v = 0.45;
-            while (v < 1.2 && plant.frequency(best, v) < n * 100.0e6)
-                v = v + 0.05;
-            write_ok(OVERRIDE, {20'd0, 4'(int'((v - 0.45) / 0.05 + 0.5)), 4'd6, 4'(best)});
+            best = manual_band(n);
+            write_ok(OVERRIDE, {20'd0, 4'(manual_preset(n)), 4'd6, 4'(best)});
             gate_openings = 0;
             start(n, 4'b0011);
             wait_lock(30.0, lock_us);
@@ -399,6 +449,24 @@ module kutiq_tb;
             frequency_error(n_of(word_of(n)), 2.0, ppm);
             check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm over 4 to 6 us after the flag", ppm));
             $display("figure lock_us = %0.2f", lock_us);
+        end
+
+        // Release phase over a whole reference period: manual starts, the k-th with a kick of
+        // 1.37 k oscillator cycles back while the QVCO starts, judged by the release_phase check
+        else if (case_name == "tt_release_sweep") begin
+            n = 24.37;
+            write_ok(OVERRIDE, {20'd0, 4'(manual_preset(n)), 4'd6, 4'(manual_band(n))});
+            for (int k = 0; k < 24; k++) begin
+                start(n, 4'b0011);
+                wait (dut.sequencer.current == 2);
+                repeat (20) @(posedge ref_clk);
+                plant.kick(-1.37 * k);
+                wait (dut.sequencer.current == 17);
+                repeat (4) @(posedge div_clk);
+                write_ok(CONTROL, 32'd0);
+                repeat (4) @(posedge ref_clk);
+            end
+            check("releases", releases == 24, $sformatf("%0d releases", releases));
         end
 
         // Out-of-range and illegal register writes
@@ -441,6 +509,11 @@ module kutiq_tb;
             failures++;
         end
 
+        if (releases > 0) begin
+            $display("figure release_lag_ns = %0.3f", release_lag * 1.0e9);
+            check("release_phase", release_cycles <= 2.0,
+                  $sformatf("div %0.3f ns from ref at release, %0.2f oscillator cycles", release_lag * 1.0e9, release_cycles));
+        end
         check("monitors", monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
         check("divider_clock", shortest_div > 1.0 / 112.0e6,
               $sformatf("fastest div_clk %0.1f MHz", 1.0e-6 / shortest_div));
