@@ -25,18 +25,22 @@ DESIGN_N = 24.0
 WAIT_POWER = 200
 WAIT_START = 50
 WAIT_PRESET = 50
+CHORD_SETTLE = 20
 WAIT_BAND = 10
 SEARCH_CYCLES = 32
 PLACE_CYCLES = 64
 COUNT_CYCLES = 256
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
-COUNT_OVERHEAD = 13
+COUNT_OVERHEAD = 10
 SCAN_CYCLES = 90
 RETRY_CYCLES = 41
 # the preset wait after a retry, when the aligner starts with it
 ALIGN_WAIT = 80
-# the aligner leaves div within this many oscillator cycles of ref at release
-ALIGN_RESIDUAL_CYCLES = 2
+# where the aligner leaves div behind ref, in oscillator cycles (its last step and the
+# modulator's own lag), and the reference cycles from its last step to release, over which a
+# preset off its target drifts the phase
+ALIGN_SPREAD = (0.0, 1.5)
+ALIGN_IDLE = (5, 80)
 MIDDLE_CODE = 8
 SEARCH_CODE = 6
 CHORD_SPAN = 6
@@ -551,8 +555,8 @@ class Plant:
             middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
             first = first_code(middle)
         chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
-        low = counted(found, chord, COUNT_CYCLES, WAIT_PRESET)
-        high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, WAIT_PRESET)
+        low = counted(found, chord, COUNT_CYCLES, CHORD_SETTLE)
+        high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, CHORD_SETTLE)
         elapsed += 1 + SCAN_CYCLES
         counts = {"middle": middle, "low": low, "high": high, "chord": chord, "stepped": stepped}
         target = word * 128
@@ -910,10 +914,14 @@ def ratio_grid(step=0.025):
     return [round(N_LOW + index * step, 6) for index in range(count + 1)]
 
 
-def release_errors(ratio, reference_hz=REFERENCE_HZ):
-    """div's lag at release, each way: the aligner's residual in oscillator cycles."""
-    lag = ALIGN_RESIDUAL_CYCLES / (ratio * reference_hz)
-    return (-lag, lag)
+def release_lags(plant, ratio, calibration):
+    """Least and greatest lag of div behind ref at release (s): the aligner's spread, and the
+    drift of a preset off its target over the fewest and most idle cycles."""
+    target = ratio * plant.reference
+    preset = plant.oscillator.frequency(calibration["band"], preset_volts(calibration["preset"]))
+    drift = (1 - preset / target) * plant.period
+    ends = [spread / target + idle * drift for spread in ALIGN_SPREAD for idle in ALIGN_IDLE]
+    return (min(ends), max(ends))
 
 
 def evaluate(parameters, ratios=None, phase_errors=None, log=print):
@@ -943,7 +951,7 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print):
         independent = [value for name, value in jitters.items() if not name.startswith("mash")]
         total = math.sqrt(sum(value ** 2 for value in independent) + mash["total"][0] ** 2)
         slowest = None
-        for phase_error in phase_errors or release_errors(ratio, plant.reference):
+        for phase_error in phase_errors or release_lags(plant, ratio, calibration):
             times, lags, phases, wide = plant.acquire(
                 ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
                 phase_error, ACQUIRE_LIMIT, fraction_word)

@@ -337,21 +337,21 @@ class Calibration(unittest.TestCase):
         self.assertEqual(self.plant.calibrate(24.0)["preset"], 8)
 
     def test_time_counts_every_wait(self):
-        """No neighbour to measure: 255 cycles to code 6, four searches of 56, one choice, the
-        64-cycle count at code 6 (88) and the counts at the chord's ends (320 each), solve and
-        scan (91), and the preset (51): 1350 cycles."""
+        """No neighbour to measure: 255 cycles to code 6, four searches of 53, one choice, the
+        64-cycle count at code 6 (85) and the counts at the chord's ends (287 each), solve and
+        scan (91), and the preset (51): 1269 cycles."""
         self.curve(0.81)
-        self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1350, delta=1e-6)
+        self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1269, delta=1e-6)
 
     def test_low_lock_code_steps_down(self):
         """Band 8 locking at 0.53 V puts the first chord below code 0, so band 7 is counted at
-        code 6 as well (88 more cycles) and its lock at 1.01 V gives preset code 11."""
+        code 6 as well (85 more cycles) and its lock at 1.01 V gives preset code 11."""
         self.curve(0.53)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertTrue(result["counts"]["stepped"])
         self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (7, 11, 8))
-        self.assertAlmostEqual(result["time"] / 10e-9, 1495, delta=1e-6)
+        self.assertAlmostEqual(result["time"] / 10e-9, 1408, delta=1e-6)
 
     def test_lock_code_three_stays(self):
         """At 0.57 V the 64-cycle count at code 6 (770) stands for 3082 against the target 3072,
@@ -364,7 +364,7 @@ class Calibration(unittest.TestCase):
         self.assertEqual(result["failed"], "")
         self.assertFalse(result["counts"]["stepped"])
         self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (8, 2, 0))
-        self.assertAlmostEqual(result["time"] / 10e-9, 1407, delta=1e-6)
+        self.assertAlmostEqual(result["time"] / 10e-9, 1323, delta=1e-6)
 
     def test_step_to_falling_band_fails(self):
         """A band below whose curve falls is not trusted after the step."""
@@ -397,16 +397,23 @@ class Calibration(unittest.TestCase):
         self.assertLess(locked, 8e-6)
         self.assertGreater(locked, model.LOCK_WINDOW)
 
-    def test_release_errors(self):
-        """The aligner's two oscillator cycles at N = 24 are 0.833 ns, early and late."""
-        early, late = model.release_errors(24.0)
-        self.assertAlmostEqual(late * 1e9, 2 / 2.4, delta=1e-9)
-        self.assertEqual(early, -late)
+    def test_release_lags(self):
+        """A preset exactly on target leaves the aligner's spread alone, 0 to 1.5 cycles (0 to
+        0.625 ns at 2.4 GHz); one 1000 ppm slow adds 10 ps a reference cycle for 5 to 80 cycles."""
+        calibration = {"band": 8, "preset": 8}
+        frequency = self.plant.oscillator.frequency(8, model.preset_volts(8))
+        ratio = frequency / 1e8
+        early, late = model.release_lags(self.plant, ratio, calibration)
+        self.assertAlmostEqual(early, 0.0, delta=1e-15)
+        self.assertAlmostEqual(late, 1.5 / frequency, delta=1e-15)
+        early, late = model.release_lags(self.plant, ratio / 0.999, calibration)
+        self.assertAlmostEqual(early * 1e9, 0.05, delta=1e-3)
+        self.assertAlmostEqual(late * 1e9, 1.5 / frequency * 1e9 * 0.999 + 0.8, delta=2e-3)
 
     def test_aligned_release_locks_sooner(self):
-        """A release within two cycles locks sooner than one 4 ns out."""
+        """A release 0.6 ns late locks sooner than one 4 ns out."""
         times = []
-        for start in (model.release_errors(MIDDLE_RATIO)[1], 4e-9):
+        for start in (0.6e-9, 4e-9):
             run = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, start, 8e-6)
             times.append(self.plant.lock_time(MIDDLE_RATIO, run[0], run[2], run[3]))
         self.assertLess(times[0], times[1] - 1e-6)

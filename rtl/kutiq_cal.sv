@@ -69,6 +69,11 @@ module kutiq_cal (
     // The modulator starts, and the aligner with it, once the scan has set the preset code.
     // The aligner needs up to 80 reference cycles, which the rest of the scan and the preset
     // wait cover; after a retry or in manual mode it starts with the preset wait instead.
+    // A chord count starts 0.2 us after its preset code. The preset holds vcp within 5 mV
+    // after 0.3 to 0.41 us, but most of that 5 mV is the switch's fixed offset, which every
+    // count shares, and a count sums frequency, so what is left of a 0.4 V step after 0.2 us
+    // adds well under a tenth of a count to 256 cycles.
+    localparam logic [12:0] CHORD_SETTLE  = 13'd20;
     localparam logic [6:0]  ALIGN_STEP    = 7'd56;
     localparam logic [11:0] ALIGN_WAIT    = 12'd80;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
@@ -359,7 +364,7 @@ module kutiq_cal (
                                 current     <= LOW_SETTLE;
                                 preset_code <= chord_start;
                                 chord_low   <= chord_start;
-                                timer       <= {1'b0, wait_preset};
+                                timer       <= CHORD_SETTLE;
                             end
                         end
 
@@ -376,7 +381,7 @@ module kutiq_cal (
                             count_low   <= count;
                             current     <= HIGH_SETTLE;
                             preset_code <= chord_low + CHORD_SPAN;
-                            timer       <= {1'b0, wait_preset};
+                            timer       <= CHORD_SETTLE;
                         end
 
                     HIGH_SETTLE:

@@ -18,8 +18,9 @@ module kutiq_calcount (
     localparam logic [8:0] MIDDLE_WINDOW = 9'd64;
     localparam logic [8:0] LONG_WINDOW   = 9'd256;
     localparam logic [8:0] CLEAR_CYCLES = 9'd2;
-    // q and the last ovf change pass two synchroniser flops after the gate closes
-    localparam logic [8:0] HOLD_CYCLES  = 9'd8;
+    // calcnt is static within a cycle of the gate closing; q then passes two synchroniser
+    // flops and the last ovf change three, which leaves a cycle spare
+    localparam logic [8:0] HOLD_CYCLES  = 9'd5;
 
     typedef enum logic [2:0] {IDLE, CLEAR, GAP, OPEN, HOLD} phase_t;
 
