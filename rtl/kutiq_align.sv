@@ -2,7 +2,9 @@
 // On div_clk we sample ref_clk, which reads 1 when div lags ref by less than half a period.
 // The divider can only be delayed, one oscillator cycle for each count added to P, because a
 // shorter division would push div_clk past 112 MHz. So a div that lags is first delayed by
-// 12 cycles to make it lead, and then we add one cycle at a time until it lags.
+// 12 cycles to make it lead, and then we add one cycle at a time until it lags. Later
+// decisions still add a cycle whenever div leads, so an oscillator preset a little fast does
+// not leave div early at release.
 `timescale 1ps / 1ps
 
 module kutiq_align (

@@ -66,14 +66,14 @@ module kutiq_cal (
     localparam logic [1:0]  WINDOW_SEARCH = 2'd0;
     localparam logic [1:0]  WINDOW_PLACE  = 2'd1;
     localparam logic [1:0]  WINDOW_CHORD  = 2'd2;
-    // The modulator starts, and the aligner with it, once the scan has set the preset code.
-    // The aligner needs up to 80 reference cycles, which the rest of the scan and the preset
-    // wait cover; after a retry or in manual mode it starts with the preset wait instead.
     // A chord count starts 0.2 us after its preset code. The preset brings C1 within 5 mV of
     // a 0.4 V step in 0.3 us (0.41 us for vcp, whose switch adds a fixed offset of 4 to 5 mV
     // that every count shares). A count sums frequency, so the rest of the step after 0.2 us
     // adds under a fifth of a count to 256 cycles, even at a time constant of 0.1 us.
     localparam logic [12:0] CHORD_SETTLE  = 13'd20;
+    // The modulator starts, and the aligner with it, once the scan has set the preset code.
+    // The aligner needs up to 80 reference cycles, which the rest of the scan and the preset
+    // wait cover; after a retry or in manual mode it starts with the preset wait instead.
     localparam logic [6:0]  ALIGN_STEP    = 7'd56;
     localparam logic [11:0] ALIGN_WAIT    = 12'd80;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
