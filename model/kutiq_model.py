@@ -25,13 +25,22 @@ DESIGN_N = 24.0
 WAIT_POWER = 200
 WAIT_START = 50
 WAIT_PRESET = 50
+CHORD_SETTLE = 20
 WAIT_BAND = 10
 SEARCH_CYCLES = 32
+PLACE_CYCLES = 64
 COUNT_CYCLES = 256
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
-COUNT_OVERHEAD = 13
+COUNT_OVERHEAD = 10
 SCAN_CYCLES = 90
 RETRY_CYCLES = 41
+# the preset wait after a retry, when the aligner starts with it
+ALIGN_WAIT = 80
+# where the aligner leaves div behind ref, in oscillator cycles (its last step and the
+# modulator's own lag), and the reference cycles from its last step to release, over which a
+# preset off its target drifts the phase
+ALIGN_SPREAD = (0.0, 1.5)
+ALIGN_IDLE = (5, 80)
 MIDDLE_CODE = 8
 SEARCH_CODE = 6
 CHORD_SPAN = 6
@@ -527,22 +536,27 @@ class Plant:
         if found != 15 and above * 65536 - word * 16 < word * 16 - below * 65536:
             found += 1
 
-        # a count at code 6 places the chord, three codes either side of the lock code that a
-        # nominal 64/17 counts a code gives
+        # a 64-cycle count at code 6 places the chord, three codes either side of the lock code
+        # that a nominal 64/17 counts a code gives; four times the count plus two stands for a
+        # 256-cycle count
         target_count = (word * 128) >> 16
-        middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
-        first = ((target_count - middle) * 17 + 32) >> 6
+
+        def first_code(count):
+            return ((target_count - (4 * count + 2)) * 17 + 32) >> 6
+
+        middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
+        first = first_code(middle)
 
         # a lock code below 3 would clip the chord at code 0 on the flat foot of the curve, so we
         # count the band below once
         stepped = first + SEARCH_CODE < LOWEST_LOCK_CODE and found != 0
         if stepped:
             found -= 1
-            middle = counted(found, SEARCH_CODE, COUNT_CYCLES, WAIT_BAND)
-            first = ((target_count - middle) * 17 + 32) >> 6
+            middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
+            first = first_code(middle)
         chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
-        low = counted(found, chord, COUNT_CYCLES, WAIT_PRESET)
-        high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, WAIT_PRESET)
+        low = counted(found, chord, COUNT_CYCLES, CHORD_SETTLE)
+        high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, CHORD_SETTLE)
         elapsed += 1 + SCAN_CYCLES
         counts = {"middle": middle, "low": low, "high": high, "chord": chord, "stepped": stepped}
         target = word * 128
@@ -586,17 +600,19 @@ class Plant:
             return preset, code, out_of_range, high_gain, kvco
 
         preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+        retried = False
         if out_of_range and not moved:
             if not high_gain and preset > MIDDLE_CODE and found != 15:
                 moved = 1
             elif high_gain and preset < MIDDLE_CODE and found != 0:
                 moved = -1
             if moved:
+                retried = True
                 elapsed += RETRY_CYCLES
                 preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
         if out_of_range:
             return result("the counted slope lies outside the trim range", counts=counts)
-        elapsed += WAIT_PRESET + 1
+        elapsed += (max(WAIT_PRESET, ALIGN_WAIT) if retried else WAIT_PRESET) + 1
         return result("", band=found + moved, trim=trim, preset=preset, moved=moved, counts=counts,
                       kvco_counted=kvco)
 
@@ -898,7 +914,17 @@ def ratio_grid(step=0.025):
     return [round(N_LOW + index * step, 6) for index in range(count + 1)]
 
 
-def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
+def release_lags(plant, ratio, calibration):
+    """Least and greatest lag of div behind ref at release (s): the aligner's spread, and the
+    drift of a preset off its target over the fewest and most idle cycles."""
+    target = ratio * plant.reference
+    preset = plant.oscillator.frequency(calibration["band"], preset_volts(calibration["preset"]))
+    drift = (1 - preset / target) * plant.period
+    ends = [spread / target + idle * drift for spread in ALIGN_SPREAD for idle in ALIGN_IDLE]
+    return (min(ends), max(ends))
+
+
+def evaluate(parameters, ratios=None, phase_errors=None, log=print):
     plant = Plant(parameters)
     ratios = ratios or ratio_grid()
     log(f"# tuning fit: largest error {100 * plant.oscillator.fit_error:.3f}% over the measured bands")
@@ -925,7 +951,7 @@ def evaluate(parameters, ratios=None, phase_errors=(-4e-9, 4e-9), log=print):
         independent = [value for name, value in jitters.items() if not name.startswith("mash")]
         total = math.sqrt(sum(value ** 2 for value in independent) + mash["total"][0] ** 2)
         slowest = None
-        for phase_error in phase_errors:
+        for phase_error in phase_errors or release_lags(plant, ratio, calibration):
             times, lags, phases, wide = plant.acquire(
                 ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
                 phase_error, ACQUIRE_LIMIT, fraction_word)
