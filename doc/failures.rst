@@ -545,3 +545,26 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    cases that do not lock within 10 us of release fell from 5 to 1 at tt and from 6 to 3 at
    ff_cold and stayed at 10 at ss_hot, and the printed figure is their lower bound, the
    calibration plus 10 us. Where the step is taken it adds 2.8 us of calibration.
+
+``Attempt 4``
+   A 64-cycle count to place the chord and a release aligned to the reference by longer
+   divisions: 21.23 us at tt (model bench). Calibration fell to 13.5 to 15.0 us, but
+   acquisition still took 5 to 7 us where the preset code starts the oscillator 600 to 1000
+   ppm off, on the tail of the filter's zero.
+
+``Attempt 5``
+   The preset at the code below the lock voltage and a release lag of one cycle plus 1.25
+   cycles a count of the chord's predicted error, so that the lag brings C1 its charge: 22.62
+   us at ss_hot (model bench) and 21.22 us at tt (the model on the tt bench's measurements).
+   The lag must land within about 0.5 ns of R1 C1 times the frequency error, and the chord's
+   prediction is already about one count (0.65 ns) off. A lead for a fast preset cannot be
+   made by longer divisions, because the skipped reference edge leaves the PFD mispaired.
+   Not kept.
+
+``Attempt 6``
+   Attempt 4 with chord counts 0.2 us after their code and five hold cycles: 19.68, 21.40 and
+   18.79 us at tt, ss_hot and ff_cold (model bench at each corner, commit 074351f). ss_hot
+   misses at N = 24.1, 24.2 and 24.5 (20.04, 21.40 and 20.44 us), where the chord's straight
+   line across the flattening upper curve presets band 9 at 1.05 V against a lock at 0.991 V,
+   a start 980 ppm fast whose tail through R1 C1 (2 us) takes 7.3 us after 14.1 us of
+   calibration.

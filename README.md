@@ -52,18 +52,29 @@ with the preset at code 6 and the pump enabled, because the pump's down mirror n
 sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle counts at code
 6, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
 whose count lies nearer the target. Searching at code 6 keeps the lock voltage on the steep
-lower part of the varactor curve. A 256-cycle count at code 6 then gives a first lock code
-from a nominal slope. If that code lies below 3, the chord would start below code 0 on the
-flat foot of the curve, where its slope overstates the local gain, so we move once to the
-band below and count it at code 6 again. Two more counts, three codes either side of the
-lock code, give a chord centred on the lock voltage, each after a preset wait (0.5 us by
-default). If the target lies outside
-the reach of the chord at an end of the code range, we move one band. The preset is the code
-nearest the target on the chord, and the trim code is the one whose (16 + code) x D / N lies
-nearest 40, where D is the chord's slope in 256-cycle counts over 15 codes. A slope that
-wants a code below -4.5 or above 15.5 is out of range, and the neighbour band is then tried
-once. The loop is then preset and released. Calibration takes 15.4 to 18.8 us at the
-register defaults.
+lower part of the varactor curve. A 64-cycle count at code 6 then gives a first lock code from a nominal slope. Four times that
+count plus two stands for a 256-cycle count, and one count is then about one code, finer than
+the nominal slope is known. If that code lies below 3, the chord would start below code 0 on
+the flat foot of the curve, where its slope overstates the local gain, so we move once to the
+band below and count it at code 6 again. Two 256-cycle counts, three codes either side of the
+lock code, give a chord centred on the lock voltage. Each starts 0.2 us after its preset
+code, because a count sums frequency and the rest of the preset's settling adds under a fifth
+of a count. If the target lies outside the reach of the chord at an end of the code range, we
+move one band. The preset is the code nearest the target on the chord, and the trim code is
+the one whose (16 + code) x D / N lies nearest 40, where D is the chord's slope in 256-cycle
+counts over 15 codes. A slope that wants a code below -4.5 or above 15.5 is out of range, and
+the neighbour band is then tried once.
+
+Once the scan has set the preset code, the modulator starts, and kutiq_align on div_clk brings
+the divider's edge next to the reference edge while the preset settles. Two flip-flops on
+div_clk sample ref_clk, which reads 1 when div lags. A div that lags is first delayed by 12
+oscillator cycles, and one cycle at a time is then added, each through one division longer
+than the modulator's, until div lags. The aligner uses longer divisions only, because a
+shorter one would push div_clk past 112 MHz. It never puts div ahead of ref on purpose,
+because reaching a lead by delays skips a reference edge and leaves the tri-state PFD pairing
+each ref edge with the div edge after it. The loop is released at the end of the preset wait
+with div 0.07 to 0.67 ns behind ref over the logic bench's cases. Calibration takes 12.7 to
+14.1 us at the register defaults (model, every corner).
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
 and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
@@ -78,6 +89,7 @@ from the override codes with no search.
 | calcnt's ovf toggle into ref_clk | three flip-flops, a pulse for each change | kutiq_toggle_sync |
 | q[7:0] into ref_clk | two flip-flops a bit, read 8 cycles after the gate closes | kutiq_sync_bit |
 | PFD's wide flag into ref_clk | two flip-flops | kutiq_sync_bit |
+| ref_clk into div_clk | two flip-flops, the aligner's phase sign | kutiq_align |
 | rst_n and presetn | asserted at once, released on the second edge, per domain | kutiq_reset_sync |
 
 | Offset | Register | Access | Bits | Reset |
@@ -89,7 +101,7 @@ from the override codes with no search.
 | 0x10 | WAIT_COUNT | read/write | 11:0 preset wait, 27:16 band wait (reference cycles) | 0x000A0032 |
 | 0x14 | STATUS | read, write 1 to bit 5 to clear it | 4:0 state, 5 loss of lock (sticky), 6 locked, 7 cal_fail, 11:8 band, 15:12 trim, 19:16 preset code | 0x00088800 |
 | 0x18 | COUNTS | read | 15:0 count at the chord's low end, 31:16 at its high end (256 cycles) | 0x00000000 |
-| 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 6 (256 cycles) | 0x00000000 |
+| 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 6 (64 cycles) | 0x00000000 |
 
 pready is always high. pslverr is asserted for an unmapped or unaligned address, for a write
 to COUNTS or SEARCH, and for a FREQUENCY write whose N lies outside 23.4 to 24.6 (fractions of
@@ -102,7 +114,7 @@ start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 ST
 band below.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (6386 cells). It then runs 19 cases of
+read_slang and fails on any latch or combinational loop (6467 cells). It then runs 20 cases of
 the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
 Icarus reset test.
 
