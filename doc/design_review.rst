@@ -171,9 +171,12 @@ finding 24 by hand (findings 25 to 28).
        error at release, so the run lasts 7 us and prints the window before the last. The
        model confirms it: from a release with 4 ns of phase error acquisition takes up to
        11.9 us whatever the preset, against 2.9 to 3.4 us at the best phase, so lock_time
-       stays open until the release is aligned to the reference.
+       stays open until the release is aligned to the reference. kutiq_align now brings div
+       next to the reference edge during the preset by longer divisions, and lock_time is met
+       at tt and ff_cold. At ss_hot the preset's distance from a flattening curve leaves a
+       tail of about 7 us (``preset_curvature``).
      - Loop bench figures settle_preset_code, settle_preset_error_mv, settle_previous_ppm and
-       rows lock_typical and lock_corners. Model row lock_time (``release_phase``). The
+       rows lock_typical and lock_corners. Model row lock_time (``model``); the logic bench checks the release phase in every case and sweeps it in tt_release_sweep. The
        amendment's own review is below.
    * - 17
      - Each lock edge left about -100 ps of net charge with +-15 fC of scatter, the offset
@@ -274,7 +277,8 @@ event model of the tri-state PFD. No circuit was simulated in the review.
      - The wait is taken only where the preset code changes, and the buffer's settling is to
        be shown so the wait can shrink. The calibration table's budget is to be redone
        with the real waits.
-     - Model row lock_time (``model``), which runs the logic's algorithm and waits.
+     - Model row lock_time (``model``), which runs the logic's algorithm and waits, now with
+       the 0.2 us chord waits and five hold cycles.
    * - A2
      - After a one-band move the counts belong to the old band. A target at 1.22 V on band b
        moves to band b+1, where it locks near 0.72 V, but the old counts predict code 15, a
