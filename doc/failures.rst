@@ -356,6 +356,27 @@ Loop bench
    wrong width, and a deck free of both ran at trtol 1. Whether trtol 7 alone stalls a sound
    deck is not known from those runs.
 
+``The ten cycles at ss_hot stopped on a time step and voided the loop bench there``
+   In the landing run of bea701b the ten cycles at ss_hot on band 11 stopped on "timestep too
+   small" at 88.7 ns at node xkutiq.up, at xtrtol 7, so trtol 7 alone does stall a sound deck.
+   The loop bench then exited, every row it serves had no value at ss_hot, and the spec check
+   failed. Three copies of that deck were run to its end: at xtrtol 5 and with gear both
+   passed the point, and so did reltol 2e-3, but that one put vcp 30 mV above the other two
+   within 6 ns of the start. With gear the div edges fell steadily later, 468 ps behind the
+   xtrtol 5 run after 150 ns, because gear's damping slows the tank. The ten cycles now run at
+   xtrtol 5, which gave 0 errors and 10 checked cycles at tt, ss_hot and ff_cold (loop bench
+   at each corner, commit 70a61e2).
+
+``The loop bench ran its two transistor runs one after the other``
+   The ten cycles waited for the settling run only for its lock point, and the loop bench
+   took 61 to 74 minutes a corner in the whole run of 49c1395, the longest job of CI. The lock
+   point now comes from a charge run of PFD and pump at the lock voltage and trim code (about
+   a minute), whose zero fell within 12 ps of the settling run's mean lag (414.4 against
+   412.8 ps at tt, 416.4 against 403.9 at ss_hot, 427.6 against 428.5 at ff_cold), and the
+   ten cycles run beside the settling run as a second ngspice process. With other benches
+   taking most of the machine the bench still took 62 to 67 minutes (commit 70a61e2), so the
+   gain shows only where a core is free for the second process (``loop_bench_time``).
+
 ``trtol 7 moved the fitted divider's edges``
    With the Verilator library the settling run ran three times faster at trtol 7, but the
    fitted divider's edges moved by up to 0.7 of an oscillator cycle from one division to the
