@@ -200,10 +200,10 @@ The main job, the closed loop at the typical corner:
     make loop
 
 It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
-or the bench stopped; a missed row is a result, printed as such. It takes about 45 minutes
-on two free cores and about an hour on a busy machine: a band search of up to three curves,
-then a 7 us settling run and 155 ns of transistor cycles side by side, and the model's step
-response.
+or the bench stopped; a missed row is a result, printed as such. It runs a band search of up
+to three curves, then a 7 us settling run and 155 ns of transistor cycles side by side, and
+the model's step response. With other simulations taking most of the machine it took 62 to
+67 minutes a corner; on two free cores it has not been timed.
 
 The tests, as CI runs them: the model's tests and the unit tests of the measurement code, the
 modulator and the logic checks, then the whole sign-off, then the open items:
