@@ -410,11 +410,31 @@ Loop bench
 
 ``The model's step response against 7 us settling runs``
    On 2 us test runs model_error_pct read 9.2, 1.7 and 3.0% at tt, ss_hot and ff_cold. On the
-   7 us runs it read 36.23% at tt (band 10, the model overshoots 7.76% against 5.70%), 10.48%
-   at ss_hot and 20.08% at ff_cold, where the model settles to 10% in 1.435 us against the
-   run's 1.195 us. Two differences are known and not yet tried: on a 7 us run the final value
-   is the mean over its last 1.4 us, and the model's filter starts with all three nodes at
-   vctrl's value at release, because the settling run does not write vcp and C1. Open.
+   7 us runs it read 36.23% at tt, 10.48% at ss_hot and 20.08% at ff_cold. Two causes were
+   found in those runs. The preset holds C1 and vcp at its own voltage while the pump's pulses
+   ride on vctrl, so at the first reference edge C1 sat 10.0, 12.0 and 10.9 mV below the
+   vctrl at release that the model starts all three nodes from (reruns of the first 0.6 us of
+   the same decks with vcp and C1 written). The charge curve holds vcp on a source, so the
+   model also misses the pump's capacitance on vcp, 0.28, 0.40 and 0.16 pF while it switches,
+   beside C2 of 3.0, 3.4 and 2.7 pF. With the start and the capacitance measured,
+   model_error_pct read 6.50, 5.02 and 4.73% on the same data, and 6.54% in a loop bench run
+   at tt (commit 2f20a74). A loop bench run at ss_hot with the filtered pump below read
+   41.12%, because the model's overshoot of 9.95% fell just under the 10% band and its
+   settling time moved from 0.535 to 0.315 us against the run's 0.535 us. The figures turn on
+   which side of the band an overshoot of about 10% falls, so the change is not in the bench
+   yet. Open.
+
+``Filtered pump mirror lines and the ten cycles at ss_hot``
+   The pump's current noise came mostly from its reference mirror and the bias block's
+   bandgap core, multiplied by the mirror ratio of 4 to 8 (pump_noise design bench, per
+   device). With both mirror lines reaching the sources through 0.93 MOhm and 20 pF, shorted
+   while pre_en is high, and trim switches of L = 0.5 um against their leakage at 105 C, the
+   model bench gave jitter of 1.69, 1.78 and 1.83 ps (pump 0.69, 0.76 and 0.67 ps) at tt,
+   ss_hot and ff_cold, with ref_spur -75.2, -82.6 and -72.7 dBc worst (pump bench at each
+   corner, commit 0d97b63). In the loop bench at ss_hot on that pump the ten cycles stopped
+   on "timestep too small" at 119.9 ns at node xkutiq.up, at xtrtol 5 (commit e43486a), so
+   the loop bench gave no figure there. The change is not in the design until the ten
+   cycles run through at every corner. Open.
 
 ``The detector paired each reference edge with the div edge before it``
    In a short settling run at tt after the pump's and the bias block's changes, vctrl fell
