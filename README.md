@@ -135,14 +135,13 @@ through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. Unless a row says
-otherwise, the run is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on
-8 cores (run A). In that run the loop bench foretold its band from settle runs at 0.85 V,
-which put the lock near 1.08 V at tt and 1.10 V at ss_hot, and the ss_hot settling run
-missed. The bench now moves from band 8 by measured steps, as before, and its tt and ss_hot
-figures come from `signoff sim signoff/kutiq.toml loop` at those corners on the committed
-bench (run B). At ff_cold both ways pick band 8, so run A's figures stand. Jitter and phase
-noise are estimates from simulated sensitivities and device noise.
+model fitted to the block benches at that corner, as the row says. Three sets of runs made
+them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
+cores, for the QVCO, pump and divider benches. Run C is `signoff sim signoff/kutiq.toml loop`
+at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
+bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
+aligned release are the committed ones. Jitter and phase noise are estimates from simulated
+sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -156,35 +155,36 @@ noise are estimates from simulated sensitivities and device noise.
 | ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -69.6 dBc worst | pump bench, A |
 | ref_spur_mismatch, 8 samples | at most -40 dBc | -75.8 to -75.2 dBc worst | | | pump bench, A |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.23 ppm | 3.42 ppm | 3.55 ppm | loop bench, settling run, B, B, A |
-| the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, B, B, A |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.1 ps | 11.0 ps | 12.3 ps | loop bench, settling run, B, B, A |
-| model_agreement, step response | at most 20% | 36.23% | 10.48% | 20.08% | loop bench, model against the settling run, B, B, A (missed at tt and ff_cold) |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, A |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, A |
-| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, A |
-| lock_time, from reset | at most 20 us | 27.3 us | 28.8 us | 26.0 us | model bench, A (missed, lower bounds) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.906 to 1.179 MHz | 0.865 to 1.204 MHz | 0.807 to 1.146 MHz | model bench, A |
-| phase_margin | at least 50 deg | 61.3 deg | 56.6 deg | 64.5 deg | model bench, A |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 2.86 ps | 3.45 ps | 2.59 ps | model bench, A (missed) |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.227 ppm | 3.416 ppm | 3.55 ppm | loop bench, settling run, C |
+| the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, C |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.1 ps | 11.0 ps | 12.3 ps | loop bench, settling run, C |
+| model_agreement, step response | at most 20% | 36.23% | 10.48% | 20.08% | loop bench, model against the settling run, C (missed at tt and ff_cold) |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, C |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, C |
+| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, C |
+| lock_time, from reset | at most 20 us | 19.68 us | 21.40 us | 18.79 us | model bench, E (missed at ss_hot) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.906 to 1.219 MHz | 0.948 to 1.204 MHz | 0.807 to 1.146 MHz | model bench, E |
+| phase_margin | at least 50 deg | 60.9 deg | 56.6 deg | 64.5 deg | model bench, E |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 2.86 ps | 3.45 ps | 2.59 ps | model bench, E (missed) |
 | frac_spur (stretch) | at most -45 dBc | -45.2 dBc | -48.7 dBc | -44.1 dBc | model bench, A |
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.6 dBc/Hz | -121.6 dBc/Hz | -125.1 dBc/Hz | model bench, A |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | logic bench (RTL, no corner), A |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 20, 0 | | | logic bench (RTL, no corner), E |
 
-In run B the ten cycles gave 0 errors and 10 checked cycles at tt (band 10, 21.9 mW), and at
-ss_hot (band 11) they stopped on "timestep too small" at 88.7 ns, at a stepped reference
-edge, so those two rows are open at ss_hot. The ten cycles of run A were built on the bands that run chose (band 9 at tt, 10 at ss_hot,
-8 at ff_cold). With the regulator and the varactor bias started from the curve's running
-state, the QVCO ran -1.1, -45.5 and -28.1 ppm from the target over the warm-up, against 3400
-to 8300 ppm before. All ten deliberate steps at each corner gave a correction of the right
-sign. The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
+In run C the ten cycles ran beside the settling run, from the pump's lock point at the lock
+voltage (414.4, 416.4 and 427.6 ps at tt, ss_hot and ff_cold, against the settling run's
+412.8, 403.9 and 428.5 ps), and gave 0 errors and 10 checked cycles at every corner. All ten
+deliberate steps at each corner gave a correction of the right sign. The QVCO ran -562, -693
+and +106 ppm from the target over the warm-up, because the lock voltage comes from the
+band's curve, whose points are read over short windows (``qvco_bench_steady`` in the open
+items). The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
 (1.37 ps), with the regulator under 0.9 ps at every corner.
 
 Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
-for part of it, and ended SIGNOFF FAIL on the two loop rows above. The loop bench took 61, 57
-and 74 minutes at tt, ss_hot and ff_cold, and signoff ran the three faults after the whole run
-with two workers each, which took 1357 s. All three faults were caught. `make check` now gives
-signoff half again as many workers as cores, so that each fault gets four.
+for part of it. Its loop bench took 61, 57 and 74 minutes at tt, ss_hot and ff_cold, with the
+two transistor runs one after the other, and signoff ran the three faults after the whole
+run with two workers each, which took 1357 s. All three faults were caught. `make check` now
+gives signoff half again as many workers as cores, so that each fault gets four. In run C,
+with other simulations taking most of the machine, the loop bench took 66, 62 and 67 minutes.
 
 ## Running it
 
