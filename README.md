@@ -179,6 +179,12 @@ band's curve, whose points are read over short windows (``qvco_bench_steady`` in
 items). The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
 (1.37 ps), with the regulator under 0.9 ps at every corner.
 
+A whole `.ci/run` of commit 4f15a5b on a clean clone with an empty HOME on 8 cores (run G)
+gave every figure of runs C and E above unchanged, and the QVCO, pump and divider figures of
+run A. It ended SIGNOFF OPEN, with every failed item in the open items, and exited 0, in
+4747 s of wall time and about 500 core-minutes. Its loop bench took 49.5, 46.0 and 47.8
+minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
+
 Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
 for part of it. Its loop bench took 61, 57 and 74 minutes at tt, ss_hot and ff_cold, with the
 two transistor runs one after the other, and signoff ran the three faults after the whole
