@@ -152,8 +152,8 @@ sensitivities and device noise.
 | iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
 | duty_error (stretch) | at most 2% | 1.23% | 0.89% | 1.79% | qvco bench, A |
 | pushing (stretch) | at most 1 MHz/V | 28 MHz/V | 58 MHz/V | 18 MHz/V | qvco bench, A (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -69.6 dBc worst | pump bench, A |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -75.8 to -75.2 dBc worst | | | pump bench, A |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, G |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
 | lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.227 ppm | 3.416 ppm | 3.55 ppm | loop bench, settling run, C |
 | the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, C |
@@ -180,8 +180,10 @@ items). The model bench gives jitter mostly from the pump (2.41 ps at tt) and th
 (1.37 ps), with the regulator under 0.9 ps at every corner.
 
 A whole `.ci/run` of commit 4f15a5b on a clean clone with an empty HOME on 8 cores (run G)
-gave every figure of runs C and E above unchanged, and the QVCO, pump and divider figures of
-run A. It ended SIGNOFF OPEN, with every failed item in the open items, and exited 0, in
+gave every figure of runs C and E above unchanged, and the QVCO and divider figures of run A.
+Its pump bench, now on the loop bench's band search and the kit's tie cells, gave ref_spur of
+-75.2, -82.5 and -72.7 dBc worst at tt, ss_hot and ff_cold, and -76.9 to -75.2 dBc worst over
+the 8 samples. It ended SIGNOFF OPEN, with every failed item in the open items, and exited 0, in
 4747 s of wall time and about 500 core-minutes. Its loop bench took 49.5, 46.0 and 47.8
 minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
 
