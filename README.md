@@ -135,12 +135,13 @@ through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. Three sets of runs made
+model fitted to the block benches at that corner, as the row says. Four sets of runs made
 them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
 cores, for the QVCO, pump and divider benches. Run C is `signoff sim signoff/kutiq.toml loop`
 at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
 bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
-aligned release are the committed ones. Jitter and phase noise are estimates from simulated
+aligned release are the committed ones. Run G, a whole `.ci/run` of the committed design, is
+described below the table. Jitter and phase noise are estimates from simulated
 sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
