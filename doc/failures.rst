@@ -598,7 +598,7 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    cycles a count of the chord's predicted error, so that the lag brings C1 its charge: 22.62
    us at ss_hot (model bench) and 21.22 us at tt (the model on the tt bench's measurements).
    The lag must land within about 0.5 ns of R1 C1 times the frequency error, and the chord's
-   prediction is already about one count (0.65 ns) off. A lead for a fast preset cannot be
+   prediction is already about one count (0.65 ns) off. Putting div ahead of ref for a fast preset cannot be
    made by longer divisions, because the skipped reference edge leaves the PFD mispaired.
    Not kept.
 

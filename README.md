@@ -71,7 +71,7 @@ div_clk sample ref_clk, which reads 1 when div lags. A div that lags is first de
 oscillator cycles, and one cycle at a time is then added, each through one division longer
 than the modulator's, until div lags. The aligner uses longer divisions only, because a
 shorter one would push div_clk past 112 MHz. It never puts div ahead of ref on purpose,
-because reaching a lead by delays skips a reference edge and leaves the tri-state PFD pairing
+because getting div ahead by delays skips a reference edge and leaves the tri-state PFD pairing
 each ref edge with the div edge after it. The loop is released at the end of the preset wait
 with div 0.07 to 0.67 ns behind ref over the logic bench's cases. Calibration takes 12.7 to
 14.1 us at the register defaults (model, every corner).
