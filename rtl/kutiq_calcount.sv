@@ -14,6 +14,11 @@ module kutiq_calcount (
     output logic [15:0] count
 );
 
+    // window codes, as kutiq_cal drives them
+    localparam logic [1:0] SHORT  = 2'd0;
+    localparam logic [1:0] MIDDLE = 2'd1;
+    localparam logic [1:0] LONG   = 2'd2;
+
     localparam logic [8:0] SHORT_WINDOW  = 9'd32;
     localparam logic [8:0] MIDDLE_WINDOW = 9'd64;
     localparam logic [8:0] LONG_WINDOW   = 9'd256;
@@ -61,7 +66,12 @@ module kutiq_calcount (
                 GAP: begin
                     phase <= OPEN;
                     gate  <= 1'b1;
-                    timer <= (window == 2'd2 ? LONG_WINDOW : window == 2'd1 ? MIDDLE_WINDOW : SHORT_WINDOW) - 9'd1;
+                    case (window)
+                        LONG:    timer <= LONG_WINDOW - 9'd1;
+                        MIDDLE:  timer <= MIDDLE_WINDOW - 9'd1;
+                        SHORT:   timer <= SHORT_WINDOW - 9'd1;
+                        default: timer <= SHORT_WINDOW - 9'd1;
+                    endcase
                 end
 
                 OPEN:

@@ -222,7 +222,10 @@ module kutiq_ctrl (
         .slip    (slip)
     );
 
-    // Both terms come from div_clk registers, and the sum stays within 2 to 14
+    // Both terms come from div_clk registers, and the sum stays within 2 to 14. The adder may
+    // glitch just after a div edge. The divider samples its first P bit modulus less 14
+    // oscillator periods after that edge, 3.2 ns at the shortest modulus in use (22), so the flow
+    // must hold clock-to-q, the adder and the output path inside that.
     assign p = p_modulator + {1'b0, slip};
 
 endmodule
