@@ -8,6 +8,8 @@ xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * pull the bias lines to the rails so every source and the buffer are off
 xoff_n iref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_nf ngf enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties 20 pF in a few ns
+xoff_pf pgf en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties 20 pF in a few ns
 
 * Reference mirrors
 * NMOS unit is 8/4, L=4 for output resistance at 0.35 V of Vds
@@ -16,8 +18,37 @@ xref_np vbp iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=
 * PMOS unit is 10/2, flat to 0.4 V of Vsd
 xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
 
+* Mirror line filters
+* The pump's current noise came mostly from the reference diodes and the bias block's core,
+* multiplied by the mirror ratio of 4 to 8. Every source and the offset sink therefore see
+* their gate line through 0.93 MOhm and 20 pF, a corner near 8.5 kHz.
+xrn_a iref rn_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrn_b rn_b rn_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrn_c rn_c rn_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrn_d rn_d ngf vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xcn_a ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcn_b ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcn_c ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcn_d ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xrp_a vbp rp_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrp_b rp_b rp_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrp_c rp_c rp_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+xrp_d rp_d pgf vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
+* to vdd, so the sources' gates follow the supply like their sources
+xcp_a vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcp_b vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcp_c vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+xcp_d vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+
+* The filters would take about 19 us to charge, so pre_en shorts them during the preset.
+* Both lines sit near 0.6 V, where an NMOS passes well.
+xsn_short iref pre_en ngf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 pF within 50 ns
+xsp_short vbp pre_en pgf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 pF within 50 ns
+
 * Trim gate switching
-* minimum devices, because the trim bits are static
+* An off switch leaks across 0.65 to 1.2 V into the filtered line, so every switch is at
+* L = 0.5 um to keep the drop across 0.93 MOhm under a millivolt at 105 C.
+* inverters at minimum size, because the trim bits are static
 xtinv0_p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtinv0_n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtinv1_p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,28 +58,28 @@ xtinv2_n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xtinv3_p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtinv3_n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xtn0_on gn0 t0 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn0_off gn0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn1_on gn1 t1 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn1_off gn1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn2_on gn2 t2 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn3_on gn3 t3 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn0_on gn0 t0 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtn0_off gn0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtn1_on gn1 t1 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtn1_off gn1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtn2_on gn2 t2 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtn3_on gn3 t3 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
 
 * vbp sits near 0.6 V, which only an NMOS passes; through a PMOS a line switched on from vdd
 * crept down for microseconds
-xtp0_on gp0 t0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp1_on gp1 t1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp1_off gp1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp2_on gp2 t2 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp2_off gp2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp3_on gp3 t3 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp3_off gp3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp0_on gp0 t0 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtp1_on gp1 t1 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtp1_off gp1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtp2_on gp2 t2 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtp2_off gp2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtp3_on gp3 t3 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
+xtp3_off gp3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
 
 * Down sources, 16 + trim units into node sn
-xsn_base sn iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=19.7 as=19.7 pd=141 ps=141
+xsn_base sn ngf vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=19.7 as=19.7 pd=141 ps=141
 xsn_t0 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsn_t1 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
 xsn_t2 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
@@ -58,9 +89,9 @@ xsn_t3 sn gn3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.4 as=10.4 pd=7
 * The loop then locks with div about 0.4 ns late at every code, and the modulator's +-0.4 ns
 * keeps the detector on the up side. Each leg is three L=4 devices in series, which mirror the
 * L=4 sources like one device of L=12 without a threshold of their own.
-xoff_base_a vcp iref off_base_b vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
-xoff_base_b off_base_b iref off_base_c vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
-xoff_base_c off_base_c iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_base_a vcp ngf off_base_b vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_base_b off_base_b ngf off_base_c vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+xoff_base_c off_base_c ngf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
 xoff_t3_a vcp gn3 off_t3_b vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xoff_t3_b off_t3_b gn3 off_t3_c vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xoff_t3_c off_t3_c gn3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -75,7 +106,7 @@ xoff_t0_b off_t0_b gn0 off_t0_c vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 xoff_t0_c off_t0_c gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Up sources into node sp
-xsp_base sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=24.6 as=24.6 pd=175 ps=175
+xsp_base sp pgf vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=24.6 as=24.6 pd=175 ps=175
 xsp_t0 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xsp_t1 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 xsp_t2 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
