@@ -8,8 +8,8 @@ xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * pull the bias lines to the rails so every source and the buffer are off
 xoff_n iref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff_nf ngf enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties 20 pF in a few ns
-xoff_pf pgf en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties 20 pF in a few ns
+xoff_nf ngf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage into the filtered line; empties 40 pF within about 1 us
+xoff_pf pgf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage into the filtered line; fills 40 pF within about 1 us
 
 * Reference mirrors
 * NMOS unit is 8/4, L=4 for output resistance at 0.35 V of Vds
@@ -21,33 +21,49 @@ xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=
 * Mirror line filters
 * The pump's current noise came mostly from the reference diodes and the bias block's core,
 * multiplied by the mirror ratio of 4 to 8. Every source and the offset sink therefore see
-* their gate line through 0.93 MOhm and 20 pF, a corner near 8.5 kHz.
-xrn_a iref rn_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrn_b rn_b rn_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrn_c rn_c rn_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrn_d rn_d ngf vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xcn_a ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcn_b ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcn_c ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcn_d ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xrp_a vbp rp_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrp_b rp_b rp_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrp_c rp_c rp_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-xrp_d rp_d pgf vss sky130_fd_pr__res_high_po_0p35 l=221  $ quarter of 0.93 MOhm
-* to vdd, so the sources' gates follow the supply like their sources
-xcp_a vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcp_b vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcp_c vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
-xcp_d vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ quarter of 20 pF
+* their gate line through 1.86 MOhm and 40 pF, a corner near 2.1 kHz. The resistor's own noise
+* above the corner falls with R and C both, which sets the values.
+xrn_a iref rn_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_b rn_b rn_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_c rn_c rn_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_d rn_d rn_e vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_e rn_e rn_f vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_f rn_f rn_g vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_g rn_g rn_h vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrn_h rn_h ngf vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xcn_a ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_b ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_c ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_d ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_e ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_f ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_g ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xcn_h ngf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF
+xrp_a vbp rp_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_b rp_b rp_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_c rp_c rp_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_d rp_d rp_e vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_e rp_e rp_f vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_f rp_f rp_g vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_g rp_g rp_h vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xrp_h rp_h pgf vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
+xcp_a vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_b vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_c vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_d vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_e vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_f vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_g vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
+xcp_h vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd like the sources
 
-* The filters would take about 19 us to charge, so pre_en shorts them during the preset.
+* The filters would take about 75 us to charge, so pre_en shorts them during the preset.
 * Both lines sit near 0.6 V, where an NMOS passes well.
-xsn_short iref pre_en ngf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 pF within 50 ns
-xsp_short vbp pre_en pgf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 pF within 50 ns
+xsn_short iref pre_en ngf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 pF within 0.1 us
+xsp_short vbp pre_en pgf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 pF within 0.1 us
 
 * Trim gate switching
-* An off switch leaks across 0.65 to 1.2 V into the filtered line, so every switch is at
-* L = 0.5 um to keep the drop across 0.93 MOhm under a millivolt at 105 C.
+* An off switch leaks into the filtered line, whose 1.86 MOhm turns a nanoampere into 2 mV
+* at 105 C. The switches are long for that, the PMOS line's longest, as 1.2 V sits across them.
 * inverters at minimum size, because the trim bits are static
 xtinv0_p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtinv0_n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -58,25 +74,25 @@ xtinv2_n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xtinv3_p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtinv3_n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xtn0_on gn0 t0 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtn0_off gn0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtn1_on gn1 t1 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtn1_off gn1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtn2_on gn2 t2 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtn3_on gn3 t3 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtn0_on gn0 t0 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, as the trim gate sees its noise
+xtn0_off gn0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtn1_on gn1 t1 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, as the trim gate sees its noise
+xtn1_off gn1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtn2_on gn2 t2 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, as the trim gate sees its noise
+xtn2_off gn2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtn3_on gn3 t3 ngf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, as the trim gate sees its noise
+xtn3_off gn3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
 
 * vbp sits near 0.6 V, which only an NMOS passes; through a PMOS a line switched on from vdd
 * crept down for microseconds
-xtp0_on gp0 t0 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtp1_on gp1 t1 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtp1_off gp1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtp2_on gp2 t2 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtp2_off gp2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
-xtp3_on gp3 t3 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1.5 kOhm, whose noise the trim gate sees
-xtp3_off gp3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L against leakage into 0.93 MOhm at 105 C
+xtp0_on gp0 t0 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.2 V across it when off; wide, as the trim gate sees its noise
+xtp0_off gp0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtp1_on gp1 t1 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.2 V across it when off; wide, as the trim gate sees its noise
+xtp1_off gp1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtp2_on gp2 t2 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.2 V across it when off; wide, as the trim gate sees its noise
+xtp2_off gp2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
+xtp3_on gp3 t3 pgf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.2 V across it when off; wide, as the trim gate sees its noise
+xtp3_off gp3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long against leakage at 105 C
 
 * Down sources, 16 + trim units into node sn
 xsn_base sn ngf vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=19.7 as=19.7 pd=141 ps=141
