@@ -14,7 +14,7 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 {vdd}
 
-* Up held on, the state whose noise reaches the filter for the longest
+* Up held on, since the offset sink makes the up pulse the long one in lock
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
@@ -35,6 +35,11 @@ xc1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 vprobe vcp 0 dc 0.85 ac 1
 hprobe inoise 0 vprobe 1
 
+* Known answer for the noise arithmetic: 10 kOhm gives sqrt(4kT/R), 1.29 pA/rtHz at 27 C
+rcheck icheck 0 10k
+vcheck icheck 0 dc 0 ac 1
+hcheck ocheck 0 vcheck 1
+
 * KLU gives wrong noise
 .options sparse
 
@@ -45,8 +50,27 @@ set p = msky130_fd_pr__pfet_01v8
 set nl = msky130_fd_pr__nfet_01v8_lvt
 set pl = msky130_fd_pr__pfet_01v8_lvt
 
-* Operating point, and the filtered lines' offset from their diodes, which the trim
-* switches' leakage sets
+* Check of the arithmetic below on the fixture, against its own temperature
+op
+let kelvin = @rcheck[temp] + 273.15
+noise v(ocheck) vcheck lin 1 100k 100k 1
+let acc = 0
+foreach dev rcheck
+  set name = "onoise_$dev"
+  let acc = acc + {$name}^2
+end
+let expected = sqrt(4 * 1.380649e-23 * kelvin / 10k)
+let check_pct = 100 * (sqrt(acc) / expected - 1)
+let total_pct = 100 * (onoise_spectrum / expected - 1)
+echo "noise_check_pct = $&check_pct"
+echo "noise_total_check_pct = $&total_pct"
+if (abs(check_pct) gt 2) | (abs(total_pct) gt 2)
+  echo "Error: the fixture's noise is off its known value"
+end
+destroy all
+
+* Operating point, and the filtered lines' offset from their diodes, which leakage into
+* 1.86 MOhm sets
 op
 let supply = v(vdd)
 set vsup = "$&supply"
