@@ -424,17 +424,35 @@ Loop bench
    which side of the band an overshoot of about 10% falls, so the change is not in the bench
    yet. Open.
 
-``Filtered pump mirror lines and the ten cycles at ss_hot``
-   The pump's current noise came mostly from its reference mirror and the bias block's
-   bandgap core, multiplied by the mirror ratio of 4 to 8 (pump_noise design bench, per
-   device). With both mirror lines reaching the sources through 0.93 MOhm and 20 pF, shorted
-   while pre_en is high, and trim switches of L = 0.5 um against their leakage at 105 C, the
-   model bench gave jitter of 1.69, 1.78 and 1.83 ps (pump 0.69, 0.76 and 0.67 ps) at tt,
-   ss_hot and ff_cold, with ref_spur -75.2, -82.6 and -72.7 dBc worst (pump bench at each
-   corner, commit 0d97b63). In the loop bench at ss_hot on that pump the ten cycles stopped
-   on "timestep too small" at 119.9 ns at node xkutiq.up, at xtrtol 5 (commit e43486a), so
-   the loop bench gave no figure there. The change is not in the design until the ten
-   cycles run through at every corner. Open.
+``The pump's mirror lines carried the bias noise to the filter``
+   With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
+   filter at 10 kHz, 100 kHz and 1 MHz at tt. Of that, its reference diodes gave 76, 39 and
+   29 pA/rtHz and the bias block's core 53, 39 and 31, multiplied by the mirror ratio of 4 to
+   8 (pump_noise design bench on the pump of a9d3f42). Every source and the offset sink now
+   see their gate line through 1.86 MOhm of res_high_po and 40 pF, shorted while pre_en is
+   high so that the lines settle with the preset. A first build with 0.93 MOhm and 20 pF left
+   the resistors' own noise at 95 pA/rtHz at 10 kHz, more than the whole pump gave before,
+   because the corner sat at 8.5 kHz. Above its corner that noise falls with R and with C, so
+   both were doubled. The pull-offs that empty the filtered lines at disable were first
+   W = 4 um, L = 0.15 um, and at ss_hot their leakage through 1.86 MOhm held the PMOS line
+   2.4 mV off its diode. At W = 1 um, L = 1 um the offsets are 0.23 and -0.10 mV. The pump
+   now gives 49, 7.4 and 5.2 pA/rtHz at tt, of which the resistors give 44, 4.5 and 0.5, and
+   the up sources' own noise sets the floor near 5 pA/rtHz (pump_noise at tt, commit
+   e752fde). The model bench gave jitter of 1.61, 1.69 and 1.75 ps at tt, ss_hot and
+   ff_cold, with the pump's share 0.48, 0.56 and 0.43 ps (commit 4495878), and the pump bench
+   gave ref_spur of -75.2, -82.5 and -72.7 dBc worst (commit 8bbbf63).
+
+``The ten cycles on the filtered pump``
+   An earlier build of the filtered lines stopped the ten cycles at ss_hot on "timestep too
+   small" at 119.9 ns at node xkutiq.up, at xtrtol 5. Its commits and its run folder were
+   lost, so that deck could not be rerun and the cause of its stop is not known. The rebuilt
+   pump ran the ten cycles through at ss_hot with 0 errors and 10 checked cycles, both with
+   0.93 MOhm and 20 pF (commit 2af7e70) and with the final lines (commit 4495878), and at tt
+   and ff_cold (commits e752fde and 8bbbf63). A copy of the final ss_hot deck also ran to its
+   end at xtrtol 7, and so did the same deck with the pump of a9d3f42, which stopped at
+   88.7 ns at xtrtol 7 in the landing run of bea701b. Those stops therefore depend on where
+   the edges fall in a given deck, and the ten cycles stay at xtrtol 5 with no change.
+   Open, until a stopped deck is kept and its cause found.
 
 ``The detector paired each reference edge with the div edge before it``
    In a short settling run at tt after the pump's and the bias block's changes, vctrl fell

@@ -19,10 +19,10 @@ xref_np vbp iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8 as=5.8 pd=
 xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
 
 * Mirror line filters
-* The pump's current noise came mostly from the reference diodes and the bias block's core,
-* multiplied by the mirror ratio of 4 to 8. Every source and the offset sink therefore see
-* their gate line through 1.86 MOhm and 40 pF, a corner near 2.1 kHz. The resistor's own noise
-* above the corner falls with R and C both, which sets the values.
+* The reference diodes and the bias block's core would set most of the pump's noise, times the
+* mirror ratio of 4 to 8, so every source and the offset sink see their gate line through
+* 1.86 MOhm and 40 pF, a corner near 2.1 kHz. The resistors' own noise above the corner falls
+* with both R and C, which sets the values.
 xrn_a iref rn_b vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
 xrn_b rn_b rn_c vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
 xrn_c rn_c rn_d vss sky130_fd_pr__res_high_po_0p35 l=221  $ eighth of 1.86 MOhm
@@ -58,8 +58,8 @@ xcp_h vdd pgf sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ eighth of 40 pF, to vdd li
 
 * The filters would take about 75 us to charge, so pre_en shorts them during the preset.
 * Both lines sit near 0.6 V, where an NMOS passes well.
-xsn_short iref pre_en ngf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 pF within 0.1 us
-xsp_short vbp pre_en pgf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 pF within 0.1 us
+xsn_short iref pre_en ngf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well under the diode's few kOhm
+xsp_short vbp pre_en pgf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well under the diode's few kOhm
 
 * Trim gate switching
 * An off switch leaks into the filtered line, whose 1.86 MOhm turns a nanoampere into 2 mV

@@ -128,9 +128,9 @@ C, the divider's delay, the tank's sensitivity from 20 charge kicks in one run, 
 eight points of the cycle. The model sweeps N from 23.4 to 24.6 in steps of 0.05, runs the
 calibration against the fitted plant, and prints the worst of each figure. Jitter and phase
 noise are estimates from simulated sensitivities and device noise. Most of the jitter comes
-from the pump and the modulator at the top of the N range. The regulator reads its reference
-through a 4 MOhm, 10 pF filter and gives about 10 nV/rtHz at 1 MHz at tt, so its share
-through the QVCO's 409 MHz/V of supply gain is under 1 ps.
+from the modulator's quantization noise, then from the regulator and the pump. The regulator
+reads its reference through a 4 MOhm, 10 pF filter and gives about 10 nV/rtHz at 1 MHz at tt,
+so its share through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 
 ## Results
 
@@ -140,8 +140,10 @@ them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HO
 cores, for the QVCO, pump and divider benches. Run C is `signoff sim signoff/kutiq.toml loop`
 at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
 bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
-aligned release are the committed ones. Run G, a whole `.ci/run` of the committed design, is
-described below the table. Jitter and phase noise are estimates from simulated
+aligned release are the committed ones. Run G, a whole `.ci/run` of commit 4f15a5b, is
+described below the table. Run H is `signoff sim` at each corner on the pump with filtered
+mirror lines: the model bench on commit 4495878 and the pump bench on 8bbbf63, whose pump
+netlists are the same. Jitter and phase noise are estimates from simulated
 sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
@@ -153,8 +155,8 @@ sensitivities and device noise.
 | iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
 | duty_error (stretch) | at most 2% | 1.23% | 0.89% | 1.79% | qvco bench, A |
 | pushing (stretch) | at most 1 MHz/V | 28 MHz/V | 58 MHz/V | 18 MHz/V | qvco bench, A (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, G |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, H |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G (pump before the filtered lines) |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
 | lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.227 ppm | 3.416 ppm | 3.55 ppm | loop bench, settling run, C |
 | the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, C |
@@ -166,7 +168,7 @@ sensitivities and device noise.
 | lock_time, from reset | at most 20 us | 19.68 us | 21.40 us | 18.79 us | model bench, E (missed at ss_hot) |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.906 to 1.219 MHz | 0.948 to 1.204 MHz | 0.807 to 1.146 MHz | model bench, E |
 | phase_margin | at least 50 deg | 60.9 deg | 56.6 deg | 64.5 deg | model bench, E |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 2.86 ps | 3.45 ps | 2.59 ps | model bench, E (missed) |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.61 ps | 1.69 ps | 1.75 ps | model bench, H |
 | frac_spur (stretch) | at most -45 dBc | -45.2 dBc | -48.7 dBc | -44.1 dBc | model bench, A |
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.6 dBc/Hz | -121.6 dBc/Hz | -125.1 dBc/Hz | model bench, A |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 20, 0 | | | logic bench (RTL, no corner), E |
@@ -177,8 +179,17 @@ voltage (414.4, 416.4 and 427.6 ps at tt, ss_hot and ff_cold, against the settli
 deliberate steps at each corner gave a correction of the right sign. The QVCO ran -562, -693
 and +106 ppm from the target over the warm-up, because the lock voltage comes from the
 band's curve, whose points are read over short windows (``qvco_bench_steady`` in the open
-items). The model bench gives jitter mostly from the pump (2.41 ps at tt) and the modulator
-(1.37 ps), with the regulator under 0.9 ps at every corner.
+items).
+
+In run H the model bench gives jitter mostly from the modulator's quantization noise (1.35,
+1.18 and 1.48 ps at tt, ss_hot and ff_cold), then the regulator (0.69, 0.99 and 0.49 ps) and
+the pump (0.48, 0.56 and 0.43 ps), each at the worst N. Before the filtered mirror lines the
+pump gave 2.41, 3.05 and 1.95 ps and the jitter was 2.86, 3.45 and 2.59 ps (run E). The pump
+bench's net charge per edge at each code's lock point lies within -0.64 to +1.11 fC at tt and
+-0.92 to +1.31 fC at ff_cold, and its scatter is at most 1.12, 0.66 and 1.19 fC at tt,
+ss_hot and ff_cold. The pump_noise design bench gives the pump's output current noise with
+UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (commit
+e752fde), against 93, 55 and 43 pA/rtHz before.
 
 A whole `.ci/run` of commit 4f15a5b on a clean clone with an empty HOME on 8 cores (run G)
 gave every figure of runs C and E above unchanged, and the QVCO and divider figures of run A.
