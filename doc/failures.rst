@@ -450,9 +450,9 @@ Loop bench
    0.93 MOhm and 20 pF (commit 2af7e70) and with the final lines (commit 4495878), and at tt
    and ff_cold (commits e752fde and 8bbbf63). A copy of the final ss_hot deck also ran to its
    end at xtrtol 7, and so did the same deck with the pump of a9d3f42, which stopped at
-   88.7 ns at xtrtol 7 in the landing run of bea701b. Those stops therefore depend on where
-   the edges fall in a given deck, and the ten cycles stay at xtrtol 5 with no change.
-   Open, until a stopped deck is kept and its cause found.
+   88.7 ns at xtrtol 7 in the landing run of bea701b. The stops therefore depend on details
+   of a deck that these runs do not share, and the ten cycles stay at xtrtol 5 with no
+   change. Open, until a stopped deck is kept and its cause found.
 
 ``The detector paired each reference edge with the div edge before it``
    In a short settling run at tt after the pump's and the bias block's changes, vctrl fell

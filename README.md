@@ -189,7 +189,9 @@ bench's net charge per edge at each code's lock point lies within -0.64 to +1.11
 -0.92 to +1.31 fC at ff_cold, and its scatter is at most 1.12, 0.66 and 1.19 fC at tt,
 ss_hot and ff_cold. The pump_noise design bench gives the pump's output current noise with
 UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (commit
-e752fde), against 93, 55 and 43 pA/rtHz before.
+e752fde), against 93, 55 and 43 pA/rtHz before. On this pump the loop bench's ten cycles on
+transistors gave 0 errors and 10 checked cycles at every corner (ss_hot on commit 4495878, tt
+on e752fde, ff_cold on 8bbbf63). The table's loop rows still come from run C.
 
 A whole `.ci/run` of commit 4f15a5b on a clean clone with an empty HOME on 8 cores (run G)
 gave every figure of runs C and E above unchanged, and the QVCO and divider figures of run A.
