@@ -1,54 +1,94 @@
 # Pump bench: charge against phase error and reference spur at the lock point, every trim code
 source [file join [file dirname [info script]] lib plant.tcl]
 
-set started [clock milliseconds]
-set folder [bench::setup]
-set vdd [bench::vdd]
 set reference 100e6
 set period 10e-9
 set integer 24
-set target [expr {$integer * $reference}]
 set firstEdge 2e-9
 set swing 0.4e-9
-
-# Band and gain near the lock voltage, on transistors
-lassign [plant::preset_band $target {0.45 0.80 1.15} 14e-9] band lockVolts curve
-set kvco [expr {abs([plant::slope_at $curve $lockVolts])}]
-bench::note [format "N = %d, band %d, lock at %.3f V, Kvco %.1f MHz/V (QVCO schematic, 14 ns runs)" \
-    $integer $band $lockVolts [expr {$kvco / 1e6}]]
+set codes 16
 
 # Lag of each reference cycle about the lock point: two cycles to start, two windows of one
 # cycle in lock, then a step down across the modulator's swing, a cycle at the lock point and a
 # step up. The first cycle after the operating point can still differ by a few fC.
 set steps [list 0 0 0 0 -$swing 0 $swing]
-set cycles [llength $steps]
-set windowA {2}
-set windowB {3}
-set atLock {2 3 5}
-set afterSteps {5}
-set stepLow 4
-set stepHigh 6
+set windowA 2
+set windowB 3
+set afterStep 5
 
 # First guess of the lock point at code 0, which a short run at code 0 then corrects
 set firstGuess 0.44e-9
 
 # Filter capacitance on each node (C1, C2, C3), for the sawtooth at the start and the estimate
 set filterCapacitance {c1 99.9e-12 vcp 2.98e-12 vctrl 0.8e-12}
-set vcpCapacitance [dict get $filterCapacitance vcp]
+
+# Curve points measured so far, by band and control voltage
+set bandPoints [dict create]
+
+# Codes that share one load of the circuit, and so one start of vcp
+set codeGroups {{0 1 2 3} {4 5 6 7} {8 9 10 11} {12 13 14 15}}
 
 proc icp_nominal {code} {
     return [expr {(16 + $code) * 5e-6}]
 }
 
-proc divider_source {count} {
+# Drop of vcp below the lock voltage 2 ns before an edge, from the sawtooth of the offset, per
+# second of lag at a pump current
+proc sawtooth_slope {icp} {
+    global filterCapacitance
+    return [expr {0.28 / [dict get $filterCapacitance vcp] * $icp}]
+}
+
+proc vcp_start {lockVolts icp lag} {
+    return [expr {$lockVolts - [sawtooth_slope $icp] * $lag}]
+}
+
+# Mean nominal pump current of a group of codes
+proc group_icp {group} {
+    return [measure::mean [lmap code $group {icp_nominal $code}]]
+}
+
+# div's ramps, as pwl points: it rises at each cycle's edge plus the lag and the cycle's step,
+# and stays high for 5 ns
+proc divider_points {lag cycleSteps high} {
     global firstEdge period
     set points {0 0}
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set edge [format %.6g [expr {$firstEdge + $cycle * $period}]]
-        set rise "$edge+lock+d$cycle"
-        lappend points "{$rise}" 0 "{$rise+50e-12}" "{vdd}" "{$rise+5e-9}" "{vdd}" "{$rise+5.05e-9}" 0
+    set cycle 0
+    foreach step $cycleSteps {
+        set rise [expr {$firstEdge + $cycle * $period + $lag + $step}]
+        foreach offset {0 50e-12 5e-9 5.05e-9} level [list 0 $high $high 0] {
+            lappend points [format %.6g [expr {$rise + $offset}]] $level
+        }
+        incr cycle
     }
-    return "vdiv_source div_source 0 pwl([join $points { }])"
+    return $points
+}
+
+# Control lines that move div's edges to the lag held in lockv, with a step in each cycle. An
+# altered source keeps the circuit loaded, which a changed parameter would not. ngspice
+# substitutes a vector with six digits, which is 0.1 ps at these times.
+proc divider_lines {cycleSteps vdd} {
+    global firstEdge period
+    set lines {"let lag = $lockv"}
+    set points {0 0}
+    set cycle 0
+    foreach step $cycleSteps {
+        lappend lines "let rise$cycle = [format %.6g [expr {$firstEdge + $cycle * $period + $step}]] + lag"
+        foreach offset {0 50e-12 5e-9 5.05e-9} level [list 0 $vdd $vdd 0] suffix {a b c d} {
+            lappend lines "let edge$cycle$suffix = rise$cycle + $offset"
+            lappend points "\$&edge$cycle$suffix" $level
+        }
+        incr cycle
+    }
+    lappend lines "alter @vdiv_source\[pwl\] = \[ [join $points] \]"
+    return $lines
+}
+
+# Trim bits of a code onto the sources of t0 to t3, between runs of one load
+proc trim_lines {code vdd} {
+    return [lmap bit {0 1 2 3} {
+        string cat "alter vt$bit dc = " [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+    }]
 }
 
 # Start of a cycle's charge window: the end of the reference's previous falling edge. Trap
@@ -60,6 +100,12 @@ proc cycle_start {cycle} {
         error "pump bench: cycle $cycle has no charge window"
     }
     return [format %.6g [expr {$firstEdge + ($cycle - 1) * $period + 5.05e-9}]]
+}
+
+# Stop of a code's run, just past its last charge window
+proc run_stop {} {
+    global steps period
+    return [format %.6g [expr {[cycle_start [expr {[llength $steps] - 1}]] + $period + 0.5e-9}]]
 }
 
 # Charge of one cycle into the vector name, from the filter's nodes at the window's ends. The
@@ -112,17 +158,12 @@ proc estimate_lines {lockCycles low high step} {
 }
 
 proc deck {} {
-    global folder firstEdge period lockVolts cycles steps firstGuess vcpCapacitance swing \
-        atLock stepLow stepHigh
-    set stop [expr {$firstEdge + $cycles * $period}]
-    set params [list tb0=0 tb1=0 tb2=0 tb3=0 lock=$firstGuess vcpstart=$lockVolts]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        lappend params d$cycle=0
-    }
+    global folder firstEdge period lockVolts firstGuess swing codeGroups vdd steps
+    set half [expr {$swing / 2}]
     set lines [list \
         [bench::preamble "Kutiq pump bench, charge against lag and spur at the lock point"] \
         [plant::kit_cells $folder] \
-        ".param [join $params]" \
+        ".param vcpstart=$lockVolts" \
         "vdd vdd 0 {vdd}" \
         "vlogic vlogic 0 {vdd}" \
         "* the pump's own supply, for its power" \
@@ -130,7 +171,7 @@ proc deck {} {
         [plant::tie en 1] [plant::preset_bits 8] \
         [plant::tie pump_en 1] [plant::tie pre_en 0]]
     foreach bit {0 1 2 3} {
-        lappend lines [plant::bit t$bit "{vdd*tb$bit}"]
+        lappend lines [plant::bit t$bit 0]
     }
     lappend lines \
         "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
@@ -140,7 +181,7 @@ proc deck {} {
         }] \n] \
         "vref_source ref_source 0 pulse(0 {vdd} $firstEdge 50p 50p 4.95n $period)" \
         "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__buf_2" \
-        [divider_source $cycles] \
+        "vdiv_source div_source 0 pwl([join [divider_points $firstGuess [list 0 0 -$half $half] "{vdd}"]])" \
         "xdiv_driver div_source 0 0 vlogic vlogic div sky130_fd_sc_hd__buf_2" \
         "* wire, the pfd's inputs and the logic's input" \
         "cref ref 0 10f" \
@@ -156,7 +197,8 @@ proc deck {} {
         "* the charge of a cycle by a few fC; a little damping ends the ringing within a few steps." \
         "* At reltol 1e-3 the charge of a code's cycles moved by up to 8 fC from code to code, which" \
         "* read as a lock point wandering by 40 ps and half gains 10% apart. At 2e-4 both settle." \
-        ".options xmu=0.45 reltol=2e-4" \
+        "* KLU gives the same charges as the default solver to 0.1 aC, and solves a third faster." \
+        ".options xmu=0.45 reltol=2e-4 klu" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -165,100 +207,178 @@ proc deck {} {
         "set lockcount = 0"
 
     # Short run at code 0 for the first lock point: two cycles to start, then a step each way
-    set startStop [expr {$firstEdge + 4 * $period}]
-    set half [expr {$swing / 2}]
-    lappend lines "alterparam d2=-$half" "alterparam d3=$half" "reset" \
-        "tran 10p $startStop 0 1n" {*}[estimate_lines {} 2 3 $half] "echo start_lag = \$lockv" "destroy all" \
-        "alterparam d2=0" "alterparam d3=0"
-    foreach cycle [lsearch -all $steps *] {
-        set step [lindex $steps $cycle]
-        if {$step != 0} {
-            lappend lines "alterparam d$cycle=$step"
-        }
-    }
+    lappend lines "tran 10p [expr {$firstEdge + 4 * $period}] 0 1n" {*}[estimate_lines {} 2 3 $half] \
+        "echo start_lag = \$lockv" "destroy all"
 
-    # Every code at the lock point estimated so far, with vcp where the sawtooth of the offset
-    # puts it 2 ns before an edge
-    set sawtooth [expr {0.28 / $vcpCapacitance}]
-    for {set code 0} {$code < 16} {incr code} {
-        foreach bit {0 1 2 3} {
-            lappend lines "alterparam tb$bit=[expr {($code >> $bit) & 1}]"
-        }
+    # Every code at the lock point estimated so far. A new load of the circuit costs about 1.7 s,
+    # up to half a code's run, so only each group of codes gets one, to start vcp where the
+    # sawtooth of the group's mean current puts it. Within a group the trim and div sources are
+    # altered, and each run still starts from its own operating point.
+    foreach group $codeGroups {
         lappend lines \
-            "let start = $lockVolts - $sawtooth * [icp_nominal $code] * \$lockv" \
+            "let start = $lockVolts - [sawtooth_slope [group_icp $group]] * \$lockv" \
             "set startv = \"\$&start\"" \
-            "alterparam lock=\$lockv" \
             "alterparam vcpstart=\$startv" \
-            "echo lag_$code = \$lockv" \
-            "reset" \
-            "tran 10p $stop 0 1n" \
-            "wrdata lock_$code.txt v(vctrl) i(vprobe) i(vdd_pump) v(vcp) v(c1)" \
-            {*}[estimate_lines $atLock $stepLow $stepHigh $swing] \
-            "destroy all"
+            "reset"
+        foreach code $group {
+            lappend lines {*}[trim_lines $code $vdd] {*}[divider_lines $steps $vdd] \
+                "echo lag_$code = \$lockv" \
+                "echo vcp_start_$code = \$startv" \
+                "tran 10p [run_stop] 0 1n" \
+                "wrdata lock_$code.txt v(vctrl) i(vprobe) i(vdd_pump) v(vcp) v(c1)" \
+                {*}[estimate_lines {2 3 5} 4 6 $swing] \
+                "destroy all"
+        }
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
+# Figures of one code's run at its lag: charges of cycles 1 on, lock point, gain and half
+# gains, mean charge and scatter in lock, charge after a step, Vctrl's level and drift between
+# the two windows, the 100 MHz tone in each, pump power
+proc code_figures {table lag vdd} {
+    global steps period reference windowA windowB afterStep swing
+    set times [measure::column $table time]
+    set starts [lmap cycle [lrange [lsearch -all $steps *] 1 end] {cycle_start $cycle}]
+    set charges [concat {{}} [measure::charges $times [measure::column $table i(vprobe)] $starts $period]]
+
+    set points {}
+    for {set cycle $windowA} {$cycle < [llength $steps]} {incr cycle} {
+        lappend points [list [expr {$lag + [lindex $steps $cycle]}] [lindex $charges $cycle]]
+    }
+    set lock [measure::charge_zero $points]
+    lassign [measure::charge_curve $points $lock $swing $swing] gain lowHalf highHalf
+    set steady [list [lindex $charges $windowA] [lindex $charges $windowB]]
+    set mean [measure::mean $steady]
+
+    set vctrl [measure::column $table v(vctrl)]
+    set startA [cycle_start $windowA]
+    set startB [cycle_start $windowB]
+    set endB [expr {$startB + $period}]
+    set levelA [measure::average $times $vctrl $startA $startB]
+    set levelB [measure::average $times $vctrl $startB $endB]
+    lassign [measure::window $times $vctrl [expr {$startA - 3e-9}] $startB] timesA valuesA
+    lassign [measure::window $times $vctrl [expr {$startB - 3e-9}] $endB] timesB valuesB
+    return [dict create \
+        charges $charges points $points lock $lock gain $gain \
+        low_half [expr {$lowHalf / $gain}] high_half [expr {$highHalf / $gain}] \
+        mean $mean deviation [measure::deviation $steady] \
+        after_step [expr {abs([lindex $charges $afterStep] - $mean)}] \
+        level $levelB drift [expr {($levelB - $levelA) / ($startB - $startA)}] \
+        tone_a [measure::tone $timesA [measure::detrend $timesA $valuesA] $reference] \
+        tone_b [measure::tone $timesB [measure::detrend $timesB $valuesB] $reference] \
+        power [expr {-$vdd * [measure::average $times [measure::column $table i(vdd_pump)] $startA $endB]}]]
+}
+
+# QVCO frequency of a band at 0.45, 0.80 or 1.15 V on transistors, each point run once and
+# as plant::oscillator_curve runs it: from the band's running state, 0.80 V with the varactor
+# lift and the ends without it, 14 ns, read over the last 2.5 ns
+proc band_frequency {band vctrl} {
+    global bandPoints
+    if {[dict exists $bandPoints $band $vctrl]} {
+        return [dict get $bandPoints $band $vctrl]
+    }
+    if {$vctrl ni {0.45 0.80 1.15}} {
+        error "pump bench: no curve point at $vctrl V"
+    }
+    set folder [bench::env SIGNOFF_DIR]
+    plant::settled_frequency $band
+    set state [plant::running_state [file join $folder curve_${band}_settle.txt]]
+    set name curve_${band}_$vctrl
+    if {$vctrl eq "0.80"} {
+        plant::oscillator_session curve_${band}_middle [list [list $name $band $vctrl [bench::vdd] 14e-9]] [plant::preload $state]
+    } else {
+        plant::oscillator_session curve_${band}_end_$vctrl [list [list $name $band $vctrl [bench::vdd] 14e-9]] [plant::preload $state 0]
+    }
+    lassign [plant::two_windows [file join $folder $name.txt] 2.5e-9] -> figures
+    set frequency [dict get $figures frequency]
+    if {$frequency eq ""} {
+        error "pump bench: band $band does not oscillate at $vctrl V"
+    }
+    dict set bandPoints $band $vctrl $frequency
+    return $frequency
+}
+
+proc band_centre {band} {
+    return [expr {([band_frequency $band 0.45] + [band_frequency $band 1.15]) / 2.0}]
+}
+
+# Band whose curve holds the target inside 0.5 to 1.2 V, found as plant::preset_band finds it:
+# band 8, else a move by the step between its centre and its neighbour's. The curves rise, so
+# a band that holds the target needs only the two points about it, and a band measured for its
+# centre needs only its ends. Returns {band lockVolts curve}.
+proc lock_band {target} {
+    set band 8
+    set tried [list $band]
+    while 1 {
+        set middle [band_frequency $band 0.80]
+        if {$target >= $middle} {
+            set curve [list 0.80 $middle 1.15 [band_frequency $band 1.15]]
+        } else {
+            set curve [list 0.45 [band_frequency $band 0.45] 0.80 $middle]
+        }
+        set lockVolts [plant::voltage_for $curve $target]
+        if {$lockVolts ne "" && $lockVolts >= 0.5 && $lockVolts <= 1.2} {
+            return [list $band $lockVolts $curve]
+        }
+        set centre [band_centre $band]
+        set other [expr {$band < 15 ? $band + 1 : $band - 1}]
+        set step [expr {([band_centre $other] - $centre) / ($other - $band)}]
+        set band [expr {$band + round(($target - $centre) / $step)}]
+        if {$band < 0 || $band > 15 || $band in $tried || [llength $tried] > 3} {
+            error "pump bench: no band reaches [format %.4f [expr {$target / 1e9}]] GHz inside 0.5 to 1.2 V"
+        }
+        lappend tried $band
+    }
+}
+
+if {[info script] ne $::argv0} {
+    return
+}
+
+set started [clock milliseconds]
+set folder [bench::setup]
+set vdd [bench::vdd]
+set target [expr {$integer * $reference}]
+
+# Band and gain near the lock voltage, on transistors
+lassign [lock_band $target] band lockVolts curve
+set kvco [expr {abs([plant::slope_at $curve $lockVolts])}]
+bench::note [format "N = %d, band %d, lock at %.3f V, Kvco %.1f MHz/V (QVCO schematic, 14 ns runs)" \
+    $integer $band $lockVolts [expr {$kvco / 1e6}]]
+
 set log [bench::run lock [deck]]
 bench::note [format "first lock point at code 0 from a short run: %.1f ps" [expr {[bench::result $log start_lag] * 1e12}]]
 
 # Every code: charge against lag, lock point, scatter, drift and tone
-bench::note "schematic; lag of the run, lock point where the charge crosses zero, net charge per edge at the lag of the run, its scatter (standard deviation over two cycles, and the cycle after a step), gain across +-0.4 ns and the least and greatest gain of its two halves"
+bench::note "schematic; lag of the run, lock point where the charge crosses zero, net charge per edge at the lag of the run, its scatter (standard deviation over two cycles, and the cycle after a step), gain across +-0.4 ns and the least and greatest gain of its two halves, vcp's start against the code's own sawtooth"
 set spurs {}
 set drifts {}
 set scatters {}
 set halves {}
 set locks {}
-for {set code 0} {$code < 16} {incr code} {
+for {set code 0} {$code < $codes} {incr code} {
     set lag [bench::result $log lag_$code]
-    set table [measure::read_table [file join $folder lock_$code.txt]]
-    set times [measure::column $table time]
-    set starts [list {}]
-    for {set cycle 1} {$cycle < $cycles} {incr cycle} {
-        lappend starts [cycle_start $cycle]
-    }
-    set charges [concat {{}} [measure::charges $times [measure::column $table i(vprobe)] [lrange $starts 1 end] $period]]
-    set points {}
-    for {set cycle [lindex $windowA 0]} {$cycle < $cycles} {incr cycle} {
-        lappend points [list [expr {$lag + [lindex $steps $cycle]}] [lindex $charges $cycle]]
-    }
-    set lock [measure::charge_zero $points]
-    lassign [measure::charge_curve $points $lock $swing $swing] gain lowHalf highHalf residual
-    set steady [lmap cycle [concat $windowA $windowB] {lindex $charges $cycle}]
-    set mean [measure::mean $steady]
-    set deviation [measure::deviation $steady]
-    set afterStep [tcl::mathfunc::max {*}[lmap cycle $afterSteps {expr {abs([lindex $charges $cycle] - $mean)}}]]
-
-    set vctrl [measure::column $table v(vctrl)]
-    set startA [lindex $starts [lindex $windowA 0]]
-    set startB [lindex $starts [lindex $windowB 0]]
-    set endB [expr {$startB + [llength $windowB] * $period}]
-    set levelA [measure::average $times $vctrl $startA $startB]
-    set levelB [measure::average $times $vctrl $startB $endB]
-    set drift [expr {($levelB - $levelA) / ($startB - $startA)}]
-    lassign [measure::window $times $vctrl [expr {$startA - 3e-9}] $startB] timesA valuesA
-    lassign [measure::window $times $vctrl [expr {$startB - 3e-9}] $endB] timesB valuesB
-    set toneA [measure::tone $timesA [measure::detrend $timesA $valuesA] $reference]
-    set toneB [measure::tone $timesB [measure::detrend $timesB $valuesB] $reference]
-    set power [expr {-$vdd * [measure::average $times [measure::column $table i(vdd_pump)] $startA $endB]}]
-    set spur [measure::spur_dbc $toneB $kvco $reference]
-
-    set icp [icp_nominal $code]
+    set figures [code_figures [measure::read_table [file join $folder lock_$code.txt]] $lag $vdd]
+    dict with figures {}
+    set spur [measure::spur_dbc $tone_b $kvco $reference]
+    set vcpError [expr {[bench::result $log vcp_start_$code] - [vcp_start $lockVolts [icp_nominal $code] $lag]}]
+    set curvePoints [measure::lag_curve $points]
     bench::note [format "code %2d: charge %s fC at lags %s ps" $code \
-        [join [lmap point [measure::lag_curve $points] {format %.1f [expr {[lindex $point 1] * 1e15}]}] " "] \
-        [join [lmap point [measure::lag_curve $points] {format %.0f [expr {[lindex $point 0] * 1e12}]}] " "]]
-    bench::note [format "code %2d: lag %.0f ps, lock %.0f ps, %+.2f fC a edge, scatter %.2f fC, after a step %.2f fC, gain %.1f uA (%.0f%% of Icp), half gains %.0f%% to %.0f%%" \
+        [join [lmap point $curvePoints {format %.1f [expr {[lindex $point 1] * 1e15}]}] " "] \
+        [join [lmap point $curvePoints {format %.0f [expr {[lindex $point 0] * 1e12}]}] " "]]
+    bench::note [format "code %2d: lag %.0f ps, lock %.0f ps, %+.2f fC a edge, scatter %.2f fC, after a step %.2f fC, gain %.1f uA (%.0f%% of Icp), half gains %.0f%% to %.0f%%, vcp start %+.2f mV" \
         $code [expr {$lag * 1e12}] [expr {$lock * 1e12}] [expr {$mean * 1e15}] [expr {$deviation * 1e15}] \
-        [expr {$afterStep * 1e15}] [expr {$gain * 1e6}] [expr {100 * $gain / $icp}] \
-        [expr {100 * $lowHalf / $gain}] [expr {100 * $highHalf / $gain}]]
+        [expr {$after_step * 1e15}] [expr {$gain * 1e6}] [expr {100 * $gain / [icp_nominal $code]}] \
+        [expr {100 * $low_half}] [expr {100 * $high_half}] [expr {$vcpError * 1e3}]]
     bench::note [format "code %2d: Vctrl %.4f V, drift %+.3f uV/ns, tone %.2f uV then %.2f uV, pump %.0f uW" \
-        $code $levelB [expr {$drift * 1e-3}] [expr {$toneA * 1e6}] [expr {$toneB * 1e6}] [expr {$power * 1e6}]]
+        $code $level [expr {$drift * 1e-3}] [expr {$tone_a * 1e6}] [expr {$tone_b * 1e6}] [expr {$power * 1e6}]]
     bench::figure ref_spur_dbc $spur %.2f
     lappend spurs $spur
     lappend drifts [expr {abs($drift)}]
-    lappend scatters $afterStep
-    lappend halves [expr {100 * $lowHalf / $gain}] [expr {100 * $highHalf / $gain}]
+    lappend scatters $after_step
+    lappend halves [expr {100 * $low_half}] [expr {100 * $high_half}]
     lappend locks $lock
 }
 bench::figure ref_spur_worst_dbc [lindex [measure::worst $spurs] 0] %.2f
