@@ -271,52 +271,68 @@ proc code_figures {table lag vdd} {
         power [expr {-$vdd * [measure::average $times [measure::column $table i(vdd_pump)] $startA $endB]}]]
 }
 
-# QVCO frequency of a band at 0.45, 0.80 or 1.15 V on transistors, each point run once and
-# as plant::oscillator_curve runs it: from the band's running state, 0.80 V with the varactor
-# lift and the ends without it, 14 ns, read over the last 2.5 ns
-proc band_frequency {band vctrl} {
+# QVCO frequencies of a band at some of 0.45, 0.80 and 1.15 V on transistors, as
+# plant::oscillator_curve runs them: from the band's running state, 0.80 V with the varactor
+# lift and the ends without it in a second session, 14 ns, read over the last 2.5 ns
+proc measure_points {band volts} {
     global bandPoints
-    if {[dict exists $bandPoints $band $vctrl]} {
-        return [dict get $bandPoints $band $vctrl]
-    }
-    if {$vctrl ni {0.45 0.80 1.15}} {
-        error "pump bench: no curve point at $vctrl V"
-    }
     set folder [bench::env SIGNOFF_DIR]
     plant::settled_frequency $band
     set state [plant::running_state [file join $folder curve_${band}_settle.txt]]
-    set name curve_${band}_$vctrl
-    if {$vctrl eq "0.80"} {
-        plant::oscillator_session curve_${band}_middle [list [list $name $band $vctrl [bench::vdd] 14e-9]] [plant::preload $state]
-    } else {
-        plant::oscillator_session curve_${band}_end_$vctrl [list [list $name $band $vctrl [bench::vdd] 14e-9]] [plant::preload $state 0]
+    set middle [lsearch -all -inline -exact $volts 0.80]
+    set ends [lsearch -all -inline -not -exact $volts 0.80]
+    foreach {session points lift} [list middle $middle 1 ends $ends 0] {
+        if {[llength $points] == 0} {
+            continue
+        }
+        set runs [lmap vctrl $points {list curve_${band}_$vctrl $band $vctrl [bench::vdd] 14e-9}]
+        plant::oscillator_session curve_${band}_${session}_[join $points _] $runs [plant::preload $state $lift]
     }
-    lassign [plant::two_windows [file join $folder $name.txt] 2.5e-9] -> figures
-    set frequency [dict get $figures frequency]
-    if {$frequency eq ""} {
-        error "pump bench: band $band does not oscillate at $vctrl V"
+    foreach vctrl $volts {
+        lassign [plant::two_windows [file join $folder curve_${band}_$vctrl.txt] 2.5e-9] -> figures
+        if {[dict get $figures frequency] eq ""} {
+            error "pump bench: band $band does not oscillate at $vctrl V"
+        }
+        dict set bandPoints $band $vctrl [dict get $figures frequency]
     }
-    dict set bandPoints $band $vctrl $frequency
-    return $frequency
+}
+
+# Curve {vctrl frequency ...} of a band at the given voltages, each point run once
+proc band_curve {band volts} {
+    global bandPoints
+    foreach vctrl $volts {
+        if {$vctrl ni {0.45 0.80 1.15}} {
+            error "pump bench: no curve point at $vctrl V"
+        }
+    }
+    set missing [lmap vctrl $volts {
+        if {[dict exists $bandPoints $band $vctrl]} continue
+        set vctrl
+    }]
+    if {[llength $missing] > 0} {
+        measure_points $band $missing
+    }
+    return [concat {*}[lmap vctrl $volts {list $vctrl [dict get $bandPoints $band $vctrl]}]]
 }
 
 proc band_centre {band} {
-    return [expr {([band_frequency $band 0.45] + [band_frequency $band 1.15]) / 2.0}]
+    lassign [band_curve $band {0.45 1.15}] -> low -> high
+    return [expr {($low + $high) / 2.0}]
 }
 
 # Band whose curve holds the target inside 0.5 to 1.2 V, found as plant::preset_band finds it:
 # band 8, else a move by the step between its centre and its neighbour's. The curves rise, so
 # a band that holds the target needs only the two points about it, and a band measured for its
-# centre needs only its ends. Returns {band lockVolts curve}.
+# centre needs only its ends, run in one session. Returns {band lockVolts curve}.
 proc lock_band {target} {
     set band 8
     set tried [list $band]
     while 1 {
-        set middle [band_frequency $band 0.80]
+        lassign [band_curve $band 0.80] -> middle
         if {$target >= $middle} {
-            set curve [list 0.80 $middle 1.15 [band_frequency $band 1.15]]
+            set curve [band_curve $band {0.80 1.15}]
         } else {
-            set curve [list 0.45 [band_frequency $band 0.45] 0.80 $middle]
+            set curve [band_curve $band {0.45 0.80}]
         }
         set lockVolts [plant::voltage_for $curve $target]
         if {$lockVolts ne "" && $lockVolts >= 0.5 && $lockVolts <= 1.2} {

@@ -99,14 +99,18 @@ proc plant::oscillator_curve {band {volts {}} {stop 15e-9}} {
     return [concat {*}[lmap vctrl $volts {list $vctrl [model_frequency $band $vctrl]}]]
 }
 
-rename band_frequency measured_band_frequency
-proc band_frequency {band vctrl} {
-    return [model_frequency $band $vctrl]
+rename measure_points simulated_points
+proc measure_points {band volts} {
+    global bandPoints
+    foreach vctrl $volts {
+        dict set bandPoints $band $vctrl [model_frequency $band $vctrl]
+    }
 }
 
 test band-search-same {the band search picks the band and lock voltage of plant::preset_band} -body {
     set results {}
     foreach modelOffset {-52e6 -39e6 -80e6 -20e6} {
+        set bandPoints [dict create]
         set fast [lock_band 2.4e9]
         set full [plant::preset_band 2.4e9 {0.45 0.80 1.15} 14e-9]
         lappend results [expr {[lindex $fast 0] == [lindex $full 0] && abs([lindex $fast 1] - [lindex $full 1]) < 1e-9}] [lindex $fast 0]
@@ -116,13 +120,14 @@ test band-search-same {the band search picks the band and lock voltage of plant:
 
 test band-search-points {a band that holds the target is measured at two points only} -body {
     set modelOffset -52e6
+    set bandPoints [dict create]
     set asked {}
     lock_band 2.4e9
     lsort -unique $asked
 } -result {8/0.80 8/1.15}
 
 test band-point-unknown {a curve point other than the three fails} -body {
-    measured_band_frequency 8 0.60
+    band_curve 8 {0.80 0.60}
 } -returnCodes error -match glob -result {*no curve point*}
 
 cleanupTests
