@@ -349,6 +349,7 @@ proc lock_band {target} {
     }
 }
 
+# The tests source the procedures above and stop here
 if {[info script] ne $::argv0} {
     return
 }
