@@ -188,6 +188,21 @@ the 8 samples. It ended SIGNOFF OPEN, with every failed item in the open items, 
 4747 s of wall time and about 500 core-minutes. Its loop bench took 49.5, 46.0 and 47.8
 minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
 
+Since commit 1b94d80 the pump bench loads its circuit once for every four trim codes instead
+of once a code, solves with KLU, and runs only the QVCO curve points that the band search
+needs. Its work falls by 13 loads of the circuit a corner, one QVCO run at tt and two at
+ff_cold. Each bench was run alone with `signoff sim`, old and new in turn, with other
+simulations on the machine, so the times move by up to 20% from run to run. At tt it took 129
+and 122 s against 154 and 157 s for the bench of run G (commit 1b94d80). At ss_hot it took 158
+s against 165 s and at ff_cold 245 s against 245 s (commit 5d68427, which adds a comment), and
+two mismatch samples at tt took 141 and 146 s against 165 and 174 s. Its figures (schematic)
+agree with the older bench's at each code within 0.15 dB of ref_spur, 4 ps of lock point, 0.5
+fC of net charge a edge, 0.35 fC of charge after a step, 3.5% of gain and 8 uV/ns of Vctrl
+drift, and the worst spur within 0.07 dB. About two thirds of the time is the 16 codes'
+transients, which the measurements need, and the QVCO's curve runs take most of the rest at
+ss_hot and ff_cold, where the band search measures two or three bands. A whole run has not
+timed the new bench yet.
+
 Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
 for part of it. Its loop bench took 61, 57 and 74 minutes at tt, ss_hot and ff_cold, with the
 two transistor runs one after the other, and signoff ran the three faults after the whole
@@ -241,7 +256,7 @@ missed.
 | Bench | Script | What it runs |
 |---|---|---|
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 30 ns settle run of band 8 at 0.85 V for I/Q error and duty, read over two windows; every band end and five more points on band 8, started from the settle run's state; tank swing and start-up at every band end; pushing with vdd moved 25 mV each way. Mismatch samples run the settle run alone |
-| pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
+| pump | `benches/pump.tcl` | the preset band found as the loop bench finds it, with only the curve points on transistors that the search needs, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, four codes to a load of the circuit, each code started from its own operating point at the lock point estimated so far with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 | loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code and the filter's values at the corner are measured, and the model's step response from the settling run's own start is compared with the run's 10% settling time and first overshoot (about 1.5 min) |
 | model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise |
