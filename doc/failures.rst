@@ -75,12 +75,12 @@ Pump and loop filter
    To save time the pump bench was tried as one transient through all 16 codes, six cycles a
    code, with the trim bits switched through kit buffers in a quiet part of a cycle. From
    the first change on, the pump did not settle within its six cycles. At code 2 the gain read
-   68% of Icp against 89% from an operating point, and by code 5 the lock point had walked from
-   430 to 601 ps and Vctrl had fallen 13 mV (tt, schematic). The pump's segment lines take far
-   longer than a few cycles to follow a new code. The bench now starts every code from its own
-   operating point, and it only alters the trim and div sources between runs of one load
-   instead of loading the circuit again. How long the pump takes to settle after a trim change
-   was not measured.
+   68% of Icp against 88% from an operating point, and by code 5 the lock point had walked from
+   430 to 601 ps and Vctrl had fallen 12 mV (tt, schematic). The likely cause is that the
+   pump's segment lines take far longer than a few cycles to follow a new code. The bench now
+   starts every code from its own operating point, and it only alters the trim and div sources
+   between runs of one load instead of loading the circuit again. How long the pump takes to
+   settle after a trim change was not measured.
 
 Regulator
 ---------
