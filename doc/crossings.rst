@@ -90,8 +90,11 @@ build/crossings/summary.tsv. A subset runs with CORNERS and BENCHES set, for exa
 
 The block benches take about 80 minutes for the eight corners. Their 72 runs here came from one
 ``make crossings``, before the QVCO bench proper (``qvco``) was added to the configuration. That
-bench comes last because it takes about 15 minutes a corner. It was run at ff_hot_low and
-ss_cold only, by ``CORNERS=ff_hot_low BENCHES=qvco make crossings`` and the same for ss_cold.
+bench comes last. It was first run at ff_hot_low and ss_cold, by ``CORNERS=ff_hot_low
+BENCHES=qvco make crossings`` and the same for ss_cold, at about 15 minutes a corner with other
+simulations on the machine. The other six corners ran later in one ``make crossings`` with
+CORNERS set to them and BENCHES=qvco, on commit 62abbc0, whose QVCO netlist and bench are
+those of the first two runs, at 271 to 335 s a corner.
 
 For comparison, the tt row of each table comes from ``signoff sim signoff/kutiq.toml BENCH
 --corner tt`` at the same commit. The PFD and counter benches were not run at tt here.
@@ -164,6 +167,12 @@ of commit 21dd541, whose QVCO and bench are those used here, tt gave 2.220 and 2
 
    "ff_hot_low", "2.1566", "2.4736", "64.3", "0.8", "54.7", "0.102", "0.303", "46.9"
    "ss_cold", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure", "no figure"
+   "sf", "2.2823", "2.7314", "84.6", "28.0", "71.5", "0.004", "2.10", "35.0"
+   "fs", "2.1449", "2.5126", "78.1", "15.7", "62.7", "0.022", "0.52", "20.5"
+   "tt_passives_high", "2.1666", "2.6061", "68.4", "29.2", "66.8", "0.020", "1.26", "27.9"
+   "tt_passives_low", "2.2541", "2.6264", "104.6", "28.8", "64.1", "0.005", "1.22", "28.8"
+   "ss_hot_passives_low", "2.2528", "2.6162", "82.8", "14.1", "66.3", "0.007", "0.87", "64.2"
+   "ff_cold_passives_high", "2.1675", "2.6140", "68.7", "19.6", "64.3", "0.039", "1.82", "16.5"
 
 At ff_hot_low the bench meets all three rows, with 14 MHz to spare at the high end. The
 local gain of band 8 falls to 0.8 MHz/V between 1.15 and 1.30 V, so the loop has almost no gain
@@ -171,6 +180,12 @@ at the top of the window there. Pushing misses its stretch row, as it does at th
 
 At ss_cold the bench stopped with no figure, because the low bands give no clock at the CMOS
 outputs (see Failures).
+
+At the other six corners the QVCO starts at every band end, with a least tank swing of 2.41 V
+(ss_hot_passives_low) to 2.68 V, and the bands cover 2.34 to 2.46 GHz with 52 MHz to spare
+at the high end (fs) and 58 MHz at the low end (sf). The duty error reaches
+2.10% at sf, just over the stretch row's 2%. Between the bench's two windows the frequency
+still moves 77 to 236 ppm, as it does at the CI corners.
 
 Regulator (ldo_dc)
 ~~~~~~~~~~~~~~~~~~
