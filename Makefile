@@ -1,10 +1,9 @@
 # Kutiq build and checks
 SHELL := /bin/bash
 BUILD := build
-# Half again as many workers as cores: signoff splits the workers evenly between the three
-# faults after the whole run, and at one worker a core the model bench's three corners of
-# pump_mirror ran two at a time, which alone took 25 minutes
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One worker a core. At half again as many, the loop bench took 46 to 50 minutes a corner in the
+# whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
+JOBS ?= $(shell nproc)
 
 .PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings clean
 
