@@ -416,8 +416,14 @@ Loop bench
 ``Faults ran two workers each``
    In the whole run of commit 49c1395 signoff ran the three faults after the spec with the
    eight workers split between them, two each, so the model bench's three corners under
-   pump_mirror ran two at a time and the faults took about 25 minutes. `make check` now gives
-   signoff half again as many workers as cores.
+   pump_mirror ran two at a time and the faults took about 25 minutes. `make check` then gave
+   signoff half again as many workers as cores, and in the whole run of commit 4f15a5b the
+   faults took 682 s. But with twelve workers on eight cores, and two ngspice runs in each
+   loop bench, every bench ran two to three times its time on a free core: the loop bench took
+   46 to 50 minutes a corner there, against 15 to 18 minutes beside six to eight other
+   simulations in this session's runs. `make check` is back to one worker a core, since the
+   model bench now takes about 4 minutes a corner, so two rounds of pump_mirror cost less than
+   the slowdown.
 
 ``The model's step response against 7 us settling runs``
    On 2 us test runs model_error_pct read 9.2, 1.7 and 3.0% at tt, ss_hot and ff_cold. On the
