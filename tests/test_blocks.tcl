@@ -101,4 +101,12 @@ test single-value-garbled {a cut value, a missing column or a missing file fails
     file delete $path
 } -result {1 1 1}
 
+test oscillator-restart {the model's oscillator keeps its supply probe, and a restarted one has no kick} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set plain [blocks::oscillator 8 0.85]
+    set restarted [blocks::oscillator 8 0.85 0]
+    list [regexp -all {vpush vdd_ldo vdd_vco} $restarted] [regexp -all {\.ic } $plain] [regexp -all {\.ic } $restarted]
+} -result {1 1 0}
+
 cleanupTests

@@ -160,6 +160,157 @@ test preload-prefix {a prefix reaches every node of the state, and no node goes 
     list [regexp -all {v\(xkutiq\.} $text] [regexp -all {v\((?!xkutiq\.)} $text]
 } -result {8 0}
 
+# Node states in wrnodev form, with the coils' currents in the run's table
+proc write_state {run lines {iCurrent 0.023} {qCurrent -0.007}} {
+    global folder
+    bench::write [file join $folder $run.ic] "* Intermediate Transient Solution\n[join $lines \n]\n"
+    bench::write [file join $folder $run.txt] [join [list \
+        "time v(ip) l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch" \
+        "0 0.7 0.009 0.0002" "1e-9 0.6 0.001 0.001" "2e-9 0.5 $iCurrent $qCurrent"] \n]\n
+}
+
+set stateNodes {
+    ".ic v(vdd) = 1.8" ".ic v(vdd_vco) = 1.35" ".ic v(vctrl) = 0.8355" ".ic v(vctrl_source) = 0.85"
+    ".ic v(xr3.x0.rb) = 0.8495" ".ic v(ip) = 0.5" ".ic v(in) = 0.8" ".ic v(qp) = 1.3" ".ic v(qn) = 0"
+    ".ic v(xldo.pg) = 0.79" ".ic v(xldo.pgc) = 0.791" ".ic v(xvco.vbias) = 1.036"
+    ".ic v(xvco.xcorei.gp) = 0.92" ".ic v(xvco.xcorei.gn) = 1.17"
+    ".ic v(xvco.xcorei.pb3) = 1.656" ".ic v(xvco.xcorei.nb3) = 1.944"
+    ".ic v(xvco.xcorei.xrb3p.x0.rb) = 1.656" ".ic v(xvco.xcorei.xrb3n.x0.rb) = 1.944"
+    ".ic v(xvco.xcorei.pb0) = -0.05" ".ic v(xvco.xcorei.nb0) = 0.03"
+    ".ic v(xvco.xcoreq.pb0) = 0.02" ".ic v(xvco.xcoreq.nb0) = 0.03"
+    ".ic v(xvco.xcoreq.pb3) = 2.424" ".ic v(xvco.xcoreq.nb3) = 1.176"
+}
+
+proc ic_value {text node} {
+    if {![regexp "\\.ic v\\([string map {. \\.} $node]\\)=(\\S+)" $text -> value]} {
+        error "no .ic for $node"
+    }
+    return [format %.4f $value]
+}
+
+test snapshot-known {every node and both coil currents come back, with their signs} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state known $stateNodes
+} -body {
+    set state [plant::snapshot known 8 0.85]
+    list [dict get $state nodes vctrl] [dict get $state nodes xvco.xcorei.pb3] [dict get $state currents] \
+        [dict get $state band] [dict size [dict get $state nodes]]
+} -result {0.8355 1.656 {xcoil_i 0.023 xcoil_q -0.007} 8 24}
+
+test snapshot-missing {a run that left no node state fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    file delete -force [file join $folder gone.ic]
+} -body {
+    plant::snapshot gone 8 0.85
+} -returnCodes error -match glob -result {*no node state*}
+
+test snapshot-garbled {a node value that is no number fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state garbled [concat $stateNodes {".ic v(xvco.vbias) = 1.0x36"}]
+} -body {
+    plant::snapshot garbled 8 0.85
+} -returnCodes error -match glob -result {*no number*}
+
+test snapshot-incomplete {a state without the control node fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state incomplete [lsearch -all -inline -not $stateNodes {*v(vctrl) =*}]
+} -body {
+    plant::snapshot incomplete 8 0.85
+} -returnCodes error -match glob -result {*no vctrl*}
+
+test snapshot-no-coil {a table without the coil currents fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state bare $stateNodes
+    bench::write [file join $folder bare.txt] "time v(ip)\n0 0.7\n1e-9 0.6\n2e-9 0.5\n"
+} -body {
+    plant::snapshot bare 8 0.85
+} -returnCodes error -match glob -result {*no column*}
+
+test restart-control {the control node moves with its source and the gates stay} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state control $stateNodes
+} -body {
+    set text [dict get [plant::restart [plant::snapshot control 8 0.85] 8 0.55] ic]
+    lmap node {vctrl vctrl_source xr3.x0.rb xvco.xcorei.gp xvco.xcorei.pb3} {ic_value $text $node}
+} -result {0.5355 0.5500 0.5495 0.9200 1.6560}
+
+test restart-plates {a bit that opens lifts its plates to vdd with the tank's swing, one that closes grounds them} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state plates $stateNodes
+} -body {
+    set text [dict get [plant::restart [plant::snapshot plates 8 0.85] 1 0.85] ic]
+    lmap node {xvco.xcorei.pb0 xvco.xcorei.nb0 xvco.xcoreq.pb0 xvco.xcoreq.nb0 xvco.xcorei.pb3 xvco.xcorei.xrb3n.x0.rb xvco.xcoreq.nb3} {
+        ic_value $text $node
+    }
+} -result {1.6560 1.9440 2.4240 1.1760 0.0000 0.0000 0.0000}
+
+test restart-supply {a supply step moves vdd and the pass gate, not the regulated supply} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state supply $stateNodes
+} -body {
+    set text [dict get [plant::restart [plant::snapshot supply 8 0.85] 8 0.85 -0.025] ic]
+    lmap node {vdd xldo.pg xldo.pgc vdd_vco} {ic_value $text $node}
+} -result {1.7750 0.7650 0.7660 1.3500}
+
+test restart-push {a push raises the cores' supply and the varactor bias by the divider's share} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state push $stateNodes
+} -body {
+    set text [dict get [plant::restart [plant::snapshot push 8 0.85] 8 0.85 0 0.01] ic]
+    lmap node {vdd_vco xvco.vbias xvco.xcorei.gp xldo.pg} {ic_value $text $node}
+} -result {1.3600 1.0437 0.9277 0.7900}
+
+test restart-currents {the coils start with the state's currents, signs kept} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_state currents $stateNodes 0.021 -0.0125
+} -body {
+    dict get [plant::restart [plant::snapshot currents 8 0.85] 8 0.85] alters
+} -result {{alter @l.xcoil_i.lseries[ic] = 0.021} {alter @l.xcoil_q.lseries[ic] = -0.0125}}
+
+# A first run's table: the I tank at 2.4 GHz, the control node 20 mV under 0.40 V with a
+# ripple at twice the carrier, and the varactor bias 5 mV high with a ripple on its gates
+proc write_first {run stop} {
+    global folder stateNodes
+    bench::write [file join $folder $run.ic] "[join $stateNodes \n]\n"
+    set pi [expr {acos(-1)}]
+    set lines [list "time v(ip) v(in) v(vctrl) v(xvco.vbias) v(xvco.xcorei.gp) l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch"]
+    for {set index 0} {$index * 4e-12 <= $stop + 1e-18} {incr index} {
+        set time [expr {$index * 4e-12}]
+        set phase [expr {2 * $pi * 2.4e9 * $time}]
+        lappend lines [join [list $time [expr {0.65 + 0.6 * sin($phase)}] [expr {0.65 - 0.6 * sin($phase)}] \
+            [expr {0.38 + 0.01 * cos(2 * $phase)}] 1.041 [expr {1.041 + 0.3 * sin($phase)}] 0.02 -0.01]]
+    }
+    bench::write [file join $folder $run.txt] [join $lines \n]\n
+}
+
+test recentre-known {each bias node moves by its target less its average, a resistor's inner node by half} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_first first 6e-9
+} -body {
+    set state [plant::recentre first 0 0.40 {vctrl 0.40 xvco.vbias 1.036 xvco.xcorei.gp 1.036}]
+    set nodes [dict get $state nodes]
+    list {*}[lmap node {vctrl xr3.x0.rb xvco.vbias xvco.xcorei.gp xvco.xcorei.gn} {format %.4f [dict get $nodes $node]}] \
+        {*}[lmap node {vctrl xvco.vbias} {format %.4f [dict get $state shifts $node]}] [dict get $state band]
+} -result {0.8555 0.8595 1.0310 0.9150 1.1700 0.0200 -0.0050 0}
+
+test recentre-short {a first run of fewer than six cycles fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_first brief 1.5e-9
+} -body {
+    plant::recentre brief 0 0.40 {vctrl 0.40}
+} -returnCodes error -match glob -result {*too few*}
+
+test recentre-missing-probe {a target whose node the first run did not write fails} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    write_first unprobed 6e-9
+} -body {
+    plant::recentre unprobed 0 0.40 {xvco.xcoreq.gn 1.036}
+} -returnCodes error -match glob -result {*no column*}
+
+test oscillator-kick {a restarted deck has no start-up kick, a deck from rest has one} -body {
+    list [regexp -all {\.ic } [plant::oscillator 8 0.85]] [regexp -all {\.ic } [plant::oscillator 8 0.85 0]]
+} -result {1 0}
+
 file delete -force $folder
 
 cleanupTests

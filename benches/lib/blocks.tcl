@@ -52,8 +52,8 @@ proc blocks::json_object {pairs} {
 # Oscillator decks
 
 # The bench oscillator with a probe source between the regulator and the QVCO's supply
-proc blocks::oscillator {band vctrl} {
-    set text [plant::oscillator $band $vctrl]
+proc blocks::oscillator {band vctrl {kick 1}} {
+    set text [plant::oscillator $band $vctrl $kick]
     set original "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo"
     if {[string first $original $text] < 0} {
         error "blocks: the bench oscillator no longer holds its regulator line"
@@ -61,17 +61,29 @@ proc blocks::oscillator {band vctrl} {
     return [string map [list $original "xldo vdd 0 ldo_en vref ib_ldo vdd_ldo ldo\n* probe for the supply gain\nvpush vdd_ldo vdd_vco dc 0"] $text]
 }
 
-proc blocks::oscillator_deck {title band vctrl control} {
+# A restart from plant::restart starts the deck from a running node state
+proc blocks::oscillator_deck {title band vctrl control {restart {}}} {
+    set start {}
+    if {[llength $restart] > 0} {
+        set start [list [dict get $restart ic]]
+        set control [concat [dict get $restart alters] $control]
+    }
     return [join [list \
         [bench::preamble $title] \
         [plant::kit_cells [bench::env SIGNOFF_DIR]] \
         ".include \"$bench::root/spice/coil.spice\"" \
-        [oscillator $band $vctrl] \
+        [oscillator $band $vctrl [expr {[llength $restart] == 0}]] \
+        {*}$start \
         ".control" "set wr_singlescale" "set wr_vecnames" {*}$control ".endc" ".end"] \n]
 }
 
-# f(band, vctrl) at the curve points, and the middle band with its supply raised.
-# Returns a dict: curves {band {vctrl frequency ...}}, supply_gain in Hz/V, drift in ppm.
+# f(band, vctrl) at the curve points, and the middle band with its supply raised. A 400 ns
+# state run at the middle point settles the regulator and the varactor bias. Every point
+# starts from its node state twice: a first 6 ns run finds the varactor bias nodes' offsets,
+# and the reading run starts with them removed. Each point is read over tuneFrom to its end,
+# and its change between the halves of that window is printed.
+# Returns a dict: curves {band {vctrl frequency ...}}, supply_gain in Hz/V, drift in ppm (the
+# middle point's change).
 proc blocks::tuning {} {
     variable curvePoints
     variable middleBand
@@ -79,33 +91,64 @@ proc blocks::tuning {} {
     variable tuneStop
     variable tuneFrom
     set folder [bench::env SIGNOFF_DIR]
-    set control {}
+    set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
+    bench::run tune_state [oscillator_deck "Kutiq model bench, tuning state" $middleBand 0.85 [list \
+        "tran 8p 400e-9" "wrdata tune_state.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev tune_state.ic"]]
+    set state [plant::snapshot tune_state $middleBand 0.85]
+    set table [measure::read_table [file join $folder tune_state.txt]]
+    set supply [lindex [measure::column $table v(vdd_vco)] 0]
+    set vbias [lindex [measure::column $table v(xvco.vbias)] 0]
+
+    set runs {}
     foreach {band volts} $curvePoints {
         foreach vctrl $volts {
-            lappend control [plant::alter_band $band] "alter vvctrl dc = $vctrl" [plant::transient_lines tune_${band}_$vctrl $tuneStop]
+            lappend runs tune_${band}_$vctrl $band $vctrl 0
         }
     }
-    lappend control [plant::alter_band $middleBand] "alter vvctrl dc = 0.85" "alter vpush dc = $supplyStep" \
-        [plant::transient_lines pushed $tuneStop]
-    bench::run tuning [oscillator_deck "Kutiq model bench, tuning curves" $middleBand 0.85 $control]
+    lappend runs pushed $middleBand 0.85 $supplyStep
+    foreach {run band vctrl push} $runs {
+        set alters [list [plant::alter_band $band] "alter vvctrl dc = $vctrl" "alter vpush dc = $push"]
+        bench::run ${run}_first [oscillator_deck "Kutiq model bench, ${run} first run" $band $vctrl [concat $alters [list \
+            "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join [plant::bias_probes]] [join $coils]" "wrnodev ${run}_first.ic"]] \
+            [plant::restart $state $band $vctrl 0 $push]]
+        set targets [dict create]
+        foreach node $plant::biasNodes {
+            dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias * (1 + $push / $supply)}]
+        }
+        set recentred [plant::recentre ${run}_first $band $vctrl $targets]
+        bench::run $run [oscillator_deck "Kutiq model bench, $run" $band $vctrl [concat $alters [list \
+            "tran 8p $tuneStop uic" "wrdata $run.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)"]] \
+            [plant::restart $recentred $band $vctrl]]
+    }
+
+    set half [expr {($tuneStop - $tuneFrom) / 2.0}]
+    set frequencies [dict create]
+    set changes {}
+    foreach {run band vctrl push} $runs {
+        set path [file join $folder $run.txt]
+        set frequency [dict get [figures_after $path $tuneFrom] frequency]
+        lassign [plant::two_windows $path $half] earlier later
+        foreach reading [list $frequency [dict get $earlier frequency] [dict get $later frequency]] {
+            if {$reading eq ""} {
+                error "blocks: $run gives no frequency over $tuneFrom s to its end"
+            }
+        }
+        set change [measure::ppm [dict get $later frequency] [dict get $earlier frequency]]
+        dict set frequencies $run $frequency
+        dict set frequencies $run,change $change
+        lappend changes [expr {abs($change)}]
+        bench::note [format "tuning %s: %.5f GHz, %+.2f ppm between the halves of its window" $run [expr {$frequency / 1e9}] $change]
+    }
+    bench::figure tuning_change_ppm [lindex [measure::worst $changes] 0] %.2f
 
     set curves [dict create]
     foreach {band volts} $curvePoints {
-        set curve {}
-        foreach vctrl $volts {
-            set figures [blocks::figures_after [file join $folder tune_${band}_$vctrl.txt] $tuneFrom]
-            lappend curve $vctrl [dict get $figures frequency]
-        }
-        dict set curves $band $curve
+        dict set curves $band [concat {*}[lmap vctrl $volts {list $vctrl [dict get $frequencies tune_${band}_$vctrl]}]]
     }
-    set plain [dict get [blocks::figures_after [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] frequency]
-    set pushed [dict get [blocks::figures_after [file join $folder pushed.txt] $tuneFrom] frequency]
-
-    # change of the middle point between the halves of its window, so a settling oscillator shows
-    set edges [dict get [blocks::figures_after [file join $folder tune_${middleBand}_0.85.txt] $tuneFrom] clk_i_p,rise]
-    set half [expr {[llength $edges] / 2}]
-    set drift [measure::ppm [measure::frequency [lrange $edges $half end]] [measure::frequency [lrange $edges 0 $half]]]
-    return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] drift $drift]
+    set plain [dict get $frequencies tune_${middleBand}_0.85]
+    set pushed [dict get $frequencies pushed]
+    return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] \
+        drift [dict get $frequencies tune_${middleBand}_0.85,change]]
 }
 
 # Rising zero crossings of the I tank

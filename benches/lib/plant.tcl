@@ -15,6 +15,11 @@ namespace eval plant {
     variable stateProbes {v(vdd_vco) v(xldo.pg) v(xvco.vbias)}
     # bands whose settle run this bench has made
     variable settled {}
+    # Nodes that a second restart puts back on their settled averages: the control node, the
+    # varactor bias and the varactor gates. The swing rectifies through the varactors, so a
+    # point restarted at another control voltage or band finds them tens of millivolts off,
+    # and R3 and the bias divider take 30 to 90 ns to bring them back.
+    variable biasNodes {vctrl xvco.vbias xvco.xcorei.gp xvco.xcorei.gn xvco.xcoreq.gp xvco.xcoreq.gn}
 }
 
 # Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
@@ -82,8 +87,9 @@ proc plant::preset_bits {code} {
     return [join $lines \n]
 }
 
-# Bias, regulator, oscillator with its coils, both output buffers and both divider input stages
-proc plant::oscillator {band vctrl} {
+# Bias, regulator, oscillator with its coils, both output buffers and both divider input stages.
+# A deck restarted from a node state leaves out the start-up kick.
+proc plant::oscillator {band vctrl {kick 1}} {
     return [join [list \
         "vdd vdd 0 {vdd}" \
         [tie en 1] [preset_bits 8] [tie ldo_en 1] [tie buf_en 1] \
@@ -112,8 +118,7 @@ proc plant::oscillator {band vctrl} {
         "* control voltage through the filter's R3" \
         "vvctrl vctrl_source 0 dc $vctrl" \
         "xr3 vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=19" \
-        "* start-up kick" \
-        ".ic v(ip)=0.70 v(in)=0.65"] \n]
+        {*}[expr {$kick ? [list "* start-up kick" ".ic v(ip)=0.70 v(in)=0.65"] : {}}]] \n]
 }
 
 # I/Q phase and duty of the CMOS outputs, frequency and swing of the tanks, between two times.
@@ -390,17 +395,32 @@ proc plant::fitted_loop {curve delay} {
 }
 
 # One deck of oscillator runs in a single session, so the models load once. Each point is
-# {name band vctrl supply stop ?step?}; preload holds .ic lines or nothing.
-proc plant::oscillator_session {name points {preload ""} {probes {}}} {
+# {name band vctrl supply stop ?step?}; preload holds .ic lines or nothing. Every run leaves
+# its node state in NAME.ic. With a restart from plant::restart, the session's one point
+# starts from that state instead of the operating point.
+proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}}} {
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
+    set kick 1
+    if {[llength $restart] > 0} {
+        if {[llength $points] != 1} {
+            error "plant: a restarted session runs one point, not [llength $points]"
+        }
+        set kick 0
+        set preload [dict get $restart ic]
+        lappend control {*}[dict get $restart alters]
+    }
     foreach point $points {
         lassign $point run band vctrl supply stop step
         if {$step eq ""} {
             set step 8p
         }
         lappend control [alter_band $band] "alter vvctrl dc = $vctrl" "alter vdd dc = $supply"
-        lappend control [transient_lines $run $stop $probes $step]
+        set lines [transient_lines $run $stop [concat $probes {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}] $step]
+        if {!$kick} {
+            set lines [string map [list "tran $step $stop\n" "tran $step $stop uic\n"] $lines]
+        }
+        lappend control [string map [list "destroy all" "wrnodev $run.ic\ndestroy all"] $lines]
     }
     lappend control ".endc"
     lassign [lindex $points 0] -> band vctrl
@@ -408,10 +428,161 @@ proc plant::oscillator_session {name points {preload ""} {probes {}}} {
         [bench::preamble "Kutiq QVCO, $name"] \
         [kit_cells $folder] \
         ".include \"$bench::root/spice/coil.spice\"" \
-        [oscillator $band $vctrl] \
+        [oscillator $band $vctrl $kick] \
         $preload \
         [join $control \n] \
         ".end"] \n]
+}
+
+# Node state at the end of a run of one band and control voltage: every node voltage from
+# its wrnodev file and the coils' currents from the last row of its table
+proc plant::snapshot {run band vctrl} {
+    set folder [bench::env SIGNOFF_DIR]
+    set path [file join $folder $run.ic]
+    if {![file readable $path]} {
+        error "plant: no node state $path"
+    }
+    set nodes [dict create]
+    foreach line [split [bench::read $path] \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)$} [string trim $line] -> node value]} {
+            if {![string is double -strict $value]} {
+                error "plant: $path gives $node a value that is no number: $value"
+            }
+            dict set nodes $node $value
+        }
+    }
+    foreach node {vdd vdd_vco vctrl vctrl_source ip in qp qn} {
+        if {![dict exists $nodes $node]} {
+            error "plant: the node state in $path has no $node"
+        }
+    }
+    set table [measure::read_table [file join $folder $run.txt]]
+    set currents [dict create]
+    foreach coil {xcoil_i xcoil_q} {
+        dict set currents $coil [lindex [measure::column $table l.$coil.lseries#branch] end]
+    }
+    return [dict create nodes $nodes currents $currents band $band vctrl $vctrl]
+}
+
+# Initial state for a run at another band, control voltage or supply, from a snapshot of a
+# running oscillator. Returns a dict: ic, the .ic lines, and alters, the coils' currents.
+# The control node moves with its source, because R3 and the varactor wells would take tens of
+# nanoseconds. A bank bit that changes gets its plates at their new level: a closed switch
+# holds them near ground, and an open one leaves them at the bit's level with the tank's swing
+# through the MIM. Their 40 kOhm bias would take 20 ns to do that. A supply step moves the
+# pass gate with vdd, because the regulator holds its output and so the pass device's Vsg.
+# A push step raises the cores' supply behind the regulator, and the varactor bias with it by
+# the divider's share.
+proc plant::restart {state band vctrl {supplyStep 0} {pushStep 0}} {
+    set nodes [dict get $state nodes]
+    set step [expr {$vctrl - [dict get $state vctrl]}]
+    dict for {node value} $nodes {
+        if {$node in {vctrl vctrl_source} || [string match xr3.* $node]} {
+            dict set nodes $node [expr {$value + $step}]
+        }
+    }
+
+    set tanks {xcorei {ip in} xcoreq {qp qn}}
+    set old [dict get $state band]
+    set share 1.0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($old >> $bit) & 1} {
+            lassign [dict get $tanks xcorei] p n
+            set swing [expr {[dict get $nodes $p] - [dict get $nodes $n]}]
+            if {abs($swing) > 0.1} {
+                set share [expr {([dict get $nodes xvco.xcorei.pb$bit] - [dict get $nodes xvco.xcorei.nb$bit]) / $swing}]
+            }
+            break
+        }
+    }
+    set level [dict get $nodes vdd]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set now [expr {($band >> $bit) & 1}]
+        if {$now == (($old >> $bit) & 1)} {
+            continue
+        }
+        dict for {core pair} $tanks {
+            lassign $pair p n
+            set middle [expr {([dict get $nodes $p] + [dict get $nodes $n]) / 2.0}]
+            foreach side {p n} tank $pair {
+                set plate [expr {$now ? $level + $share * ([dict get $nodes $tank] - $middle) : 0.0}]
+                foreach node [dict keys $nodes "xvco.$core.${side}b$bit"] {
+                    dict set nodes $node $plate
+                }
+                foreach node [dict keys $nodes "xvco.$core.xrb$bit$side.*"] {
+                    dict set nodes $node $plate
+                }
+            }
+        }
+    }
+
+    if {$supplyStep != 0} {
+        foreach node {vdd xldo.pg xldo.pgc} {
+            dict set nodes $node [expr {[dict get $nodes $node] + $supplyStep}]
+        }
+    }
+    if {$pushStep != 0} {
+        set share [expr {[dict get $nodes xvco.vbias] / [dict get $nodes vdd_vco]}]
+        dict set nodes vdd_vco [expr {[dict get $nodes vdd_vco] + $pushStep}]
+        foreach node [dict keys $nodes xvco.*] {
+            if {$node eq "xvco.vbias" || [regexp {^xvco\.xcore[iq]\.g[pn]$} $node]} {
+                dict set nodes $node [expr {[dict get $nodes $node] + $share * $pushStep}]
+            }
+        }
+    }
+
+    set lines [list "* node state of a running oscillator, from the snapshot"]
+    dict for {node value} $nodes {
+        lappend lines ".ic v($node)=[format %.6g $value]"
+    }
+    set alters {}
+    dict for {coil current} [dict get $state currents] {
+        lappend alters "alter @l.$coil.lseries\[ic\] = [format %.6g $current]"
+    }
+    return [dict create ic [join $lines \n] alters $alters]
+}
+
+proc plant::bias_probes {} {
+    variable biasNodes
+    return [lmap node $biasNodes {string cat v( $node )}]
+}
+
+# The state at the end of a first restarted run with the bias nodes moved onto their targets,
+# {node value ...}. Each node's average comes from the run's last five whole cycles of the I
+# tank, and a kit resistor's inner node moves by half the shift of the node it hangs from.
+proc plant::recentre {run band vctrl targets} {
+    set folder [bench::env SIGNOFF_DIR]
+    set state [snapshot $run $band $vctrl]
+    set table [measure::read_table [file join $folder $run.txt]]
+    set times [measure::column $table time]
+    set difference [lmap high [measure::column $table v(ip)] low [measure::column $table v(in)] {expr {$high - $low}}]
+    set edges [measure::crossings $times $difference 0.0 rise]
+    if {[llength $edges] < 6} {
+        error "plant: $run holds [llength $edges] cycles, too few to recentre"
+    }
+    set nodes [dict get $state nodes]
+    set shifts [dict create]
+    dict for {node target} $targets {
+        set average [measure::average $times [measure::column $table v($node)] [lindex $edges end-5] [lindex $edges end]]
+        dict set shifts $node [expr {$target - $average}]
+        dict set nodes $node [expr {[dict get $nodes $node] + $target - $average}]
+    }
+    set inner [list xr3.* vctrl]
+    foreach core {xcorei xcoreq} {
+        lappend inner xvco.$core.xrvarp.* xvco.$core.gp xvco.$core.xrvarn.* xvco.$core.gn
+    }
+    lappend inner xvco.xrbias*.* xvco.vbias
+    foreach {pattern node} $inner {
+        if {![dict exists $shifts $node]} {
+            continue
+        }
+        foreach name [dict keys $nodes $pattern] {
+            dict set nodes $name [expr {[dict get $nodes $name] + [dict get $shifts $node] / 2.0}]
+        }
+    }
+    dict set state nodes $nodes
+    dict set state shifts $shifts
+    return $state
 }
 
 # QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}: a settle run at
