@@ -57,17 +57,18 @@ proc changes {earlier later} {
 }
 
 # A point from the state, in two runs, with the varactor bias nodes aimed at the state's
-# operating point: the control node at its source, the bias and the gates at the divider's value
+# operating point (the control node at its source, the bias and the gates at the divider's
+# value) and the bank plates at their bits' level
 proc settled_point {state point vbias {supplyStep 0}} {
     global firstStop
     lassign $point run band vctrl supply
-    set first [list ${run}_first $band $vctrl $supply $firstStop]
-    plant::oscillator_session ${run}_first [list $first] "" [plant::bias_probes] \
-        [plant::restart $state $band $vctrl $supplyStep]
-    set targets [dict create]
+    set targets [plant::plate_targets $band $supply]
     foreach node $plant::biasNodes {
         dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias}]
     }
+    set first [list ${run}_first $band $vctrl $supply $firstStop]
+    plant::oscillator_session ${run}_first [list $first] "" [lmap node [dict keys $targets] {string cat v( $node )}] \
+        [plant::restart $state $band $vctrl $supplyStep]
     set recentred [plant::recentre ${run}_first $band $vctrl $targets]
     plant::oscillator_session $run [list $point] "" {} [plant::restart $recentred $band $vctrl]
 }

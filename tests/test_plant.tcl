@@ -307,6 +307,11 @@ test recentre-missing-probe {a target whose node the first run did not write fai
     plant::recentre unprobed 0 0.40 {xvco.xcoreq.gn 1.036}
 } -returnCodes error -match glob -result {*no column*}
 
+test plate-targets {set bits put their plates at the level, clear bits at ground, in both cores} -body {
+    set targets [plant::plate_targets 9 1.71]
+    list [dict size $targets] {*}[lmap node {xvco.xcorei.pb0 xvco.xcoreq.nb0 xvco.xcorei.pb1 xvco.xcoreq.nb3 xvco.xcoreq.pb2} {dict get $targets $node}]
+} -result {16 1.71 1.71 0.0 1.71 0.0}
+
 test oscillator-kick {a restarted deck has no start-up kick, a deck from rest has one} -body {
     list [regexp -all {\.ic } [plant::oscillator 8 0.85]] [regexp -all {\.ic } [plant::oscillator 8 0.85 0]]
 } -result {1 0}

@@ -547,6 +547,20 @@ proc plant::bias_probes {} {
     return [lmap node $biasNodes {string cat v( $node )}]
 }
 
+# Settled averages of the bank plates, which hang from their bit through 40 kOhm: the bit's
+# level, vdd where the bit is set and ground where it is not
+proc plant::plate_targets {band level} {
+    set targets [dict create]
+    foreach core {xcorei xcoreq} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set value [expr {($band >> $bit) & 1 ? $level : 0.0}]
+            dict set targets xvco.$core.pb$bit $value
+            dict set targets xvco.$core.nb$bit $value
+        }
+    }
+    return $targets
+}
+
 # The state at the end of a first restarted run with the bias nodes moved onto their targets,
 # {node value ...}. Each node's average comes from the run's last five whole cycles of the I
 # tank, and a kit resistor's inner node moves by half the shift of the node it hangs from.
@@ -572,6 +586,11 @@ proc plant::recentre {run band vctrl targets} {
         lappend inner xvco.$core.xrvarp.* xvco.$core.gp xvco.$core.xrvarn.* xvco.$core.gn
     }
     lappend inner xvco.xrbias*.* xvco.vbias
+    foreach core {xcorei xcoreq} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend inner xvco.$core.xrb${bit}p.* xvco.$core.pb$bit xvco.$core.xrb${bit}n.* xvco.$core.nb$bit
+        }
+    }
     foreach {pattern node} $inner {
         if {![dict exists $shifts $node]} {
             continue
