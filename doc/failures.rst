@@ -208,6 +208,30 @@ QVCO and coil
    passes ``q={coil_q}``. The first loop bench runs still left it out (Q 11 at every
    corner) until the instances were corrected.
 
+``Bench readings taken while the regulator and the varactor bias settled``
+   A tank started from rest draws its running current at once, so vdd_vco fell 37 mV and the
+   varactor bias about 50 mV, and the regulator and the bias divider brought them back with a
+   time constant near 80 ns. From the operating point band 8 at 0.85 V still moved 0.1%
+   between 100 and 400 ns. The QVCO bench read its points 12 to 15 ns into runs started from
+   a 30 ns run's state, and the model bench 7 to 14 ns after the operating point, so their
+   frequencies sat up to 0.2% from their final values while two short windows agreed to
+   about 150 ppm. Both benches now make one 400 ns state run of band 8 at 0.85 V and start
+   every other point from its node state, which ngspice's wrnodev writes, with the coils'
+   currents. The control node moves with its source, and a bank bit that changes gets its
+   plates at their new level. A first 6 ns run then shows how far the swing has pulled the
+   control node, the varactor bias and the varactor gates, and the reading run starts with
+   those offsets removed. At ss_hot the band ends of bands 0 to 7 still drifted -38 to -64
+   ppm a window, because the plates of bank bit 3, grounded at the restart, rose to 0.1 V in
+   the first run and came back through 40 kOhm in about 25 ns. The plates now join the
+   recentred nodes, aimed at their bit's level, and those band ends move -27 to +13 ppm.
+   Mismatch samples still read their 30 ns run from the operating point.
+
+``Trapezoidal steps read the tank about 0.1% slow`` (open)
+   At 8 ps steps (52 a cycle) the QVCO bench reads band 8 at 0.85 V at tt as 2.39663 GHz,
+   where its 4 ps run from the same state reads 2.39922 GHz. That is trap's frequency
+   warping, about ``(omega h)^2 / 12``. The curve points and band ends still run at 8 ps, so
+   they read about 0.1% low.
+
 ``Core current below plan`` (open)
    The core draws 5.1 mA at tt, not 7 mA. The swing is already about 1.39 V differential
    peak on 1.35 V, and more current would push the devices into triode.

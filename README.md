@@ -130,15 +130,19 @@ calibration against the fitted plant, and prints the worst of each figure. Jitte
 noise are estimates from simulated sensitivities and device noise. Most of the jitter comes
 from the pump and the modulator at the top of the N range. The regulator reads its reference
 through a 4 MOhm, 10 pF filter and gives about 10 nV/rtHz at 1 MHz at tt, so its share
-through the QVCO's 409 MHz/V of supply gain is under 1 ps.
+through the QVCO's supply gain (about 235 MHz/V at tt, model bench on commit 0dbf099) is
+under 1 ps.
 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. Four sets of runs made
+model fitted to the block benches at that corner, as the row says. Five sets of runs made
 them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
-cores, for the QVCO, pump and divider benches. Run C is `signoff sim signoff/kutiq.toml loop`
-at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
+cores, for the divider bench, the QVCO's mismatch samples and the model's fractional spur and
+phase noise. Run H is `signoff sim signoff/kutiq.toml qvco` at tt and ff_cold on commit
+0dbf099 and at ss_hot on commit b754b04, whose QVCO bench starts its points from a settled
+state (b754b04 also recentres the bank plates). Run C is `signoff sim signoff/kutiq.toml
+loop` at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
 bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
 aligned release are the committed ones. Run G, a whole `.ci/run` of the committed design, is
 described below the table. Jitter and phase noise are estimates from simulated
@@ -146,13 +150,13 @@ sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.210 GHz | 2.167 GHz | 2.258 GHz | qvco bench, A |
-| cover_high, highest frequency | at least 2.46 GHz | 2.616 GHz | 2.596 GHz | 2.636 GHz | qvco bench, A |
-| band_overlap | at least 30% | 85.8% | 55.5% | 104.5% | qvco bench, A |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.603 V | 2.166 V | 2.814 V | qvco bench, A |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.209 GHz | 2.166 GHz | 2.257 GHz | qvco bench, H |
+| cover_high, highest frequency | at least 2.46 GHz | 2.614 GHz | 2.595 GHz | 2.632 GHz | qvco bench, H |
+| band_overlap | at least 30% | 86.1% | 64.0% | 94.7% | qvco bench, H |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.603 V | 2.173 V | 2.815 V | qvco bench, H |
 | iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
-| duty_error (stretch) | at most 2% | 1.23% | 0.89% | 1.79% | qvco bench, A |
-| pushing (stretch) | at most 1 MHz/V | 28 MHz/V | 58 MHz/V | 18 MHz/V | qvco bench, A (missed) |
+| duty_error (stretch) | at most 2% | 1.22% | 0.87% | 1.78% | qvco bench, H |
+| pushing (stretch) | at most 1 MHz/V | 11.4 MHz/V | 16.8 MHz/V | 9.3 MHz/V | qvco bench, H (missed) |
 | ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, G |
 | ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
@@ -187,6 +191,19 @@ Its pump bench, now on the loop bench's band search and the kit's tie cells, gav
 the 8 samples. It ended SIGNOFF OPEN, with every failed item in the open items, and exited 0, in
 4747 s of wall time and about 500 core-minutes. Its loop bench took 49.5, 46.0 and 47.8
 minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
+
+In run H every QVCO figure is printed beside its change between the last two windows of its
+run. The 400 ns state run of band 8 at 0.85 V moved -5.8, -19.1 and -1.6 ppm between its
+last two 10 ns windows at tt, ss_hot and ff_cold. The band ends and the points on band 8
+moved at most 45, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns
+on band 8), the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the swing 1.1, 0.6
+and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. On commit 0dbf099 the band
+ends of bands 0 to 7 at ss_hot had all moved -38 to -64 ppm, a drift of the bank plates that
+b754b04 removes. The run with vdd 25 mV low at ss_hot still moved -79 ppm, and pushing moved
+1.4, 4.5 and 1.1 MHz/V between windows, so it is not resolved to its 1 MHz/V limit
+(``qvco_bench_steady`` in the open items). The bench took 558, 550 and 665 s of wall time with
+other simulations on the machine. The bench of commit a9d3f42, which read its points from a
+30 ns run's state, took 315 s at tt.
 
 Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
 for part of it. Its loop bench took 61, 57 and 74 minutes at tt, ss_hot and ff_cold, with the
@@ -240,11 +257,11 @@ missed.
 
 | Bench | Script | What it runs |
 |---|---|---|
-| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 30 ns settle run of band 8 at 0.85 V for I/Q error and duty, read over two windows; every band end and five more points on band 8, started from the settle run's state; tank swing and start-up at every band end; pushing with vdd moved 25 mV each way. Mismatch samples run the settle run alone |
+| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 400 ns state run of band 8 at 0.85 V; I/Q error and duty at 4 ps steps, every band end, five more points on band 8 and pushing with vdd moved 25 mV each way, each started from the state run's node state, first for 6 ns to find the varactor bias nodes' offsets and then for the reading with them removed; tank swing at every band end and start-up from rest at the outer ones. Every figure is printed with its change between the last two windows. Mismatch samples run 30 ns of band 8 from the operating point alone |
 | pump | `benches/pump.tcl` | the preset band's curve on transistors at three voltages, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, each code started at its lock point with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 | loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code and the filter's values at the corner are measured, and the model's step response from the settling run's own start is compared with the run's 10% settling time and first overshoot (about 1.5 min) |
-| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise |
+| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 
