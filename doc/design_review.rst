@@ -152,11 +152,11 @@ finding 24 by hand (findings 25 to 28).
        for the reading with them removed. Every figure is printed with its change between
        the last two windows. The model bench's tuning points are read the same way. Mismatch
        samples keep their 30 ns run from the operating point.
-     - QVCO bench at tt and ff_cold on commit 0dbf099 and at ss_hot on b754b04, which also
-       recentres the bank plates (schematic): the state run moved -5.8, -19.1 and -1.6 ppm
+     - QVCO bench at tt and ss_hot on commit b754b04, which also recentres the bank plates,
+       and at ff_cold on 0dbf099 (schematic): the state run moved -5.8, -19.1 and -1.6 ppm
        between its last two 10 ns windows, the I/Q phase 0.06, 0.05 and 0.01 deg, the band
-       ends and band 8 at most 45, 27 and 52 ppm. The run with vdd 25 mV low at ss_hot still
-       moves -79 ppm a window (``qvco_bench_steady``).
+       ends and band 8 at most 31, 27 and 52 ppm. The runs with vdd 25 mV low still move +37
+       and -79 ppm a window at tt and ss_hot (``qvco_bench_steady``).
    * - 15
      - The ten cycles did not start in lock: a 9.75 ns DN pulse at arming, the QVCO drifting
        from 2.435 to 2.421 GHz, and only 3 signs judged while 10 cycles were counted as

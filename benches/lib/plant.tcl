@@ -561,9 +561,10 @@ proc plant::plate_targets {band level} {
     return $targets
 }
 
-# The state at the end of a first restarted run with the bias nodes moved onto their targets,
-# {node value ...}. Each node's average comes from the run's last five whole cycles of the I
-# tank, and a kit resistor's inner node moves by half the shift of the node it hangs from.
+# The state at the end of a first restarted run with some nodes moved onto their targets,
+# {node value ...}, such as the bias nodes and the bank plates. Each node's average comes from
+# the run's last five whole cycles of the I tank, and a kit resistor's inner node moves by
+# half the shift of the node it hangs from.
 proc plant::recentre {run band vctrl targets} {
     set folder [bench::env SIGNOFF_DIR]
     set state [snapshot $run $band $vctrl]

@@ -139,8 +139,8 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 model fitted to the block benches at that corner, as the row says. Five sets of runs made
 them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
 cores, for the divider bench, the QVCO's mismatch samples and the model's fractional spur and
-phase noise. Run H is `signoff sim signoff/kutiq.toml qvco` at tt and ff_cold on commit
-0dbf099 and at ss_hot on commit b754b04, whose QVCO bench starts its points from a settled
+phase noise. Run H is `signoff sim signoff/kutiq.toml qvco` at tt and ss_hot on commit
+b754b04 and at ff_cold on commit 0dbf099, whose QVCO bench starts its points from a settled
 state (b754b04 also recentres the bank plates). Run C is `signoff sim signoff/kutiq.toml
 loop` at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
 bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
@@ -152,11 +152,11 @@ sensitivities and device noise.
 |---|---|---|---|---|---|
 | cover_low, lowest frequency | at most 2.34 GHz | 2.209 GHz | 2.166 GHz | 2.257 GHz | qvco bench, H |
 | cover_high, highest frequency | at least 2.46 GHz | 2.614 GHz | 2.595 GHz | 2.632 GHz | qvco bench, H |
-| band_overlap | at least 30% | 86.1% | 64.0% | 94.7% | qvco bench, H |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.603 V | 2.173 V | 2.815 V | qvco bench, H |
+| band_overlap | at least 30% | 86.0% | 64.0% | 94.7% | qvco bench, H |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.605 V | 2.173 V | 2.815 V | qvco bench, H |
 | iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
 | duty_error (stretch) | at most 2% | 1.22% | 0.87% | 1.78% | qvco bench, H |
-| pushing (stretch) | at most 1 MHz/V | 11.4 MHz/V | 16.8 MHz/V | 9.3 MHz/V | qvco bench, H (missed) |
+| pushing (stretch) | at most 1 MHz/V | 10.9 MHz/V | 16.8 MHz/V | 9.3 MHz/V | qvco bench, H (missed) |
 | ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, G |
 | ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G |
 | divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
@@ -195,14 +195,14 @@ minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
 In run H every QVCO figure is printed beside its change between the last two windows of its
 run. The 400 ns state run of band 8 at 0.85 V moved -5.8, -19.1 and -1.6 ppm between its
 last two 10 ns windows at tt, ss_hot and ff_cold. The band ends and the points on band 8
-moved at most 45, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns
-on band 8), the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the swing 1.1, 0.6
-and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. On commit 0dbf099 the band
-ends of bands 0 to 7 at ss_hot had all moved -38 to -64 ppm, a drift of the bank plates that
-b754b04 removes. The run with vdd 25 mV low at ss_hot still moved -79 ppm, and pushing moved
-1.4, 4.5 and 1.1 MHz/V between windows, so it is not resolved to its 1 MHz/V limit
-(``qvco_bench_steady`` in the open items). The bench took 558, 550 and 665 s of wall time with
-other simulations on the machine. The bench of commit a9d3f42, which read its points from a
+moved at most 31, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns
+on band 8), with both signs, the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the
+swing 1.1, 0.6 and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. On commit
+0dbf099 the band ends of bands 0 to 7 at ss_hot had all moved -38 to -64 ppm, a drift of the
+bank plates that b754b04 removes. The runs with vdd 25 mV low still moved +37 and -79 ppm at
+tt and ss_hot, and pushing moved 1.5, 4.5 and 1.1 MHz/V between windows, so it is not
+resolved to its 1 MHz/V limit (``qvco_bench_steady`` in the open items). The bench took 564,
+550 and 665 s of wall time with other simulations on the machine. The bench of commit a9d3f42, which read its points from a
 30 ns run's state, took 315 s at tt.
 
 Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
