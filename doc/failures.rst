@@ -209,13 +209,15 @@ QVCO and coil
    corner) until the instances were corrected.
 
 ``Bench readings taken while the regulator and the varactor bias settled``
-   A tank started from rest draws its running current at once, so vdd_vco fell 37 mV and the
-   varactor bias about 50 mV, and the regulator and the bias divider brought them back with a
-   time constant near 80 ns. From the operating point band 8 at 0.85 V still moved 0.1%
-   between 100 and 400 ns. The QVCO bench read its points 12 to 15 ns into runs started from
-   a 30 ns run's state, and the model bench 7 to 14 ns after the operating point, so their
-   frequencies sat up to 0.2% from their final values while two short windows agreed to
-   about 150 ppm. Both benches now make one 400 ns state run of band 8 at 0.85 V and start
+   A tank started from rest draws its running current at once, so vdd_vco fell 38 mV and the
+   varactor bias 57 mV, and the regulator and the bias divider brought them back with a time
+   constant near 80 ns. From the operating point band 8 at 0.85 V still moved 0.16% between
+   100 and 400 ns (QVCO bench's state run at tt, commit b754b04). The QVCO bench read its points 12 to 15 ns into runs started from
+   a 30 ns run's state, and the model bench 7 to 14 ns after the operating point. At tt the
+   model bench's middle point read 2.41022 GHz against 2.39667 GHz from a settled start, and
+   the QVCO bench's lowest band end 2.2097 against 2.2088 GHz, while its two short windows
+   agreed to 156 ppm (commit a9d3f42, the model's tuning runs alone, against 0dbf099 for the
+   model bench and b754b04 for the QVCO bench). Both benches now make one 400 ns state run of band 8 at 0.85 V and start
    every other point from its node state, which ngspice's wrnodev writes, with the coils'
    currents. The control node moves with its source, and a bank bit that changes gets its
    plates at their new level. A first 6 ns run then shows how far the swing has pulled the
