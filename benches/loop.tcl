@@ -107,7 +107,7 @@ try {
             "set wr_singlescale" \
             "set wr_vecnames" \
             "tran 1n $settleStop 0 0.5n" \
-            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase)" \
+            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase) v(c1) v(vcp)" \
             ".endc" \
             ".end"] \n]
     }
@@ -188,16 +188,24 @@ try {
 
     # Model against the settling run on the step response. The model gets this run's blocks: the
     # curve that the behavioural oscillator follows, the filter's netlist values at this corner,
-    # and the pump's charge at the trim code from a short run at the voltage the preset left.
+    # the pump's charge at the trim code from a short run at the voltage the preset left, and the
+    # pump's own capacitance on vcp at the lock point of that charge.
+    # The model starts from the filter's three nodes at the first reference edge. The preset
+    # holds C1 and vcp while the pump's pulses ride on vctrl, so C1 sits about 10 mV below it.
     set stepStarted [clock milliseconds]
-    set startVolts [measure::value_at $times [measure::column $table v(vctrl)] $release]
-    bench::note [format "step: vctrl %.4f V at release, against %.4f V for preset code %d" $startVolts $presetVolts $presetCode]
+    set startVolts [lmap node {c1 vcp vctrl} {measure::value_at $times [measure::column $table v($node)] $firstRef}]
+    lassign $startVolts startC1 startVcp startVctrl
+    bench::note [format "step: C1 %.4f V, vcp %.4f V and vctrl %.4f V at the first reference edge, against %.4f V for preset code %d" \
+        $startC1 $startVcp $startVctrl $presetVolts $presetCode]
     set blocks::chargeCode $trim
-    set blocks::chargeVolts $startVolts
+    set blocks::chargeVolts $startVctrl
     set blocks::chargeLags [step::charge_lags $initialError]
     set stepCharge [blocks::charge_curve]
     set stepFilter [blocks::filter_values]
-    set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim]
+    set stepLockPoint [measure::charge_zero [lmap lag [dict get $stepCharge phases] charge [dict get $stepCharge charges] {list $lag $charge}]]
+    set pumpCapacitance [step::pump_capacitance $trim $startVctrl $stepLockPoint]
+    bench::figure step_pump_capacitance_pf [expr {$pumpCapacitance * 1e12}] %.4f
+    set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim $pumpCapacitance]
     set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
 
     # The divider counts the integer up to the modulator's first enabled edge and once after it,
@@ -210,7 +218,7 @@ try {
     bench::note "step: $integerCycles divisions at the integer after release, then the modulator's sequence"
     set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
     foreach name $step::figureNames {
-        bench::figure $name [dict get $stepFigures $name] [expr {$name eq "model_error_pct" ? "%.2f" : "%.3f"}]
+        bench::figure $name [dict get $stepFigures $name] [expr {$name in {model_error_pct model_curve_difference_pct} ? "%.2f" : "%.3f"}]
     }
     bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter), and model_error_pct compares the two"
     bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f

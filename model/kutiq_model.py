@@ -690,11 +690,12 @@ class Plant:
     # time-domain acquisition
 
     def acquire(self, ratio, band, trim, preset_v, phase_error, duration, fraction_word=None, substeps=8,
-                integer_cycles=0):
+                integer_cycles=0, start=None):
         """Cycle-by-cycle run from a released preset. Returns ref edge times, div lag behind
         each ref edge, the oscillator's phase in cycles at each ref edge and the wide flags.
         The first integer_cycles divisions use the integer alone, as the divider does before
-        the modulator's first output."""
+        the modulator's first output. start holds C1, vcp and vctrl at the first ref edge
+        where they are known; otherwise all three start at the preset."""
         if fraction_word is None:
             fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
         integer = math.floor(ratio)
@@ -707,7 +708,7 @@ class Plant:
         a, b = self.filter.state_matrices()
         step = self.period / substeps
         propagate = _expm(a * step)
-        state = np.array([preset_v, preset_v, preset_v], float)
+        state = np.array([preset_v] * 3 if start is None else start, float)
         charge_map = self.pump.charge_map(trim, preset_v)
         frequency = float(spline(preset_v))
         lag = phase_error
@@ -791,10 +792,26 @@ def step_figures(times, lags, smoothing=16, hysteresis=0.05):
     return settle, overshoot
 
 
-def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None, integer_cycles=0):
+def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None, integer_cycles=0,
+                  start=None):
     times, lags, phases, wide = plant.acquire(ratio, band, trim, vctrl, phase_error, duration, fraction_word,
-                                              integer_cycles=integer_cycles)
-    return step_figures(times, lags)
+                                              integer_cycles=integer_cycles, start=start)
+    return times, lags, step_figures(times, lags)
+
+
+def curve_difference(model_lags, run_lags, smoothing=16):
+    """Largest difference of the two smoothed lag curves, cycle by cycle from the first ref
+    edge, as a share of the run's step."""
+    count = min(len(model_lags), len(run_lags))
+    if count < 4 * smoothing:
+        raise ModelInputError("the run is too short for a step response")
+    kernel = np.ones(smoothing) / smoothing
+    mine = np.convolve(model_lags[:count], kernel, mode="valid")
+    theirs = np.convolve(run_lags[:count], kernel, mode="valid")
+    step = run_lags[0] - np.mean(theirs[-len(theirs) // 5:])
+    if abs(step) < 1e-15:
+        raise ModelInputError("the step starts with no phase error")
+    return float(np.max(np.abs(mine - theirs))) / abs(step)
 
 
 def comparison_error(model, transistors):
@@ -813,6 +830,7 @@ STEP_REQUIRED = {
     "curves": None,
     "filter": ["r1", "c1", "c2", "r3", "c3"],
     "charge": ["phase_s", "charge_c", "code", "up_width_s", "down_width_s"],
+    "pump_capacitance_f": None,
 }
 
 
@@ -826,6 +844,9 @@ def check_step_parameters(parameters):
     for name, value in parameters["filter"].items():
         if not value > 0:
             raise ModelInputError(f"filter {name} = {value} is not positive")
+    capacitance = parameters["pump_capacitance_f"]
+    if not isinstance(capacitance, (int, float)) or not 0 <= capacitance < parameters["filter"]["c2"]:
+        raise ModelInputError(f"the pump's capacitance on vcp of {capacitance} F is not between 0 and C2")
     charge = np.asarray(parameters["charge"]["charge_c"], float)
     phase = np.asarray(parameters["charge"]["phase_s"], float)
     if len(phase) < 4 or len(charge) != len(phase) or np.any(np.diff(phase) <= 0):
@@ -874,8 +895,9 @@ def pump_from_charge(charge, period):
 
 class SettlingPlant(Plant):
     """The blocks of the settling run alone, for the step response: one band's fitted curve,
-    the filter, and the pump's charge curve at the trim code. The noise and calibration
-    measurements of a whole corner are not needed, so Plant's own set-up is skipped."""
+    the filter with the pump's own capacitance on vcp, and the pump's charge curve at the trim
+    code. The noise and calibration measurements of a whole corner are not needed, so Plant's
+    own set-up is skipped."""
 
     def __init__(self, parameters, band):
         check_step_parameters(parameters)
@@ -885,7 +907,11 @@ class SettlingPlant(Plant):
         self.oscillator = FittedOscillator(parameters["curves"], band)
         pump = parameters.get("pump") or pump_from_charge(parameters["charge"], self.period)
         self.pump = Pump(pump, parameters["charge"], self.reference)
-        self.filter = Filter(parameters["filter"])
+
+        # the charge run holds vcp on a source, so the pump's capacitance there is measured apart
+        values = dict(parameters["filter"])
+        values["c2"] += parameters["pump_capacitance_f"]
+        self.filter = Filter(values)
         self.delay = float(parameters.get("divider_delay_s", 0.0))
 
     def acquire(self, ratio, band, trim, preset_v, *arguments, **options):
@@ -1017,9 +1043,12 @@ def step_command(arguments):
     if arguments.run:
         run_times, run_lags = read_run_lags(arguments.run)
         duration = len(run_lags) * plant.period
-    settle, overshoot = step_response(
+    if (arguments.c1 is None) != (arguments.vcp is None):
+        raise ModelInputError("C1 and vcp at the start are given together or not at all")
+    start = None if arguments.c1 is None else (arguments.c1, arguments.vcp, arguments.vctrl)
+    times, lags, (settle, overshoot) = step_response(
         plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
-        arguments.ratio, duration, arguments.fraction_word, arguments.integer_cycles)
+        arguments.ratio, duration, arguments.fraction_word, arguments.integer_cycles, start)
     print(f"model_step_settle_us = {settle * 1e6:.4f}")
     print(f"model_step_overshoot_pct = {overshoot * 100:.3f}")
     if arguments.run:
@@ -1027,6 +1056,7 @@ def step_command(arguments):
         print(f"run_step_settle_us = {run[0] * 1e6:.4f}")
         print(f"run_step_overshoot_pct = {run[1] * 100:.3f}")
         print(f"model_error_pct = {comparison_error((settle, overshoot), run) * 100:.2f}")
+        print(f"model_curve_difference_pct = {curve_difference(lags, run_lags) * 100:.2f}")
 
 
 def main(argv=None):
@@ -1040,6 +1070,8 @@ def main(argv=None):
     step.add_argument("--band", type=int, required=True)
     step.add_argument("--trim", type=int, required=True)
     step.add_argument("--vctrl", type=float, required=True)
+    step.add_argument("--c1", type=float, help="C1 at the first reference edge, with --vcp")
+    step.add_argument("--vcp", type=float, help="vcp at the first reference edge, with --c1")
     step.add_argument("--phase-error-ns", type=float, required=True)
     step.add_argument("--ratio", type=float, required=True)
     step.add_argument("--fraction-word", type=int)

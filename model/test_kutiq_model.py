@@ -259,7 +259,7 @@ class Inputs(unittest.TestCase):
 
     def test_step_command(self):
         with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
-            json.dump(synthetic_parameters(), handle)
+            json.dump(dict(synthetic_parameters(), pump_capacitance_f=0.25e-12), handle)
         result = subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "step", handle.name,
                                  "--band", "8", "--trim", "8", "--vctrl", "0.85", "--phase-error-ns", "2",
                                  "--ratio", f"{MIDDLE_RATIO:.6f}", "--duration-us", "6"],
@@ -425,14 +425,15 @@ class Calibration(unittest.TestCase):
 
 
 def settling_parameters():
-    """The settling run's blocks alone: band 8's curve, the design filter and a clean pump of
-    120 uA each way with a standing current of -6.25 uA."""
+    """The settling run's blocks alone: band 8's curve, the design filter, a clean pump of
+    120 uA each way with a standing current of -6.25 uA, and 0.25 pF of the pump's on vcp."""
     phase = [-1.0e-9, -0.5e-9, 0.0, 0.5e-9, 1.0e-9, 1.5e-9, 2.5e-9]
     return {
         "corner": "synthetic",
         "reference_hz": 100e6,
         "curves": {"8": [[v, synthetic_frequency(8, v)] for v in (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)]},
         "filter": dict(model.DESIGN_FILTER),
+        "pump_capacitance_f": 0.25e-12,
         "divider_delay_s": 0.0,
         "charge": {"phase_s": phase, "charge_c": [120e-6 * p - 6.25e-6 * 10e-9 for p in phase], "code": 8,
                    "up_width_s": 0.2e-9, "down_width_s": 0.2e-9},
@@ -526,6 +527,37 @@ class SettlingPlant(unittest.TestCase):
         with self.assertRaises(model.ModelInputError):
             model.SettlingPlant(parameters, 8)
 
+    def test_pump_capacitance_on_vcp(self):
+        """The pump's capacitance adds to C2 and to nothing else."""
+        filter_values = self.plant.filter
+        self.assertAlmostEqual(filter_values.c2 / (model.DESIGN_FILTER["c2"] + 0.25e-12), 1.0, delta=1e-12)
+        self.assertEqual(filter_values.c1, model.DESIGN_FILTER["c1"])
+        self.assertEqual(filter_values.c3, model.DESIGN_FILTER["c3"])
+
+    def test_pump_capacitance_missing_or_wrong_fails(self):
+        for value in (None, -0.1e-12, 5e-12, "0.25p"):
+            parameters = settling_parameters()
+            if value is None:
+                del parameters["pump_capacitance_f"]
+            else:
+                parameters["pump_capacitance_f"] = value
+            with self.assertRaises(model.ModelInputError):
+                model.SettlingPlant(parameters, 8)
+
+    def test_start_state(self):
+        """With the pump all but off, the filter's nodes share their charge: C1 10 mV below vcp
+        and vctrl leaves vctrl at the capacitance-weighted mean, which sets the final frequency."""
+        parameters = settling_parameters()
+        parameters["charge"]["charge_c"] = [1e-12 * p for p in parameters["charge"]["phase_s"]]
+        plant = model.SettlingPlant(parameters, 8)
+        spline = plant.oscillator.spline(8)
+        c1, c2, c3 = plant.filter.c1, plant.filter.c2, plant.filter.c3
+        expected = (c1 * 0.84 + (c2 + c3) * 0.85) / (c1 + c2 + c3)
+        for start, volts in (((0.84, 0.85, 0.85), expected), (None, 0.85)):
+            times, lags, phases, wide = plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 0.0, 20e-6, start=start)
+            final = (phases[-1] - phases[-2]) / (times[-1] - times[-2])
+            self.assertAlmostEqual(final / float(spline(volts)), 1.0, delta=2e-7)
+
 
 class StepComparison(unittest.TestCase):
     def test_run_equal_to_model(self):
@@ -539,6 +571,7 @@ class StepComparison(unittest.TestCase):
             os.unlink(path)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(printed(result.stdout, "model_error_pct"), 0.0, delta=0.05)
+        self.assertAlmostEqual(printed(result.stdout, "model_curve_difference_pct"), 0.0, delta=0.05)
         self.assertAlmostEqual(printed(result.stdout, "run_step_settle_us"),
                                printed(result.stdout, "model_step_settle_us"), delta=1e-3)
         self.assertGreater(printed(result.stdout, "model_step_settle_us"), 0.1)
@@ -558,6 +591,33 @@ class StepComparison(unittest.TestCase):
         run_settle = printed(result.stdout, "run_step_settle_us")
         self.assertAlmostEqual(run_settle / model_settle, 2.0, delta=0.1)
         self.assertAlmostEqual(printed(result.stdout, "model_error_pct"), 50.0, delta=5.0)
+
+    def test_start_from_nodes(self):
+        """C1 and vcp at the start reach the model together; one alone fails."""
+        plant = model.SettlingPlant(settling_parameters(), 8)
+        times, lags, phases, wide = plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 2e-9, 4e-6, start=(0.84, 0.85, 0.85))
+        path = write_lags(times, lags)
+        try:
+            together = run_step(settling_parameters(), "--run", path, "--c1", "0.84", "--vcp", "0.85")
+            alone = run_step(settling_parameters(), "--run", path, "--c1", "0.84")
+            default = run_step(settling_parameters(), "--run", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(together.returncode, 0, together.stderr)
+        self.assertAlmostEqual(printed(together.stdout, "model_curve_difference_pct"), 0.0, delta=0.05)
+        self.assertGreater(printed(default.stdout, "model_curve_difference_pct"), 0.5)
+        self.assertNotEqual(alone.returncode, 0)
+        self.assertIn("together", alone.stderr)
+
+    def test_curve_difference(self):
+        """A model 0.1 ns later than a run that falls from 2 ns differs by 5% of the step, and a
+        model of the opposite sign by more than one and a half steps."""
+        times = np.arange(3000) * 10e-9
+        run = 2e-9 * np.exp(-times / 0.5e-6)
+        self.assertAlmostEqual(model.curve_difference(run + 0.1e-9, run), 0.05, delta=1e-3)
+        self.assertGreater(model.curve_difference(-run, run), 1.5)
+        with self.assertRaises(model.ModelInputError):
+            model.curve_difference(run[:20], run[:20])
 
     def test_garbled_run_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:

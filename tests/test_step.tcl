@@ -73,12 +73,14 @@ model_step_settle_us = 1.2345
 model_step_overshoot_pct = 21.000
 run_step_settle_us = 1.5000
 run_step_overshoot_pct = 25.000
-model_error_pct = 17.70}
+model_error_pct = 17.70
+model_curve_difference_pct = 4.25}
 
 test read-figures-known {every figure is read under its own name} -body {
     set figures [step::read_figures $printed]
-    list [dict get $figures model_step_settle_us] [dict get $figures run_step_overshoot_pct] [dict get $figures model_error_pct]
-} -result {1.2345 25.000 17.70}
+    list [dict get $figures model_step_settle_us] [dict get $figures run_step_overshoot_pct] [dict get $figures model_error_pct] \
+        [dict get $figures model_curve_difference_pct]
+} -result {1.2345 25.000 17.70 4.25}
 
 test read-figures-missing {a figure the model did not print fails} -body {
     step::read_figures [string map {"model_error_pct = 17.70" ""} $printed]
@@ -92,6 +94,63 @@ test read-figures-garbled {a figure that is no number fails} -body {
 test read-figures-twice {a figure printed twice fails} -body {
     step::read_figures "$printed\nmodel_error_pct = 3.0"
 } -returnCodes error -match glob -result {*twice*}
+
+# Probe current of a node of capacitance and conductance under the probe sine, with a
+# switching pulse each 10 ns that carries no part of the sine
+proc probe_table {capacitance conductance {stop 0}} {
+    set frequency $step::probeFrequency
+    set amplitude $step::probeAmplitude
+    set start $step::probeWarmup
+    if {$stop == 0} {
+        set stop [expr {$start + $step::probePeriods / $frequency + 5e-9}]
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set times {}
+    set currents {}
+    for {set index 0} {$index * 20e-12 <= $stop} {incr index} {
+        set time [expr {$index * 20e-12}]
+        set phase [expr {$time > $start ? $omega * ($time - $start) : 0.0}]
+        set current [expr {-$capacitance * $amplitude * $omega * cos($phase) - $conductance * $amplitude * sin($phase)}]
+        if {$index % 500 < 25} {
+            set current [expr {$current + 40e-6}]
+        }
+        lappend times $time
+        lappend currents $current
+    }
+    return [dict create time $times i(vprobe) $currents]
+}
+
+test quadrature-known {a cosine and a sine of known amplitudes come back apart, and a harmonic drops out} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {100e-9 + $index * 0.1e-9}]
+        set phase [expr {2 * acos(-1) * 5e6 * ($time - 100e-9)}]
+        lappend times $time
+        lappend values [expr {3.0 * cos($phase) - 0.5 * sin($phase) + 2.0 * cos(20 * $phase) + 7.0}]
+    }
+    lmap value [step::quadrature $times $values 5e6 100e-9 2] {format %.3f $value}
+} -result {3.000 -0.500}
+
+test quadrature-short {a record shorter than the periods asked for fails} -body {
+    step::quadrature {0 1e-7 2e-7} {0 1 0} 5e6 0 2
+} -returnCodes error -match glob -result {*does not hold 2 periods*}
+
+test probe-capacitance-known {0.25 pF and 2 uS on vcp read back as 0.25 pF} -body {
+    format %.4f [expr {[step::probe_capacitance [probe_table 0.25e-12 2e-6]] * 1e12}]
+} -result 0.2500
+
+test probe-capacitance-sign {a probe current of the wrong sign fails} -body {
+    step::probe_capacitance [probe_table -0.25e-12 0]
+} -returnCodes error -match glob -result {*not positive*}
+
+test probe-capacitance-short {a run that stopped early fails} -body {
+    step::probe_capacitance [probe_table 0.25e-12 0 200e-9]
+} -returnCodes error -match glob -result {*does not hold*}
+
+test probe-capacitance-missing {a run without the probe's current fails} -body {
+    step::probe_capacitance [dict create time {0 1e-9}]
+} -returnCodes error -match glob -result {*no column i(vprobe)*}
 
 test write-lags-known {lags are written one reference cycle a line, time then lag} -setup {
     set path [makeFile {} step_lags.txt]
@@ -114,13 +173,13 @@ proc synthetic_step {folder sign} {
     set charge [dict create phases $phases charges [lmap lag $phases {expr {$sign * 120e-6 * $lag - 5e-14}}] \
         up_width 0.2e-9 down_width 0.2e-9]
     set filter [dict create r1 20e3 c1 100e-12 c2 3e-12 r3 20e3 c3 0.8e-12]
-    set parameters [step::write_parameters [file join $folder step_parameters.json] 8 $curve $charge $filter 8]
+    set parameters [step::write_parameters [file join $folder step_parameters.json] 8 $curve $charge $filter 8 0.25e-12]
     set lags {}
     for {set index 0} {$index < 300} {incr index} {
         lappend lags [expr {1e-6 + $index * 10e-9}] [expr {2e-9 * exp(-$index * 10e-9 / 0.5e-6)}]
     }
     set lagsPath [step::write_lags [file join $folder step_lags.txt] $lags]
-    return [step::model_figures $parameters $lagsPath 8 8 0.85 2e-9 [expr {2.4e9 / 1e8}] 0 2]
+    return [step::model_figures $parameters $lagsPath 8 8 {0.84 0.85 0.85} 2e-9 [expr {2.4e9 / 1e8}] 0 2]
 }
 
 test model-figures-known {the run's figures of an exponential come back through the model command} -setup {
@@ -130,10 +189,10 @@ test model-figures-known {the run's figures of an exponential come back through 
     set settle [dict get $figures run_step_settle_us]
     set expected [expr {0.5 * log(10)}]
     list [expr {abs($settle / $expected - 1) < 0.03}] [expr {[dict get $figures run_step_overshoot_pct] < 0.5}] \
-        [expr {[dict get $figures model_step_settle_us] > 0}]
+        [expr {[dict get $figures model_step_settle_us] > 0}] [expr {[dict get $figures model_curve_difference_pct] >= 0}]
 } -cleanup {
     removeDirectory step_synthetic
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test model-figures-swapped-pump {a pump whose charge falls as div lags fails in the model} -setup {
     set folder [makeDirectory step_swapped]

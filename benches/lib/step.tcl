@@ -3,7 +3,13 @@
 source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval step {
-    variable figureNames {model_step_settle_us model_step_overshoot_pct run_step_settle_us run_step_overshoot_pct model_error_pct}
+    variable figureNames {model_step_settle_us model_step_overshoot_pct run_step_settle_us run_step_overshoot_pct model_error_pct
+        model_curve_difference_pct}
+    # probe sine on vcp for the pump's capacitance
+    variable probeFrequency 2e6
+    variable probeAmplitude 20e-3
+    variable probeWarmup 30e-9
+    variable probePeriods 1
 }
 
 # Div lag behind each reference edge from a time on, as {time lag ...}. The edges are paired in
@@ -53,9 +59,84 @@ proc step::charge_lags {initial {base {-1.0 -0.5 -0.2 0.0 0.2 0.4 0.5 0.6 0.8 1.
     return [lsort -real -unique $lags]
 }
 
+# Components of a signal at a frequency over whole periods from a time on, as {cosine sine}
+# amplitudes with the phase counted from that time
+proc step::quadrature {times values frequency start periods} {
+    set stop [expr {$start + $periods / double($frequency)}]
+    if {$periods < 1 || [lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error [format "step: the record does not hold %s periods of %.3g Hz from %.4g s" $periods $frequency $start]
+    }
+    set windowTimes [list $start]
+    set windowValues [list [measure::value_at $times $values $start]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend windowTimes $time
+            lappend windowValues $value
+        }
+    }
+    lappend windowTimes $stop
+    lappend windowValues [measure::value_at $times $values $stop]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set cosine [lmap time $windowTimes value $windowValues {expr {$value * cos($omega * ($time - $start))}}]
+    set sine [lmap time $windowTimes value $windowValues {expr {$value * sin($omega * ($time - $start))}}]
+    return [list [expr {2.0 * [measure::average $windowTimes $cosine $start $stop]}] \
+        [expr {2.0 * [measure::average $windowTimes $sine $start $stop]}]]
+}
+
+# Capacitance on vcp from the probe source's current under a sine on vcp. The probe's current
+# runs into the node's capacitance as -C dv/dt.
+proc step::probe_capacitance {table} {
+    variable probeFrequency
+    variable probeAmplitude
+    variable probeWarmup
+    variable probePeriods
+    lassign [quadrature [measure::column $table time] [measure::column $table i(vprobe)] \
+        $probeFrequency $probeWarmup $probePeriods] cosine
+    set capacitance [expr {-$cosine / ($probeAmplitude * 2.0 * acos(-1) * $probeFrequency)}]
+    if {$capacitance <= 0} {
+        error [format "step: the pump's capacitance on vcp reads %.3g F, which is not positive" $capacitance]
+    }
+    return $capacitance
+}
+
+# The pump's own capacitance on vcp while it switches at a fixed lag: a run of PFD and pump
+# as in the charge run, with a sine on vcp. The switching pump shows about twice what an .ac
+# of the idle pump gives, and less at 5 MHz than at 2 MHz, so the probe runs at 2 MHz. Its
+# 20 mV stand clear of the pump's charge scatter from cycle to cycle, which made single
+# periods at 5 mV differ by up to 30%.
+proc step::pump_capacitance {code volts lag} {
+    variable probeFrequency
+    variable probeAmplitude
+    variable probeWarmup
+    variable probePeriods
+    set folder [bench::env SIGNOFF_DIR]
+    set stop [expr {$probeWarmup + $probePeriods / $probeFrequency + 5e-9}]
+    set lags [lrepeat [expr {int(ceil($stop / 10e-9))}] $lag]
+    lassign [blocks::edge_sources $lags] ref div
+    set deck [join [list \
+        [bench::preamble "Kutiq loop bench, pump capacitance on vcp"] \
+        [plant::kit_cells $folder] \
+        [blocks::pump_lines $code] \
+        "vref_source ref_source 0 pwl([join $ref { }])" \
+        "xref_driver ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2" \
+        "vdiv_source div_source 0 pwl([join $div { }])" \
+        "xdiv_driver div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2" \
+        "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
+        "* wire, the logic's input" \
+        "cwide wide 0 5f" \
+        "vprobe vcp 0 dc $volts sin($volts $probeAmplitude $probeFrequency $probeWarmup)" \
+        "* as in the charge run, where trap stopped on a time step at a reference edge" \
+        ".options method=gear" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran 5p $stop 0 50p" "wrdata pump_capacitance.txt i(vprobe)" ".endc" ".end"] \n]
+    bench::run pump_capacitance $deck
+    return [probe_capacitance [measure::read_table [file join $folder pump_capacitance.txt]]]
+}
+
 # Parameters of the settling run's blocks for the model's step command: the band's curve,
-# the filter, the charge curve at the trim code, and no divider delay, which the run leaves out
-proc step::write_parameters {path band curve charge filter code} {
+# the filter, the pump's capacitance on vcp, the charge curve at the trim code, and no
+# divider delay, which the run leaves out
+proc step::write_parameters {path band curve charge filter code capacitance} {
     set pairs {}
     foreach {vctrl frequency} $curve {
         lappend pairs "\[[blocks::json_number $vctrl], [blocks::json_number $frequency]\]"
@@ -65,6 +146,7 @@ proc step::write_parameters {path band curve charge filter code} {
         reference_hz 1e8 \
         curves [blocks::json_object [list $band "\[[join $pairs {, }]\]"]] \
         filter [blocks::json_object [concat {*}[lmap {key value} $filter {list $key [blocks::json_number $value]}]]] \
+        pump_capacitance_f [blocks::json_number $capacitance] \
         divider_delay_s 0 \
         charge [blocks::json_object [list \
             phase_s [blocks::json_list [dict get $charge phases]] \
@@ -113,10 +195,13 @@ proc step::read_figures {output} {
     return $figures
 }
 
-# The model's step command from the run's own start, compared with the run's lags
-proc step::model_figures {parameters lagsPath band trim vctrl initial ratio fraction integerCycles} {
+# The model's step command from the run's own start, the filter's nodes {c1 vcp vctrl} at the
+# first reference edge, compared with the run's lags
+proc step::model_figures {parameters lagsPath band trim start initial ratio fraction integerCycles} {
     set script [file join $bench::root model kutiq_model.py]
+    lassign $start c1 vcp vctrl
     set command [list python3 $script step $parameters --band $band --trim $trim \
+        --c1 [format %.6f $c1] --vcp [format %.6f $vcp] \
         --vctrl [format %.6f $vctrl] --phase-error-ns [format %.6f [expr {$initial * 1e9}]] \
         --ratio [format %.9f $ratio] --fraction-word $fraction --integer-cycles $integerCycles --run $lagsPath]
     if {[catch {exec {*}$command 2>@1} output]} {
