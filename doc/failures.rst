@@ -420,9 +420,44 @@ Loop bench
    model_error_pct read 6.50, 5.02 and 4.73% on the same data, and 6.54% in a loop bench run
    at tt (commit 2f20a74). A loop bench run at ss_hot with the filtered pump below read
    41.12%, because the model's overshoot of 9.95% fell just under the 10% band and its
-   settling time moved from 0.535 to 0.315 us against the run's 0.535 us. The figures turn on
-   which side of the band an overshoot of about 10% falls, so the change is not in the bench
-   yet. Open.
+   settling time moved from 0.535 to 0.315 us against the run's 0.535 us.
+
+   The settling run now writes C1 and vcp, and the model starts its three filter nodes from
+   their values at the first reference edge. The pump's capacitance on vcp comes from a run of
+   PFD and pump at the lock point of the step's charge curve, with a 20 mV sine at 2 MHz on
+   vcp, read over one period after 30 ns. It took 52 to 63 s a corner in scratch runs on a
+   loaded machine, where the earlier 5 mV sine took 2.5 to 7 minutes. Against the same sine
+   over two periods after 200 ns it read 0.239 against 0.235 pF at tt, 0.345 against 0.354 pF
+   at ss_hot and 0.229 against 0.225 pF at ff_cold, at 0.79, 0.70 and 0.70 V with div 0.4 ns
+   late. Two things rule out cheaper probes. At 5 mV the pump's charge scatter from cycle to
+   cycle swamps the probe, and single periods differed by up to 30%. The capacitance also
+   falls with frequency, so a 5 MHz sine read 0.305 pF at ss_hot, and an .ac of the idle pump
+   gives only 0.139 pF at tt. These are scratch runs of the probe deck on the schematic
+   netlists of a9d3f42, whose pump the later commits keep.
+
+   At the loop bench's own operating points a probe read after 200 ns gave 0.299, 0.413 and
+   0.186 pF at tt, ss_hot and ff_cold, against the bench's 0.298, 0.380 and 0.188 pF. At
+   ss_hot the pump's capacitance still rises over the first microsecond after the operating
+   point (0.397 pF after 100 ns, 0.413 and 0.422 pF in the two periods after 200 ns, 0.409 pF
+   with 5 mV), so the bench reads it 8% low there. With 0.413 pF the model reads 4.60% at
+   ss_hot instead of 5.61% (the run's files, offline). A probe after 200 ns took 67 to 76 s,
+   so the bench keeps 30 ns and this is left open.
+
+   In the loop bench of commit bb308ad model_error_pct read 7.12% at tt, 5.61% at ss_hot and
+   4.09% at ff_cold. The settling runs are the same as before, so the change is all in the
+   model's inputs. On the tt run of a9d3f42 the model's step command read 36.43% with the old
+   start, 8.01% with the new start alone, and 4.21% with the start and 0.239 pF. The bench
+   also prints model_curve_difference_pct, the largest difference between the two lag curves
+   after 16-cycle smoothing, as a share of the run's step. It read 1.67, 1.61 and 0.64%,
+   against 3.99% for the old start at tt.
+
+   The figure jumps where an overshoot passes 10%, because the 10% settling time then moves
+   from the first lobe's return to the first crossing. At ss_hot the model overshoots by
+   10.13% against the run's 10.73%. On that run's files the model reads 9.99% with 0.34 pF on
+   vcp and 8.77% with none, and its settling time then falls from 0.535 to 0.315 us, which
+   gives 41.12%. We keep the metric as defined and print model_curve_difference_pct beside it,
+   which reads 3.0% or less in each of these cases. A change of the pump or the filter that
+   moves the ss_hot overshoot by a few tenths of a point can flip the row.
 
 ``Filtered pump mirror lines and the ten cycles at ss_hot``
    The pump's current noise came mostly from its reference mirror and the bias block's

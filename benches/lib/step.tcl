@@ -103,7 +103,8 @@ proc step::probe_capacitance {table} {
 # as in the charge run, with a sine on vcp. The switching pump shows about twice what an .ac
 # of the idle pump gives, and less at 5 MHz than at 2 MHz, so the probe runs at 2 MHz. Its
 # 20 mV stand clear of the pump's charge scatter from cycle to cycle, which made single
-# periods at 5 mV differ by up to 30%.
+# periods at 5 mV differ by up to 30%. At ss_hot the capacitance still rises for about a
+# microsecond after the operating point, so the short warm-up reads it about 8% low there.
 proc step::pump_capacitance {code volts lag} {
     variable probeFrequency
     variable probeAmplitude

@@ -135,14 +135,15 @@ through the QVCO's 409 MHz/V of supply gain is under 1 ps.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. Four sets of runs made
+model fitted to the block benches at that corner, as the row says. Five sets of runs made
 them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
 cores, for the QVCO, pump and divider benches. Run C is `signoff sim signoff/kutiq.toml loop`
 at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
 bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
-aligned release are the committed ones. Run G, a whole `.ci/run` of the committed design, is
-described below the table. Jitter and phase noise are estimates from simulated
-sensitivities and device noise.
+aligned release are the committed ones. Run H is the loop bench at each corner on commit
+bb308ad, whose step comparison is the committed one. Run G, a whole `.ci/run` of the
+committed design, is described below the table. Jitter and phase noise are estimates from
+simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -159,7 +160,7 @@ sensitivities and device noise.
 | lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.227 ppm | 3.416 ppm | 3.55 ppm | loop bench, settling run, C |
 | the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, C |
 | lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.1 ps | 11.0 ps | 12.3 ps | loop bench, settling run, C |
-| model_agreement, step response | at most 20% | 36.23% | 10.48% | 20.08% | loop bench, model against the settling run, C (missed at tt and ff_cold) |
+| model_agreement, step response | at most 20% | 7.12% | 5.61% | 4.09% | loop bench, model against the settling run, H |
 | lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, C |
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, C |
 | power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, C |
