@@ -449,7 +449,9 @@ Loop bench
    start, 8.01% with the new start alone, and 4.21% with the start and 0.239 pF. The bench
    also prints model_curve_difference_pct, the largest difference between the two lag curves
    after 16-cycle smoothing, as a share of the run's step. It read 1.67, 1.61 and 0.64%,
-   against 3.99% for the old start at tt.
+   against 3.99% for the old start at tt. The loop bench of b8d8851, which differs from
+   bb308ad in a comment and the notes, gave the same figures at ss_hot and ff_cold, so the
+   runs repeat exactly. It was not run at tt.
 
    The figure jumps where an overshoot passes 10%, because the 10% settling time then moves
    from the first lobe's return to the first crossing. At ss_hot the model overshoots by
