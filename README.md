@@ -289,7 +289,7 @@ missed.
 | qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 400 ns state run of band 8 at 0.85 V; I/Q error and duty at 4 ps steps, every band end, five more points on band 8 and pushing with vdd moved 25 mV each way, each started from the state run's node state, first for 6 ns to find the varactor bias nodes' offsets and then for the reading with them removed; tank swing at every band end and start-up from rest at the outer ones. Every figure is printed with its change between the last two windows. Mismatch samples run 30 ns of band 8 from the operating point alone |
 | pump | `benches/pump.tcl` | the preset band found as the loop bench finds it, with only the curve points on transistors that the search needs, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, four codes to a load of the circuit, each code started from its own operating point at the lock point estimated so far with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code and the filter's values at the corner are measured, and the model's step response from the settling run's own start is compared with the run's 10% settling time and first overshoot (about 1.5 min) |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
 | model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
