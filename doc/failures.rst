@@ -504,6 +504,14 @@ Loop bench
    which reads 3.0% or less in each of these cases. A change of the pump or the filter that
    moves the ss_hot overshoot by a few tenths of a point can flip the row.
 
+   That happened with the filtered pump. In a loop bench run at ss_hot on commit e550076, which
+   has both the filtered mirror lines and this comparison, the probe read 0.262 pF on vcp
+   after 30 ns (0.380 pF on the older pump), the model overshot by 9.81% against the run's
+   10.23%, its settling time was 0.315 us against 0.535 us, and model_error_pct read 41.12%
+   while model_curve_difference_pct read 2.48%. Why the filtered pump reads so much less on
+   vcp, and whether a longer warm-up of the probe changes it as it did on the older pump, was
+   not run. Open.
+
 ``The pump's mirror lines carried the bias noise to the filter``
    With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
    filter at 10 kHz, 100 kHz and 1 MHz at tt. Of that, its reference diodes gave 76, 39 and
