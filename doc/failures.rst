@@ -412,7 +412,9 @@ Loop bench
    412.8 ps at tt, 416.4 against 403.9 at ss_hot, 427.6 against 428.5 at ff_cold), and the
    ten cycles run beside the settling run as a second ngspice process. With other benches
    taking most of the machine the bench still took 62 to 67 minutes (commit 70a61e2), so the
-   gain shows only where a core is free for the second process (``loop_bench_time``).
+   gain shows only where a core is free for the second process. With one signoff worker a
+   core it took 17.6, 16.8 and 18.9 minutes at tt, ss_hot and ff_cold in the whole run of
+   d6eb542.
 
 ``trtol 7 moved the fitted divider's edges``
    With the Verilator library the settling run ran three times faster at trtol 7, but the

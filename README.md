@@ -114,7 +114,7 @@ start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 ST
 band below.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (6467 cells). It then runs 20 cases of
+read_slang and fails on any latch or combinational loop (6462 cells in run M). It then runs 20 cases of
 the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
 Icarus reset test.
 
@@ -136,110 +136,90 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. Seven sets of runs made
-them. Run A is one `.ci/run` on a clean clone of commit 49c1395 with an empty HOME on 8
-cores, for the divider bench, the QVCO's mismatch samples and the model's fractional spur and
-phase noise. Run K is `signoff sim signoff/kutiq.toml qvco` at tt and ss_hot on commit
-b754b04 and at ff_cold on commit 0dbf099, whose QVCO bench starts its points from a settled
-state (b754b04 also recentres the bank plates). Run C is `signoff sim signoff/kutiq.toml
-loop` at each corner on commit 70a61e2, whose loop bench is the committed one. Run E is the model
-bench at each corner on commit 074351f and the logic bench on 12f3617, whose calibration and
-aligned release are the committed ones. Run G, a whole `.ci/run` of commit 4f15a5b, is
-described below the table. Run H is `signoff sim` at each corner on the pump with filtered
-mirror lines: the model bench on commit 4495878 and the pump bench on 8bbbf63, whose pump
-netlists are the same. Run L is the loop bench at each corner on commit bb308ad, whose step
-comparison is the committed one, on the pump before the filtered lines. Jitter and phase
-noise are estimates from simulated sensitivities and device noise.
+model fitted to the block benches at that corner, as the row says. All of them come from run
+M, one `.ci/run` on a clean clone of commit d6eb542 with an empty HOME on 8 cores, except
+where the row names another run. Jitter and phase noise are estimates from simulated
+sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.209 GHz | 2.166 GHz | 2.257 GHz | qvco bench, K |
-| cover_high, highest frequency | at least 2.46 GHz | 2.614 GHz | 2.595 GHz | 2.632 GHz | qvco bench, K |
-| band_overlap | at least 30% | 86.0% | 64.0% | 94.7% | qvco bench, K |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.605 V | 2.173 V | 2.815 V | qvco bench, K |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns settle run, A |
-| duty_error (stretch) | at most 2% | 1.22% | 0.87% | 1.78% | qvco bench, K |
-| pushing (stretch) | at most 1 MHz/V | 10.9 MHz/V | 16.8 MHz/V | 9.3 MHz/V | qvco bench, K (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, H |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -76.9 to -75.2 dBc worst | | | pump bench, G (pump before the filtered lines) |
-| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, A |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 0.227 ppm | 3.416 ppm | 3.55 ppm | loop bench, settling run, C |
-| the same over 3 to 5 us | | +1.85 ppm | +6.11 ppm | -16.81 ppm | loop bench, settling run, C |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.1 ps | 11.0 ps | 12.3 ps | loop bench, settling run, C |
-| model_agreement, step response | at most 20% | 7.12% | 5.61% | 4.09% | loop bench, model against the settling run, L |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, C |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, C |
-| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, C |
-| lock_time, from reset | at most 20 us | 19.68 us | 21.40 us | 18.79 us | model bench, E (missed at ss_hot) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.906 to 1.219 MHz | 0.948 to 1.204 MHz | 0.807 to 1.146 MHz | model bench, E |
-| phase_margin | at least 50 deg | 60.9 deg | 56.6 deg | 64.5 deg | model bench, E |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.61 ps | 1.69 ps | 1.75 ps | model bench, H |
-| frac_spur (stretch) | at most -45 dBc | -45.2 dBc | -48.7 dBc | -44.1 dBc | model bench, A |
-| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.6 dBc/Hz | -121.6 dBc/Hz | -125.1 dBc/Hz | model bench, A |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 20, 0 | | | logic bench (RTL, no corner), E |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.209 GHz | 2.166 GHz | 2.257 GHz | qvco bench, M |
+| cover_high, highest frequency | at least 2.46 GHz | 2.614 GHz | 2.595 GHz | 2.632 GHz | qvco bench, M |
+| band_overlap | at least 30% | 86.0% | 64.0% | 94.7% | qvco bench, M |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.605 V | 2.173 V | 2.815 V | qvco bench, M |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns run of band 8, M |
+| duty_error (stretch) | at most 2% | 1.22% | 0.87% | 1.78% | qvco bench, M |
+| pushing (stretch) | at most 1 MHz/V | 10.9 MHz/V | 16.8 MHz/V | 8.9 MHz/V | qvco bench, M (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, M |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -77.0 to -75.1 dBc worst | | | pump bench, M |
+| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, M |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 1.09 ppm | 3.04 ppm | 3.51 ppm | loop bench, settling run, M |
+| the same over 3 to 5 us | | +0.99 ppm | +5.16 ppm | -16.82 ppm | loop bench, settling run, M |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.5 ps | 8.4 ps | 12.2 ps | loop bench, settling run, M |
+| model_agreement, step response | at most 20% | 3.45% | 41.12% | 3.37% | loop bench, model against the settling run, M (missed at ss_hot) |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, M |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, M |
+| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, M |
+| lock_time, from reset | at most 20 us | 19.59 us | 20.62 us | 19.14 us | model bench, M (missed at ss_hot) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.938 to 1.094 MHz | 0.981 to 1.266 MHz | 0.783 to 1.116 MHz | model bench, M |
+| phase_margin | at least 50 deg | 62.2 deg | 55.7 deg | 64.7 deg | model bench, M |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.48 ps | 1.44 ps | 1.81 ps | model bench, M |
+| frac_spur (stretch) | at most -45 dBc | -46.2 dBc | -49.2 dBc | -40.5 dBc | model bench, M (missed at ff_cold) |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.1 dBc/Hz | -122.4 dBc/Hz | -124.9 dBc/Hz | model bench, M |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 20, 0 | | | logic bench (RTL, no corner), M |
 
-In run C the ten cycles ran beside the settling run, from the pump's lock point at the lock
-voltage (414.4, 416.4 and 427.6 ps at tt, ss_hot and ff_cold, against the settling run's
-412.8, 403.9 and 428.5 ps), and gave 0 errors and 10 checked cycles at every corner. All ten
-deliberate steps at each corner gave a correction of the right sign. The QVCO ran -562, -693
-and +106 ppm from the target over the warm-up, because the lock voltage comes from the
-band's curve, whose points are read over short windows (``qvco_bench_steady`` in the open
-items).
+In run M the ten cycles ran beside the settling run, from the pump's lock point at the lock
+voltage (415.2, 412.6 and 426.2 ps at tt, ss_hot and ff_cold, against the settling run's
+401.8, 384.0 and 420.9 ps), and gave 0 errors and 10 checked cycles at every corner. The
+QVCO ran -703, -18 and +593 ppm from the target over the warm-up, because the loop bench
+still takes the lock voltage from band curves read over short windows (``qvco_bench_steady``
+in the open items). The settling run at ff_cold still moves -16.8 ppm over 3 to 5 us, on
+the tail of the filter's zero from a preset 25.5 mV high, and is within 3.5 ppm over 5 to
+7 us.
 
-In run H the model bench gives jitter mostly from the modulator's quantization noise (1.35,
-1.18 and 1.48 ps at tt, ss_hot and ff_cold), then the regulator (0.69, 0.99 and 0.49 ps) and
-the pump (0.48, 0.56 and 0.43 ps), each at the worst N. Before the filtered mirror lines the
-pump gave 2.41, 3.05 and 1.95 ps and the jitter was 2.86, 3.45 and 2.59 ps (run E). The pump
-bench's net charge per edge at each code's lock point lies within -0.64 to +1.11 fC at tt and
--0.92 to +1.31 fC at ff_cold, and its scatter is at most 1.12, 0.66 and 1.19 fC at tt,
-ss_hot and ff_cold. The pump_noise design bench gives the pump's output current noise with
-UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (commit
-e752fde), against 93, 55 and 43 pA/rtHz before. On this pump the loop bench's ten cycles on
-transistors gave 0 errors and 10 checked cycles at every corner (ss_hot on commit 4495878, tt
-on e752fde, ff_cold on 8bbbf63). The table's loop rows still come from run C.
+The model bench gives jitter mostly from the modulator's quantization noise (1.28, 1.18 and
+1.52 ps at tt, ss_hot and ff_cold in run M), then the pump (0.44, 0.52 and 0.31 ps) and the
+regulator (0.41, 0.55 and 0.29 ps), each at the worst N. The pump's mirror lines reach its
+sources through 1.86 MOhm and 40 pF, shorted while the preset runs. Before that the pump gave
+2.41, 3.05 and 1.95 ps and the jitter was 2.86, 3.45 and 2.59 ps (run E, the model bench at
+each corner on commit 074351f). The pump_noise design bench gives the pump's output current
+noise with UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt
+(commit e752fde), against 93, 55 and 43 pA/rtHz before.
 
-A whole `.ci/run` of commit 4f15a5b on a clean clone with an empty HOME on 8 cores (run G)
-gave every figure of runs C and E above unchanged, and the QVCO and divider figures of run A.
-Its pump bench, now on the loop bench's band search and the kit's tie cells, gave ref_spur of
--75.2, -82.5 and -72.7 dBc worst at tt, ss_hot and ff_cold, and -76.9 to -75.2 dBc worst over
-the 8 samples. It ended SIGNOFF OPEN, with every failed item in the open items, and exited 0, in
-4747 s of wall time and about 500 core-minutes. Its loop bench took 49.5, 46.0 and 47.8
-minutes at tt, ss_hot and ff_cold, and the three faults, all caught, took 682 s.
+The step comparison starts the model from C1, vcp and vctrl at the first reference edge and
+adds the pump's capacitance on vcp from a probe run (0.210, 0.262 and 0.164 pF in run M). It
+reads 3.45% at tt and 3.37% at ff_cold, but 41.12% at ss_hot, where the model overshoots by
+9.81% against the run's 10.23%. The model's overshoot falls just under the 10% band, so its
+10% settling time is the first crossing (0.315 us) while the run's is the first lobe's return
+(0.535 us). The two smoothed lag curves differ there by at most 2.48% of the step
+(model_curve_difference_pct). On the pump before the filtered lines the same comparison read
+7.12, 5.61 and 4.09% (run L, the loop bench at each corner on commit bb308ad).
 
-Since commit 1b94d80 the pump bench loads its circuit once for every four trim codes instead
-of once a code, solves with KLU, and runs only the QVCO curve points that the band search
-needs. Its work falls by 13 loads of the circuit a corner, one QVCO run at tt and two at
-ff_cold. Each bench was run alone with `signoff sim`, old and new in turn, with other
-simulations on the machine, so the times move by up to 20% from run to run. At tt it took 129
-and 122 s against 154 and 157 s for the bench of run G (commit 1b94d80). At ss_hot it took 158
-s against 165 s and at ff_cold 245 s against 245 s (commit 5d68427, which adds a comment), and
-two mismatch samples at tt took 141 and 146 s against 165 and 174 s. Its figures (schematic)
-agree with the older bench's at each code within 0.15 dB of ref_spur, 4 ps of lock point, 0.5
-fC of net charge a edge, 0.35 fC of charge after a step, 3.5% of gain and 8 uV/ns of Vctrl
-drift, and the worst spur within 0.07 dB. About two thirds of the time is the 16 codes'
-transients, which the measurements need, and the QVCO's curve runs take most of the rest at
-ss_hot and ff_cold, where the band search measures two or three bands. A whole run has not
-timed the new bench yet.
+Every QVCO figure is printed beside its change between the last two windows of its run. The
+bench starts each point from a 400 ns state run of band 8 at 0.85 V, which moved -5.8, -19.1
+and -1.6 ppm between its last two 10 ns windows at tt, ss_hot and ff_cold (run K,
+`signoff sim signoff/kutiq.toml qvco` on commit b754b04 at tt and ss_hot and 0dbf099 at
+ff_cold, whose figures equal run M's). The band ends and the points on band 8 moved at most
+31, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns on band 8),
+with both signs, the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the swing 1.1,
+0.6 and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. The runs with vdd
+25 mV low still moved +37 and -79 ppm at tt and ss_hot, and pushing moved 1.5, 4.5 and
+1.1 MHz/V between windows, so it is not resolved to its 1 MHz/V limit.
 
-In run K every QVCO figure is printed beside its change between the last two windows of its
-run. The 400 ns state run of band 8 at 0.85 V moved -5.8, -19.1 and -1.6 ppm between its
-last two 10 ns windows at tt, ss_hot and ff_cold. The band ends and the points on band 8
-moved at most 31, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns
-on band 8), with both signs, the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the
-swing 1.1, 0.6 and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. On commit
-0dbf099 the band ends of bands 0 to 7 at ss_hot had all moved -38 to -64 ppm, a drift of the
-bank plates that b754b04 removes. The runs with vdd 25 mV low still moved +37 and -79 ppm at
-tt and ss_hot, and pushing moved 1.5, 4.5 and 1.1 MHz/V between windows, so it is not
-resolved to its 1 MHz/V limit (``qvco_bench_steady`` in the open items). The bench took 564,
-550 and 665 s of wall time with other simulations on the machine. The bench of commit a9d3f42, which read its points from a
-30 ns run's state, took 315 s at tt.
+The pump bench loads its circuit once for every four trim codes, solves with KLU, and runs
+only the QVCO curve points that the band search needs. Its figures agree with the older
+bench's at each code within 0.15 dB of ref_spur, 4 ps of lock point, 0.5 fC of net charge
+a edge, 0.35 fC of charge after a step, 3.5% of gain and 8 uV/ns of Vctrl drift (runs of
+both benches in turn with `signoff sim` on commits 1b94d80 and 5d68427).
 
-Run A took 7475 s of wall time and 480 core-minutes, with other simulations on the machine
-for part of it. Its loop bench took 61, 57 and 74 minutes at tt, ss_hot and ff_cold, with the
-two transistor runs one after the other, and signoff ran the three faults after the whole
-run with two workers each, which took 1357 s. All three faults were caught. `make check` now
-gives signoff half again as many workers as cores, so that each fault gets four. In run C,
-with other simulations taking most of the machine, the loop bench took 66, 62 and 67 minutes.
+Run M took 2667 s of wall time and 223 core-minutes (user and system time), and ended
+SIGNOFF OPEN with every failed item in the open items, exiting 0. Its loop
+bench took 17.6, 16.8 and 18.9 minutes at tt, ss_hot and ff_cold, the QVCO bench 590, 567 and
+703 s, the model bench 549, 546 and 623 s and the pump bench 139, 164 and 213 s, with 118 to
+144 s a mismatch sample. The spec rows took 1614 s and the three faults, all caught, 998 s.
+signoff ran one worker a core. In run G, a whole `.ci/run` of commit 4f15a5b with half again
+as many workers as cores, the loop bench took 49.5, 46.0 and 47.8 minutes a corner, and the
+run 4747 s and about 500 core-minutes.
 
 ## Running it
 
@@ -257,8 +237,11 @@ The main job, the closed loop at the typical corner:
 It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
 or the bench stopped; a missed row is a result, printed as such. It runs a band search of up
 to three curves, then a 7 us settling run and 155 ns of transistor cycles side by side, and
-the model's step response. With other simulations taking most of the machine it took 62 to
-67 minutes a corner; on two free cores it has not been timed.
+the model's step response. In run M it took 16.8 to 18.9 minutes a corner, with the rest of
+the sign-off beside it. Alone at tt, with four to six other simulations on the machine, it
+took 14.8 minutes on commit a9d3f42: 3.5 minutes of curves, then the 11-minute settling run
+beside the 9.3 minutes of cycles. On one core, with the two runs taking turns, that is about
+25 minutes.
 
 The tests, as CI runs them: the model's tests and the unit tests of the measurement code, the
 modulator and the logic checks, then the whole sign-off, then the open items:
