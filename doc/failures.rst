@@ -510,9 +510,13 @@ Loop bench
    has both the filtered mirror lines and this comparison, the probe read 0.262 pF on vcp
    after 30 ns (0.380 pF on the older pump), the model overshot by 9.81% against the run's
    10.23%, its settling time was 0.315 us against 0.535 us, and model_error_pct read 41.12%
-   while model_curve_difference_pct read 2.48%. Why the filtered pump reads so much less on
-   vcp, and whether a longer warm-up of the probe changes it as it did on the older pump, was
-   not run. Open.
+   while model_curve_difference_pct read 2.48%. The whole run of d6eb542 gave the same
+   figures. The probe on that run's ss_hot blocks at the same lag read 0.265, 0.267 and 0.265
+   pF after 30 ns, 200 ns and 1 us, so on the filtered pump the capacitance has settled by
+   30 ns and the short warm-up is not the cause. The model's step command on that run's files
+   reads 41.12% with 0.300 pF and 1.47% with 0.340 pF, where its overshoot passes 10%. Why the
+   filtered pump shows less capacitance on vcp than the older one (0.265 against 0.413 pF
+   after 200 ns) was not run. Open.
 
 ``The pump's mirror lines carried the bias noise to the filter``
    With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
