@@ -553,6 +553,18 @@ proc blocks::edge_sources {lags} {
     return [list $ref $div]
 }
 
+# Reference and div through kit buffers into the PFD, for the runs of PFD and pump
+proc blocks::drive_lines {ref div} {
+    return [join [list \
+        "vref_source ref_source 0 pwl([join $ref { }])" \
+        "xref_driver ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2" \
+        "vdiv_source div_source 0 pwl([join $div { }])" \
+        "xdiv_driver div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2" \
+        "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
+        "* wire, the logic's input" \
+        "cwide wide 0 5f"] \n]
+}
+
 # Charge the pump delivers per reference cycle against the lag of div, from fixed-phase runs
 # of PFD and pump at the middle code, with the UP and DN widths at zero lag
 proc blocks::charge_curve {{name charge}} {
@@ -568,13 +580,7 @@ proc blocks::charge_curve {{name charge}} {
         [bench::preamble "Kutiq model bench, pump charge against phase"] \
         [plant::kit_cells $folder] \
         [pump_lines $chargeCode] \
-        "vref_source ref_source 0 pwl([join $ref { }])" \
-        "xref_driver ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2" \
-        "vdiv_source div_source 0 pwl([join $div { }])" \
-        "xdiv_driver div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2" \
-        "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
-        "* wire, the logic's input" \
-        "cwide wide 0 5f" \
+        [drive_lines $ref $div] \
         "* filter node held by the probe" \
         "vprobe vcp 0 dc $chargeVolts" \
         "* trap stopped on a timestep too small at a reference edge; gear serves a charge integral" \

@@ -118,13 +118,7 @@ proc step::pump_capacitance {code volts lag} {
         [bench::preamble "Kutiq loop bench, pump capacitance on vcp"] \
         [plant::kit_cells $folder] \
         [blocks::pump_lines $code] \
-        "vref_source ref_source 0 pwl([join $ref { }])" \
-        "xref_driver ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2" \
-        "vdiv_source div_source 0 pwl([join $div { }])" \
-        "xdiv_driver div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2" \
-        "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
-        "* wire, the logic's input" \
-        "cwide wide 0 5f" \
+        [blocks::drive_lines $ref $div] \
         "vprobe vcp 0 dc $volts sin($volts $probeAmplitude $probeFrequency $probeWarmup)" \
         "* as in the charge run, where trap stopped on a time step at a reference edge" \
         ".options method=gear" \
