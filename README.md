@@ -213,7 +213,10 @@ a edge, 0.35 fC of charge after a step, 3.5% of gain and 8 uV/ns of Vctrl drift 
 both benches in turn with `signoff sim` on commits 1b94d80 and 5d68427).
 
 Run M took 2667 s of wall time and 223 core-minutes (user and system time), and ended
-SIGNOFF OPEN with every failed item in the open items, exiting 0. Its loop
+SIGNOFF OPEN with every failed item in the open items, exiting 0. Run N, the same on commit 4854d76,
+which only adds documents and gathers the PFD and pump drive lines of two bench decks into
+one proc, gave every figure of run M unchanged in 2609 s and 219 core-minutes, and also
+ended SIGNOFF OPEN with exit 0. Its loop
 bench took 17.6, 16.8 and 18.9 minutes at tt, ss_hot and ff_cold, the QVCO bench 590, 567 and
 703 s, the model bench 549, 546 and 623 s and the pump bench 139, 164 and 213 s, with 118 to
 144 s a mismatch sample. The spec rows took 1614 s and the three faults, all caught, 998 s.
