@@ -5,9 +5,17 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings clean
+.PHONY: all setup cosim test model-test signoff check loop loop-full synth logic crossings clean
 
-all: cosim
+all: setup cosim
+
+# What the benches and the model import, installed where missing. A fresh machine has NumPy
+# but not SciPy, and the loop bench stops where it imports the model without it.
+setup:
+	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q --no-install-recommends tcl; }
+	@python3 -c 'import numpy, scipy' 2>/dev/null \
+		|| python3 -m pip install --quiet --disable-pip-version-check numpy scipy
+	@python3 -c 'import numpy, scipy'
 
 # cosim: modulator for ngspice's d_cosim (filled in below)
 COSIM_SOURCES := rtl/mash11.sv tb/mash11_cosim.sv
@@ -45,22 +53,29 @@ synth:
 	@grep -E "cells$$" $(BUILD)/synth/stat.txt
 
 # synthesis, every case of the testbench and the reset test
-logic:
+logic: setup
 	signoff sim signoff/kutiq.toml logic
 
 test: all model-test
 	tclsh tests/all.tcl
 
 # the phase-domain model needs numpy and scipy
-model-test:
+model-test: setup
 	python3 -m unittest discover -s model -p 'test_*.py'
 
 signoff: all
 	signoff run signoff/kutiq.toml -j $(JOBS)
+	signoff run signoff/kutiq_range.toml -j $(JOBS)
 
-# what CI runs: unit tests, the whole sign-off, then the open items
+# what CI runs: unit tests, the whole sign-off of both configurations, then the open items.
+# The range corners take two workers beside the synthesizer's run; their report follows it.
 check: test
-	signoff run signoff/kutiq.toml -j $(JOBS)
+	mkdir -p $(BUILD)
+	@signoff run signoff/kutiq_range.toml -j 2 > $(BUILD)/kutiq_range.out 2>&1 & range=$$!; \
+	signoff run signoff/kutiq.toml -j $(JOBS); synthesizer=$$?; \
+	wait $$range; status=$$?; \
+	echo "Range corners (signoff/kutiq_range.toml):"; cat $(BUILD)/kutiq_range.out; \
+	test $$synthesizer = 0 && test $$status = 0
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -77,7 +92,7 @@ loop-full: all
 	signoff sim signoff/kutiq.toml loop_full --corner tt
 
 # each block bench once at every crossing corner; record the results in doc/crossings.rst
-crossings:
+crossings: setup
 	tclsh benches/crossings.tcl
 
 clean:
