@@ -228,7 +228,10 @@ run 4747 s and about 500 core-minutes.
 
 The tools are those of this kind of machine: ngspice 45 with d_cosim and its vlnggen script,
 Verilator 5 and g++, Icarus Verilog, Yosys with read_slang, Tcl, Python 3 with NumPy and
-SciPy, and `signoff`. `make cosim` builds the logic images in build/cosim/ in about 20 s. The
+SciPy, and `signoff`. A fresh machine of this kind has NumPy but not SciPy, so every make
+target that runs a bench or the model first runs `make setup`, which installs Tcl from the
+Debian packages and NumPy and SciPy from PyPI where they are missing. `make cosim` builds the
+logic images in build/cosim/ in about 20 s. The
 settling run and the pump bench load settle_cosim.so, a Verilator library that vlnggen builds
 from mash11, its wrapper and the divider model. The ten-cycle run and the modulator test use
 Icarus images.
