@@ -290,6 +290,48 @@ Phase-frequency detector
    The 1.5 ns threshold reads 1.31 to 1.91 ns over the corners, +27% at ss_hot, because it
    follows res_high_po. A reference-locked timer would hold it.
 
+Tracking path
+-------------
+
+``Output mirrors out of step by their drain voltages``
+   The first integrator read 0.7 nA out of 31 nA at its output with vctrl equal to vlock,
+   12 mV of offset at the input (tt, 1.71 V, DC sweep of the block). The output sink sat at
+   0.24 V of Vds against its diode's 0.5 V, and the turning device at 0.71 V. Every device of
+   the four output mirrors now sits under a cascode at about 0.2 V, and the offset reads
+   below 0.1 mV at tt, ss_hot and ff_cold.
+
+``A hold switch leaked into the output mirror at 105 C``
+   At ss_hot the offset came back at -15 mV. The pull-up that turned the output source off
+   in hold was a minimum-length PMOS, and with its gate high it still leaked 0.7 nA into q,
+   the 22 nA diode node of the source mirror. The source now keeps its gate on q and hold
+   turns off only its cascode, a standard-threshold PMOS that leaks a few pA. The remaining
+   switches are 0.5 um long.
+
+``Hold droop through the preset amplifier``
+   With the preset follower's feedback device on vtrack, hold drooped -4.9 mV/ms at the top
+   of the range and +5.7 mV/ms at the bottom at ss_hot. The follower's tail node carries
+   about 24 um2 of junction, 0.16 to 0.2 nA at 105 C, and the feedback device fed it from
+   vtrack, or fed vtrack from the input side when vtrack sat low. The follower now reaches
+   vtrack through a transmission gate whose amplifier side is parked at vmid when off, so
+   both switch devices see a negative gate drive. Droop reads under 0.15 mV/ms at ss_hot.
+
+``Preset tail gate pulled the bias line down``
+   The preset tail's gate was switched onto ib, and its 1.5 pF took the line down for about
+   0.5 us. The preset was slow to start, and the main pair's tails moved enough to put 6.7 fC
+   into vctrl at tt. The tail's gate now stays on ib and only its source is switched.
+
+``Noise run taken in the preset mode``
+   The .noise analysis found its operating point at the sources' time-zero values, which
+   hold mid high, and then failed to converge. The mode and the closing of the tracking loop
+   now follow one bench parameter that the noise run sets.
+
+``Well leakage of the tracking varactor`` (open)
+   An accumulation varactor with its n-well on vtrack adds the well's junction to the
+   integrating node. The kit's pfet model has no well diode, so the bench puts the kit's
+   deep n-well junction of the same area (2400 um2) on a copy of vtrack: 4.2 nA at ss_hot,
+   which would droop the 44 pF by about 95 mV/ms in hold. The tracking varactor should put
+   its gates, not its well, on vtrack, or keep the well area to a few um2.
+
 Loop bench
 ----------
 
