@@ -298,7 +298,7 @@ Tracking path
    12 mV of offset at the input (tt, 1.71 V, DC sweep of the block). The output sink sat at
    0.24 V of Vds against its diode's 0.5 V, and the turning device at 0.71 V. Every device of
    the four output mirrors now sits under a cascode at about 0.2 V, and the offset reads
-   below 0.1 mV at tt, ss_hot and ff_cold.
+   within 0.25 mV over the corner grid.
 
 ``A hold switch leaked into the output mirror at 105 C``
    At ss_hot the offset came back at -15 mV. The pull-up that turned the output source off
@@ -313,7 +313,8 @@ Tracking path
    about 24 um2 of junction, 0.16 to 0.2 nA at 105 C, and the feedback device fed it from
    vtrack, or fed vtrack from the input side when vtrack sat low. The follower now reaches
    vtrack through a transmission gate whose amplifier side is parked at vmid when off, so
-   both switch devices see a negative gate drive. Droop reads under 0.15 mV/ms at ss_hot.
+   both switch devices see a negative gate drive. At ss_hot the droop now reads -0.31 mV/ms
+   at the top and +0.44 mV/ms at the bottom.
 
 ``Preset tail gate pulled the bias line down``
    The preset tail's gate was switched onto ib, and its 1.5 pF took the line down for about
