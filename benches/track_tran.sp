@@ -20,8 +20,8 @@ xrl vlk_src vlock 0 sky130_fd_pr__res_high_po_0p69 l=1.9
 * With loop = 1 the source follows the main loop's answer to vtrack, ratio times vtrack's
 * excursion, which closes the tracking loop for the noise run.
 vct vct_pwl 0 pwl(0 0.85 5u 0.85 5.1u 0.9 115u 0.9 115.1u 0.8 225u 0.8 225.1u 0.5 335u 0.5
-+ 335.1u 0.4 445u 0.4 445.1u 1.25 555u 1.25 555.1u 1.15 665u 1.15 665.1u 1.3 3170u 1.3
-+ 3170.1u 0.4 5880u 0.4 5880.1u 0.85)
++ 335.1u 0.4 445u 0.4 445.1u 1.25 555u 1.25 555.1u 1.15 665u 1.15 665.1u 1.3 5670u 1.3
++ 5670.1u 0.4 10680u 0.4 10680.1u 0.85)
 bct vct_src 0 v = (1 - loop) * v(vct_pwl) + loop * (v(vlk_src) - ratio * (v(vtrack) - 0.85))
 vam vct_src vct_m 0
 xrc1 vct_m rc1 0 sky130_fd_pr__res_high_po_0p69 l=19.3
@@ -33,12 +33,12 @@ xrm1 vmd_src rm1 0 sky130_fd_pr__res_high_po_0p69 l=31.5
 xrm2 rm1 vmid 0 sky130_fd_pr__res_high_po_0p69 l=31.5
 
 * run and mid through 200 Ohm, 50 ps edges
-* mid to 5 us; run to 2665 us; hold; mid at 3165 us; run from 3175 us to 5375 us; hold;
-* mid at 5875 us; hold from 5885 us to the end
-vrn run_pwl 0 pwl(0 0 5u 0 5.00005u {vdd} 2665u {vdd} 2665.00005u 0 3175u 0 3175.00005u {vdd}
-+ 5375u {vdd} 5375.00005u 0)
-vmi mid_pwl 0 pwl(0 {vdd} 5u {vdd} 5.00005u 0 3165u 0 3165.00005u {vdd} 3175u {vdd}
-+ 3175.00005u 0 5875u 0 5875.00005u {vdd} 5885u {vdd} 5885.00005u 0)
+* mid to 5 us; run to 5165 us; hold; mid at 5665 us; run from 5675 us to 10175 us; hold;
+* mid at 10675 us; hold from 10685 us to the end
+vrn run_pwl 0 pwl(0 0 5u 0 5.00005u {vdd} 5165u {vdd} 5165.00005u 0 5675u 0 5675.00005u {vdd}
++ 10175u {vdd} 10175.00005u 0)
+vmi mid_pwl 0 pwl(0 {vdd} 5u {vdd} 5.00005u 0 5665u 0 5665.00005u {vdd} 5675u {vdd}
++ 5675.00005u 0 10675u 0 10675.00005u {vdd} 10685u {vdd} 10685.00005u 0)
 * The noise run holds run high and mid low.
 brn run_src 0 v = (1 - loop) * v(run_pwl) + loop * v(vdd)
 bmi mid_src 0 v = (1 - loop) * v(mid_pwl)
@@ -70,7 +70,7 @@ xwell 0 well sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=480
 
 * KLU gives wrong noise
 .options sparse
-.tran 0.5u 6885u 0 0.5u
+.tran 0.5u 11685u 0 0.5u
 
 .control
 set num_threads=1
@@ -127,10 +127,10 @@ let top_a = bad
 let top_b = bad
 let bottom_a = bad
 let bottom_b = bad
-meas tran top_a avg v(vtrack) from=2465u to=2565u
-meas tran top_b avg v(vtrack) from=2565u to=2665u
-meas tran bottom_a avg v(vtrack) from=5175u to=5275u
-meas tran bottom_b avg v(vtrack) from=5275u to=5375u
+meas tran top_a avg v(vtrack) from=4965u to=5065u
+meas tran top_b avg v(vtrack) from=5065u to=5165u
+meas tran bottom_a avg v(vtrack) from=9975u to=10075u
+meas tran bottom_b avg v(vtrack) from=10075u to=10175u
 let t_up_mid1 = bad
 let t_up_mid2 = bad
 let t_up_top1 = bad
@@ -139,14 +139,14 @@ let t_dn_mid1 = bad
 let t_dn_mid2 = bad
 let t_dn_bot1 = bad
 let t_dn_bot2 = bad
-meas tran t_up_mid1 when v(vtrack)=0.95 rise=1 from=665u to=2665u
-meas tran t_up_mid2 when v(vtrack)=1.05 rise=1 from=665u to=2665u
-meas tran t_up_top1 when v(vtrack)=1.25 rise=1 from=665u to=2665u
-meas tran t_up_top2 when v(vtrack)=1.35 rise=1 from=665u to=2665u
-meas tran t_dn_mid1 when v(vtrack)=0.75 fall=1 from=3175u to=5375u
-meas tran t_dn_mid2 when v(vtrack)=0.65 fall=1 from=3175u to=5375u
-meas tran t_dn_bot1 when v(vtrack)=0.45 fall=1 from=3175u to=5375u
-meas tran t_dn_bot2 when v(vtrack)=0.35 fall=1 from=3175u to=5375u
+meas tran t_up_mid1 when v(vtrack)=0.95 rise=1 from=665u to=5165u
+meas tran t_up_mid2 when v(vtrack)=1.05 rise=1 from=665u to=5165u
+meas tran t_up_top1 when v(vtrack)=1.25 rise=1 from=665u to=5165u
+meas tran t_up_top2 when v(vtrack)=1.35 rise=1 from=665u to=5165u
+meas tran t_dn_mid1 when v(vtrack)=0.75 fall=1 from=5675u to=10175u
+meas tran t_dn_mid2 when v(vtrack)=0.65 fall=1 from=5675u to=10175u
+meas tran t_dn_bot1 when v(vtrack)=0.45 fall=1 from=5675u to=10175u
+meas tran t_dn_bot2 when v(vtrack)=0.35 fall=1 from=5675u to=10175u
 foreach name top_a top_b bottom_a bottom_b t_up_mid1 t_up_mid2 t_up_top1 t_up_top2 t_dn_mid1 t_dn_mid2 t_dn_bot1 t_dn_bot2
   let value = $name
   if value < -1e29
@@ -157,11 +157,11 @@ end
 let top_ratio = (t_up_mid2 - t_up_mid1) / (t_up_top2 - t_up_top1)
 let bottom_ratio = (t_dn_mid2 - t_dn_mid1) / (t_dn_bot2 - t_dn_bot1)
 
-* mid preset from the top plateau (3165 us) and the bottom plateau (5875 us)
+* mid preset from the top plateau (5665 us) and the bottom plateau (10675 us)
 * final value over the last 2 us of the 10 us preset, settling to 5 mV of it
 let mid_at = vector(2)
-let mid_at[0] = 3165e-6
-let mid_at[1] = 5875e-6
+let mid_at[0] = 5665e-6
+let mid_at[1] = 10675e-6
 let settle_ns = vector(2)
 let settle_end_ns = vector(2)
 let mid_err_mv = vector(2)
@@ -205,9 +205,9 @@ end
 
 * hold droop at the top plateau, the bottom plateau and mid-range, two windows each
 let hold_at = vector(3)
-let hold_at[0] = 2675e-6
-let hold_at[1] = 5385e-6
-let hold_at[2] = 5895e-6
+let hold_at[0] = 5175e-6
+let hold_at[1] = 10185e-6
+let hold_at[2] = 10695e-6
 let hold_len = vector(3)
 let hold_len[0] = 240e-6
 let hold_len[1] = 240e-6
@@ -237,9 +237,9 @@ let i_run = bad
 meas tran i_run avg i(vam) from=65u to=115u
 let q_edge = vector(3)
 let edge_at = vector(3)
-let edge_at[0] = 2665e-6
-let edge_at[1] = 3165e-6
-let edge_at[2] = 3175e-6
+let edge_at[0] = 5165e-6
+let edge_at[1] = 5665e-6
+let edge_at[2] = 5675e-6
 foreach edge 0 1 2
   let ta = edge_at[$edge] - 0.1e-6
   let tb = ta + 3e-6
@@ -257,7 +257,7 @@ let idd_run = bad
 let idd_mid = bad
 let ib_a = bad
 meas tran idd_run avg i(vdd) from=65u to=115u
-meas tran idd_mid avg i(vdd) from=5883u to=5885u
+meas tran idd_mid avg i(vdd) from=10683u to=10685u
 meas tran ib_a avg i(vbg) from=65u to=115u
 let i_well = bad
 meas tran i_well avg i(vwell) from=65u to=115u

@@ -313,8 +313,8 @@ Tracking path
    about 24 um2 of junction, 0.16 to 0.2 nA at 105 C, and the feedback device fed it from
    vtrack, or fed vtrack from the input side when vtrack sat low. The follower now reaches
    vtrack through a transmission gate whose amplifier side is parked at vmid when off, so
-   both switch devices see a negative gate drive. At ss_hot the droop now reads -0.31 mV/ms
-   at the top and +0.44 mV/ms at the bottom.
+   both switch devices see a negative gate drive. Over the corner grid the droop now reads
+   at most 1.6 mV/ms at the ends of the output's swing and 0.17 mV/ms at mid-range.
 
 ``Preset tail gate pulled the bias line down``
    The preset tail's gate was switched onto ib, and its 1.5 pF took the line down for about
@@ -325,6 +325,15 @@ Tracking path
    The .noise analysis found its operating point at the sources' time-zero values, which
    hold mid high, and then failed to converge. The mode and the closing of the tracking loop
    now follow one bench parameter that the noise run sets.
+
+``Offset spread from the bias currents``
+   Ten mismatch samples at tt read an input offset of -49 to +33 mV, about 25 mV one sigma,
+   with the tails at 0.5 uA and the fold sources at 1 uA. Every error current at the fold
+   nodes is read through the 1.3 MOhm as input offset, so a 2% error in a 1 uA fold source
+   was worth about 30 mV. The tails now carry 0.125 uA as four L=8 devices in series, the
+   fold sources 0.25 uA at L=16 and the output mirrors L=16. Thirty samples read -16.6 to
+   +11.4 mV, 6.9 mV one sigma. The linear range fell to about 0.3 V and the slew to about
+   0.3 V/ms, which the tracking loop does not need after calibration.
 
 ``Well leakage of the tracking varactor`` (open)
    An accumulation varactor with its n-well on vtrack adds the well's junction to the
