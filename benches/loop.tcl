@@ -218,9 +218,9 @@ try {
     bench::note "step: $integerCycles divisions at the integer after release, then the modulator's sequence"
     set stepFigures [step::model_figures $stepParameters $stepLags $band $trim $startVolts $initialError $ratio $fraction $integerCycles]
     foreach name $step::figureNames {
-        bench::figure $name [dict get $stepFigures $name] [expr {$name in {model_error_pct model_curve_difference_pct} ? "%.2f" : "%.3f"}]
+        bench::figure $name [dict get $stepFigures $name] [expr {[string match *_pct $name] && ![string match *_step_* $name] ? "%.2f" : "%.3f"}]
     }
-    bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter), and model_error_pct compares the two"
+    bench::note "model_step figures come from the phase-domain model, run_step figures from the schematic settling run (fitted oscillator and divider, transistor bias, pfd, pump and filter). model_error_pct is the largest of the RMS difference of the two step responses against the run's own RMS deviation and the relative differences of first overshoot and peak time. model_settle_overshoot_error_pct is the older figure from the 10% settling times and overshoots, which jumps where an overshoot passes 10%"
     bench::figure step_compare_s [expr {([clock milliseconds] - $stepStarted) / 1e3}] %.1f
 } on error {message options} {
     bench::stop cycles

@@ -765,12 +765,17 @@ def _expm(matrix):
 # Step response for the comparison with the transistor settling run
 
 def step_figures(times, lags, smoothing=16, hysteresis=0.05):
-    """10% settling time and first overshoot of the div lag about its final value. The
-    modulator's pattern survives the smoothing as a ripple of a few percent, so the
+    """10% settling time, first overshoot and its peak time of the div lag about its final
+    value. The modulator's pattern survives the smoothing as a ripple of a few percent, so the
     overshoot ends only where the lag comes back past the final value by the hysteresis, a
-    share of the step; a ripple at the crossing would otherwise end it on its first sample."""
+    share of the step; a ripple at the crossing would otherwise end it on its first sample.
+    The same ripple moves the largest sample of a flat lobe top by a tenth of its period, so
+    the peak time is the centroid of the lobe above half its height, weighted by the height
+    above that half, which moves smoothly with the curve."""
     if len(lags) < 4 * smoothing:
         raise ModelInputError("the run is too short for a step response")
+    if not np.all(np.isfinite(lags)):
+        raise ModelInputError("the step response holds values that are no numbers")
     kernel = np.ones(smoothing) / smoothing
     smooth = np.convolve(lags, kernel, mode="valid")
     smooth_times = times[:len(smooth)] + 0.5 * (smoothing - 1) * (times[1] - times[0])
@@ -784,12 +789,16 @@ def step_figures(times, lags, smoothing=16, hysteresis=0.05):
     opposite = error * math.copysign(1, initial) < 0
     returned = error * math.copysign(1, initial) > hysteresis * abs(initial)
     overshoot = 0.0
+    peak = 0.0
     if np.any(opposite):
         first = np.argmax(opposite)
         after = np.nonzero(returned[first:])[0]
         end = first + (after[0] if len(after) else len(error) - first)
-        overshoot = float(np.max(np.abs(error[first:end]))) / abs(initial)
-    return settle, overshoot
+        lobe = np.abs(error[first:end])
+        overshoot = float(np.max(lobe)) / abs(initial)
+        weights = np.maximum(lobe - 0.5 * np.max(lobe), 0.0)
+        peak = float(np.sum(weights * smooth_times[first:end]) / np.sum(weights)) - times[0]
+    return settle, overshoot, peak
 
 
 def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, fraction_word=None, integer_cycles=0,
@@ -799,29 +808,75 @@ def step_response(plant, band, trim, vctrl, phase_error, ratio, duration=9e-6, f
     return times, lags, step_figures(times, lags)
 
 
-def curve_difference(model_lags, run_lags, smoothing=16):
-    """Largest difference of the two smoothed lag curves, cycle by cycle from the first ref
-    edge, as a share of the run's step."""
+def _smoothed_pair(model_lags, run_lags, smoothing):
     count = min(len(model_lags), len(run_lags))
     if count < 4 * smoothing:
         raise ModelInputError("the run is too short for a step response")
+    mine = np.asarray(model_lags[:count], float)
+    theirs = np.asarray(run_lags[:count], float)
+    if not (np.all(np.isfinite(mine)) and np.all(np.isfinite(theirs))):
+        raise ModelInputError("the step responses hold values that are no numbers")
     kernel = np.ones(smoothing) / smoothing
-    mine = np.convolve(model_lags[:count], kernel, mode="valid")
-    theirs = np.convolve(run_lags[:count], kernel, mode="valid")
+    return np.convolve(mine, kernel, mode="valid"), np.convolve(theirs, kernel, mode="valid")
+
+
+def curve_difference(model_lags, run_lags, smoothing=16):
+    """Largest difference of the two smoothed lag curves, cycle by cycle from the first ref
+    edge, as a share of the run's step."""
+    mine, theirs = _smoothed_pair(model_lags, run_lags, smoothing)
     step = run_lags[0] - np.mean(theirs[-len(theirs) // 5:])
     if abs(step) < 1e-15:
         raise ModelInputError("the step starts with no phase error")
     return float(np.max(np.abs(mine - theirs))) / abs(step)
 
 
+def response_difference(model_lags, run_lags, smoothing=16):
+    """RMS difference of the two smoothed step responses, each about its own final value,
+    cycle by cycle from the first ref edge over the run, relative to the run's own RMS
+    deviation from its final value. A lock point that differs leaves it alone, and a model
+    whose response is 1.1 times the run's reads 0.1."""
+    mine, theirs = _smoothed_pair(model_lags, run_lags, smoothing)
+    mine = mine - np.mean(mine[-len(mine) // 5:])
+    theirs = theirs - np.mean(theirs[-len(theirs) // 5:])
+    spread = math.sqrt(float(np.mean(theirs ** 2)))
+    if spread < 1e-15:
+        raise ModelInputError("the run holds no step response")
+    return math.sqrt(float(np.mean((mine - theirs) ** 2))) / spread
+
+
 def comparison_error(model, transistors):
-    """Larger relative difference of settling time and first overshoot."""
+    """Largest relative difference of figures given in the same order."""
     differences = []
     for mine, theirs in zip(model, transistors):
         if theirs == 0:
             raise ModelInputError("a transistor figure of zero cannot be compared")
         differences.append(abs(mine - theirs) / abs(theirs))
+    if not differences:
+        raise ModelInputError("no figures to compare")
     return max(differences)
+
+
+def step_comparison(model_lags, run_lags, model_figures, run_figures, hysteresis=0.05):
+    """The model's error on the step response: the largest of the responses' RMS difference
+    and the relative differences of first overshoot and peak time. The figures are the
+    (settle, overshoot, peak) of step_figures. A run whose lobe stays inside the overshoot's
+    hysteresis has no overshoot or peak worth a relative difference, so it fails. The older
+    figure, the larger relative difference of 10% settling time and overshoot, jumps where a
+    lobe grazes the 10% band and is kept beside it."""
+    if run_figures[1] < hysteresis:
+        raise ModelInputError(f"the run overshoots by {run_figures[1] * 100:.2f}% of its step, too little "
+                              f"to compare overshoot and peak time with the model")
+    difference = response_difference(model_lags, run_lags)
+    overshoot = comparison_error(model_figures[1:2], run_figures[1:2])
+    peak = comparison_error(model_figures[2:3], run_figures[2:3])
+    return {
+        "response": difference,
+        "overshoot": overshoot,
+        "peak": peak,
+        "error": max(difference, overshoot, peak),
+        "settle_overshoot": comparison_error(model_figures[:2], run_figures[:2]),
+        "curve": curve_difference(model_lags, run_lags),
+    }
 
 
 # The settling run's own blocks
@@ -1046,17 +1101,27 @@ def step_command(arguments):
     if (arguments.c1 is None) != (arguments.vcp is None):
         raise ModelInputError("C1 and vcp at the start are given together or not at all")
     start = None if arguments.c1 is None else (arguments.c1, arguments.vcp, arguments.vctrl)
-    times, lags, (settle, overshoot) = step_response(
+    times, lags, figures = step_response(
         plant, arguments.band, arguments.trim, arguments.vctrl, arguments.phase_error_ns * 1e-9,
         arguments.ratio, duration, arguments.fraction_word, arguments.integer_cycles, start)
-    print(f"model_step_settle_us = {settle * 1e6:.4f}")
-    print(f"model_step_overshoot_pct = {overshoot * 100:.3f}")
+    print_step_figures("model", figures)
     if arguments.run:
         run = step_figures(run_times, run_lags)
-        print(f"run_step_settle_us = {run[0] * 1e6:.4f}")
-        print(f"run_step_overshoot_pct = {run[1] * 100:.3f}")
-        print(f"model_error_pct = {comparison_error((settle, overshoot), run) * 100:.2f}")
-        print(f"model_curve_difference_pct = {curve_difference(lags, run_lags) * 100:.2f}")
+        print_step_figures("run", run)
+        comparison = step_comparison(lags, run_lags, figures, run)
+        print(f"model_response_difference_pct = {comparison['response'] * 100:.2f}")
+        print(f"model_overshoot_difference_pct = {comparison['overshoot'] * 100:.2f}")
+        print(f"model_peak_difference_pct = {comparison['peak'] * 100:.2f}")
+        print(f"model_error_pct = {comparison['error'] * 100:.2f}")
+        print(f"model_settle_overshoot_error_pct = {comparison['settle_overshoot'] * 100:.2f}")
+        print(f"model_curve_difference_pct = {comparison['curve'] * 100:.2f}")
+
+
+def print_step_figures(source, figures):
+    settle, overshoot, peak = figures
+    print(f"{source}_step_settle_us = {settle * 1e6:.4f}")
+    print(f"{source}_step_overshoot_pct = {overshoot * 100:.3f}")
+    print(f"{source}_step_peak_us = {peak * 1e6:.4f}")
 
 
 def main(argv=None):
@@ -1065,7 +1130,7 @@ def main(argv=None):
     corner = commands.add_parser("corner", help="every figure of one corner")
     corner.add_argument("parameters")
     corner.add_argument("--step", type=float, default=0.025, help="step of the N sweep")
-    step = commands.add_parser("step", help="10%% settling time and first overshoot from a start")
+    step = commands.add_parser("step", help="step response from a start, against a run's if given")
     step.add_argument("parameters")
     step.add_argument("--band", type=int, required=True)
     step.add_argument("--trim", type=int, required=True)

@@ -198,7 +198,7 @@ class Step(unittest.TestCase):
         period = 10e-9
         times = np.arange(2000) * period
         lags = 1e-9 * np.exp(-times / 1e-6)
-        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        settle, overshoot, peak = model.step_figures(times, lags, smoothing=1)
         self.assertAlmostEqual(settle / (1e-6 * math.log(10)), 1.0, delta=0.01)
         self.assertLess(overshoot, 1e-4)
 
@@ -207,9 +207,45 @@ class Step(unittest.TestCase):
         times = np.arange(4000) * period
         omega = 2 * math.pi * 1e6
         lags = -2e-9 * np.exp(-times / 1e-6) * np.cos(omega * times)
-        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        settle, overshoot, peak = model.step_figures(times, lags, smoothing=1)
         expected = math.exp(-0.5e-6 / 1e-6)
         self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.02)
+
+    def test_peak_time(self):
+        """The first lobe of -exp(-t/tau) cos(wt) peaks where tan(wt) = -1/(w tau), at 0.475 us
+        for 1 MHz and 1 us. The centroid sits within 2% of it on either sign of step."""
+        period = 10e-9
+        times = np.arange(4000) * period
+        omega = 2 * math.pi * 1e6
+        lags = -2e-9 * np.exp(-times / 1e-6) * np.cos(omega * times)
+        expected = (math.pi - math.atan(1 / (omega * 1e-6))) / omega
+        for sign in (1, -1):
+            peak = model.step_figures(times + 3e-6, sign * lags, smoothing=1)[2]
+            self.assertAlmostEqual(peak / expected, 1.0, delta=0.02)
+
+    def test_peak_time_through_ripple(self):
+        """A ripple of 1.5% of the step at any phase moves the peak time by under 1%, where
+        the largest sample of the lobe moves by up to 10%."""
+        times = np.arange(4000) * 10e-9
+        omega = 2 * math.pi * 0.5e6
+        lags = -2e-9 * np.exp(-times / 2e-6) * np.cos(omega * times)
+        clean = model.step_figures(times, lags, smoothing=1)[2]
+        for phase in np.linspace(0, 2 * math.pi, 7):
+            ripple = 0.03e-9 * np.sin(2 * math.pi * times / 170e-9 + phase)
+            peak = model.step_figures(times, lags + ripple, smoothing=1)[2]
+            self.assertAlmostEqual(peak / clean, 1.0, delta=0.01)
+
+    def test_no_overshoot(self):
+        times = np.arange(2000) * 10e-9
+        lags = 1e-9 * np.exp(-times / 0.2e-6) + 1e-9
+        self.assertLess(model.step_figures(times, lags, smoothing=1)[1], 1e-9)
+
+    def test_garbled_response_fails(self):
+        times = np.arange(2000) * 10e-9
+        lags = 1e-9 * np.exp(-times / 0.5e-6)
+        lags[100] = np.nan
+        with self.assertRaises(model.ModelInputError):
+            model.step_figures(times, lags)
 
     def test_overshoot_through_ripple(self):
         """A ripple of 1.5% of the step that crosses the final value several times keeps the
@@ -219,7 +255,7 @@ class Step(unittest.TestCase):
         omega = 2 * math.pi * 0.2e6
         ripple = 0.03e-9 * (-1.0) ** np.arange(4000)
         lags = 2e-9 * np.exp(-times / 5e-6) * np.cos(omega * times) + ripple
-        settle, overshoot = model.step_figures(times, lags, smoothing=1)
+        settle, overshoot, peak = model.step_figures(times, lags, smoothing=1)
         expected = math.exp(-2.5e-6 / 5e-6)
         self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.04)
         falling = model.step_figures(times, -lags, smoothing=1)[1]
@@ -577,7 +613,8 @@ class StepComparison(unittest.TestCase):
         self.assertGreater(printed(result.stdout, "model_step_settle_us"), 0.1)
 
     def test_slower_run(self):
-        """A run twice as slow as the model reads a settling time twice the model's, so 50%."""
+        """A run twice as slow as the model reads a settling time and a peak time twice the
+        model's, so 50% on each, and the responses differ by more."""
         plant = model.SettlingPlant(settling_parameters(), 8)
         times, lags, phases, wide = plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 2e-9, 3e-6)
         slow = np.interp(np.arange(2 * len(lags)) / 2.0, np.arange(len(lags)), lags)
@@ -590,7 +627,9 @@ class StepComparison(unittest.TestCase):
         model_settle = printed(result.stdout, "model_step_settle_us")
         run_settle = printed(result.stdout, "run_step_settle_us")
         self.assertAlmostEqual(run_settle / model_settle, 2.0, delta=0.1)
-        self.assertAlmostEqual(printed(result.stdout, "model_error_pct"), 50.0, delta=5.0)
+        self.assertAlmostEqual(printed(result.stdout, "model_settle_overshoot_error_pct"), 50.0, delta=5.0)
+        self.assertAlmostEqual(printed(result.stdout, "model_peak_difference_pct"), 50.0, delta=5.0)
+        self.assertGreater(printed(result.stdout, "model_error_pct"), 50.0)
 
     def test_start_from_nodes(self):
         """C1 and vcp at the start reach the model together; one alone fails."""
@@ -636,6 +675,108 @@ class StepComparison(unittest.TestCase):
         result = run_step(settling_parameters(), "--run", path)
         os.unlink(path)
         self.assertNotEqual(result.returncode, 0)
+
+
+def ringing_step(count=700, initial=2e-9, final=0.4e-9):
+    """A lag that falls from its initial value and rings about its final value, 10 ns a cycle."""
+    times = np.arange(count) * 10e-9
+    omega = 2 * math.pi * 0.6e6
+    return times, final + (initial - final) * np.exp(-times / 0.8e-6) * np.cos(omega * times)
+
+
+class ResponseDifference(unittest.TestCase):
+    def test_equal(self):
+        times, run = ringing_step()
+        self.assertEqual(model.response_difference(run, run), 0.0)
+
+    def test_scale_both_orders(self):
+        """About a final value of zero, 1.1 times the run reads 0.1 of the run's own RMS, and the
+        run against 1.1 times itself 0.1 / 1.1."""
+        times, run = ringing_step(final=0.0)
+        self.assertAlmostEqual(model.response_difference(1.1 * run, run), 0.1, places=9)
+        self.assertAlmostEqual(model.response_difference(run, 1.1 * run), 0.1 / 1.1, places=9)
+
+    def test_swapped_sign(self):
+        times, run = ringing_step(final=0.0)
+        self.assertAlmostEqual(model.response_difference(-run, run), 2.0, places=9)
+
+    def test_own_final_value(self):
+        """A lock point 0.2 ns away moves the raw curves apart but not the step responses."""
+        times, run = ringing_step()
+        self.assertAlmostEqual(model.response_difference(run + 0.2e-9, run), 0.0, places=9)
+        self.assertGreater(model.curve_difference(run + 0.2e-9, run), 0.1)
+
+    def test_smooth_in_the_responses(self):
+        """Overshoots of 9.85 and 10.17% straddle the 10% band, which moves the old figure by tens
+        of percent and the new one by a few."""
+        times = np.arange(700) * 10e-9
+        omega = 2 * math.pi * 0.6e6
+
+        def response(decay):
+            return 2e-9 * np.exp(-times / decay) * np.cos(omega * times)
+
+        below, above = response(0.320e-6), response(0.325e-6)
+        self.assertLess(model.step_figures(times, below)[1], 0.1)
+        self.assertGreater(model.step_figures(times, above)[1], 0.1)
+        comparison = model.step_comparison(below, above, model.step_figures(times, below),
+                                           model.step_figures(times, above))
+        self.assertGreater(comparison["settle_overshoot"], 0.3)
+        self.assertLess(comparison["response"], 0.05)
+        self.assertLess(comparison["error"], 0.05)
+
+    def test_bad_inputs_fail(self):
+        times, run = ringing_step()
+        broken = run.copy()
+        broken[50] = np.inf
+        for mine, theirs in ((run[:40], run[:40]), (broken, run), (run, broken), (run, np.full(700, 1e-9))):
+            with self.assertRaises(model.ModelInputError):
+                model.response_difference(mine, theirs)
+
+
+class ModelError(unittest.TestCase):
+    def compare(self, mine, theirs):
+        times = np.arange(len(theirs)) * 10e-9
+        return model.step_comparison(mine, theirs, model.step_figures(times, mine), model.step_figures(times, theirs))
+
+    def test_equal(self):
+        times, run = ringing_step()
+        comparison = self.compare(run, run)
+        self.assertEqual(comparison["error"], 0.0)
+        self.assertEqual(comparison["settle_overshoot"], 0.0)
+
+    def test_scale_sets_the_error(self):
+        """A response scaled by 1.1 keeps its overshoot and peak time, so the RMS difference of
+        0.1 is the error, and 1 / 11 the other way round."""
+        times, run = ringing_step(final=0.0)
+        comparison = self.compare(1.1 * run, run)
+        self.assertAlmostEqual(comparison["overshoot"], 0.0, places=9)
+        self.assertAlmostEqual(comparison["peak"], 0.0, places=9)
+        self.assertAlmostEqual(comparison["error"], 0.1, places=9)
+        self.assertAlmostEqual(self.compare(run, 1.1 * run)["error"], 1 / 11, places=9)
+
+    def test_overshoot_sets_the_error_both_orders(self):
+        """A first lobe 1.5 times the run's reads 50% on overshoot, more than its RMS difference,
+        and the run against it 1 / 3."""
+        times, run = ringing_step(final=0.0)
+        larger = np.where(run < 0, 1.5 * run, run)
+        comparison = self.compare(larger, run)
+        self.assertLess(comparison["response"], 0.4)
+        self.assertAlmostEqual(comparison["peak"], 0.0, delta=0.01)
+        self.assertAlmostEqual(comparison["error"], 0.5, delta=0.01)
+        self.assertAlmostEqual(comparison["error"], comparison["overshoot"])
+        swapped = self.compare(run, larger)
+        self.assertAlmostEqual(swapped["error"], 1 / 3, delta=0.01)
+        self.assertAlmostEqual(swapped["error"], swapped["overshoot"])
+
+    def test_swapped_sign(self):
+        times, run = ringing_step(final=0.0)
+        self.assertAlmostEqual(self.compare(-run, run)["error"], 2.0, places=6)
+
+    def test_run_without_overshoot_fails(self):
+        times = np.arange(700) * 10e-9
+        flat = 1e-9 * np.exp(-times / 0.2e-6) + 1e-9
+        with self.assertRaisesRegex(model.ModelInputError, "too little"):
+            self.compare(ringing_step()[1], flat)
 
 
 if __name__ == "__main__":

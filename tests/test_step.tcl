@@ -71,23 +71,43 @@ test charge-lags-inside {a start inside the base needs no more lags} -body {
 set printed {# a note
 model_step_settle_us = 1.2345
 model_step_overshoot_pct = 21.000
+model_step_peak_us = 0.6000
 run_step_settle_us = 1.5000
 run_step_overshoot_pct = 25.000
-model_error_pct = 17.70
+run_step_peak_us = 0.6500
+model_response_difference_pct = 12.40
+model_overshoot_difference_pct = 16.00
+model_peak_difference_pct = 7.69
+model_error_pct = 16.00
+model_settle_overshoot_error_pct = 17.70
 model_curve_difference_pct = 4.25}
 
 test read-figures-known {every figure is read under its own name} -body {
     set figures [step::read_figures $printed]
     list [dict get $figures model_step_settle_us] [dict get $figures run_step_overshoot_pct] [dict get $figures model_error_pct] \
+        [dict get $figures run_step_peak_us] [dict get $figures model_settle_overshoot_error_pct] \
         [dict get $figures model_curve_difference_pct]
-} -result {1.2345 25.000 17.70 4.25}
+} -result {1.2345 25.000 16.00 0.6500 17.70 4.25}
+
+test read-figures-worst-part {model_error_pct must be the largest of its three parts, whichever it is} -body {
+    set responseFirst [string map {"response_difference_pct = 12.40" "response_difference_pct = 18.30" \
+        "model_error_pct = 16.00" "model_error_pct = 18.30"} $printed]
+    set peakFirst [string map {"peak_difference_pct = 7.69" "peak_difference_pct = 19.05" \
+        "model_error_pct = 16.00" "model_error_pct = 19.05"} $printed]
+    list [dict get [step::read_figures $responseFirst] model_error_pct] [dict get [step::read_figures $peakFirst] model_error_pct]
+} -result {18.30 19.05}
+
+test read-figures-not-worst {a model_error_pct below or above the largest part fails} -body {
+    list [catch {step::read_figures [string map {"model_error_pct = 16.00" "model_error_pct = 12.40"} $printed]} message] $message \
+        [catch {step::read_figures [string map {"model_error_pct = 16.00" "model_error_pct = 17.70"} $printed]}]
+} -result {1 {step: the model printed model_error_pct = 12.40, but the largest of its parts is 16.00} 1}
 
 test read-figures-missing {a figure the model did not print fails} -body {
-    step::read_figures [string map {"model_error_pct = 17.70" ""} $printed]
+    step::read_figures [string map {"model_error_pct = 16.00" ""} $printed]
 } -returnCodes error -match glob -result {*printed no model_error_pct*}
 
 test read-figures-garbled {a figure that is no number fails} -body {
-    list [catch {step::read_figures [string map {"= 17.70" "= nan"} $printed]} message] $message \
+    list [catch {step::read_figures [string map {"model_error_pct = 16.00" "model_error_pct = nan"} $printed]} message] $message \
         [catch {step::read_figures [string map {"= 1.5000" "= 1.5.0"} $printed]}]
 } -result {1 {step: the model printed model_error_pct = nan, which is no number} 1}
 
@@ -162,8 +182,9 @@ test write-lags-known {lags are written one reference cycle a line, time then la
 } -result "3.000000e-09 2.000000e-09\n1.300000e-08 -1.500000e-09\n"
 
 # A plant near the design: band 8 at 47 MHz/V about 2.4 GHz, the design filter and a pump of
-# 120 uA each way; the run's lag falls from 2 ns on a 0.5 us exponential
-proc synthetic_step {folder sign} {
+# 120 uA each way; the run's lag falls from 2 ns as exp(-t / 0.5 us) cos(2 pi f t), and
+# with f of zero does not overshoot
+proc synthetic_step {folder sign {ringing 0.6e6}} {
     set ::env(SIGNOFF_CORNER) tt
     set curve {}
     foreach vctrl {0.40 0.55 0.70 0.85 1.00 1.15 1.30} {
@@ -176,23 +197,35 @@ proc synthetic_step {folder sign} {
     set parameters [step::write_parameters [file join $folder step_parameters.json] 8 $curve $charge $filter 8 0.25e-12]
     set lags {}
     for {set index 0} {$index < 300} {incr index} {
-        lappend lags [expr {1e-6 + $index * 10e-9}] [expr {2e-9 * exp(-$index * 10e-9 / 0.5e-6)}]
+        set time [expr {$index * 10e-9}]
+        lappend lags [expr {1e-6 + $time}] [expr {2e-9 * exp(-$time / 0.5e-6) * cos(2 * acos(-1) * $ringing * $time)}]
     }
     set lagsPath [step::write_lags [file join $folder step_lags.txt] $lags]
     return [step::model_figures $parameters $lagsPath 8 8 {0.84 0.85 0.85} 2e-9 [expr {2.4e9 / 1e8}] 0 2]
 }
 
-test model-figures-known {the run's figures of an exponential come back through the model command} -setup {
+# The first lobe of the synthetic run peaks where tan(wt) = -1/(w tau), at 0.704 us, by
+# exp(-t / tau) |cos(wt)| = 21.6% of the step; the 16-cycle smoothing and the lobe's
+# centroid take it to about 20.7% at 0.733 us
+test model-figures-known {the run's overshoot and peak time of a damped cosine come back through the model command} -setup {
     set folder [makeDirectory step_synthetic]
 } -body {
-    set figures [synthetic_step $folder 1]
-    set settle [dict get $figures run_step_settle_us]
-    set expected [expr {0.5 * log(10)}]
-    list [expr {abs($settle / $expected - 1) < 0.03}] [expr {[dict get $figures run_step_overshoot_pct] < 0.5}] \
-        [expr {[dict get $figures model_step_settle_us] > 0}] [expr {[dict get $figures model_curve_difference_pct] >= 0}]
+    set figures [synthetic_step $folder 1 0.6e6]
+    list [expr {abs([dict get $figures run_step_overshoot_pct] / 21.6 - 1) < 0.06}] \
+        [expr {abs([dict get $figures run_step_peak_us] / 0.704 - 1) < 0.06}] \
+        [expr {[dict get $figures model_step_settle_us] > 0}] [expr {[dict get $figures model_curve_difference_pct] >= 0}] \
+        [expr {[dict get $figures model_error_pct] >= [dict get $figures model_response_difference_pct]}]
 } -cleanup {
     removeDirectory step_synthetic
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+test model-figures-no-overshoot {a run that does not overshoot cannot be compared and fails} -setup {
+    set folder [makeDirectory step_exponential]
+} -body {
+    synthetic_step $folder 1 0
+} -cleanup {
+    removeDirectory step_exponential
+} -returnCodes error -match glob -result {*too little to compare*}
 
 test model-figures-swapped-pump {a pump whose charge falls as div lags fails in the model} -setup {
     set folder [makeDirectory step_swapped]

@@ -3,8 +3,11 @@
 source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval step {
-    variable figureNames {model_step_settle_us model_step_overshoot_pct run_step_settle_us run_step_overshoot_pct model_error_pct
-        model_curve_difference_pct}
+    variable figureNames {model_step_settle_us model_step_overshoot_pct model_step_peak_us run_step_settle_us
+        run_step_overshoot_pct run_step_peak_us model_response_difference_pct model_overshoot_difference_pct
+        model_peak_difference_pct model_error_pct model_settle_overshoot_error_pct model_curve_difference_pct}
+    # the parts of model_error_pct, which is the largest of them
+    variable errorParts {model_response_difference_pct model_overshoot_difference_pct model_peak_difference_pct}
     # probe sine on vcp for the pump's capacitance
     variable probeFrequency 2e6
     variable probeAmplitude 20e-3
@@ -166,6 +169,7 @@ proc step::write_lags {path lags} {
 # number, because a figure that is silently missing would leave the row unjudged.
 proc step::read_figures {output} {
     variable figureNames
+    variable errorParts
     set figures [dict create]
     foreach line [split $output \n] {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -186,6 +190,13 @@ proc step::read_figures {output} {
         if {![dict exists $figures $name]} {
             error "step: the model printed no $name"
         }
+    }
+
+    # both sides print two decimals
+    set worst [tcl::mathfunc::max {*}[lmap name $errorParts {dict get $figures $name}]]
+    if {abs([dict get $figures model_error_pct] - $worst) > 0.006} {
+        error [format "step: the model printed model_error_pct = %s, but the largest of its parts is %.2f" \
+            [dict get $figures model_error_pct] $worst]
     }
     return $figures
 }
