@@ -518,6 +518,33 @@ Loop bench
    filtered pump shows less capacitance on vcp than the older one (0.265 against 0.413 pF
    after 200 ns) was not run. Open.
 
+``The step comparison jumped with the 10% band``
+   model_error_pct was the larger relative difference of the 10% settling time and the first
+   overshoot. Where an overshoot sits near 10% of the step, the settling time moves between
+   the first crossing and the first lobe's return, so the figure jumped by tens of percent
+   while the responses hardly moved (design review, finding 35). On the files of a loop bench
+   run at ss_hot (commit fcc84cc, schematic settling run) the model's step command gives the
+   old figure as 41.12%, with overshoots of 9.81% and 10.23% and settling times of 0.315 and
+   0.535 us, while the two smoothed responses differ by 2.54% in RMS.
+
+   model_error_pct is now the largest of three parts. The first is the RMS difference of the
+   two smoothed step responses over the run, each about its own final value, relative to the
+   run's own RMS deviation from its final value. The other two are the relative differences
+   of the first overshoot and of its peak time. The peak time is the centroid of the lobe
+   above half its height, weighted by the height above that half, because the modulator's
+   ripple of about 3.4% peak to peak of the step after smoothing can move the largest sample
+   of a flat lobe top by a tenth of its period. The old figure stays printed as
+   model_settle_overshoot_error_pct. A run whose overshoot stays below 5% of the step fails
+   the comparison, because its lobe then never clears the overshoot's hysteresis and its
+   overshoot and peak time would be ripple. The tt run overshoots by 5.59%, close to that
+   floor.
+
+   On the same ss_hot files the new figure reads 4.13%, set by the overshoot, with peak times
+   of 0.522 and 0.523 us. With the pump's capacitance on vcp set from 0.26 to 0.40 pF it falls
+   steadily from 4.21% to 1.77%, while the old figure stays at 41.12% up to 0.30 pF and drops
+   to 2.15% at 0.32 pF. In the loop bench of commit 5902698 the new figure read 3.70% at tt
+   (peak times 0.530 and 0.551 us), against 3.45% for the old one.
+
 ``The pump's mirror lines carried the bias noise to the filter``
    With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
    filter at 10 kHz, 100 kHz and 1 MHz at tt. Of that, its reference diodes gave 76, 39 and
