@@ -522,10 +522,10 @@ Loop bench
    model_error_pct was the larger relative difference of the 10% settling time and the first
    overshoot. Where an overshoot sits near 10% of the step, the settling time moves between
    the first crossing and the first lobe's return, so the figure jumped by tens of percent
-   while the responses hardly moved (design review, finding 35). On the files of a loop bench
-   run at ss_hot (commit fcc84cc, schematic settling run) the model's step command gives the
-   old figure as 41.12%, with overshoots of 9.81% and 10.23% and settling times of 0.315 and
-   0.535 us, while the two smoothed responses differ by 2.54% in RMS.
+   while the responses hardly moved (design review, finding 35). In the loop bench at ss_hot
+   the model overshot by 9.81% against the run's 10.23%, the settling times read 0.315 and
+   0.535 us and the figure read 41.12%, while the two smoothed responses differed by 2.51% in
+   RMS.
 
    model_error_pct is now the largest of three parts. The first is the RMS difference of the
    two smoothed step responses over the run, each about its own final value, relative to the
@@ -536,14 +536,17 @@ Loop bench
    of a flat lobe top by a tenth of its period. The old figure stays printed as
    model_settle_overshoot_error_pct. A run whose overshoot stays below 5% of the step fails
    the comparison, because its lobe then never clears the overshoot's hysteresis and its
-   overshoot and peak time would be ripple. The tt run overshoots by 5.59%, close to that
-   floor.
+   overshoot and peak time would be ripple. The settling run at tt overshoots by 5.59%, close
+   to that floor.
 
-   On the same ss_hot files the new figure reads 4.13%, set by the overshoot, with peak times
-   of 0.522 and 0.523 us. With the pump's capacitance on vcp set from 0.26 to 0.40 pF it falls
-   steadily from 4.21% to 1.77%, while the old figure stays at 41.12% up to 0.30 pF and drops
-   to 2.15% at 0.32 pF. In the loop bench of commit 5902698 the new figure read 3.70% at tt
-   (peak times 0.530 and 0.551 us), against 3.45% for the old one.
+   In the loop bench of commit 301ac60 at ss_hot the new figure read 4.11%, set by the
+   overshoot, with peak times of 0.522 and 0.523 us, and the old one 41.12%. In the loop bench
+   of commit 5902698, whose step comparison is the same, it read 3.70% at tt, set by the peak
+   times of 0.530 and 0.551 us, and 3.37% at ff_cold, set by overshoots of 17.27% and 17.87%.
+   The old figure read 3.45% and 3.37% there. On the files of an ss_hot run, with the pump's
+   capacitance on vcp set from 0.26 to 0.40 pF in the model's step command, the new figure
+   falls steadily from 4.21% to 1.77%, while the old one stays at 41.12% up to 0.30 pF and
+   drops to 2.15% at 0.32 pF.
 
 ``The pump's mirror lines carried the bias noise to the filter``
    With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
