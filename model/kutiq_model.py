@@ -30,10 +30,13 @@ WAIT_BAND = 10
 SEARCH_CYCLES = 32
 PLACE_CYCLES = 64
 COUNT_CYCLES = 256
+RECOUNT_CYCLES = 128
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
 COUNT_OVERHEAD = 10
 SCAN_CYCLES = 90
 RETRY_CYCLES = 41
+# the scan up to the centring decision, when a centring move cuts it short
+CENTRE_SCAN_CYCLES = 50
 # the preset wait after a retry, when the aligner starts with it
 ALIGN_WAIT = 80
 # where the aligner leaves div behind ref, in oscillator cycles (its last step and the
@@ -547,18 +550,38 @@ class Plant:
         middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
         first = first_code(middle)
 
-        # a lock code below 3 would clip the chord at code 0 on the flat foot of the curve, so we
-        # count the band below once
-        stepped = first + SEARCH_CODE < LOWEST_LOCK_CODE and found != 0
+        # a lock code below 3 would clip the chord at code 0 on the flat foot of the curve, and
+        # one more than half a band step below code 8 is off centre, so we count the band below
+        # once. A band step is about 8 times the neighbours' 32-cycle count difference in
+        # 256-cycle counts, and on the nominal slope a code is 64/17 counts.
+        difference = above - below if above is not None else 0
+
+        def low_code(count):
+            return first_code(count) < LOWEST_LOCK_CODE - SEARCH_CODE
+
+        def off_centre(count):
+            return difference > 0 and 17 * (target_count - (4 * count + 2) + 4 * difference) < 128
+
+        stepped = (low_code(middle) or off_centre(middle)) and found != 0
+        returned = False
         if stepped:
             found -= 1
+            kept = middle
             middle = counted(found, SEARCH_CODE, PLACE_CYCLES, WAIT_BAND)
             first = first_code(middle)
+            # a step taken for centring alone that puts the chord past code 15, on the flat top
+            # of the curve, is undone with the first band's count
+            if not low_code(kept) and first + SEARCH_CODE - CHORD_SPAN // 2 > 15 - CHORD_SPAN:
+                found += 1
+                middle = kept
+                first = first_code(middle)
+                returned = True
         chord = int(np.clip(first + SEARCH_CODE - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
         low = counted(found, chord, COUNT_CYCLES, CHORD_SETTLE)
         high = counted(found, chord + CHORD_SPAN, COUNT_CYCLES, CHORD_SETTLE)
         elapsed += 1 + SCAN_CYCLES
-        counts = {"middle": middle, "low": low, "high": high, "chord": chord, "stepped": stepped}
+        counts = {"middle": middle, "low": low, "high": high, "chord": chord, "stepped": stepped,
+                  "returned": returned}
         target = word * 128
         moved = 0
         if high <= low or high - low > 511:
@@ -573,14 +596,45 @@ class Plant:
             moved = 1
 
         # preset code nearest the target on the chord, from -16 to 31, with half a count added
-        # to the floored counts
+        # to the floored counts. The error at index i is 96 times the target less the chord's
+        # count at code i, in 256-cycle counts.
         rise = high - low
-        error = CHORD_SPAN * ((word >> 5) - 16 * low - 8) + 16 * rise * (16 + chord)
-        best, best_error = -16, None
-        for index in range(-16, 32):
-            if best_error is None or abs(error) < best_error:
-                best, best_error = index, abs(error)
-            error -= 16 * rise
+
+        def nearest(base, code, aim=0):
+            error = CHORD_SPAN * ((word >> 5) - base) + 16 * rise * (16 + code) - aim
+            best, best_error = -16, None
+            for index in range(-16, 32):
+                if best_error is None or abs(error) < best_error:
+                    best, best_error = index, abs(error)
+                error -= 16 * rise
+            return best
+
+        best = nearest(16 * low + 8, chord)
+
+        # centring from the chord: the floored counts put a step within 8 (difference +- 1)
+        # 256-cycle counts, and a lock more than half the largest of those from code 8 moves one
+        # band, so that the move never leaves it further off. A 128-cycle count on the new band
+        # near its lock code places the preset again. A band below already found on the flat top
+        # is not tried again.
+        centre_error = CHORD_SPAN * ((word >> 5) - 16 * low - 8) - 16 * rise * (MIDDLE_CODE - chord)
+        step = 768 * difference
+        limit = 384 * (difference + 1)
+        centred = 0
+        if not moved and difference > 0:
+            if centre_error < -limit and found != 0 and not returned:
+                centred = -1
+            elif centre_error > limit and found != 15:
+                centred = 1
+        counts["centred"] = centred
+        recounted = False
+        if centred:
+            code = int(np.clip(nearest(16 * low + 8, chord, centred * step), 0, 15))
+            elapsed += CENTRE_SCAN_CYCLES
+            found += centred
+            recount = counted(found, code, RECOUNT_CYCLES, CHORD_SETTLE)
+            counts.update(recount=recount, recount_code=code)
+            best = nearest(32 * recount + 16, code)
+            recounted = True
 
         # trim from the chord's slope
         local = min(CHORD_FACTOR * rise, 65535)
@@ -589,7 +643,7 @@ class Plant:
         goal = sum(product >> shift for shift in TRIM_GOAL_SHIFTS)
 
         def trim_for(band_move):
-            preset = int(np.clip(best - MOVE_SHIFT * band_move, 0, 15))
+            preset = int(np.clip(best - (0 if recounted else MOVE_SHIFT * band_move), 0, 15))
             factor = mean + 3 * (target_count - mean) if band_move else mean
             unit = local * (factor & 0xFFFF)
             errors = [abs((TRIM_BASE + code) * unit - goal) for code in range(16)]
@@ -599,9 +653,9 @@ class Plant:
             kvco = local / 56 * factor / max(mean, 1) * 2 / (COUNT_CYCLES * self.period) / 0.75
             return preset, code, out_of_range, high_gain, kvco
 
-        preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+        preset, trim, out_of_range, high_gain, kvco = trim_for(moved or centred)
         retried = False
-        if out_of_range and not moved:
+        if out_of_range and not moved and not centred:
             if not high_gain and preset > MIDDLE_CODE and found != 15:
                 moved = 1
             elif high_gain and preset < MIDDLE_CODE and found != 0:
@@ -613,7 +667,7 @@ class Plant:
         if out_of_range:
             return result("the counted slope lies outside the trim range", counts=counts)
         elapsed += (max(WAIT_PRESET, ALIGN_WAIT) if retried else WAIT_PRESET) + 1
-        return result("", band=found + moved, trim=trim, preset=preset, moved=moved, counts=counts,
+        return result("", band=found + moved, trim=trim, preset=preset, moved=moved or centred, counts=counts,
                       kvco_counted=kvco)
 
     # small-signal loop at the lock voltage

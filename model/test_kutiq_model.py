@@ -313,10 +313,14 @@ class Calibration(unittest.TestCase):
     def setUp(self):
         self.plant = model.Plant(synthetic_parameters())
 
-    def curve(self, lock, slope=52e6):
-        def frequency(band, vctrl):
-            return 2.4e9 + 25e6 * (band - 8) + slope * (vctrl - lock)
-        self.plant.count = lambda band, vctrl, cycles: math.floor(frequency(band, vctrl) / 2 * cycles * self.plant.period)
+    def curve(self, lock, slope=52e6, step=25e6, chord_shift=0.0):
+        """chord_shift moves the frequency of the 128 and 256-cycle counts alone, as a tank that
+        drifts after the first counts would."""
+        def frequency(band, vctrl, cycles):
+            shift = chord_shift if cycles >= 128 else 0.0
+            return (2.4e9 + step * (band - 8) + slope * (vctrl - lock)) * (1 + shift)
+        self.plant.count = lambda band, vctrl, cycles: math.floor(
+            frequency(band, vctrl, cycles) / 2 * cycles * self.plant.period)
 
     def test_known_answer(self):
         """Band 8 locks at 0.81 V, so the chord spans codes 4 to 10 (rise 20 counts) and D = 50 gives
@@ -356,15 +360,56 @@ class Calibration(unittest.TestCase):
     def test_lock_code_three_stays(self):
         """At 0.57 V the 64-cycle count at code 6 (770) stands for 3082 against the target 3072,
         so the first chord starts exactly at code 0 and band 8 is kept. At 0.56 V it reads 771
-        and the band below is counted."""
-        self.curve(0.56)
+        and the band below is counted. Bands 40 MHz apart keep the lock within half a step of
+        the centre."""
+        self.curve(0.56, step=40e6)
         self.assertTrue(self.plant.calibrate(24.0)["counts"]["stepped"])
-        self.curve(0.57)
+        self.curve(0.57, step=40e6)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertFalse(result["counts"]["stepped"])
         self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (8, 2, 0))
         self.assertAlmostEqual(result["time"] / 10e-9, 1323, delta=1e-6)
+
+    def test_centring_from_first_count(self):
+        """Band 8 locking at 0.60 V: the 64-cycle count at code 6 (770) lies 10 counts over the
+        target, so the lock code is 3 and the chord would start at code 0, but with neighbours 4
+        counts apart (a step of 32) it lies more than half a step below code 8, as
+        17 (-10 + 16) < 128. Band 7 is counted, locks at 1.08 V and takes code 13."""
+        self.curve(0.60)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertTrue(result["counts"]["stepped"])
+        self.assertEqual(result["counts"]["centred"], 0)
+        self.assertEqual((result["band"], result["preset"], result["counts"]["chord"]), (7, 13, 9))
+        self.curve(0.60, step=40e6)
+        self.assertFalse(self.plant.calibrate(24.0)["counts"]["stepped"])
+
+    def test_centring_after_chord(self):
+        """The first counts see band 8 lock at 0.675 V, but the chord's counts run 0.5% fast, so
+        the chord puts the lock near 0.44 V, 27 counts below the count at code 8 against a limit
+        of 20. Band 7 is taken with a 128-cycle count at code 10, near where 0.44 V plus a step
+        of 0.48 V lies, and 209 more cycles."""
+        self.curve(0.675)
+        still = self.plant.calibrate(24.0)
+        self.curve(0.675, chord_shift=0.005)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertFalse(result["counts"]["stepped"])
+        self.assertEqual(result["counts"]["centred"], -1)
+        self.assertEqual(result["counts"]["recount_code"], 10)
+        self.assertEqual((result["band"], result["moved"]), (7, -1))
+        self.assertIn(result["preset"], (9, 10))
+        self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 209, delta=1e-6)
+
+    def test_centring_up_after_chord(self):
+        """Chord counts 1% slow put band 8's lock at 1.26 V, above the centre by more than half
+        a step, so band 9 is taken, where it lies near 0.78 V."""
+        self.curve(0.80, chord_shift=-0.01)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertEqual((result["band"], result["counts"]["centred"]), (9, 1))
+        self.assertIn(result["preset"], (6, 7))
 
     def test_step_to_falling_band_fails(self):
         """A band below whose curve falls is not trusted after the step."""

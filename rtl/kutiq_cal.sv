@@ -1,12 +1,13 @@
 // Start-up sequencer and calibration of band, pump trim and preset voltage.
 // A binary search on calcnt's 32-cycle count at preset code 6 picks the band, and of it and
-// its upper neighbour we keep the one whose count lies nearer the target, so the lock voltage
-// stays on the steep lower part of the varactor curve. A 64-cycle count at code 6 places the
-// lock code roughly (a code below 3 sends us once to the band below, counted the same way),
-// and two 256-cycle counts at three codes either side of it give a chord centred on the lock
-// voltage, from which we move one band if needed, place the preset and pick the trim code.
-// The modulator and the aligner start while the preset settles, and the loop is released
-// with div next to ref and watched for lock.
+// its upper neighbour we keep the one whose count lies nearer the target. A 64-cycle count at
+// code 6 places the lock code roughly (a code below 3, or one more than half a band step below
+// code 8, sends us once to the band below, counted the same way), and two 256-cycle counts at
+// three codes either side of it give a chord centred on the lock voltage. From the chord we
+// move one band if the target is out of reach or the lock still sits more than half a step off
+// the window's centre, place the preset and pick the trim code. The modulator and the aligner
+// start while the preset settles, the loop is released with div next to ref and watched for
+// lock, and the tracking varactor integrates only while the loop is locked.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -16,6 +17,7 @@ module kutiq_cal (
     input  logic        enable,
     input  logic        manual,
     input  logic        auto_relock,
+    input  logic        track_enable,
     input  logic        int_sel,
     input  logic [15:0] frac,
     input  logic [3:0]  band_override,
@@ -40,6 +42,8 @@ module kutiq_cal (
     output logic        pre_en,
     output logic        pump_en,
     output logic        run,
+    output logic        track_mid,
+    output logic        track_run,
     output logic [3:0]  band,
     output logic [3:0]  trim,
     output logic [3:0]  pre,
@@ -56,7 +60,7 @@ module kutiq_cal (
         OFF, POWER, START,
         SEARCH_SETTLE, SEARCH_COUNT, CHOOSE, CENTRE_SETTLE, CENTRE_COUNT,
         MID_SETTLE, MID_COUNT, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
-        SOLVE, SCAN, PRESET, ACQUIRE, RUN, FAIL
+        SOLVE, SCAN, PRESET, ACQUIRE, RUN, FAIL, MOVE_SETTLE, MOVE_COUNT
     } state_t;
 
     localparam logic [3:0]  MIDDLE_CODE  = 4'd8;
@@ -66,6 +70,7 @@ module kutiq_cal (
     localparam logic [1:0]  WINDOW_SEARCH = 2'd0;
     localparam logic [1:0]  WINDOW_PLACE  = 2'd1;
     localparam logic [1:0]  WINDOW_CHORD  = 2'd2;
+    localparam logic [1:0]  WINDOW_MOVE   = 2'd3;
     // A chord count starts 0.2 us after its preset code. The preset brings C1 within 5 mV of
     // a 0.4 V step in 0.3 us (0.41 us for vcp, whose switch adds a fixed offset of 4 to 5 mV
     // that every count shares). A count sums frequency, so the rest of the step after 0.2 us
@@ -90,7 +95,16 @@ module kutiq_cal (
     logic [1:0]   bit_index;
     logic [3:0]   band_found, band_trial, trim_code, preset_code, chord_low;
     logic         have_below, have_above, measure_above, stepped_down, retried;
-    logic [15:0]  count_below, count_above;
+    logic         centre_step, returned;
+    logic [15:0]  count_below, count_above, first_mid;
+    logic [3:0]   first_chord;
+
+    // One band step in counts: the neighbours' 32-cycle counts at code 6 differ by about an
+    // eighth of a step in 256-cycle counts, give or take one count of the floors
+    logic signed [16:0] step_count;
+    logic               step_known;
+    assign step_count = $signed({1'b0, count_above}) - $signed({1'b0, count_below});
+    assign step_known = have_above && step_count > 0;
 
     logic [11:0]  aligned_wait;
     assign aligned_wait = wait_preset > ALIGN_WAIT ? wait_preset : ALIGN_WAIT;
@@ -106,6 +120,11 @@ module kutiq_cal (
     // Solve registers, counts in 1/16 of a count for the preset scan
     logic [8:0]         slope;
     logic               moved_up, moved_down;
+    logic               centre_up, centre_down, recounted;
+    logic signed [27:0] move_error, move_best_error;
+    logic signed [6:0]  move_best;
+    logic [3:0]         recount_code;
+    logic [15:0]        count_recount;
     logic signed [27:0] preset_error, preset_best_error;
     logic signed [6:0]  preset_index, preset_best;
     logic [15:0]        local_slope;
@@ -142,7 +161,9 @@ module kutiq_cal (
     assign target_count      = target_long[27:16];
     assign target_sixteenths = n_word[20:5];
     // Counts are floored, so the target is set against the low count plus half a count
-    assign lock_offset       = $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0}) - 22'sd8;
+    assign lock_offset       = recounted
+                             ? $signed({6'd0, target_sixteenths}) - $signed({1'd0, count_recount, 5'd0}) - 22'sd16
+                             : $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0}) - 22'sd8;
     assign rise              = count_high - count_low;
 
     // First chord code: the lock code that the count at code 6 gives on a nominal slope of
@@ -158,6 +179,30 @@ module kutiq_cal (
 
     logic [16:0] chord_slope;
     assign chord_slope = 17'(CHORD_FACTOR) * {8'd0, slope};
+
+    // The first count at code 6 puts the lock more than half a step below code 8: on the nominal
+    // slope a code is 64/17 counts, so 17 (offset + 4 steps) < 128
+    logic centre_low;
+    assign centre_low = step_known
+                     && 21'sd17 * (21'(chord_delta) + 21'(step_count <<< 2)) < 21'sd128;
+
+    // Preset scan from the chord's low end, or from the recount after a centring move. The
+    // scan's error at code i is 96 times the target less the chord's count there, in 256-cycle
+    // counts, and a move is only made when the lock lies more than half the largest step that
+    // the floored neighbour counts allow (8 (difference + 1) counts) from code 8.
+    logic [3:0]         base_code;
+    logic signed [27:0] scan_first, centre_error, centre_limit, step_error;
+    logic               move_down, move_up;
+    assign base_code    = recounted ? recount_code : chord_low;
+    assign scan_first   = 28'sd6 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 4)
+                        * (28'sd16 + 28'(signed'({1'b0, base_code})));
+    assign centre_error = scan_first - 28'($signed({1'b0, slope}) <<< 4) * 28'sd24;
+    assign centre_limit = 28'sd384 * (28'(step_count) + 28'sd1);
+    assign step_error   = 28'sd768 * 28'(step_count);
+    assign move_down    = step_known && !moved_up && !moved_down && !recounted && !returned
+                       && centre_error < -centre_limit && band_found != 4'd0;
+    assign move_up      = step_known && !moved_up && !moved_down && !recounted
+                       && centre_error > centre_limit && band_found != 4'd15;
 
     // The best trim code must lie within -4.5 to 15.5. Below code 0 the loop is only faster
     // than aimed, by at most 16 / 11.5, and the bandwidth stays in its limits there, so we
@@ -201,6 +246,10 @@ module kutiq_cal (
             measure_above     <= 1'b0;
             stepped_down      <= 1'b0;
             retried           <= 1'b0;
+            centre_step       <= 1'b0;
+            returned          <= 1'b0;
+            first_mid         <= '0;
+            first_chord       <= '0;
             count_below       <= '0;
             count_above       <= '0;
             count_search      <= '0;
@@ -213,6 +262,14 @@ module kutiq_cal (
             slope             <= '0;
             moved_up          <= 1'b0;
             moved_down        <= 1'b0;
+            centre_up         <= 1'b0;
+            centre_down       <= 1'b0;
+            recounted         <= 1'b0;
+            move_error        <= '0;
+            move_best_error   <= '0;
+            move_best         <= '0;
+            recount_code      <= '0;
+            count_recount     <= '0;
             local_slope       <= '0;
             preset_error      <= '0;
             preset_best_error <= '0;
@@ -258,6 +315,8 @@ module kutiq_cal (
                             have_above  <= 1'b0;
                             stepped_down <= 1'b0;
                             retried     <= 1'b0;
+                            centre_step <= 1'b0;
+                            returned    <= 1'b0;
                         end else if (timer == '0) begin
                             started <= 1'b0;
                             if (manual) begin
@@ -351,15 +410,29 @@ module kutiq_cal (
                             timer <= timer - 13'd1;
 
                     // A chord that would start below code 0 means a lock code below 3, on the
-                    // flat foot of the curve, so we count the band below once instead
+                    // flat foot of the curve, and a lock more than half a step below code 8 is off
+                    // centre, so we count the band below once instead. A step taken for centring
+                    // alone that puts the chord past code 15, on the flat top, is undone.
                     MID_COUNT:
                         if (count_done) begin
                             count_mid <= count;
-                            if (chord_first < 0 && !stepped_down && band_found != 4'd0) begin
+                            if ((chord_first < 0 || centre_low) && !stepped_down && band_found != 4'd0) begin
                                 band_found   <= band_found - 4'd1;
                                 stepped_down <= 1'b1;
+                                centre_step  <= !(chord_first < 0);
+                                first_mid    <= count;
+                                first_chord  <= chord_start;
                                 current      <= MID_SETTLE;
                                 timer        <= {1'b0, wait_band};
+                            end else if (stepped_down && centre_step
+                                         && chord_first > $signed({20'd0, 4'd15 - CHORD_SPAN})) begin
+                                band_found  <= band_found + 4'd1;
+                                returned    <= 1'b1;
+                                count_mid   <= first_mid;
+                                current     <= LOW_SETTLE;
+                                preset_code <= first_chord;
+                                chord_low   <= first_chord;
+                                timer       <= CHORD_SETTLE;
                             end else begin
                                 current     <= LOW_SETTLE;
                                 preset_code <= chord_start;
@@ -401,9 +474,12 @@ module kutiq_cal (
                     // Band move where the target lies beyond an end of the curve, and the set-up of
                     // both scans
                     SOLVE: begin
-                        slope      <= rise[8:0];
-                        moved_up   <= 1'b0;
-                        moved_down <= 1'b0;
+                        slope       <= rise[8:0];
+                        moved_up    <= 1'b0;
+                        moved_down  <= 1'b0;
+                        centre_up   <= 1'b0;
+                        centre_down <= 1'b0;
+                        recounted   <= 1'b0;
                         if (count_high <= count_low || rise > 16'd511) begin
                             current <= FAIL;
                         end else if (target_long < {1'b0, count_low, 16'd0} && chord_low == 4'd0) begin
@@ -431,10 +507,13 @@ module kutiq_cal (
                     SCAN: begin
                         scan_step <= scan_step + 7'd1;
                         if (scan_step == 7'd0) begin
-                            preset_error      <= 28'sd6 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 4)
-                                               * (28'sd16 + 28'(signed'({1'b0, chord_low})));
+                            preset_error      <= scan_first;
                             preset_index      <= -7'sd16;
                             preset_best_error <= {1'b0, {27{1'b1}}};
+                            centre_down       <= move_down;
+                            centre_up         <= move_up;
+                            move_error        <= move_down ? scan_first + step_error : scan_first - step_error;
+                            move_best_error   <= {1'b0, {27{1'b1}}};
                         end else if (scan_step <= 7'd48) begin
                             // 2240 / 2048 = 1 + 1/16 + 1/32
                             if (scan_step == 7'd20)
@@ -443,12 +522,26 @@ module kutiq_cal (
                                 preset_best_error <= magnitude28(preset_error);
                                 preset_best       <= preset_index;
                             end
+                            if (magnitude28(move_error) < move_best_error) begin
+                                move_best_error <= magnitude28(move_error);
+                                move_best       <= preset_index;
+                            end
                             preset_error <= preset_error - 28'($signed({1'b0, slope}) <<< 4);
+                            move_error   <= move_error - 28'($signed({1'b0, slope}) <<< 4);
                             preset_index <= preset_index + 7'sd1;
+                        end else if (scan_step == 7'd49 && (centre_down || centre_up)) begin
+                            // Off centre: one band over, and a short count near its lock code
+                            band_found   <= centre_up ? band_found + 4'd1 : band_found - 4'd1;
+                            moved_up     <= centre_up;
+                            moved_down   <= centre_down;
+                            recount_code <= clamp_code(move_best);
+                            preset_code  <= clamp_code(move_best);
+                            current      <= MOVE_SETTLE;
+                            timer        <= CHORD_SETTLE;
                         end else if (scan_step == 7'd49) begin
                             preset_code <= clamp_code(preset_best
-                                         + (moved_up ? -7'(MOVE_SHIFT) : 7'sd0)
-                                         + (moved_down ? 7'(MOVE_SHIFT) : 7'sd0));
+                                         + (moved_up && !recounted ? -7'(MOVE_SHIFT) : 7'sd0)
+                                         + (moved_down && !recounted ? 7'(MOVE_SHIFT) : 7'sd0));
                         end else if (scan_step == 7'd52) begin
                             local_slope <= chord_slope > 17'd65535 ? 16'hFFFF : chord_slope[15:0];
                         end else if (scan_step < 7'd72) begin
@@ -491,6 +584,22 @@ module kutiq_cal (
                         end
                     end
 
+                    MOVE_SETTLE:
+                        if (timer == '0) begin
+                            current      <= MOVE_COUNT;
+                            count_start  <= 1'b1;
+                            count_window <= WINDOW_MOVE;
+                        end else
+                            timer <= timer - 13'd1;
+
+                    MOVE_COUNT:
+                        if (count_done) begin
+                            count_recount <= count;
+                            recounted     <= 1'b1;
+                            current       <= SCAN;
+                            scan_step     <= '0;
+                        end
+
                     PRESET:
                         if (timer == '0) begin
                             current <= ACQUIRE;
@@ -532,10 +641,11 @@ module kutiq_cal (
     endfunction
 
     // Analog-side controls, registered so that they change cleanly
-    logic calibrating, closed, searching, aligning;
+    logic calibrating, closed, searching, aligning, lock_held;
     assign aligning    = current == SCAN && scan_step >= ALIGN_STEP && !retried;
     assign closed      = current == ACQUIRE || current == RUN;
     assign calibrating = current != OFF && current != POWER && !closed;
+    assign lock_held   = closed && locked;
     assign searching   = current == START || current == SEARCH_SETTLE || current == SEARCH_COUNT
                       || current == CHOOSE || current == CENTRE_SETTLE || current == CENTRE_COUNT;
 
@@ -546,6 +656,8 @@ module kutiq_cal (
             pre_en     <= 1'b0;
             pump_en    <= 1'b0;
             run        <= 1'b0;
+            track_mid  <= 1'b1;
+            track_run  <= 1'b0;
             lock_armed <= 1'b0;
             band       <= MIDDLE_CODE;
             trim       <= MIDDLE_CODE;
@@ -556,6 +668,10 @@ module kutiq_cal (
             pre_en     <= calibrating;
             pump_en    <= calibrating || closed;
             run        <= closed || current == PRESET || aligning;
+            // The tracking bias is held at mid-range until lock, integrates while locked, and is
+            // frozen where lock is lost in RUN, until a recalibration or a new lock
+            track_run  <= track_enable && lock_held;
+            track_mid  <= !track_enable || (current != RUN && !lock_held);
             lock_armed <= closed;
             band       <= searching ? band_trial : band_found;
             trim       <= trim_code;

@@ -18,10 +18,12 @@ module kutiq_calcount (
     localparam logic [1:0] SHORT  = 2'd0;
     localparam logic [1:0] MIDDLE = 2'd1;
     localparam logic [1:0] LONG   = 2'd2;
+    localparam logic [1:0] MOVE   = 2'd3;
 
     localparam logic [8:0] SHORT_WINDOW  = 9'd32;
     localparam logic [8:0] MIDDLE_WINDOW = 9'd64;
     localparam logic [8:0] LONG_WINDOW   = 9'd256;
+    localparam logic [8:0] MOVE_WINDOW   = 9'd128;
     localparam logic [8:0] CLEAR_CYCLES = 9'd2;
     // calcnt is static within a cycle of the gate closing; q then passes two synchroniser
     // flops and the last ovf change three, which leaves a cycle spare
@@ -69,7 +71,7 @@ module kutiq_calcount (
                     case (window)
                         LONG:    timer <= LONG_WINDOW - 9'd1;
                         MIDDLE:  timer <= MIDDLE_WINDOW - 9'd1;
-                        SHORT:   timer <= SHORT_WINDOW - 9'd1;
+                        MOVE:    timer <= MOVE_WINDOW - 9'd1;
                         default: timer <= SHORT_WINDOW - 9'd1;
                     endcase
                 end

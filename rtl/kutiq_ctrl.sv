@@ -30,6 +30,8 @@ module kutiq_ctrl (
     output logic [3:0]  pre,
     output logic        pump_en,
     output logic        pre_en,
+    output logic        track_mid,
+    output logic        track_run,
     output logic        en,
     output logic        buf_en,
     output logic        gate,
@@ -37,7 +39,7 @@ module kutiq_ctrl (
 );
 
     logic        ref_rst_n, div_rst_n;
-    logic        enable, manual, dither, auto_relock, int_sel;
+    logic        enable, manual, dither, auto_relock, track_enable, int_sel;
     logic [15:0] frac;
     logic [3:0]  band_override, trim_override, preset_override;
     logic [11:0] wait_power, wait_start, wait_preset, wait_band;
@@ -99,6 +101,7 @@ module kutiq_ctrl (
         .manual          (manual),
         .dither          (dither),
         .auto_relock     (auto_relock),
+        .track_enable    (track_enable),
         .int_sel         (int_sel),
         .frac            (frac),
         .band_override   (band_override),
@@ -109,6 +112,8 @@ module kutiq_ctrl (
         .wait_preset     (wait_preset),
         .wait_band       (wait_band),
         .state           (state),
+        .track_mid       (track_mid),
+        .track_run       (track_run),
         .locked          (locked),
         .lost            (lost),
         .cal_fail        (cal_fail),
@@ -149,6 +154,7 @@ module kutiq_ctrl (
         .enable          (enable),
         .manual          (manual),
         .auto_relock     (auto_relock),
+        .track_enable    (track_enable),
         .int_sel         (int_sel),
         .frac            (frac),
         .band_override   (band_override),
@@ -170,6 +176,8 @@ module kutiq_ctrl (
         .pre_en          (pre_en),
         .pump_en         (pump_en),
         .run             (run),
+        .track_mid       (track_mid),
+        .track_run       (track_run),
         .band            (band),
         .trim            (trim),
         .pre             (pre),

@@ -18,6 +18,7 @@ module kutiq_regs (
     output logic        manual,
     output logic        dither,
     output logic        auto_relock,
+    output logic        track_enable,
     output logic        int_sel,
     output logic [15:0] frac,
     output logic [3:0]  band_override,
@@ -29,6 +30,8 @@ module kutiq_regs (
     output logic [11:0] wait_band,
 
     input  logic [4:0]  state,
+    input  logic        track_mid,
+    input  logic        track_run,
     input  logic        locked,
     input  logic        lost,
     input  logic        cal_fail,
@@ -84,6 +87,8 @@ module kutiq_regs (
             manual          <= 1'b0;
             dither          <= 1'b0;
             auto_relock     <= 1'b0;
+            // Tracking is on from reset, because the loop needs it to hold lock over temperature
+            track_enable    <= 1'b1;
             int_sel         <= 1'b1;
             frac            <= 16'd24248;
             band_override   <= 4'd8;
@@ -103,10 +108,11 @@ module kutiq_regs (
             if (write && !pslverr) begin
                 case (paddr)
                     CONTROL: begin
-                        enable      <= pwdata[0];
-                        manual      <= pwdata[1];
-                        dither      <= pwdata[2];
-                        auto_relock <= pwdata[3];
+                        enable       <= pwdata[0];
+                        manual       <= pwdata[1];
+                        dither       <= pwdata[2];
+                        auto_relock  <= pwdata[3];
+                        track_enable <= pwdata[4];
                     end
                     FREQUENCY: begin
                         int_sel <= pwdata[16];
@@ -138,12 +144,12 @@ module kutiq_regs (
         prdata = '0;
         if (psel) begin
             case (paddr)
-                CONTROL:    prdata = {28'd0, auto_relock, dither, manual, enable};
+                CONTROL:    prdata = {27'd0, track_enable, auto_relock, dither, manual, enable};
                 FREQUENCY:  prdata = {15'd0, int_sel, frac};
                 OVERRIDE:   prdata = {20'd0, preset_override, trim_override, band_override};
                 WAIT_START: prdata = {4'd0, wait_start, 4'd0, wait_power};
                 WAIT_COUNT: prdata = {4'd0, wait_band, 4'd0, wait_preset};
-                STATUS:     prdata = {12'd0, pre, trim, band, cal_fail, locked, lost_sticky, state};
+                STATUS:     prdata = {10'd0, track_run, track_mid, pre, trim, band, cal_fail, locked, lost_sticky, state};
                 COUNTS:     prdata = {count_high, count_low};
                 SEARCH:     prdata = {count_mid, count_search};
                 default:    prdata = '0;

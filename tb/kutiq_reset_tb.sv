@@ -11,7 +11,7 @@ module kutiq_reset_tb;
     logic [31:0] prdata;
     logic        pready, pslverr;
     logic [3:0]  p, band, trim, pre;
-    logic        pump_en, pre_en, en, buf_en, gate, clr;
+    logic        pump_en, pre_en, en, buf_en, gate, clr, track_mid, track_run;
 
     always #5000 ref_clk = ~ref_clk;
     always #4500 if (div_running) div_clk = ~div_clk;
@@ -22,18 +22,20 @@ module kutiq_reset_tb;
         .paddr (8'd0), .pwdata (32'd0), .prdata (prdata), .pready (pready), .pslverr (pslverr),
         .div_clk (div_clk), .wide (1'bx), .q (8'bx), .ovf (1'bx),
         .p (p), .band (band), .trim (trim), .pre (pre), .pump_en (pump_en), .pre_en (pre_en),
+        .track_mid (track_mid), .track_run (track_run),
         .en (en), .buf_en (buf_en), .gate (gate), .clr (clr)
     );
 
-    logic [61:0] outputs;
-    assign outputs = {prdata, pready, pslverr, p, band, trim, pre, pump_en, pre_en, en, buf_en, gate, clr};
+    logic [63:0] outputs;
+    assign outputs = {prdata, pready, pslverr, p, band, trim, pre, pump_en, pre_en, track_mid, track_run,
+                      en, buf_en, gate, clr};
 
     int unknown = 0;
     int samples = 0;
 
-    function automatic int unknown_bits(input logic [61:0] value);
+    function automatic int unknown_bits(input logic [63:0] value);
         int total = 0;
-        for (int i = 0; i < 62; i++)
+        for (int i = 0; i < 64; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 total++;
         return total;

@@ -12,8 +12,9 @@ module kutiq_tb;
     localparam logic [7:0] COUNTS     = 8'h18;
     localparam logic [7:0] SEARCH     = 8'h1C;
 
-    localparam int RUN  = 18;
-    localparam int FAIL = 19;
+    localparam int ACQUIRE = 17;
+    localparam int RUN     = 18;
+    localparam int FAIL    = 19;
 
     logic        ref_clk = 1'b0;
     logic        rst_n;
@@ -26,6 +27,7 @@ module kutiq_tb;
     logic [7:0]  q;
     logic [3:0]  p, band, trim, pre;
     logic        pump_en, pre_en, en, buf_en, gate, clr;
+    logic        track_mid, track_run;
 
     always #5000 ref_clk = ~ref_clk;
 
@@ -35,12 +37,14 @@ module kutiq_tb;
         .paddr (paddr), .pwdata (pwdata), .prdata (prdata), .pready (pready), .pslverr (pslverr),
         .div_clk (div_clk), .wide (wide), .q (q), .ovf (ovf),
         .p (p), .band (band), .trim (trim), .pre (pre), .pump_en (pump_en), .pre_en (pre_en),
+        .track_mid (track_mid), .track_run (track_run),
         .en (en), .buf_en (buf_en), .gate (gate), .clr (clr)
     );
 
     kutiq_plant plant (
         .ref_clk (ref_clk), .p (p), .band (band), .trim (trim), .pre (pre),
-        .pump_en (pump_en), .pre_en (pre_en), .en (en), .gate (gate), .clr (clr),
+        .pump_en (pump_en), .pre_en (pre_en), .track_mid (track_mid), .track_run (track_run),
+        .en (en), .gate (gate), .clr (clr),
         .div_clk (div_clk), .wide (wide), .q (q), .ovf (ovf)
     );
 
@@ -141,9 +145,13 @@ module kutiq_tb;
     always @(posedge ref_clk)
         last_ref = $realtime * 1.0e-12;
 
+    real release_time = 0.0;
+
     always @(negedge pre_en)
-        if (en && pump_en)
+        if (en && pump_en) begin
             released = 1'b1;
+            release_time = $realtime * 1.0e-12;
+        end
 
     always @(posedge div_clk) begin
         real lag, cycles;
@@ -167,11 +175,36 @@ module kutiq_tb;
         end
     end
 
+    // Tracking controls, one cycle after the state they follow: held at mid-range until lock
+    // and whenever tracking is off, integrating while locked, frozen after a loss in RUN
+    int  track_errors = 0;
+    int  track_cycles [3] = '{0, 0, 0};
+
+    always @(posedge ref_clk) begin
+        bit  enabled, held, expect_mid, expect_run;
+        int  state_now;
+        enabled    = dut.registers.track_enable;
+        state_now  = dut.sequencer.current;
+        held       = dut.locked && (state_now == ACQUIRE || state_now == RUN);
+        expect_run = enabled && held;
+        expect_mid = !enabled || (state_now != RUN && !held);
+        #1;
+        if (rst_n && (track_mid !== expect_mid || track_run !== expect_run)) begin
+            track_errors++;
+            if (track_errors <= 5)
+                $display("monitor: track_mid %b track_run %b, expected %b %b at %0.3f us",
+                         track_mid, track_run, expect_mid, expect_run, $realtime * 1.0e-6);
+        end
+        if (rst_n && en)
+            track_cycles[track_run ? 2 : (track_mid ? 1 : 0)]++;
+    end
+
     // Gate openings since the last clear of this count
     int gate_openings = 0;
     always @(posedge gate) gate_openings++;
 
     real enable_time;
+    bit  tracking = 1'b1;
 
     task automatic start(input real n, input logic [3:0] control);
         start_word(word_of(n), control);
@@ -180,7 +213,7 @@ module kutiq_tb;
     task automatic start_word(input logic [31:0] word, input logic [3:0] control);
         write_ok(FREQUENCY, word);
         enable_time = $realtime * 1.0e-12;
-        write_ok(CONTROL, {28'd0, control});
+        write_ok(CONTROL, {27'd0, tracking, control});
     endtask
 
     // Wait for lock or failure; gives the time from enable in us, or -1
@@ -289,6 +322,41 @@ module kutiq_tb;
         while (v < 1.2 && plant.frequency(manual_band(n), v) < n * 100.0e6)
             v = v + 0.05;
         return int'((v - 0.45) / 0.05 + 0.5);
+    endfunction
+
+    // Drift of the tank over temperature: the whole -2.5% of -40 to 105 C in 60000 reference
+    // cycles (600 us), in equal steps each cycle. A die takes milliseconds or more to change
+    // temperature that far, so this ramp is faster than any real one. It is still over ten
+    // times the tracking loop's time constant (19 to 48 us here), so the tracking follows it as
+    // it would a real change, and Vctrl's offset from the preset, which grows with the ramp's
+    // rate (rate x 120 us / Kt), is larger here than it would be on the chip.
+    localparam int  DRIFT_CYCLES = 60000;
+    localparam int  SETTLE_CYCLES = 20000;
+    localparam real DRIFT_TOTAL = -0.025;
+
+    // Ramp the drift to its end, or until lock is lost; gives the largest offset of Vctrl from
+    // the preset voltage and the drift reached
+    task automatic drift_ramp(output real widest, output real reached);
+        real offset;
+        widest = 0.0;
+        reached = 0.0;
+        for (int k = 1; k <= DRIFT_CYCLES; k++) begin
+            @(posedge ref_clk);
+            plant.advance();
+            plant.drift = DRIFT_TOTAL * k / DRIFT_CYCLES;
+            reached = plant.drift;
+            offset = plant.vctrl() - (0.45 + 0.05 * pre);
+            offset = offset < 0.0 ? -offset : offset;
+            widest = offset > widest ? offset : widest;
+            if (dut.registers.lost_sticky)
+                return;
+        end
+    endtask
+
+    // Half a band step at the window's centre, in volts of the lower band
+    function automatic real half_step(input int lower);
+        return (plant.frequency(lower + 1, 0.85) - plant.frequency(lower, 0.85)) / 2.0
+             / plant.gain(lower, 0.85);
     endfunction
 
     string case_name;
@@ -420,13 +488,13 @@ module kutiq_tb;
             repeat (20) @(posedge ref_clk);
             rst_n = 1'b0;
             repeat (3) @(posedge ref_clk);
-            check("reset_outputs", {en, buf_en, pre_en, pump_en, gate, clr} === 6'b0
-                  && band === 4'd8 && trim === 4'd8 && pre === 4'd8,
+            check("reset_outputs", {en, buf_en, pre_en, pump_en, gate, clr, track_run} === 7'b0
+                  && track_mid === 1'b1 && band === 4'd8 && trim === 4'd8 && pre === 4'd8,
                   $sformatf("en %b buf %b pre_en %b pump %b gate %b clr %b", en, buf_en, pre_en, pump_en, gate, clr));
             rst_n = 1'b1;
             repeat (3) @(posedge ref_clk);
             apb_read(CONTROL, data, error);
-            check("reset_registers", data === 32'd0, $sformatf("control %08h", data));
+            check("reset_registers", data === 32'h10, $sformatf("control %08h", data));
             start(n, 4'b0001);
             wait_lock(30.0, lock_us);
             judge_lock(n_of(word_of(n)), lock_us);
@@ -469,6 +537,129 @@ module kutiq_tb;
             check("releases", releases == 24, $sformatf("%0d releases", releases));
         end
 
+        // Drift after lock: the tracking varactor takes it and Vctrl stays at the preset. A
+        // phase step at the end then unlocks the loop, which freezes the tracking bias until
+        // it locks again.
+        else if (case_name == "tt_drift") begin
+            real widest, reached, v_preset, offset, v_track, expected_track;
+            n = 24.2;
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
+            repeat (2) @(posedge ref_clk);
+            check("integrating", track_run === 1'b1 && track_mid === 1'b0, "");
+            #4000000;
+            v_preset = 0.45 + 0.05 * pre;
+            drift_ramp(widest, reached);
+            repeat (SETTLE_CYCLES) @(posedge ref_clk);
+            plant.advance();
+            offset = plant.vctrl() - v_preset;
+            expected_track = 0.85 - DRIFT_TOTAL * plant.frequency(band, v_preset) / plant.track_gain;
+            $display("figure drift_pct = %0.3f", reached * 100.0);
+            $display("figure vctrl_offset_ramp = %0.4f", widest);
+            $display("figure vctrl_offset_end = %0.4f", offset);
+            $display("figure vtrack_end = %0.4f", plant.vtrack);
+            check("held_over_drift", !dut.registers.lost_sticky && dut.locked,
+                  $sformatf("drift %0.3f%%", reached * 100.0));
+            check("vctrl_near_preset", widest <= 0.1,
+                  $sformatf("Vctrl within %0.4f V of the %0.2f V preset over the ramp", widest, v_preset));
+            check("vctrl_settled", offset <= 0.01 && offset >= -0.01,
+                  $sformatf("%0.4f V from the preset %0.2f us after the ramp", offset, SETTLE_CYCLES * 0.01));
+            check("tracking_carried", plant.vtrack - expected_track <= 0.03 && expected_track - plant.vtrack <= 0.03,
+                  $sformatf("tracking bias %0.4f V against %0.4f V", plant.vtrack, expected_track));
+            frequency_error(n_of(word_of(n)), 2.0, ppm);
+            check("frequency", ppm < 30.0 && ppm > -30.0, $sformatf("%0.2f ppm after the drift", ppm));
+            apb_read(STATUS, data, error);
+            check("status_integrating", data[21:20] === 2'b10, $sformatf("status %08h", data));
+
+            repeat (8) begin
+                @(posedge ref_clk);
+                plant.kick(-1.0);
+            end
+            wait (dut.registers.lost_sticky === 1'b1 || $realtime * 1.0e-12 > enable_time + 1.0e-3);
+            check("lost", dut.registers.lost_sticky === 1'b1, "sticky loss after the step");
+            repeat (3) @(posedge ref_clk);
+            plant.advance();
+            v_track = plant.vtrack;
+            check("frozen", track_mid === 1'b0 && track_run === 1'b0, "");
+            enable_time = $realtime * 1.0e-12;
+            wait_lock(15.0, lock_us);
+            plant.advance();
+            check("relocked", lock_us > 0.0, $sformatf("%0.2f us after the step", lock_us));
+            check("held_while_unlocked", plant.vtrack - v_track < 1.0e-4 && v_track - plant.vtrack < 1.0e-4,
+                  $sformatf("tracking bias moved %0.6f V", plant.vtrack - v_track));
+            repeat (2) @(posedge ref_clk);
+            check("integrating_again", track_run === 1'b1, "");
+        end
+
+        // The same drift with tracking off: the main varactor alone cannot carry it, and the
+        // loop must lose lock once Vctrl reaches the end of the curve
+        else if (case_name == "tt_drift_untracked") begin
+            real widest, reached, reach;
+            tracking = 1'b0;
+            n = 24.2;
+            start(n, 4'b0001);
+            apb_read(CONTROL, data, error);
+            check("control_tracking_off", data === 32'h1, $sformatf("control %08h", data));
+            wait_lock(30.0, lock_us);
+            check("first_lock", lock_us > 0.0, $sformatf("%0.2f us", lock_us));
+            #4000000;
+            plant.advance();
+            reach = 1.0 - plant.frequency(band, plant.vctrl()) / plant.frequency(band, 1.5);
+            drift_ramp(widest, reached);
+            $display("figure drift_at_loss_pct = %0.3f", reached * 100.0);
+            $display("figure reach_pct = %0.3f", reach * 100.0);
+            check("lost", dut.registers.lost_sticky === 1'b1,
+                  $sformatf("drift %0.3f%%, the main varactor reaches %0.3f%%", reached * 100.0, reach * 100.0));
+            check("lost_past_reach", -reached >= 0.5 * reach,
+                  $sformatf("lost at %0.3f%%", reached * 100.0));
+            check("bias_at_mid", plant.vtrack == 0.85 && track_mid === 1'b1 && track_run === 1'b0,
+                  $sformatf("%0.4f V", plant.vtrack));
+            apb_read(STATUS, data, error);
+            check("status_mid", data[21:20] === 2'b01, $sformatf("status %08h", data));
+            check("never_integrated", track_cycles[2] == 0, $sformatf("%0d cycles", track_cycles[2]));
+        end
+
+        // Band centring from the first count: the search keeps band 9 with the lock at 0.62 V,
+        // more than half a step below the centre, so the band below is counted and kept
+        else if (case_name == "tt_centre_search") begin
+            n = n_of(word_of(n_at(9, 0.62)));
+            check("premise", 0.85 - 0.62 > half_step(8), $sformatf("half a step is %0.3f V", half_step(8)));
+            start(n, 4'b0001);
+            wait_lock(30.0, lock_us);
+            check("band_below", dut.sequencer.stepped_down === 1'b1 && band == 4'd8,
+                  $sformatf("band %0d", band));
+            $display("figure release_us = %0.3f", (release_time - enable_time) * 1.0e6);
+            judge_lock(n, lock_us);
+            plant.advance();
+            check("centred", plant.vctrl() - 0.85 <= half_step(8) && 0.85 - plant.vctrl() <= half_step(8),
+                  $sformatf("lock at %0.3f V, half a step is %0.3f V", plant.vctrl(), half_step(8)));
+        end
+
+        // Band centring from the chord: band 8 locks at 0.675 V, within half a step of the
+        // centre by the first count, but the tank turns 0.5% fast before the chord, which then
+        // finds the lock more than half a step below the centre. The band below is taken after
+        // a 128-cycle count on it.
+        else if (case_name == "tt_centre_chord") begin
+            n = n_of(word_of(n_at(8, 0.675)));
+            start(n, 4'b0001);
+            wait (dut.sequencer.current == 10);
+            plant.advance();
+            plant.drift = 0.005;
+            wait_lock(30.0, lock_us);
+            check("no_first_step", dut.sequencer.stepped_down === 1'b0, "");
+            check("moved_after_chord", dut.sequencer.recounted === 1'b1 && dut.sequencer.moved_down === 1'b1
+                  && band == 4'd7, $sformatf("band %0d", band));
+            check("premise", plant.frequency(8, 0.85) * 1.005 - n * 100.0e6
+                  > (plant.frequency(8, 0.85) - plant.frequency(7, 0.85)) / 2.0,
+                  "band 8 more than half a step fast at the centre");
+            $display("figure release_us = %0.3f", (release_time - enable_time) * 1.0e6);
+            judge_lock(n, lock_us);
+            plant.advance();
+            check("centred", plant.vctrl() - 0.85 <= half_step(7) && 0.85 - plant.vctrl() <= half_step(7),
+                  $sformatf("lock at %0.3f V, half a step is %0.3f V", plant.vctrl(), half_step(7)));
+        end
+
         // Out-of-range and illegal register writes
         else if (case_name == "registers") begin
             write_ok(FREQUENCY, word_of(24.0));
@@ -498,7 +689,7 @@ module kutiq_tb;
             check("count_read_only", error === 1'b1, "");
             apb_write(CONTROL, 32'hFFFF_FFF0, error);
             apb_read(CONTROL, data, error);
-            check("control_reserved", data === 32'd0 && !dut.en, $sformatf("%08h", data));
+            check("control_reserved", data === 32'h10 && !dut.en, $sformatf("%08h", data));
             apb_write(OVERRIDE, 32'hFFFF_F5A3, error);
             apb_read(OVERRIDE, data, error);
             check("override_fields", data === 32'h0000_05A3, $sformatf("%08h", data));
@@ -515,6 +706,9 @@ module kutiq_tb;
                   $sformatf("div %0.3f ns from ref at release, %0.2f oscillator cycles", release_lag * 1.0e9, release_cycles));
         end
         check("monitors", monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
+        check("tracking_controls", track_errors == 0,
+              $sformatf("%0d errors; %0d cycles frozen, %0d at mid-range, %0d integrating",
+                        track_errors, track_cycles[0], track_cycles[1], track_cycles[2]));
         check("divider_clock", shortest_div > 1.0 / 112.0e6,
               $sformatf("fastest div_clk %0.1f MHz", 1.0e-6 / shortest_div));
         $display("case_failures = %0d", failures);
@@ -523,9 +717,11 @@ module kutiq_tb;
         $finish;
     end
 
-    // Guard against a case that never ends
+    // Guard against a case that never ends; the drift cases run 1 ms longer
     initial begin
         #200000000;
+        if (case_name.substr(0, 7) == "tt_drift")
+            #1000000000;
         $display("case %s ran out of time", case_name);
         $display("case_failures = %0d", failures + 1);
         $display("case_misses = %0d", misses);
