@@ -672,6 +672,38 @@ schematic runs of the block's own bench.
    ss_hot, with a phase margin of at least 56.6 deg. The step costs 2.8 us of calibration
    where it is taken.
 
+Tracking path and band centring
+-------------------------------
+
+Each entry was met in the logic bench's testbench (RTL against the plant tables) or in the
+model's calibration run on the same tables.
+
+``A centring step put the lock on the flat top``
+   In the ss_high case (N = 24.6, ss_hot plant) the step to the band below for centring left
+   the lock near 1.2 V, where band 10 gains 6.8 MHz/V. The chord there asked for a trim
+   outside the range, the retry moved back up with the preset shifted by 9 codes, and the
+   case read -39.8 ppm with div 1.54 ns ahead at release. A step taken for centring alone is
+   now undone when the band below's count at code 6 puts the chord past code 15, and the
+   chord's centring does not try that band again.
+
+``Centring on the nominal step put locks further off``
+   With the chord's limit at half the step that the neighbours' 32-cycle counts give, the
+   model moved ss_hot N = 23.55 from 0.65 V on band 7 to 1.235 V on band 6, and N = 24.3 to
+   1.10 V with a trim from band 10's chord (75 MHz/V against 33.7 MHz/V there). The floored
+   counts give the step only to one count in four, and the chord's straight line does not see
+   the upper curve flatten. The chord now moves the band only where the lock lies more than
+   half the largest step those counts allow from code 8, which none of the 147 settings of
+   the three plant tables reach.
+
+``Release lag over two cycles after centring`` (open)
+   The tt_hold case (N = 23.8) now steps to band 6 for centring, and div was 0.874 ns
+   (2.08 cycles) behind ref at release, against the testbench's 2 cycles. At this fraction
+   the modulator's lag swings 0.72 ns peak to peak, and a late aligner decision added a cycle
+   for a 15 ps lead at the bottom of the swing, which left all of it behind ref. The aligner
+   does the same before centring: the tt_hold case run at N = 23.85 on commit fcc84cc read
+   2.63 cycles. The aligner should judge the lead against the modulator's swing, not a
+   single edge.
+
 Recorded attempts at lock_time
 ------------------------------
 

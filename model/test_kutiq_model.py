@@ -385,6 +385,29 @@ class Calibration(unittest.TestCase):
         self.curve(0.60, step=40e6)
         self.assertFalse(self.plant.calibrate(24.0)["counts"]["stepped"])
 
+    def test_centring_step_undone_on_flat_top(self):
+        """A band 7 running 20 MHz below its place after the search puts the lock at 1.47 V
+        after a centring step from 0.60 V on band 8, so the chord would start at code 16: band 8
+        is kept with its first count, at the step's 85 cycles, and the chord does not move there
+        again. A step taken for a lock code below 3 (0.55 V) is kept."""
+        self.curve(0.60)
+        still = self.plant.calibrate(24.0)
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertTrue(result["counts"]["stepped"] and result["counts"]["returned"])
+        self.assertEqual((result["band"], result["preset"], result["counts"]["centred"]), (8, 3, 0))
+        self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 0, delta=1e-6)
+        self.curve(0.55)
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles)
+        result = self.plant.calibrate(24.0)
+        self.assertTrue(result["counts"]["stepped"])
+        self.assertFalse(result["counts"]["returned"])
+
     def test_centring_after_chord(self):
         """The first counts see band 8 lock at 0.675 V, but the chord's counts run 0.5% fast, so
         the chord puts the lock near 0.44 V, 27 counts below the count at code 8 against a limit
