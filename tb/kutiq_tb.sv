@@ -327,7 +327,7 @@ module kutiq_tb;
     // Drift of the tank over temperature: the whole -2.5% of -40 to 105 C in 60000 reference
     // cycles (600 us), in equal steps each cycle. A die takes milliseconds or more to change
     // temperature that far, so this ramp is faster than any real one. It is still over ten
-    // times the tracking loop's time constant (19 to 48 us here), so the tracking follows it as
+    // times the tracking loop's time constant (19 to 47 us here), so the tracking follows it as
     // it would a real change, and Vctrl's offset from the preset, which grows with the ramp's
     // rate (rate x 120 us / Kt), is larger here than it would be on the chip.
     localparam int  DRIFT_CYCLES = 60000;
