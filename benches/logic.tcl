@@ -9,7 +9,7 @@ set cases {
     tt_low tt_middle tt_high ss_low ss_middle ss_high ff_low ff_middle ff_high
     tt_edge_high ss_edge_low ff_edge_between
     tt_reach_fail tt_kvco_fail tt_relock tt_hold tt_reset tt_manual tt_release_sweep registers
-    tt_drift tt_drift_untracked tt_centre_search tt_centre_chord
+    tt_drift tt_drift_untracked tt_centre_search tt_centre_chord tt_release_sweep_swing tt_fraction_sweep
 }
 
 proc stop {message} {

@@ -695,14 +695,40 @@ model's calibration run on the same tables.
    half the largest step those counts allow from code 8, which none of the 147 settings of
    the three plant tables reach.
 
-``Release lag over two cycles after centring`` (open)
+``Release lag over two cycles after centring``
    The tt_hold case (N = 23.8) now steps to band 6 for centring, and div was 0.874 ns
    (2.08 cycles) behind ref at release, against the testbench's 2 cycles. At this fraction
    the modulator's lag swings 0.72 ns peak to peak, and a late aligner decision added a cycle
    for a 15 ps lead at the bottom of the swing, which left all of it behind ref. The aligner
    does the same before centring: the tt_hold case run at N = 23.85 on commit fcc84cc read
-   2.63 cycles. The aligner should judge the lead against the modulator's swing, not a
-   single edge.
+   2.63 cycles. A slip on three leads in four samples mended tt_hold but left
+   tt_release_sweep 9.36 cycles out.
+
+   The fix takes the modulator's part out of each decision. mash11 now gives the offset of
+   each state from the ideal fractional edge (the second stage's carry less the first
+   accumulator it summed, -1 to +1 cycle), and with the divider's one-edge lag on P the
+   state two edges back times the current edge. The aligner counts a lead only where that
+   edge was at least a quarter cycle late, so the ideal edge ends within about half a cycle of
+   ref and every edge within about 1.5 cycles. It keeps deciding until the sequencer stops it
+   10 cycles before release, so a fast preset no longer leaves div early. Over the logic
+   bench, with the two sweeps at N = 23.85 and at six fractions that swing 1.90 to 1.96
+   cycles, the released edge lies from 0.600 ns ahead to 0.470 ns behind ref (1.46 cycles at
+   most).
+
+``The plant's divider took P one edge early``
+   The testbench's plant timed the period that starts at a div edge with the P set at that
+   edge, while the divider's cells sample P before div rises and so use the one set after the
+   edge before. The plant now reads P before the modulator updates it. With that, the old
+   aligner's 12-cycle wrap from a div 0.3 cycles behind ref landed just short of half a
+   period, where the sampler still reads a lag, and tt_high released 4.452 ns (10.95 cycles)
+   behind ref. A lagging div is now delayed 5 cycles a step until it leads.
+
+``The one-cycle steps ran out of time``
+   With a lead counted only on edges at least a quarter cycle late, a step takes about six
+   div cycles, and in tt_release_sweep a manual start 1600 ppm fast and half a period early
+   needed about 100. With a fixed 76 decisions the release came 1.948 ns (4.76 cycles) early.
+   The aligner now starts at scan step 50 and runs until the sequencer's stop, and after a
+   retry or in manual mode the preset wait is at least 128 reference cycles.
 
 Recorded attempts at lock_time
 ------------------------------

@@ -38,12 +38,15 @@ RETRY_CYCLES = 41
 # the scan up to the centring decision, when a centring move cuts it short
 CENTRE_SCAN_CYCLES = 50
 # the preset wait after a retry, when the aligner starts with it
-ALIGN_WAIT = 80
-# where the aligner leaves div behind ref, in oscillator cycles (its last step and the
-# modulator's own lag), and the reference cycles from its last step to release, over which a
-# preset off its target drifts the phase
-ALIGN_SPREAD = (0.0, 1.5)
-ALIGN_IDLE = (5, 80)
+ALIGN_WAIT = 128
+# where the aligner leaves div against ref, in oscillator cycles: the ideal edge within -0.5
+# to 0.75 of ref, and the modulator's phase at the released edge within a cycle either side
+ALIGN_SPREAD = (-1.5, 1.75)
+# Reference cycles over which a preset off its target drifts the phase before release. The
+# aligner follows a fast preset until it is stopped, 10 cycles before release and up to 5 more
+# to carry the stop, but a slow one drifts from its last step.
+ALIGN_STOP = 15
+ALIGN_IDLE = 80
 MIDDLE_CODE = 8
 SEARCH_CODE = 6
 CHORD_SPAN = 6
@@ -996,11 +999,13 @@ def ratio_grid(step=0.025):
 
 def release_lags(plant, ratio, calibration):
     """Least and greatest lag of div behind ref at release (s): the aligner's spread, and the
-    drift of a preset off its target over the fewest and most idle cycles."""
+    drift of a preset off its target, fast ones from the aligner's stop, slow ones also over
+    the most idle cycles."""
     target = ratio * plant.reference
     preset = plant.oscillator.frequency(calibration["band"], preset_volts(calibration["preset"]))
     drift = (1 - preset / target) * plant.period
-    ends = [spread / target + idle * drift for spread in ALIGN_SPREAD for idle in ALIGN_IDLE]
+    idles = (ALIGN_STOP, ALIGN_IDLE) if drift > 0 else (ALIGN_STOP,)
+    ends = [spread / target + idle * drift for spread in ALIGN_SPREAD for idle in idles]
     return (min(ends), max(ends))
 
 

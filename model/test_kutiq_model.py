@@ -466,17 +466,21 @@ class Calibration(unittest.TestCase):
         self.assertGreater(locked, model.LOCK_WINDOW)
 
     def test_release_lags(self):
-        """A preset exactly on target leaves the aligner's spread alone, 0 to 1.5 cycles (0 to
-        0.625 ns at 2.4 GHz); one 1000 ppm slow adds 10 ps a reference cycle for 5 to 80 cycles."""
+        """A preset exactly on target leaves the aligner's spread alone, -1.5 to 1.75 cycles
+        (-0.625 to 0.729 ns at 2.4 GHz). One 1000 ppm slow adds 10 ps a reference cycle for 15
+        to 80 cycles, and one 1000 ppm fast takes 10 ps a cycle for the 15 after the stop."""
         calibration = {"band": 8, "preset": 8}
         frequency = self.plant.oscillator.frequency(8, model.preset_volts(8))
         ratio = frequency / 1e8
         early, late = model.release_lags(self.plant, ratio, calibration)
-        self.assertAlmostEqual(early, 0.0, delta=1e-15)
-        self.assertAlmostEqual(late, 1.5 / frequency, delta=1e-15)
+        self.assertAlmostEqual(early, -1.5 / frequency, delta=1e-15)
+        self.assertAlmostEqual(late, 1.75 / frequency, delta=1e-15)
         early, late = model.release_lags(self.plant, ratio / 0.999, calibration)
-        self.assertAlmostEqual(early * 1e9, 0.05, delta=1e-3)
-        self.assertAlmostEqual(late * 1e9, 1.5 / frequency * 1e9 * 0.999 + 0.8, delta=2e-3)
+        self.assertAlmostEqual(early * 1e9, -1.5 / frequency * 1e9 * 0.999 + 0.15, delta=2e-3)
+        self.assertAlmostEqual(late * 1e9, 1.75 / frequency * 1e9 * 0.999 + 0.8, delta=2e-3)
+        early, late = model.release_lags(self.plant, ratio / 1.001, calibration)
+        self.assertAlmostEqual(early * 1e9, -1.5 / frequency * 1e9 * 1.001 - 0.15, delta=2e-3)
+        self.assertAlmostEqual(late * 1e9, 1.75 / frequency * 1e9 * 1.001 - 0.15, delta=2e-3)
 
     def test_aligned_release_locks_sooner(self):
         """A release 0.6 ns late locks sooner than one 4 ns out."""

@@ -42,6 +42,7 @@ module kutiq_cal (
     output logic        pre_en,
     output logic        pump_en,
     output logic        run,
+    output logic        align,
     output logic        track_mid,
     output logic        track_run,
     output logic [3:0]  band,
@@ -77,10 +78,14 @@ module kutiq_cal (
     // adds under a fifth of a count to 256 cycles, even at a time constant of 0.1 us.
     localparam logic [12:0] CHORD_SETTLE  = 13'd20;
     // The modulator starts, and the aligner with it, once the scan has set the preset code.
-    // The aligner needs up to 80 reference cycles, which the rest of the scan and the preset
-    // wait cover; after a retry or in manual mode it starts with the preset wait instead.
-    localparam logic [6:0]  ALIGN_STEP    = 7'd56;
-    localparam logic [11:0] ALIGN_WAIT    = 12'd80;
+    // From a lead of half a period and a preset 1600 ppm fast the aligner needs about 100
+    // reference cycles. The rest of the scan and the preset wait give it 80 or more, and after a
+    // retry or in manual mode it starts with a preset wait of at least 128 cycles instead.
+    localparam logic [6:0]  ALIGN_STEP    = 7'd50;
+    localparam logic [11:0] ALIGN_WAIT    = 12'd128;
+    // The aligner is stopped this many cycles before release. The word synchroniser takes up
+    // to five div cycles to carry the stop, and the last slip must reach the divider first.
+    localparam logic [12:0] ALIGN_STOP    = 13'd10;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
     // reaches about 1.6 band steps over the 15 codes.
     localparam int          MOVE_SHIFT   = 9;
@@ -656,6 +661,7 @@ module kutiq_cal (
             pre_en     <= 1'b0;
             pump_en    <= 1'b0;
             run        <= 1'b0;
+            align      <= 1'b0;
             track_mid  <= 1'b1;
             track_run  <= 1'b0;
             lock_armed <= 1'b0;
@@ -668,6 +674,7 @@ module kutiq_cal (
             pre_en     <= calibrating;
             pump_en    <= calibrating || closed;
             run        <= closed || current == PRESET || aligning;
+            align      <= aligning || (current == PRESET && timer > ALIGN_STOP);
             // The tracking bias is held at mid-range until lock, integrates while locked, and is
             // frozen where lock is lost in RUN, until a recalibration or a new lock
             track_run  <= track_enable && lock_held;

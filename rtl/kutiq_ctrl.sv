@@ -1,7 +1,8 @@
 // Kutiq controller: start-up, calibration, lock detection, registers and the modulator.
 // Everything but the modulator runs on ref_clk. mash11, the aligner and the modulus run on
-// div_clk and get the frequency word and the run bit through a toggle handshake; calcnt's q bits, its overflow
-// toggle and the PFD's wide flag come in through synchronisers.
+// div_clk and get the frequency word, the run bit and the aligner's enable through a toggle
+// handshake; calcnt's q bits, its overflow toggle and the PFD's wide flag come in through
+// synchronisers.
 `timescale 1ps / 1ps
 
 module kutiq_ctrl (
@@ -44,7 +45,7 @@ module kutiq_ctrl (
     logic [3:0]  band_override, trim_override, preset_override;
     logic [11:0] wait_power, wait_start, wait_preset, wait_band;
     logic [4:0]  state;
-    logic        cal_fail, locked, lost, lock_armed, run;
+    logic        cal_fail, locked, lost, lock_armed, run, align;
     logic [15:0] count_search, count_mid, count_low, count_high, count;
     logic        count_start, count_done;
     logic [1:0]  count_window;
@@ -176,6 +177,7 @@ module kutiq_ctrl (
         .pre_en          (pre_en),
         .pump_en         (pump_en),
         .run             (run),
+        .align           (align),
         .track_mid       (track_mid),
         .track_run       (track_run),
         .band            (band),
@@ -190,16 +192,17 @@ module kutiq_ctrl (
     );
 
     // Modulator on div_clk; modulus 26 (P = 10) whenever it is not running
-    logic [18:0] word_ref, word_div;
+    logic [19:0] word_ref, word_div;
     logic [4:0]  n_int;
     logic [3:0]  p_modulator;
     logic [2:0]  slip;
+    logic signed [7:0] modulator_offset;
 
-    assign word_ref = {run, dither, int_sel, frac};
+    assign word_ref = {align, run, dither, int_sel, frac};
 
     kutiq_word_sync #(
-        .WIDTH       (19),
-        .RESET_VALUE (19'd0)
+        .WIDTH       (20),
+        .RESET_VALUE (20'd0)
     ) word_synchroniser (
         .src_clk   (ref_clk),
         .src_rst_n (ref_rst_n),
@@ -218,7 +221,8 @@ module kutiq_ctrl (
         .dither (word_div[17]),
         .n_int  (n_int),
         .n_frac (word_div[15:0]),
-        .p      (p_modulator)
+        .p      (p_modulator),
+        .offset (modulator_offset)
     );
 
     // Phase alignment before release, by divisions longer than the modulator's
@@ -226,11 +230,13 @@ module kutiq_ctrl (
         .clk     (div_clk),
         .rst_n   (div_rst_n),
         .run     (word_div[18]),
+        .align   (word_div[19]),
         .ref_clk (ref_clk),
+        .offset  (modulator_offset),
         .slip    (slip)
     );
 
-    // Both terms come from div_clk registers, and the sum stays within 2 to 14. The adder may
+    // Both terms come from div_clk registers, and the sum stays within 2 to 15. The adder may
     // glitch just after a div edge. The divider samples its first P bit modulus less 14
     // oscillator periods after that edge, 3.2 ns at the shortest modulus in use (22), so the flow
     // must hold clock-to-q, the adder and the output path inside that.

@@ -13,7 +13,8 @@ module mash11 (
     input  logic        dither,
     input  logic [4:0]  n_int,
     input  logic [15:0] n_frac,
-    output logic [3:0]  p
+    output logic [3:0]  p,
+    output logic signed [7:0] offset
 );
 
     // x^16 + x^14 + x^13 + x^11 + 1, Galois form
@@ -37,6 +38,12 @@ module mash11 (
              - $signed({2'b00, carry2_q});
     assign modulus = {1'b0, n_int} + {{3{y[2]}}, y};
 
+    // Phase of the state against the ideal fractional edge, in 1/64 of an oscillator cycle:
+    // the second stage's carry less the first accumulator it summed (-64 to +64, mean 0).
+    // With the divider's one-edge lag on P, the state two edges back times the current edge.
+    logic signed [7:0] next_offset;
+    assign next_offset = $signed({1'b0, sum2[16], 6'd0}) - $signed({2'b00, acc1[15:10]});
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc1     <= '0;
@@ -45,18 +52,21 @@ module mash11 (
             carry2_q <= 1'b0;
             lfsr     <= LFSR_SEED;
             p        <= 4'd8;
+            offset   <= '0;
         end else if (!enable) begin
             acc1     <= '0;
             acc2     <= '0;
             carry1_q <= 1'b0;
             carry2_q <= 1'b0;
             p        <= n_int[3:0];
+            offset   <= '0;
         end else begin
             acc1     <= sum1[15:0];
             carry1_q <= sum1[16];
             acc2     <= sum2[15:0];
             carry2_q <= sum2[16];
             p        <= modulus[3:0];
+            offset   <= next_offset;
             if (dither)
                 lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LFSR_TAPS : 16'h0000);
         end

@@ -220,11 +220,12 @@ module kutiq_plant (
                 #(remaining / rate * 1.0e12);
                 advance();
                 vco_phase = vco_phase - modulus;
+                // The cells sample their P bits before div rises, so the period that starts
+                // here uses the P set after the previous edge, read before the flops update
+                modulus = 16.0 + p;
                 div_clk = 1'b1;
                 divider_edge();
-                #1;
-                modulus = 16.0 + p;
-                #(modulus / rate * 0.5e12 - 1);
+                #(modulus / rate * 0.5e12);
                 div_clk = 1'b0;
             end else
                 #(STEP * 1.0e12);

@@ -521,8 +521,9 @@ module kutiq_tb;
 
         // Release phase over a whole reference period: manual starts, the k-th with a kick of
         // 1.37 k oscillator cycles back while the QVCO starts, judged by the release_phase check
-        else if (case_name == "tt_release_sweep") begin
-            n = 24.37;
+        // The same at N = 23.85, where the modulator's phase swings 1.96 cycles
+        else if (case_name == "tt_release_sweep" || case_name == "tt_release_sweep_swing") begin
+            n = case_name == "tt_release_sweep" ? 24.37 : 23.85;
             write_ok(OVERRIDE, {20'd0, 4'(manual_preset(n)), 4'd6, 4'(manual_band(n))});
             for (int k = 0; k < 24; k++) begin
                 start(n, 4'b0011);
@@ -535,6 +536,21 @@ module kutiq_tb;
                 repeat (4) @(posedge ref_clk);
             end
             check("releases", releases == 24, $sformatf("%0d releases", releases));
+        end
+
+        // Release phase where the modulator's phase swings close to two oscillator cycles
+        else if (case_name == "tt_fraction_sweep") begin
+            real words [6];
+            words = '{23.85, 23.45, 23.7, 23.95, 24.05, 24.3};
+            foreach (words[k]) begin
+                start(words[k], 4'b0001);
+                wait_lock(30.0, lock_us);
+                check($sformatf("locked_%0d", k), lock_us > 0.0,
+                      $sformatf("N = %0.2f in %0.2f us", words[k], lock_us));
+                write_ok(CONTROL, 32'd0);
+                repeat (4) @(posedge ref_clk);
+            end
+            check("releases", releases == 6, $sformatf("%0d releases", releases));
         end
 
         // Drift after lock: the tracking varactor takes it and Vctrl stays at the preset. A

@@ -30,7 +30,8 @@ module mash11_cosim (
         .dither (dither),
         .n_int  (int_sel ? 5'd24 : 5'd23),
         .n_frac (frac),
-        .p      (p)
+        .p      (p),
+        .offset ()
     );
 
     // With run and preset both low the loop is open and the filter holds its charge

@@ -172,6 +172,27 @@ proc run_cosim {image {deck ""} {relative build/cosim/mash11_cosim.vvp}} {
     return $output
 }
 
+# Accumulated phase less mash11's offset after each edge, in VCO cycles
+proc offset_spread {integer frac cycles} {
+    global dump compiled
+    if {!$compiled} {
+        error "mash11 did not compile"
+    }
+    set text [exec vvp -n $dump +int=$integer +frac=$frac +offset=1 +cycles=$cycles]
+    set target [expr {$integer + $frac / 65536.0}]
+    set phase 0.0
+    set low 1e9
+    set high -1e9
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        lassign $line code offset
+        set phase [expr {$phase + $code + 16 - $target}]
+        set rest [expr {$phase - $offset / 64.0}]
+        set low [expr {min($low, $rest)}]
+        set high [expr {max($high, $rest)}]
+    }
+    expr {$high - $low}
+}
+
 set n2437 [expr {24 + 24248 / 65536.0}]
 
 test mash-image-1 {cosim image is built} -body {
@@ -193,6 +214,14 @@ test mash-mean-1 {mean modulus is exact at three words} -body {
     }
     set errors
 } -result {1 1 1}
+
+test mash-offset-1 {offset follows the accumulated phase to a 64th of a cycle} -body {
+    set spreads {}
+    foreach {integer frac} {24 24248 23 55706 23 52429 24 0} {
+        lappend spreads [expr {[offset_spread $integer $frac 4000] < 1.0 / 64 + 1e-9}]
+    }
+    set spreads
+} -result {1 1 1 1}
 
 test mash-range-1 {output stays in -1 to +2} -body {
     set moduli [rtl 24 24248 65537]
