@@ -14,14 +14,23 @@ von on 0 sin(0.68 0.5 2.46g 0 0 180)
 rop op inp3 100
 ron on inn3 100
 
-* own supply for each buffer; the 20 uA from the bias block is a current source here
+* own supply for each buffer
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
-vbias vb 0 {vdd}
-iib1 vb ib1 dc 20u
-iib2 vb ib2 dc 20u
-iib3 vb ib3 dc 20u
+
+* bias block on its own supply, enabled, preset code 8 into a wire; the outputs it has no
+* buffer for end in receiving diodes
+vddb vddb 0 {vdd}
+vbias_en bias_en 0 {vdd}
+renb bias_en enb 200
+vpre3 pre3 0 {vdd}
+xbias vddb 0 enb 0 0 0 pre3 vref vpre ib_ldo ib_pump ib_div ib3 ib1 ib2 bias
+xd_ldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwref vref 0 0.2p
+cwpre vpre 0 0.2p
 
 * enable through 200 Ohm, the third buffer is off
 ren1 vdd1 en1 200
@@ -73,6 +82,14 @@ print duty_error_pct duty_error_weak_pct
 * output edges, 20 to 80 %
 meas tran rise_time trig v(outp1) val=0.2*vsup rise=1 td=8n targ v(outp1) val=0.8*vsup rise=1 td=8n
 meas tran fall_time trig v(outp1) val=0.8*vsup fall=1 td=8n targ v(outp1) val=0.2*vsup fall=1 td=8n
+* full swing of both weak outputs, which shows that the buffer switches on 0.25 V a side
+meas tran weak_p_max max v(outp2) from=8n to=12n
+meas tran weak_p_min min v(outp2) from=8n to=12n
+meas tran weak_n_max max v(outn2) from=8n to=12n
+meas tran weak_n_min min v(outn2) from=8n to=12n
+let weak_swing_pct = 100*min(weak_p_max - weak_p_min, weak_n_max - weak_n_min)/vsup
+print weak_swing_pct
+
 let rise_ps = rise_time*1e12
 let fall_ps = fall_time*1e12
 print rise_ps fall_ps

@@ -6,10 +6,26 @@ vsn sn 0 sin(0.68 0.25 2.46g 0 0 180)
 rsp sp clkp 100
 rsn sn clkn 100
 
-* supply, and the 20 uA from the bias block (a current source stands in for it)
+* supply
 vdd vdd 0 {vdd}
-vbias vb 0 {vdd}
-iib vb ib dc 20u
+
+* bias block on its own supply, enabled, preset code 8 into a wire; its other outputs end in
+* receiving diodes
+vddb vddb 0 {vdd}
+vbias_en bias_en 0 {vdd}
+ren bias_en en 200
+vpre3 pre3 0 {vdd}
+xbias vddb 0 en 0 0 0 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias
+vmib ib_div ib 0
+xd_ldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwref vref 0 0.2p
+cwpre vpre 0 0.2p
+* wire from the bias block
+cwib ib 0 20f
 
 * p0 low for 8 ns (divide by 2), then high (divide by 3), 50 ps edges through 200 Ohm
 vp0 p0s 0 pwl(0 0 8n 0 8.05n {vdd})
@@ -80,6 +96,9 @@ print power_mw
 
 * bias port voltage, and the input stage's load on a tank node
 meas tran ib_port_v avg v(ib) from=4n to=6n
+meas tran ib_ua_raw avg i(vmib) from=4n to=6n
+let ib_ua = ib_ua_raw*1e6
+print ib_ua
 meas tran itank pp i(vsp) from=8n to=16n
 meas tran vtank pp v(clkp) from=8n to=16n
 let tank_load_ff = itank/vtank/(2*pi*2.46e9)*1e15

@@ -5,7 +5,8 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 # Writes one deck. The tank is 0.3 V a side at 0.68 V behind 100 Ohm, below the
-# QVCO's nominal swing so the search keeps some margin on the input stage.
+# QVCO's nominal swing so the search keeps some margin on the input stage. The cell's
+# current comes from the bias block, which follows the resistor corner as on the chip.
 proc write_deck {name freq p0 settle edges cycles {extra {}}} {
     global dir vdd env
     set tin [expr {1.0 / $freq}]
@@ -17,8 +18,19 @@ proc write_deck {name freq p0 settle edges cycles {extra {}}} {
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 vdd vdd 0 $vdd
-vbias vb 0 $vdd
-iib vb ib dc 20u
+vddb vddb 0 $vdd
+vbias_en bias_en 0 $vdd
+ren bias_en en 200
+vpre3 pre3 0 $vdd
+xbias vddb 0 en 0 0 0 pre3 vref vpre ib_ldo ib_pump ib ib_dum ib_bufi ib_bufq bias
+xd_ldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwref vref 0 0.2p
+cwpre vpre 0 0.2p
+cwib ib 0 20f
 vsp sp 0 sin(0.68 0.3 $freq 0 0 0)
 vsn sn 0 sin(0.68 0.3 $freq 0 0 180)
 rsp sp clkp 100

@@ -196,6 +196,40 @@ Output buffer and first divider cell
    ``{param}`` is not expanded inside a .control block, so the benches measure the input
    period and vdd from the waveforms.
 
+``2/3 cell converter stopped at slow and cold``
+   The single-ended self-biased inverter behind a coupling cap had too little gain at ss,
+   1.71 V, -40 C, so fo stayed between 1.55 and 1.74 V while the latches swung 0.48 V. It was
+   replaced by a differential pair on q1p and q1n with a PMOS mirror load, followed by the two
+   inverters. A 2/0.15 um mirror held its drains about 0.9 V below vdd at slow and cold, which
+   left the pair, whose sources sit near 0.7 V, in triode (output 0.40 to 0.69 V with passives
+   low). A 4/0.35 um low-threshold mirror switched, but its gate load cut the divide-by-2 limit
+   at ss_hot to 3.06 GHz. A 4/0.15 um mirror at lower current density and a tail of six times
+   the bias current switch everywhere and reach 4.31 GHz at ss_hot.
+
+``Latch tails in triode at slow and cold``
+   The input stage's shared 1 kOhm load put the clock pairs' common mode at 0.96 V at ss,
+   1.71 V, -40 C, and the latch tails sat at 0.10 V. The shared resistor is now half as large
+   (res_high_po_1p41), which leaves the tails 0.25 to 0.30 V there and keeps 0.2 V or more on
+   the clock pairs at fast, 1.89 V.
+
+``2/3 cell bench fed an ideal current``
+   An ideal 20 uA kept the cell's current fixed while its res_high_po loads moved, so with low
+   passives the swing fell by the resistor's spread. On the chip the bias block gives a bandgap
+   voltage over res_high_po (17 uA with high passives, 24 uA with low), and the cell, divider
+   and buffer benches now take their current from it. The swing then holds, but ss, 105 C with
+   low passives still failed, which was real (next entry).
+
+``Latches with no regeneration at low resistance and hot``
+   With 23 uA and low passives at ss, 105 C every latch sat balanced with 60 to 90 mV of swing
+   and the cell did not divide, because the hold pair's gain over the lower load fell below
+   one. The hold pairs grew from 3 to 5 um, and the latches swing 0.36 V or more over the
+   whole range.
+
+``Duty error that follows temperature``
+   The buffer's high time shrinks at cold and grows at hot, from 46.7% (sf, 1.71 V, -40 C) to
+   50.6% (fs, 1.89 V, 105 C) at 0.5 V a side, so no single ratio gives under 2% everywhere.
+   A 21 um output PMOS (from 17 um) centres the two ends.
+
 QVCO and coil
 -------------
 

@@ -27,8 +27,10 @@ xinn outp gaten tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 * 400 uA tail, 20x the bias device
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* loads: 1 kOhm for 0.4 V swing, shared 1 kOhm drops the common mode so the latch clock pairs stay saturated
-xrshift vdd top vss sky130_fd_pr__res_high_po_0p69 l=1
+* loads: 1 kOhm for 0.4 V swing. The shared resistor, twice as wide, drops the common mode
+* so the latch clock pairs stay saturated at fast and 1.89 V, yet leaves the latch tails
+* 0.25 V at slow, 1.71 V and -40 C.
+xrshift vdd top vss sky130_fd_pr__res_high_po_1p41 l=1
 xrlp top outp vss sky130_fd_pr__res_high_po_0p69 l=1
 xrln top outn vss sky130_fd_pr__res_high_po_0p69 l=1
 
@@ -43,9 +45,9 @@ xckh hold ckb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 * 3 um switches fully at 0.4 V swing
 xdp qn dp track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn qp dn track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* loop gain above 2 at 200 uA
-xhp qn qp hold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* loop gain above one at ss, 105 C with low passives, where the load is lowest
+xhp qn qp hold vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 200 uA tail, 10x the bias device
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 2 kOhm for 0.4 V swing
@@ -63,8 +65,8 @@ xdp qn dp track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 xdn qp dn track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3x the data device, so it wins when both gates are high
 xforce qp force track vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xhp qn qp hold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhp qn qp hold vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrp vdd qp vss sky130_fd_pr__res_high_po_0p69 l=3
 xrn vdd qn vss sky130_fd_pr__res_high_po_0p69 l=3
@@ -84,13 +86,16 @@ xs1 vdd vss ckp ckn m1p m1n q1p q1n ib cml23_latch
 xm2 vdd vss ckn ckp q1p q1n swallowb m2p m2n ib cml23_latchf
 xs2 vdd vss ckp ckn m2p m2n q2p q2n ib cml23_latch
 
-* CMOS converter, self-biased inverter behind a coupling cap
-xcconv q1n conv sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* 60 kOhm feedback sets the input at the trip point
-xrconv conv amp vss sky130_fd_pr__res_high_po_0p35 l=60
-* near minimum to hold the standing current
-xcvn amp conv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcvp amp conv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CMOS converter, a differential pair on both latch outputs with a mirror load
+* 120 uA, 6x the bias device, slews amp for divide by 2 above 4 GHz at ss_hot
+xcvt cvtail ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* 4 um switches fully on the latches' 0.4 V swing
+xcvinp cvmir q1p cvtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvinn amp q1n cvtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide for a low Vgs, so the pair keeps its drain headroom at slow and cold
+xcvmd cvmir cvmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvmo amp cvmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* restores amp to the rails
 xb1n edge amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1p edge amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drives the tspc23 clock and four kit clock pins
