@@ -209,7 +209,7 @@ Output buffer and first divider cell
 ``Latch tails in triode at slow and cold``
    The input stage's shared 1 kOhm load put the clock pairs' common mode at 0.96 V at ss,
    1.71 V, -40 C, and the latch tails sat at 0.10 V. The shared resistor is now half as large
-   (res_high_po_1p41), which leaves the tails 0.25 to 0.30 V there and keeps 0.2 V or more on
+   (res_high_po_1p41), which leaves the tails 0.26 to 0.30 V there and keeps 0.33 V or more on
    the clock pairs at fast, 1.89 V.
 
 ``2/3 cell bench fed an ideal current``
@@ -225,10 +225,19 @@ Output buffer and first divider cell
    one. The hold pairs grew from 3 to 5 um, and the latches swing 0.36 V or more over the
    whole range.
 
+``Buffer with no gain to spare at slow and cold``
+   With the bias block's current the buffer switched on 0.25 V a side at ss, 1.71 V, -40 C,
+   but not on 0.20 V (the weak outputs swung 2 to 8% of the supply), because the two
+   thresholds of a standard inverter there add up to nearly the supply. A first stage 1.5
+   times wider switched on 0.18 V but added 10 to 12 fF to each tank node, and a
+   cross-coupled pair half as wide switched on 0.20 V but moved the duty at sf and cold to
+   3.1%. Low-threshold NMOS in the first two stages switch on 0.15 V a side there and add
+   2 to 4 fF.
+
 ``Duty error that follows temperature``
    The buffer's high time shrinks at cold and grows at hot, from 46.7% (sf, 1.71 V, -40 C) to
    50.6% (fs, 1.89 V, 105 C) at 0.5 V a side, so no single ratio gives under 2% everywhere.
-   A 21 um output PMOS (from 17 um) centres the two ends.
+   A 21 um output PMOS (from 17 um) centres the two ends, which now read 47.9% and 51.9%.
 
 QVCO and coil
 -------------
