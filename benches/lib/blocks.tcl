@@ -88,17 +88,7 @@ proc blocks::tuning {} {
     variable curvePoints
     variable middleBand
     variable supplyStep
-    variable tuneStop
-    variable tuneFrom
-    set folder [bench::env SIGNOFF_DIR]
-    set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
-    bench::run tune_state [oscillator_deck "Kutiq model bench, tuning state" $middleBand 0.85 [list \
-        "tran 8p 400e-9" "wrdata tune_state.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev tune_state.ic"]]
-    set state [plant::snapshot tune_state $middleBand 0.85]
-    set table [measure::read_table [file join $folder tune_state.txt]]
-    set supply [lindex [measure::column $table v(vdd_vco)] 0]
-    set vbias [lindex [measure::column $table v(xvco.vbias)] 0]
-
+    set start [tuning_state tune_state]
     set runs {}
     foreach {band volts} $curvePoints {
         foreach vctrl $volts {
@@ -107,37 +97,16 @@ proc blocks::tuning {} {
     }
     lappend runs pushed $middleBand 0.85 $supplyStep
     foreach {run band vctrl push} $runs {
-        set alters [list [plant::alter_band $band] "alter vvctrl dc = $vctrl" "alter vpush dc = $push"]
-        bench::run ${run}_first [oscillator_deck "Kutiq model bench, ${run} first run" $band $vctrl [concat $alters [list \
-            "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join [plant::bias_probes]] [join $coils]" "wrnodev ${run}_first.ic"]] \
-            [plant::restart $state $band $vctrl 0 $push]]
-        set targets [dict create]
-        foreach node $plant::biasNodes {
-            dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias * (1 + $push / $supply)}]
-        }
-        set recentred [plant::recentre ${run}_first $band $vctrl $targets]
-        bench::run $run [oscillator_deck "Kutiq model bench, $run" $band $vctrl [concat $alters [list \
-            "tran 8p $tuneStop uic" "wrdata $run.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)"]] \
-            [plant::restart $recentred $band $vctrl]]
+        tuning_point $start $run $band $vctrl $push
     }
 
-    set half [expr {($tuneStop - $tuneFrom) / 2.0}]
     set frequencies [dict create]
     set changes {}
     foreach {run band vctrl push} $runs {
-        set path [file join $folder $run.txt]
-        set frequency [dict get [figures_after $path $tuneFrom] frequency]
-        lassign [plant::two_windows $path $half] earlier later
-        foreach reading [list $frequency [dict get $earlier frequency] [dict get $later frequency]] {
-            if {$reading eq ""} {
-                error "blocks: $run gives no frequency over $tuneFrom s to its end"
-            }
-        }
-        set change [measure::ppm [dict get $later frequency] [dict get $earlier frequency]]
+        lassign [tuning_reading $run] frequency change
         dict set frequencies $run $frequency
         dict set frequencies $run,change $change
         lappend changes [expr {abs($change)}]
-        bench::note [format "tuning %s: %.5f GHz, %+.2f ppm between the halves of its window" $run [expr {$frequency / 1e9}] $change]
     }
     bench::figure tuning_change_ppm [lindex [measure::worst $changes] 0] %.2f
 
@@ -149,6 +118,64 @@ proc blocks::tuning {} {
     set pushed [dict get $frequencies pushed]
     return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] \
         drift [dict get $frequencies tune_${middleBand}_0.85,change]]
+}
+
+# The state run at the middle point that every tuning point restarts from. Returns a dict:
+# state (its snapshot), supply and vbias (their levels at the operating point).
+proc blocks::tuning_state {name {stop 400e-9}} {
+    variable middleBand
+    set folder [bench::env SIGNOFF_DIR]
+    set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
+    bench::run $name [oscillator_deck "Kutiq tuning state, $name" $middleBand 0.85 [list \
+        "tran 8p $stop" "wrdata $name.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev $name.ic"]]
+    set table [measure::read_table [file join $folder $name.txt]]
+    return [dict create state [plant::snapshot $name $middleBand 0.85] \
+        supply [lindex [measure::column $table v(vdd_vco)] 0] \
+        vbias [lindex [measure::column $table v(xvco.vbias)] 0]]
+}
+
+# One tuning point restarted from a tuning state, with the supply pushed behind the regulator
+# by push. Alters and targets {node value ...} add sources to set and nodes to recentre, and
+# moves {node value ...} puts nodes of the state at new levels before the first run.
+proc blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {moves {}}} {
+    variable tuneStop
+    set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
+    set supply [dict get $start supply]
+    set vbias [dict get $start vbias]
+    set state [dict get $start state]
+    dict for {node value} $moves {
+        dict set state nodes $node $value
+    }
+    set alters [concat [list [plant::alter_band $band] "alter vvctrl dc = $vctrl" "alter vpush dc = $push"] $alters]
+    set probes [concat [plant::bias_probes] [lmap node [dict keys $targets] {string cat v( $node )}]]
+    bench::run ${run}_first [oscillator_deck "Kutiq tuning, ${run} first run" $band $vctrl [concat $alters [list \
+        "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join $probes] [join $coils]" "wrnodev ${run}_first.ic"]] \
+        [plant::restart $state $band $vctrl 0 $push]]
+    foreach node $plant::biasNodes {
+        dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias * (1 + $push / $supply)}]
+    }
+    set recentred [plant::recentre ${run}_first $band $vctrl $targets]
+    bench::run $run [oscillator_deck "Kutiq tuning, $run" $band $vctrl [concat $alters [list \
+        "tran 8p $tuneStop uic" "wrdata $run.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)"]] \
+        [plant::restart $recentred $band $vctrl]]
+}
+
+# Frequency of a tuning point over tuneFrom to its end, and its change in ppm between the
+# halves of that window, {frequency change}
+proc blocks::tuning_reading {run} {
+    variable tuneStop
+    variable tuneFrom
+    set path [file join [bench::env SIGNOFF_DIR] $run.txt]
+    set frequency [dict get [figures_after $path $tuneFrom] frequency]
+    lassign [plant::two_windows $path [expr {($tuneStop - $tuneFrom) / 2.0}]] earlier later
+    foreach reading [list $frequency [dict get $earlier frequency] [dict get $later frequency]] {
+        if {$reading eq ""} {
+            error "blocks: $run gives no frequency over $tuneFrom s to its end"
+        }
+    }
+    set change [measure::ppm [dict get $later frequency] [dict get $earlier frequency]]
+    bench::note [format "tuning %s: %.5f GHz, %+.2f ppm between the halves of its window" $run [expr {$frequency / 1e9}] $change]
+    return [list $frequency $change]
 }
 
 # Rising zero crossings of the I tank

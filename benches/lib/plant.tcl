@@ -778,3 +778,41 @@ proc plant::top_header {title} {
         ".include \"$bench::root/spice/kutiq.spice\"" \
         "vdd vdd 0 {vdd}"] \n]
 }
+
+# The QVCO's tracking port in an oscillator deck, found from the deck's text, because the
+# port is new: {port NODE source NAME source_node NODE resistor NAME}, or nothing where the
+# xvco line has no port between vctrl and the band bits. A port that no source drives
+# through a resistor fails.
+proc plant::tracking_source {text} {
+    if {![regexp -line {^xvco\s+(.*)\s+qvco\s*$} $text -> nodes]} {
+        error "plant: the deck holds no xvco line"
+    }
+    set nodes [regexp -all -inline {\S+} $nodes]
+    if {[llength $nodes] == 12} {
+        return {}
+    }
+    if {[llength $nodes] != 13} {
+        error "plant: the xvco line has [llength $nodes] nodes, neither the QVCO's 12 nor its 13 with vtrack"
+    }
+    set port [lindex $nodes 4]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 3} {
+            continue
+        }
+        lassign $words name first second
+        if {![regexp -nocase {^r} $name] && !([regexp -nocase {^x} $name] && [regexp -nocase {__res_} $line])} {
+            continue
+        }
+        if {$port ni [list $first $second]} {
+            continue
+        }
+        set other [expr {$first eq $port ? $second : $first}]
+        foreach candidate [split $text \n] {
+            if {[regexp -nocase "^(v\\S+)\\s+[string map {. \\.} $other]\\s+0\\s+(dc\\s+)?\\S+" $candidate -> source]} {
+                return [dict create port $port source [string tolower $source] source_node $other resistor $name]
+            }
+        }
+    }
+    error "plant: the QVCO's tracking port $port has no source behind a resistor"
+}

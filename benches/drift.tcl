@@ -1,0 +1,132 @@
+# Drift bench: calibration at one end of -40 to 105 C, the codes held to the other
+source [file join [file dirname [info script]] lib blocks.tcl]
+
+namespace eval drift {
+    variable ends {cold -40 hot 105}
+    # The middle band along the window, and bands 0 and 15 at two voltages for the bank step.
+    # The model bench's points at 1.30 V on bands 0 and 15 moved no code and no margin by more
+    # than 0.14 MHz at tt, and its pushed-supply point is not needed here.
+    variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85} 15 {0.40 0.85}}
+    # The regulator is within 2 mV of its 400 ns level after 200 ns at tt, and every point
+    # prints its change between two windows
+    variable stateStop 200e-9
+    variable trackBand 8
+    variable trackVctrl 0.85
+    variable trackMiddle 0.85
+    variable trackVolts {0.35 1.35}
+}
+
+# A copy of the corner's header with its temperature line replaced
+proc drift::header {name temperature} {
+    set text [bench::read [bench::env SIGNOFF_HEADER]]
+    set count [regsub -all -line -nocase {^\.temp\s.*$} $text ".temp $temperature" text]
+    if {$count != 1} {
+        error "drift: the corner's header holds $count .temp lines, not one"
+    }
+    set path [file join [bench::env SIGNOFF_DIR] header_$name.spice]
+    bench::write $path $text
+    return $path
+}
+
+# Runs a script with the decks' header and SIGNOFF_TEMP at a temperature, and puts both back
+proc drift::at_temperature {name temperature script} {
+    set saved [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_TEMP)]
+    set ::env(SIGNOFF_HEADER) [header $name $temperature]
+    set ::env(SIGNOFF_TEMP) $temperature
+    set status [catch {uplevel 1 $script} result options]
+    lassign $saved ::env(SIGNOFF_HEADER) ::env(SIGNOFF_TEMP)
+    return -options $options $result
+}
+
+# Curves at one temperature, and the tracking varactor's ends where the QVCO has one.
+# Returns the JSON text of the curve set.
+proc drift::curve_set {name temperature tracking} {
+    variable curvePoints
+    variable trackBand
+    variable trackVctrl
+    variable trackMiddle
+    variable trackVolts
+    variable stateStop
+    set start [blocks::tuning_state ${name}_state $stateStop]
+    set runs {}
+    foreach {band volts} $curvePoints {
+        foreach vctrl $volts {
+            lappend runs ${name}_${band}_$vctrl
+            blocks::tuning_point $start ${name}_${band}_$vctrl $band $vctrl 0
+        }
+    }
+
+    # The tracking source moves with its node and the resistor's inner nodes, as vctrl does
+    if {[llength $tracking] > 0} {
+        set port [dict get $tracking port]
+        foreach volts $trackVolts {
+            set moves [dict create $port $volts [dict get $tracking source_node] $volts]
+            foreach node [dict keys [dict get $start state nodes] "[dict get $tracking resistor].*"] {
+                dict set moves $node $volts
+            }
+            lappend runs ${name}_track_$volts
+            blocks::tuning_point $start ${name}_track_$volts $trackBand $trackVctrl 0 \
+                [list "alter [dict get $tracking source] dc = $volts"] [dict create $port $volts] $moves
+        }
+    }
+
+    set frequencies [dict create]
+    set changes {}
+    foreach run $runs {
+        lassign [blocks::tuning_reading $run] frequency change
+        dict set frequencies $run $frequency
+        lappend changes [expr {abs($change)}]
+    }
+    bench::figure tuning_change_${name}_ppm [lindex [measure::worst $changes] 0] %.2f
+
+    set curves {}
+    foreach {band volts} $curvePoints {
+        set pairs [lmap vctrl $volts {
+            string cat "\[" [blocks::json_number $vctrl] ", " [blocks::json_number [dict get $frequencies ${name}_${band}_$vctrl]] "\]"
+        }]
+        lappend curves $band "\[[join $pairs {, }]\]"
+    }
+    set track null
+    if {[llength $tracking] > 0} {
+        set pairs {}
+        foreach volts [lsort -real [concat $trackVolts $trackMiddle]] {
+            set run [expr {$volts == $trackMiddle ? "${name}_${trackBand}_$trackVctrl" : "${name}_track_$volts"}]
+            lappend pairs "\[[blocks::json_number $volts], [blocks::json_number [dict get $frequencies $run]]\]"
+        }
+        set track [blocks::json_object [list band $trackBand vctrl_v [blocks::json_number $trackVctrl] \
+            middle_v [blocks::json_number $trackMiddle] points "\[[join $pairs {, }]\]"]]
+    }
+    return [blocks::json_object [list \
+        corner "\"[bench::corner]\"" \
+        temperature_c [blocks::json_number $temperature] \
+        reference_hz 1e8 \
+        curves [blocks::json_object $curves] \
+        tracking $track]]
+}
+
+bench::setup
+set folder [bench::env SIGNOFF_DIR]
+set tracking [plant::tracking_source [plant::oscillator 8 0.85]]
+if {[llength $tracking] == 0} {
+    bench::note "the QVCO has no tracking port, so the tracking reach is taken as zero and the margin is what the main varactor's preset leaves"
+} else {
+    bench::note "tracking port [dict get $tracking port], driven by [dict get $tracking source]; its reach is read at [join $drift::trackVolts { and }] V"
+}
+
+set files {}
+foreach {name temperature} $drift::ends {
+    set started [clock milliseconds]
+    set text [drift::at_temperature $name $temperature {drift::curve_set $name $temperature $tracking}]
+    set path [file join $folder curves_$name.json]
+    bench::write $path $text\n
+    lappend files $path
+    bench::note [format "curves at %s C in %.1f s, in %s" $temperature [expr {([clock milliseconds] - $started) / 1e3}] $path]
+}
+
+set script [file join $bench::root model kutiq_drift.py]
+set status [catch {exec python3 $script {*}$files --step 0.05 2>@1} output]
+puts $output
+bench::wall_time
+if {$status} {
+    error "drift: the hold model gave no margin"
+}
