@@ -104,29 +104,38 @@ proc drift::curve_set {name temperature tracking} {
         tracking $track]]
 }
 
-bench::setup
-set folder [bench::env SIGNOFF_DIR]
-set tracking [plant::tracking_source [plant::oscillator 8 0.85]]
-if {[llength $tracking] == 0} {
-    bench::note "the QVCO has no tracking port, so the tracking reach is taken as zero and the margin is what the main varactor's preset leaves"
-} else {
-    bench::note "tracking port [dict get $tracking port], driven by [dict get $tracking source]; its reach is read at [join $drift::trackVolts { and }] V"
+proc drift::main {} {
+    variable ends
+    variable trackVolts
+    bench::setup
+    set folder [bench::env SIGNOFF_DIR]
+    set tracking [plant::tracking_source [plant::oscillator 8 0.85]]
+    if {[llength $tracking] == 0} {
+        bench::note "the QVCO has no tracking port, so the tracking reach is taken as zero and the margin is what the main varactor's preset leaves"
+    } else {
+        bench::note "tracking port [dict get $tracking port], driven by [dict get $tracking source]; its reach is read at [join $trackVolts { and }] V"
+    }
+
+    set files {}
+    foreach {name temperature} $ends {
+        set started [clock milliseconds]
+        set text [at_temperature $name $temperature {curve_set $name $temperature $tracking}]
+        set path [file join $folder curves_$name.json]
+        bench::write $path $text\n
+        lappend files $path
+        bench::note [format "curves at %s C in %.1f s, in %s" $temperature [expr {([clock milliseconds] - $started) / 1e3}] $path]
+    }
+
+    set script [file join $bench::root model kutiq_drift.py]
+    set status [catch {exec python3 $script {*}$files --step 0.05 2>@1} output]
+    puts $output
+    bench::wall_time
+    if {$status} {
+        error "drift: the hold model gave no margin"
+    }
 }
 
-set files {}
-foreach {name temperature} $drift::ends {
-    set started [clock milliseconds]
-    set text [drift::at_temperature $name $temperature {drift::curve_set $name $temperature $tracking}]
-    set path [file join $folder curves_$name.json]
-    bench::write $path $text\n
-    lappend files $path
-    bench::note [format "curves at %s C in %.1f s, in %s" $temperature [expr {([clock milliseconds] - $started) / 1e3}] $path]
-}
-
-set script [file join $bench::root model kutiq_drift.py]
-set status [catch {exec python3 $script {*}$files --step 0.05 2>@1} output]
-puts $output
-bench::wall_time
-if {$status} {
-    error "drift: the hold model gave no margin"
+# Sourced by the tests, the procs alone
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    drift::main
 }
