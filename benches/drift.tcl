@@ -38,8 +38,10 @@ proc drift::at_temperature {name temperature script} {
     return -options $options $result
 }
 
-# Curves at one temperature, and the tracking varactor's ends where the QVCO has one.
-# Returns the JSON text of the curve set.
+# Curves at one temperature, and the tracking varactor's ends where the QVCO has one. The bank
+# plates join the recentred nodes, because at ss and -40 C the points of bands 8 and 15
+# moved about -150 ppm between the halves of their window without them. Returns the JSON
+# text of the curve set.
 proc drift::curve_set {name temperature tracking} {
     variable curvePoints
     variable trackBand
@@ -52,7 +54,7 @@ proc drift::curve_set {name temperature tracking} {
     foreach {band volts} $curvePoints {
         foreach vctrl $volts {
             lappend runs ${name}_${band}_$vctrl
-            blocks::tuning_point $start ${name}_${band}_$vctrl $band $vctrl 0
+            blocks::tuning_point $start ${name}_${band}_$vctrl $band $vctrl 0 {} [plant::plate_targets $band [bench::vdd]]
         }
     }
 
@@ -65,8 +67,9 @@ proc drift::curve_set {name temperature tracking} {
                 dict set moves $node $volts
             }
             lappend runs ${name}_track_$volts
+            set targets [dict merge [plant::plate_targets $trackBand [bench::vdd]] [dict create $port $volts]]
             blocks::tuning_point $start ${name}_track_$volts $trackBand $trackVctrl 0 \
-                [list "alter [dict get $tracking source] dc = $volts"] [dict create $port $volts] $moves
+                [list "alter [dict get $tracking source] dc = $volts"] $targets $moves
         }
     }
 

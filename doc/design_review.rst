@@ -103,8 +103,9 @@ items list (signoff/pending) that stands for it is named.
      - serious
      - Choose the band that centres Vctrl, and size the varactor's range for the leftover
        band error plus the measured drift.
-     - Not built: a case that calibrates at each temperature extreme and holds the codes to
-       the other (``case_temperature_drift``).
+     - The drift bench and the row temperature_hold: kutiq_ctrl's calibration on the QVCO's
+       transistor curves at each temperature end, the codes held to the other, over N and
+       both directions.
    * - 12
      - The lock-window flag is a raw pulse that ends before ref_clk samples it. With div
        lagging by 4 ns the flag is gone by the next reference edge, and when div leads it ends

@@ -810,7 +810,7 @@ proc plant::tracking_source {text} {
         set other [expr {$first eq $port ? $second : $first}]
         foreach candidate [split $text \n] {
             if {[regexp -nocase "^(v\\S+)\\s+[string map {. \\.} $other]\\s+0\\s+(dc\\s+)?\\S+" $candidate -> source]} {
-                return [dict create port $port source [string tolower $source] source_node $other resistor $name]
+                return [dict create port [string tolower $port] source [string tolower $source] source_node [string tolower $other] resistor [string tolower $name]]
             }
         }
     }
