@@ -7,9 +7,11 @@ namespace eval drift {
     # The model bench's points at 1.30 V on bands 0 and 15 moved no code and no margin by more
     # than 0.14 MHz at tt, and its pushed-supply point is not needed here.
     variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85} 15 {0.40 0.85}}
-    # The regulator is within 2 mV of its 400 ns level after 200 ns at tt, and every point
-    # prints its change between two windows
-    variable stateStop 200e-9
+    # At ss and -40 C the regulator still rises 13 mV in the state run's fourth 50 ns, so the
+    # run keeps the model bench's 400 ns. Its only task is to settle the regulator and the
+    # bias, which every point restarts from, so it takes 16 ps steps at half the cost.
+    variable stateStop 400e-9
+    variable stateStep 16p
     variable trackBand 8
     variable trackVctrl 0.85
     variable trackMiddle 0.85
@@ -38,6 +40,22 @@ proc drift::at_temperature {name temperature script} {
     return -options $options $result
 }
 
+# The regulator's output over the last two 50 ns windows of a state run, printed with its
+# change in mV
+proc drift::supply_change {run name} {
+    set table [measure::read_table [file join [bench::env SIGNOFF_DIR] $run.txt]]
+    set times [measure::column $table time]
+    set supply [measure::column $table v(vdd_vco)]
+    set end [lindex $times end]
+    if {$end < 100e-9} {
+        error "drift: the state run $run ends at [format %.1f [expr {$end * 1e9}]] ns, too short for two 50 ns windows"
+    }
+    set earlier [measure::average $times $supply [expr {$end - 100e-9}] [expr {$end - 50e-9}]]
+    set later [measure::average $times $supply [expr {$end - 50e-9}] $end]
+    bench::note [format "state %s: vdd_vco %.4f V, %+.2f mV from the window before" $run $later [expr {1e3 * ($later - $earlier)}]]
+    bench::figure state_supply_change_${name}_mv [expr {1e3 * ($later - $earlier)}] %.2f
+}
+
 # Curves at one temperature, and the tracking varactor's ends where the QVCO has one. The bank
 # plates join the recentred nodes, because at ss and -40 C the points of bands 8 and 15
 # moved about -150 ppm between the halves of their window without them. Returns the JSON
@@ -49,7 +67,9 @@ proc drift::curve_set {name temperature tracking} {
     variable trackMiddle
     variable trackVolts
     variable stateStop
-    set start [blocks::tuning_state ${name}_state $stateStop]
+    variable stateStep
+    set start [blocks::tuning_state ${name}_state $stateStop $stateStep]
+    supply_change ${name}_state $name
     set runs {}
     foreach {band volts} $curvePoints {
         foreach vctrl $volts {

@@ -40,5 +40,26 @@ test at-temperature-restores {the header and SIGNOFF_TEMP come back after the sc
     list $inside $::env(SIGNOFF_TEMP) [file tail $::env(SIGNOFF_HEADER)] $failed $message
 } -result [list [list 105 ".temp 105\n"] 27 corner.spice 1 {no clock}]
 
+# A state table whose supply ramps by slope V/s over stop seconds
+proc state_table {run slope stop} {
+    set lines [list "time v(vdd_vco)"]
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$stop * $index / 400.0}]
+        lappend lines "$time [expr {1.3 + $slope * $time}]"
+    }
+    bench::write [file join $::folder $run.txt] [join $lines \n]\n
+}
+
+test supply-change-known {a supply rising 0.1 mV/ns moves +5 mV between 50 ns windows, and a falling one -5 mV} -body {
+    state_table rising 1e5 400e-9
+    state_table falling -1e5 400e-9
+    list [drift::supply_change rising cold] [drift::supply_change falling hot]
+} -output "# state rising: vdd_vco 1.3375 V, +5.00 mV from the window before\nstate_supply_change_cold_mv = 5.00\n# state falling: vdd_vco 1.2625 V, -5.00 mV from the window before\nstate_supply_change_hot_mv = -5.00\n" -result {{} {}}
+
+test supply-change-short {a state run shorter than two windows fails} -body {
+    state_table short 1e5 80e-9
+    drift::supply_change short cold
+} -returnCodes error -match glob -result {*too short*}
+
 removeDirectory drift_header
 cleanupTests

@@ -122,12 +122,12 @@ proc blocks::tuning {} {
 
 # The state run at the middle point that every tuning point restarts from. Returns a dict:
 # state (its snapshot), supply and vbias (their levels at the operating point).
-proc blocks::tuning_state {name {stop 400e-9}} {
+proc blocks::tuning_state {name {stop 400e-9} {step 8p}} {
     variable middleBand
     set folder [bench::env SIGNOFF_DIR]
     set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
     bench::run $name [oscillator_deck "Kutiq tuning state, $name" $middleBand 0.85 [list \
-        "tran 8p $stop" "wrdata $name.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev $name.ic"]]
+        "tran $step $stop" "wrdata $name.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev $name.ic"]]
     set table [measure::read_table [file join $folder $name.txt]]
     return [dict create state [plant::snapshot $name $middleBand 0.85] \
         supply [lindex [measure::column $table v(vdd_vco)] 0] \
