@@ -9,7 +9,7 @@ namespace eval drift {
     variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85} 15 {0.40 0.85}}
     # At ss and -40 C the regulator still rises 13 mV in the state run's fourth 50 ns, so the
     # run keeps the model bench's 400 ns. Its only task is to settle the regulator and the
-    # bias, which every point restarts from, so it takes 16 ps steps at half the cost.
+    # bias, which every point restarts from, so it takes 16 ps steps, a third fewer steps at tt.
     variable stateStop 400e-9
     variable stateStep 16p
     variable trackBand 8
@@ -35,7 +35,7 @@ proc drift::at_temperature {name temperature script} {
     set saved [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_TEMP)]
     set ::env(SIGNOFF_HEADER) [header $name $temperature]
     set ::env(SIGNOFF_TEMP) $temperature
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     lassign $saved ::env(SIGNOFF_HEADER) ::env(SIGNOFF_TEMP)
     return -options $options $result
 }
@@ -57,9 +57,8 @@ proc drift::supply_change {run name} {
 }
 
 # Curves at one temperature, and the tracking varactor's ends where the QVCO has one. The bank
-# plates join the recentred nodes, because at ss and -40 C the points of bands 8 and 15
-# moved about -150 ppm between the halves of their window without them. Returns the JSON
-# text of the curve set.
+# plates join the recentred nodes, as in the QVCO bench. Returns the JSON text of the curve
+# set.
 proc drift::curve_set {name temperature tracking} {
     variable curvePoints
     variable trackBand

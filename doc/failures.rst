@@ -130,6 +130,13 @@ Regulator
    with only the 100 uA bleed and 129 to 138 deg from 2 to 12 mA at tt, from a deck that
    breaks the loop at the pair's gate.
 
+``Slow recovery from the QVCO's start at ss and -40 C`` (open)
+   At ss, 1.71 V, -40 C with passives high, vdd_vco dips when the tanks start and climbs
+   back by about 20 mV every 50 ns. It is still 12 mV under its operating point after 200 ns
+   and rises 1.14 mV over the last 50 ns of a 400 ns run (1.3391 V), where tt moves 0.13 mV
+   (drift bench's state runs, commit b8f7924). With a 200 ns state run the drift bench read
+   band 8 at 0.85 V 2540 ppm high at that corner, so it keeps the 400 ns run.
+
 Bias
 ----
 
@@ -244,6 +251,23 @@ QVCO and coil
    where its 4 ps run from the same state reads 2.39922 GHz. That is trap's frequency
    warping, about ``(omega h)^2 / 12``. The curve points and band ends still run at 8 ps, so
    they read about 0.1% low.
+
+``Codes calibrated at one temperature end do not hold at the other`` (open)
+   The drift bench runs kutiq_ctrl's calibration on the QVCO's curves at one end of -40 to
+   105 C and holds band and preset code at the other end. Band 8 at 0.85 V runs at 2.4685
+   GHz at -40 C and 2.3261 GHz at 105 C at tt (-398 ppm/C), and 2.5321 and 2.3681 GHz at
+   ss_hot's process, supply and passives (-447 ppm/C). There is no tracking varactor yet, so
+   the held QVCO misses its target by 145 to 168 MHz at tt, and temperature_hold reads
+   -167.80 MHz there, calibrated at 105 C and held at -40 C at N = 24.55 (schematic, drift
+   bench, commit b8f7924). The tracking varactor of the plan has to carry all of it.
+
+``Band 0 does not settle at ss and -40 C`` (open)
+   Restarted from the 400 ns state of band 8, band 0 at 0.40 V at ss, 1.71 V, -40 C with
+   passives high moves +186 ppm between the halves of its reading window, and +112 ppm with
+   the bank plates left where the first run put them, while its swing holds at 2.20 V (drift
+   bench and a run of its procs alone, commit b8f7924). Bands 8 and 15 move at most 30 ppm
+   there. The cause is not known. The same corner is where bands 0 and 1 do not start from
+   rest.
 
 ``Core current below plan`` (open)
    The core draws 5.1 mA at tt, not 7 mA. The swing is already about 1.39 V differential
@@ -671,6 +695,14 @@ schematic runs of the block's own bench.
    gives 0.807 to 1.146 MHz at ff_cold, 0.906 to 1.179 MHz at tt and 0.865 to 1.204 MHz at
    ss_hot, with a phase margin of at least 56.6 deg. The step costs 2.8 us of calibration
    where it is taken.
+
+``Chord on the flat foot at ss and -40 C`` (open)
+   At ss, 1.71 V, -40 C with passives high the curves are flat below about 0.6 V (13 MHz/V
+   at 0.45 V on band 0 against 44 MHz/V at 0.75 V). Calibrated there at N = 23.4, the first
+   lock code is 3, so no step to the band below is taken and the chord spans codes 0 to 6 on
+   the foot. Its slope lies under the trim range, the retry is only taken for a low slope
+   above code 8, and cal_fail is set (drift bench at ss_hot, commit b8f7924; at N = 23.45 and
+   23.70 on commit 9692308). The drift bench then leaves temperature_hold without a value.
 
 Recorded attempts at lock_time
 ------------------------------
