@@ -61,5 +61,46 @@ test supply-change-short {a state run shorter than two windows fails} -body {
     drift::supply_change short cold
 } -returnCodes error -match glob -result {*too short*}
 
+# Stand-ins for the transistor runs: every point reads 2.4 GHz, the tracking ends 1% apart
+proc stub_runs {} {
+    set ::calls {}
+    proc ::blocks::tuning_state {name stop step} {
+        return [dict create state [dict create nodes {vtrack 0.85 vtrack_source 0.85 xrtrack.1 0.85 vdd 1.8}] supply 1.35 vbias 1.0]
+    }
+    proc ::drift::supply_change {run name} {}
+    proc ::blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {moves {}}} {
+        lappend ::calls [list $run $alters [dict filter $targets key vtrack] $moves]
+    }
+    proc ::blocks::tuning_reading {run} {
+        set frequency 2.4e9
+        if {[regexp {track_(\S+)$} $run -> volts]} {
+            set frequency [expr {2.4e9 * (1 + 0.01 * ($volts - 0.85) / 0.5)}]
+        }
+        return [list $frequency 0.0]
+    }
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) 1.8
+}
+
+test curve-set-tracking {with a tracking port the ends are run with the source and nodes moved, and the JSON holds them about the middle} -setup {
+    stub_runs
+} -body {
+    set tracking {port vtrack source vvtrack source_node vtrack_source resistor xrtrack}
+    set text [drift::curve_set cold -40 $tracking]
+    set path [file join $::folder curves.json]
+    bench::write $path $text
+    set parsed [exec python3 -c "import json, sys; data = json.load(open(sys.argv\[1\])); print(data\['temperature_c'\], sorted(data\['curves'\]), data\['tracking'\]\['points'\])" $path]
+    list [lrange $::calls end-1 end] $parsed
+} -output {tuning_change_cold_ppm = 0.00
+} -result {{{cold_track_0.35 {{alter vvtrack dc = 0.35}} {vtrack 0.35} {vtrack 0.35 vtrack_source 0.35 xrtrack.1 0.35}} {cold_track_1.35 {{alter vvtrack dc = 1.35}} {vtrack 1.35} {vtrack 1.35 vtrack_source 1.35 xrtrack.1 1.35}}} {-40 ['0', '15', '8'] [[0.35, 2376000000], [0.85, 2400000000], [1.35, 2424000000]]}}
+
+test curve-set-no-tracking {without a tracking port the set holds null and no tracking run is made} -setup {
+    stub_runs
+} -body {
+    set text [drift::curve_set hot 105 {}]
+    list [llength $::calls] [regexp {"tracking": null} $text]
+} -output {tuning_change_hot_ppm = 0.00
+} -result {9 1}
+
 removeDirectory drift_header
 cleanupTests
