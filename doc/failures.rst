@@ -135,7 +135,8 @@ Regulator
    back by about 20 mV every 50 ns. It is still 12 mV under its operating point after 200 ns
    and rises 1.14 mV over the last 50 ns of a 400 ns run (1.3391 V), where tt moves 0.13 mV
    (drift bench's state runs, commit b8f7924). With a 200 ns state run the drift bench read
-   band 8 at 0.85 V 2540 ppm high at that corner, so it keeps the 400 ns run.
+   band 8 at 0.85 V 2540 ppm high at that corner (commit cb39236), so it keeps the 400 ns
+   run.
 
 Bias
 ----
@@ -255,11 +256,13 @@ QVCO and coil
 ``Codes calibrated at one temperature end do not hold at the other`` (open)
    The drift bench runs kutiq_ctrl's calibration on the QVCO's curves at one end of -40 to
    105 C and holds band and preset code at the other end. Band 8 at 0.85 V runs at 2.4685
-   GHz at -40 C and 2.3261 GHz at 105 C at tt (-398 ppm/C), and 2.5321 and 2.3681 GHz at
-   ss_hot's process, supply and passives (-447 ppm/C). There is no tracking varactor yet, so
-   the held QVCO misses its target by 145 to 168 MHz at tt, and temperature_hold reads
-   -167.80 MHz there, calibrated at 105 C and held at -40 C at N = 24.55 (schematic, drift
-   bench, commit b8f7924). The tracking varactor of the plan has to carry all of it.
+   GHz at -40 C and 2.3261 GHz at 105 C at tt (-398 ppm/C), 2.5321 and 2.3681 GHz at
+   ss_hot's process, supply and passives (-447 ppm/C), and 2.4305 and 2.3030 GHz at
+   ff_cold's (-362 ppm/C). There is no tracking varactor yet, so the held QVCO misses its
+   target by 145 to 168 MHz at tt, and temperature_hold reads -167.80 MHz at tt and -162.28
+   MHz at ff_cold, each calibrated at 105 C and held at -40 C, at N = 24.55 and 24.6
+   (schematic, drift bench, commit b8f7924). The tracking varactor of the plan has to carry
+   all of it.
 
 ``Band 0 does not settle at ss and -40 C`` (open)
    Restarted from the 400 ns state of band 8, band 0 at 0.40 V at ss, 1.71 V, -40 C with
