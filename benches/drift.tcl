@@ -9,9 +9,12 @@ namespace eval drift {
     variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85} 15 {0.40 0.85}}
     # At ss and -40 C the regulator still rises 13 mV in the state run's fourth 50 ns, so the
     # run keeps the model bench's 400 ns. Its only task is to settle the regulator and the
-    # bias, which every point restarts from, so it takes 16 ps steps, a third fewer steps at tt.
+    # bias, which every point restarts from, so it takes steps of up to 32 ps under a loose
+    # truncation tolerance, 2.5 times fewer than at 16 ps. At tt and -40 C the points then
+    # read within 37 ppm of those from a state run at 16 ps.
     variable stateStop 400e-9
-    variable stateStep 16p
+    variable stateStep 32p
+    variable stateOptions {{option trtol=30}}
     variable trackBand 8
     variable trackVctrl 0.85
     variable trackMiddle 0.85
@@ -67,7 +70,8 @@ proc drift::curve_set {name temperature tracking} {
     variable trackVolts
     variable stateStop
     variable stateStep
-    set start [blocks::tuning_state ${name}_state $stateStop $stateStep]
+    variable stateOptions
+    set start [blocks::tuning_state ${name}_state $stateStop $stateStep $stateOptions]
     supply_change ${name}_state $name
     set runs {}
     foreach {band volts} $curvePoints {

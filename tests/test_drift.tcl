@@ -64,7 +64,7 @@ test supply-change-short {a state run shorter than two windows fails} -body {
 # Stand-ins for the transistor runs: every point reads 2.4 GHz, the tracking ends 1% apart
 proc stub_runs {} {
     set ::calls {}
-    proc ::blocks::tuning_state {name stop step} {
+    proc ::blocks::tuning_state {name stop step options} {
         return [dict create state [dict create nodes {vtrack 0.85 vtrack_source 0.85 xrtrack.1 0.85 vdd 1.8}] supply 1.35 vbias 1.0]
     }
     proc ::drift::supply_change {run name} {}

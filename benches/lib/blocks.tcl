@@ -120,13 +120,14 @@ proc blocks::tuning {} {
         drift [dict get $frequencies tune_${middleBand}_0.85,change]]
 }
 
-# The state run at the middle point that every tuning point restarts from. Returns a dict:
-# state (its snapshot), supply and vbias (their levels at the operating point).
-proc blocks::tuning_state {name {stop 400e-9} {step 8p}} {
+# The state run at the middle point that every tuning point restarts from, with control lines
+# such as options before its transient. Returns a dict: state (its snapshot), supply and
+# vbias (their levels at the operating point).
+proc blocks::tuning_state {name {stop 400e-9} {step 8p} {options {}}} {
     variable middleBand
     set folder [bench::env SIGNOFF_DIR]
     set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
-    bench::run $name [oscillator_deck "Kutiq tuning state, $name" $middleBand 0.85 [list \
+    bench::run $name [oscillator_deck "Kutiq tuning state, $name" $middleBand 0.85 [list {*}$options \
         "tran $step $stop" "wrdata $name.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev $name.ic"]]
     set table [measure::read_table [file join $folder $name.txt]]
     return [dict create state [plant::snapshot $name $middleBand 0.85] \
