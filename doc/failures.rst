@@ -133,8 +133,8 @@ Regulator
 ``Slow recovery from the QVCO's start at ss and -40 C`` (open)
    At ss, 1.71 V, -40 C with passives high, vdd_vco dips when the tanks start and climbs
    back by about 20 mV every 50 ns. It is still 12 mV under its operating point after 200 ns
-   and rises 1.14 mV over the last 50 ns of a 400 ns run (1.3391 V), where tt moves 0.13 mV
-   (drift bench's state runs, commit b8f7924). With a 200 ns state run the drift bench read
+   and rises 1.20 mV over the last 50 ns of a 400 ns run (1.3391 V), where tt moves 0.16 mV
+   (drift bench's state runs, commit d8bc595). With a 200 ns state run the drift bench read
    band 8 at 0.85 V 2540 ppm high at that corner (commit cb39236), so it keeps the 400 ns
    run.
 
@@ -256,20 +256,19 @@ QVCO and coil
 ``Codes calibrated at one temperature end do not hold at the other`` (open)
    The drift bench runs kutiq_ctrl's calibration on the QVCO's curves at one end of -40 to
    105 C and holds band and preset code at the other end. Band 8 at 0.85 V runs at 2.4685
-   GHz at -40 C and 2.3261 GHz at 105 C at tt (-398 ppm/C), 2.5321 and 2.3681 GHz at
-   ss_hot's process, supply and passives (-447 ppm/C), and 2.4305 and 2.3030 GHz at
+   GHz at -40 C and 2.3260 GHz at 105 C at tt (-398 ppm/C), 2.5315 and 2.3680 GHz at
+   ss_hot's process, supply and passives (-446 ppm/C), and 2.4305 and 2.3031 GHz at
    ff_cold's (-362 ppm/C). There is no tracking varactor yet, so the held QVCO misses its
-   target by 145 to 168 MHz at tt, and temperature_hold reads -167.80 MHz at tt and -162.28
-   MHz at ff_cold, each calibrated at 105 C and held at -40 C, at N = 24.55 and 24.6
-   (schematic, drift bench, commit b8f7924). The tracking varactor of the plan has to carry
-   all of it.
+   target by 145 to 168 MHz at tt, and temperature_hold reads -168.09 MHz at tt and -161.82
+   MHz at ff_cold, each calibrated at 105 C and held at -40 C at N = 24.6 (schematic, drift
+   bench, commit d8bc595). The tracking varactor of the plan has to carry all of it.
 
 ``Band 0 does not settle at ss and -40 C`` (open)
    Restarted from the 400 ns state of band 8, band 0 at 0.40 V at ss, 1.71 V, -40 C with
-   passives high moves +186 ppm between the halves of its reading window, and +112 ppm with
-   the bank plates left where the first run put them, while its swing holds at 2.20 V (drift
-   bench and a run of its procs alone, commit b8f7924). Bands 8 and 15 move at most 30 ppm
-   there. The cause is not known. The same corner is where bands 0 and 1 do not start from
+   passives high moves +191 ppm between the halves of its reading window (drift bench,
+   commit d8bc595), and +112 ppm with the bank plates left where the first run put them,
+   while its swing holds at 2.20 V (a run of the bench's procs alone, commit b8f7924). Bands
+   8 and 15 move at most 27 ppm there. The cause is not known. The same corner is where bands 0 and 1 do not start from
    rest.
 
 ``Core current below plan`` (open)
@@ -701,11 +700,12 @@ schematic runs of the block's own bench.
 
 ``Chord on the flat foot at ss and -40 C`` (open)
    At ss, 1.71 V, -40 C with passives high the curves are flat below about 0.6 V (13 MHz/V
-   at 0.45 V on band 0 against 44 MHz/V at 0.75 V). Calibrated there at N = 23.4, the first
-   lock code is 3, so no step to the band below is taken and the chord spans codes 0 to 6 on
-   the foot. Its slope lies under the trim range, the retry is only taken for a low slope
-   above code 8, and cal_fail is set (drift bench at ss_hot, commit b8f7924; at N = 23.45 and
-   23.70 on commit 9692308). The drift bench then leaves temperature_hold without a value.
+   at 0.45 V on band 0 against 44 MHz/V at 0.75 V). Calibrated there at N = 24.10, the first
+   lock code on band 4 is 3, so no step to the band below is taken and the chord spans codes
+   0 to 6 on the foot. Its slope lies under the trim range, the retry is only taken for a low
+   slope above code 8, and cal_fail is set (drift bench at ss_hot, commit d8bc595). Which N
+   lands on code 3 moves with the bench's settling, and earlier runs failed at N = 23.4,
+   23.45 and 23.70. The drift bench then leaves temperature_hold without a value.
 
 Recorded attempts at lock_time
 ------------------------------
