@@ -39,12 +39,27 @@ RETRY_CYCLES = 41
 CENTRE_SCAN_CYCLES = 50
 # the preset wait after a retry, when the aligner starts with it
 ALIGN_WAIT = 128
-# where the aligner leaves div against ref, in oscillator cycles: the ideal edge within -0.5
-# to 0.75 of ref, and the modulator's phase at the released edge within a cycle either side
-ALIGN_SPREAD = (-1.5, 1.75)
+# Where the aligner leaves the ideal edge against ref, in oscillator cycles. It slips one cycle
+# while an edge that the modulator put at least a quarter cycle late (offset o >= 16/64) still
+# leads, so it ends with the ideal edge from -o_min to 1 - o_min, o_min being the smallest such
+# offset that the fraction's pattern holds: 16/64 to 32/64 over the fractions in use (32/64 at
+# .5), and near 0 where the pattern hardly swings and the threshold falls to the latest offset
+# less 8/64 (N = 24.0 ends from 0 to 1). With a slow preset it counts down to o >= -16/64 and
+# ends a half cycle later. A div that first leads by nearly half a period needs about twelve
+# steps of five or six div cycles, which the 80 cycles before the stop only just hold, so we
+# take a quarter cycle more at the early end (the logic bench's tt_reset case releases with
+# the ideal edge 0.72 cycles ahead). The run below restarts the modulator at the released edge
+# with a mean offset of zero, so it starts from the ideal edge and not from the released one,
+# which carries that edge's own offset (up to a cycle either side) as well.
+ALIGN_SPREAD = (-0.75, 1.0)
+ALIGN_LATE_SPREAD = (-0.25, 1.25)
+# a preset the chord puts more than half a 256-cycle count slow, in 96ths of a count
+LATE_ERROR = 48
 # Reference cycles over which a preset off its target drifts the phase before release. The
 # aligner follows a fast preset until it is stopped, 10 cycles before release and up to 5 more
-# to carry the stop, but a slow one drifts from its last step.
+# to carry the stop, but a slow one drifts from its last step. Either can have slipped a few
+# cycles before release (ss_middle in the logic bench, 323 ppm fast, releases 0.73 cycles
+# behind ref), so every end is also taken with no drift.
 ALIGN_STOP = 15
 ALIGN_IDLE = 80
 MIDDLE_CODE = 8
@@ -603,16 +618,20 @@ class Plant:
         # count at code i, in 256-cycle counts.
         rise = high - low
 
-        def nearest(base, code, aim=0):
+        def scan(base, code, aim=0):
             error = CHORD_SPAN * ((word >> 5) - base) + 16 * rise * (16 + code) - aim
-            best, best_error = -16, None
+            best, best_error, slow = -16, None, False
             for index in range(-16, 32):
                 if best_error is None or abs(error) < best_error:
                     best, best_error = index, abs(error)
+                    slow = index > 15 or (index >= 0 and error > LATE_ERROR)
                 error -= 16 * rise
-            return best
+            return best, slow
 
-        best = nearest(16 * low + 8, chord)
+        def nearest(base, code, aim=0):
+            return scan(base, code, aim)[0]
+
+        best, slow = scan(16 * low + 8, chord)
 
         # centring from the chord: the floored counts put a step within 8 (difference +- 1)
         # 256-cycle counts, and a lock more than half the largest of those from code 8 moves one
@@ -636,7 +655,7 @@ class Plant:
             found += centred
             recount = counted(found, code, RECOUNT_CYCLES, CHORD_SETTLE)
             counts.update(recount=recount, recount_code=code)
-            best = nearest(32 * recount + 16, code)
+            best, slow = scan(32 * recount + 16, code)
             recounted = True
 
         # trim from the chord's slope
@@ -670,8 +689,9 @@ class Plant:
         if out_of_range:
             return result("the counted slope lies outside the trim range", counts=counts)
         elapsed += (max(WAIT_PRESET, ALIGN_WAIT) if retried else WAIT_PRESET) + 1
+        late = slow and (recounted or not moved)
         return result("", band=found + moved, trim=trim, preset=preset, moved=moved or centred, counts=counts,
-                      kvco_counted=kvco)
+                      kvco_counted=kvco, late=late)
 
     # small-signal loop at the lock voltage
 
@@ -1053,14 +1073,15 @@ def ratio_grid(step=0.025):
 
 
 def release_lags(plant, ratio, calibration):
-    """Least and greatest lag of div behind ref at release (s): the aligner's spread, and the
-    drift of a preset off its target, fast ones from the aligner's stop, slow ones also over
-    the most idle cycles."""
+    """Least and greatest lag of the ideal div edge behind ref at release (s): the aligner's
+    spread, later where the chord put the preset slow, and the drift of a preset off its
+    target over none to the most idle cycles, which for a fast one end at the aligner's stop."""
+    spread = ALIGN_LATE_SPREAD if calibration.get("late") else ALIGN_SPREAD
     target = ratio * plant.reference
     preset = plant.oscillator.frequency(calibration["band"], preset_volts(calibration["preset"]))
     drift = (1 - preset / target) * plant.period
-    idles = (ALIGN_STOP, ALIGN_IDLE) if drift > 0 else (ALIGN_STOP,)
-    ends = [spread / target + idle * drift for spread in ALIGN_SPREAD for idle in idles]
+    idles = (0, ALIGN_STOP, ALIGN_IDLE) if drift > 0 else (0, ALIGN_STOP)
+    ends = [end / target + idle * drift for end in spread for idle in idles]
     return (min(ends), max(ends))
 
 

@@ -376,6 +376,13 @@ class Calibration(unittest.TestCase):
         self.curve(0.83)
         self.assertEqual(self.plant.calibrate(24.0)["preset"], 8)
 
+    def test_late_preset(self):
+        """Code 7 (0.80 V) under a lock at 0.82 V starts 430 ppm slow and asks for a late edge,
+        one at 0.803 V (65 ppm) does not, and code 8 above 0.83 V starts fast."""
+        for lock, late in ((0.82, True), (0.803, False), (0.83, False)):
+            self.curve(lock)
+            self.assertEqual(self.plant.calibrate(24.0)["late"], late)
+
     def test_time_counts_every_wait(self):
         """No neighbour to measure: 255 cycles to code 6, four searches of 53, one choice, the
         64-cycle count at code 6 (85) and the counts at the chord's ends (287 each), solve and
@@ -502,21 +509,30 @@ class Calibration(unittest.TestCase):
         self.assertGreater(locked, model.LOCK_WINDOW)
 
     def test_release_lags(self):
-        """A preset exactly on target leaves the aligner's spread alone, -1.5 to 1.75 cycles
-        (-0.625 to 0.729 ns at 2.4 GHz). One 1000 ppm slow adds 10 ps a reference cycle for 15
-        to 80 cycles, and one 1000 ppm fast takes 10 ps a cycle for the 15 after the stop."""
+        """A preset exactly on target leaves the aligner's spread of the ideal edge alone, -0.75
+        to 1 cycle (-0.313 to 0.417 ns at 2.4 GHz). One 1000 ppm slow adds 10 ps a reference
+        cycle for up to 80 cycles, and one 1000 ppm fast takes 10 ps a cycle for up to the 15
+        after the stop."""
         calibration = {"band": 8, "preset": 8}
         frequency = self.plant.oscillator.frequency(8, model.preset_volts(8))
         ratio = frequency / 1e8
         early, late = model.release_lags(self.plant, ratio, calibration)
-        self.assertAlmostEqual(early, -1.5 / frequency, delta=1e-15)
-        self.assertAlmostEqual(late, 1.75 / frequency, delta=1e-15)
+        self.assertAlmostEqual(early, -0.75 / frequency, delta=1e-15)
+        self.assertAlmostEqual(late, 1.0 / frequency, delta=1e-15)
         early, late = model.release_lags(self.plant, ratio / 0.999, calibration)
-        self.assertAlmostEqual(early * 1e9, -1.5 / frequency * 1e9 * 0.999 + 0.15, delta=2e-3)
-        self.assertAlmostEqual(late * 1e9, 1.75 / frequency * 1e9 * 0.999 + 0.8, delta=2e-3)
+        self.assertAlmostEqual(early * 1e9, -0.75 / frequency * 1e9 * 0.999, delta=2e-3)
+        self.assertAlmostEqual(late * 1e9, 1.0 / frequency * 1e9 * 0.999 + 0.8, delta=2e-3)
         early, late = model.release_lags(self.plant, ratio / 1.001, calibration)
-        self.assertAlmostEqual(early * 1e9, -1.5 / frequency * 1e9 * 1.001 - 0.15, delta=2e-3)
-        self.assertAlmostEqual(late * 1e9, 1.75 / frequency * 1e9 * 1.001 - 0.15, delta=2e-3)
+        self.assertAlmostEqual(early * 1e9, -0.75 / frequency * 1e9 * 1.001 - 0.15, delta=2e-3)
+        self.assertAlmostEqual(late * 1e9, 1.0 / frequency * 1e9 * 1.001, delta=2e-3)
+
+    def test_release_lags_late(self):
+        """A preset that the chord puts slow moves the spread half a cycle later, -0.25 to 1.25."""
+        calibration = {"band": 8, "preset": 8, "late": True}
+        frequency = self.plant.oscillator.frequency(8, model.preset_volts(8))
+        early, late = model.release_lags(self.plant, frequency / 1e8, calibration)
+        self.assertAlmostEqual(early, -0.25 / frequency, delta=1e-15)
+        self.assertAlmostEqual(late, 1.25 / frequency, delta=1e-15)
 
     def test_aligned_release_locks_sooner(self):
         """A release 0.6 ns late locks sooner than one 4 ns out."""

@@ -4,7 +4,8 @@
 // shorter division would push div_clk past 112 MHz. A div that lags is delayed five cycles at
 // a time until it leads, then five more, and then one cycle at a time until the ideal edge,
 // the edge with the modulator's phase taken out, no longer leads. We keep deciding until the
-// sequencer stops us shortly before release, so a fast preset does not leave div early.
+// sequencer stops us shortly before release, so a fast preset does not leave div early. Where
+// the chord puts the preset slow, late asks for the ideal edge about half a cycle later.
 `timescale 1ps / 1ps
 
 module kutiq_align (
@@ -12,6 +13,7 @@ module kutiq_align (
     input  logic              rst_n,
     input  logic              run,
     input  logic              align,
+    input  logic              late,
     input  logic              ref_clk,
     input  logic signed [7:0] offset,
     output logic [2:0]        slip
@@ -29,13 +31,17 @@ module kutiq_align (
     // cycle of ref, and the edges that the modulator delays most lag, which keeps the PFD's
     // pairing.
     localparam logic signed [7:0] TARGET = 8'sd16;
+    // A slow preset pulls div back behind ref after release, and the lag it needs for that
+    // grows with its error. With late we count a lead down to a quarter cycle early instead,
+    // so the ideal edge ends from 0 to 1.25 cycles behind ref rather than -0.5 to 0.75.
+    localparam logic signed [7:0] LATE_TARGET = -8'sd16;
     localparam logic signed [7:0] MARGIN = 8'sd8;
     localparam logic signed [7:0] EARLIEST = -8'sd64;
 
     logic              lagging, running, coarse, lagged;
     logic [1:0]        pause;
     logic signed [7:0] delayed [3];
-    logic signed [7:0] latest, threshold;
+    logic signed [7:0] latest, threshold, aim;
 
     kutiq_sync_bit reference_sampler (
         .clk   (clk),
@@ -44,7 +50,8 @@ module kutiq_align (
         .q     (lagging)
     );
 
-    assign threshold = latest - MARGIN < TARGET ? latest - MARGIN : TARGET;
+    assign aim       = late ? LATE_TARGET : TARGET;
+    assign threshold = latest - MARGIN < aim ? latest - MARGIN : aim;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -6,8 +6,9 @@
 // three codes either side of it give a chord centred on the lock voltage. From the chord we
 // move one band if the target is out of reach or the lock still sits more than half a step off
 // the window's centre, place the preset and pick the trim code. The modulator and the aligner
-// start while the preset settles, the loop is released with div next to ref and watched for
-// lock, and the tracking varactor integrates only while the loop is locked.
+// start while the preset settles, the loop is released with div next to ref (a little behind
+// it where the chord puts the preset slow) and watched for lock, and the tracking varactor
+// integrates only while the loop is locked.
 `timescale 1ps / 1ps
 
 module kutiq_cal (
@@ -43,6 +44,7 @@ module kutiq_cal (
     output logic        pump_en,
     output logic        run,
     output logic        align,
+    output logic        late,
     output logic        track_mid,
     output logic        track_run,
     output logic [3:0]  band,
@@ -86,6 +88,9 @@ module kutiq_cal (
     // The aligner is stopped this many cycles before release. The word synchroniser takes up
     // to five div cycles to carry the stop, and the last slip must reach the divider first.
     localparam logic [12:0] ALIGN_STOP    = 13'd10;
+    // The aligner leaves div later where the chord puts the preset code more than half a
+    // 256-cycle count (about 160 ppm) below the target. Scan errors are 96 times counts.
+    localparam logic signed [27:0] LATE_ERROR = 28'sd48;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
     // reaches about 1.6 band steps over the 15 codes.
     localparam int          MOVE_SHIFT   = 9;
@@ -132,6 +137,7 @@ module kutiq_cal (
     logic [15:0]        count_recount;
     logic signed [27:0] preset_error, preset_best_error;
     logic signed [6:0]  preset_index, preset_best;
+    logic               preset_slow, preset_late;
     logic [15:0]        local_slope;
     logic [31:0]        gain_unit;
     logic [33:0]        gain_goal;
@@ -280,6 +286,8 @@ module kutiq_cal (
             preset_best_error <= '0;
             preset_index      <= '0;
             preset_best       <= '0;
+            preset_slow       <= 1'b0;
+            preset_late       <= 1'b0;
             gain_unit         <= '0;
             gain_error        <= '0;
             gain_best_error   <= '0;
@@ -320,6 +328,7 @@ module kutiq_cal (
                             have_above  <= 1'b0;
                             stepped_down <= 1'b0;
                             retried     <= 1'b0;
+                            preset_late <= 1'b0;
                             centre_step <= 1'b0;
                             returned    <= 1'b0;
                         end else if (timer == '0) begin
@@ -526,6 +535,8 @@ module kutiq_cal (
                             if (magnitude28(preset_error) < preset_best_error) begin
                                 preset_best_error <= magnitude28(preset_error);
                                 preset_best       <= preset_index;
+                                preset_slow       <= preset_index > 7'sd15
+                                                  || (preset_index >= 7'sd0 && preset_error > LATE_ERROR);
                             end
                             if (magnitude28(move_error) < move_best_error) begin
                                 move_best_error <= magnitude28(move_error);
@@ -544,6 +555,8 @@ module kutiq_cal (
                             current      <= MOVE_SETTLE;
                             timer        <= CHORD_SETTLE;
                         end else if (scan_step == 7'd49) begin
+                            // The shifted code after a move has no error of its own
+                            preset_late <= preset_slow && (recounted || !(moved_up || moved_down));
                             preset_code <= clamp_code(preset_best
                                          + (moved_up && !recounted ? -7'(MOVE_SHIFT) : 7'sd0)
                                          + (moved_down && !recounted ? 7'(MOVE_SHIFT) : 7'sd0));
@@ -662,6 +675,7 @@ module kutiq_cal (
             pump_en    <= 1'b0;
             run        <= 1'b0;
             align      <= 1'b0;
+            late       <= 1'b0;
             track_mid  <= 1'b1;
             track_run  <= 1'b0;
             lock_armed <= 1'b0;
@@ -675,6 +689,7 @@ module kutiq_cal (
             pump_en    <= calibrating || closed;
             run        <= closed || current == PRESET || aligning;
             align      <= aligning || (current == PRESET && timer > ALIGN_STOP);
+            late       <= preset_late && !manual;
             // The tracking bias is held at mid-range until lock, integrates while locked, and is
             // frozen where lock is lost in RUN, until a recalibration or a new lock
             track_run  <= track_enable && lock_held;

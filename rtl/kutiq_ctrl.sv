@@ -45,7 +45,7 @@ module kutiq_ctrl (
     logic [3:0]  band_override, trim_override, preset_override;
     logic [11:0] wait_power, wait_start, wait_preset, wait_band;
     logic [4:0]  state;
-    logic        cal_fail, locked, lost, lock_armed, run, align;
+    logic        cal_fail, locked, lost, lock_armed, run, align, late;
     logic [15:0] count_search, count_mid, count_low, count_high, count;
     logic        count_start, count_done;
     logic [1:0]  count_window;
@@ -178,6 +178,7 @@ module kutiq_ctrl (
         .pump_en         (pump_en),
         .run             (run),
         .align           (align),
+        .late            (late),
         .track_mid       (track_mid),
         .track_run       (track_run),
         .band            (band),
@@ -192,17 +193,17 @@ module kutiq_ctrl (
     );
 
     // Modulator on div_clk; modulus 26 (P = 10) whenever it is not running
-    logic [19:0] word_ref, word_div;
+    logic [20:0] word_ref, word_div;
     logic [4:0]  n_int;
     logic [3:0]  p_modulator;
     logic [2:0]  slip;
     logic signed [7:0] modulator_offset;
 
-    assign word_ref = {align, run, dither, int_sel, frac};
+    assign word_ref = {late, align, run, dither, int_sel, frac};
 
     kutiq_word_sync #(
-        .WIDTH       (20),
-        .RESET_VALUE (20'd0)
+        .WIDTH       (21),
+        .RESET_VALUE (21'd0)
     ) word_synchroniser (
         .src_clk   (ref_clk),
         .src_rst_n (ref_rst_n),
@@ -231,6 +232,7 @@ module kutiq_ctrl (
         .rst_n   (div_rst_n),
         .run     (word_div[18]),
         .align   (word_div[19]),
+        .late    (word_div[20]),
         .ref_clk (ref_clk),
         .offset  (modulator_offset),
         .slip    (slip)

@@ -135,10 +135,14 @@ module kutiq_tb;
     end
 
     // Phase at release: the first div edge after the preset lets go, against the nearest ref
-    // edge. No slip may reach the divider once the loop is closed.
+    // edge, and the same less the modulator's offset of that edge, which the aligner has just
+    // shifted in. No slip may reach the divider once the loop is closed.
     real last_ref = 0.0;
     real release_lag = 0.0;
     real release_cycles = 0.0;
+    real release_ideal = 0.0;
+    real ideal_earliest = 0.0;
+    real ideal_latest = 0.0;
     int  releases = 0;
     bit  released = 1'b0;
 
@@ -154,7 +158,7 @@ module kutiq_tb;
         end
 
     always @(posedge div_clk) begin
-        real lag, cycles;
+        real lag, cycles, ideal;
         if (released) begin
             released = 1'b0;
             lag = $realtime * 1.0e-12 - last_ref;
@@ -162,11 +166,19 @@ module kutiq_tb;
                 lag = lag - 10.0e-9;
             plant.advance();
             cycles = lag * plant.frequency(band, plant.vctrl());
+            ideal = cycles - dut.aligner.delayed[0] / 64.0;
             cycles = cycles < 0.0 ? -cycles : cycles;
+            $display("release %0d: ideal edge %0.2f cycles, preset %0.0f ppm from the target", releases, ideal,
+                     (plant.frequency(band, plant.vctrl()) * 65536.0 / (dut.sequencer.n_word * 100.0e6) - 1.0) * 1.0e6);
+            if (releases == 0 || ideal < ideal_earliest)
+                ideal_earliest = ideal;
+            if (releases == 0 || ideal > ideal_latest)
+                ideal_latest = ideal;
             releases++;
             if (cycles > release_cycles) begin
                 release_cycles = cycles;
                 release_lag = lag;
+                release_ideal = ideal;
             end
         end
         if (en && pump_en && !pre_en && dut.slip != 3'd0) begin
@@ -719,7 +731,8 @@ module kutiq_tb;
         if (releases > 0) begin
             $display("figure release_lag_ns = %0.3f", release_lag * 1.0e9);
             check("release_phase", release_cycles <= 2.0,
-                  $sformatf("div %0.3f ns from ref at release, %0.2f oscillator cycles", release_lag * 1.0e9, release_cycles));
+                  $sformatf("div %0.3f ns from ref at release, %0.2f oscillator cycles, ideal edge %0.2f cycles (%0.2f to %0.2f over %0d releases)",
+                            release_lag * 1.0e9, release_cycles, release_ideal, ideal_earliest, ideal_latest, releases));
         end
         check("monitors", monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
         check("tracking_controls", track_errors == 0,
