@@ -855,6 +855,15 @@ model's calibration run on the same tables.
    The aligner now starts at scan step 50 and runs until the sequencer's stop, and after a
    retry or in manual mode the preset wait is at least 128 reference cycles.
 
+``The aligner ran out of steps from a lead of half a period``
+   The testbench now prints the ideal edge at each release, the released edge less the
+   modulator's offset of that edge. In tt_reset (N = 24.37) the modulator and the aligner
+   started with div 11.4 cycles ahead of ref, which the coarse steps do not cover because
+   they only act on a lagging div. The one-cycle steps, one every five or six div cycles,
+   were still running when the sequencer stopped them, and the ideal edge was released 0.72
+   cycles ahead against the designed -0.25 to 0.75. The model's spread takes a quarter cycle
+   more at the early end for this.
+
 Recorded attempts at lock_time
 ------------------------------
 
@@ -904,3 +913,36 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    line across the flattening upper curve presets band 9 at 1.05 V against a lock at 0.991 V,
    a start 980 ppm fast whose tail through R1 C1 (2 us) takes 7.3 us after 14.1 us of
    calibration.
+
+``Attempt 7``
+   With band centring and the aligner that judges the ideal edge, the model read 20.12, 20.46
+   and 20.00 us at tt, ss_hot and ff_cold (the model on each corner's bench measurements,
+   commit 9bf2ed5). The slowest cases are slow presets released with div ahead of ref. At tt
+   N = 23.6 (band 6, preset 1.00 V against a lock at 1.016 V, 379 ppm slow) locks 6.6 us
+   after a release 1.5 cycles ahead and 4.2 us after one 1.5 cycles behind. Over a sweep of
+   the release lag at every N, the lag that locks in about 2.5 us lies near +0.9 cycles for a
+   preset on target and moves about 0.4 cycles later for every 100 ppm of slow preset (and
+   earlier for a fast one). It is about 2 cycles wide, narrower than the aligner's spread.
+
+   Two changes were made. First, the model took the released edge's spread, which carries
+   the modulator's offset at that edge (up to a cycle either side), as the start of a run
+   whose own modulator restarts with a mean offset of zero, so the offset was counted twice.
+   It now starts from the ideal edge, -0.75 to 1 cycle, with the drift of the preset taken
+   from none up to 15 cycles (fast) or 80 (slow). Every ideal edge of the logic bench lies
+   inside these ends for its own preset error. Second, the aligner leans late: where the
+   chord's scan puts the preset code more than half a count (about 160 ppm) slow, it counts
+   a lead down to edges a quarter cycle early, so the ideal edge ends half a cycle later
+   (-0.25 to 1.25 cycles in the model). The preset's shifted code after a one-band move has
+   no error of its own and never leans.
+
+   The model now reads 19.61, 20.15 and 19.70 us at tt, ss_hot and ff_cold (commit 7910106,
+   ``model/kutiq_model.py corner`` with ``--step 0.05`` on each corner's measurements), and
+   19.74 and 19.78 us at tt and ff_cold with the lean turned off. ss_hot still misses at four
+   of its 25 settings, by up to 0.15 us: N = 23.5 and 23.75 (presets at 1.00 V against locks
+   at 0.968 and 0.962 V, 771 and 936 ppm fast, which the chord does not see) and N = 23.8
+   and 24.4 (893 and 751 ppm slow, whose quick lag lies beyond 3 cycles). In
+   the logic bench (26 cases, no failures, the one listed miss) four cases lean (tt_high,
+   tt_edge_high, ss_low and ff_high). The released edge lies from 0.600 ns ahead to 0.669 ns
+   behind ref (1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead
+   (tt_release_sweep_swing, 2167 ppm fast) to 1.23 cycles behind (ff_high, leaning, 609 ppm
+   slow).
