@@ -1,0 +1,154 @@
+QVCO frequency drift
+====================
+
+The first QVCO (4 nH coil, 180 um x 0.35 um low-threshold PMOS switches, 300 um PMOS
+coupling devices) loses about 5.6% of its frequency between -40 and 105 C at a fixed band
+and Vctrl. This note shows where that comes from, so that the tank can be rebuilt around
+capacitance that does not move.
+
+Method
+------
+
+The drift bench (``benches/qvco_drift.sp``) runs the QVCO at band 8 with Vctrl at 0.85 V on
+an ideal 1.35 V supply, and beside it a lone core of the same netlist whose coupling gates
+take its own tank in the phase of its switch gates. The lone core carries every device and
+load of a QVCO core but gets no quadrature injection, so it shows the frequency of the core
+off the coupling.
+
+After 30 ns the bench reads 20 whole periods. For each device on the I core's tank node
+``ip`` it takes the terminal charge that ngspice reports (drain charge of the switches on
+``ip``, gate charge of the switches and of the other core's coupling devices that ``ip``
+drives) and projects it on the fundamental of the differential swing. Twice the in-phase
+charge over the differential amplitude is that device's share of one node's capacitance at
+the running swing. The MIM branches (fixed MIM, varactor tap, bank) are counted by the charge
+on their MIM, so the varactor and the bank switches behind their MIMs are included. The drain
+junctions come from the operating point, because the transient reports no junction charge.
+
+The node capacitance that the coil needs at the running frequency, ``2 / (omega^2 L)``, is
+compared with the sum. The rest is the reactive part of the cores' conduction current, which
+the charges cannot show.
+
+Results
+-------
+
+Schematic, tt, band 8, Vctrl 0.85 V, coil Q 11, run of commit 082a3d3 with
+``signoff sim signoff/kutiq.toml qvco_drift --corner tt --at temp=-40,105``. Capacitances are
+in fF on one tank node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - -40 C
+     - 105 C
+     - Change
+   * - PMOS coupling gates (other core)
+     - 534
+     - 649
+     - +114
+   * - PMOS switch gates
+     - 323
+     - 400
+     - +77
+   * - PMOS switch drains
+     - 126
+     - 176
+     - +50
+   * - NMOS coupling gates (other core)
+     - 101
+     - 109
+     - +9
+   * - NMOS switch gates
+     - 39
+     - 42
+     - +3
+   * - NMOS switch drains
+     - 16
+     - 17
+     - +2
+   * - Drain junctions (operating point)
+     - 61
+     - 63
+     - +3
+   * - MOS in all
+     - 1199
+     - 1457
+     - +258
+   * - Bank, band 8
+     - 385
+     - 384
+     - -1
+   * - Varactor through its tap
+     - 149
+     - 119
+     - -30
+   * - Fixed MIM
+     - 76
+     - 76
+     - 0
+   * - Coil oxide, wire and input load
+     - 60
+     - 60
+     - 0
+   * - Sum of charges
+     - 1869
+     - 2096
+     - +227
+   * - Reactive conduction current
+     - 206
+     - 232
+     - +25
+   * - Needed by the coil at the running frequency
+     - 2075
+     - 2327
+     - +253
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - -40 C
+     - 105 C
+     - Change
+   * - QVCO
+     - 2.4707 GHz
+     - 2.3328 GHz
+     - -5.6%
+   * - Lone core
+     - 2.4208 GHz
+     - 2.3106 GHz
+     - -4.6%
+   * - Tank alone, ``1 / (2 pi sqrt(L C))`` with the sum of charges
+     - 2.6034 GHz
+     - 2.4582 GHz
+     - -5.6%
+   * - Pull of the coupling, QVCO over lone core
+     - +2.06%
+     - +0.96%
+     -
+
+MOS capacitance is 64% of the node at -40 C and 70% at 105 C, and it grows by 21% over the
+range. The PMOS devices carry 241 of the 258 fF. They run on a 1.35 V stack with the tank
+swinging about 1.4 V differential peak, so their gates pass through depletion and weak
+inversion every cycle, and the share of the cycle spent inverted follows their threshold.
+The NMOS devices, four times smaller in gate area, hardly move. The varactor works against
+the drift (its bias is a fixed share of vdd_vco, and its C(V) step moves with temperature),
+and the kit MIM does not move at all.
+
+The coupling pulls the QVCO 2.1% above the lone core when cold and 1.0% when hot, so about
+a fifth of the drift is the coupling's weakening as the PMOS devices slow down. The lone core
+runs about 7% below the tank's resonance at both ends, because the conduction current lags
+the swing through the internal stack nodes. That part moves little with temperature.
+
+What follows for the design is that the drift scales with the MOS share of the tank. With
+MOS capacitance that moves 21% over temperature, a drift of 2.5% needs MOS to be at most
+about a quarter of the node, and the coupling's own change must shrink with it.
+
+What the method leaves out
+--------------------------
+
+The drain junctions are linear at their operating-point value, so their share is an
+estimate. The reactive conduction current is found as a remainder, not measured by device.
+The coil's series loss and substrate branch are counted as an ideal inductor and a fixed
+40 fF. The run has an ideal supply, so the current that a replica-set vdd_vco would hold is
+not held here, and only tt and band 8 were run.
