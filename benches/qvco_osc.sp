@@ -8,9 +8,11 @@ Kutiq QVCO oscillation bench
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 1.35
 
-* control voltage and band code, each through a source resistor
+* control voltage, tracking bias and band code, each through a source resistor
 vctl ctl 0 {vctrl_main}
 rctl ctl vctrl 1k
+vtrk trk 0 0.85
+rtrk trk vtrack 10k
 vb0 bit0 0 0
 vb1 bit1 0 0
 vb2 bit2 0 0
@@ -20,7 +22,7 @@ rb1 bit1 b1 500
 rb2 bit2 b2 500
 rb3 bit3 b3 500
 
-x1 vdd vdd_vco 0 vctrl b0 b1 b2 b3 ip in qp qn qvco
+x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
 
 * coils
 xli ip in 0 coil q={coil_q}

@@ -98,7 +98,7 @@ proc plant::oscillator {band vctrl {kick 1}} {
         "* receiving diode of the pump, not simulated here" \
         "xpump_diode ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo" \
-        "xvco vdd vdd_vco 0 vctrl b0 b1 b2 b3 ip in qp qn qvco" \
+        "xvco vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco" \
         "xcoil_i ip in 0 coil q={coil_q}" \
         "xcoil_q qp qn 0 coil q={coil_q}" \
         "xbuffer_i vdd 0 buf_en ip in clk_i_p clk_i_n ib_bufi buffer" \
@@ -118,6 +118,9 @@ proc plant::oscillator {band vctrl {kick 1}} {
         "* control voltage through the filter's R3" \
         "vvctrl vctrl_source 0 dc $vctrl" \
         "xr3 vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=19" \
+        "* tracking bias at mid-range, through the integrator's output resistance" \
+        "vvtrack vtrack_source 0 dc 0.85" \
+        "rvtrack vtrack_source vtrack 10k" \
         {*}[expr {$kick ? [list "* start-up kick" ".ic v(ip)=0.70 v(in)=0.65"] : {}}]] \n]
 }
 
@@ -758,7 +761,10 @@ proc plant::preset_band {target {volts {}} {stop 15e-9}} {
 proc plant::top {} {
     return [join [list \
         "xkutiq vdd 0 ref en en buf_en pre0 pre1 pre2 pre3 pre_en pump_en b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 gate clr" \
-        "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl kutiq" \
+        "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl vtrack kutiq" \
+        "* tracking bias at mid-range, through the integrator's output resistance" \
+        "vvtrack vtrack_source 0 dc 0.85" \
+        "rvtrack vtrack_source vtrack 10k" \
         "* wire, clock distribution and the logic's inputs" \
         "cload_ip clk_i_p 0 50f" \
         "cload_in clk_i_n 0 50f" \
