@@ -5,7 +5,7 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings clean
+.PHONY: all cosim test model-test signoff check loop loop-full synth logic crossings qvco-grid clean
 
 all: cosim
 
@@ -79,6 +79,12 @@ loop-full: all
 # each block bench once at every crossing corner; record the results in doc/crossings.rst
 crossings:
 	tclsh benches/crossings.tcl
+
+# The QVCO's band ends, gain, swing and tracking reach at every process corner, both supplies,
+# both temperature ends and both passive corners, three runs at a time. About 50 minutes;
+# record the table in doc/crossings.rst.
+qvco-grid:
+	tclsh benches/qvco_grid.tcl
 
 clean:
 	rm -rf $(BUILD)

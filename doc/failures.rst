@@ -252,6 +252,51 @@ QVCO and coil
 ``Low Kvco at the top of the window at ss_hot`` (open)
    The accumulation varactor's S-shaped C(V) leaves 10 MHz/V near 1.22 V at ss_hot.
 
+``The tank drifted 5.6% over temperature``
+   On the 4 nH coil 64 to 70% of the tank was MOS capacitance of the cores, mostly the PMOS
+   coupling gates, switch gates and switch drains, which grew 21% from -40 to 105 C because
+   their share of the cycle spent inverted follows the threshold (drift bench, commit
+   082a3d3). The coil went to 2.45 nH, so kit MIM (bank, varactor taps) carries 60 to 70% of
+   the tank, and the tracking varactor's capacitance falls as the cores' rises. Band 8 at
+   0.85 V now moves under 1% over -40 to 105 C at every process corner that starts.
+
+``Wide single instances cost the tank half its Q``
+   The kit's model gives each transistor instance one 50 Ohm body network, so a 300 um
+   device or a 576 um varactor put all of its junction and channel charge behind 50 Ohm.
+   With the tracking varactor in accumulation the swing fell from 2.1 to 0.13 V. Every wide
+   device is now split into instances of at most 40 um, which is also how it is drawn.
+
+``The varactors inverted at the top of the window``
+   With drain and source on their well, the pfet varactors inverted wherever the gate swung
+   below the well by a threshold, so C(V) turned up again and band 8 fell by 1 MHz/V between
+   1.15 and 1.30 V at fs, 1.71 V, 105 C. Drain and source now sit on vss, where the channel
+   cannot form, and the least gain there is 35 MHz/V.
+
+``The tracking bias crept for over 100 ns``
+   The first varactor bias divider (43 kOhm) fed 27 pF of tracking taps through their gate
+   resistors, and the swing's rectified charge pulled vbt and vbias down for over 100 ns, so
+   band 8 ran 1% fast at first. The divider is now 3.2 kOhm of res_high_po_1p41.
+
+``A large tracking varactor slowed the I/Q phase`` (open)
+   With 576 um of varactor behind a 6.7 pF tap the I/Q phase read 81.7, 84.8 and 86.6 deg at
+   14, 22 and 30 ns after the kick, against 90.2 deg with no tracking varactor, because its
+   capacitance moves with each core's swing. 480 um behind 4 pF with 0.56 kOhm gate resistors
+   reads 84.3, 87.5 and 89.0 deg (design deck, tt). The reach that remains falls under 3.7%
+   each way at some corners, which the grid table shows.
+
+``A larger degeneration MIM weakened the coupling``
+   Doubling the source degeneration to 1.2 pF for start-up gain left the I/Q phase near
+   80 deg after 40 ns, because the MIM shorts the coupling's differential drive at the
+   sources. It stays at 0.58 pF.
+
+``No start-up at ss and sf, -40 C, on 1.35 V`` (open)
+   The 2.45 nH tank has 0.6 times the resistance of the 4 nH one, and on a fixed 1.35 V the
+   four-device stack draws 0.5 to 0.8 mA at balance at ss and sf, -40 C, where the devices
+   are near their thresholds. Band 0 does not start there, with NMOS devices up to 1.7 times
+   wider either. In the design deck sf, 1.71 V, -40 C starts at 1.45 V and ss, 1.71 V,
+   -40 C at about 1.5 V, so this waits for the replica-set vdd_vco. The 4 nH design did
+   not start at ss, -40 C in the QVCO bench either.
+
 Divider and counter
 -------------------
 
