@@ -144,6 +144,106 @@ What follows for the design is that the drift scales with the MOS share of the t
 MOS capacitance that moves 21% over temperature, a drift of 2.5% needs MOS to be at most
 about a quarter of the node, and the coupling's own change must shrink with it.
 
+The redesigned tank
+-------------------
+
+The cores kept their devices, and the coil went to 2.45 nH, so the node now holds about
+3.5 pF. The extra capacitance is kit MIM: a bank of 115 fF units and the taps of the main
+and tracking varactors. Every wide device is split into instances of at most 40 um, which
+gave back the Q that the model's per-instance body network took (see the failure notes).
+
+The tracking varactor turned out to be the useful part. Its drain and source sit on vss and
+its gate on a fixed share of vdd_vco, and its capacitance falls as the temperature rises,
+while that of the cores rises. The two nearly cancel.
+
+Schematic, tt, band 8, Vctrl and vtrack at 0.85 V, coil Q 11, ideal 1.35 V supply, run of
+commit 014b92e with the same command. Capacitances are in fF on one tank node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - -40 C
+     - 105 C
+     - Change
+   * - PMOS coupling gates (other core)
+     - 555
+     - 681
+     - +126
+   * - PMOS switch gates
+     - 281
+     - 382
+     - +101
+   * - PMOS switch drains
+     - 95
+     - 158
+     - +63
+   * - NMOS devices and drain junctions
+     - 208
+     - 228
+     - +20
+   * - MOS in all
+     - 1139
+     - 1449
+     - +310
+   * - Bank, band 8
+     - 919
+     - 919
+     - 0
+   * - Tracking varactor through its tap
+     - 1015
+     - 769
+     - -246
+   * - Main varactor through its taps
+     - 272
+     - 221
+     - -51
+   * - Coil oxide, wire and input load
+     - 60
+     - 60
+     - 0
+   * - Sum of charges
+     - 3405
+     - 3418
+     - +13
+   * - Reactive conduction current
+     - 123
+     - 181
+     - +58
+   * - Needed by the coil at the running frequency
+     - 3528
+     - 3599
+     - +71
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - -40 C
+     - 105 C
+     - Change
+   * - QVCO
+     - 2.4211 GHz
+     - 2.3971 GHz
+     - -0.99%
+   * - Lone core
+     - 2.3585 GHz
+     - 2.3893 GHz
+     - +1.31%
+   * - Tank alone, ``1 / (2 pi sqrt(L C))`` with the sum of charges
+     - 2.4644 GHz
+     - 2.4596 GHz
+     - -0.19%
+   * - Pull of the coupling, QVCO over lone core
+     - +2.65%
+     - +0.33%
+     -
+
+MOS is now 33% of the node when cold and 42% when hot. The charges alone move the tank by
+only 0.2%, and what is left of the drift is the coupling's pull, which weakens as the PMOS
+devices slow down when hot. The cancellation depends on the tracking varactor's bias, so it
+holds only near vtrack's mid-range. The other corners are in the QVCO grid's table.
+
 What the method leaves out
 --------------------------
 
