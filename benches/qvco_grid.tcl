@@ -8,6 +8,8 @@ namespace eval grid {
     variable supplies {1.71 1.89}
     variable temperatures {-40 105}
     variable jobs 3
+    # differential peak to peak under which a tank counts as not started
+    variable started 0.2
     # vctrl of the points along bands 0, 8 and 15
     variable window {0.40 0.70 1.00 1.30}
     variable columns {corner vdd temp f_low_ghz f_high_ghz overlap_pct gain_b0_min gain_b8_min
@@ -38,25 +40,28 @@ proc grid::points {path} {
     return $points
 }
 
-# Late-window frequency of one point, or "" where the tank gave none
+# Late-window frequency of one point, or "" where the tank gave none or did not start
 proc grid::frequency {points band vctrl {vtrack 0.85}} {
+    variable started
     set key [list $band [format %.2f $vctrl] [format %.2f $vtrack]]
     if {![dict exists $points $key]} {
         error "grid: no point for band $band at $vctrl V, vtrack $vtrack V"
     }
-    set late [lindex [dict get $points $key] 1]
-    return [expr {$late > 0 ? $late : ""}]
+    lassign [dict get $points $key] early late swing
+    return [expr {$late > 0 && $swing >= $started ? $late : ""}]
 }
 
-# Figures of one corner from its points. Points with no frequency are counted as dead and
-# left out of the frequency figures, and a figure with nothing left is empty.
+# Figures of one corner from its points. Points with no frequency or a tank that did not
+# start are counted as dead and left out of the frequency figures, and a figure with
+# nothing left is empty.
 proc grid::figures {points} {
     variable window
+    variable started
     set figures [dict create]
     set dead 0
     dict for {key reading} $points {
-        lassign $reading early late
-        if {$early <= 0 || $late <= 0} {
+        lassign $reading early late swing
+        if {$early <= 0 || $late <= 0 || $swing < $started} {
             incr dead
         }
     }

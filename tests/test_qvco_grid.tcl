@@ -79,6 +79,13 @@ test swing_and_dead {a band end that does not start counts as dead and empties t
         [near [dict get $figures f_low_ghz] 2.2 1e-9]
 } -result {1 1 {} 1}
 
+test not_started {a tank that rings under 0.2 V counts as dead although it gives a frequency} -body {
+    set points [made_up]
+    dict set points {15 1.30 0.85} [list 2.7e9 2.7e9 0.05]
+    set figures [grid::figures $points]
+    list [dict get $figures dead] [near [dict get $figures f_high_ghz] 2.665 1e-9] [dict get $figures overlap_pct]
+} -result {1 1 {}}
+
 test points_read {a log's point lines are read by band and voltages} -body {
     set path [write_log {"point 0 8 0.85 0.35 2.3e+09 2.31e+09 2.1" "noise" "point 1 8 0.85 1.35 2.5E+09 2.51E+09 2.2" "points done"}]
     set points [grid::points $path]
