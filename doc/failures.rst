@@ -258,7 +258,8 @@ QVCO and coil
    their share of the cycle spent inverted follows the threshold (drift bench, commit
    082a3d3). The coil went to 2.45 nH, so kit MIM (bank, varactor taps) carries 60 to 70% of
    the tank, and the tracking varactor's capacitance falls as the cores' rises. Band 8 at
-   0.85 V now moves under 1% over -40 to 105 C at every process corner that starts.
+   0.85 V now moves 0.4 to 1.2% from -40 to 105 C at every process corner and passive
+   corner where it starts at both ends (QVCO grid, commit bab686c).
 
 ``Wide single instances cost the tank half its Q``
    The kit's model gives each transistor instance one 50 Ohm body network, so a 300 um
@@ -270,7 +271,7 @@ QVCO and coil
    With drain and source on their well, the pfet varactors inverted wherever the gate swung
    below the well by a threshold, so C(V) turned up again and band 8 fell by 1 MHz/V between
    1.15 and 1.30 V at fs, 1.71 V, 105 C. Drain and source now sit on vss, where the channel
-   cannot form, and the least gain there is 35 MHz/V.
+   cannot form, and the least gain there is 42.7 MHz/V on band 8 (QVCO grid).
 
 ``The tracking bias crept for over 100 ns``
    The first varactor bias divider (43 kOhm) fed 27 pF of tracking taps through their gate
@@ -281,8 +282,9 @@ QVCO and coil
    With 576 um of varactor behind a 6.7 pF tap the I/Q phase read 81.7, 84.8 and 86.6 deg at
    14, 22 and 30 ns after the kick, against 90.2 deg with no tracking varactor, because its
    capacitance moves with each core's swing. 480 um behind 4 pF with 0.56 kOhm gate resistors
-   reads 84.3, 87.5 and 89.0 deg (design deck, tt). The reach that remains falls under 3.7%
-   each way at some corners, which the grid table shows.
+   reads 84.3, 87.5 and 89.0 deg (design deck, tt). The reach that remains is 2.8 to 4.4%
+   down and 3.2 to 6.8% up from mid-range (QVCO grid), short of 3.7% down at -40 C and up at
+   105 C, because the varactor's C(V) step moves with temperature.
 
 ``A larger degeneration MIM weakened the coupling``
    Doubling the source degeneration to 1.2 pF for start-up gain left the I/Q phase near
@@ -295,7 +297,8 @@ QVCO and coil
    are near their thresholds. Band 0 does not start there, with NMOS devices up to 1.7 times
    wider either. In the design deck sf, 1.71 V, -40 C starts at 1.45 V and ss, 1.71 V,
    -40 C at about 1.5 V, so this waits for the replica-set vdd_vco. The 4 nH design did
-   not start at ss, -40 C in the QVCO bench either.
+   not start at ss, -40 C in the QVCO bench either. At tt, -40 C with passives high and coil
+   Q 10 the low bands start but still grow 12 ns after the kick (0.71 V in the QVCO grid).
 
 Divider and counter
 -------------------
