@@ -75,7 +75,7 @@ let cases_vtrack[39] = 0.35
 let cases_vtrack[40] = 1.35
 
 * Each point runs 12 ns from the operating point at 12 ps steps, which read the tank about
-* 0.3% slow. The frequency is read over 7 periods from 4.5 ns and again from 8.25 ns, so
+* 0.3% slow. The frequency is read over 6 periods from 4.5 ns and again from 8.25 ns, so
 * every point shows its change, and the swing over the last window.
 let k = 0
 while k < count
@@ -109,9 +109,9 @@ while k < count
   let vqmax = 0
   let vqmin = 0
   meas tran ta when vi=0 rise=1 from=4.5n
-  meas tran tb when vi=0 rise=8 from=4.5n
+  meas tran tb when vi=0 rise=7 from=4.5n
   meas tran tc when vi=0 rise=1 from=8.25n
-  meas tran td when vi=0 rise=8 from=8.25n
+  meas tran td when vi=0 rise=7 from=8.25n
   meas tran vimax max vi from=8.25n to=12n
   meas tran vimin min vi from=8.25n to=12n
   meas tran vqmax max vq from=8.25n to=12n
@@ -119,10 +119,10 @@ while k < count
   let f_early = 0
   let f_late = 0
   if tb > ta and ta > 0
-    let f_early = 7/(tb - ta)
+    let f_early = 6/(tb - ta)
   end
   if td > tc and tc > 0
-    let f_late = 7/(td - tc)
+    let f_late = 6/(td - tc)
   end
   let swing = vimax - vimin
   if vqmax - vqmin < swing
