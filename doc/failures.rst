@@ -259,7 +259,7 @@ QVCO and coil
    082a3d3). The coil went to 2.45 nH, so kit MIM (bank, varactor taps) carries 60 to 70% of
    the tank, and the tracking varactor's capacitance falls as the cores' rises. Band 8 at
    0.85 V now moves 0.4 to 1.2% from -40 to 105 C at every process corner and passive
-   corner where it starts at both ends (QVCO grid, commit bab686c).
+   corner where it starts at both ends (QVCO grid, commit 20b4b4d).
 
 ``Wide single instances cost the tank half its Q``
    The kit's model gives each transistor instance one 50 Ohm body network, so a 300 um
