@@ -144,20 +144,22 @@ What follows for the design is that the drift scales with the MOS share of the t
 MOS capacitance that moves 21% over temperature, a drift of 2.5% needs MOS to be at most
 about a quarter of the node, and the coupling's own change must shrink with it.
 
-The redesigned tank
--------------------
+A tank on a 2.45 nH coil
+------------------------
 
-The cores kept their devices, and the coil went to 2.45 nH, so the node now holds about
-3.5 pF. The extra capacitance is kit MIM: a bank of 115 fF units and the taps of the main
-and tracking varactors. Every wide device is split into instances of at most 40 um, which
-gave back the Q that the model's per-instance body network took (see the failure notes).
+A trial kept the cores' devices and moved the coil to 2.45 nH, so the node held about
+3.5 pF. It was not kept, because its least swing at ss_hot fell to 1.205 V (see the failure
+notes), but it shows how far a mostly MIM tank holds the frequency. The extra capacitance
+was kit MIM: a bank of 115 fF units and the taps of the main and tracking varactors. Every
+wide device was split into instances of at most 40 um, which gave back the Q that the
+model's per-instance body network took (see the failure notes).
 
-The tracking varactor turned out to be the useful part. Its drain and source sit on vss and
-its gate on a fixed share of vdd_vco, and its capacitance falls as the temperature rises,
-while that of the cores rises. The two nearly cancel.
+The tracking varactor turned out to be the useful part. Its drain and source sat on vss and
+its gate on a fixed share of vdd_vco, and its capacitance fell as the temperature rose,
+while that of the cores rose. The two nearly cancelled.
 
 Schematic, tt, band 8, Vctrl and vtrack at 0.85 V, coil Q 11, ideal 1.35 V supply, run of
-commit 014b92e with the same command. Capacitances are in fF on one tank node.
+commit 014b92e (the trial's netlist) with the same command. Capacitances are in fF on one tank node.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +241,11 @@ commit 014b92e with the same command. Capacitances are in fF on one tank node.
      - +0.33%
      -
 
-MOS is now 33% of the node when cold and 42% when hot. The charges alone move the tank by
+MOS was 33% of the node when cold and 42% when hot. The charges alone move the tank by
 only 0.2%, and what is left of the drift is the coupling's pull, which weakens as the PMOS
 devices slow down when hot. The cancellation depends on the tracking varactor's bias, so it
-holds only near vtrack's mid-range. The other corners are in the QVCO grid's table.
+holds only near vtrack's mid-range. Over the grid of process, supply, temperature and
+passive corners the same tank moved band 8 by 0.4 to 1.2% wherever it started at both ends.
 
 What the method leaves out
 --------------------------

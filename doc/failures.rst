@@ -256,27 +256,31 @@ QVCO and coil
    On the 4 nH coil 64 to 70% of the tank was MOS capacitance of the cores, mostly the PMOS
    coupling gates, switch gates and switch drains, which grew 21% from -40 to 105 C because
    their share of the cycle spent inverted follows the threshold (drift bench, commit
-   082a3d3). The coil went to 2.45 nH, so kit MIM (bank, varactor taps) carries 60 to 70% of
-   the tank, and the tracking varactor's capacitance falls as the cores' rises. Band 8 at
-   0.85 V now moves 0.4 to 1.2% from -40 to 105 C at every process corner and passive
-   corner where it starts at both ends (QVCO grid, commit 20b4b4d).
+   082a3d3). A trial on a 2.45 nH coil, where kit MIM (bank, varactor taps) carried 60 to
+   70% of the tank and the tracking varactor's capacitance fell as the cores' rose, moved
+   band 8 at 0.85 V by 0.4 to 1.2% from -40 to 105 C at every process corner and passive
+   corner where it started at both ends (QVCO grid, commit 20b4b4d). It missed the swing at
+   ss_hot (below), so the 4 nH tank stays for now (open).
 
 ``Wide single instances cost the tank half its Q``
    The kit's model gives each transistor instance one 50 Ohm body network, so a 300 um
    device or a 576 um varactor put all of its junction and channel charge behind 50 Ohm.
-   With the tracking varactor in accumulation the swing fell from 2.1 to 0.13 V. Every wide
-   device is now split into instances of at most 40 um, which is also how it is drawn.
+   With the tracking varactor in accumulation the swing fell from 2.1 to 0.13 V. In the
+   2.45 nH trial every wide device was split into instances of at most 40 um, which is also
+   how it is drawn. The 4 nH design still has single instances (open).
 
 ``The varactors inverted at the top of the window``
    With drain and source on their well, the pfet varactors inverted wherever the gate swung
    below the well by a threshold, so C(V) turned up again and band 8 fell by 1 MHz/V between
-   1.15 and 1.30 V at fs, 1.71 V, 105 C. Drain and source now sit on vss, where the channel
-   cannot form, and the least gain there is 42.7 MHz/V on band 8 (QVCO grid).
+   1.15 and 1.30 V at fs, 1.71 V, 105 C. In the 2.45 nH trial drain and source sat on vss,
+   where the channel cannot form, and the least gain there was 42.7 MHz/V on band 8 (QVCO
+   grid). The tracking varactor has them on vss; the main varactor of the 4 nH design still
+   has them on its well (open).
 
 ``The tracking bias crept for over 100 ns``
    The first varactor bias divider (43 kOhm) fed 27 pF of tracking taps through their gate
    resistors, and the swing's rectified charge pulled vbt and vbias down for over 100 ns, so
-   band 8 ran 1% fast at first. The divider is now 3.2 kOhm of res_high_po_1p41.
+   band 8 ran 1% fast at first. A 3.2 kOhm divider of res_high_po_1p41 settled it.
 
 ``A large tracking varactor slowed the I/Q phase`` (open)
    With 576 um of varactor behind a 6.7 pF tap the I/Q phase read 81.7, 84.8 and 86.6 deg at
@@ -289,7 +293,7 @@ QVCO and coil
 ``A larger degeneration MIM weakened the coupling``
    Doubling the source degeneration to 1.2 pF for start-up gain left the I/Q phase near
    80 deg after 40 ns, because the MIM shorts the coupling's differential drive at the
-   sources. It stays at 0.58 pF.
+   sources. It stayed at 0.58 pF.
 
 ``No start-up at ss and sf, -40 C, on 1.35 V`` (open)
    The 2.45 nH tank has 0.6 times the resistance of the 4 nH one, and on a fixed 1.35 V the
@@ -299,6 +303,16 @@ QVCO and coil
    -40 C at about 1.5 V, so this waits for the replica-set vdd_vco. The 4 nH design did
    not start at ss, -40 C in the QVCO bench either. At tt, -40 C with passives high and coil
    Q 10 the low bands start but still grow 12 ns after the kick (0.71 V in the QVCO grid).
+
+``The 2.45 nH tank missed the swing at ss_hot`` (open)
+   The QVCO bench read the trial's least swing at ss_hot as 1.205 V against 1.5 V, on about
+   4.4 mA into a tank of 0.6 times the 4 nH one's resistance, while tt read 1.944 V and the
+   range, overlap, duty and I/Q rows held (0.154 to 1.435 deg over 12 mismatch samples at
+   tt). Cores 1.15 times wider and bank switches twice as wide gave 26% more swing at band 0
+   in the design deck, but pulled the bands 3 to 4% down. Until the replica-set vdd_vco
+   raises the current at slow corners, the QVCO keeps its 4 nH tank with a small tracking
+   varactor in place of the 72 fF of fixed MIM, which carries the vtrack port but reaches
+   only about 0.3% of the carrier.
 
 Divider and counter
 -------------------
