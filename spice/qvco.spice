@@ -4,7 +4,7 @@
 * node, switching nfet and coupling nfet with no tail device ("High performance
 * QVCO design with series coupling in CMOS technology", section 2). cp and cn
 * are the coupling gates of the p and n branches.
-.subckt qvco_core vdd_vco vss vctrl vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 p n cp cn
+.subckt qvco_core vdd_vco vss vctrl vtrack vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 p n cp cn
 
 * switching pairs
 * 60 um lvt for start-up at ss and -40 C on the 1.35 V stack
@@ -27,10 +27,16 @@ xmcpn spn cn vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=4
 xcdeg1 snp snn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcdeg2 snn snp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* fixed tank capacitance
-* 72 fF trims band 8 to 2.40 GHz at vctrl 0.85 V
-xcfixp p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcfixn n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* tracking varactor, in place of the 72 fF of fixed MIM that trimmed band 8 to 2.40 GHz
+* The tank has no room for the 3.7% of reach that the tracking path needs, so this one
+* only carries the port. Drain and source sit on vss, so the pfet never inverts.
+xcttp p tp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcttn n tn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 6 um2 of gate, about 0.3% of the carrier each way
+xmtrkp vss tp vss vtrack sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtrkn vss tn vss vtrack sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrtrkp tp vbias vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrtrkn tn vbias vss sky130_fd_pr__res_high_po_0p35 l=5.4
 
 * varactors tapped through MIM
 * tap twice the varactor maximum, about 2 band steps over the window
@@ -78,11 +84,11 @@ xrb3n nb3 b3 vss sky130_fd_pr__res_high_po_0p35 l=43
 
 .ends qvco_core
 
-.subckt qvco vdd vdd_vco vss vctrl b0 b1 b2 b3 ip in qp qn
+.subckt qvco vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 ip in qp qn
 
 * I core coupled from Q, Q core from inverted I, so Q lags I
-xcorei vdd_vco vss vctrl vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 ip in qp qn qvco_core
-xcoreq vdd_vco vss vctrl vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 qp qn in ip qvco_core
+xcorei vdd_vco vss vctrl vtrack vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 ip in qp qn qvco_core
+xcoreq vdd_vco vss vctrl vtrack vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 qp qn in ip qvco_core
 
 * bank switch gates
 xinv0 b0 vss vss vdd vdd sw0 sky130_fd_sc_hd__inv_1
