@@ -316,24 +316,37 @@ test oscillator-kick {a restarted deck has no start-up kick, a deck from rest ha
     list [regexp -all {\.ic } [plant::oscillator 8 0.85]] [regexp -all {\.ic } [plant::oscillator 8 0.85 0]]
 } -result {1 0}
 
-test tracking-none {today's oscillator deck has no tracking port} -body {
+# The oscillator deck with its tracking source lines taken out, and that deck without the port
+proc undriven_deck {} {
+    set lines [lsearch -all -inline -not -regexp [split [plant::oscillator 8 0.85] \n] {vtrack_source|tracking bias}]
+    return [join $lines \n]
+}
+proc portless_deck {} {
+    return [string map [list "xvco vdd vdd_vco 0 vctrl vtrack b0" "xvco vdd vdd_vco 0 vctrl b0"] [undriven_deck]]
+}
+
+test tracking-bench {the oscillator deck drives its tracking port through a resistor} -body {
     plant::tracking_source [plant::oscillator 8 0.85]
+} -result {port vtrack source vvtrack source_node vtrack_source resistor rvtrack}
+
+test tracking-none {a deck whose QVCO has no tracking port gives nothing} -body {
+    plant::tracking_source [portless_deck]
 } -result {}
 
-test tracking-found {a deck with vtrack after vctrl gives its source behind a kit resistor or a plain one} -body {
-    set deck [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco 0 vctrl vtrack b0"] [plant::oscillator 8 0.85]]
+test tracking-found {a tracking port fed through a kit resistor or a plain one gives that source} -body {
+    set deck [undriven_deck]
     set kit "$deck\nvvtrack vtrack_source 0 dc 0.85\nxrtrack vtrack_source vtrack 0 sky130_fd_pr__res_high_po_0p35 l=6"
     set plain "$deck\nrtrack vtrack bias_track 10k\nvbias_track bias_track 0 0.85"
     list [plant::tracking_source $kit] [plant::tracking_source $plain]
 } -result {{port vtrack source vvtrack source_node vtrack_source resistor xrtrack} {port vtrack source vbias_track source_node bias_track resistor rtrack}}
 
 test tracking-undriven {a tracking port with no source behind a resistor fails} -body {
-    plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco 0 vctrl vtrack b0"] [plant::oscillator 8 0.85]]
+    plant::tracking_source [undriven_deck]
 } -returnCodes error -match glob -result {*no source*}
 
 test tracking-garbled {a deck without the QVCO, or with a port count of neither form, fails} -body {
     list [catch {plant::tracking_source "vdd vdd 0 1.8"} first] $first \
-        [catch {plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco vctrl b0"] [plant::oscillator 8 0.85]]} second] $second
+        [catch {plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco vctrl b0"] [portless_deck]]} second] $second
 } -match glob -result {1 {*no xvco line*} 1 {*11 nodes*}}
 
 file delete -force $folder
