@@ -4,8 +4,16 @@ source [file join [file dirname [info script]] lib step.tcl]
 set folder [bench::setup]
 set vdd [bench::vdd]
 set reference 100e6
-set integer 24
-set fraction 24248
+
+# Frequency word at each corner, {integer fraction}. The ends of 23.4 to 24.6 go where they
+# are hardest: N = 24.59 at ss_hot, where the slow oscillator locks highest on its band's
+# flattening curve, and N = 23.41 at ff_cold, the one word with integer part 23, where the
+# settling run had its longest tail. tt keeps the register default, N = 24.37.
+set words {tt {24 24248} ss_hot {24 38666} ff_cold {23 26870}}
+if {![dict exists $words [bench::corner]]} {
+    error "loop: no frequency word for corner [bench::corner]"
+}
+lassign [dict get $words [bench::corner]] integer fraction
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
@@ -122,7 +130,7 @@ try {
     set presetVolts [expr {0.45 + 0.05 * $presetCode}]
     bench::figure settle_preset_code $presetCode %d
     bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
-    set presetPeriod [expr {24.0 / [plant::frequency_at $curve $presetVolts]}]
+    set presetPeriod [expr {double($integer) / [plant::frequency_at $curve $presetVolts]}]
     set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
     set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
     bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
