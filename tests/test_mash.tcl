@@ -301,5 +301,33 @@ test settle-cosim-1 {settle library gives the RTL's P and moves the threshold by
     list [expr {$codes eq $expected}] [lindex $levels 0] [lsort -unique $steps]
 } -result {1 96 1}
 
+test settle-cosim-2 {with integer part 23 the settle library counts 23 from the first division after reset} -body {
+    set channel [open $settleDeck]
+    set text [read $channel]
+    close $channel
+    set text [string map [list \
+        "\[div_q rst_n_q run_q lo hi\n+        lo hi lo hi hi hi hi lo hi lo hi hi hi lo lo lo" \
+        "\[div_q rst_n_q run_q lo lo\n+        lo hi hi lo hi lo lo lo hi hi hi hi lo hi hi lo"] $text]
+    if {[string first "run_q lo lo" $text] < 0} {
+        error "the settle deck's word inputs were not found"
+    }
+    set deck23 [file join $scratch settle_cosim_23.sp]
+    set channel [open $deck23 w]
+    puts -nonewline $channel $text
+    close $channel
+    set output [run_cosim $library $deck23 build/cosim/settle_cosim.so]
+    set codes [cosim_codes $output 200]
+    set levels [cosim_thresholds $output 200]
+    set expected {}
+    foreach modulus [rtl 23 26870 200] {
+        lappend expected [expr {$modulus - 16}]
+    }
+    set steps {}
+    foreach previous [concat 7 [lrange $codes 0 end-1]] low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        lappend steps [expr {$high - $low == 16 + $previous}]
+    }
+    list [expr {$codes eq $expected}] [lindex $levels 0] [lsort -unique $steps]
+} -result {1 92 1}
+
 file delete -force $scratch
 cleanupTests

@@ -44,9 +44,14 @@ test preset-code-line {a straight curve gives the code of the target's voltage, 
     list [plant::preset_code $line 2.420e9] [plant::preset_code $line 2.435e9]
 } -result {7 13}
 
-test preset-code-half {a bent curve is read within the half that holds the target, not along the chord} -body {
-    plant::preset_code $rising 2.415e9
-} -result 4
+test preset-code-chord {a curve that flattens at the top is read on a chord about the lock code (0.956 V), where counts at 0.45, 0.85 and 1.20 V gave code 11} -body {
+    set top {0.40 2.4244e9 0.55 2.4309e9 0.70 2.4421e9 0.85 2.4526e9 1.00 2.4616e9 1.15 2.4681e9 1.30 2.4708e9}
+    plant::preset_code $top 2.459e9
+} -result 10
+
+test preset-code-count {a count is the floor of fvco/2 over the reference cycles} -body {
+    list [plant::count {0.40 2.4e9 1.30 2.49e9} 6 64 100e6] [plant::count {0.40 2.4e9 1.30 2.49e9} 0 256 100e6]
+} -result {779 3078}
 
 test preset-code-ends {targets below and above the counted reach take the end codes} -body {
     set line {0.40 2.400e9 1.30 2.445e9}

@@ -659,24 +659,41 @@ proc plant::frequency_at {curve vctrl} {
     error "plant: $vctrl V lies outside the measured curve"
 }
 
-# Preset code that the calibration's 256-cycle counts of fvco/2 at codes 0, 8 and 15 predict
-# for a target frequency, as kutiq_ctrl does it: interpolated within the half of the curve
-# that holds the target count, rounded to the nearest code of 50 mV from 0.45 V
+# Preset code that kutiq_ctrl picks on a band, in its own integer arithmetic: a 64-cycle count
+# of fvco/2 at code 6 gives a first lock code from the nominal 64/17 counts a code, two
+# 256-cycle counts three codes either side of it give a chord, and the preset is the code
+# nearest the target on that chord. The band is the bench's, so the logic's step to the band
+# below is left out.
 proc plant::preset_code {curve target {reference 100e6}} {
-    set counts [lmap vctrl {0.45 0.85 1.20} {
-        expr {floor([frequency_at $curve $vctrl] / 2.0 * 256 / $reference)}
-    }]
-    lassign $counts low middle high
-    if {$low >= $high} {
-        error "plant: the curve does not rise from 0.45 to 1.20 V"
+    set word [expr {round($target / $reference * 65536)}]
+    set targetCount [expr {($word * 128) >> 16}]
+    set middle [count $curve 6 64 $reference]
+    set first [expr {(($targetCount - (4 * $middle + 2)) * 17 + 32) >> 6}]
+    set chord [expr {max(0, min(9, $first + 3))}]
+    set low [count $curve $chord 256 $reference]
+    set high [count $curve [expr {$chord + 6}] 256 $reference]
+    if {$high <= $low} {
+        error "plant: the curve does not rise over codes $chord to [expr {$chord + 6}]"
     }
-    set goal [expr {$target / 2.0 * 256 / $reference}]
-    if {$goal <= $middle} {
-        set vctrl [expr {0.45 + 0.40 * ($goal - $low) / ($middle - $low)}]
-    } else {
-        set vctrl [expr {0.85 + 0.35 * ($goal - $middle) / ($high - $middle)}]
+
+    # nearest code on the chord, with half a count added to the floored counts
+    set rise [expr {$high - $low}]
+    set error [expr {6 * (($word >> 5) - 16 * $low - 8) + 16 * $rise * (16 + $chord)}]
+    set best -16
+    set bestError ""
+    for {set index -16} {$index < 32} {incr index} {
+        if {$bestError eq "" || abs($error) < $bestError} {
+            set best $index
+            set bestError [expr {abs($error)}]
+        }
+        set error [expr {$error - 16 * $rise}]
     }
-    return [expr {max(0, min(15, round(($vctrl - 0.45) / 0.05)))}]
+    return [expr {max(0, min(15, $best))}]
+}
+
+# Count of fvco/2 over some reference cycles at a preset code, as calcnt gives it
+proc plant::count {curve code cycles reference} {
+    return [expr {int(floor([frequency_at $curve [expr {0.45 + 0.05 * $code}]] / 2.0 * $cycles / $reference))}]
 }
 
 # Slope of a measured curve at a control voltage, from the segment that holds it
