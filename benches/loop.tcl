@@ -48,9 +48,11 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
         [plant::preload [plant::running_state [file join $folder curve_${band}_settle.txt]] 1 0 xkutiq.] \
-        "* the bridges alone would cut trtol to 1. At 7 the run at ss_hot on band 11 stopped on a" \
-        "* time step at a pump edge; reltol 2e-3 put vcp 30 mV off, and gear slowed the tank" \
-        ".options xtrtol=5" \
+        "* the bridges alone would cut trtol to 1. At 5 the run at ss_hot with N = 24.59 stopped on" \
+        "* a time step at 79.7 ns, as one at 7 did at 88.7 ns. 40 Newton iterations stopped at the" \
+        "* same point, and gmin, rshunt and xmu only moved the stop. reltol 2e-3 put vcp 30 mV off," \
+        "* and gear slowed the tank" \
+        ".options xtrtol=2" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \

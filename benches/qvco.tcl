@@ -74,8 +74,11 @@ proc settled_point {state point vbias {supplyStep 0}} {
 }
 
 # A mismatch sample: quadrature from the operating point
+# The start from the operating point is the sample's hardest step. With --seed 7, sample 8
+# stopped on a time step at 1.38 ns at the regulator's input pair, where Newton needed more
+# than its 10 iterations a time point, so the sample gets 40.
 if {[bench::sample] > 0} {
-    plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]]
+    plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]] ".options itl4=40"
     lassign [plant::two_windows [file join $folder settle.txt] $settleSpan] earlier later
     if {[dict get $later frequency] eq "" || [dict get $earlier frequency] eq ""} {
         dead_middle $later
