@@ -239,6 +239,14 @@ QVCO and coil
    recentred nodes, aimed at their bit's level, and those band ends move -27 to +13 ppm.
    Mismatch samples still read their 30 ns run from the operating point.
 
+``A mismatch sample stopped at its start``
+   With a second draw of samples (seed 7, 12 samples at tt), sample 8 stopped on "timestep
+   too small" at 1.38 ns, at the body node of the regulator's input device xin2, while the
+   tank started from the operating point's kick and pulled the regulator. A copy of that deck
+   with 40 Newton iterations a time point in place of 10 ran past that point, so Newton needed
+   more iterations there than ngspice allows by default. The mismatch runs now set itl4=40,
+   which leaves a converged point unchanged.
+
 ``Trapezoidal steps read the tank about 0.1% slow`` (open)
    At 8 ps steps (52 a cycle) the QVCO bench reads band 8 at 0.85 V at tt as 2.39663 GHz,
    where its 4 ps run from the same state reads 2.39922 GHz. That is trap's frequency
@@ -579,6 +587,41 @@ Loop bench
    sample, so the run's overshoot read 0.35% against 10.2% and model_error_pct read 2870%.
    The overshoot now ends only where the lag comes back past its final value by 5% of the
    step.
+
+``The settling run's divider counted 24 in its first division at every word``
+   With N = 23.41 at tt the bench's check of every division found 24.04 cycles for a modulus
+   of 23 in the first division after 10 ns, and the bench stopped. mash11 holds P at its reset
+   value of 8 until its first div edge, and the divider model took each division's modulus
+   from P, so the first division after reset lasted 24 cycles whatever the word. Setting the
+   model's reset count to 23 did not help, because the first step still came from P. The
+   model now takes the integer part from the word's int_sel bit, both for its reset count and
+   for its first division, and the bench places the reference from the word's integer part
+   instead of 24. The library's test at N = 23.41 reads a threshold of 92 after three
+   divisions, where the old model gave 94.
+
+``A preset one code high at ss_hot with N = 24.59``
+   The settling run read 10.81 ppm over 5 to 7 us and -25.3 ppm over 3 to 5 us, with a 21%
+   overshoot (loop bench at ss_hot on commit 30bcc78, schematic). The preset came from counts
+   at codes 0, 8 and 15, read within the upper half of the curve. On band 11, where the curve
+   flattens above 0.85 V, that gave code 11 (1.000 V), 43.6 mV above the lock voltage of
+   0.956 V. The bench now predicts the preset as kutiq_ctrl does, from a 64-cycle count at
+   code 6 and a chord of two 256-cycle counts three codes either side of the first lock code.
+   That gives code 10 (0.950 V, 6.4 mV low) on the same curve, and the settling run then
+   read 2.87 ppm over 5 to 7 us, -7.27 ppm over 3 to 5 us, 11.2 ps of wander and a 10.2%
+   overshoot (loop bench at ss_hot on commit e4a7a94).
+
+``The ten cycles stopped on a time step wherever a setting was moved``
+   At ss_hot with N = 24.59 the ten cycles stopped on "timestep too small" at 79.7 ns, at the
+   internal source node of the offset sink's device xoff_t3_c, in a quiet part of a cycle
+   (xtrtol 5, commit 30bcc78). Copies of that deck with one option changed stopped at 79.7 ns
+   at the same node with 40 Newton iterations a point, at 81.7 ns at the output buffer's
+   offset device with gmin 1e-10, at 68.4 ns at node up with rshunt 1e12, and at 139.5 ns at
+   the buffer again with xmu 0.45. With KLU the operating point failed. At xtrtol 2 the deck
+   ran to its end in about 15 minutes on a loaded machine. The failing nodes are the
+   internal nodes of large devices, and the stops move with any change of the step control,
+   so we take them as Newton failing on steps that a looser truncation error allows. The ten
+   cycles now run at xtrtol 2. The loop bench at ss_hot on commit e4a7a94 ran them to their
+   end with 0 errors and 10 checked cycles, and took 14.9 minutes in all.
 
 Recorded attempts at lock_typical
 ---------------------------------
