@@ -597,7 +597,8 @@ Loop bench
    model now takes the integer part from the word's int_sel bit, both for its reset count and
    for its first division, and the bench places the reference from the word's integer part
    instead of 24. The library's test at N = 23.41 reads a threshold of 92 after three
-   divisions, where the old model gave 94.
+   divisions, where the old model gave 94. The loop bench at ff_cold with N = 23.41 then
+   passed its check of every division and read 0.97 ppm over 5 to 7 us (commit e4a7a94).
 
 ``A preset one code high at ss_hot with N = 24.59``
    The settling run read 10.81 ppm over 5 to 7 us and -25.3 ppm over 3 to 5 us, with a 21%
