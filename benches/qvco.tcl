@@ -73,12 +73,20 @@ proc settled_point {state point vbias {supplyStep 0}} {
     plant::oscillator_session $run [list $point] "" {} [plant::restart $recentred $band $vctrl]
 }
 
-# A mismatch sample: quadrature from the operating point
-# The start from the operating point is the sample's hardest step. With --seed 7, sample 8
-# stopped on a time step at 1.38 ns at the regulator's input pair, where Newton needed more
-# than its 10 iterations a time point, so the sample gets 40.
+# A mismatch sample: quadrature from the operating point. That start is the sample's hardest
+# step. With --seed 7, sample 8
+# stopped on a time step at 1.38 ns at the regulator's input pair, also with 40 Newton
+# iterations or trtol 2, and ran through with trap damped to xmu 0.45. On other samples that
+# damping moved the I/Q error by up to 0.05 deg, so only a run that stops is run again with it.
 if {[bench::sample] > 0} {
-    plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]] ".options itl4=40"
+    set point [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]]
+    if {[catch {plant::oscillator_session settle $point} message options]} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message [dict get $options -errorinfo]
+        }
+        bench::note "the plain run stopped on a time step; run again at xmu 0.45"
+        plant::oscillator_session settle $point ".options xmu=0.45"
+    }
     lassign [plant::two_windows [file join $folder settle.txt] $settleSpan] earlier later
     if {[dict get $later frequency] eq "" || [dict get $earlier frequency] eq ""} {
         dead_middle $later
