@@ -74,10 +74,10 @@ proc settled_point {state point vbias {supplyStep 0}} {
 }
 
 # A mismatch sample: quadrature from the operating point. That start is the sample's hardest
-# step. With --seed 7, sample 8
-# stopped on a time step at 1.38 ns at the regulator's input pair, also with 40 Newton
-# iterations or trtol 2, and ran through with trap damped to xmu 0.45. On other samples that
-# damping moved the I/Q error by up to 0.05 deg, so only a run that stops is run again with it.
+# step. With --seed 7, sample 8 stopped on a time step at 1.38 ns at the regulator's input
+# pair, also with 40 Newton iterations or trtol 2, and ran through with trap damped to
+# xmu 0.45. On other samples that damping moved the I/Q error by up to 0.05 deg, so only a
+# run that stops is run again with it.
 if {[bench::sample] > 0} {
     set point [list [list settle $middleBand 0.85 $vdd $settleStop $settleStep]]
     if {[catch {plant::oscillator_session settle $point} message options]} {

@@ -242,10 +242,12 @@ QVCO and coil
 ``A mismatch sample stopped at its start``
    With a second draw of samples (seed 7, 12 samples at tt), sample 8 stopped on "timestep
    too small" at 1.38 ns, at the body node of the regulator's input device xin2, while the
-   tank started from the operating point's kick and pulled the regulator. A copy of that deck
-   with 40 Newton iterations a time point in place of 10 ran past that point, so Newton needed
-   more iterations there than ngspice allows by default. The mismatch runs now set itl4=40,
-   which leaves a converged point unchanged.
+   tank started from the operating point's kick and pulled the regulator. Copies of that run
+   stopped at the same point with 40 Newton iterations a time point (after 22 minutes of
+   retries) and at 1.32 ns at the bias block's enable with trtol 2. With trap damped to
+   xmu 0.45 it ran through in about 25 s. On samples 1 and 2 the same damping moved the I/Q
+   error from 0.077 to 0.026 deg and from 0.188 to 0.154 deg, so the bench runs a sample again
+   at xmu 0.45 only where the plain run stops on a time step, and says so in its notes.
 
 ``Trapezoidal steps read the tank about 0.1% slow`` (open)
    At 8 ps steps (52 a cycle) the QVCO bench reads band 8 at 0.85 V at tt as 2.39663 GHz,
