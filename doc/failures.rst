@@ -247,7 +247,9 @@ QVCO and coil
    retries) and at 1.32 ns at the bias block's enable with trtol 2. With trap damped to
    xmu 0.45 it ran through in about 25 s. On samples 1 and 2 the same damping moved the I/Q
    error from 0.077 to 0.026 deg and from 0.188 to 0.154 deg, so the bench runs a sample again
-   at xmu 0.45 only where the plain run stops on a time step, and says so in its notes.
+   at xmu 0.45 only where the plain run stops on a time step, and says so in its notes. The
+   twelve samples of seed 7 then read 0.010 to 0.791 deg, sample 8 0.227 deg after 704 s
+   (QVCO bench on commit a2e05ff, schematic, each sample run by hand with signoff's header).
 
 ``Trapezoidal steps read the tank about 0.1% slow`` (open)
    At 8 ps steps (52 a cycle) the QVCO bench reads band 8 at 0.85 V at tt as 2.39663 GHz,
