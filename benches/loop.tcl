@@ -4,8 +4,16 @@ source [file join [file dirname [info script]] lib step.tcl]
 set folder [bench::setup]
 set vdd [bench::vdd]
 set reference 100e6
-set integer 24
-set fraction 24248
+
+# Frequency word at each corner, {integer fraction}. The ends of 23.4 to 24.6 go where they
+# are hardest: N = 24.59 at ss_hot, where the slow oscillator locks highest on its band's
+# flattening curve, and N = 23.41 at ff_cold, the one word with integer part 23, where the
+# settling run had its longest tail. tt keeps the register default, N = 24.37.
+set words {tt {24 24248} ss_hot {24 38666} ff_cold {23 26870}}
+if {![dict exists $words [bench::corner]]} {
+    error "loop: no frequency word for corner [bench::corner]"
+}
+lassign [dict get $words [bench::corner]] integer fraction
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
@@ -40,9 +48,11 @@ proc transistor_deck {name vctrl arm stop image} {
         [plant::top] \
         ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
         [plant::preload [plant::running_state [file join $folder curve_${band}_settle.txt]] 1 0 xkutiq.] \
-        "* the bridges alone would cut trtol to 1. At 7 the run at ss_hot on band 11 stopped on a" \
-        "* time step at a pump edge; reltol 2e-3 put vcp 30 mV off, and gear slowed the tank" \
-        ".options xtrtol=5" \
+        "* the bridges alone would cut trtol to 1. At 5 the run at ss_hot with N = 24.59 stopped on" \
+        "* a time step at 79.7 ns, as one at 7 did at 88.7 ns. 40 Newton iterations stopped at the" \
+        "* same point, and gmin, rshunt and xmu only moved the stop. reltol 2e-3 put vcp 30 mV off," \
+        "* and gear slowed the tank" \
+        ".options xtrtol=2" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -122,7 +132,7 @@ try {
     set presetVolts [expr {0.45 + 0.05 * $presetCode}]
     bench::figure settle_preset_code $presetCode %d
     bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
-    set presetPeriod [expr {24.0 / [plant::frequency_at $curve $presetVolts]}]
+    set presetPeriod [expr {double($integer) / [plant::frequency_at $curve $presetVolts]}]
     set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
     set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
     bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
