@@ -345,3 +345,142 @@ event model of the tri-state PFD. No circuit was simulated in the review.
      - The run starts 2 ns ahead of the first div edge, whatever the preset's sign; the
        adverse case is left to the model's lock time.
      - Model row lock_time over the start cases (``model``).
+
+Review of the corners step
+--------------------------
+
+The project as it stood after the logic, model and corners work was reviewed from its leaf
+netlists, its crossing record and one clean CI run, with the block benches run at
+combinations of process, supply, temperature and passives that the three CI corners never
+reach. One reviewer then checked the plan's new budgets for holding frequency (findings 37
+to 41), and three more cases came from the loop and QVCO benches run with another word or
+seed (findings 43 to 45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 29
+     - The QVCO moves about -400 ppm/C at a fixed band and Vctrl, so a loop calibrated at one
+       temperature runs out of Vctrl after about 25 C of drift.
+     - serious
+     - The drift was broken down by device (doc/drift.rst): the cores' PMOS gates and drains
+       carry 241 of the 258 fF that a tank node gains from -40 to 105 C, and MOS is 64 to 70%
+       of the node. A tank of mostly kit MIM held 1% in a trial but needs the replica-set
+       supply to start at slow and cold. A tracking varactor on vtrack, its integrator and
+       kutiq_ctrl's controls are built, and their top-level wiring is open.
+     - Drift bench, row temperature_hold at every corner (``kutiq:spec:temperature_hold``,
+       ``track_top``, ``qvco_core_current``); logic bench cases tt_drift and
+       tt_drift_untracked.
+   * - 30
+     - The range misses 2.34 to 2.46 GHz at fs, 1.71 V, 105 C, passives high and at sf,
+       1.71 V, -40 C, passives low.
+     - serious
+     - The same cause as finding 29. The range rows run at those two corners in their own
+       configuration, and the whole grid runs as a make target.
+     - signoff/kutiq_range.toml (``kutiq_range:spec:cover_low``, ``cover_high``,
+       ``band_overlap``); ``make qvco-grid``, recorded in doc/crossings.rst.
+   * - 31
+     - Band 8's curve turns over at the top of the window at fs, 1.71 V, 105 C, passives
+       high.
+     - serious
+     - Open on the current varactor. The trial tank put the varactors' drains and sources on
+       ground so the pfet never inverts, which removed the fold there.
+     - Project row qvco_gain in the range configuration (``kutiq_range:spec:qvco_gain``); the
+       grid's least local gain.
+   * - 32
+     - The 2/3 cell's single-ended converter never switches at ss, 1.71 V, -40 C.
+     - serious
+     - A differential converter on both latch outputs with a mirror load, before two
+       inverters.
+     - Rows cml23_div2_slow_cold and cml23_div3_slow_cold; the cell's grid in
+       doc/crossings.rst.
+   * - 33
+     - The cell's bench fed an ideal 20 uA where the chip feeds a bandgap voltage over
+       res_high_po.
+     - serious
+     - Every bench of the cell and the buffer takes its current from the bias block. The
+       low-resistor failures were real, and the hold pairs and input load were resized.
+     - Rows cml23_div2_fast_hot_low and cml23_div3_fast_hot_low; the grid at low passives.
+   * - 34
+     - The output buffer does not switch on 0.25 V a side at ss, 1.71 V, -40 C, and its duty
+       error reaches 3.3% at sf, 1.71 V, -40 C.
+     - serious (clocks), minor (duty)
+     - Low-threshold NMOS in the first two stages, a wider output PMOS for the duty.
+     - Row buffer_weak_slow_cold; duty at every grid point (``crossing_buffer_duty``).
+   * - 35
+     - The step comparison jumps when an overshoot grazes the 10% band (41% at ss_hot while
+       the responses differ by 2.5% of the step).
+     - serious
+     - The figure is the largest of the RMS difference of the two step responses relative to
+       the run's own RMS deviation, and the relative differences of the first overshoot and
+       of its peak time. The 10% settling times are still printed.
+     - Row model_agreement; the model's known-answer tests of the comparison.
+   * - 36
+     - Calibration takes most of the 20 us, and the loop settles on the tail of the filter's
+       zero.
+     - minor now
+     - Left for the attempt after the rest of the specification, which should move the zero
+       and pole toward a quarter and four times the crossover.
+     - ``kutiq:spec:lock_time`` with its seven attempts in doc/failures.rst.
+   * - 37
+     - The hold reach was counted once for both directions.
+     - serious
+     - The drift bench calibrates at each temperature end and holds the codes to the other,
+       in both directions, and prints each.
+     - Drift bench, figures per direction and the row temperature_hold.
+   * - 38
+     - The band search does not centre Vctrl, leaving it up to 23.5 MHz below the centre.
+     - serious
+     - After the first count, and again after the chord, calibration moves one band when the
+       lock sits more than half a step from code 8.
+     - Logic bench cases tt_centre_search and tt_centre_chord; the model's centring tests.
+   * - 39
+     - A bound on the local gain against its mean does not hold the bandwidth once the lock
+       voltage drifts.
+     - serious
+     - The tracking path holds Vctrl at the calibrated voltage (within 0.06 V over a 2.5%
+       ramp in the logic bench). The gain bound over that span waits for the new tank.
+     - Logic bench case tt_drift; ``track_top``.
+   * - 40
+     - The main varactor alone would need about 170 MHz/V, outside the trim's span.
+     - serious
+     - The drift rides on the tracking varactor and its slow integrator (900 to 2000 V/s per
+       volt over the corners, crossover under 1.7 kHz).
+     - track_tran at every grid point; ``track_top``.
+   * - 41
+     - A 10% spread budget cannot be met.
+     - serious
+     - The bank is sized from the measured spread: a 20% bank with 1.3% steps in the trial
+       tank, which covered the range at tt and ss_hot.
+     - The range rows at five corners; ``qvco_core_current``.
+   * - 42
+     - CI has no margin for a slower machine of the same kind.
+     - serious
+     - .ci/run prints the whole run's core-minutes. The cuts are open.
+     - ``ci_core_minutes``.
+   * - 43
+     - The lock rows held at one word only. At ss_hot with N = 24.59 the settling run read
+       10.81 ppm and the ten cycles stopped on a time step.
+     - serious
+     - One word a corner (24.37 at tt, 24.59 at ss_hot, 23.41 at ff_cold), the settling
+       run's preset from kutiq_ctrl's chord about the lock code, and the ten cycles at
+       xtrtol 2.
+     - Rows lock_typical and lock_corners with their phase, cycles and checked rows.
+   * - 44
+     - The loop bench could not run with integer part 23.
+     - serious
+     - The settling run's divider model takes its reset count and first division from the
+       word's integer part.
+     - Loop bench at ff_cold (N = 23.41); the modulator test at N = 23.41.
+   * - 45
+     - A mismatch sample stopped on a time step in the regulator (seed 7, sample 8).
+     - serious
+     - A sample that stops runs again with a smaller step factor (xmu 0.45), and the bench
+       says so. The second seed's 12 samples read 0.010 to 0.791 deg.
+     - Row iq_error; the seed-7 run is recorded in doc/failures.rst.
