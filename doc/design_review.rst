@@ -450,7 +450,7 @@ seed (findings 43 to 45).
    * - 40
      - The main varactor alone would need about 170 MHz/V, outside the trim's span.
      - serious
-     - The drift rides on the tracking varactor and its slow integrator (900 to 2000 V/s per
+     - The drift rides on the tracking varactor and its slow integrator (930 to 2190 V/s per
        volt over the corners, crossover under 1.7 kHz).
      - track_tran at every grid point; ``track_top``.
    * - 41
