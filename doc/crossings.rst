@@ -8,6 +8,93 @@ crossing corners. These runs stay outside CI because CI runs every configuration
 and no row of the specification reads them. Every figure here comes from the schematic,
 because no block is drawn yet.
 
+Whole grids of the corners step
+-------------------------------
+
+Two blocks were run over the whole grid that the specification's ranges allow: process tt,
+ss, ff, sf and fs, supply 1.71 and 1.89 V, temperature -40 and 105 C, and passives low and
+high, 40 points each. Every figure is from the schematic. The older crossing runs further
+down were made before these blocks changed, and the other blocks were not run again.
+
+QVCO grid (``make qvco-grid``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/qvco_grid.tcl runs the design deck benches/qvco_ends.sp at every grid point, three at
+a time, and writes build/qvco_grid/table.tsv. The deck runs the QVCO from an ideal 1.35 V
+supply with coil Q 10 and the buffers' and divider inputs' loads, 12 ns from the operating
+point at 12 ps steps, which reads about 0.3% slow against the QVCO bench. The table below is
+the run on commit 60cede5 (the current QVCO with its tracking varactor). Each row gives the
+worse of the two supplies, which agree within 2 MHz. Gain is the least local gain over bands
+0, 8 and 15 along the window, and the tracking reach is band 8 at 0.85 V with vtrack moved
+from 0.85 V to 0.35 and 1.35 V. "Change" is the largest frequency change between the two
+halves of a point's window.
+
+.. csv-table::
+   :header: "Corner (passives)", "Temperature (C)", "Lowest (GHz)", "Highest (GHz)", "Overlap (%)", "Least gain (MHz/V)", "Least swing (V)", "Band 8 at 0.85 V (GHz)", "Tracking reach (%)", "Change (ppm)"
+
+   "tt, low", "-40", "2.344", "2.759", "104", "33", "2.67", "2.535", "-0.16, +0.24", "538"
+   "tt, low", "105", "2.215", "2.563", "78", "15", "2.53", "2.387", "-0.20, +0.14", "170"
+   "tt, high", "-40", "2.250", "2.744", "65", "35", "2.58", "2.471", "-0.17, +0.24", "414"
+   "tt, high", "105", "2.133", "2.551", "45", "14", "2.44", "2.332", "-0.21, +0.15", "170"
+   "ss, low", "-40", "2.425", "2.867", "100", "30", "2.50", "2.625", "-0.17, +0.28", "36466"
+   "ss, low", "105", "2.273", "2.646", "85", "19", "2.38", "2.456", "-0.22, +0.16", "192"
+   "ss, high", "-40", "2.407", "2.851", "62", "-193", "0.93", "2.559", "-0.19, +0.27", "58095"
+   "ss, high", "105", "2.189", "2.635", "53", "18", "2.25", "2.400", "-0.23, +0.17", "151"
+   "ff, low", "-40", "2.282", "2.671", "103", "34", "2.77", "2.463", "-0.16, +0.20", "354"
+   "ff, low", "105", "2.171", "2.495", "71", "11", "2.63", "2.333", "-0.18, +0.13", "194"
+   "ff, high", "-40", "2.192", "2.655", "64", "35", "2.71", "2.401", "-0.16, +0.22", "492"
+   "ff, high", "105", "2.092", "2.482", "37", "11", "2.55", "2.280", "-0.20, +0.14", "141"
+   "sf, low", "-40", "2.432", "2.893", "85", "26", "2.58", "2.638", "-0.14, +0.28", "444"
+   "sf, low", "105", "2.283", "2.671", "93", "26", "2.51", "2.470", "-0.20, +0.17", "109"
+   "sf, high", "-40", "2.331", "2.875", "50", "27", "2.47", "2.569", "-0.15, +0.27", "3399"
+   "sf, high", "105", "2.195", "2.657", "56", "25", "2.41", "2.411", "-0.22, +0.18", "127"
+   "fs, low", "-40", "2.267", "2.643", "108", "39", "2.69", "2.446", "-0.18, +0.21", "504"
+   "fs, low", "105", "2.155", "2.465", "46", "0.4", "2.50", "2.314", "-0.19, +0.11", "306"
+   "fs, high", "-40", "2.181", "2.629", "69", "37", "2.61", "2.388", "-0.20, +0.20", "435"
+   "fs, high", "105", "2.079", "2.454", "19", "-0.8", "2.41", "2.263", "-0.21, +0.12", "250"
+
+Four kinds of case fail. The lowest band starts above 2.34 GHz at -40 C with low passives at
+tt, ss and sf (2.432 GHz at sf, the range corner sf_cold). The highest band ends under
+2.46 GHz at fs, 105 C (2.454 GHz with passives high, the range corner fs_hot), where the
+overlap falls to 19% and the local gain to zero, because the top of each band's curve folds
+when the core runs slow and hot (ff and fs at 105 C read 11 MHz/V and less). At ss, -40 C with
+passives high, band 0 has not started within 12 ns (0.93 V of swing, still moving by 5.8%).
+Band 8 at 0.85 V moves by 5.6% to 6.2% between -40 and 105 C at every process and passive
+corner, and the tracking varactor reaches only about 0.2% either way, against the 3.7% that
+holding lock needs. These are the open items temperature_hold, the range rows and
+qvco_core_current.
+
+2/3 cell and output buffer grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the cell's converter and the buffer's first stages were changed, both design benches ran
+over the grid with their current from the bias block, the tank at 0.25 V a side (and the
+buffer also at 0.5 V), with ``signoff sim benches/grid.toml cml23_tran`` (and buffer_tran)
+``--corner`` at its ten process and passive corners ``--at vdd=1.71,1.89 --at temp=-40,105``,
+on commit dd4d39c. Each row covers the four supply and temperature points.
+
+.. csv-table::
+   :header: "Process, passives", "Divide by 2 / 3", "Latch swing (V)", "2/3 cell (mW)", "Duty error at 0.5 V (%)", "Duty error at 0.25 V (%)", "Weak output swing (%)", "Buffer (mW)"
+
+   "tt, low", "2.000 / 3.000", "0.38 to 0.46", "2.89 to 3.58", "0.88 to 1.23", "0.07 to 1.49", "106 to 109", "3.07 to 4.52"
+   "tt, high", "2.000 / 3.000", "0.42 to 0.48", "2.27 to 2.80", "0.87 to 1.26", "0.11 to 1.45", "106 to 109", "3.07 to 4.48"
+   "ss, low", "2.000 / 3.000", "0.37 to 0.47", "2.96 to 3.69", "0.74 to 1.38", "0.02 to 1.37", "107 to 109", "2.99 to 4.22"
+   "ss, high", "2.000 / 3.000", "0.43 to 0.50", "2.33 to 2.89", "0.73 to 1.43", "0.04 to 1.34", "107 to 110", "2.99 to 4.19"
+   "ff, low", "2.000 / 3.000", "0.36 to 0.46", "2.81 to 3.48", "0.82 to 1.33", "0.02 to 1.77", "105 to 108", "3.16 to 5.06"
+   "ff, high", "2.000 / 3.000", "0.40 to 0.47", "2.20 to 2.72", "0.86 to 1.31", "0.06 to 1.74", "105 to 108", "3.14 to 5.00"
+   "sf, low", "2.000 to 2.001 / 3.000", "0.37 to 0.45", "2.81 to 3.46", "0.05 to 2.02", "0.44 to 0.93", "106 to 109", "3.04 to 4.46"
+   "sf, high", "2.000 to 2.002 / 3.000", "0.41 to 0.46", "2.20 to 2.69", "0.05 to 2.06", "0.42 to 0.98", "106 to 110", "3.04 to 4.42"
+   "fs, low", "2.000 / 3.000", "0.39 to 0.48", "2.94 to 3.69", "0.20 to 1.91", "0.55 to 2.42", "106 to 109", "3.09 to 4.58"
+   "fs, high", "2.000 / 3.000", "0.44 to 0.51", "2.33 to 2.90", "0.22 to 1.89", "0.49 to 2.40", "106 to 109", "3.08 to 4.53"
+
+The cell divides by 2 and by 3 and the buffer switches at all 40 points, and both still work at
+0.15 V a side at the slow-cold and hot low-passive points that were tried by hand. The duty
+error passes the stretch row's 2% only up to 2.06% at sf, 1.71 V, -40 C with 0.5 V a side,
+and 2.42% at fs, 1.71 V, 105 C with 0.25 V a side. Both blocks draw more than the plan's
+budgets (open items cml23_power and buffer_power). Run again on commit 0b416cb at the old
+crossing corners, the cell divides by 2 and by 3 at ss_cold, ff_hot_low and
+ss_hot_passives_low with 0.48, 0.36 and 0.37 V of latch swing, where it failed before.
+
 Corners
 -------
 
