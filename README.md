@@ -52,29 +52,42 @@ with the preset at code 6 and the pump enabled, because the pump's down mirror n
 sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle counts at code
 6, against 16 x N, picks the band, and of that band and its upper neighbour we keep the one
 whose count lies nearer the target. Searching at code 6 keeps the lock voltage on the steep
-lower part of the varactor curve. A 64-cycle count at code 6 then gives a first lock code from a nominal slope. Four times that
-count plus two stands for a 256-cycle count, and one count is then about one code, finer than
-the nominal slope is known. If that code lies below 3, the chord would start below code 0 on
-the flat foot of the curve, where its slope overstates the local gain, so we move once to the
-band below and count it at code 6 again. Two 256-cycle counts, three codes either side of the
-lock code, give a chord centred on the lock voltage. Each starts 0.2 us after its preset
-code, because a count sums frequency and the rest of the preset's settling adds under a fifth
-of a count. If the target lies outside the reach of the chord at an end of the code range, we
-move one band. The preset is the code nearest the target on the chord, and the trim code is
-the one whose (16 + code) x D / N lies nearest 40, where D is the chord's slope in 256-cycle
-counts over 15 codes. A slope that wants a code below -4.5 or above 15.5 is out of range, and
-the neighbour band is then tried once.
+lower part of the varactor curve. A 64-cycle count at code 6 then gives a first lock code
+from a nominal slope. Four times that count plus two stands for a 256-cycle count, and one
+count is then about one code, finer than the nominal slope is known.
+
+We want the main varactor to start near the middle of the Vctrl window, because the tracking
+varactor later holds Vctrl where calibration left it. So if the first lock code lies below 3,
+or more than half a band step below code 8, we move once to the band below and count it at
+code 6 again. Half a step comes from the two neighbours' 32-cycle counts at code 6. A step
+taken for centring alone is undone, at no extra count, when the band below would put the
+chord past code 15 on the flat top of the curve. Two 256-cycle counts, three codes either
+side of the lock code, give a chord centred on the lock voltage. Each starts 0.2 us after its
+preset code, because a count sums frequency and the rest of the preset's settling adds under
+a fifth of a count. If the target lies outside the reach of the chord at an end of the code
+range, or the chord still puts the lock more than half the largest step that the counts allow
+from code 8, we move one band and place the preset again from one 128-cycle count on the new
+band. The preset is the code nearest the target on the chord, and the trim code is the one
+whose (16 + code) x D / N lies nearest 40, where D is the chord's slope in 256-cycle counts
+over 15 codes. A slope that wants a code below -4.5 or above 15.5 is out of range, and the
+neighbour band is then tried once.
 
 Once the scan has set the preset code, the modulator starts, and kutiq_align on div_clk brings
 the divider's edge next to the reference edge while the preset settles. Two flip-flops on
-div_clk sample ref_clk, which reads 1 when div lags. A div that lags is first delayed by 12
-oscillator cycles, and one cycle at a time is then added, each through one division longer
-than the modulator's, until div lags. The aligner uses longer divisions only, because a
-shorter one would push div_clk past 112 MHz. It never puts div ahead of ref on purpose,
-because getting div ahead by delays skips a reference edge and leaves the tri-state PFD pairing
-each ref edge with the div edge after it. The loop is released at the end of the preset wait
-with div 0.07 to 0.67 ns behind ref over the logic bench's cases. Calibration takes 12.7 to
-14.1 us at the register defaults (model, every corner).
+div_clk sample ref_clk, which reads 1 when div lags. The aligner uses longer divisions only,
+because a shorter one would push div_clk past 112 MHz, and it never puts div ahead of ref by a
+delay, because that skips a reference edge and leaves the tri-state PFD pairing each ref edge
+with the div edge after it. A div that lags is delayed five cycles at a time until it leads,
+then five more, and then one cycle at a time. Each edge sits up to a cycle either side of its
+ideal place because of the modulator, and mash11 gives that offset, so a lead counts only
+where the modulator had put the edge at least a quarter cycle late. The ideal edge, the edge
+with the modulator's part taken out, then ends within about half a cycle of ref. Where the
+chord puts the preset more than half a count slow, the sequencer asks for the ideal edge
+about half a cycle later, because a slow preset pulls div back after release. The aligner
+keeps deciding until the sequencer stops it 10 reference cycles before release. Over the
+logic bench's cases the released edge lies from 0.600 ns ahead to 0.669 ns behind ref
+(1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead to 1.23 behind. Calibration
+takes 12.7 to 14.9 us at the register defaults (model, every corner).
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
 and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
@@ -83,6 +96,13 @@ reach of band 0 or 15, when the slope lies outside the trim range after the retr
 lock is declared within 10 us of release. Manual mode runs the same start-up and releases
 from the override codes with no search.
 
+The tracking varactor's integrator is controlled by two outputs. track_mid holds its bias at
+mid-range from reset, through calibration and acquisition, and whenever tracking is disabled.
+track_run lets it integrate once lock is declared and while the loop stays locked. After a
+loss of lock in RUN both are low, so the bias is frozen until calibration restarts or the loop
+locks again. Tracking is enabled from reset by CONTROL bit 4, so software that writes CONTROL
+must set that bit.
+
 | Crossing | Scheme | Module |
 |---|---|---|
 | frequency word and run bit into div_clk | toggle handshake | kutiq_word_sync |
@@ -90,16 +110,17 @@ from the override codes with no search.
 | q[7:0] into ref_clk | two flip-flops a bit, read 8 cycles after the gate closes | kutiq_sync_bit |
 | PFD's wide flag into ref_clk | two flip-flops | kutiq_sync_bit |
 | ref_clk into div_clk | two flip-flops, the aligner's phase sign | kutiq_align |
+| aligner's enable and late request into div_clk | with the frequency word, toggle handshake | kutiq_word_sync |
 | rst_n and presetn | asserted at once, released on the second edge, per domain | kutiq_reset_sync |
 
 | Offset | Register | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x00 | CONTROL | read/write | 0 enable, 1 manual, 2 dither, 3 auto_relock | 0x00000000 |
+| 0x00 | CONTROL | read/write | 0 enable, 1 manual, 2 dither, 3 auto_relock, 4 track | 0x00000010 |
 | 0x04 | FREQUENCY | read/write | 15:0 fraction, 16 integer part (0 for 23, 1 for 24) | 0x00015EB8 (N = 24.370) |
 | 0x08 | OVERRIDE | read/write | 3:0 band, 7:4 trim, 11:8 preset code | 0x00000888 |
 | 0x0C | WAIT_START | read/write | 11:0 power wait, 27:16 QVCO start wait (reference cycles) | 0x003200C8 |
 | 0x10 | WAIT_COUNT | read/write | 11:0 preset wait, 27:16 band wait (reference cycles) | 0x000A0032 |
-| 0x14 | STATUS | read, write 1 to bit 5 to clear it | 4:0 state, 5 loss of lock (sticky), 6 locked, 7 cal_fail, 11:8 band, 15:12 trim, 19:16 preset code | 0x00088800 |
+| 0x14 | STATUS | read, write 1 to bit 5 to clear it | 4:0 state, 5 loss of lock (sticky), 6 locked, 7 cal_fail, 11:8 band, 15:12 trim, 19:16 preset code, 20 track_mid, 21 track_run | 0x00188800 |
 | 0x18 | COUNTS | read | 15:0 count at the chord's low end, 31:16 at its high end (256 cycles) | 0x00000000 |
 | 0x1C | SEARCH | read | 15:0 last 32-cycle count, 31:16 count at code 6 (64 cycles) | 0x00000000 |
 
@@ -110,13 +131,18 @@ register unchanged. Wait fields written below their minimum are clamped to it (p
 start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 START,
 3 SEARCH_SETTLE, 4 SEARCH_COUNT, 5 CHOOSE, 6 CENTRE_SETTLE, 7 CENTRE_COUNT, 8 MID_SETTLE,
 9 MID_COUNT, 10 LOW_SETTLE, 11 LOW_COUNT, 12 HIGH_SETTLE, 13 HIGH_COUNT, 14 SOLVE, 15 SCAN,
-16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL. MID_COUNT returns to MID_SETTLE once after a step to the
-band below.
+16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL, 20 MOVE_SETTLE, 21 MOVE_COUNT. MID_COUNT returns to
+MID_SETTLE once after a step to the band below, and MOVE_SETTLE and MOVE_COUNT place the preset
+on the new band after a centring move.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (6462 cells in run M). It then runs 20 cases of
-the testbench around a plant fitted to the QVCO bench at tt, ss_hot and ff_cold, and the
-Icarus reset test.
+read_slang and fails on any latch or combinational loop (8051 cells on commit 254c315). It then
+runs 26 cases of the testbench around a plant fitted to the QVCO bench at tt, ss_hot and
+ff_cold, and the Icarus reset test. The plant has a tracking varactor of 200 MHz/V behind a
+120 us integrator and a drift term. In tt_drift the plant's frequency falls by 2.5% over 600 us
+after lock, and the loop stays locked with Vctrl within 0.061 V of the preset voltage. With
+tracking disabled (tt_drift_untracked) the same drift loses lock at 0.97%, as it should. The
+plant tables still hold the curves of an older QVCO bench run (commit 21dd541).
 
 ## Model
 
