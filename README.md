@@ -30,10 +30,18 @@ ref_in -->| pfd |------>| pump |---->| loop_filter |------>| qvco            |--
 ```
 
 The leaf blocks are in `spice/`, one a file: bias, ldo, qvco, buffer, cml23, tspc23, pfd, pump,
-loop_filter and calcnt. `spice/divider.spice` and `spice/kutiq.spice` are the levels above, and
+loop_filter, calcnt and track, the tracking varactor's slow integrator. `spice/divider.spice` and `spice/kutiq.spice` are the levels above, and
 `spice/coil.spice` is the pi model of the coils, which sit outside the drawn block. The logic
 is `rtl/`, with kutiq_ctrl at the top and mash11 inside it. The phase-domain model is
 `model/kutiq_model.py`.
+
+The QVCO has a second, tracking varactor on its port vtrack (0.35 to 1.35 V, mid-range
+0.85 V), which the integrator in `spice/track.spice` is to move slowly so that Vctrl stays at
+the calibrated lock voltage while the die warms or cools. The integrator and kutiq_ctrl's
+controls for it are built, but the integrator is not in the top level yet, so `kutiq` still has
+vtrack as its last port and every deck holds it at 0.85 V through 10 kOhm from a bench source
+(open item ``track_top``). The tracking varactor is also far too small for the drift so far
+(doc/drift.rst).
 
 The transistor decks do not yet run kutiq_ctrl itself. They run mash11 in cosimulation
 through the wrapper `tb/mash11_cosim.sv`, with the band and trim codes as its manual
@@ -285,14 +293,19 @@ modulator and the logic checks, then the whole sign-off, then the open items:
 `make loop-full` runs the settle with every analog block on transistors, from the preset to
 lock. It takes hours at one corner, so it stays outside CI, and it has not been run yet.
 `make crossings` runs each block's design bench at eight crossing corners of the
-specification's ranges (about 3.5 hours), which doc/crossings.rst records.
+specification's ranges (about 3.5 hours), and `make qvco-grid` runs the QVCO's shortest design
+deck over the whole grid of process, supply, temperature and passives (40 points, three at a
+time). doc/crossings.rst records both.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on this kind of machine. `signoff run
 signoff/kutiq.toml` runs every bench at the corners tt, ss_hot and ff_cold (and the mismatch
 samples), and holds each figure to the specification's locked limits, which
-`signoff/kutiq.limits.toml` copies. Its last line is the verdict. Only a last line of
+`signoff/kutiq.limits.toml` copies. `signoff run signoff/kutiq_range.toml` runs the QVCO bench
+at sf_cold and fs_hot, where the tank runs fastest and slowest, against the range rows of
+`signoff/kutiq_range.limits.toml` and the project's rows on the least tank swing and the least
+local gain. `make check` runs both, the second beside the first on two workers. Its last line is the verdict. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in
 `signoff/pending`, the list of open items, which CI prints. A row once met fails CI when it is
 missed.
@@ -306,12 +319,17 @@ missed.
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 | loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
 | model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
-| logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (19 cases), the Icarus reset test |
+| logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (26 cases), the Icarus reset test |
+| drift | `benches/drift.tcl` | the QVCO's curves at -40 and 105 C on the corner's process, supply and passives (a 400 ns state run and nine tuning points at each end, and band 8 with vtrack at 0.35 and 1.35 V), then kutiq_ctrl's calibration as the model runs it at one end, with band and preset held to the other, over N from 23.4 to 24.6 in both directions: the least reach left to hold the target (row temperature_hold) |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 
 The block design benches (`benches/*_dc.sp`, `benches/*_tran.sp`) run with `signoff sim
 signoff/kutiq.toml NAME --corner tt`. No row reads them, except the PFD bench's own lock-window
-rows. Three planted faults run in every whole run, each a patch in tests/faults/ applied to a
+rows and the rows on the 2/3 cell and the buffer at 0.25 V a side: cml23_tran at ss_hot moved
+to -40 C and at ff_cold moved to 105 C and 1.71 V, and buffer_tran at ss_hot moved to -40 C.
+track_tran shows the tracking integrator's gain, its mid-range preset from both ends, its hold
+droop and its output noise. benches/qvco_drift.sp breaks a tank node's capacitance down by
+device (doc/drift.rst). Three planted faults run in every whole run, each a patch in tests/faults/ applied to a
 copy: the band search stepping the wrong way (logic_bench), the pump's output mirror at half
 width (bandwidth), and the I-to-Q coupling cross-wired (iq_error).
 
