@@ -383,8 +383,8 @@ seed (findings 43 to 45).
      - serious
      - The same cause as finding 29. The range rows run at those two corners in their own
        configuration, and the whole grid runs as a make target.
-     - signoff/kutiq_range.toml (``kutiq_range:spec:cover_low``, ``cover_high``,
-       ``band_overlap``); ``make qvco-grid``, recorded in doc/crossings.rst.
+     - signoff/kutiq_range.toml (``kutiq_range:spec:cover_low`` and ``cover_high``; the
+       overlap is met there); ``make qvco-grid``, recorded in doc/crossings.rst.
    * - 31
      - Band 8's curve turns over at the top of the window at fs, 1.71 V, 105 C, passives
        high.
