@@ -38,6 +38,11 @@ xmtrkn vss tn vss vtrack sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74
 xrtrkp tp vbias vss sky130_fd_pr__res_high_po_0p35 l=5.4
 xrtrkn tn vbias vss sky130_fd_pr__res_high_po_0p35 l=5.4
 
+* fixed tank capacitance
+* 54 fF puts band 8 back at 2.40 GHz at vctrl 0.85 V beside the tracking varactor
+xcfixp p vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcfixn n vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+
 * varactors tapped through MIM
 * tap twice the varactor maximum, about 2 band steps over the window
 xctapp p gp sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
