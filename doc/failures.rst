@@ -395,6 +395,22 @@ QVCO and coil
    varactor in place of the 72 fF of fixed MIM, which carries the vtrack port but reaches
    only about 0.3% of the carrier.
 
+``The tracking varactor moved the band plan``
+   The tracking varactor took the place of the 72 fF of fixed MIM that trimmed band 8, and
+   through its 72 fF tap it puts only about 18 fF on a tank node. Every band rose by 1.2%
+   (band 8 at 0.85 V read 2.426 GHz at tt against 2.397 GHz), so the frequency words fell on
+   other bands and lock voltages. At ss_hot N = 24.40 then locked at 0.978 V on band 9,
+   where the chord's slope is lower than the local gain (64.7 MHz/V), and the trim gave
+   1.385 MHz of bandwidth against the row's 1.3 MHz (model bench in the CI run of commit
+   9b2747f). 54 fF of fixed MIM beside the tracking varactor puts band 8 back at 2.4011 GHz
+   against 2.4007 GHz for the QVCO before the change (qvco_osc at tt, both netlists). The
+   trim from a chord across a bending curve is the open item case_kvco_curvature.
+
+``The I/Q fault patch no longer applied``
+   The core instance lines gained the vtrack port, so the planted I/Q fault's hunk no longer
+   matched, and a fault that cannot be planted fails the faults check. The patch was made
+   again from the current lines.
+
 Divider and counter
 -------------------
 
