@@ -937,15 +937,24 @@ def step_comparison(model_lags, run_lags, model_figures, run_figures, hysteresis
     """The model's error on the step response: the largest of the responses' RMS difference
     and the relative differences of first overshoot and peak time. The figures are the
     (settle, overshoot, peak) of step_figures. A run whose lobe stays inside the overshoot's
-    hysteresis has no overshoot or peak worth a relative difference, so it fails. The older
+    hysteresis has no overshoot worth a relative difference, so there the overshoot's
+    difference is taken as a share of the hysteresis, which meets the relative difference at
+    the hysteresis. Such a lobe does not end inside the run, so its peak time says little, and
+    the peak's difference is weighed by the run's overshoot over the hysteresis. The older
     figure, the larger relative difference of 10% settling time and overshoot, jumps where a
     lobe grazes the 10% band and is kept beside it."""
-    if run_figures[1] < hysteresis:
-        raise ModelInputError(f"the run overshoots by {run_figures[1] * 100:.2f}% of its step, too little "
-                              f"to compare overshoot and peak time with the model")
     difference = response_difference(model_lags, run_lags)
-    overshoot = comparison_error(model_figures[1:2], run_figures[1:2])
-    peak = comparison_error(model_figures[2:3], run_figures[2:3])
+    run_overshoot, model_overshoot = run_figures[1], model_figures[1]
+    if not (math.isfinite(run_overshoot) and math.isfinite(model_overshoot)) or run_overshoot < 0 or model_overshoot < 0:
+        raise ModelInputError("an overshoot is no number or negative")
+    if run_overshoot >= hysteresis:
+        overshoot = comparison_error(model_figures[1:2], run_figures[1:2])
+        peak = comparison_error(model_figures[2:3], run_figures[2:3])
+    else:
+        overshoot = abs(model_overshoot - run_overshoot) / hysteresis
+        peak = 0.0
+        if run_overshoot > 0:
+            peak = comparison_error(model_figures[2:3], run_figures[2:3]) * run_overshoot / hysteresis
     return {
         "response": difference,
         "overshoot": overshoot,

@@ -860,11 +860,40 @@ class ModelError(unittest.TestCase):
         times, run = ringing_step(final=0.0)
         self.assertAlmostEqual(self.compare(-run, run)["error"], 2.0, places=6)
 
-    def test_run_without_overshoot_fails(self):
+    def test_small_overshoot_against_the_hysteresis(self):
+        """Under the 5% hysteresis the overshoot's difference is a share of the hysteresis: 2%
+        against 3% reads 0.2 in both orders, the same as 5% against 6% reads as a relative
+        difference, and the peak's difference is weighed by the run's overshoot over 5%."""
+        run = ringing_step()[1]
+        small = model.step_comparison(run, run, (1e-6, 0.03, 1.1e-6), (1e-6, 0.02, 1.0e-6))
+        self.assertAlmostEqual(small["overshoot"], 0.2, places=9)
+        self.assertAlmostEqual(small["peak"], 0.1 * 0.02 / 0.05, places=9)
+        self.assertAlmostEqual(small["error"], 0.2, places=9)
+        swapped = model.step_comparison(run, run, (1e-6, 0.02, 1.0e-6), (1e-6, 0.03, 1.1e-6))
+        self.assertAlmostEqual(swapped["overshoot"], 0.2, places=9)
+        edge = model.step_comparison(run, run, (1e-6, 0.06, 1e-6), (1e-6, 0.05, 1e-6))
+        self.assertAlmostEqual(edge["overshoot"], 0.2, places=9)
+
+    def test_run_without_overshoot(self):
+        """A run with no lobe compares on the RMS difference and the model's own overshoot over
+        the hysteresis, with no peak time."""
         times = np.arange(700) * 10e-9
         flat = 1e-9 * np.exp(-times / 0.2e-6) + 1e-9
-        with self.assertRaisesRegex(model.ModelInputError, "too little"):
-            self.compare(ringing_step()[1], flat)
+        comparison = self.compare(flat, flat)
+        self.assertEqual(comparison["error"], 0.0)
+        ringing = ringing_step()[1]
+        against = self.compare(ringing, flat)
+        figures = model.step_figures(times, ringing)
+        self.assertAlmostEqual(against["overshoot"], figures[1] / 0.05, places=9)
+        self.assertAlmostEqual(against["peak"], 0.0, places=9)
+
+    def test_garbled_overshoot_fails(self):
+        run = ringing_step()[1]
+        for figures in ((1e-6, float("nan"), 1e-6), (1e-6, -0.01, 1e-6)):
+            with self.assertRaises(model.ModelInputError):
+                model.step_comparison(run, run, figures, (1e-6, 0.1, 1e-6))
+            with self.assertRaises(model.ModelInputError):
+                model.step_comparison(run, run, (1e-6, 0.1, 1e-6), figures)
 
 
 if __name__ == "__main__":

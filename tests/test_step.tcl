@@ -219,13 +219,23 @@ test model-figures-known {the run's overshoot and peak time of a damped cosine c
     removeDirectory step_synthetic
 } -result {1 1 1 1 1}
 
-test model-figures-no-overshoot {a run that does not overshoot cannot be compared and fails} -setup {
+# A plain exponential overshoots only by its tail under the mean of its last fifth, about
+# 0.25% of the step, so the overshoot's difference is taken against the 5% hysteresis and the
+# peak time's difference is weighed by 0.25 / 5
+test model-figures-no-overshoot {a run inside the hysteresis compares its overshoot against the hysteresis and weighs its peak time down} -setup {
     set folder [makeDirectory step_exponential]
 } -body {
-    synthetic_step $folder 1 0
+    set figures [synthetic_step $folder 1 0]
+    set model [dict get $figures model_step_overshoot_pct]
+    set run [dict get $figures run_step_overshoot_pct]
+    set peak [expr {abs([dict get $figures model_step_peak_us] / [dict get $figures run_step_peak_us] - 1) * $run / 5.0 * 100}]
+    list [expr {$run < 1}] \
+        [expr {abs([dict get $figures model_overshoot_difference_pct] - 20 * abs($model - $run)) < 0.05}] \
+        [expr {abs([dict get $figures model_peak_difference_pct] - $peak) < 0.05}] \
+        [expr {[dict get $figures model_error_pct] >= [dict get $figures model_response_difference_pct]}]
 } -cleanup {
     removeDirectory step_exponential
-} -returnCodes error -match glob -result {*too little to compare*}
+} -result {1 1 1 1}
 
 test model-figures-swapped-pump {a pump whose charge falls as div lags fails in the model} -setup {
     set folder [makeDirectory step_swapped]
