@@ -759,6 +759,16 @@ Loop bench
    falls steadily from 4.21% to 1.77%, while the old one stays at 41.12% up to 0.30 pF and
    drops to 2.15% at 0.32 pF.
 
+``A run inside the overshoot's hysteresis stopped the loop bench``
+   With a word for each corner, the settling run overshot by 4.30% at tt (N = 24.37) and
+   1.83% at ff_cold (N = 23.41), inside the 5% hysteresis, so the step comparison refused to
+   compare and the loop bench stopped. Every lock row at those corners then had no value
+   (whole run of commit ab01fd0). Under the hysteresis the overshoot's difference is now
+   taken as a share of 5%, which equals the relative difference at 5%, and the peak time's
+   difference is weighed by the run's overshoot over 5%, so the figure stays continuous and a
+   lobe too small to time counts for little. On that run's files the model's step command
+   reads 2.67% at tt (overshoots 4.17% and 4.30%) and 4.02% at ff_cold (1.81% and 1.83%).
+
 ``The pump's mirror lines carried the bias noise to the filter``
    With UP held on at code 8 and vcp at 0.85 V, the pump put 93, 55 and 43 pA/rtHz into the
    filter at 10 kHz, 100 kHz and 1 MHz at tt. Of that, its reference diodes gave 76, 39 and

@@ -170,93 +170,99 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. All of them come from run
-M, one `.ci/run` on a clean clone of commit d6eb542 with an empty HOME on 8 cores, except
-where the row names another run. Jitter and phase noise are estimates from simulated
-sensitivities and device noise.
+model fitted to the block benches at that corner, as the row says. They come from run P, one
+`.ci/run` on a clean clone of commit ab01fd0 with an empty HOME on 8 cores, except the loop
+bench at tt and ff_cold, which comes from run Q (`signoff sim signoff/kutiq.toml loop` at each
+of those corners on commit RUNQ), because in run P the step comparison stopped there on a run
+whose overshoot lay inside its 5% hysteresis (failure notes, Loop bench). Jitter and phase
+noise are estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.209 GHz | 2.166 GHz | 2.257 GHz | qvco bench, M |
-| cover_high, highest frequency | at least 2.46 GHz | 2.614 GHz | 2.595 GHz | 2.632 GHz | qvco bench, M |
-| band_overlap | at least 30% | 86.0% | 64.0% | 94.7% | qvco bench, M |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.605 V | 2.173 V | 2.815 V | qvco bench, M |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.009 to 0.863 deg | | 0.009 to 0.973 deg | qvco bench, 30 ns run of band 8, M |
-| duty_error (stretch) | at most 2% | 1.22% | 0.87% | 1.78% | qvco bench, M |
-| pushing (stretch) | at most 1 MHz/V | 10.9 MHz/V | 16.8 MHz/V | 8.9 MHz/V | qvco bench, M (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -82.5 dBc worst | -72.7 dBc worst | pump bench, M |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -77.0 to -75.1 dBc worst | | | pump bench, M |
-| divider_speed_schematic | at least 2.8 GHz | 5.63 GHz | 3.88 GHz | 5.94 GHz | divider bench, M |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 1.09 ppm | 3.04 ppm | 3.51 ppm | loop bench, settling run, M |
-| the same over 3 to 5 us | | +0.99 ppm | +5.16 ppm | -16.82 ppm | loop bench, settling run, M |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 8.5 ps | 8.4 ps | 12.2 ps | loop bench, settling run, M |
-| model_agreement, step response | at most 20% | 3.45% | 41.12% | 3.37% | loop bench, model against the settling run, M (missed at ss_hot) |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, M |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, M |
-| power | at most 32 mW | 21.9 mW | | | loop bench, ten cycles, M |
-| lock_time, from reset | at most 20 us | 19.59 us | 20.62 us | 19.14 us | model bench, M (missed at ss_hot) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.938 to 1.094 MHz | 0.981 to 1.266 MHz | 0.783 to 1.116 MHz | model bench, M |
-| phase_margin | at least 50 deg | 62.2 deg | 55.7 deg | 64.7 deg | model bench, M |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.48 ps | 1.44 ps | 1.81 ps | model bench, M |
-| frac_spur (stretch) | at most -45 dBc | -46.2 dBc | -49.2 dBc | -40.5 dBc | model bench, M (missed at ff_cold) |
-| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -124.1 dBc/Hz | -122.4 dBc/Hz | -124.9 dBc/Hz | model bench, M |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 20, 0 | | | logic bench (RTL, no corner), M |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.208 GHz | 2.167 GHz | 2.255 GHz | qvco bench, P |
+| cover_high, highest frequency | at least 2.46 GHz | 2.613 GHz | 2.598 GHz | 2.629 GHz | qvco bench, P |
+| band_overlap | at least 30% | 86.1% | 64.5% | 93.5% | qvco bench, P |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.589 V | 2.153 V | 2.804 V | qvco bench, P |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.045 to 0.732 deg | | 0.009 to 1.229 deg | qvco bench, 30 ns run of band 8, P |
+| duty_error (stretch) | at most 2% | 0.03% | 0.70% | 0.56% | qvco bench, P |
+| pushing (stretch) | at most 1 MHz/V | 10.0 MHz/V | 16.7 MHz/V | 7.2 MHz/V | qvco bench, P (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.0 dBc worst | -82.3 dBc worst | -72.9 dBc worst | pump bench, P |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -77.1 to -75.0 dBc worst | | | pump bench, P |
+| divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, P |
+| cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, P |
+| buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, P |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | TTLOCK ppm | 9.961 ppm | FFLOCK ppm | loop bench, settling run, Q at tt and ff_cold, P at ss_hot |
+| the same over 3 to 5 us | | TTPREV ppm | -20.007 ppm | FFPREV ppm | loop bench, settling run |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | TTPHASE ps | 26.6 ps | FFPHASE ps | loop bench, settling run |
+| model_agreement, step response | at most 20% | TTMODEL% | 4.22% | FFMODEL% | loop bench, model against the settling run |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | TTERR | 0 | FFERR | loop bench, ten cycles on transistors |
+| lock_typical_checked and lock_corners_checked | at least 10 | TTCHK | 10 | FFCHK | loop bench, ten cycles |
+| power | at most 32 mW | TTPOWER mW | | | loop bench, ten cycles, Q |
+| lock_time, from reset | at most 20 us | 19.67 us | 20.95 us | 19.48 us | model bench, P (missed at ss_hot) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.941 to 1.095 MHz | 0.981 to 1.168 MHz | 0.844 to 1.064 MHz | model bench, P |
+| phase_margin | at least 50 deg | 62.2 deg | 57.2 deg | 64.9 deg | model bench, P |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.50 ps | 1.45 ps | 1.85 ps | model bench, P |
+| frac_spur (stretch) | at most -45 dBc | -45.5 dBc | -49.8 dBc | -43.7 dBc | model bench, P (missed at ff_cold) |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -123.7 dBc/Hz | -121.7 dBc/Hz | -124.9 dBc/Hz | model bench, P |
+| temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | -162.4 MHz | -171.0 MHz | -155.5 MHz | drift bench, P (missed) |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), P |
 
-In run M the ten cycles ran beside the settling run, from the pump's lock point at the lock
-voltage (415.2, 412.6 and 426.2 ps at tt, ss_hot and ff_cold, against the settling run's
-401.8, 384.0 and 420.9 ps), and gave 0 errors and 10 checked cycles at every corner. The
-QVCO ran -703, -18 and +593 ppm from the target over the warm-up, because the loop bench
-still takes the lock voltage from band curves read over short windows (``qvco_bench_steady``
-in the open items). The settling run at ff_cold still moves -16.8 ppm over 3 to 5 us, on
-the tail of the filter's zero from a preset 25.5 mV high, and is within 3.5 ppm over 5 to
-7 us.
+The range configuration runs the QVCO bench at the two corners where the tank runs fastest
+and slowest (run P):
 
-The model bench gives jitter mostly from the modulator's quantization noise (1.28, 1.18 and
-1.52 ps at tt, ss_hot and ff_cold in run M), then the pump (0.44, 0.52 and 0.31 ps) and the
-regulator (0.41, 0.55 and 0.29 ps), each at the worst N. The pump's mirror lines reach its
-sources through 1.86 MOhm and 40 pF, shorted while the preset runs. Before that the pump gave
-2.41, 3.05 and 1.95 ps and the jitter was 2.86, 3.45 and 2.59 ps (run E, the model bench at
-each corner on commit 074351f). The pump_noise design bench gives the pump's output current
-noise with UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt
-(commit e752fde), against 93, 55 and 43 pA/rtHz before.
+| Row | Limit | sf_cold | fs_hot |
+|---|---|---|---|
+| cover_low | at most 2.34 GHz | 2.424 GHz (missed) | 2.056 GHz |
+| cover_high | at least 2.46 GHz | 2.872 GHz | 2.422 GHz (missed) |
+| band_overlap | at least 30% | met | met |
+| qvco_swing (project row) | at least 1.5 V | met | met |
+| qvco_gain, least local gain of band 8 (project row) | at least 10 MHz/V | 16.8 MHz/V | -1.3 MHz/V (missed) |
+
+The lock rows run at one frequency word a corner: 24.37 at tt, 24.59 at ss_hot and 23.41 at
+ff_cold. The ss_hot word locks highest on the curve, on band 11 where it flattens, and the
+ff_cold word has integer part 23 and the longest tail at that corner. The settling run's
+preset comes from kutiq_ctrl's own chord about the lock code. At ss_hot the chord's straight
+line across the flattening curve leaves the preset 34.5 mV high, and the run is within
+9.961 ppm over 5 to 7 us, after -20.0 ppm over 3 to 5 us, so it meets the 10 ppm row with
+almost nothing to spare (``preset_curvature`` in the open items). The ten transistor cycles
+run at xtrtol 2, at which they converge at every corner's word.
+
+The model bench gives jitter mostly from the modulator's quantization noise (1.31, 1.17 and
+1.52 ps at tt, ss_hot and ff_cold in run P), then the pump (0.39, 0.57 and 0.30 ps) and the
+regulator (0.39, 0.52 and 0.28 ps), each at the worst N. The pump's mirror lines reach its
+sources through 1.86 MOhm and 40 pF, shorted while the preset runs. The pump_noise design
+bench gives the pump's output current noise with UP held on at code 8: 49, 7.4 and
+5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (commit e752fde).
 
 The step comparison starts the model from C1, vcp and vctrl at the first reference edge and
-adds the pump's capacitance on vcp from a probe run (0.210, 0.262 and 0.164 pF in run M). It
-reads 3.45% at tt and 3.37% at ff_cold, but 41.12% at ss_hot, where the model overshoots by
-9.81% against the run's 10.23%. The model's overshoot falls just under the 10% band, so its
-10% settling time is the first crossing (0.315 us) while the run's is the first lobe's return
-(0.535 us). The two smoothed lag curves differ there by at most 2.48% of the step
-(model_curve_difference_pct). On the pump before the filtered lines the same comparison read
-7.12, 5.61 and 4.09% (run L, the loop bench at each corner on commit bb308ad).
+adds the pump's capacitance on vcp from a probe run. Its figure is the largest of three parts:
+the RMS difference of the two smoothed step responses, each about its own final value,
+relative to the run's RMS deviation from its final value, and the relative differences of the
+first overshoot and of its peak time. Under the overshoot's 5% hysteresis a run has no lobe
+worth a relative difference, so there the overshoot's difference is taken as a share of 5%
+and the peak time's is weighed by the run's overshoot over 5%. The older figure, the larger
+relative difference of 10% settling time and first overshoot, is printed beside it as
+model_settle_overshoot_error_pct, because it jumps where a lobe grazes the 10% band. It read
+41.12% at ss_hot in run M while the responses differed by 2.5% of the step.
 
-Every QVCO figure is printed beside its change between the last two windows of its run. The
-bench starts each point from a 400 ns state run of band 8 at 0.85 V, which moved -5.8, -19.1
-and -1.6 ppm between its last two 10 ns windows at tt, ss_hot and ff_cold (run K,
-`signoff sim signoff/kutiq.toml qvco` on commit b754b04 at tt and ss_hot and 0dbf099 at
-ff_cold, whose figures equal run M's). The band ends and the points on band 8 moved at most
-31, 27 and 52 ppm between their last two windows (2.5 ns at the band ends, 4 ns on band 8),
-with both signs, the I/Q phase 0.06, 0.05 and 0.01 deg, the duty 0.0005% and the swing 1.1,
-0.6 and 2.0 mV. At 8 ps steps a 2.5 ns window scatters by about 30 ppm. The runs with vdd
-25 mV low still moved +37 and -79 ppm at tt and ss_hot, and pushing moved 1.5, 4.5 and
-1.1 MHz/V between windows, so it is not resolved to its 1 MHz/V limit.
+Every QVCO figure is printed beside its change between the last two windows of its run, and
+each point starts from a 400 ns state run of band 8 at 0.85 V. The runs with vdd 25 mV low
+still move by tens of ppm, so pushing is not resolved to its 1 MHz/V limit
+(``stretch_pushing``). The QVCO's frequency moves about -400 ppm/C at a fixed band and Vctrl.
+doc/drift.rst breaks a tank node's capacitance down by device at -40 and 105 C: MOS is 64 to
+70% of it, and the cores' PMOS gates and drains carry 241 of the 258 fF that it gains. A trial
+tank of mostly kit MIM on a 2.45 nH coil held band 8 within 1% over temperature, but lost its
+swing at ss_hot and did not start at ss and sf at -40 C on the fixed 1.35 V supply, so it
+waits for the replica-set vdd_vco.
 
-The pump bench loads its circuit once for every four trim codes, solves with KLU, and runs
-only the QVCO curve points that the band search needs. Its figures agree with the older
-bench's at each code within 0.15 dB of ref_spur, 4 ps of lock point, 0.5 fC of net charge
-a edge, 0.35 fC of charge after a step, 3.5% of gain and 8 uV/ns of Vctrl drift (runs of
-both benches in turn with `signoff sim` on commits 1b94d80 and 5d68427).
-
-Run M took 2667 s of wall time and 223 core-minutes (user and system time), and ended
-SIGNOFF OPEN with every failed item in the open items, exiting 0. Run N, the same on commit 4854d76,
-which only adds documents and gathers the PFD and pump drive lines of two bench decks into
-one proc, gave every figure of run M unchanged in 2609 s and 219 core-minutes, and also
-ended SIGNOFF OPEN with exit 0. Its loop
-bench took 17.6, 16.8 and 18.9 minutes at tt, ss_hot and ff_cold, the QVCO bench 590, 567 and
-703 s, the model bench 549, 546 and 623 s and the pump bench 139, 164 and 213 s, with 118 to
-144 s a mismatch sample. The spec rows took 1614 s and the three faults, all caught, 998 s.
-signoff ran one worker a core. In run G, a whole `.ci/run` of commit 4f15a5b with half again
-as many workers as cores, the loop bench took 49.5, 46.0 and 47.8 minutes a corner, and the
-run 4747 s and about 500 core-minutes.
+Run P took RUNPWALL s of wall time and RUNPCORE core-minutes (user and system time), and
+ended SIGNOFF RUNPVERDICT. Its QVCO bench took 946, 912 and 985 s at tt, ss_hot and ff_cold, the
+model bench 667, 638 and 658 s, the drift bench 9.4, 8.7 and 10.2 minutes, the pump bench
+200, 256 and 323 s, the divider bench 3.4, 3.1 and 3.4 minutes, the logic bench 5.3 minutes,
+the loop bench 21.4 minutes at ss_hot, and the range configuration 938 s for its two corners
+on two workers beside the rest. Every bench ran with the others on the machine. The spec rows took
+2311 s. Run N, the whole run of commit 4854d76 before these changes, took 2609 s and 219
+core-minutes.
 
 ## Running it
 
