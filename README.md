@@ -255,8 +255,11 @@ tank of mostly kit MIM on a 2.45 nH coil held band 8 within 1% over temperature,
 swing at ss_hot and did not start at ss and sf at -40 C on the fixed 1.35 V supply, so it
 waits for the replica-set vdd_vco.
 
-Run P took RUNPWALL s of wall time and RUNPCORE core-minutes (user and system time), and
-ended SIGNOFF RUNPVERDICT. Its QVCO bench took 946, 912 and 985 s at tt, ss_hot and ff_cold, the
+Run P took 3322 s of wall time and 285.4 core-minutes (user and system time), as .ci/run now
+prints them. It ended SIGNOFF FAIL on the configuration of the synthesizer, only because the
+loop bench stopped at tt and ff_cold as described above, with every other failed item in the
+open items and the three planted faults caught (949 s), and SIGNOFF OPEN on the range
+configuration. Its QVCO bench took 946, 912 and 985 s at tt, ss_hot and ff_cold, the
 model bench 667, 638 and 658 s, the drift bench 9.4, 8.7 and 10.2 minutes, the pump bench
 200, 256 and 323 s, the divider bench 3.4, 3.1 and 3.4 minutes, the logic bench 5.3 minutes,
 the loop bench 21.4 minutes at ss_hot, and the range configuration 938 s for its two corners
