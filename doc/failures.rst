@@ -994,7 +994,7 @@ model's calibration run on the same tables.
    The fix takes the modulator's part out of each decision. mash11 now gives the offset of
    each state from the ideal fractional edge (the second stage's carry less the first
    accumulator it summed, -1 to +1 cycle), and with the divider's one-edge lag on P the
-   state two edges back times the current edge. The aligner counts a lead only where that
+   state two edges back times the current edge. The aligner counts div as early only where that
    edge was at least a quarter cycle late, so the ideal edge ends within about half a cycle of
    ref and every edge within about 1.5 cycles. It keeps deciding until the sequencer stops it
    10 cycles before release, so a fast preset no longer leaves div early. Over the logic
@@ -1011,7 +1011,7 @@ model's calibration run on the same tables.
    behind ref. A lagging div is now delayed 5 cycles a step until it leads.
 
 ``The one-cycle steps ran out of time``
-   With a lead counted only on edges at least a quarter cycle late, a step takes about six
+   With div counted as early only on edges at least a quarter cycle late, a step takes about six
    div cycles, and in tt_release_sweep a manual start 1600 ppm fast and half a period early
    needed about 100. With a fixed 76 decisions the release came 1.948 ns (4.76 cycles) early.
    The aligner now starts at scan step 50 and runs until the sequencer's stop, and after a
@@ -1026,7 +1026,7 @@ model's calibration run on the same tables.
    lands on code 3 moves with the bench's settling, and earlier runs failed at N = 23.4,
    23.45 and 23.70. The drift bench then leaves temperature_hold without a value.
 
-``The aligner ran out of steps from a lead of half a period``
+``The aligner ran out of steps from div half a period early``
    The testbench now prints the ideal edge at each release, the released edge less the
    modulator's offset of that edge. In tt_reset (N = 24.37) the modulator and the aligner
    started with div 11.4 cycles ahead of ref, which the coarse steps do not cover because
@@ -1102,7 +1102,7 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    from none up to 15 cycles (fast) or 80 (slow). Every ideal edge of the logic bench lies
    inside these ends for its own preset error. Second, the aligner leans late: where the
    chord's scan puts the preset code more than half a count (about 160 ppm) slow, it counts
-   a lead down to edges a quarter cycle early, so the ideal edge ends half a cycle later
+   div as early down to edges a quarter cycle early, so the ideal edge ends half a cycle later
    (-0.25 to 1.25 cycles in the model). The preset's shifted code after a one-band move has
    no error of its own and never leans.
 

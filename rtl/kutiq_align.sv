@@ -25,14 +25,14 @@ module kutiq_align (
     localparam logic [1:0] SETTLE = 2'd3;
     localparam logic [2:0] COARSE = 3'd5;
     // Each edge sits up to a cycle either side of its ideal place (mash11's offset, in 1/64 of
-    // a cycle), so a single lead says little. We count a lead only where the modulator had put
+    // a cycle), so a single early edge says little. We count div as early only where the modulator had put
     // that edge at least a quarter cycle late, or within an eighth of a cycle of the latest
     // offset seen where it never swings that far. The ideal edge then ends within about half a
     // cycle of ref, and the edges that the modulator delays most lag, which keeps the PFD's
     // pairing.
     localparam logic signed [7:0] TARGET = 8'sd16;
     // A slow preset pulls div back behind ref after release, and the lag it needs for that
-    // grows with its error. With late we count a lead down to a quarter cycle early instead,
+    // grows with its error. With late we count div as early down to a quarter cycle early instead,
     // so the ideal edge ends from 0 to 1.25 cycles behind ref rather than -0.5 to 0.75.
     localparam logic signed [7:0] LATE_TARGET = -8'sd16;
     localparam logic signed [7:0] MARGIN = 8'sd8;

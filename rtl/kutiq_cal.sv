@@ -80,7 +80,7 @@ module kutiq_cal (
     // adds under a fifth of a count to 256 cycles, even at a time constant of 0.1 us.
     localparam logic [12:0] CHORD_SETTLE  = 13'd20;
     // The modulator starts, and the aligner with it, once the scan has set the preset code.
-    // From a lead of half a period and a preset 1600 ppm fast the aligner needs about 100
+    // From div half a period early and a preset 1600 ppm fast the aligner needs about 100
     // reference cycles. The rest of the scan and the preset wait give it 80 or more, and after a
     // retry or in manual mode it starts with a preset wait of at least 128 cycles instead.
     localparam logic [6:0]  ALIGN_STEP    = 7'd50;

@@ -87,7 +87,7 @@ because a shorter one would push div_clk past 112 MHz, and it never puts div ahe
 delay, because that skips a reference edge and leaves the tri-state PFD pairing each ref edge
 with the div edge after it. A div that lags is delayed five cycles at a time until it leads,
 then five more, and then one cycle at a time. Each edge sits up to a cycle either side of its
-ideal place because of the modulator, and mash11 gives that offset, so a lead counts only
+ideal place because of the modulator, and mash11 gives that offset, so div counts as early only
 where the modulator had put the edge at least a quarter cycle late. The ideal edge, the edge
 with the modulator's part taken out, then ends within about half a cycle of ref. Where the
 chord puts the preset more than half a count slow, the sequencer asks for the ideal edge
