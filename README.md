@@ -173,7 +173,7 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 model fitted to the block benches at that corner, as the row says. They come from run P, one
 `.ci/run` on a clean clone of commit ab01fd0 with an empty HOME on 8 cores, except the loop
 bench at tt and ff_cold, which comes from run Q (`signoff sim signoff/kutiq.toml loop` at each
-of those corners on commit RUNQ), because in run P the step comparison stopped there on a run
+of those corners on commit b4b3988), because in run P the step comparison stopped there on a run
 whose overshoot lay inside its 5% hysteresis (failure notes, Loop bench). Jitter and phase
 noise are estimates from simulated sensitivities and device noise.
 
@@ -191,13 +191,13 @@ noise are estimates from simulated sensitivities and device noise.
 | divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, P |
 | cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, P |
 | buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, P |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | TTLOCK ppm | 9.961 ppm | FFLOCK ppm | loop bench, settling run, Q at tt and ff_cold, P at ss_hot |
-| the same over 3 to 5 us | | TTPREV ppm | -20.007 ppm | FFPREV ppm | loop bench, settling run |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | TTPHASE ps | 26.6 ps | FFPHASE ps | loop bench, settling run |
-| model_agreement, step response | at most 20% | TTMODEL% | 4.22% | FFMODEL% | loop bench, model against the settling run |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | TTERR | 0 | FFERR | loop bench, ten cycles on transistors |
-| lock_typical_checked and lock_corners_checked | at least 10 | TTCHK | 10 | FFCHK | loop bench, ten cycles |
-| power | at most 32 mW | TTPOWER mW | | | loop bench, ten cycles, Q |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 1.356 ppm | 9.961 ppm | 0.102 ppm | loop bench, settling run, Q at tt and ff_cold, P at ss_hot |
+| the same over 3 to 5 us | | +3.531 ppm | -20.007 ppm | -0.885 ppm | loop bench, settling run |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 9.5 ps | 26.6 ps | 7.7 ps | loop bench, settling run |
+| model_agreement, step response | at most 20% | 2.70% | 4.22% | 3.98% | loop bench, model against the settling run |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles |
+| power | at most 32 mW | 22.6 mW | | | loop bench, ten cycles, Q |
 | lock_time, from reset | at most 20 us | 19.67 us | 20.95 us | 19.48 us | model bench, P (missed at ss_hot) |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.941 to 1.095 MHz | 0.981 to 1.168 MHz | 0.844 to 1.064 MHz | model bench, P |
 | phase_margin | at least 50 deg | 62.2 deg | 57.2 deg | 64.9 deg | model bench, P |
@@ -225,7 +225,11 @@ preset comes from kutiq_ctrl's own chord about the lock code. At ss_hot the chor
 line across the flattening curve leaves the preset 34.5 mV high, and the run is within
 9.961 ppm over 5 to 7 us, after -20.0 ppm over 3 to 5 us, so it meets the 10 ppm row with
 almost nothing to spare (``preset_curvature`` in the open items). The ten transistor cycles
-run at xtrtol 2, at which they converge at every corner's word.
+run at xtrtol 2, at which they converge at every corner's word. Their QVCO still runs 1755,
+-833 and 2536 ppm from the target over the warm-up at tt, ss_hot and ff_cold (runs Q and P),
+because the loop bench takes the lock voltage from band curves read over short windows
+(``qvco_bench_steady``). The model's step response agrees with the settling run within 2.70,
+4.22 and 3.98%.
 
 The model bench gives jitter mostly from the modulator's quantization noise (1.31, 1.17 and
 1.52 ps at tt, ss_hot and ff_cold in run P), then the pump (0.39, 0.57 and 0.30 ps) and the
