@@ -95,7 +95,8 @@ about half a cycle later, because a slow preset pulls div back after release. Th
 keeps deciding until the sequencer stops it 10 reference cycles before release. Over the
 logic bench's cases the released edge lies from 0.600 ns ahead to 0.669 ns behind ref
 (1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead to 1.23 behind. Calibration
-takes 12.7 to 14.9 us at the register defaults (model, every corner).
+takes 12.7 to 14.1 us at the register defaults (model on the block measurements of run P, every
+corner).
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
 and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
@@ -144,7 +145,7 @@ MID_SETTLE once after a step to the band below, and MOVE_SETTLE and MOVE_COUNT p
 on the new band after a centring move.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
-read_slang and fails on any latch or combinational loop (8051 cells on commit 254c315). It then
+read_slang and fails on any latch or combinational loop (8051 cells in run P). It then
 runs 26 cases of the testbench around a plant fitted to the QVCO bench at tt, ss_hot and
 ff_cold, and the Icarus reset test. The plant has a tracking varactor of 200 MHz/V behind a
 120 us integrator and a drift term. In tt_drift the plant's frequency falls by 2.5% over 600 us
