@@ -94,7 +94,8 @@ chord puts the preset more than half a count slow, the sequencer asks for the id
 about half a cycle later, because a slow preset pulls div back after release. The aligner
 keeps deciding until the sequencer stops it 10 reference cycles before release. Over the
 logic bench's cases the released edge lies from 0.600 ns ahead to 0.669 ns behind ref
-(1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead to 1.23 behind. Calibration
+(1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead to 1.23 behind (logic bench
+on commit 7910106, RTL). Calibration
 takes 12.7 to 14.1 us at the register defaults (model on the block measurements of run P, every
 corner).
 
@@ -150,7 +151,8 @@ runs 26 cases of the testbench around a plant fitted to the QVCO bench at tt, ss
 ff_cold, and the Icarus reset test. The plant has a tracking varactor of 200 MHz/V behind a
 120 us integrator and a drift term. In tt_drift the plant's frequency falls by 2.5% over 600 us
 after lock, and the loop stays locked with Vctrl within 0.061 V of the preset voltage. With
-tracking disabled (tt_drift_untracked) the same drift loses lock at 0.97%, as it should. The
+tracking disabled (tt_drift_untracked) the same drift loses lock at 0.97%, as it should (logic
+bench on commit 3757765, RTL against the plant). The
 plant tables still hold the curves of an older QVCO bench run (commit 21dd541).
 
 ## Model
