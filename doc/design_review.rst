@@ -482,5 +482,6 @@ seed (findings 43 to 45).
      - A mismatch sample stopped on a time step in the regulator (seed 7, sample 8).
      - serious
      - A sample that stops runs again with a smaller step factor (xmu 0.45), and the bench
-       says so. The second seed's 12 samples read 0.010 to 0.791 deg.
+       says so. The second seed's 12 samples read 0.010 to 0.791 deg at tt (QVCO bench on
+       commit a2e05ff, schematic).
      - Row iq_error; the seed-7 run is recorded in doc/failures.rst.
