@@ -27,7 +27,7 @@ xmcpn spn cn vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=4
 xcdeg1 snp snn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcdeg2 snn snp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* tracking varactor, in place of the 72 fF of fixed MIM that trimmed band 8 to 2.40 GHz
+* tracking varactor
 * The tank has no room for the 3.7% of reach that the tracking path needs, so this one
 * only carries the port. Drain and source sit on vss, so the pfet never inverts.
 xcttp p tp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
