@@ -354,6 +354,81 @@ test tracking-garbled {a deck without the QVCO, or with a port count of neither 
         [catch {plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco vctrl b0"] [portless_deck]]} second] $second
 } -match glob -result {1 {*no xvco line*} 1 {*11 nodes*}}
 
+# State runs: slow nodes written as straight lines, 1 ns a row
+proc write_slow {path stop supplySlope biasSlope} {
+    set lines [list "time v(vdd_vco) v(xvco.vbias)"]
+    for {set index 0} {$index <= round($stop / 1e-9)} {incr index} {
+        set time [expr {$index * 1e-9}]
+        lappend lines [format "%.6g %.9g %.9g" $time [expr {1.3 + $supplySlope * $time}] [expr {1.0 + $biasSlope * $time}]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+test window-changes-known {a ramp moves by its slope times the window, with its sign, node by node} -setup {
+    write_slow [file join $folder ramp.txt] 100e-9 1e6 -2e6
+} -body {
+    lmap {node change} [plant::window_changes [file join $folder ramp.txt] {v(xvco.vbias) v(vdd_vco)} 20e-9] {
+        list $node [format %.4f $change]
+    }
+} -result {{v(xvco.vbias) -0.0400} {v(vdd_vco) 0.0200}}
+
+test window-changes-short {a run shorter than two windows fails} -setup {
+    write_slow [file join $folder brief.txt] 30e-9 1e6 1e6
+} -body {
+    plant::window_changes [file join $folder brief.txt] {v(vdd_vco)} 20e-9
+} -returnCodes error -match glob -result {*too short*}
+
+test window-changes-missing {a node the run did not keep fails} -setup {
+    write_slow [file join $folder ramp.txt] 100e-9 1e6 1e6
+} -body {
+    plant::window_changes [file join $folder ramp.txt] {v(xldo.pg)} 20e-9
+} -returnCodes error -match glob -result {*no column*}
+
+# A runner that records its calls and writes each part with the bias slope it is given
+proc fake_runner {slopes part stop step tolerance restart} {
+    lappend ::runnerCalls [list $part $stop $step $tolerance [expr {$restart ne ""}]]
+    set index [expr {min([llength $::runnerCalls] - 1, [llength $slopes] - 1)}]
+    write_slow [file join $::folder $part.txt] $stop 0 [lindex $slopes $index]
+}
+
+proc with_fake_restart {script} {
+    rename plant::snapshot saved_snapshot
+    rename plant::restart saved_restart
+    proc plant::snapshot {run band vctrl} {return [list run $run]}
+    proc plant::restart {state band vctrl args} {return [list ic [dict get $state run]]}
+    catch {uplevel 1 $script} result options
+    rename plant::snapshot {}
+    rename plant::restart {}
+    rename saved_snapshot plant::snapshot
+    rename saved_restart plant::restart
+    return -options $options $result
+}
+
+test state-run-settled {a coarse part that holds still goes straight to the fine tail, restarted} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::runnerCalls {}
+} -body {
+    set parts [with_fake_restart {plant::state_run s 8 0.85 {fake_runner {1e3 1e3}}}]
+    list $parts $::runnerCalls
+} -output {*} -match glob -result {s_coarse {{s_coarse 400e-9 32p 30 0} {s 20e-9 8p {} 1}}}
+
+test state-run-moving {a part that moves 6 mV in 50 ns runs on, and the tail starts from the last part} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::runnerCalls {}
+} -body {
+    set parts [with_fake_restart {plant::state_run s 8 0.85 {fake_runner {1.2e5 -1e4 0}}}]
+    list $parts [lmap call $::runnerCalls {lrange $call 0 1}] [lindex $::runnerCalls end 4]
+} -output {*} -match glob -result {{s_coarse s_coarse2} {{s_coarse 400e-9} {s_coarse2 200e-9} {s 20e-9}} 1}
+
+test state-run-bounded {a state that never holds still stops after three parts and prints how much it moved} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::runnerCalls {}
+} -body {
+    with_fake_restart {plant::state_run s 8 0.85 {fake_runner {2e5}}}
+} -output {*state_change_mv = 10.00*} -match glob -result {s_coarse s_coarse2 s_coarse3}
+
 file delete -force $folder
 
 cleanupTests

@@ -20,6 +20,19 @@ namespace eval plant {
     # point restarted at another control voltage or band finds them tens of millivolts off,
     # and R3 and the bias divider take 30 to 90 ns to bring them back.
     variable biasNodes {vctrl xvco.vbias xvco.xcorei.gp xvco.xcorei.gn xvco.xcoreq.gp xvco.xcoreq.gn}
+    # The state run only settles the regulator and the varactor bias, so it takes steps of up
+    # to 32 ps under a loose truncation tolerance, and a last 20 ns at 8 ps gives the tank's
+    # state that the points restart from
+    variable stateStop 400e-9
+    variable stateStep 32p
+    variable stateTolerance 30
+    variable stateTail 20e-9
+    # A state that still moves more than 5 mV between its last two 50 ns windows runs on in
+    # 200 ns parts, up to three in all
+    variable stateWindow 50e-9
+    variable stateLimit 5e-3
+    variable stateMore 200e-9
+    variable stateParts 3
 }
 
 # Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
@@ -401,7 +414,7 @@ proc plant::fitted_loop {curve delay} {
 # {name band vctrl supply stop ?step?}; preload holds .ic lines or nothing. Every run leaves
 # its node state in NAME.ic. With a restart from plant::restart, the session's one point
 # starts from that state instead of the operating point.
-proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}}} {
+proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}} {options {}}} {
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
     set kick 1
@@ -433,6 +446,7 @@ proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}
         ".include \"$bench::root/spice/coil.spice\"" \
         [oscillator $band $vctrl $kick] \
         $preload \
+        {*}$options \
         [join $control \n] \
         ".end"] \n]
 }
@@ -606,6 +620,66 @@ proc plant::recentre {run band vctrl targets} {
     dict set state nodes $nodes
     dict set state shifts $shifts
     return $state
+}
+
+# Change of each node's average from the window before the last to the last, {node change ...}
+proc plant::window_changes {path nodes span} {
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set end [lindex $times end]
+    if {$end - [lindex $times 0] < 2 * $span} {
+        error "plant: $path spans [format %.1f [expr {($end - [lindex $times 0]) * 1e9}]] ns, too short for two windows of [format %.1f [expr {$span * 1e9}]] ns"
+    }
+    set changes {}
+    foreach node $nodes {
+        set values [measure::column $table $node]
+        set earlier [measure::average $times $values [expr {$end - 2 * $span}] [expr {$end - $span}]]
+        set later [measure::average $times $values [expr {$end - $span}] $end]
+        lappend changes $node [expr {$later - $earlier}]
+    }
+    return $changes
+}
+
+# The running state of a band from the operating point, in coarse parts until the regulator's
+# output and the varactor bias hold still, then the fine tail as NAME. Runner is a command
+# prefix that runs one part: {*}$runner part stop step tolerance restart, where tolerance is a
+# trtol or empty and restart is empty at the operating point. Returns the parts' names, the
+# first of which starts at the operating point.
+proc plant::state_run {name band vctrl runner} {
+    variable stateStop
+    variable stateStep
+    variable stateTolerance
+    variable stateTail
+    variable stateWindow
+    variable stateLimit
+    variable stateMore
+    variable stateParts
+    set folder [bench::env SIGNOFF_DIR]
+    set part ${name}_coarse
+    {*}$runner $part $stateStop $stateStep $stateTolerance {}
+    set parts [list $part]
+    while 1 {
+        set changes [window_changes [file join $folder $part.txt] {v(vdd_vco) v(xvco.vbias)} $stateWindow]
+        set moved [expr {max(abs([lindex $changes 1]), abs([lindex $changes 3]))}]
+        bench::note [format "state %s: vdd_vco %+.2f mV and varactor bias %+.2f mV from the %.0f ns before" \
+            $part [expr {1e3 * [lindex $changes 1]}] [expr {1e3 * [lindex $changes 3]}] [expr {$stateWindow * 1e9}]]
+        if {$moved <= $stateLimit || [llength $parts] >= $stateParts} {
+            break
+        }
+        set next ${name}_coarse[expr {[llength $parts] + 1}]
+        {*}$runner $next $stateMore $stateStep $stateTolerance [restart [snapshot $part $band $vctrl] $band $vctrl]
+        set part $next
+        lappend parts $part
+    }
+    bench::figure state_change_mv [expr {1e3 * $moved}] %.2f
+    {*}$runner $name $stateTail 8p "" [restart [snapshot $part $band $vctrl] $band $vctrl]
+    return $parts
+}
+
+# One part of a state run of the bench oscillator, with its probes
+proc plant::state_part {band vctrl probes part stop step tolerance restart} {
+    set options [expr {$tolerance eq "" ? {} : [list ".options trtol=$tolerance"]}]
+    oscillator_session $part [list [list $part $band $vctrl [bench::vdd] $stop $step]] "" $probes $restart $options
 }
 
 # QVCO f(vctrl) at one band, on transistors, as a list {vctrl frequency ...}: a settle run at
