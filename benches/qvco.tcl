@@ -9,12 +9,11 @@ set curve {0.40 0.55 0.70 0.85 1.00 1.15 1.30}
 
 # Run lengths and reading windows
 # From the operating point the tank's start-up pulls the regulator and the varactor bias off,
-# and they come back with a time constant near 80 ns. So one 400 ns state run at the middle
-# of band 8 leaves a node state from which every other point starts. The I/Q phase settles
-# with the varactor gates, about 7 ns at ff_cold, so a mismatch sample's run from the
+# and they come back with a time constant near 80 ns. So one state run at the middle of
+# band 8 (plant::state_run) leaves a node state from which every other point starts. The I/Q
+# phase settles with the varactor gates, about 7 ns at ff_cold, so a mismatch sample's run from the
 # operating point stays 30 ns. Quadrature and duty runs take 4 ps steps, because at 8 ps the
 # CMOS edges' timing is off by up to 0.4 deg of I/Q phase.
-set stateStop 400e-9
 set stateSpan 10e-9
 set settleStop 30e-9
 set settleSpan 4e-9
@@ -98,7 +97,7 @@ if {[bench::sample] > 0} {
 }
 
 # State run at the middle of band 8, read over its last two windows
-plant::oscillator_session state [list [list state $middleBand 0.85 $vdd $stateStop]] "" $plant::stateProbes
+set stateParts [plant::state_run state $middleBand 0.85 [list plant::state_part $middleBand 0.85 $plant::stateProbes]]
 lassign [plant::two_windows [file join $folder state.txt] $stateSpan] earlier later
 if {[dict get $later frequency] eq "" || [dict get $earlier frequency] eq ""} {
     dead_middle $later
@@ -111,7 +110,7 @@ bench::note [format "state run: %.5f GHz over its last %.0f ns, %+.1f ppm from t
     [measure::ppm [dict get $later frequency] [dict get $earlier frequency]] [expr {$stateSpan * 1e9}] \
     {*}[lmap probe $plant::stateProbes {measure::average $times [measure::column $table $probe] {*}$window}]]
 set state [plant::snapshot state $middleBand 0.85]
-set vbias [lindex [measure::column $table v(xvco.vbias)] 0]
+set vbias [lindex [measure::column [measure::read_table [file join $folder [lindex $stateParts 0].txt]] v(xvco.vbias)] 0]
 
 # Quadrature and duty at the middle band, from the state
 plant::oscillator_session settle [list [list settle $middleBand 0.85 $vdd $quadratureStop $settleStep]] "" {} \
