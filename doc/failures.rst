@@ -1117,3 +1117,27 @@ The row asks for lock within 20 us of reset, calibration included, by the model.
    behind ref (1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead
    (tt_release_sweep_swing, 2167 ppm fast) to 1.23 cycles behind (ff_high, leaning, 609 ppm
    slow).
+
+CI time
+-------
+
+Each entry was met while cutting the whole run's work toward 120 core-minutes. Core-seconds
+are user and system time of every ngspice run of the bench, with at most one other bench
+beside it.
+
+``The model bench's state run at coarse steps moved lock_time``
+   The QVCO bench's state run now takes steps of up to 32 ps at trtol 30 and a 20 ns tail at
+   8 ps. The same state run in the model bench cut it from 409 to 324 core-seconds at tt, and
+   its tuning points moved by -46 to +33 ppm, inside their own 29 to 38 ppm between the halves
+   of a window. lock_time still went from 19.67 to 20.03 us, over the row's 20 us, because the
+   calibration's floored counts turn such a shift into a different preset at some words
+   (``signoff sim signoff/kutiq.toml model --corner tt`` with the state run of commit
+   21a256e). The model bench keeps its 400 ns state run at 8 ps.
+
+``A mismatch sample restarted for its reading windows did not settle``
+   A sample ran its first 22 ns at 8 ps and its last 8 ns at 4 ps, restarted from the node
+   state at 22 ns, to save the fine step outside the reading windows. It saved 15% (250 to
+   213 core-seconds for the 12 samples at tt), but the restart's own transient left the I/Q
+   phase moving 0.03 to 0.26 deg between the two 4 ns windows, against 0.01 to 0.03 deg in
+   the single 30 ns run, and the worst sample read 0.743 deg against 0.920. The samples keep
+   the single run.
