@@ -429,6 +429,34 @@ test state-run-bounded {a state that never holds still stops after three parts a
     with_fake_restart {plant::state_run s 8 0.85 {fake_runner {2e5}}}
 } -output {*state_change_mv = 10.00*} -match glob -result {s_coarse s_coarse2 s_coarse3}
 
+# Band search on curves that rise 100 MHz/V and step 25 MHz a band, each curve asked for
+# recorded with its voltages
+proc with_model_curves {offset script} {
+    rename plant::oscillator_curve saved_curve
+    proc plant::oscillator_curve {band {volts {}} {stop 15e-9}} [string map [list OFFSET $offset] {
+        lappend ::curveCalls [list $band [llength $volts]]
+        return [concat {*}[lmap vctrl $volts {list $vctrl [expr {2.2e9 + OFFSET + $band * 25e6 + 100e6 * $vctrl}]}]]
+    }]
+    catch {uplevel 1 $script} result options
+    rename plant::oscillator_curve {}
+    rename saved_curve plant::oscillator_curve
+    return -options $options $result
+}
+
+test preset-band-neighbour-ends {a neighbour measured for the step runs its ends only, and a band tried runs its whole curve} -setup {
+    set ::curveCalls {}
+} -body {
+    set found [with_model_curves 0 {plant::preset_band 2.59e9}]
+    list [lindex $found 0] [format %.3f [lindex $found 1]] $::curveCalls
+} -result {12 0.900 {{8 7} {9 2} {12 7}}}
+
+test preset-band-neighbour-tried {a neighbour that the step then picks gets its whole curve} -setup {
+    set ::curveCalls {}
+} -body {
+    set found [with_model_curves 0 {plant::preset_band 2.522e9}]
+    list [lindex $found 0] [format %.3f [lindex $found 1]] [llength [lindex $found 2]] $::curveCalls
+} -result {9 0.970 14 {{8 7} {9 2} {9 7}}}
+
 file delete -force $folder
 
 cleanupTests

@@ -703,7 +703,9 @@ proc plant::oscillator_curve {band {volts {}} {stop 15e-9}} {
             lappend middle [list curve_${band}_$vctrl $band $vctrl $vdd $stop]
         }
     }
-    oscillator_session curve_${band}_middle $middle [preload $state]
+    if {[llength $middle] > 0} {
+        oscillator_session curve_${band}_middle $middle [preload $state]
+    }
     oscillator_session curve_${band}_ends $ends [preload $state 0]
     set curve {}
     foreach vctrl $volts {
@@ -819,14 +821,21 @@ proc plant::settled_frequency {band} {
 }
 
 # Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
-# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves.
+# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves. A
+# neighbour measured for the step alone runs its ends only, and its whole curve if it is tried.
 proc plant::preset_band {target {volts {}} {stop 15e-9}} {
+    variable curveVolts
+    if {[llength $volts] == 0} {
+        set volts $curveVolts
+    }
     set curves [dict create]
+    set partial {}
     set band 8
     set tried [list $band]
     while 1 {
-        if {![dict exists $curves $band]} {
+        if {![dict exists $curves $band] || $band in $partial} {
             dict set curves $band [oscillator_curve $band $volts $stop]
+            set partial [lsearch -all -inline -not -exact $partial $band]
         }
         set curve [dict get $curves $band]
         set lockVolts [voltage_for $curve $target]
@@ -836,7 +845,8 @@ proc plant::preset_band {target {volts {}} {stop 15e-9}} {
         set centre [expr {([lindex $curve 1] + [lindex $curve end]) / 2.0}]
         set other [expr {$band < 15 ? $band + 1 : $band - 1}]
         if {![dict exists $curves $other]} {
-            dict set curves $other [oscillator_curve $other $volts $stop]
+            dict set curves $other [oscillator_curve $other [list [lindex $volts 0] [lindex $volts end]] $stop]
+            lappend partial $other
         }
         set neighbour [dict get $curves $other]
         set step [expr {(([lindex $neighbour 1] + [lindex $neighbour end]) / 2.0 - $centre) / ($other - $band)}]
