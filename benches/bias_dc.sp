@@ -27,7 +27,7 @@ rpre1 pre1_src pre1 200
 rpre2 pre2_src pre2 200
 rpre3 pre3_src pre3 200
 
-x1 vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias
+x1 vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias
 
 * receiving diodes, with ammeters
 vm_ldo ib_ldo d_ldo 0
@@ -35,11 +35,18 @@ vm_div ib_div d_div 0
 vm_dum ib_dum d_dum 0
 vm_bufi ib_bufi d_bufi 0
 vm_bufq ib_bufq d_bufq 0
+vm_track ib_track d_track 0
 xd_ldo d_ldo d_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_div d_div d_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_dum d_dum d_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_bufi d_bufi d_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_bufq d_bufq d_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the tracking integrator's input diode, 2 uA at its 2 uA/sq
+xd_track d_track d_track 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+
+* the integrator's mid preset input on vmid, its gate alone as in hold, and the wire
+xd_mid_in 0 vmid 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=51.74 ps=51.74
+cwmid vmid 0 20f
 
 * LDO reference input and its wire
 cvref vref 0 0.2p
@@ -88,12 +95,27 @@ let ib_div_a = bad
 let ib_dum_a = bad
 let ib_bufi_a = bad
 let ib_bufq_a = bad
+let ib_track_a = bad
 meas tran ib_ldo_a avg i(vm_ldo) from=3.5u to=4u
 meas tran ib_pump_a avg i(vm_pump) from=3.5u to=4u
 meas tran ib_div_a avg i(vm_div) from=3.5u to=4u
 meas tran ib_dum_a avg i(vm_dum) from=3.5u to=4u
 meas tran ib_bufi_a avg i(vm_bufi) from=3.5u to=4u
 meas tran ib_bufq_a avg i(vm_bufq) from=3.5u to=4u
+meas tran ib_track_a avg i(vm_track) from=3.5u to=4u
+
+* mid-range tap, in two windows, against its string tap, and its worst excursion while the
+* preset mux sweeps every code
+let vmid_a = bad
+let vmid_b = bad
+let tap17_b = bad
+let vmid_high = bad
+let vmid_low = bad
+meas tran vmid_a avg v(vmid) from=3u to=3.5u
+meas tran vmid_b avg v(vmid) from=3.5u to=4u
+meas tran tap17_b avg v(x1.t17) from=3.5u to=4u
+meas tran vmid_high max v(vmid) from=4u to=22.1u
+meas tran vmid_low min v(vmid) from=4u to=22.1u
 
 * start-up, last time vref was outside 1 %
 let vref_error = abs(v(vref) / vref_v - 1)
@@ -104,7 +126,7 @@ meas tran t_settle when vref_error=0.01 cross=last from=100n to=4u
 let idd_off_a = bad
 meas tran idd_off_a avg i(vdd) from=50n to=100n
 
-foreach name vref_v idd_a ib_ldo_a ib_pump_a ib_div_a ib_dum_a ib_bufi_a ib_bufq_a t_settle idd_off_a
+foreach name vref_v idd_a ib_ldo_a ib_pump_a ib_div_a ib_dum_a ib_bufi_a ib_bufq_a ib_track_a vmid_a vmid_b tap17_b vmid_high vmid_low t_settle idd_off_a
   let value = $name
   if value < -1e29
     echo "ERROR: meas $name found nothing"
@@ -203,6 +225,13 @@ let ib_div_ua = ib_div_a * 1e6
 let ib_dum_ua = ib_dum_a * 1e6
 let ib_bufi_ua = ib_bufi_a * 1e6
 let ib_bufq_ua = ib_bufq_a * 1e6
+let ib_track_ua = ib_track_a * 1e6
+let vmid_change_mv = (vmid_b - vmid_a) * 1e3
+let vmid_error_mv = (vmid_b - tap17_b) * 1e3
+let excursion = vector(2)
+let excursion[0] = vmid_high - vmid_b
+let excursion[1] = vmid_b - vmid_low
+let vmid_excursion_mv = vecmax(excursion) * 1e3
 echo "vref_v = $&vref_v"
 echo "ib_ldo_ua = $&ib_ldo_ua"
 echo "ib_pump_ua = $&ib_pump_ua"
@@ -210,6 +239,11 @@ echo "ib_div_ua = $&ib_div_ua"
 echo "ib_dum_ua = $&ib_dum_ua"
 echo "ib_bufi_ua = $&ib_bufi_ua"
 echo "ib_bufq_ua = $&ib_bufq_ua"
+echo "ib_track_ua = $&ib_track_ua"
+echo "vmid_v = $&vmid_b"
+echo "vmid_change_mv = $&vmid_change_mv"
+echo "vmid_error_mv = $&vmid_error_mv"
+echo "vmid_excursion_mv = $&vmid_excursion_mv"
 echo "idd_ua = $&idd_ua"
 echo "power_mw = $&power_mw"
 echo "idd_off_ua = $&idd_off_ua"

@@ -25,7 +25,7 @@ vddb vddb 0 {vdd}
 vbias_en bias_en 0 {vdd}
 renb bias_en enb 200
 vpre3 pre3 0 {vdd}
-xbias vddb 0 enb 0 0 0 pre3 vref vpre ib_ldo ib_pump ib_div ib3 ib1 ib2 bias
+xbias vddb 0 enb 0 0 0 pre3 vref vpre ib_ldo ib_pump ib_div ib3 ib1 ib2 ib_track vmid bias
 xd_ldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -31,6 +31,11 @@ foreach {vctrl frequency} $curve {
     bench::note [format "band %d, %.2f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
 }
 
+# Tracking varactor's gain at the lock voltage, for the settling run's fitted oscillator
+set trackingGain [plant::tracking_gain $band $lockVolts]
+bench::figure settle_tracking_gain_mhz_per_v [expr {$trackingGain / 1e6}] %.3f
+set presetCode [plant::preset_code $curve $target]
+
 proc edges_of {table name} {
     global vdd
     return [measure::crossings [measure::column $table time] [measure::column $table $name] [expr {$vdd / 2.0}] rise]
@@ -39,14 +44,15 @@ proc edges_of {table name} {
 # Whole synthesizer on transistors, in lock: the filter at the transistor lock voltage and a
 # reference that keeps the pump at its lock point, then steps it early and late once armed
 proc transistor_deck {name vctrl arm stop image} {
-    global band trim integer fraction folder
+    global band trim integer fraction folder presetCode
     return [join [list \
         [plant::top_header "Kutiq loop bench, transistors, $name"] \
         "* sequencer stand-ins; the modulator runs from the start, and the reference is armed at arm" \
         [plant::sequence 2e-9 0 $arm] \
-        [plant::logic $fraction $integer $band $trim $image] \
+        [plant::logic $fraction $integer $band $trim $image $presetCode] \
+        "* the tracking integrator runs from mid-range, as after lock" \
         [plant::top] \
-        ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
+        ".ic v(vctrl)=$vctrl v(xkutiq.vcp)=$vctrl v(xkutiq.c1)=$vctrl v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65 v(vtrack)=0.85" \
         [plant::preload [plant::running_state [file join $folder curve_${band}_settle.txt]] 1 0 xkutiq.] \
         "* the bridges alone would cut trtol to 1. At 5 the run at ss_hot with N = 24.59 stopped on" \
         "* a time step at 79.7 ns, as one at 7 did at 88.7 ns. 40 Newton iterations stopped at the" \
@@ -92,7 +98,7 @@ bench::start cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
 try {
     # Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
     proc settle_deck {curve refStart presetCode presetVolts} {
-        global folder band trim integer fraction settleStop release
+        global folder band trim integer fraction settleStop release trackingGain
         return [join [list \
             [bench::preamble "Kutiq loop bench, settling run"] \
             [plant::kit_cells $folder] \
@@ -104,9 +110,11 @@ try {
             "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
             [plant::sequence $release $release] \
             [plant::logic $fraction $integer $band $trim settle $presetCode] \
+            "* the tracking integrator held at mid-range through the preset and running from release" \
+            [plant::tracking $release] \
             "* the divider's delay only moves the oscillator's phase, which the loop takes up, so it" \
             "* is left out here; the ten cycles measure it" \
-            [plant::fitted_loop $curve 0] \
+            [plant::fitted_loop $curve 0 $trackingGain] \
             "* the preset holds the filter from the start; this only gives the operating point" \
             ".ic v(vctrl)=$presetVolts v(vcp)=$presetVolts v(c1)=$presetVolts" \
             "* trtol stays at the 1 that XSPICE sets: at 7 the pump's charge went wrong and vctrl ran" \
@@ -117,7 +125,7 @@ try {
             "set wr_singlescale" \
             "set wr_vecnames" \
             "tran 1n $settleStop 0 0.5n" \
-            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase) v(c1) v(vcp)" \
+            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase) v(c1) v(vcp) v(vtrack)" \
             ".endc" \
             ".end"] \n]
     }
@@ -128,7 +136,6 @@ try {
     if {[lindex $curve end] * $settleStop > 32000} {
         error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
     }
-    set presetCode [plant::preset_code $curve $target]
     set presetVolts [expr {0.45 + 0.05 * $presetCode}]
     bench::figure settle_preset_code $presetCode %d
     bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
@@ -190,6 +197,17 @@ try {
     bench::figure settle_previous_phase_pp_ps [expr {$previousWander * 1e12}] %.3f
     bench::figure settle_lock_ppm [expr {abs($lastPpm)}] %.3f
     bench::figure settle_phase_pp_ps [expr {$lastWander * 1e12}] %.3f
+
+    # The tracking integrator's output: its step at release and its change over each window
+    set vtrack [measure::column $table v(vtrack)]
+    set vtrackAt [lmap time [list $release [expr {$release + 0.1e-6}] [expr {$settleStop - 2 * $settleWindow}] [expr {$settleStop - $settleWindow}] $settleStop] {
+        measure::value_at $times $vtrack $time
+    }]
+    lassign $vtrackAt atRelease afterRelease previousStart lastStart atStop
+    bench::figure settle_vtrack_release_v $atRelease %.4f
+    bench::figure settle_vtrack_release_step_mv [expr {($afterRelease - $atRelease) * 1e3}] %+.3f
+    bench::figure settle_vtrack_previous_change_mv [expr {($lastStart - $previousStart) * 1e3}] %+.3f
+    bench::figure settle_vtrack_change_mv [expr {($atStop - $lastStart) * 1e3}] %+.3f
 
     # The pump's lock point: the mean div-to-reference lag over the last window
     set windowDiv [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {$settleStop - $settleWindow}]]+1 end]

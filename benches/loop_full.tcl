@@ -26,7 +26,7 @@ bench::run full [join [list \
     "xref_driver ref_source 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2" \
     [plant::sequence $release $release] \
     [plant::logic $fraction $integer $band $trim] \
-    [plant::top] \
+    [plant::top $release] \
     "* the preset holds the filter until release; this only gives the operating point" \
     ".ic v(vctrl)=0.85 v(xkutiq.vcp)=0.85 v(xkutiq.c1)=0.85 v(xkutiq.ip)=0.70 v(xkutiq.in)=0.65" \
     ".control" \

@@ -1,6 +1,6 @@
 * Kutiq bias: Banba bandgap, reference string and preset buffer
 
-.subckt bias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq
+.subckt bias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid
 
 * enable
 xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -145,6 +145,14 @@ xmi_bufi si_bufi gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as
 xmic_bufi ib_bufi gpc si_bufi vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode, port may sit at 0.5 to 0.9 V
 xmi_bufq si_bufq gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
 xmic_bufq ib_bufq gpc si_bufq vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode, port may sit at 0.5 to 0.9 V
+xmi_track si_track gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fifth of a unit, 2 uA for the tracking integrator
+xmic_track ib_track gpc si_track vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at the unit's density
+
+* mid-range tap for the tracking integrator, 0.85 V
+* The tap feeds only gates, so the filter carries no current. It keeps the preset mux's
+* switching off vmid, which the integrator's mid preset copies onto vtrack.
+xrmid t17 vmid vss sky130_fd_pr__res_high_po_0p35 l=95  $ about 100 kOhm
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, 0.2 us, settles inside the 2 us power wait
 
 * preset code, one inverter load on each port
 xinv_pre0 pre0 vss vss vdd vdd preb0 sky130_fd_sc_hd__inv_1

@@ -433,4 +433,21 @@ test charge-curve-garbled {a point that is no pair fails} -body {
     measure::charge_curve {{0.05e-9 -1e-15} {0.45e-9} {0.85e-9 1e-15}} 0.45e-9 0.4e-9 0.4e-9
 } -returnCodes error -match glob -result {*pair*}
 
+test tracking-slope-known {20 MHz over 1.0 V and 10 MHz over 0.5 V both give 20 MHz/V} -body {
+    list [near [measure::tracking_slope 0.35 2.39e9 1.35 2.41e9] 20e6 1] \
+        [near [measure::tracking_slope 0.6 2.39e9 1.1 2.40e9] 20e6 1]
+} -result {1 1}
+
+test tracking-slope-sign {a frequency that falls as vtrack rises fails} -body {
+    measure::tracking_slope 0.35 2.41e9 1.35 2.39e9
+} -returnCodes error -match glob -result {*not positive*}
+
+test tracking-slope-order {points given high end first fail rather than flip the sign} -body {
+    measure::tracking_slope 1.35 2.41e9 0.35 2.39e9
+} -returnCodes error -match glob -result {*vtrack rising*}
+
+test tracking-slope-missing {an empty frequency fails} -body {
+    measure::tracking_slope 0.35 "" 1.35 2.41e9
+} -returnCodes error -match glob -result {*no number*}
+
 cleanupTests

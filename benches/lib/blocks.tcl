@@ -460,7 +460,7 @@ proc blocks::pump_lines {code} {
     set lines [list \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         {*}[lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -701,7 +701,7 @@ proc blocks::divider {frequency} {
         ".include \"$bench::root/spice/divider.spice\"" \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         {*}[lmap name {ib_ldo ib_pump ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         }] \

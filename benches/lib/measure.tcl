@@ -185,6 +185,25 @@ proc measure::ppm {frequency target} {
     return [expr {1e6 * ($frequency - $target) / $target}]
 }
 
+# Gain of the tracking varactor, Hz/V, from two tuning points {vtrack frequency}. The
+# integrator raises vtrack while vctrl sits above vlock, so a gain that is not positive would
+# turn the tracking loop into positive feedback and fails.
+proc measure::tracking_slope {lowVolts lowFrequency highVolts highFrequency} {
+    foreach value [list $lowVolts $lowFrequency $highVolts $highFrequency] {
+        if {![string is double -strict $value]} {
+            error "measure: a tracking point holds \"$value\", which is no number"
+        }
+    }
+    if {$highVolts <= $lowVolts} {
+        error "measure: the tracking points need vtrack rising, not $lowVolts then $highVolts V"
+    }
+    set gain [expr {($highFrequency - $lowFrequency) / ($highVolts - $lowVolts)}]
+    if {$gain <= 0} {
+        error "measure: the tracking varactor's gain is [format %.4g $gain] Hz/V, not positive"
+    }
+    return $gain
+}
+
 proc measure::mean {values} {
     if {[llength $values] == 0} {
         error "measure: mean of nothing"

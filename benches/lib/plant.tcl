@@ -94,7 +94,7 @@ proc plant::oscillator {band vctrl {kick 1}} {
         "vdd vdd 0 {vdd}" \
         [tie en 1] [preset_bits 8] [tie ldo_en 1] [tie buf_en 1] \
         [band_bits $band] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         "* receiving diode of the pump, not simulated here" \
         "xpump_diode ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo" \
@@ -351,7 +351,7 @@ proc plant::moduli {integer frac count} {
 # Transistor bias, pfd, pump and filter around a behavioural oscillator and divider, the
 # oscillator fitted to a measured curve {vctrl frequency ...} and the divider to its delay.
 # Goes with plant::logic and a fitted divider, whose threshold the divider model moves.
-proc plant::fitted_loop {curve delay} {
+proc plant::fitted_loop {curve delay {tracking {}}} {
     set table {}
     foreach {vctrl frequency} $curve {
         lappend table $vctrl [format %.6f [expr {$frequency / 1e9}]]
@@ -367,18 +367,19 @@ proc plant::fitted_loop {curve delay} {
         lappend delays "athreshold_delay$bit threshold${bit}_digital threshold${bit}_late threshold_delay"
     }
     return [join [list \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         "* receiving diodes of the blocks that are behavioural here" \
         [join [lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         }] \n] \
+        [tracking_loop $tracking] \
         "xpfd vdd 0 ref div up upb dn dnb wide pfd" \
         "xpump vdd 0 ib_pump t0 t1 t2 t3 up upb dn dnb pump_en pre_en vpre vcp c1 pump" \
         "xfilter vcp c1 vctrl 0 loop_filter" \
         "* wire, the logic's input" \
         "cwide wide 0 5f" \
         "* behavioural oscillator: its phase in cycles, from the fitted f(vctrl) in GHz" \
-        "boscillator 0 phase i=(time>0)*1e-3*pwl(v(vctrl), [join $table {, }])" \
+        "boscillator 0 phase i=(time>0)*1e-3*(pwl(v(vctrl), [join $table {, }])[tracking_term $tracking])" \
         "cphase phase 0 1p" \
         "rphase phase 0 1e15" \
         "* behavioural divider: div rises where the phase reaches the threshold, less the fitted delay" \
@@ -395,6 +396,73 @@ proc plant::fitted_loop {curve delay} {
         "vdd_divider vdd_divider 0 {vdd}" \
         "* wire, the pfd's input" \
         "cdiv div 0 10f"] \n]
+}
+
+# The tracking integrator of the fitted loop, on vctrl against the preset buffer's output, with
+# the QVCO's four tracking varactors on vtrack. With no tracking gain the bias leg gets a
+# receiving diode instead.
+proc plant::tracking_loop {tracking} {
+    if {$tracking eq ""} {
+        return "xib_track_diode ib_track ib_track 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16"
+    }
+    set lines [list \
+        "xtrack vdd 0 ib_track vctrl vpre vmid track_run track_mid vtrack track" \
+        "* the QVCO's tracking varactors, wells on vtrack, gates near their tap bias" \
+        "vvaractor_gate varactor_gate 0 dc 1.0"]
+    foreach name {ip in qp qn} {
+        lappend lines "xvaractor_$name 0 varactor_gate 0 vtrack sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58"
+    }
+    lappend lines "* wire to the QVCO" "cwire_vtrack vtrack 0 50f"
+    return [join $lines \n]
+}
+
+# The fitted oscillator's pull by the tracking varactor, in GHz, about the 0.85 V at which its
+# curve was measured
+proc plant::tracking_term {tracking} {
+    if {$tracking eq ""} {
+        return ""
+    }
+    if {![string is double -strict $tracking]} {
+        error "plant: the tracking gain $tracking is no number"
+    }
+    return [format "+%.6e*(v(vtrack)-0.85)" [expr {$tracking / 1e9}]]
+}
+
+# The tracking integrator's controls as kutiq_ctrl drives them, through kit buffers: held at
+# mid-range until release and running after it, or running from the start where release is 0
+proc plant::tracking {release} {
+    if {$release <= 0} {
+        return [join [list [tie track_run 1] [tie track_mid 0]] \n]
+    }
+    return [join [list \
+        "vtrack_run track_run_source 0 pwl(0 0 $release 0 [expr {$release + 50e-12}] {vdd})" \
+        "xtrack_run_driver track_run_source 0 0 vlogic vlogic track_run sky130_fd_sc_hd__buf_2" \
+        "vtrack_mid track_mid_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)" \
+        "xtrack_mid_driver track_mid_source 0 0 vlogic vlogic track_mid sky130_fd_sc_hd__buf_2"] \n]
+}
+
+# Gain of the tracking varactor in Hz/V at a band and control voltage, from two points with
+# vtrack at the ends of its range, each started from the band's running state
+proc plant::tracking_gain {band vctrl {low 0.35} {high 1.35} {stop 15e-9}} {
+    variable settled
+    set folder [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
+    settled_frequency $band
+    set state [running_state [file join $folder curve_${band}_settle.txt]]
+    set points {}
+    foreach vtrack [list $low $high] {
+        lappend points [list track_${band}_$vtrack $band $vctrl $vdd $stop 8p $vtrack]
+    }
+    oscillator_session track_${band} $points [preload $state]
+    set frequencies {}
+    foreach vtrack [list $low $high] {
+        lassign [two_windows [file join $folder track_${band}_$vtrack.txt] 2.5e-9] -> figures
+        if {[dict get $figures frequency] eq ""} {
+            error "plant: band $band does not oscillate with vtrack at $vtrack V"
+        }
+        lappend frequencies [dict get $figures frequency]
+    }
+    return [measure::tracking_slope $low [lindex $frequencies 0] $high [lindex $frequencies 1]]
 }
 
 # One deck of oscillator runs in a single session, so the models load once. Each point is
@@ -414,11 +482,14 @@ proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}
         lappend control {*}[dict get $restart alters]
     }
     foreach point $points {
-        lassign $point run band vctrl supply stop step
+        lassign $point run band vctrl supply stop step vtrack
         if {$step eq ""} {
             set step 8p
         }
-        lappend control [alter_band $band] "alter vvctrl dc = $vctrl" "alter vdd dc = $supply"
+        if {$vtrack eq ""} {
+            set vtrack 0.85
+        }
+        lappend control [alter_band $band] "alter vvctrl dc = $vctrl" "alter vdd dc = $supply" "alter vvtrack dc = $vtrack"
         set lines [transient_lines $run $stop [concat $probes {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}] $step]
         if {!$kick} {
             set lines [string map [list "tran $step $stop\n" "tran $step $stop uic\n"] $lines]
@@ -775,13 +846,12 @@ proc plant::preset_band {target {volts {}} {stop 15e-9}} {
 }
 
 # The whole synthesizer with its loads: clock distribution on the outputs, the logic's inputs
-proc plant::top {} {
+# The tracking integrator is held at mid-range until trackRelease, or runs from the start.
+proc plant::top {{trackRelease 0}} {
     return [join [list \
         "xkutiq vdd 0 ref en en buf_en pre0 pre1 pre2 pre3 pre_en pump_en b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 gate clr" \
-        "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl vtrack kutiq" \
-        "* tracking bias at mid-range, through the integrator's output resistance" \
-        "vvtrack vtrack_source 0 dc 0.85" \
-        "rvtrack vtrack_source vtrack 10k" \
+        "+ clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl vtrack track_run track_mid kutiq" \
+        [tracking $trackRelease] \
         "* wire, clock distribution and the logic's inputs" \
         "cload_ip clk_i_p 0 50f" \
         "cload_in clk_i_n 0 50f" \
