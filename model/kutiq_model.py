@@ -84,6 +84,18 @@ ACQUIRE_LIMIT = 10e-6
 
 MASH_BITS = 16
 
+# Tracking integrator, schematic, from track_tran at tt (signoff sim signoff/kutiq.toml track_tran
+# --corner tt on commit cea4b3f): its gain in V/s per volt of vctrl - vlock, and its output noise
+# on vtrack from .noise with the tracking loop closed. Above the tracking loop's crossover, near
+# 1 kHz, that is the integrator's own output noise, falling about 20 dB a decade.
+TRACK_INTEGRATOR_GAIN = 1411.24
+TRACK_NOISE_HZ = (1e3, 1e4, 1e5, 1e6, 1e7)
+TRACK_NOISE_NV = (297.283, 36.3045, 3.03877, 0.249627, 0.0329266)
+# vtrack's range and its mid-range preset
+TRACK_LOW_V, TRACK_MID_V, TRACK_HIGH_V = 0.35, 0.85, 1.35
+# the tracking loop must cross over at most this share of the main loop's crossover
+TRACK_CROSSOVER_SHARE = 0.01
+
 
 class ModelInputError(Exception):
     pass
@@ -109,6 +121,7 @@ REQUIRED = {
     "pump_noise": ["frequency_hz", "up_a2_hz", "down_a2_hz", "idle_a2_hz"],
     "ldo_noise": ["frequency_hz", "voltage_v2_hz"],
     "supply_gain_hz_per_v": None,
+    "tracking_gain_hz_per_v": None,
 }
 
 
@@ -123,6 +136,10 @@ def check_parameters(parameters):
     for name, value in parameters["filter"].items():
         if not value > 0:
             raise ModelInputError(f"filter {name} = {value} is not positive")
+    tracking = parameters["tracking_gain_hz_per_v"]
+    if not isinstance(tracking, (int, float)) or not tracking > 0:
+        raise ModelInputError(f"the tracking varactor's gain of {tracking} Hz/V is not positive, "
+                              "so the tracking loop would run away")
     if len(parameters["curves"]) < 2:
         raise ModelInputError("tuning curves of two or more bands are needed")
     charge = np.asarray(parameters["charge"]["charge_c"], float)
@@ -352,6 +369,24 @@ def phase_margin(icp, kvco, ratio, loop_filter, delay=0.0):
     return 180.0 + angle, crossover
 
 
+def tracking_crossover(integrator_gain, tracking_gain, kvco):
+    """Crossover (Hz) of the tracking loop. The main loop holds the frequency, so a move of
+    vtrack moves vctrl by -tracking_gain / kvco of it, and the integrator sees that: the loop
+    gain is integrator_gain tracking_gain / (kvco s)."""
+    if integrator_gain <= 0 or tracking_gain <= 0 or kvco <= 0:
+        raise ModelInputError("the tracking loop needs a positive integrator gain, tracking gain and Kvco")
+    return integrator_gain * tracking_gain / kvco / (2 * math.pi)
+
+
+def tracking_reach(tracking_gain, low=TRACK_LOW_V, mid=TRACK_MID_V, high=TRACK_HIGH_V):
+    """Frequency (Hz) that the tracking varactor reaches from mid-range, down and up."""
+    if not low < mid < high:
+        raise ModelInputError(f"vtrack's mid-range {mid} V lies outside {low} to {high} V")
+    if tracking_gain <= 0:
+        raise ModelInputError("the tracking varactor's gain is not positive")
+    return tracking_gain * (mid - low), tracking_gain * (high - mid)
+
+
 def trim_target(reference_hz=REFERENCE_HZ):
     """Icp Kvco / N that gives the target bandwidth on the design's filter."""
     loop_filter = Filter(DESIGN_FILTER)
@@ -471,6 +506,9 @@ class Noise:
         self.ldo_grid = np.asarray(ldo["frequency_hz"], float)
         self.ldo_voltage = np.asarray(ldo["voltage_v2_hz"], float)
         self.supply_gain = float(parameters["supply_gain_hz_per_v"])
+        self.tracking_gain = float(parameters["tracking_gain_hz_per_v"])
+        self.tracking_grid = np.asarray(TRACK_NOISE_HZ, float)
+        self.tracking_voltage = (np.asarray(TRACK_NOISE_NV, float) * 1e-9) ** 2
         self.divider_jitter = float(parameters["divider_jitter_s"])
         self.temperature = float(parameters["temperature_c"]) + 273.15
 
@@ -735,6 +773,8 @@ class Plant:
         sources["divider"] = divider * np.ones_like(frequency) * ratio ** 2 * low_pass
         supply = log_interpolate(frequency, noise.ldo_grid, noise.ldo_voltage)
         sources["ldo"] = supply * (noise.supply_gain / frequency) ** 2 * high_pass
+        tracking = log_interpolate(frequency, noise.tracking_grid, noise.tracking_voltage)
+        sources["tracking"] = tracking * (noise.tracking_gain / frequency) ** 2 * high_pass
         return sources
 
     def mash_jitter(self, point, fraction_word):
@@ -1113,6 +1153,8 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print):
         width, margin, crossover = plant.response(point)
         sources = plant.noise_sources(point, frequency)
         carrier = ratio * plant.reference
+        tracking = tracking_crossover(TRACK_INTEGRATOR_GAIN, plant.noise.tracking_gain, point["kvco"])
+        reach_down, reach_up = tracking_reach(plant.noise.tracking_gain)
         jitters = {name: integrate_jitter(frequency, psd, carrier) for name, psd in sources.items()}
         fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
         mash = plant.mash_jitter(point, fraction_word)
@@ -1134,6 +1176,8 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print):
             slowest = acquisition if slowest is None else max(slowest, acquisition)
         rows.append({"ratio": ratio, "calibration": calibration, "point": point, "bandwidth": width,
                      "margin": margin, "crossover": crossover, "jitters": jitters, "jitter": total,
+                     "tracking_crossover": tracking, "tracking_share": tracking / crossover,
+                     "reach_down": reach_down / carrier, "reach_up": reach_up / carrier,
                      "spur": mash["total"][1], "spur_offset": mash["total"][2],
                      "lock_time": calibration["time"] + slowest})
         log(f"# N {ratio:.3f}: band {calibration['band']:2d}, trim {calibration['trim']:2d}, preset "
@@ -1151,6 +1195,12 @@ def report(parameters, ratios=None, log=print):
     noisiest = worst(rows, key=lambda row: row["jitter"])
     spurious = worst(rows, key=lambda row: row["spur"])
     slowest = worst(rows, key=lambda row: row["lock_time"])
+    tracking = worst(rows, key=lambda row: row["tracking_share"])
+    short_down = worst(rows, key=lambda row: row["reach_down"], lowest=True)
+    short_up = worst(rows, key=lambda row: row["reach_up"], lowest=True)
+    if tracking["tracking_share"] > TRACK_CROSSOVER_SHARE:
+        log(f"# the tracking loop crosses over at {tracking['tracking_share'] * 100:.2f}% of the main loop's "
+            f"at N {tracking['ratio']:.3f}, above {TRACK_CROSSOVER_SHARE * 100:.0f}%")
     log("# figures from the phase-domain model, fitted to this corner's block measurements;")
     log("# jitter and phase noise are estimates from simulated sensitivities and device noise")
     log(f"# narrowest at N {narrowest['ratio']:.3f}, widest at N {widest['ratio']:.3f}")
@@ -1170,6 +1220,11 @@ def report(parameters, ratios=None, log=print):
         ("frac_spur_n", spurious["ratio"], "%.4f"),
         ("qvco_pn_1mhz_dbc_hz", 10 * math.log10(plant.noise.qvco_free(np.array([1e6]))[0] / 2), "%.2f"),
         ("lock_time_worst_n", slowest["ratio"], "%.4f"),
+        ("tracking_crossover_hz", tracking["tracking_crossover"], "%.1f"),
+        ("tracking_crossover_share_pct", tracking["tracking_share"] * 100, "%.4f"),
+        ("tracking_gain_mhz_per_v", plant.noise.tracking_gain / 1e6, "%.3f"),
+        ("tracking_reach_down_pct", short_down["reach_down"] * 100, "%.3f"),
+        ("tracking_reach_up_pct", short_up["reach_up"] * 100, "%.3f"),
     ]
     for name, value, form in figures:
         print(f"{name} = {form % value}")

@@ -60,6 +60,7 @@ def synthetic_parameters():
                        "idle_a2_hz": [1e-25] * 6},
         "ldo_noise": {"frequency_hz": grid, "voltage_v2_hz": [1e-15] * 6},
         "supply_gain_hz_per_v": 20e6,
+        "tracking_gain_hz_per_v": 200e6,
     }
 
 
@@ -260,6 +261,70 @@ class Step(unittest.TestCase):
         self.assertAlmostEqual(overshoot / expected, 1.0, delta=0.04)
         falling = model.step_figures(times, -lags, smoothing=1)[1]
         self.assertAlmostEqual(falling / expected, 1.0, delta=0.04)
+
+
+class Tracking(unittest.TestCase):
+    def test_crossover_known_answer(self):
+        # 1000 V/s per V with a tracking varactor four times the main one crosses at 4000 rad/s
+        self.assertAlmostEqual(model.tracking_crossover(1000.0, 200e6, 50e6), 4000 / (2 * math.pi), places=6)
+        self.assertAlmostEqual(model.tracking_crossover(1000.0, 100e6, 50e6), 2000 / (2 * math.pi), places=6)
+
+    def test_crossover_swapped_sign_fails(self):
+        with self.assertRaises(model.ModelInputError):
+            model.tracking_crossover(1000.0, -200e6, 50e6)
+        with self.assertRaises(model.ModelInputError):
+            model.tracking_crossover(-1000.0, 200e6, 50e6)
+
+    def test_reach_each_way(self):
+        down, up = model.tracking_reach(20e6)
+        self.assertAlmostEqual(down, 10e6, places=3)
+        self.assertAlmostEqual(up, 10e6, places=3)
+        # an off-centre mid-range gives unequal reaches, each on its own side
+        down, up = model.tracking_reach(20e6, 0.35, 0.75, 1.35)
+        self.assertAlmostEqual(down, 8e6, places=3)
+        self.assertAlmostEqual(up, 12e6, places=3)
+        down, up = model.tracking_reach(20e6, 0.35, 0.95, 1.35)
+        self.assertAlmostEqual(down, 12e6, places=3)
+        self.assertAlmostEqual(up, 8e6, places=3)
+
+    def test_reach_outside_range_fails(self):
+        with self.assertRaises(model.ModelInputError):
+            model.tracking_reach(20e6, 0.35, 1.5, 1.35)
+
+    def test_noise_far_above_the_loop(self):
+        # far above the loop's bandwidth the tracking noise passes as Kt^2 S_v / f^2
+        plant = model.Plant(synthetic_parameters())
+        point = plant.operating_point(MIDDLE_RATIO, 8, 8)
+        frequency = np.array([1e7])
+        psd = plant.noise_sources(point, frequency)["tracking"][0]
+        voltage = (model.TRACK_NOISE_NV[-1] * 1e-9) ** 2
+        expected = voltage * (200e6 / 1e7) ** 2
+        gain = model.open_loop(frequency, *point["loop"])
+        self.assertAlmostEqual(psd / (expected * abs(1 / (1 + gain[0])) ** 2), 1.0, places=6)
+        self.assertAlmostEqual(abs(1 / (1 + gain[0])) ** 2, 1.0, delta=0.1)
+
+    def test_noise_scales_with_gain_squared(self):
+        parameters = synthetic_parameters()
+        plant = model.Plant(parameters)
+        point = plant.operating_point(MIDDLE_RATIO, 8, 8)
+        frequency = np.logspace(4, 7, 31)
+        single = plant.noise_sources(point, frequency)["tracking"]
+        parameters["tracking_gain_hz_per_v"] = 400e6
+        doubled = model.Plant(parameters).noise_sources(point, frequency)["tracking"]
+        np.testing.assert_allclose(doubled / single, 4.0, rtol=1e-9)
+
+    def test_missing_or_swapped_gain_fails(self):
+        parameters = synthetic_parameters()
+        del parameters["tracking_gain_hz_per_v"]
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
+        parameters = synthetic_parameters()
+        parameters["tracking_gain_hz_per_v"] = -200e6
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
+        parameters["tracking_gain_hz_per_v"] = "garbled"
+        with self.assertRaises(model.ModelInputError):
+            model.check_parameters(parameters)
 
 
 class Inputs(unittest.TestCase):

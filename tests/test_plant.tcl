@@ -354,6 +354,35 @@ test tracking-garbled {a deck without the QVCO, or with a port count of neither 
         [catch {plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco vctrl b0"] [portless_deck]]} second] $second
 } -match glob -result {1 {*no xvco line*} 1 {*11 nodes*}}
 
+test tracking-term {the tracking gain enters the fitted oscillator in GHz per volt about 0.85 V} -body {
+    list [plant::tracking_term 9.4e6] [plant::tracking_term 18.8e6] [plant::tracking_term {}]
+} -result {+9.400000e-03*(v(vtrack)-0.85) +1.880000e-02*(v(vtrack)-0.85) {}}
+
+test tracking-term-garbled {a tracking gain that is no number fails} -body {
+    plant::tracking_term 9.4MHz
+} -returnCodes error -match glob -result {*no number*}
+
+test tracking-loop {with a gain the fitted loop gets the integrator on vctrl against vpre, without one a diode} -body {
+    set with [plant::tracking_loop 9.4e6]
+    set without [plant::tracking_loop {}]
+    list [regexp -line {^xtrack vdd 0 ib_track vctrl vpre vmid track_run track_mid vtrack track$} $with] \
+        [regexp -all {xvaractor_} $with] [regexp {xtrack } $without] [regexp {^xib_track_diode ib_track ib_track 0 0 } $without]
+} -result {1 4 0 1}
+
+test tracking-controls {held at mid-range until release and running after it, or running from the start} -body {
+    set released [plant::tracking 200e-9]
+    set running [plant::tracking 0]
+    list [regexp {vtrack_run track_run_source 0 pwl\(0 0 200e-9 0 2.0005e-0?7 \{vdd\}\)} $released] \
+        [regexp {vtrack_mid track_mid_source 0 pwl\(0 \{vdd\} 200e-9 \{vdd\} 2.0005e-0?7 0\)} $released] \
+        [regexp {x\S+ 0 0 vdd vdd track_run track_run_low sky130_fd_sc_hd__conb_1} $running] \
+        [regexp {x\S+ 0 0 vdd vdd track_mid_high track_mid sky130_fd_sc_hd__conb_1} $running]
+} -result {1 1 1 1}
+
+test top-tracking-ports {the top level takes track_run and track_mid after vtrack, and no bench source on vtrack} -body {
+    set text [plant::top 200e-9]
+    list [regexp {vctrl vtrack track_run track_mid kutiq} $text] [regexp {vvtrack} $text] [regexp {track_mid_source} $text]
+} -result {1 0 1}
+
 file delete -force $folder
 
 cleanupTests

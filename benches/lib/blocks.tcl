@@ -117,7 +117,22 @@ proc blocks::tuning {} {
     set plain [dict get $frequencies tune_${middleBand}_0.85]
     set pushed [dict get $frequencies pushed]
     return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] \
-        drift [dict get $frequencies tune_${middleBand}_0.85,change]]
+        drift [dict get $frequencies tune_${middleBand}_0.85,change] tracking_gain [tracking_gain $start]]
+}
+
+# Gain of the tracking varactor at the middle point, from two tuning points with vtrack at the
+# ends of its range. The port's source moves with it, so the runs start where it holds them.
+proc blocks::tracking_gain {start {low 0.35} {high 1.35}} {
+    variable middleBand
+    set readings {}
+    foreach vtrack [list $low $high] {
+        set run tune_track_$vtrack
+        tuning_point $start $run $middleBand 0.85 0 [list "alter vvtrack dc = $vtrack"] {} [list vtrack $vtrack vtrack_source $vtrack]
+        lappend readings $vtrack [lindex [tuning_reading $run] 0]
+    }
+    set gain [measure::tracking_slope {*}$readings]
+    bench::note [format "tracking varactor: %.3f MHz/V over vtrack %.2f to %.2f V" [expr {$gain / 1e6}] $low $high]
+    return $gain
 }
 
 # The state run at the middle point that every tuning point restarts from, with control lines
@@ -807,6 +822,7 @@ proc blocks::measure_all {} {
         reference_hz 1e8 \
         curves [json_object $curves] \
         supply_gain_hz_per_v [json_number [dict get $tuning supply_gain]] \
+        tracking_gain_hz_per_v [json_number [dict get $tuning tracking_gain]] \
         pump [json_object [list codes [json_list [lsearch -all [lrepeat 16 x] x]] vcp_v [json_list [dict get $pump vcp]] \
             up_a "\[[join $ups {, }]\]" down_a "\[[join $downs {, }]\]" idle_a [json_list [dict get $pump idle]]]] \
         filter [json_object [concat {*}[lmap {key value} $filter {list $key [json_number $value]}]]] \
