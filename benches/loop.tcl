@@ -63,7 +63,7 @@ proc transistor_deck {name vctrl arm stop image} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran 8p $stop" \
-        "wrdata $name.txt v(xkutiq.ip,xkutiq.in) v(div) v(ref) v(xkutiq.vcp) v(p0) v(p1) v(p2) v(p3) i(vdd)" \
+        "wrdata $name.txt v(xkutiq.ip,xkutiq.in) v(div) v(ref) v(xkutiq.vcp) v(p0) v(p1) v(p2) v(p3) i(vdd) v(vtrack)" \
         ".endc" \
         ".end"] \n]
 }
@@ -350,6 +350,12 @@ foreach row $cycleRows {
 }
 bench::figure cycles_errors $errors %d
 bench::figure cycles_checked $checked %d
+
+# The tracking integrator's output at arming and its change over the checked cycles
+set vtrack [measure::column $table v(vtrack)]
+set vtrackArmed [measure::value_at $times $vtrack $armed]
+bench::figure cycles_vtrack_v $vtrackArmed %.4f
+bench::figure cycles_vtrack_change_mv [expr {([measure::value_at $times $vtrack $lastDiv] - $vtrackArmed) * 1e3}] %+.3f
 
 # Power of the analog blocks over the checked cycles
 set supply [lmap current [measure::column $table i(vdd)] {expr {-$current}}]
