@@ -117,7 +117,22 @@ proc blocks::tuning {} {
     set plain [dict get $frequencies tune_${middleBand}_0.85]
     set pushed [dict get $frequencies pushed]
     return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] \
-        drift [dict get $frequencies tune_${middleBand}_0.85,change]]
+        drift [dict get $frequencies tune_${middleBand}_0.85,change] tracking_gain [tracking_gain $start]]
+}
+
+# Gain of the tracking varactor at the middle point, from two tuning points with vtrack at the
+# ends of its range. The port's source moves with it, so the runs start where it holds them.
+proc blocks::tracking_gain {start {low 0.35} {high 1.35}} {
+    variable middleBand
+    set readings {}
+    foreach vtrack [list $low $high] {
+        set run tune_track_$vtrack
+        tuning_point $start $run $middleBand 0.85 0 [list "alter vvtrack dc = $vtrack"] {} [list vtrack $vtrack vtrack_source $vtrack]
+        lappend readings $vtrack [lindex [tuning_reading $run] 0]
+    }
+    set gain [measure::tracking_slope {*}$readings]
+    bench::note [format "tracking varactor: %.3f MHz/V over vtrack %.2f to %.2f V" [expr {$gain / 1e6}] $low $high]
+    return $gain
 }
 
 # The state run at the middle point that every tuning point restarts from, with control lines
@@ -460,7 +475,7 @@ proc blocks::pump_lines {code} {
     set lines [list \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         {*}[lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -701,7 +716,7 @@ proc blocks::divider {frequency} {
         ".include \"$bench::root/spice/divider.spice\"" \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias" \
         {*}[lmap name {ib_ldo ib_pump ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         }] \
@@ -807,6 +822,7 @@ proc blocks::measure_all {} {
         reference_hz 1e8 \
         curves [json_object $curves] \
         supply_gain_hz_per_v [json_number [dict get $tuning supply_gain]] \
+        tracking_gain_hz_per_v [json_number [dict get $tuning tracking_gain]] \
         pump [json_object [list codes [json_list [lsearch -all [lrepeat 16 x] x]] vcp_v [json_list [dict get $pump vcp]] \
             up_a "\[[join $ups {, }]\]" down_a "\[[join $downs {, }]\]" idle_a [json_list [dict get $pump idle]]]] \
         filter [json_object [concat {*}[lmap {key value} $filter {list $key [json_number $value]}]]] \
