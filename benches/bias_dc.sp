@@ -27,7 +27,7 @@ rpre1 pre1_src pre1 200
 rpre2 pre2_src pre2 200
 rpre3 pre3_src pre3 200
 
-x1 vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias
+x1 vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
 
 * receiving diodes, with ammeters
 vm_ldo ib_ldo d_ldo 0

@@ -22,7 +22,7 @@ vddb vddb 0 $vdd
 vbias_en bias_en 0 $vdd
 ren bias_en en 200
 vpre3 pre3 0 $vdd
-xbias vddb 0 en 0 0 0 pre3 vref vpre ib_ldo ib_pump ib ib_dum ib_bufi ib_bufq bias
+xbias vddb 0 en 0 0 0 pre3 vref vpre ib_ldo ib_pump ib ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
 xd_ldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -174,7 +174,7 @@ proc deck {} {
         lappend lines [plant::bit t$bit 0]
     }
     lappend lines \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         [join [lmap node {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${node}_diode $node $node 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"

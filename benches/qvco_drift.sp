@@ -4,20 +4,35 @@ Kutiq QVCO drift bench: tank capacitance by device, coupled and uncoupled
 
 * The lone core takes its coupling gates from its own tank, in the phase of its switch gates,
 * so it carries the same devices and loads as a QVCO core with no quadrature injection.
-.subckt qvco_alone vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 p n
-xcore vdd_vco vss vctrl vtrack vbias sw0 sw1 sw2 sw3 b0 b1 b2 b3 p n n p qvco_core
+.subckt qvco_alone vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 p n vvar_a vvar_b vvar_t
+xcore vdd_vco vss vctrl vtrack vbias vbh vbt sw0 sw1 sw2 sw3 b0 b1 b2 b3 p n n p qvco_core
 xinv0 b0 vss vss vdd vdd sw0 sky130_fd_sc_hd__inv_1
 xinv1 b1 vss vss vdd vdd sw1 sky130_fd_sc_hd__inv_1
 xinv2 b2 vss vss vdd vdd sw2 sky130_fd_sc_hd__inv_1
 xinv3 b3 vss vss vdd vdd sw3 sky130_fd_sc_hd__inv_1
-xrbias1 vdd_vco vbias vss sky130_fd_pr__res_high_po_0p35 l=32
-xrbias2 vbias vss vss sky130_fd_pr__res_high_po_0p35 l=108
-xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrfa vvar_a vbias vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xcfa vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrfb vvar_b vbh vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xcfb vbh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrft vvar_t vbt vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xcft vbt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends qvco_alone
 
 * supplies
 vdd vdd 0 {vdd}
-vvco vdd_vco 0 1.35
+
+* bias block and regulator, so vdd_vco comes from the replica at this corner; the bias
+* block's other currents end in diodes
+ven en 0 {vdd}
+xbias vdd 0 en 0 0 0 0 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldo vdd 0 en vref ib_ldo vdd_reg ldo
+* ammeter of both oscillators' supply current
+vvco vdd_vco vdd_reg 0
 
 * band 8, the control voltage and the tracking bias through source resistors
 vctl ctl 0 0.85
@@ -30,11 +45,11 @@ rb1 0 b1 500
 rb2 0 b2 500
 rb3 bit3 b3 500
 
-x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
+x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco
 xli ip in 0 coil q={coil_q}
 xlq qp qn 0 coil q={coil_q}
 
-xalone vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ap an qvco_alone
+xalone vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ap an vvar_a vvar_b vvar_t qvco_alone
 xla ap an 0 coil q={coil_q}
 
 * wire and input load per tank node, buffer plus one divider stage
@@ -53,37 +68,64 @@ option method=trap
 
 * junctions at the operating point, as the transient gives no junction charge
 op
-let cj_nsw = @m.x1.xcorei.xmnp.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let cj_psw = @m.x1.xcorei.xmpp.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let c_trk = @c.x1.xcorei.xcttp.c1[capacitance]
+let cj_nsw = @m.x1.xcorei.xmnp1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.x1.xcorei.xmnp2.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cj_psw = @m.x1.xcorei.xmpp1.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.x1.xcorei.xmpp2.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.x1.xcorei.xmpp3.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.x1.xcorei.xmpp4.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.x1.xcorei.xmpp5.msky130_fd_pr__pfet_01v8_lvt[capbd]
 let c_tap = @c.x1.xcorei.xctapp.c1[capacitance]
+let c_tah = @c.x1.xcorei.xcthp.c1[capacitance]
+let c_trk = @c.x1.xcorei.xcttp.c1[capacitance]
 let c_b0 = @c.x1.xcorei.xcb0p.c1[capacitance]
 let c_b1 = @c.x1.xcorei.xcb1p.c1[capacitance]
 let c_b2 = @c.x1.xcorei.xcb2p.c1[capacitance]
 let c_b3 = @c.x1.xcorei.xcb3p.c1[capacitance]
 set keep_cj_nsw = "$&cj_nsw"
 set keep_cj_psw = "$&cj_psw"
-set keep_c_trk = "$&c_trk"
 set keep_c_tap = "$&c_tap"
+set keep_c_tah = "$&c_tah"
+set keep_c_trk = "$&c_trk"
 set keep_c_b0 = "$&c_b0"
 set keep_c_b1 = "$&c_b1"
 set keep_c_b2 = "$&c_b2"
 set keep_c_b3 = "$&c_b3"
 
 * every charge on node ip. The kit's pfet reports its charges with the sign of an nfet.
-save v(ip) v(in) v(qp) v(qn) v(ap) v(an) v(x1.xcorei.gp) v(x1.xcorei.tp) v(x1.xcorei.pb0) v(x1.xcorei.pb1)
-save v(x1.xcorei.pb2) v(x1.xcorei.pb3) i(vvco)
-save @m.x1.xcorei.xmnp.msky130_fd_pr__nfet_01v8_lvt[qd] @m.x1.xcorei.xmpp.msky130_fd_pr__pfet_01v8_lvt[qd]
-save @m.x1.xcorei.xmnn.msky130_fd_pr__nfet_01v8_lvt[qg] @m.x1.xcorei.xmpn.msky130_fd_pr__pfet_01v8_lvt[qg]
-save @m.x1.xcoreq.xmcnn.msky130_fd_pr__nfet_01v8_lvt[qg] @m.x1.xcoreq.xmcpn.msky130_fd_pr__pfet_01v8_lvt[qg]
+save v(ip) v(in) v(qp) v(qn) v(ap) v(an) i(vvco)
+save v(x1.xcorei.gp) v(x1.xcorei.hp) v(x1.xcorei.tp)
+save v(x1.xcorei.pb0) v(x1.xcorei.pb1) v(x1.xcorei.pb2) v(x1.xcorei.pb3)
+save @m.x1.xcorei.xmnp1.msky130_fd_pr__nfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmnp2.msky130_fd_pr__nfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmpp1.msky130_fd_pr__pfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmpp2.msky130_fd_pr__pfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmpp3.msky130_fd_pr__pfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmpp4.msky130_fd_pr__pfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmpp5.msky130_fd_pr__pfet_01v8_lvt[qd]
+save @m.x1.xcorei.xmnn1.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmnn2.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmpn1.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmpn2.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmpn3.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmpn4.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcorei.xmpn5.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcnn1.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcnn2.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcnn3.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcnn4.msky130_fd_pr__nfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn1.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn2.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn3.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn4.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn5.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn6.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn7.msky130_fd_pr__pfet_01v8_lvt[qg]
+save @m.x1.xcoreq.xmcpn8.msky130_fd_pr__pfet_01v8_lvt[qg]
 tran 2p 40n 30n 2p
 
 let vi = v(ip) - v(in)
 let va = v(ap) - v(an)
 let cj_nsw = $keep_cj_nsw
 let cj_psw = $keep_cj_psw
-let c_trk = $keep_c_trk
 let c_tap = $keep_c_tap
+let c_tah = $keep_c_tah
+let c_trk = $keep_c_trk
 let c_b0 = $keep_c_b0
 let c_b1 = $keep_c_b1
 let c_b2 = $keep_c_b2
@@ -108,40 +150,40 @@ let ws = inside*sin(2*pi*t/period)
 let va_c = mean(vi*wc)
 let va_s = mean(vi*ws)
 let norm = 2/(va_c*va_c + va_s*va_s)
-let qn_sw = @m.x1.xcorei.xmnp.msky130_fd_pr__nfet_01v8_lvt[qd]
-let qp_sw = -@m.x1.xcorei.xmpp.msky130_fd_pr__pfet_01v8_lvt[qd]
-let qn_gate = @m.x1.xcorei.xmnn.msky130_fd_pr__nfet_01v8_lvt[qg]
-let qp_gate = -@m.x1.xcorei.xmpn.msky130_fd_pr__pfet_01v8_lvt[qg]
-let qn_cpl = @m.x1.xcoreq.xmcnn.msky130_fd_pr__nfet_01v8_lvt[qg]
-let qp_cpl = -@m.x1.xcoreq.xmcpn.msky130_fd_pr__pfet_01v8_lvt[qg]
+let q_nsw = @m.x1.xcorei.xmnp1.msky130_fd_pr__nfet_01v8_lvt[qd] + @m.x1.xcorei.xmnp2.msky130_fd_pr__nfet_01v8_lvt[qd]
+let q_psw = -@m.x1.xcorei.xmpp1.msky130_fd_pr__pfet_01v8_lvt[qd] + -@m.x1.xcorei.xmpp2.msky130_fd_pr__pfet_01v8_lvt[qd] + -@m.x1.xcorei.xmpp3.msky130_fd_pr__pfet_01v8_lvt[qd] + -@m.x1.xcorei.xmpp4.msky130_fd_pr__pfet_01v8_lvt[qd] + -@m.x1.xcorei.xmpp5.msky130_fd_pr__pfet_01v8_lvt[qd]
+let q_ngate = @m.x1.xcorei.xmnn1.msky130_fd_pr__nfet_01v8_lvt[qg] + @m.x1.xcorei.xmnn2.msky130_fd_pr__nfet_01v8_lvt[qg]
+let q_pgate = -@m.x1.xcorei.xmpn1.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcorei.xmpn2.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcorei.xmpn3.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcorei.xmpn4.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcorei.xmpn5.msky130_fd_pr__pfet_01v8_lvt[qg]
+let q_ncpl = @m.x1.xcoreq.xmcnn1.msky130_fd_pr__nfet_01v8_lvt[qg] + @m.x1.xcoreq.xmcnn2.msky130_fd_pr__nfet_01v8_lvt[qg] + @m.x1.xcoreq.xmcnn3.msky130_fd_pr__nfet_01v8_lvt[qg] + @m.x1.xcoreq.xmcnn4.msky130_fd_pr__nfet_01v8_lvt[qg]
+let q_pcpl = -@m.x1.xcoreq.xmcpn1.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn2.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn3.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn4.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn5.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn6.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn7.msky130_fd_pr__pfet_01v8_lvt[qg] + -@m.x1.xcoreq.xmcpn8.msky130_fd_pr__pfet_01v8_lvt[qg]
+let q_var = c_tap*(v(ip) - v(x1.xcorei.gp)) + c_tah*(v(ip) - v(x1.xcorei.hp))
 let q_trk = c_trk*(v(ip) - v(x1.xcorei.tp))
-let q_var = c_tap*(v(ip) - v(x1.xcorei.gp))
 let q_bank = c_b0*(v(ip) - v(x1.xcorei.pb0)) + c_b1*(v(ip) - v(x1.xcorei.pb1))
 let q_bank = q_bank + c_b2*(v(ip) - v(x1.xcorei.pb2)) + c_b3*(v(ip) - v(x1.xcorei.pb3))
-let cff_nsw = 1e15*norm*(mean(qn_sw*wc)*va_c + mean(qn_sw*ws)*va_s)
-let cff_psw = 1e15*norm*(mean(qp_sw*wc)*va_c + mean(qp_sw*ws)*va_s)
-let cff_ngate = 1e15*norm*(mean(qn_gate*wc)*va_c + mean(qn_gate*ws)*va_s)
-let cff_pgate = 1e15*norm*(mean(qp_gate*wc)*va_c + mean(qp_gate*ws)*va_s)
-let cff_ncpl = 1e15*norm*(mean(qn_cpl*wc)*va_c + mean(qn_cpl*ws)*va_s)
-let cff_pcpl = 1e15*norm*(mean(qp_cpl*wc)*va_c + mean(qp_cpl*ws)*va_s)
-let cff_trk = 1e15*norm*(mean(q_trk*wc)*va_c + mean(q_trk*ws)*va_s)
+let cff_nsw = 1e15*norm*(mean(q_nsw*wc)*va_c + mean(q_nsw*ws)*va_s)
+let cff_psw = 1e15*norm*(mean(q_psw*wc)*va_c + mean(q_psw*ws)*va_s)
+let cff_ngate = 1e15*norm*(mean(q_ngate*wc)*va_c + mean(q_ngate*ws)*va_s)
+let cff_pgate = 1e15*norm*(mean(q_pgate*wc)*va_c + mean(q_pgate*ws)*va_s)
+let cff_ncpl = 1e15*norm*(mean(q_ncpl*wc)*va_c + mean(q_ncpl*ws)*va_s)
+let cff_pcpl = 1e15*norm*(mean(q_pcpl*wc)*va_c + mean(q_pcpl*ws)*va_s)
 let cff_var = 1e15*norm*(mean(q_var*wc)*va_c + mean(q_var*ws)*va_s)
+let cff_trk = 1e15*norm*(mean(q_trk*wc)*va_c + mean(q_trk*ws)*va_s)
 let cff_bank = 1e15*norm*(mean(q_bank*wc)*va_c + mean(q_bank*ws)*va_s)
 let cff_junction = 1e15*(cj_nsw + cj_psw)
 * coil oxide and the bench's wire and input load
 let cff_coil_load = 60
 let cff_mos = cff_nsw + cff_psw + cff_ngate + cff_pgate + cff_ncpl + cff_pcpl + cff_junction
-let cff_total = cff_mos + cff_trk + cff_var + cff_bank + cff_coil_load
+let cff_total = cff_mos + cff_var + cff_trk + cff_bank + cff_coil_load
 let mos_share_pct = 100*cff_mos/cff_total
-let f_tank_ghz = 1e-9/(2*pi*sqrt(4e-9*0.5e-15*cff_total))
+let f_tank_ghz = 1e-9/(2*pi*sqrt(2.45e-9*0.5e-15*cff_total))
 
 * node capacitance that the coil sees at the running frequency, and the rest of it, which is
 * the reactive part of the cores' conduction current
-let cff_running = 1e15*2/((2*pi*f_qvco_ghz*1e9)^2*4e-9)
+let cff_running = 1e15*2/((2*pi*f_qvco_ghz*1e9)^2*2.45e-9)
 let cff_conduction = cff_running - cff_total
 print f_qvco_ghz f_alone_ghz pull_pct f_tank_ghz i_vco_ma cff_running cff_conduction
 print cff_nsw cff_psw cff_ngate cff_pgate cff_ncpl cff_pcpl cff_junction
-print cff_trk cff_var cff_bank cff_coil_load cff_mos cff_total mos_share_pct
+print cff_var cff_trk cff_bank cff_coil_load cff_mos cff_total mos_share_pct
 .endc
 
 .end

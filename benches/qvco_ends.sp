@@ -4,7 +4,19 @@ Kutiq QVCO band ends bench: every band at both window ends, the gain of bands 0,
 
 * supplies
 vdd vdd 0 {vdd}
-vvco vdd_vco 0 1.35
+
+* bias block and regulator, so vdd_vco comes from the replica at this corner; the bias
+* block's other currents end in diodes
+ven en 0 {vdd}
+xbias vdd 0 en 0 0 0 0 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldo vdd 0 en vref ib_ldo vdd_reg ldo
+* ammeter of the cores' supply current
+vvco vdd_vco vdd_reg 0
 
 * control voltage, tracking bias and band code, each through a source resistor
 vctl ctl 0 0.85
@@ -20,7 +32,7 @@ rb1 bit1 b1 500
 rb2 bit2 b2 500
 rb3 bit3 b3 500
 
-x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
+x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco
 
 * coils
 xli ip in 0 coil q={coil_q}

@@ -6,7 +6,19 @@ Kutiq QVCO oscillation bench
 
 * supplies
 vdd vdd 0 {vdd}
-vvco vdd_vco 0 1.35
+
+* bias block and regulator, so vdd_vco comes from the replica at this corner; the bias
+* block's other currents end in diodes
+ven en 0 {vdd}
+xbias vdd 0 en 0 0 0 0 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
+xd_pump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_dum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldo vdd 0 en vref ib_ldo vdd_reg ldo
+* ammeter of the cores' supply current
+vvco vdd_vco vdd_reg 0
 
 * control voltage, tracking bias and band code, each through a source resistor
 vctl ctl 0 {vctrl_main}
@@ -22,7 +34,7 @@ rb1 bit1 b1 500
 rb2 bit2 b2 500
 rb3 bit3 b3 500
 
-x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
+x1 vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco
 
 * coils
 xli ip in 0 coil q={coil_q}
@@ -63,6 +75,7 @@ meas tran vimin min vi from=20n to=30n
 meas tran vqmax max vq from=20n to=30n
 meas tran vqmin min vq from=20n to=30n
 meas tran iavg avg i(vvco) from=20n to=30n
+meas tran vvco_avg avg v(vdd_vco) from=20n to=30n
 if ti1 = 0 or ti2 = 0 or tq1 = 0 or vimax = 0 or vqmax = 0 or iavg = 0
   echo "qvco_osc: main-point measure failed"
   let failed = failed + 1
@@ -85,9 +98,10 @@ else
     let amplitude_v = amp
     let amplitude_q_v = ampq
     let ivco_ma = -1e3*iavg
-    let pvco_mw = 1.35*ivco_ma
+    let vdd_vco_v = vvco_avg
+    let pvco_mw = vdd_vco_v*ivco_ma
     let tstart_ns = 1e9*tstart
-    print freq_ghz iq_phase_deg iq_error_deg amplitude_v amplitude_q_v ivco_ma pvco_mw tstart_ns
+    print freq_ghz iq_phase_deg iq_error_deg amplitude_v amplitude_q_v ivco_ma vdd_vco_v pvco_mw tstart_ns
   end
 end
 

@@ -1,6 +1,7 @@
 * Kutiq bias: Banba bandgap, reference string and preset buffer
 
 .subckt bias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq
++ vvar_a vvar_b vvar_t
 
 * enable
 xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -94,15 +95,15 @@ xmk1 gpc gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.5
 xmk2 gpc gpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/10 density, unit Vsd about 0.45 V
 
 * start-up
-* The kick pulls gp down until vref passes the inverter threshold, about 0.65 of
+* The kick pulls gp down until the string top passes the inverter threshold, about 0.65 of
 * its final value. Below that the pnp are nearly off and the amplifier has no gain.
-xinv_st vref vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
+xinv_st vstr vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
 xmsu1 gp kick sk vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long L limits the kick
 xmsu2 sk en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick only while enabled
 
 * reference string, 27 units of 50 mV, taps 9 to 24 feed the preset mux
-xms vref gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for vref = 1.35 V
-xrs1 vref t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
+xms vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for 1.35 V at the top
+xrs1 vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
 xrs2 t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrs3 t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrs4 t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
@@ -129,6 +130,80 @@ xrs24 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrs25 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrs26 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrs27 t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+
+* QVCO supply reference
+* vref is the top of a replica of one core branch at 1/12 of its width, fed with 110 uA of
+* the bandgap-over-res_high_po current, so the LDO sets vdd_vco where the cores run at
+* their design current density. Each device copies the core's finger width and length.
+xrpc rsp rm vref vref sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=5 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ coupling pfet, 300/12
+xrps rm rm rsp vref sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=3 ad=2.175 as=2.175 pd=16.74 ps=16.74  $ switch pfet, 180/12
+xrns rm rm rsn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ switch nfet, 60/12
+xrnc rsn rm vss vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.15 nf=3 ad=1.813 as=1.813 pd=13.33 ps=13.33  $ coupling nfet, 150/12
+
+* replica feed
+* The feed must hold its current with vref up to 0.2 V under vdd, so its devices run in
+* weak inversion. The mirror keeps about 0.1 V across it under a cascode, whose gate sits a
+* diode below two string units (0.106 V) from vdd. The reference side is cascoded the same
+* way with its gate on the cascode's drain, so both mirror devices see the same drop and
+* match though they sit near triode. Both gates follow vdd, which keeps supply ripple out
+* of vref.
+xmrsk1 gpr gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA
+xmrsk2 vrc gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA
+xmrd rdd gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32  $ the feed is 11 copies
+xmrdc gpr vrc rdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32  $ holds rdd where the feed's source node sits
+xmrf1 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32  $ 0.25 uA/sq, weak inversion, one a diode's copy
+xmrf2 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf3 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf4 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf5 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf6 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf7 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf8 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf9 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf10 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrf11 rsf gpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xrrc1 vdd rc1 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ string unit, 53 mV at 10 uA
+xrrc2 rc1 rcx vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xmrcd vrc vrc rcx vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32  $ cascode density
+xmrc1 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32  $ cascode, one a diode's copy
+xmrc2 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc3 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc4 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc5 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc6 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc7 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc8 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc9 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc10 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmrc11 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmroff vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ grounds vref when off
+
+* ceiling on vref
+* Half of vref is compared with tap 15 (0.75 V). Past it the pair steers its 60 uA into a 1:8
+* sink on vref, so vref stops near 1.50 V and the LDO keeps 0.2 V at 1.71 V. A 20 uA bleed
+* on the sink's diode keeps the sink off until the pair is near balance.
+xrcl1 vref vhalf vss sky130_fd_pr__res_high_po_0p35 l=250  $ 250 kOhm, 3 uA against the 110 uA feed
+xrcl2 vhalf vss vss sky130_fd_pr__res_high_po_0p35 l=250
+xmclt1 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
+xmclt2 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
+xmclt3 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
+xmcla vss vhalf ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64  $ weak inversion for a sharp knee
+xmclb cd t15 ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
+xmclk1 cd gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA bleed
+xmclk2 cd gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA bleed
+xmcld cd cd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcls1 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 1:8, sinks up to 320 uA
+xmcls2 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* varactor biases
+* Taps of the bandgap string, filtered, so the C(V) steps hold their place over corners
+* and vdd_vco ripple stays off the gates.
+xrva t18 vvar_a vss sky130_fd_pr__res_high_po_0p69 l=40  $ 20 kOhm into 4 pF
+xcva vvar_a vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrvb vstr vvar_b vss sky130_fd_pr__res_high_po_0p69 l=40
+xcvb vvar_b vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrvt t22 vvar_t vss sky130_fd_pr__res_high_po_0p69 l=40
+xcvt vvar_t vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * output currents
 * The current is a bandgap voltage over res_high_po, so it follows 1/R over the

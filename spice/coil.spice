@@ -1,12 +1,13 @@
 * Kutiq tank coil, differential pi model
 *
-* We use 4 nH because its 660 Ohm differential tank resistance at Q 11 lets
-* each core swing close to the 1.35 V supply on about 2.5 mA, and the tank
-* then needs almost no fixed MIM, which keeps the bands inside the cap corners.
+* We use 2.45 nH so that the tank is about 3.6 pF a node at 2.4 GHz, of which
+* the cores' MOS capacitance is 30 to 40%. The rest is kit MIM: the bank,
+* and the taps of the main and tracking varactors. At Q 11 its 400 Ohm
+* differential tank resistance still gives about 2.2 V peak to peak on 3 mA a core.
 * Instances pass q={coil_q} so that the series loss follows the corner. The
 * default of 11 is the typical coil.
 
-.subckt coil a b vss q=11 l=4n fc=2.4e9
+.subckt coil a b vss q=11 l=2.45n fc=2.4e9
 
 * series branch, loss set at the centre frequency
 lseries a mid {l}

@@ -5,11 +5,11 @@
 + clk_i_p clk_i_n clk_q_p clk_q_n div wide q0 q1 q2 q3 q4 q5 q6 q7 ovf vctrl vtrack
 
 * bias and regulator
-xbias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias
+xbias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias
 xldo vdd vss ldo_en vref ib_ldo vdd_vco ldo
 
 * oscillator, coils outside the cell
-xvco vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
+xvco vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco
 xcoil_i ip in vss coil q={coil_q}
 xcoil_q qp qn vss coil q={coil_q}
 

@@ -257,13 +257,13 @@ test restart-supply {a supply step moves vdd and the pass gate, not the regulate
     lmap node {vdd xldo.pg xldo.pgc vdd_vco} {ic_value $text $node}
 } -result {1.7750 0.7650 0.7660 1.3500}
 
-test restart-push {a push raises the cores' supply and the varactor bias by the divider's share} -setup {
+test restart-push {a push raises the cores' supply and leaves the bandgap-set varactor bias} -setup {
     set ::env(SIGNOFF_DIR) $folder
     write_state push $stateNodes
 } -body {
     set text [dict get [plant::restart [plant::snapshot push 8 0.85] 8 0.85 0 0.01] ic]
     lmap node {vdd_vco xvco.vbias xvco.xcorei.gp xldo.pg} {ic_value $text $node}
-} -result {1.3600 1.0437 0.9277 0.7900}
+} -result {1.3600 1.0360 0.9200 0.7900}
 
 test restart-currents {the coils start with the state's currents, signs kept} -setup {
     set ::env(SIGNOFF_DIR) $folder
@@ -352,7 +352,7 @@ test tracking-undriven {a tracking port with no source behind a resistor fails} 
 test tracking-garbled {a deck without the QVCO, or with a port count of neither form, fails} -body {
     list [catch {plant::tracking_source "vdd vdd 0 1.8"} first] $first \
         [catch {plant::tracking_source [string map [list "xvco vdd vdd_vco 0 vctrl b0" "xvco vdd vdd_vco vctrl b0"] [portless_deck]]} second] $second
-} -match glob -result {1 {*no xvco line*} 1 {*11 nodes*}}
+} -match glob -result {1 {*no xvco line*} 1 {*14 nodes*}}
 
 file delete -force $folder
 

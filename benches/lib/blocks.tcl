@@ -141,7 +141,6 @@ proc blocks::tuning_state {name {stop 400e-9} {step 8p} {options {}}} {
 proc blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {moves {}}} {
     variable tuneStop
     set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
-    set supply [dict get $start supply]
     set vbias [dict get $start vbias]
     set state [dict get $start state]
     dict for {node value} $moves {
@@ -153,7 +152,7 @@ proc blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {m
         "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join $probes] [join $coils]" "wrnodev ${run}_first.ic"]] \
         [plant::restart $state $band $vctrl 0 $push]]
     foreach node $plant::biasNodes {
-        dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias * (1 + $push / $supply)}]
+        dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias}]
     }
     set recentred [plant::recentre ${run}_first $band $vctrl $targets]
     bench::run $run [oscillator_deck "Kutiq tuning, $run" $band $vctrl [concat $alters [list \
@@ -460,7 +459,7 @@ proc blocks::pump_lines {code} {
     set lines [list \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] [plant::bit pump_en "{vdd}"] [plant::bit pre_en 0] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias" \
         "* receiving diodes of the blocks that are not simulated here" \
         {*}[lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -701,7 +700,7 @@ proc blocks::divider {frequency} {
         ".include \"$bench::root/spice/divider.spice\"" \
         "vdd vdd 0 {vdd}" \
         [plant::bit en "{vdd}"] [plant::preset_bits 8] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias" \
         {*}[lmap name {ib_ldo ib_pump ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         }] \

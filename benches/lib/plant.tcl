@@ -94,11 +94,11 @@ proc plant::oscillator {band vctrl {kick 1}} {
         "vdd vdd 0 {vdd}" \
         [tie en 1] [preset_bits 8] [tie ldo_en 1] [tie buf_en 1] \
         [band_bits $band] \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias" \
         "* receiving diode of the pump, not simulated here" \
         "xpump_diode ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "xldo vdd 0 ldo_en vref ib_ldo vdd_vco ldo" \
-        "xvco vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco" \
+        "xvco vdd vdd_vco 0 vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco" \
         "xcoil_i ip in 0 coil q={coil_q}" \
         "xcoil_q qp qn 0 coil q={coil_q}" \
         "xbuffer_i vdd 0 buf_en ip in clk_i_p clk_i_n ib_bufi buffer" \
@@ -367,7 +367,7 @@ proc plant::fitted_loop {curve delay} {
         lappend delays "athreshold_delay$bit threshold${bit}_digital threshold${bit}_late threshold_delay"
     }
     return [join [list \
-        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq bias" \
+        "xbias vdd 0 en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq vvar_a vvar_b vvar_t bias" \
         "* receiving diodes of the blocks that are behavioural here" \
         [join [lmap name {ib_ldo ib_div ib_dum ib_bufi ib_bufq} {
             string cat "x${name}_diode $name $name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -524,14 +524,10 @@ proc plant::restart {state band vctrl {supplyStep 0} {pushStep 0}} {
             dict set nodes $node [expr {[dict get $nodes $node] + $supplyStep}]
         }
     }
+    # The varactor biases come from the bias block's bandgap string, so a push moves only
+    # the supply.
     if {$pushStep != 0} {
-        set share [expr {[dict get $nodes xvco.vbias] / [dict get $nodes vdd_vco]}]
         dict set nodes vdd_vco [expr {[dict get $nodes vdd_vco] + $pushStep}]
-        foreach node [dict keys $nodes xvco.*] {
-            if {$node eq "xvco.vbias" || [regexp {^xvco\.xcore[iq]\.g[pn]$} $node]} {
-                dict set nodes $node [expr {[dict get $nodes $node] + $share * $pushStep}]
-            }
-        }
     }
 
     set lines [list "* node state of a running oscillator, from the snapshot"]
@@ -810,12 +806,14 @@ proc plant::tracking_source {text} {
     if {![regexp -line {^xvco\s+(.*)\s+qvco\s*$} $text -> nodes]} {
         error "plant: the deck holds no xvco line"
     }
+    # 12 nodes, 13 with vtrack, and three more where the varactor biases are ports
     set nodes [regexp -all -inline {\S+} $nodes]
-    if {[llength $nodes] == 12} {
+    set count [llength $nodes]
+    if {$count in {12 15}} {
         return {}
     }
-    if {[llength $nodes] != 13} {
-        error "plant: the xvco line has [llength $nodes] nodes, neither the QVCO's 12 nor its 13 with vtrack"
+    if {$count ni {13 16}} {
+        error "plant: the xvco line has $count nodes, none of the QVCO's 12, 13 with vtrack, or 15 and 16 with the varactor biases"
     }
     set port [lindex $nodes 4]
     foreach line [split $text \n] {
