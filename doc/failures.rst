@@ -169,6 +169,22 @@ Bias
    The kick's overshoot and a slow amplifier took about 0.9 us. A 10 uA amplifier tail and
    50 fF of compensation give about 0.5 us.
 
+``The replica's feed lost a third of its current``
+   The feed of the QVCO supply's replica runs in weak inversion with about 0.1 V across it,
+   so that vref can come within 0.2 V of vdd. Mirrored from a plain diode at 0.47 V, each
+   l = 0.5 um copy gave 12.4 uA against 17.5 uA, from drain-induced barrier lowering, and
+   vref sat 85 mV low at tt. The diode side is now cascoded like the feed with its gate on
+   the cascode's drain, so both mirror devices see the same drop, and the feed gives 9 times
+   the diode's current at every corner (design deck of the bias block and regulator,
+   operating point at seven corners, working tree of commit e16b84d).
+
+``The supply ceiling leaked at tt``
+   The ceiling compares half of vref with tap 15 and steers a pair's tail into a sink on
+   vref. With a 10 uA bleed against a 60 uA tail the sink took about 20 uA at tt, 40 mV
+   below the knee, and held vref 80 mV low. A 20 uA bleed with a 1:8 sink leaves 15 uA at tt
+   and holds vref at 1.49 to 1.53 V where the replica asks more (ss and sf at -40 C, both
+   passive corners).
+
 ``Class-A preset buffer is slow`` (open)
    About 130 uA of output drive moves 100 pF by 0.8 V in 0.74 to 0.99 us, against 0.3 us
    allowed before each Kvco count. Its output resistance at the low preset is 1.1 kOhm at
@@ -326,9 +342,10 @@ QVCO and coil
    8 and 15 move at most 27 ppm there. The cause is not known. The same corner is where bands 0 and 1 do not start from
    rest.
 
-``Core current below plan`` (open)
-   The core draws 5.1 mA at tt, not 7 mA. The swing is already about 1.39 V differential
-   peak on 1.35 V, and more current would push the devices into triode.
+``Core current below plan``
+   The core drew 5.1 mA at tt, not 7 mA. The swing was already about 1.39 V differential
+   peak on 1.35 V, and more current would have pushed the devices into triode. On the
+   2.45 nH tank and the replica-set supply the cores draw 6.6 mA at tt.
 
 ``Low Kvco at the top of the window at ss_hot`` (open)
    The accumulation varactor's S-shaped C(V) leaves 10 MHz/V near 1.22 V at ss_hot.
@@ -341,22 +358,24 @@ QVCO and coil
    70% of the tank and the tracking varactor's capacitance fell as the cores' rose, moved
    band 8 at 0.85 V by 0.4 to 1.2% from -40 to 105 C at every process corner and passive
    corner where it started at both ends (QVCO grid, commit 20b4b4d). It missed the swing at
-   ss_hot (below), so the 4 nH tank stays for now (open).
+   ss_hot on the fixed supply (below). On the replica-set supply the same tank moves band 8
+   by -1.3 to +0.4% from -40 to 105 C at every process and passive corner at 1.71 V (QVCO
+   grid, commit e16b84d).
 
 ``Wide single instances cost the tank half its Q``
    The kit's model gives each transistor instance one 50 Ohm body network, so a 300 um
    device or a 576 um varactor put all of its junction and channel charge behind 50 Ohm.
    With the tracking varactor in accumulation the swing fell from 2.1 to 0.13 V. In the
    2.45 nH trial every wide device was split into instances of at most 40 um, which is also
-   how it is drawn. The 4 nH design still has single instances (open).
+   how it is drawn, and the QVCO on the replica-set supply keeps that split.
 
 ``The varactors inverted at the top of the window``
    With drain and source on their well, the pfet varactors inverted wherever the gate swung
    below the well by a threshold, so C(V) turned up again and band 8 fell by 1 MHz/V between
    1.15 and 1.30 V at fs, 1.71 V, 105 C. In the 2.45 nH trial drain and source sat on vss,
    where the channel cannot form, and the least gain there was 42.7 MHz/V on band 8 (QVCO
-   grid). The tracking varactor has them on vss; the main varactor of the 4 nH design still
-   has them on its well (open).
+   grid). Both varactors have them on vss, and the least gain of band 8 over the grid is
+   32.4 MHz/V on the replica-set supply (QVCO grid, commit e16b84d).
 
 ``The tracking bias crept for over 100 ns``
    The first varactor bias divider (43 kOhm) fed 27 pF of tracking taps through their gate
@@ -376,24 +395,23 @@ QVCO and coil
    80 deg after 40 ns, because the MIM shorts the coupling's differential drive at the
    sources. It stayed at 0.58 pF.
 
-``No start-up at ss and sf, -40 C, on 1.35 V`` (open)
+``No start-up at ss and sf, -40 C, on 1.35 V``
    The 2.45 nH tank has 0.6 times the resistance of the 4 nH one, and on a fixed 1.35 V the
    four-device stack draws 0.5 to 0.8 mA at balance at ss and sf, -40 C, where the devices
    are near their thresholds. Band 0 does not start there, with NMOS devices up to 1.7 times
    wider either. In the design deck sf, 1.71 V, -40 C starts at 1.45 V and ss, 1.71 V,
-   -40 C at about 1.5 V, so this waits for the replica-set vdd_vco. The 4 nH design did
-   not start at ss, -40 C in the QVCO bench either. At tt, -40 C with passives high and coil
-   Q 10 the low bands start but still grow 12 ns after the kick (0.71 V in the QVCO grid).
+   -40 C at about 1.5 V, so this waited for the replica-set vdd_vco. The 4 nH design did
+   not start at ss, -40 C in the QVCO bench either. On the replica-set supply every band end
+   starts at every combination of the QVCO grid (commit e16b84d).
 
-``The 2.45 nH tank missed the swing at ss_hot`` (open)
+``The 2.45 nH tank missed the swing at ss_hot``
    The QVCO bench read the trial's least swing at ss_hot as 1.205 V against 1.5 V, on about
    4.4 mA into a tank of 0.6 times the 4 nH one's resistance, while tt read 1.944 V and the
    range, overlap, duty and I/Q rows held (0.154 to 1.435 deg over 12 mismatch samples at
    tt). Cores 1.15 times wider and bank switches twice as wide gave 26% more swing at band 0
-   in the design deck, but pulled the bands 3 to 4% down. Until the replica-set vdd_vco
-   raises the current at slow corners, the QVCO keeps its 4 nH tank with a small tracking
-   varactor in place of the 72 fF of fixed MIM, which carries the vtrack port but reaches
-   only about 0.3% of the carrier.
+   in the design deck, but pulled the bands 3 to 4% down. The replica-set vdd_vco holds the
+   current instead, and the least swing at 105 C with passives high is 1.55 V at fs and
+   1.71 V at ss, 1.71 V (QVCO grid, commit e16b84d).
 
 ``The tracking varactor moved the band plan``
    The tracking varactor took the place of the 72 fF of fixed MIM that trimmed band 8, and
@@ -410,6 +428,28 @@ QVCO and coil
    The core instance lines gained the vtrack port, so the planted I/Q fault's hunk no longer
    matched, and a fault that cannot be planted fails the faults check. The patch was made
    again from the current lines.
+
+``Band 0 lost its swing at hot corners on the first replica current``
+   With 70 uA in the replica (vdd_vco 1.38 V at tt), band 0 at 0.40 V swung 1.31 V
+   differential at ss_hot, and with 90 uA still 1.28 V at fs_hot. There the bandgap current
+   over res_high_po is about 12% low, and band 0's bank switches and varactors load the tank
+   most. At 110 uA the cores draw 6.6 mA at tt (vdd_vco 1.44 V), and band 0 reads 1.75 V at
+   ss_hot and 1.60 V at fs_hot (design deck of bias, regulator and QVCO, 30 ns from the
+   operating point, working tree of commit e16b84d).
+
+``Small swing at ss and -40 C`` (open)
+   At ss, -40 C the replica asks more than the 1.5 V ceiling, so vdd_vco stops at 1.52 V and
+   the cores run at about half their tt current density. Band 0 then settles at 0.70 V of
+   differential swing with passives high and 1.34 V with passives low (QVCO grid, commit
+   e16b84d). Every band starts, and the corners that the swing row judges read 1.55 V or
+   more, but the buffers there see about 0.35 V a side.
+
+``The tracking reach moves with temperature`` (open)
+   On the replica-set supply the tracking varactor still reaches 2.8 to 4.4% down at -40 C
+   and 3.1 to 4.5% up at 105 C from vtrack's mid-range (QVCO grid, commit e16b84d), against
+   3.7% each way, because its C(V) step moves with temperature while its gate bias holds.
+   Its well also sits on vtrack, which puts the well's junction leakage on the integrator
+   at 105 C.
 
 Divider and counter
 -------------------
