@@ -247,6 +247,67 @@ devices slow down when hot. The cancellation depends on the tracking varactor's 
 holds only near vtrack's mid-range. Over the grid of process, supply, temperature and
 passive corners the same tank moved band 8 by 0.4 to 1.2% wherever it started at both ends.
 
+The tank on the replica-set supply
+----------------------------------
+
+The QVCO now uses the 2.45 nH tank on a vdd_vco that the bias block's replica sets, with the
+varactor biases taken from the bandgap string. The QVCO grid runs band 8 at 0.85 V with
+vtrack at mid-range at both temperature ends of every process and passive corner, with the
+bias block and regulator in the deck. At 1.71 V band 8 moves as follows (schematic, QVCO
+grid ``make qvco-grid`` on commit e16b84d, 12 ns from the operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 105 C
+     - Change
+   * - tt, passives low
+     - 2.4558 GHz
+     - 2.4420 GHz
+     - -0.56%
+   * - tt, passives high
+     - 2.3665 GHz
+     - 2.3617 GHz
+     - -0.20%
+   * - ss, passives low
+     - 2.5077 GHz
+     - 2.4792 GHz
+     - -1.14%
+   * - ss, passives high
+     - 2.4241 GHz
+     - 2.3936 GHz
+     - -1.26%
+   * - ff, passives low
+     - 2.4204 GHz
+     - 2.4167 GHz
+     - -0.15%
+   * - ff, passives high
+     - 2.3328 GHz
+     - 2.3415 GHz
+     - +0.37%
+   * - sf, passives low
+     - 2.4830 GHz
+     - 2.4782 GHz
+     - -0.19%
+   * - sf, passives high
+     - 2.3893 GHz
+     - 2.3914 GHz
+     - +0.09%
+   * - fs, passives low
+     - 2.4350 GHz
+     - 2.4147 GHz
+     - -0.83%
+   * - fs, passives high
+     - 2.3553 GHz
+     - 2.3388 GHz
+     - -0.70%
+
+Every change is within the 2.5% budget. The slow corners move most, because there the
+replica runs into its ceiling at -40 C and the cores' current, and so the coupling's pull,
+falls with it.
+
 What the method leaves out
 --------------------------
 
