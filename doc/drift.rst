@@ -304,9 +304,8 @@ grid ``make qvco-grid`` on commit e16b84d, 12 ns from the operating point).
      - 2.3388 GHz
      - -0.70%
 
-Every change is within the 2.5% budget. The slow corners move most, because there the
-replica runs into its ceiling at -40 C and the cores' current, and so the coupling's pull,
-falls with it.
+Every change is within the 2.5% budget. The slow corners move most. There the replica runs
+into its ceiling at -40 C, so the cores run below their design current when cold.
 
 What the method leaves out
 --------------------------
