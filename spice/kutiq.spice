@@ -6,11 +6,11 @@
 + track_run track_mid
 
 * bias and regulator
-xbias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid bias
+xbias vdd vss en pre0 pre1 pre2 pre3 vref vpre ib_ldo ib_pump ib_div ib_dum ib_bufi ib_bufq ib_track vmid vvar_a vvar_b vvar_t bias
 xldo vdd vss ldo_en vref ib_ldo vdd_vco ldo
 
 * oscillator, coils outside the cell
-xvco vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 ip in qp qn qvco
+xvco vdd vdd_vco vss vctrl vtrack b0 b1 b2 b3 ip in qp qn vvar_a vvar_b vvar_t qvco
 xcoil_i ip in vss coil q={coil_q}
 xcoil_q qp qn vss coil q={coil_q}
 
