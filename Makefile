@@ -14,7 +14,8 @@ all: setup cosim
 setup:
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q --no-install-recommends tcl; }
 	@python3 -c 'import numpy, scipy' 2>/dev/null \
-		|| python3 -m pip install --quiet --disable-pip-version-check numpy scipy
+		|| python3 -m pip install --quiet --disable-pip-version-check numpy scipy \
+		|| apt-get install -y -q --no-install-recommends python3-numpy python3-scipy
 	@python3 -c 'import numpy, scipy'
 
 # cosim: modulator for ngspice's d_cosim (filled in below)
