@@ -19,50 +19,52 @@ down were made before these blocks changed, and the other blocks were not run ag
 QVCO grid (``make qvco-grid``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/qvco_grid.tcl runs the design deck benches/qvco_ends.sp at every grid point, three at
-a time, and writes build/qvco_grid/table.tsv. The deck runs the QVCO from an ideal 1.35 V
-supply with coil Q 10 and the buffers' and divider inputs' loads, 12 ns from the operating
-point at 12 ps steps, which reads about 0.3% slow against the QVCO bench. The table below is
-the run on commit 60cede5 (the current QVCO with its tracking varactor). Each row gives the
-worse of the two supplies, which agree within 2 MHz. Gain is the least local gain over bands
-0, 8 and 15 along the window, and the tracking reach is band 8 at 0.85 V with vtrack moved
-from 0.85 V to 0.35 and 1.35 V. "Change" is the largest frequency change between the two
-halves of a point's window.
+benches/qvco_grid.tcl runs the design deck benches/qvco_ends.sp at every grid point and writes
+build/qvco_grid/table.tsv. The deck runs the QVCO from the bias block and the regulator, so
+vdd_vco comes from the replica at each point, with coil Q 10 and the buffers' and divider
+inputs' loads, 12 ns from the operating point at 12 ps steps. The table below is the run on
+commit e16b84d (the 2.45 nH tank on the replica-set supply, four points at a time). Each row
+gives the worse of the two supplies. Gain is the least local gain over bands 0, 8 and 15
+along the window, band 8 is read at 1.71 V, and the tracking reach is band 8 at 0.85 V with
+vtrack moved from 0.85 V to 0.35 and 1.35 V. "Change" is the largest frequency change between
+the two halves of a point's window.
 
 .. csv-table::
    :header: "Corner (passives)", "Temperature (C)", "Lowest (GHz)", "Highest (GHz)", "Overlap (%)", "Least gain (MHz/V)", "Least swing (V)", "Band 8 at 0.85 V (GHz)", "Tracking reach (%)", "Change (ppm)"
 
-   "tt, low", "-40", "2.344", "2.759", "104", "33", "2.67", "2.535", "-0.16, +0.24", "538"
-   "tt, low", "105", "2.215", "2.563", "78", "15", "2.53", "2.387", "-0.20, +0.14", "170"
-   "tt, high", "-40", "2.250", "2.744", "65", "35", "2.58", "2.471", "-0.17, +0.24", "414"
-   "tt, high", "105", "2.133", "2.551", "45", "14", "2.44", "2.332", "-0.21, +0.15", "170"
-   "ss, low", "-40", "2.425", "2.867", "100", "30", "2.50", "2.625", "-0.17, +0.28", "36466"
-   "ss, low", "105", "2.273", "2.646", "85", "19", "2.38", "2.456", "-0.22, +0.16", "192"
-   "ss, high", "-40", "2.407", "2.851", "62", "-193", "0.93", "2.559", "-0.19, +0.27", "58095"
-   "ss, high", "105", "2.189", "2.635", "53", "18", "2.25", "2.400", "-0.23, +0.17", "151"
-   "ff, low", "-40", "2.282", "2.671", "103", "34", "2.77", "2.463", "-0.16, +0.20", "354"
-   "ff, low", "105", "2.171", "2.495", "71", "11", "2.63", "2.333", "-0.18, +0.13", "194"
-   "ff, high", "-40", "2.192", "2.655", "64", "35", "2.71", "2.401", "-0.16, +0.22", "492"
-   "ff, high", "105", "2.092", "2.482", "37", "11", "2.55", "2.280", "-0.20, +0.14", "141"
-   "sf, low", "-40", "2.432", "2.893", "85", "26", "2.58", "2.638", "-0.14, +0.28", "444"
-   "sf, low", "105", "2.283", "2.671", "93", "26", "2.51", "2.470", "-0.20, +0.17", "109"
-   "sf, high", "-40", "2.331", "2.875", "50", "27", "2.47", "2.569", "-0.15, +0.27", "3399"
-   "sf, high", "105", "2.195", "2.657", "56", "25", "2.41", "2.411", "-0.22, +0.18", "127"
-   "fs, low", "-40", "2.267", "2.643", "108", "39", "2.69", "2.446", "-0.18, +0.21", "504"
-   "fs, low", "105", "2.155", "2.465", "46", "0.4", "2.50", "2.314", "-0.19, +0.11", "306"
-   "fs, high", "-40", "2.181", "2.629", "69", "37", "2.61", "2.388", "-0.20, +0.20", "435"
-   "fs, high", "105", "2.079", "2.454", "19", "-0.8", "2.41", "2.263", "-0.21, +0.12", "250"
+   "tt, low", "-40", "2.231", "2.728", "52", "29", "2.31", "2.456", "-3.53, +5.62", "2404"
+   "tt, low", "105", "2.212", "2.705", "63", "38", "2.13", "2.442", "-5.43, +3.77", "1510"
+   "tt, high", "-40", "2.113", "2.697", "27", "28", "2.00", "2.366", "-3.72, +5.65", "3306"
+   "tt, high", "105", "2.102", "2.688", "36", "36", "1.80", "2.362", "-5.70, +3.88", "1693"
+   "ss, low", "-40", "2.270", "2.788", "56", "30", "1.34", "2.508", "-3.09, +5.99", "10657"
+   "ss, low", "105", "2.243", "2.750", "65", "40", "1.98", "2.479", "-5.51, +4.03", "2727"
+   "ss, high", "-40", "2.118", "2.760", "29", "24", "0.70", "2.424", "-3.04, +5.86", "7173"
+   "ss, high", "105", "2.125", "2.728", "35", "39", "1.71", "2.394", "-5.74, +4.07", "2957"
+   "ff, low", "-40", "2.201", "2.685", "51", "28", "2.52", "2.420", "-3.67, +5.28", "865"
+   "ff, low", "105", "2.192", "2.675", "63", "36", "2.08", "2.417", "-5.45, +3.57", "1023"
+   "ff, high", "-40", "2.085", "2.654", "25", "27", "2.29", "2.333", "-3.83, +5.39", "1280"
+   "ff, high", "105", "2.085", "2.662", "36", "35", "1.63", "2.341", "-5.79, +3.70", "1043"
+   "sf, low", "-40", "2.251", "2.770", "43", "24", "2.28", "2.483", "-2.82, +6.16", "1841"
+   "sf, low", "105", "2.239", "2.757", "59", "38", "2.15", "2.478", "-5.22, +4.33", "1446"
+   "sf, high", "-40", "2.126", "2.733", "19", "24", "1.87", "2.389", "-2.94, +6.28", "2163"
+   "sf, high", "105", "2.121", "2.733", "33", "37", "1.90", "2.391", "-5.44, +4.42", "1801"
+   "fs, low", "-40", "2.214", "2.697", "61", "33", "2.07", "2.435", "-4.24, +5.13", "6259"
+   "fs, low", "105", "2.192", "2.665", "64", "32", "1.97", "2.415", "-5.66, +3.12", "2619"
+   "fs, high", "-40", "2.101", "2.680", "36", "34", "1.67", "2.355", "-4.62, +4.99", "6472"
+   "fs, high", "105", "2.085", "2.653", "34", "30", "1.55", "2.339", "-6.03, +3.17", "3263"
 
-Four kinds of case fail. The lowest band starts above 2.34 GHz at -40 C with low passives at
-tt, ss and sf (2.432 GHz at sf, the range corner sf_cold). The highest band ends under
-2.46 GHz at fs, 105 C (2.454 GHz with passives high, the range corner fs_hot), where the
-overlap falls to 19% and the local gain to zero, because the top of each band's curve folds
-when the core runs slow and hot (ff and fs at 105 C read 11 MHz/V and less). At ss, -40 C with
-passives high, band 0 has not started within 12 ns (0.93 V of swing, still moving by 5.8%).
-Band 8 at 0.85 V moves by 5.6% to 6.2% between -40 and 105 C at every process and passive
-corner, and the tracking varactor reaches only about 0.2% either way, against the 3.7% that
-holding lock needs. These are the open items temperature_hold, the range rows and
-qvco_core_current.
+Every point starts, the bands cover 2.34 to 2.46 GHz everywhere with at least 70 MHz to
+spare at the bottom and 190 MHz at the top, and the least local gain is 24 MHz/V. Band 8 at
+0.85 V moves by -1.3 to +0.4% between -40 and 105 C at every process and passive corner (QVCO frequency
+drift, section Results). Four kinds of case still miss a budget or a row's figure. At -40 C with passives
+high the least overlap is 19 to 29% at tt, ss, ff and sf, under the 30% that the range rows
+ask at their own corners (where it reads 41 to 46%). At ss, -40 C the replica's ceiling holds
+vdd_vco near 1.52 V, and the least swing is 0.70 V with passives high and 1.34 V with
+passives low. The tracking varactor reaches 2.8 to 4.2% down at -40 C and 3.1 to 4.4% up at
+105 C, short of the 3.7% each way in the plan's budget at many points, because its C(V) step
+moves with temperature. The change between window halves reaches 0.1 to 1% at cold slow
+points, where the 12 ns window has not settled, so the cold rows are less certain than the
+QVCO bench's. These are the open items crossing_qvco_cold and tracking_reach.
 
 2/3 cell and output buffer grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

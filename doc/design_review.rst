@@ -253,9 +253,14 @@ finding 24 by hand (findings 25 to 28).
        far more at fast and hot, and a replica supply brings its own limits on headroom,
        rating, ripple and the varactor bias.
      - serious
-     - Open. The regulator now filters its reference and is stable from 2 to 12 mA, which
-       covers 1.2 times the tt core current, but the replica-set supply is not built.
-     - ldo_dc at every corner for the regulator; the rest not built (``qvco_core_current``).
+     - The regulator's reference comes from a replica of one core branch at 1/12 width, fed
+       110 uA of the bandgap-over-res_high_po current through a cascoded feed, with a
+       ceiling that stops vref at 1.49 to 1.53 V so the regulator keeps its dropout at
+       1.71 V (71 mV at 10 mA at ss, 1.71 V, -40 C). The varactor biases come from the
+       bias block's string through 20 kOhm and 4 pF, never from vdd_vco. The feed's noise
+       and its path from vdd are not in the model yet.
+     - ldo_dc at every corner; the ldo_ceiling deck at ss, 1.71 V, -40 C; every QVCO run
+       since commit e16b84d; ``replica_noise``.
 
 Review of the preset change
 ---------------------------
@@ -369,30 +374,29 @@ seed (findings 43 to 45).
      - The QVCO moves about -400 ppm/C at a fixed band and Vctrl, so a loop calibrated at one
        temperature runs out of Vctrl after about 25 C of drift.
      - serious
-     - The drift was broken down by device (doc/drift.rst): the cores' PMOS gates and drains
-       carry 241 of the 258 fF that a tank node gains from -40 to 105 C, and MOS is 64 to 70%
-       of the node. A tank of mostly kit MIM held 1% in a trial but needs the replica-set
-       supply to start at slow and cold. A tracking varactor on vtrack, its integrator and
-       kutiq_ctrl's controls are built, and their top-level wiring is open.
-     - Drift bench, row temperature_hold at every corner (``kutiq:spec:temperature_hold``,
-       ``track_top``, ``qvco_core_current``); logic bench cases tt_drift and
-       tt_drift_untracked.
+     - The drift was broken down by device (QVCO frequency drift): the cores' PMOS gates and
+       drains carried 241 of the 258 fF that a tank node gained from -40 to 105 C, and MOS
+       was 64 to 70% of the node. The QVCO now has a 2.45 nH coil and a tank of mostly kit
+       MIM on the replica-set supply, and moves -16 to -23 ppm/C. The tracking integrator
+       is in the top level, held at mid-range until release.
+     - Drift bench, row temperature_hold at every corner (63.9 to 64.9 MHz); logic bench
+       cases tt_drift and tt_drift_untracked; ``tracking_reach``.
    * - 30
      - The range misses 2.34 to 2.46 GHz at fs, 1.71 V, 105 C, passives high and at sf,
        1.71 V, -40 C, passives low.
      - serious
-     - The same cause as finding 29. The range rows run at those two corners in their own
-       configuration, and the whole grid runs as a make target.
-     - signoff/kutiq_range.toml (``kutiq_range:spec:cover_low`` and ``cover_high``; the
-       overlap is met there); ``make qvco-grid``, recorded in doc/crossings.rst.
+     - The same cause as finding 29, mended by the same tank. The range rows run at those two
+       corners in their own configuration, and the whole grid runs as a make target.
+     - The range rows in signoff/kutiq_range.toml; ``make qvco-grid``, recorded in the
+       crossing record (``crossing_qvco_cold`` for the overlap at cold with passives high).
    * - 31
      - Band 8's curve turns over at the top of the window at fs, 1.71 V, 105 C, passives
        high.
      - serious
-     - Open on the current varactor. The trial tank put the varactors' drains and sources on
-       ground so the pfet never inverts, which removed the fold there.
-     - Project row qvco_gain in the range configuration (``kutiq_range:spec:qvco_gain``); the
-       grid's least local gain.
+     - The main varactor's drain and source sit on ground, so the pfet never inverts. Band
+       8's least local gain over the grid is 32.4 MHz/V.
+     - Project row qvco_gain in the range configuration; the grid's least local gain
+       (``kvco_span`` for the top of the span).
    * - 32
      - The 2/3 cell's single-ended converter never switches at ss, 1.71 V, -40 C.
      - serious
@@ -445,20 +449,23 @@ seed (findings 43 to 45).
        voltage drifts.
      - serious
      - The tracking path holds Vctrl at the calibrated voltage (within 0.06 V over a 2.5%
-       ramp in the logic bench). The gain bound over that span waits for the new tank.
-     - Logic bench case tt_drift; ``track_top``.
+       ramp in the logic bench). On the new tank band 8's local gain still spans 37.6 to
+       64.5 MHz/V along the window at tt, so the 15% bound holds only near the centre.
+     - Logic bench case tt_drift; the loop bench's settling run with the integrator;
+       ``kvco_span``.
    * - 40
      - The main varactor alone would need about 170 MHz/V, outside the trim's span.
      - serious
      - The drift rides on the tracking varactor and its slow integrator (930 to 2190 V/s per
-       volt over the corners, crossover under 1.7 kHz).
-     - track_tran at every grid point; ``track_top``.
+       volt over the corners), now in the top level. The varactor reaches 2.8 to 4.7% down
+       and 3.1 to 6.3% up over the grid.
+     - track_tran at every grid point; the model's tracking figures; ``tracking_reach``.
    * - 41
      - A 10% spread budget cannot be met.
      - serious
-     - The bank is sized from the measured spread: a 20% bank with 1.3% steps in the trial
-       tank, which covered the range at tt and ss_hot.
-     - The range rows at five corners; ``qvco_core_current``.
+     - The bank is sized from the measured spread: a 20% bank with 1.3% steps, which covers
+       2.34 to 2.46 GHz at all 40 grid points.
+     - The range rows at five corners; the QVCO grid.
    * - 42
      - CI has no margin for a slower machine of the same kind.
      - serious

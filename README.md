@@ -35,13 +35,16 @@ loop_filter, calcnt and track, the tracking varactor's slow integrator. `spice/d
 is `rtl/`, with kutiq_ctrl at the top and mash11 inside it. The phase-domain model is
 `model/kutiq_model.py`.
 
-The QVCO has a second, tracking varactor on its port vtrack (0.35 to 1.35 V, mid-range
-0.85 V), which the integrator in `spice/track.spice` is to move slowly so that Vctrl stays at
-the calibrated lock voltage while the die warms or cools. The integrator and kutiq_ctrl's
-controls for it are built, but the integrator is not in the top level yet, so `kutiq` still has
-vtrack as its last port and every deck holds it at 0.85 V through 10 kOhm from a bench source
-(open item ``track_top``). The tracking varactor is also far too small for the drift so far
-(doc/drift.rst).
+The QVCO runs on a 2.45 nH coil with a tank of mostly kit MIM, and its supply vdd_vco follows
+a replica of one core branch in the bias block, so the cores' current holds over process and
+temperature; a ceiling stops the replica near 1.52 V so the regulator keeps its dropout at
+1.71 V. The varactor biases come from the bias block's reference string. A second, tracking
+varactor on the port vtrack (0.35 to 1.35 V, mid-range 0.85 V) is moved slowly by the
+integrator in `spice/track.spice`, so that Vctrl stays at the calibrated lock voltage while
+the die warms or cools. kutiq_ctrl holds the integrator at mid-range through calibration and
+lets it run once lock is held (ports track_mid and track_run of `kutiq`). The block benches of
+the QVCO alone (QVCO, drift and model benches) drive vtrack from a bench source through
+10 kOhm, because they sweep it.
 
 The transistor decks do not yet run kutiq_ctrl itself. They run mash11 in cosimulation
 through the wrapper `tb/mash11_cosim.sv`, with the band and trim codes as its manual
@@ -330,11 +333,11 @@ missed.
 
 | Bench | Script | What it runs |
 |---|---|---|
-| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a 400 ns state run of band 8 at 0.85 V; I/Q error and duty at 4 ps steps, every band end, five more points on band 8 and pushing with vdd moved 25 mV each way, each started from the state run's node state, first for 6 ns to find the varactor bias nodes' offsets and then for the reading with them removed; tank swing at every band end and start-up from rest at the outer ones. Every figure is printed with its change between the last two windows. Mismatch samples run 30 ns of band 8 from the operating point alone |
+| qvco | `benches/qvco.tcl` | bias, LDO, QVCO, coils, both buffers and both divider input stages: a state run of band 8 at 0.85 V (400 ns at steps up to 32 ps, run on in 200 ns parts, three parts at most, while the regulator or the varactor bias still moves 5 mV in 50 ns, then 20 ns at 8 ps); I/Q error and duty at 4 ps steps, every band end, five more points on band 8 and pushing with vdd moved 25 mV each way, each started from the state run's node state, first for 6 ns to find the varactor bias nodes' offsets and then for the reading with them removed; tank swing at every band end and start-up from rest at the outer ones. Every figure is printed with its change between the last two windows. Mismatch samples run 30 ns of band 8 from the operating point alone |
 | pump | `benches/pump.tcl` | the preset band found as the loop bench finds it, with only the curve points on transistors that the search needs, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, four codes to a load of the circuit, each code started from its own operating point at the lock point estimated so far with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
-| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump and filter around an oscillator and divider fitted at that corner, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
-| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
+| loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump, filter and tracking integrator around an oscillator and divider fitted at that corner, the integrator held at mid-range until the release, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
+| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise, and the tracking path's gain (two tuning points with vtrack at 0.35 and 1.35 V), crossover and reach. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (26 cases), the Icarus reset test |
 | drift | `benches/drift.tcl` | the QVCO's curves at -40 and 105 C on the corner's process, supply and passives (a 400 ns state run and nine tuning points at each end, and band 8 with vtrack at 0.35 and 1.35 V), then kutiq_ctrl's calibration as the model runs it at one end, with band and preset held to the other, over N from 23.4 to 24.6 in both directions: the least reach left to hold the target (row temperature_hold) |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
