@@ -31,9 +31,11 @@ module kutiq_plant (
     localparam real V_MIN       = 0.2;
     localparam real V_MAX       = 1.5;
 
-    // Tracking varactor, with no circuit yet: bias range and its integrator of Vctrl less the
-    // preset voltage. The tracking loop's time constant is the integrator's times Kvco / Kt,
-    // 19 us at the lowest main gain here (31 MHz/V), over a hundred times the loop's 0.16 us.
+    // Tracking varactor: bias range and its integrator of Vctrl less the preset voltage. The
+    // tracking loop's time constant is the integrator's times Kvco / Kt, 15 us at the lowest
+    // main gain here (27.7 MHz/V), over a hundred times the loop's 0.16 us. The circuit's
+    // integrator is about six times slower (1411 V/s per V at tt), so the drift ramps below
+    // are run against a faster tracking path than the chip has.
     localparam real TRACK_MID   = 0.85;
     localparam real TRACK_LOW   = 0.35;
     localparam real TRACK_HIGH  = 1.35;
@@ -51,34 +53,34 @@ module kutiq_plant (
     // Fractional frequency drift of the tank, set by the testbench
     real drift = 0.0;
 
-    // qvco bench, schematic, CI run of commit 21dd541 (GHz, and MHz/V for band 8)
+    // qvco bench, schematic, runs of commit e16b84d (GHz, and MHz/V for band 8)
     task automatic load_corner(input string corner);
         real low [0:15];
         real high [0:15];
         real slopes [0:5];
-        // Kt in MHz/V, 200 at every corner until the tracking varactor is measured
+        // Kt in MHz/V at vtrack mid-range, from the QVCO grid of commit e16b84d
         real gain_track;
         if (corner == "ss_hot") begin
-            low    = '{2.1810, 2.2020, 2.2227, 2.2449, 2.2665, 2.2901, 2.3135, 2.3385,
-                       2.3608, 2.3875, 2.4142, 2.4426, 2.4708, 2.5013, 2.5321, 2.5648};
-            high   = '{2.2173, 2.2391, 2.2608, 2.2839, 2.3065, 2.3309, 2.3554, 2.3816,
-                       2.4050, 2.4327, 2.4606, 2.4905, 2.5200, 2.5518, 2.5840, 2.6185};
-            slopes = '{65.0, 71.9, 65.1, 52.8, 32.9, 6.5};
-            gain_track = 200.0;
+            low    = '{2.1125, 2.1395, 2.1665, 2.1955, 2.2230, 2.2543, 2.2856, 2.3198,
+                       2.3472, 2.3839, 2.4211, 2.4615, 2.5003, 2.5446, 2.5895, 2.6390};
+            high   = '{2.1520, 2.1803, 2.2086, 2.2392, 2.2683, 2.3013, 2.3345, 2.3706,
+                       2.3994, 2.4384, 2.4779, 2.5207, 2.5621, 2.6099, 2.6589, 2.7120};
+            slopes = '{46.7, 60.2, 69.8, 65.3, 57.1, 48.8};
+            gain_track = 237.0;
         end else if (corner == "ff_cold") begin
-            low    = '{2.2655, 2.2836, 2.3018, 2.3208, 2.3405, 2.3605, 2.3807, 2.4017,
-                       2.4229, 2.4451, 2.4676, 2.4911, 2.5157, 2.5405, 2.5658, 2.5922};
-            high   = '{2.3047, 2.3237, 2.3428, 2.3628, 2.3835, 2.4045, 2.4258, 2.4478,
-                       2.4702, 2.4936, 2.5174, 2.5421, 2.5681, 2.5944, 2.6213, 2.6493};
-            slopes = '{32.6, 53.7, 64.7, 62.4, 56.0, 45.9};
-            gain_track = 200.0;
+            low    = '{2.1825, 2.2041, 2.2272, 2.2507, 2.2743, 2.2999, 2.3254, 2.3520,
+                       2.3783, 2.4078, 2.4369, 2.4675, 2.4997, 2.5336, 2.5682, 2.6041};
+            high   = '{2.2164, 2.2391, 2.2633, 2.2876, 2.3125, 2.3395, 2.3662, 2.3940,
+                       2.4215, 2.4525, 2.4840, 2.5160, 2.5491, 2.5848, 2.6219, 2.6608};
+            slopes = '{27.7, 37.5, 50.6, 59.8, 58.4, 53.8};
+            gain_track = 218.0;
         end else begin
-            low    = '{2.2201, 2.2397, 2.2592, 2.2799, 2.3005, 2.3223, 2.3441, 2.3672,
-                       2.3888, 2.4133, 2.4378, 2.4638, 2.4900, 2.5178, 2.5456, 2.5754};
-            high   = '{2.2595, 2.2801, 2.3005, 2.3221, 2.3438, 2.3667, 2.3895, 2.4138,
-                       2.4366, 2.4624, 2.4882, 2.5156, 2.5433, 2.5727, 2.6021, 2.6336};
-            slopes = '{48.5, 64.3, 66.2, 59.2, 49.2, 31.0};
-            gain_track = 200.0;
+            low    = '{2.1404, 2.1651, 2.1895, 2.2151, 2.2410, 2.2691, 2.2970, 2.3268,
+                       2.3542, 2.3861, 2.4192, 2.4551, 2.4902, 2.5287, 2.5677, 2.6103};
+            high   = '{2.1772, 2.2030, 2.2288, 2.2558, 2.2824, 2.3120, 2.3421, 2.3739,
+                       2.4022, 2.4362, 2.4705, 2.5079, 2.5449, 2.5860, 2.6278, 2.6729};
+            slopes = '{37.6, 46.6, 54.0, 60.3, 64.5, 56.7};
+            gain_track = 226.0;
         end
         track_gain = gain_track * 1.0e6;
         for (int i = 0; i < 16; i++) begin
