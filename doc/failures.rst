@@ -1075,6 +1075,31 @@ model's calibration run on the same tables.
    cycles ahead against the designed -0.25 to 0.75. The model's spread takes a quarter cycle
    more at the early end for this.
 
+``Centring from the first count is out of reach at tt`` (open)
+   On the replica-set QVCO's tables a band step at the window's centre is about 0.57 V at tt,
+   so half a step is 0.287 V (0.201 V on the earlier tables). A lock on band 9 more than half
+   a step below 0.85 V then lies under code 3 (0.60 V), where the step for the foot is taken
+   rather than the centring move. The tt_centre_search case (band 9 at 0.62 V) keeps band 9
+   with the lock 0.233 V low. kutiq_ctrl judges the lock from the first count on the nominal
+   59 MHz/V, while band 9 gains only 39 to 49 MHz/V from 0.40 to 0.70 V. Swept over the lock
+   voltage on band 9, the centring move is taken only from 0.54 to 0.55 V, and there band 8's
+   count puts the chord past code 15, so the move is undone and the lock stays at 0.54 V with
+   a trim two codes above the chord's. Below 0.54 V the step for the foot takes band 8 at about
+   1.1 V. The case's premise and band_below checks are listed misses. At ff_cold the
+   ff_edge_between case takes the centring move from band 8 and keeps band 7.
+
+``The aligner did not catch a fast preset in ss_edge_low`` (open)
+   The ss_edge_low case puts the target at 0.42 V on band 9 of the ss_hot tables. The first
+   count sends the calibration to band 8 for the foot, and the chord from 0.90 to 1.20 V
+   presets code 12 (1.05 V) against a lock at 1.025 V, 841 ppm fast. The modulator started
+   with div 4.2 ns (half a period) ahead of ref. The one-cycle steps, held back by the preset
+   that still settled from code 15 and pulled div earlier, had not finished when the sequencer
+   stopped them, and the ideal edge was released 2.23 cycles early (div 0.992 ns ahead, 2.37
+   cycles against the testbench's 2). The flag came 14.62 us after enable with the frequency
+   249 ppm low, and it still read -47.7 ppm over 4 to 6 us after the flag, against 30 ppm. The
+   case's frequency and release_phase checks are listed misses. On the earlier tables the
+   same target was searched straight to band 8 and locked at 0.818 V.
+
 Recorded attempts at lock_time
 ------------------------------
 

@@ -667,7 +667,7 @@ module kutiq_tb;
         // more than half a step below the centre, so the band below is counted and kept. On the
         // replica-set QVCO a step is about 0.57 V at the centre, and any band 9 lock more than half
         // a step low lies under code 3 (0.60 V), where the step for the foot is taken instead.
-        // The premise and the move are listed misses until then, and 0.62 V is kept.
+        // The premise and the move are listed misses, and 0.62 V is kept.
         else if (case_name == "tt_centre_search") begin
             listed = '{"premise", "band_below"};
             n = n_of(word_of(n_at(9, 0.62)));
