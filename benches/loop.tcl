@@ -233,7 +233,12 @@ try {
     set stepLockPoint [measure::charge_zero [lmap lag [dict get $stepCharge phases] charge [dict get $stepCharge charges] {list $lag $charge}]]
     set pumpCapacitance [step::pump_capacitance $trim $startVctrl $stepLockPoint]
     bench::figure step_pump_capacitance_pf [expr {$pumpCapacitance * 1e12}] %.4f
-    set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $curve $stepCharge $stepFilter $trim $pumpCapacitance]
+    # The fitted oscillator runs Kt (vtrack - 0.85 V) off its curve, about 2 MHz at ss_hot with
+    # vmid 8 mV low, and the model must start from the same curve or it sees another step
+    set trackingShift [expr {$trackingGain * ($atRelease - 0.85)}]
+    bench::note [format "step: curve moved by %+.3f MHz for vtrack at release" [expr {$trackingShift / 1e6}]]
+    set stepCurve [concat {*}[lmap {vctrl frequency} $curve {list $vctrl [expr {$frequency + $trackingShift}]}]]
+    set stepParameters [step::write_parameters [file join $folder step_parameters.json] $band $stepCurve $stepCharge $stepFilter $trim $pumpCapacitance]
     set stepLags [step::write_lags [file join $folder step_lags.txt] [step::cycle_lags $divEdges $refEdges $release 10e-9]]
 
     # The divider counts the integer up to the modulator's first enabled edge and once after it,
