@@ -907,6 +907,16 @@ Loop bench
    cycles now run at xtrtol 2. The loop bench at ss_hot on commit e4a7a94 ran them to their
    end with 0 errors and 10 checked cycles, and took 14.9 minutes in all.
 
+``The model's step missed the tracking varactor's pull``
+   With the integrator in the settling run and the tracking varactor of the replica-set QVCO
+   (196 to 257 MHz/V), vmid sat 5 to 8 mV under the 0.85 V at which the curve was measured,
+   so the fitted oscillator ran 1 to 2 MHz below the curve that the model was given, and the
+   model started from a frequency error that far from the run's. model_error_pct read 61.32% at ss_hot and 60.55%
+   at ff_cold in the whole run of commit 35ef954, and 9.81% at tt, where vmid is within
+   1.5 mV. The loop bench now moves the model's curve by the tracking gain times vtrack's
+   offset at release. The model's step command on the ss_hot run's own files reads 12.35%
+   with the curve moved by -1.953 MHz.
+
 Recorded attempts at lock_typical
 ---------------------------------
 
