@@ -176,106 +176,110 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. They come from run P, one
-`.ci/run` on a clean clone of commit ab01fd0 with an empty HOME on 8 cores, except the loop
-bench at tt and ff_cold, which comes from run Q (`signoff sim signoff/kutiq.toml loop` at each
-of those corners on commit b4b3988), because in run P the step comparison stopped there on a run
-whose overshoot lay inside its 5% hysteresis (failure notes, Loop bench). Jitter and phase
-noise are estimates from simulated sensitivities and device noise.
+model fitted to the block benches at that corner, as the row says. They come from run R, one
+`.ci/run` on a clean clone of commit 35ef954 with an empty HOME on 8 cores, except
+model_agreement, which comes from run S (`signoff sim signoff/kutiq.toml loop` at each corner
+on commit 40a740e, which stopped after the step comparison because its run folders' names had capitals, which ngspice lowercases in the ten cycles' deck). In run R the model's step missed the tracking varactor's pull and read
+61.32% at ss_hot and 60.55% at ff_cold (failure notes, Loop bench). The settling runs of run S
+are the same runs as run R's, and only the model's curve moved. Jitter and phase noise are
+estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.208 GHz | 2.167 GHz | 2.255 GHz | qvco bench, P |
-| cover_high, highest frequency | at least 2.46 GHz | 2.613 GHz | 2.598 GHz | 2.629 GHz | qvco bench, P |
-| band_overlap | at least 30% | 86.1% | 64.5% | 93.5% | qvco bench, P |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.589 V | 2.153 V | 2.804 V | qvco bench, P |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.045 to 0.732 deg | | 0.009 to 1.229 deg | qvco bench, 30 ns run of band 8, P |
-| duty_error (stretch) | at most 2% | 0.03% | 0.70% | 0.56% | qvco bench, P |
-| pushing (stretch) | at most 1 MHz/V | 10.0 MHz/V | 16.7 MHz/V | 7.2 MHz/V | qvco bench, P (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.0 dBc worst | -82.3 dBc worst | -72.9 dBc worst | pump bench, P |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -77.1 to -75.0 dBc worst | | | pump bench, P |
-| divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, P |
-| cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, P |
-| buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, P |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 1.356 ppm | 9.961 ppm | 0.102 ppm | loop bench, settling run, Q at tt and ff_cold, P at ss_hot |
-| the same over 3 to 5 us | | +3.531 ppm | -20.007 ppm | -0.885 ppm | loop bench, settling run |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 9.5 ps | 26.6 ps | 7.7 ps | loop bench, settling run |
-| model_agreement, step response | at most 20% | 2.70% | 4.22% | 3.98% | loop bench, model against the settling run |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles |
-| power | at most 32 mW | 22.6 mW | | | loop bench, ten cycles, Q |
-| lock_time, from reset | at most 20 us | 19.67 us | 20.95 us | 19.48 us | model bench, P (missed at ss_hot) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.941 to 1.095 MHz | 0.981 to 1.168 MHz | 0.844 to 1.064 MHz | model bench, P |
-| phase_margin | at least 50 deg | 62.2 deg | 57.2 deg | 64.9 deg | model bench, P |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.50 ps | 1.45 ps | 1.85 ps | model bench, P |
-| frac_spur (stretch) | at most -45 dBc | -45.5 dBc | -49.8 dBc | -43.7 dBc | model bench, P (missed at ff_cold) |
-| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -123.7 dBc/Hz | -121.7 dBc/Hz | -124.9 dBc/Hz | model bench, P |
-| temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | -162.4 MHz | -171.0 MHz | -155.5 MHz | drift bench, P (missed) |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), P |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.141 GHz | 2.113 GHz | 2.182 GHz | qvco bench, R |
+| cover_high, highest frequency | at least 2.46 GHz | 2.674 GHz | 2.712 GHz | 2.660 GHz | qvco bench, R |
+| band_overlap | at least 30% | 43.3% | 36.4% | 43.1% | qvco bench, R |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.396 V | 1.775 V | 2.753 V | qvco bench, R |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.344 to 1.583 deg | | 0.037 to 1.112 deg | qvco bench, 30 ns run of band 8, R |
+| duty_error (stretch) | at most 2% | 0.27% | 0.61% | 0.89% | qvco bench, R |
+| pushing (stretch) | at most 1 MHz/V | 5.8 MHz/V | 13.0 MHz/V | 3.4 MHz/V | qvco bench, R (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.0 dBc worst | -81.8 dBc worst | -72.7 dBc worst | pump bench, R |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -82.7 to -74.8 dBc worst | | | pump bench, R |
+| divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, R |
+| cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, R |
+| buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, R |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 3.071 ppm | 2.430 ppm | 1.348 ppm | loop bench, settling run, R |
+| the same over 3 to 5 us | | -7.374 ppm | +5.910 ppm | -12.472 ppm | loop bench, settling run, R |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 11.8 ps | 11.9 ps | 6.3 ps | loop bench, settling run, R |
+| model_agreement, step response | at most 20% | 4.64% | 12.74% | 6.97% | loop bench, model against the settling run, S |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, R |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, R |
+| power | at most 32 mW | 26.0 mW | | | loop bench, ten cycles, R |
+| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us | 19.94 us | model bench, R (missed at tt and ss_hot) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, R |
+| phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, R |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, R |
+| frac_spur (stretch) | at most -45 dBc | -46.7 dBc | -50.6 dBc | -43.6 dBc | model bench, R (missed at ff_cold) |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, R |
+| temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | 64.2 MHz | 62.1 MHz | 64.2 MHz | drift bench, R |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), R; 6 listed misses |
 
 The range configuration runs the QVCO bench at the two corners where the tank runs fastest
-and slowest (run P):
+and slowest (run R). It ended SIGNOFF PASS.
 
 | Row | Limit | sf_cold | fs_hot |
 |---|---|---|---|
-| cover_low | at most 2.34 GHz | 2.424 GHz (missed) | 2.056 GHz |
-| cover_high | at least 2.46 GHz | 2.872 GHz | 2.422 GHz (missed) |
-| band_overlap | at least 30% | met | met |
-| qvco_swing (project row) | at least 1.5 V | met | met |
-| qvco_gain, least local gain of band 8 (project row) | at least 10 MHz/V | 16.8 MHz/V | -1.3 MHz/V (missed) |
+| cover_low | at most 2.34 GHz | 2.243 GHz | 2.077 GHz |
+| cover_high | at least 2.46 GHz | 2.758 GHz | 2.644 GHz |
+| band_overlap | at least 30% | 41.9% | 40.0% |
+| qvco_swing (project row) | at least 1.5 V | 2.385 V | 1.643 V |
+| qvco_gain, least local gain of band 8 (project row) | at least 10 MHz/V | 26.3 MHz/V | 38.8 MHz/V |
+
+The QVCO runs on a 2.45 nH coil with a tank of mostly kit MIM, from a supply that a replica of
+one core branch sets, so its current holds over corners. Band 8 moves -15.8, -21.2 and
+-21.4 ppm/C at ff_cold, ss_hot and tt on the drift bench (run R), against about -400 ppm/C
+for the first 4 nH tank, and the tracking varactor, held at mid-range through calibration,
+leaves 62 to 64 MHz of reach after the die moves to the other temperature end. The QVCO grid
+of the crossing record covers 2.34 to 2.46 GHz at all 40 points. What it still misses is listed
+there and in the open items: overlap under 30% at -40 C with passives high, low swing at ss,
+-40 C under the replica's ceiling, and a tracking reach short of 3.7% one way at each
+temperature end.
 
 The lock rows run at one frequency word a corner: 24.37 at tt, 24.59 at ss_hot and 23.41 at
-ff_cold. The ss_hot word locks highest on the curve, on band 11 where it flattens, and the
-ff_cold word has integer part 23 and the longest tail at that corner. The settling run's
-preset comes from kutiq_ctrl's own chord about the lock code. At ss_hot the chord's straight
-line across the flattening curve leaves the preset 34.5 mV high, and the run is within
-9.961 ppm over 5 to 7 us, after -20.0 ppm over 3 to 5 us, so it meets the 10 ppm row with
-almost nothing to spare (``preset_curvature`` in the open items). The ten transistor cycles
-run at xtrtol 2, at which they converge at every corner's word. Their QVCO still runs 1755,
--833 and 2536 ppm from the target over the warm-up at tt, ss_hot and ff_cold (runs Q and P),
-because the loop bench takes the lock voltage from band curves read over short windows
-(``qvco_bench_steady``). The model's step response agrees with the settling run within 2.70,
-4.22 and 3.98%.
+ff_cold. The settling run holds the tracking integrator at mid-range until release and lets
+it run after, and vtrack moves by at most 0.1 mV over its last 2 us. The ten transistor cycles
+run at xtrtol 2 with the integrator running. Their QVCO still runs 5875, 7177 and 2288 ppm
+below the target over the warm-up at tt, ss_hot and ff_cold (run R), because the loop bench
+takes the lock voltage from band curves read over short windows (``qvco_bench_steady``), and
+the phase swings about 600 ps either side of the lock point from cycle to cycle. Every count
+and sign is right. The tracking path's crossover is 1.0 to 1.5 kHz, 0.19 to 0.28% of the main
+loop's, and adds 0.02 to 0.03 ps of jitter (model bench, run R).
 
-The model bench gives jitter mostly from the modulator's quantization noise (1.31, 1.17 and
-1.52 ps at tt, ss_hot and ff_cold in run P), then the pump (0.39, 0.57 and 0.30 ps) and the
-regulator (0.39, 0.52 and 0.28 ps), each at the worst N. The pump's mirror lines reach its
-sources through 1.86 MOhm and 40 pF, shorted while the preset runs. The pump_noise design
-bench gives the pump's output current noise with UP held on at code 8: 49, 7.4 and
-5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (commit e752fde).
+The model bench gives jitter mostly from the modulator's quantization noise (1.32, 1.25 and
+1.50 ps at tt, ss_hot and ff_cold in run R), then the pump (0.39, 0.58 and 0.29 ps) and the
+regulator (0.19, 0.33 and 0.11 ps), each at the worst N. The replica's own feed noise is not in
+the sum yet (``replica_noise``). The pump_noise design bench gives the pump's output current
+noise with UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt
+(commit e752fde).
 
-The step comparison starts the model from C1, vcp and vctrl at the first reference edge and
-adds the pump's capacitance on vcp from a probe run. Its figure is the largest of three parts:
-the RMS difference of the two smoothed step responses, each about its own final value,
-relative to the run's RMS deviation from its final value, and the relative differences of the
-first overshoot and of its peak time. Under the overshoot's 5% hysteresis a run has no lobe
-worth a relative difference, so there the overshoot's difference is taken as a share of 5%
-and the peak time's is weighed by the run's overshoot over 5%. The older figure, the larger
-relative difference of 10% settling time and first overshoot, is printed beside it as
-model_settle_overshoot_error_pct, because it jumps where a lobe grazes the 10% band. It read
-41.12% at ss_hot in run M while the responses differed by 2.5% of the step.
+The step comparison starts the model from C1, vcp and vctrl at the first reference edge, on
+the curve that the fitted oscillator runs on with vtrack where it sat at release, and adds the
+pump's capacitance on vcp from a probe run. Its figure is the largest of three parts: the RMS
+difference of the two smoothed step responses, each about its own final value, relative to
+the run's RMS deviation from its final value, and the relative differences of the first
+overshoot and of its peak time. Under the overshoot's 5% hysteresis the overshoot's difference
+is taken as a share of 5% and the peak time's is weighed by the run's overshoot over 5%. The
+older figure, the larger relative difference of 10% settling time and first overshoot, is
+printed beside it as model_settle_overshoot_error_pct.
 
-Every QVCO figure is printed beside its change between the last two windows of its run, and
-each point starts from a 400 ns state run of band 8 at 0.85 V. The runs with vdd 25 mV low
-still move by tens of ppm, so pushing is not resolved to its 1 MHz/V limit
-(``stretch_pushing``). The QVCO's frequency moves about -400 ppm/C at a fixed band and Vctrl.
-doc/drift.rst breaks a tank node's capacitance down by device at -40 and 105 C: MOS is 64 to
-70% of it, and the cores' PMOS gates and drains carry 241 of the 258 fF that it gains. A trial
-tank of mostly kit MIM on a 2.45 nH coil held band 8 within 1% over temperature, but lost its
-swing at ss_hot and did not start at ss and sf at -40 C on the fixed 1.35 V supply, so it
-waits for the replica-set vdd_vco.
+Every QVCO figure is printed beside its change between the last two windows of its run. The
+points still move 55 to 700 ppm between windows (run R), because the bench recentres only the
+main varactor's bias and not the new filtered biases, so pushing is not resolved to its
+1 MHz/V limit (``stretch_pushing``, ``qvco_bench_steady``). The I/Q samples of run R differ
+from those of an earlier run of the same netlist in another folder (0.579 to 1.971 deg at tt),
+which we have not explained, so the row's margin is smaller than run R shows.
 
-Run P took 3322 s of wall time and 285.4 core-minutes (user and system time), as .ci/run now
-prints them. It ended SIGNOFF FAIL on the configuration of the synthesizer, only because the
-loop bench stopped at tt and ff_cold as described above, with every other failed item in the
-open items and the three planted faults caught (949 s), and SIGNOFF OPEN on the range
-configuration. Its QVCO bench took 946, 912 and 985 s at tt, ss_hot and ff_cold, the
-model bench 667, 638 and 658 s, the drift bench 9.4, 8.7 and 10.2 minutes, the pump bench
-200, 256 and 323 s, the divider bench 3.4, 3.1 and 3.4 minutes, the logic bench 5.3 minutes,
-the loop bench 21.4 minutes at ss_hot, and the range configuration 938 s for its two corners
-on two workers beside the rest. Every bench ran with the others on the machine. The spec rows took
-2311 s. Run N, the whole run of commit 4854d76 before these changes, took 2609 s and 219
-core-minutes.
+Run R took 4017 s of wall time and 352.3 core-minutes (user and system time), against 120 in
+the open item ``ci_core_minutes``. For its last 20 minutes three loop bench runs of run S ran
+beside it. It ended SIGNOFF FAIL on the configuration of the synthesizer, only on
+model_agreement at ss_hot and ff_cold, which commit 40a740e mends (run S), with every other
+failed item in the open items and the three planted faults caught (1423 s), and SIGNOFF PASS
+on the range configuration. Its QVCO bench took 945, 935 and 1089 s at tt, ss_hot and ff_cold
+and 966 and 913 s at sf_cold and fs_hot, the model bench 964, 958 and 885 s, the drift bench
+13.0, 12.7 and 14.8 minutes, the pump bench 225, 197 and 233 s, the divider bench 3.4, 3.3 and
+3.5 minutes, the logic bench 4.8 minutes and the loop bench 25.9, 24.0 and 28.1 minutes. Every
+bench ran with the others on the machine. The QVCO, model and drift benches are over a third
+of their own time limits. The spec rows took 2546 s.
 
 ## Running it
 
@@ -283,7 +287,8 @@ The tools are those of this kind of machine: ngspice 45 with d_cosim and its vln
 Verilator 5 and g++, Icarus Verilog, Yosys with read_slang, Tcl, Python 3 with NumPy and
 SciPy, and `signoff`. A fresh machine of this kind has NumPy but not SciPy, so every make
 target that runs a bench or the model first runs `make setup`, which installs Tcl from the
-Debian packages and NumPy and SciPy from PyPI where they are missing. `make cosim` builds the
+Debian packages and NumPy and SciPy from PyPI where they are missing, or from the Debian
+packages where the interpreter is externally managed and pip refuses. `make cosim` builds the
 logic images in build/cosim/ in about 20 s. The
 settling run and the pump bench load settle_cosim.so, a Verilator library that vlnggen builds
 from mash11, its wrapper and the divider model. The ten-cycle run and the modulator test use
