@@ -379,7 +379,7 @@ seed (findings 43 to 45).
        was 64 to 70% of the node. The QVCO now has a 2.45 nH coil and a tank of mostly kit
        MIM on the replica-set supply, and moves -16 to -23 ppm/C. The tracking integrator
        is in the top level, held at mid-range until release.
-     - Drift bench, row temperature_hold at every corner (63.9 to 64.9 MHz); logic bench
+     - Drift bench, row temperature_hold at every corner (62.1 to 64.2 MHz in the whole run of commit 35ef954); logic bench
        cases tt_drift and tt_drift_untracked; ``tracking_reach``.
    * - 30
      - The range misses 2.34 to 2.46 GHz at fs, 1.71 V, 105 C, passives high and at sf,
