@@ -257,10 +257,15 @@ finding 24 by hand (findings 25 to 28).
        110 uA of the bandgap-over-res_high_po current through a cascoded feed, with a
        ceiling that stops vref at 1.49 to 1.53 V so the regulator keeps its dropout at
        1.71 V (71 mV at 10 mA at ss, 1.71 V, -40 C). The varactor biases come from the
-       bias block's string through 20 kOhm and 4 pF, never from vdd_vco. The feed's noise
-       and its path from vdd are not in the model yet.
-     - ldo_dc at every corner; the ldo_ceiling deck at ss, 1.71 V, -40 C; every QVCO run
-       since commit e16b84d; ``replica_noise``.
+       bias block's string through 20 kOhm and 4 pF, never from vdd_vco. The model's
+       regulator noise comes from a noise analysis of vdd_vco with the whole bias block in
+       the deck, so the feed's noise is in the jitter sum. The 0 to 7 mA load step at the
+       1.52 V ceiling undershoots 268 mV and settles in 459 ns at tt, against 265 mV and
+       427 ns at the fixed 1.35 V, and 229 mV and 536 ns against 225 mV and 464 ns at ss,
+       1.71 V, -40 C (ldo_ceiling and ldo_dc decks on commit 6297f9d). The feed's path
+       from vdd is supply pushing, a stretch row.
+     - ldo_dc at every corner; the ldo_ceiling deck at tt and at ss, 1.71 V, -40 C; the
+       model bench's noise run; every QVCO run since commit e16b84d; ``stretch_pushing``.
 
 Review of the preset change
 ---------------------------

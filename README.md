@@ -247,8 +247,10 @@ loop's, and adds 0.02 to 0.03 ps of jitter (model bench, run R).
 
 The model bench gives jitter mostly from the modulator's quantization noise (1.32, 1.25 and
 1.50 ps at tt, ss_hot and ff_cold in run R), then the pump (0.39, 0.58 and 0.29 ps) and the
-regulator (0.19, 0.33 and 0.11 ps), each at the worst N. The replica's own feed noise is not in
-the sum yet (``replica_noise``). The pump_noise design bench gives the pump's output current
+regulator (0.19, 0.33 and 0.11 ps), each at the worst N. The regulator's share is the noise
+of vdd_vco in a noise analysis that carries the whole bias block, so the replica of the core
+branch, its cascoded feed and the ceiling are in it. Ripple on vdd that reaches vdd_vco is
+supply pushing, a deterministic term, and is not in the jitter sum (``stretch_pushing``). The pump_noise design bench gives the pump's output current
 noise with UP held on at code 8: 49, 7.4 and 5.2 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt
 (commit e752fde).
 
