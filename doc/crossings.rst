@@ -60,11 +60,20 @@ drift, section Results). Four kinds of case still miss a budget or a row's figur
 high the least overlap is 19 to 29% at tt, ss, ff and sf, under the 30% that the range rows
 ask at their own corners (where it reads 41 to 46%). At ss, -40 C the replica's ceiling holds
 vdd_vco near 1.52 V, and the least swing is 0.70 V with passives high and 1.34 V with
-passives low. The tracking varactor reaches 2.8 to 4.2% down at -40 C and 3.1 to 4.4% up at
-105 C, short of the 3.7% each way in the plan's budget at many points, because its C(V) step
-moves with temperature. The change between window halves reaches 0.1 to 1% at cold slow
-points, where the 12 ns window has not settled, so the cold rows are less certain than the
-QVCO bench's. These are the open items crossing_qvco_cold and tracking_reach.
+passives low. The change between window halves reaches 0.1 to 1% at cold slow points, where
+the 12 ns window has not settled, so the cold rows are less certain than the QVCO bench's.
+The first two cases are the open item crossing_qvco_cold.
+
+The tracking varactor reaches 2.8 to 4.2% down at -40 C and 3.1 to 4.4% up at 105 C, because
+its C(V) step moves with temperature. That is short of the plan's 3.7% each way, but the plan
+sized the reach for the first tank. Its rule still holds: half the largest band step, one
+count of the chord, the drift and 5 MHz. On the new tank the largest step is 42.5 MHz at tt
+(bands 14 to 15, QVCO bench in run R), so half a step is under 0.9% of the
+carrier, and the drift over -40 to 105 C is 0.23 to 0.31% at the three corners of the drift
+bench. The reach needed is then about 1.5%. The grid's own band 8 moves up to 1.2% between
+the temperature ends (ss, passives low), which asks about 2.4% down at -40 C there, where
+3.1% is reached. A loop calibrated at one temperature end and held to the other keeps 62 to
+64 MHz of reach at the three corners (row temperature_hold, drift bench).
 
 2/3 cell and output buffer grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -385,7 +385,7 @@ seed (findings 43 to 45).
        MIM on the replica-set supply, and moves -16 to -23 ppm/C. The tracking integrator
        is in the top level, held at mid-range until release.
      - Drift bench, row temperature_hold at every corner (62.1 to 64.2 MHz in the whole run of commit 35ef954); logic bench
-       cases tt_drift and tt_drift_untracked; ``tracking_reach``.
+       cases tt_drift and tt_drift_untracked.
    * - 30
      - The range misses 2.34 to 2.46 GHz at fs, 1.71 V, 105 C, passives high and at sf,
        1.71 V, -40 C, passives low.
@@ -463,8 +463,9 @@ seed (findings 43 to 45).
      - serious
      - The drift rides on the tracking varactor and its slow integrator (930 to 2190 V/s per
        volt over the corners), now in the top level. The varactor reaches 2.8 to 4.7% down
-       and 3.1 to 6.3% up over the grid.
-     - track_tran at every grid point; the model's tracking figures; ``tracking_reach``.
+       and 3.1 to 6.3% up over the grid, against the 1.5 to 2.4% that the new tank needs
+       (crossing record, QVCO grid).
+     - track_tran at every grid point; the model's tracking figures; the drift bench.
    * - 41
      - A 10% spread budget cannot be met.
      - serious
