@@ -24,8 +24,11 @@ set warmup 30e-9
 set cycles 10
 set signThreshold 100e-12
 
-# Preset band and its curve on transistors
-lassign [plant::preset_band $target] band lockVolts curve
+# Preset band and its curve on transistors. The search starts at the band that each corner
+# locks on, which saves band 8's curve and a neighbour's ends. A stale start only costs
+# curves, because the search still moves by measured steps.
+set startBands {tt 9 ss_hot 10 ff_cold 6}
+lassign [plant::preset_band $target {} 15e-9 [dict get $startBands [bench::corner]]] band lockVolts curve
 bench::note [format "preset band %d, lock near %.3f V" $band $lockVolts]
 foreach {vctrl frequency} $curve {
     bench::note [format "band %d, %.2f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
@@ -91,7 +94,9 @@ exec iverilog -g2012 -Wall -s cycles_logic \
     -Pcycles_logic.ADVANCE=[expr {round(($lockPoint + 400e-12) * 1e12)}] \
     -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
 
-set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]
+# The tenth checked count needs the eleventh div edge after the armed one, which came 110.3 to
+# 110.5 ns after it at the three corners, and the armed edge 1.3 to 1.6 ns after warmup
+set stop [expr {$warmup + 15e-9 + $cycles * 10e-9}]
 bench::start cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
 
 # A failure of the settling run or the step comparison stops the ten cycles with it

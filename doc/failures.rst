@@ -1216,3 +1216,28 @@ beside it.
    phase moving 0.03 to 0.26 deg between the two 4 ns windows, against 0.01 to 0.03 deg in
    the single 30 ns run, and the worst sample read 0.743 deg against 0.920. The samples keep
    the single run.
+
+``The settling run's step and tolerances``
+   The settling run's time goes into its edges. Over its first microsecond at tt it accepted
+   12939 time points, about 130 a reference cycle, and rejected 3653 on truncation error. The
+   0.5 ns maximum step sets only the 10 to 15 points of the quiet part of each cycle. The rest
+   fall 10 to 30 ps apart over the 2 ns after each reference edge (the reference and div edges,
+   the detector's reset and the pump's pulses) and around the divider model's threshold update
+   and the reference's falling edge. A maximum step of 2 ns took 12503 points and no less CPU
+   time (117 against 108 s), and a reference pulse and a div pulse that both end inside the
+   pump's busy 2 ns took 12536 points and 100 s. At xtrtol 3 and 7 the same microsecond took
+   80 and 65 s, but about 45 ns into the preset the pump's charge went wrong at both, vctrl sat
+   80 mV low at 100 ns and it ran down to 0.15 V by 300 ns, where trtol 1 gives 1.18 V. Gear
+   took 139 s and KLU 111 s, and device bypass took 98 s but ended 0.74 V off on vctrl. The run
+   keeps its 0.5 ns step, trtol 1 and the sparse solver (copies of the tt settling deck of run
+   T on commit 6297f9d, 1 us each, with other simulations on the machine).
+
+``The ten cycles' load and operating point``
+   A 10 ns copy of the ten-cycle deck at tt took 105 s. About 40 s of it went to reading and
+   expanding the deck's 295134 lines and 35 s to the operating point, where dynamic gmin
+   stepping fails and true gmin stepping completes. The transient then costs about 4 s a
+   nanosecond at steps of about 6 ps. Skipping the first Newton pass and the dynamic stepping
+   (noopiter with gminsteps=10) found no operating point at all. Device bypass cut the copy to
+   88 s, but it moved the operating point, and vtrack ended 63 mV off and vcp 0.48 V off. Both
+   were dropped. The run now stops at 145 ns, about 3 ns after the last div edge that it reads,
+   instead of 155 ns.

@@ -457,6 +457,20 @@ test preset-band-neighbour-tried {a neighbour that the step then picks gets its 
     list [lindex $found 0] [format %.3f [lindex $found 1]] [llength [lindex $found 2]] $::curveCalls
 } -result {9 0.970 14 {{8 7} {9 2} {9 7}}}
 
+test preset-band-start {a start band that holds the target runs its own curve alone} -setup {
+    set ::curveCalls {}
+} -body {
+    set found [with_model_curves 0 {plant::preset_band 2.522e9 {} 15e-9 9}]
+    list [lindex $found 0] [format %.3f [lindex $found 1]] $::curveCalls
+} -result {9 0.970 {{9 7}}}
+
+test preset-band-stale-start {a stale start moves by measured steps to the band found from band 8} -setup {
+    set ::curveCalls {}
+} -body {
+    set found [with_model_curves 0 {plant::preset_band 2.522e9 {} 15e-9 12}]
+    list [lindex $found 0] [format %.3f [lindex $found 1]] $::curveCalls
+} -result {9 0.970 {{12 7} {13 2} {9 7}}}
+
 test tracking-term {the tracking gain enters the fitted oscillator in GHz per volt about 0.85 V} -body {
     list [plant::tracking_term 9.4e6] [plant::tracking_term 18.8e6] [plant::tracking_term {}]
 } -result {+9.400000e-03*(v(vtrack)-0.85) +1.880000e-02*(v(vtrack)-0.85) {}}

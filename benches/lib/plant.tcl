@@ -890,17 +890,18 @@ proc plant::settled_frequency {band} {
     return $frequency
 }
 
-# Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band, moved by
-# measured steps. Returns {band lockVolts curve}. Volts and stop shorten the curves. A
-# neighbour measured for the step alone runs its ends only, and its whole curve if it is tried.
-proc plant::preset_band {target {volts {}} {stop 15e-9}} {
+# Band whose window holds a target frequency inside 0.5 to 1.2 V: the middle band or a given
+# start, moved by measured steps. Returns {band lockVolts curve}. Volts and stop shorten the
+# curves. A neighbour measured for the step alone runs its ends only, and its whole curve if
+# it is tried.
+proc plant::preset_band {target {volts {}} {stop 15e-9} {start 8}} {
     variable curveVolts
     if {[llength $volts] == 0} {
         set volts $curveVolts
     }
     set curves [dict create]
     set partial {}
-    set band 8
+    set band $start
     set tried [list $band]
     while 1 {
         if {![dict exists $curves $band] || $band in $partial} {
