@@ -101,6 +101,24 @@ test single-value-garbled {a cut value, a missing column or a missing file fails
     file delete $path
 } -result {1 1 1}
 
+test noise-lines {the decades of a grid share one sweep, and the carrier gets its own point} -body {
+    blocks::noise_lines tank_noise vhold_ip tank_1 {1e4 1e6 1e7 2.4e9}
+} -result {{noise v(tank_noise) vhold_ip dec 1 1e4 1e7} {setplot previous} {wrdata tank_1_sweep.txt onoise_spectrum} {noise v(tank_noise) vhold_ip lin 1 2.4e9 2.4e9} {wrdata tank_1_3.txt onoise_spectrum}}
+
+test noise-values {densities come back squared, in the grid's order, from the sweep and the single point} -setup {
+    set ::env(SIGNOFF_DIR) [tcltest::temporaryDirectory]
+    set sweep [file join $::env(SIGNOFF_DIR) grid_sweep.txt]
+    set single [file join $::env(SIGNOFF_DIR) grid_3.txt]
+    bench::write $sweep " frequency        onoise_spectrum\n 1.00000000e+04  3.0e-12\n 1.00000001e+05  9.0e-12\n 9.99999999e+05  2.0e-12\n 1.00000000e+07  1.0e-12\n"
+    bench::write $single " frequency        onoise_spectrum\n 2.40000000e+09  5.0e-12\n"
+} -body {
+    set values [blocks::noise_values grid {1e4 1e6 1e7 2.4e9}]
+    set missing [catch {blocks::noise_values grid {1e4 1e8}} message]
+    list [lmap value $values {format %.3g $value}] $missing $message
+} -cleanup {
+    file delete $sweep $single
+} -result {{9e-24 4e-24 1e-24 2.5e-23} 1 {blocks: the noise sweep grid holds no point at 1e8 Hz}}
+
 test oscillator-restart {the model's oscillator keeps its supply probe, and a restarted one has no kick} -setup {
     set ::env(SIGNOFF_VDD) 1.8
 } -body {

@@ -402,26 +402,45 @@ proc blocks::tank_noise {points carrier} {
     return [dict create grid [tank_grid] tank $tank carrier $carriers ldo [noise_values ldo]]
 }
 
-# Noise at single frequencies: a swept .noise leaves its spectrum in a plot whose name
-# depends on the runs before it, while a single point leaves it in the current plot. Each
-# density goes to its own file, because ngspice's notes can cut into a printed line.
+# Noise on a grid of frequencies. The decades of a grid share one swept .noise, and so one
+# operating point; each other frequency gets a single point of its own.
 proc blocks::noise_grid {} {
     return {1e3 1e4 1e5 1e6 1e7 1e8}
 }
 
-# Each noise point costs an operating point, so the tank's eight bias points get fewer
+# The tank's eight bias points get fewer frequencies than the grid
 proc blocks::tank_grid {} {
     return {1e4 1e6 1e7}
 }
 
+proc blocks::is_decade {frequency} {
+    set exponent [expr {log10($frequency)}]
+    return [expr {abs($exponent - round($exponent)) < 1e-9}]
+}
+
+# A swept .noise leaves its spectrum in the plot before the current one, which holds the
+# integrated noise, so the sweep's table is written from there. A single point leaves its
+# spectrum in the current plot.
 proc blocks::noise_lines {output input prefix {frequencies {}}} {
     if {$frequencies eq ""} {
         set frequencies [noise_grid]
     }
+    set decades [lmap frequency $frequencies {
+        if {![is_decade $frequency]} continue
+        set frequency
+    }]
     set lines {}
+    if {[llength $decades] > 0} {
+        set low [tcl::mathfunc::min {*}$decades]
+        set high [tcl::mathfunc::max {*}$decades]
+        lappend lines "noise v($output) $input dec 1 $low $high" "setplot previous" \
+            "wrdata ${prefix}_sweep.txt onoise_spectrum"
+    }
     set index 0
     foreach frequency $frequencies {
-        lappend lines "noise v($output) $input lin 1 $frequency $frequency" "wrdata ${prefix}_$index.txt onoise_spectrum"
+        if {![is_decade $frequency]} {
+            lappend lines "noise v($output) $input lin 1 $frequency $frequency" "wrdata ${prefix}_$index.txt onoise_spectrum"
+        }
         incr index
     }
     return $lines
@@ -449,15 +468,35 @@ proc blocks::single_value {path name} {
     return $value
 }
 
-# Squared densities written by noise_lines
+# Squared densities written by noise_lines, in the order of the frequencies
 proc blocks::noise_values {prefix {frequencies {}}} {
     if {$frequencies eq ""} {
         set frequencies [noise_grid]
     }
     set folder [bench::env SIGNOFF_DIR]
+    set sweep {}
     set values {}
-    for {set index 0} {$index < [llength $frequencies]} {incr index} {
-        lappend values [expr {[single_value [file join $folder ${prefix}_$index.txt] onoise_spectrum] ** 2}]
+    set index 0
+    foreach frequency $frequencies {
+        if {![is_decade $frequency]} {
+            lappend values [expr {[single_value [file join $folder ${prefix}_$index.txt] onoise_spectrum] ** 2}]
+            incr index
+            continue
+        }
+        if {$sweep eq ""} {
+            set sweep [measure::read_table [file join $folder ${prefix}_sweep.txt]]
+        }
+        set found ""
+        foreach point [measure::column $sweep frequency] density [measure::column $sweep onoise_spectrum] {
+            if {abs($point / $frequency - 1) < 1e-6} {
+                set found $density
+            }
+        }
+        if {$found eq ""} {
+            error "blocks: the noise sweep $prefix holds no point at $frequency Hz"
+        }
+        lappend values [expr {$found ** 2}]
+        incr index
     }
     return $values
 }
