@@ -49,22 +49,24 @@ proc group_icp {group} {
 }
 
 # div's ramps, as pwl points: it rises at each cycle's edge plus the lag and the cycle's step,
-# and stays high for 5 ns
+# and falls with the reference. The falling edges carry no charge, and falling together they
+# share one run of short time steps, which saves an eighth of a code's time points.
 proc divider_points {lag cycleSteps high} {
     global firstEdge period
     set points {0 0}
     set cycle 0
     foreach step $cycleSteps {
-        set rise [expr {$firstEdge + $cycle * $period + $lag + $step}]
-        foreach offset {0 50e-12 5e-9 5.05e-9} level [list 0 $high $high 0] {
-            lappend points [format %.6g [expr {$rise + $offset}]] $level
+        set edge [expr {$firstEdge + $cycle * $period}]
+        foreach time [list [expr {$edge + $lag + $step}] [expr {$edge + $lag + $step + 50e-12}] \
+            [expr {$edge + 5e-9}] [expr {$edge + 5.05e-9}]] level [list 0 $high $high 0] {
+            lappend points [format %.6g $time] $level
         }
         incr cycle
     }
     return $points
 }
 
-# Control lines that move div's edges to the lag held in lockv, with a step in each cycle. An
+# Control lines that move div's rising edges to the lag held in lockv, with a step in each cycle. An
 # altered source keeps the circuit loaded, which a changed parameter would not. ngspice
 # substitutes a vector with six digits, which is 0.1 ps at these times.
 proc divider_lines {cycleSteps vdd} {
@@ -73,11 +75,13 @@ proc divider_lines {cycleSteps vdd} {
     set points {0 0}
     set cycle 0
     foreach step $cycleSteps {
-        lappend lines "let rise$cycle = [format %.6g [expr {$firstEdge + $cycle * $period + $step}]] + lag"
-        foreach offset {0 50e-12 5e-9 5.05e-9} level [list 0 $vdd $vdd 0] suffix {a b c d} {
+        set edge [expr {$firstEdge + $cycle * $period}]
+        lappend lines "let rise$cycle = [format %.6g [expr {$edge + $step}]] + lag"
+        foreach offset {0 50e-12} level [list 0 $vdd] suffix {a b} {
             lappend lines "let edge$cycle$suffix = rise$cycle + $offset"
             lappend points "\$&edge$cycle$suffix" $level
         }
+        lappend points [format %.6g [expr {$edge + 5e-9}]] $vdd [format %.6g [expr {$edge + 5.05e-9}]] 0
         incr cycle
     }
     lappend lines "alter @vdiv_source\[pwl\] = \[ [join $points] \]"

@@ -33,16 +33,16 @@ proc synthetic_run {lag lockPoint gain drift tone {columns {time v(vctrl) i(vpro
     return $table
 }
 
-test divider-points {div rises at the lag and its step, early on the low step and late on the high one, for 5 ns} -body {
+test divider-points {div rises at the lag and its step, early on the low step and late on the high one, and falls with ref} -body {
     set points [divider_points 0.42e-9 $steps H]
-    list [lrange $points 0 1] [lrange $points 2 9] [lrange $points 34 35] [lrange $points 50 51] [llength $points]
-} -result {{0 0} {2.42e-09 0 2.47e-09 H 7.42e-09 H 7.47e-09 0} {4.202e-08 0} {6.282e-08 0} 58}
+    list [lrange $points 0 1] [lrange $points 2 9] [lrange $points 34 35] [lrange $points 38 41] [lrange $points 50 51] [llength $points]
+} -result {{0 0} {2.42e-09 0 2.47e-09 H 7e-09 H 7.05e-09 0} {4.202e-08 0} {4.7e-08 H 4.705e-08 0} {6.282e-08 0} 58}
 
-test divider-lines {the altered div source takes the lag from lockv and the same steps} -body {
+test divider-lines {the altered div source takes the lag from lockv and the same steps, and falls with ref} -body {
     set lines [divider_lines $steps 1.8]
     list [lindex $lines 0] [lsearch -inline $lines "let rise4 *"] [lsearch -inline $lines "let rise6 *"] \
-        [string range [lindex $lines end] 0 67] [regexp -all {\$&edge} [lindex $lines end]]
-} -result {{let lag = $lockv} {let rise4 = 4.16e-08 + lag} {let rise6 = 6.24e-08 + lag} {alter @vdiv_source[pwl] = [ 0 0 $&edge0a 0 $&edge0b 1.8 $&edge0c 1.8} 28}
+        [string range [lindex $lines end] 0 75] [regexp -all {\$&edge} [lindex $lines end]]
+} -result {{let lag = $lockv} {let rise4 = 4.16e-08 + lag} {let rise6 = 6.24e-08 + lag} {alter @vdiv_source[pwl] = [ 0 0 $&edge0a 0 $&edge0b 1.8 7e-09 1.8 7.05e-09 0} 14}
 
 test trim-bits {a code sets t0 to t3 with t0 as its LSB} -body {
     trim_lines 5 1.8
