@@ -1216,3 +1216,17 @@ beside it.
    phase moving 0.03 to 0.26 deg between the two 4 ns windows, against 0.01 to 0.03 deg in
    the single 30 ns run, and the worst sample read 0.743 deg against 0.920. The samples keep
    the single run.
+
+``A divider run with half the settling moved fmax``
+   The divider bench judges a run from the 16th input cycle on. Judged from the 8th, the
+   /2 search at tt found 5.25 GHz instead of 5.0625 GHz, and at ss_hot 5.0625 GHz instead of
+   4.3125 GHz, because near fmax the cell's first few tens of cycles after the operating point
+   pass where later ones slip. The runs keep the 16 cycles, and the search saves its time by
+   loading the circuit once instead (146 to 117 core-seconds at tt, figures unchanged).
+
+``The kicked run at 8 ps steps moved the carrier``
+   With the model bench's kicked run at a largest step of 8 ps instead of 5 ps, its run took
+   40 instead of 50 core-seconds at tt, but trap's own phase error lowered the carrier read
+   before the first kick by 715 ppm (2.404256 to 2.402537 GHz). The sensitivity is read from
+   edge shifts of under a picosecond, so a run that already misplaces the carrier by
+   that much was not kept. The kicked run keeps its 5 ps.
