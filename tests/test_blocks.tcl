@@ -119,41 +119,6 @@ test noise-values {densities come back squared, in the grid's order, from the sw
     file delete $sweep $single
 } -result {{9e-24 4e-24 1e-24 2.5e-23} 1 {blocks: the noise sweep grid holds no point at 1e8 Hz}}
 
-test swept-inputs {each trim bit follows its weight of the code, and UP and DN follow the state} -body {
-    set lines [blocks::swept_inputs]
-    list [lindex $lines 0] [lindex $lines 3] [lsearch -inline $lines "bdn *"] [lsearch -inline $lines "xupb *"]
-} -result {{bt0 t0_source 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))} {bt3 t3_source 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))} {bdn dn_source 0 v = {vdd} * floor((v(state) + 0.5) / 2)} {xupb upb_source 0 0 vdd vdd upb sky130_fd_sc_hd__buf_2}}
-
-# Swept tables of a pump whose idle current is 1 uA, whose UP and DN give 80 uA plus 5 uA a
-# code and whose currents rise by 10% a probe step
-proc pump_table {kind} {
-    set values {}
-    foreach state {0 1 -1} {
-        if {$kind eq "codes"} {
-            for {set code 0} {$code < 16} {incr code} {
-                lappend values [expr {1e-6 + $state * (80e-6 + 5e-6 * $code)}]
-            }
-        } else {
-            foreach scale {0.9 1.0 1.1} {
-                lappend values [expr {1e-6 + $state * 120e-6 * $scale}]
-            }
-        }
-    }
-    return [dict create i(vprobe) $values]
-}
-
-test pump-tables {UP and DN per code, scaled by the middle code's sweep, state by state} -body {
-    set result [blocks::pump_tables [pump_table codes] [pump_table sweep]]
-    list [lmap value [dict get $result up,0] {format %.1f [expr {$value * 1e6}]}] \
-        [lmap value [dict get $result down,15] {format %.1f [expr {$value * 1e6}]}] [lmap value [dict get $result idle] {format %.1f [expr {$value * 1e6}]}]
-} -result {{72.0 80.0 88.0} {139.5 155.0 170.5} {1.0 1.0 1.0}}
-
-test pump-tables-short {a sweep short of its points fails} -body {
-    set codes [pump_table codes]
-    dict set codes i(vprobe) [lrange [dict get $codes i(vprobe)] 0 46]
-    list [catch {blocks::pump_tables $codes [pump_table sweep]} message] $message
-} -result {1 {blocks: the trim sweep gave 47 points, not 48}}
-
 test oscillator-restart {the model's oscillator keeps its supply probe, and a restarted one has no kick} -setup {
     set ::env(SIGNOFF_VDD) 1.8
 } -body {

@@ -527,104 +527,93 @@ proc blocks::pump_lines {code} {
     return [join $lines \n]
 }
 
-# Bench sources of the trim bits and of UP and DN, each bit taken from one swept source: the
-# code (0 to 15, t0 its LSB) and the state (0 idle, 1 up, 2 down). A swept analysis then
-# continues from one point to the next instead of finding every operating point afresh.
-proc blocks::swept_inputs {} {
+proc blocks::alter_code {code} {
     set lines {}
     foreach bit {t0 t1 t2 t3} weight {1 2 4 8} {
-        lappend lines "b$bit ${bit}_source 0 v = {vdd} * (floor((v(code) + 0.5) / $weight) - 2 * floor((v(code) + 0.5) / [expr {2 * $weight}]))"
-    }
-    lappend lines \
-        "bup up_source 0 v = {vdd} * (floor(v(state) + 0.5) - 2 * floor((v(state) + 0.5) / 2))" \
-        "bdn dn_source 0 v = {vdd} * floor((v(state) + 0.5) / 2)" \
-        "bupb upb_source 0 v = {vdd} - v(up_source)" \
-        "bdnb dnb_source 0 v = {vdd} - v(dn_source)"
-    foreach name {up upb dn dnb} {
-        lappend lines "x$name ${name}_source 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+        lappend lines "alter v$bit dc = [expr {($code & $weight) ? [bench::vdd] : 0}]"
     }
     return $lines
 }
 
-proc blocks::state_number {state} {
-    return [dict get {idle 0 up 1 down 2} $state]
+proc blocks::alter_state {state} {
+    set vdd [bench::vdd]
+    set up [expr {$state eq "up" ? $vdd : 0}]
+    set down [expr {$state eq "down" ? $vdd : 0}]
+    return [list "alter vup dc = $up" "alter vupb dc = [expr {$vdd - $up}]" "alter vdn dc = $down" "alter vdnb dc = [expr {$vdd - $down}]"]
 }
 
 # Pump current per code with UP or DN held at the middle probe voltage, its dependence on
-# the voltage from the middle code, and the current noise at the middle code in each state.
-# Currents are positive into the filter for UP and out of it for DN; idle is the standing
-# current into the filter.
+# the voltage from the middle code, and the current noise at the middle code in each state. Currents are positive into the filter for UP and
+# out of it for DN; idle is the standing current into the filter.
 proc blocks::pump_currents {} {
     variable pumpVolts
     variable chargeCode
     set folder [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
     set step [expr {[lindex $pumpVolts 1] - [lindex $pumpVolts 0]}]
 
-    # Each operating point costs gmin stepping, so every code in every state is one sweep,
-    # and so is the probe voltage in every state
-    set control [list "set wr_singlescale" "set wr_vecnames" \
-        "dc vcode 0 15 1 vstate 0 2 1" "wrdata pump_codes.txt i(vprobe)" \
-        "alter vcode dc = $chargeCode" \
-        "dc vprobe [lindex $pumpVolts 0] [lindex $pumpVolts end] $step vstate 0 2 1" "wrdata pump_sweep.txt i(vprobe)" \
-        "alter vprobe dc = [lindex $pumpVolts 1]"]
+    # Each operating point costs gmin stepping, so the two low trim bits are swept inside one
+    # analysis, which then continues from the point before
+    set control [list "set wr_singlescale" "set wr_vecnames"]
     foreach state {idle up down} {
-        lappend control "alter vstate dc = [state_number $state]" {*}[noise_lines pump_noise vprobe pump_noise_$state]
+        lappend control {*}[alter_state $state]
+        for {set high 0} {$high < 4} {incr high} {
+            lappend control "alter vt2 dc = [expr {($high & 1) * $vdd}]" "alter vt3 dc = [expr {($high & 2) / 2 * $vdd}]" \
+                "dc vt0 0 $vdd $vdd vt1 0 $vdd $vdd" "wrdata pump_${state}_$high.txt i(vprobe)"
+        }
+    }
+    lappend control {*}[alter_code $chargeCode]
+    foreach state {idle up down} {
+        lappend control {*}[alter_state $state] "dc vprobe [lindex $pumpVolts 0] [lindex $pumpVolts end] $step" \
+            "wrdata pump_${state}_sweep.txt i(vprobe)"
+    }
+    lappend control "alter vprobe dc = [lindex $pumpVolts 1]"
+    foreach state {idle up down} {
+        lappend control {*}[alter_state $state] {*}[noise_lines pump_noise vprobe pump_noise_$state]
     }
     set deck [join [list \
         [bench::preamble "Kutiq model bench, pump currents and noise"] \
         [plant::kit_cells $folder] \
         [pump_lines 0] \
-        "vcode code 0 dc 0" \
-        "vstate state 0 dc 0" \
-        {*}[swept_inputs] \
+        [plant::bit up 0] [plant::bit upb "{vdd}"] [plant::bit dn 0] [plant::bit dnb "{vdd}"] \
         "* filter node held by the probe" \
         "vprobe vcp 0 dc [lindex $pumpVolts 1] ac 1" \
         "hprobe pump_noise 0 vprobe 1" \
         "* KLU gives wrong noise" \
         ".options sparse" \
         ".control" {*}$control ".endc" ".end"] \n]
-    foreach bit {t0 t1 t2 t3} {
-        set deck [string map [list "v$bit ${bit}_source 0 dc 0\n" ""] $deck]
-    }
     set log [bench::run pump $deck]
     sparse_check $log
-    set result [pump_tables [measure::read_table [file join $folder pump_codes.txt]] \
-        [measure::read_table [file join $folder pump_sweep.txt]]]
-    foreach state {idle up down} {
-        dict set result noise,$state [noise_values pump_noise_$state]
-    }
-    dict set result grid [noise_grid]
-    return $result
-}
 
-# Every code at the middle voltage, carried to the others by the middle code's sweep, from
-# the tables of the two swept runs (state outermost)
-proc blocks::pump_tables {codes sweeps} {
-    variable pumpVolts
-    set currents [measure::column $codes i(vprobe)]
-    set swept [measure::column $sweeps i(vprobe)]
-    if {[llength $currents] != 48} {
-        error "blocks: the trim sweep gave [llength $currents] points, not 48"
-    }
-    set count [llength $pumpVolts]
-    if {[llength $swept] != 3 * $count} {
-        error "blocks: the pump sweep gave [llength $swept] points, not [expr {3 * $count}]"
-    }
+    # every code at the middle voltage, carried to the others by the middle code's sweep
     foreach state {idle up down} {
-        set index [state_number $state]
-        set current($state) [lrange $currents [expr {16 * $index}] [expr {16 * $index + 15}]]
-        set sweep($state) [lrange $swept [expr {$count * $index}] [expr {$count * $index + $count - 1}]]
+        set currents($state) {}
+        for {set high 0} {$high < 4} {incr high} {
+            set values [measure::column [measure::read_table [file join $folder pump_${state}_$high.txt]] i(vprobe)]
+            if {[llength $values] != 4} {
+                error "blocks: the trim sweep gave [llength $values] points, not 4"
+            }
+            lappend currents($state) {*}$values
+        }
+        set sweep($state) [measure::column [measure::read_table [file join $folder pump_${state}_sweep.txt]] i(vprobe)]
+        if {[llength $sweep($state)] != [llength $pumpVolts]} {
+            error "blocks: the pump sweep gave [llength $sweep($state)] points, not [llength $pumpVolts]"
+        }
     }
-    set middle [expr {$count / 2}]
+    set middle [expr {[llength $pumpVolts] / 2}]
     set upSweep [lmap up $sweep(up) idle $sweep(idle) {expr {$up - $idle}}]
     set downSweep [lmap down $sweep(down) idle $sweep(idle) {expr {$idle - $down}}]
     set result [dict create vcp $pumpVolts idle $sweep(idle)]
     for {set code 0} {$code < 16} {incr code} {
-        set up [expr {[lindex $current(up) $code] - [lindex $current(idle) $code]}]
-        set down [expr {[lindex $current(idle) $code] - [lindex $current(down) $code]}]
+        set up [expr {[lindex $currents(up) $code] - [lindex $currents(idle) $code]}]
+        set down [expr {[lindex $currents(idle) $code] - [lindex $currents(down) $code]}]
         dict set result up,$code [lmap value $upSweep {expr {$up * $value / [lindex $upSweep $middle]}}]
         dict set result down,$code [lmap value $downSweep {expr {$down * $value / [lindex $downSweep $middle]}}]
     }
+    foreach state {idle up down} {
+        dict set result noise,$state [noise_values pump_noise_$state]
+    }
+    dict set result grid [noise_grid]
     return $result
 }
 
