@@ -1230,3 +1230,12 @@ beside it.
    before the first kick by 715 ppm (2.404256 to 2.402537 GHz). The sensitivity is read from
    edge shifts of under a picosecond, so a run that already misplaces the carrier by
    that much was not kept. The kicked run keeps its 5 ps.
+
+``One DC sweep over every trim code saved nothing under signoff``
+   The model bench's pump run was tried with the trim bits and UP and DN taken from two
+   swept bench sources, so that one DC sweep covered all 48 code points. Run by hand it
+   continued from point to point and fell from 13.0 to 8.4 core-seconds at tt with the
+   currents unchanged to 2e-6. Under signoff's start-up file (ngbehavior=hsa) every point of
+   a DC sweep starts from gmin stepping instead, so the run needed 60 operating points
+   against 75 and the saving came from the noise sweeps alone. The group sweeps were kept.
+   Note that a cut must be timed through signoff or with its SPICE_USERINIT_DIR.
