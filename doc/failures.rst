@@ -1219,7 +1219,7 @@ beside it.
 
 ``A divider run with half the settling moved fmax``
    The divider bench judges a run from the 16th input cycle on. Judged from the 8th, the
-   /2 search at tt found 5.25 GHz instead of 5.0625 GHz, and at ss_hot 5.0625 GHz instead of
+   /2 search at tt found 5.875 GHz instead of 5.0625 GHz, and at ss_hot 5.0 GHz instead of
    4.3125 GHz, because near fmax the cell's first few tens of cycles after the operating point
    pass where later ones slip. The runs keep the 16 cycles, and the search saves its time by
    loading the circuit once instead (146 to 117 core-seconds at tt, figures unchanged).
