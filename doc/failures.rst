@@ -1226,8 +1226,8 @@ beside it.
 
 ``The kicked run at 8 ps steps moved the carrier``
    With the model bench's kicked run at a largest step of 8 ps instead of 5 ps, its run took
-   40 instead of 50 core-seconds at tt, but trap's own phase error lowered the carrier read
-   before the first kick by 715 ppm (2.404256 to 2.402537 GHz). The sensitivity is read from
+   a fifth less time at tt, but trap's own phase error lowered the carrier read before the
+   first kick by 719 ppm (2.401667 to 2.399940 GHz). The sensitivity is read from
    edge shifts of under a picosecond, so a run that already misplaces the carrier by
    that much was not kept. The kicked run keeps its 5 ps.
 
