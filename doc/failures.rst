@@ -1239,3 +1239,11 @@ beside it.
    a DC sweep starts from gmin stepping instead, so the run needed 60 operating points
    against 75 and the saving came from the noise sweeps alone. The group sweeps were kept.
    Note that a cut must be timed through signoff or with its SPICE_USERINIT_DIR.
+
+``Looser tolerances in the pump bench's code runs``
+   The first four codes of the pump bench were run at reltol 5e-4 instead of 2e-4, and at
+   trtol 14. Both cut a quarter to a third of the time points, but at 5e-4 the first lock
+   point moved from 414 to 395 ps and code 0's spur by 1.1 dB, and at trtol 14 it moved to
+   408 ps and the half gains from 97 to 103% to 99 to 101% (tt, decks run by hand). Bypass
+   (bypass=1) left code 0 with no charge zero at all. The runs keep reltol 2e-4, and a code
+   now saves an eighth of its points by letting div fall with ref.
