@@ -1241,3 +1241,34 @@ beside it.
    88 s, but it moved the operating point, and vtrack ended 63 mV off and vcp 0.48 V off. Both
    were dropped. The run now stops at 145 ns, about 3 ns after the last div edge that it reads,
    instead of 155 ns.
+
+``A divider run with half the settling moved fmax``
+   The divider bench judges a run from the 16th input cycle on. Judged from the 8th, the
+   /2 search at tt found 5.875 GHz instead of 5.0625 GHz, and at ss_hot 5.0 GHz instead of
+   4.3125 GHz, because near fmax the cell's first few tens of cycles after the operating point
+   pass where later ones slip. The runs keep the 16 cycles, and the search saves its time by
+   loading the circuit once instead (146 to 117 core-seconds at tt, figures unchanged).
+
+``The kicked run at 8 ps steps moved the carrier``
+   With the model bench's kicked run at a largest step of 8 ps instead of 5 ps, its run took
+   a fifth less time at tt, but trap's own phase error lowered the carrier read before the
+   first kick by 719 ppm (2.401667 to 2.399940 GHz). The sensitivity is read from
+   edge shifts of under a picosecond, so a run that already misplaces the carrier by
+   that much was not kept. The kicked run keeps its 5 ps.
+
+``One DC sweep over every trim code saved nothing under signoff``
+   The model bench's pump run was tried with the trim bits and UP and DN taken from two
+   swept bench sources, so that one DC sweep covered all 48 code points. Run by hand it
+   continued from point to point and fell from 13.0 to 8.4 core-seconds at tt with the
+   currents unchanged to 2e-6. Under signoff's start-up file (ngbehavior=hsa) every point of
+   a DC sweep starts from gmin stepping instead, so the run needed 60 operating points
+   against 75 and the saving came from the noise sweeps alone. The group sweeps were kept.
+   Note that a cut must be timed through signoff or with its SPICE_USERINIT_DIR.
+
+``Looser tolerances in the pump bench's code runs``
+   The first four codes of the pump bench were run at reltol 5e-4 instead of 2e-4, and at
+   trtol 14. Both cut a quarter to a third of the time points, but at 5e-4 the first lock
+   point moved from 414 to 395 ps and code 0's spur by 1.1 dB, and at trtol 14 it moved to
+   408 ps and the half gains from 97 to 103% to 99 to 101% (tt, decks run by hand). Bypass
+   (bypass=1) left code 0 with no charge zero at all. The runs keep reltol 2e-4, and a code
+   now saves an eighth of its points by letting div fall with ref.
