@@ -303,7 +303,7 @@ The main job, the closed loop at the typical corner:
 
 It prints the loop bench's figures and rows, and exits non-zero only when a run gave no value
 or the bench stopped; a missed row is a result, printed as such. It runs a band search of up
-to three curves, then a 7 us settling run and 155 ns of transistor cycles side by side, and
+to three curves, then a 7 us settling run and 145 ns of transistor cycles side by side, and
 the model's step response. In run M it took 16.8 to 18.9 minutes a corner, with the rest of
 the sign-off beside it. Alone at tt, with four to six other simulations on the machine, it
 took 14.8 minutes on commit a9d3f42: 3.5 minutes of curves, then the 11-minute settling run
