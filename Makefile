@@ -5,7 +5,7 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cosim test model-test signoff check loop loop-full synth logic crossings qvco-grid clean
+.PHONY: all setup cosim test model-test signoff check loop loop-full synth logic crossings qvco-grid varactor-cv clean
 
 all: setup cosim
 
@@ -101,6 +101,11 @@ crossings: setup
 # record the table in doc/crossings.rst.
 qvco-grid: setup
 	tclsh benches/qvco_grid.tcl
+
+# Small-signal C(V) of the varactor segments at every process and passive corner and at -40, 27
+# and 105 C, one run at a time, about a minute
+varactor-cv: setup
+	tclsh benches/varactor_cv.tcl
 
 clean:
 	rm -rf $(BUILD)

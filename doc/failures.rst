@@ -451,6 +451,58 @@ QVCO and coil
    Its well also sits on vtrack, which puts the well's junction leakage on the integrator
    at 105 C.
 
+``Band overlap under 30% at -40 C with passives high`` (open)
+   At -40 C with passives high the least overlap is 19 to 29% at tt, ss, ff and sf (QVCO
+   grid, commit e16b84d), nearly always between bands 14 and 15, whose step is the largest.
+   The design deck benches/varactor_cv.sp (``make varactor-cv``) reads one side of each
+   varactor segment through its tap at 2.4 GHz against the well voltage. A segment's C(V)
+   step sits about 0.22 V below its gate bias at tt and 27 C and moves by -1.7 mV/C (segment
+   b's at 1.225, 1.125 and 0.975 V at -40, 27 and 105 C), 50 mV higher at sf and lower at fs.
+   At -40 C segment b's step nears the window's top, so the two segments reach 172 fF over
+   0.40 to 1.30 V at tt with passives high, against 189 fF at 27 C (158 against 183 fF at
+   sf). From the low to the high passive corner the bank's MIM grows 28% but a segment's
+   reach only 12%, because the gate capacitance behind the tap does not follow.
+
+   At sf, 1.71 V, -40 C (QVCO grid's deck, commit 9bda24b, schematic) bands 14 and 15 step
+   42 MHz and reach 61 MHz with passives low (45.7% overlap), and step 54 MHz and reach
+   65 MHz with passives high (21.5%). With both biases 0.10 V lower, which puts the steps
+   back at their 27 C place, the overlap reads 55.5 and 28.5%. So the bank's MIM ratio costs
+   24 to 27 points and the steps' move with temperature 7 to 10 points, and holding the
+   steps in place would not reach 30% on its own.
+
+   Taking segment b's bias from tap 24 (1.20 V) in place of the string's top moves its step
+   into the window. At 1.71 V with passives high it gave the figures below (before, after).
+
+   .. csv-table::
+      :header: "Corner", "Least overlap (%)", "Band 8 gain (MHz/V)"
+
+      "tt, -40 C", "28.7, 39.2", "39.7 to 62.9, 43.9 to 69.2"
+      "tt, 105 C", "36.8, 41.1", "49.6 to 65.1, 42.0 to 67.5"
+      "ss, -40 C", "31.5, 41.3", "43.0 to 66.2, 46.3 to 78.7"
+      "ss, 105 C", "37.3, 42.4", "52.2 to 68.6, 44.8 to 71.1"
+      "ff, -40 C", "25.5, 37.1", "37.7 to 59.6, 43.7 to 65.5"
+      "ff, 105 C", "38.3, 41.3", "47.5 to 64.3, 38.6 to 68.9"
+      "sf, -40 C", "21.5, 33.0", "34.8 to 68.7, 37.4 to 70.1"
+      "sf, 105 C", "34.2, 41.4", "52.7 to 68.4, 49.9 to 72.7"
+      "fs, -40 C", "37.4, 46.9", "47.1 to 63.2, 53.9 to 70.2"
+      "fs, 105 C", "35.6, 35.2", "40.5 to 62.1, 32.8 to 72.5"
+
+   The cold points gained 10 to 13 points, but fs at 105 C lost 0.4 points and band 8's gain
+   spread from 34.8 to 68.7 MHz/V to 32.8 to 78.7 MHz/V, because both steps now share the
+   middle of the window. Band ends moved under 8 MHz and the least swing not at all.
+   Segment a at 0.85 V gave 33.0% at sf, -40 C but 31.0% at fs, 105 C, and segment b at
+   1.15 V gave 36.4 and 34.2% with band 8's gain down to 29.8 MHz/V at fs, 105 C. The taps
+   were left as they were.
+
+   A bias that follows the steps does better. We stood in for one by taking other taps at
+   each temperature end, 0.80 and 1.10 V at -40 C and 1.00 and 1.30 V at 105 C (0.90 and
+   1.20 V at 27 C rising 1.4 mV/C). At the same ten points the least overlap then reads 39.0
+   to 47.3% (39.0% at sf, -40 C) and band 8's gain 40.0 to 79.1 MHz/V, still high in the
+   middle of the window at ss, -40 C because the steps sit 0.30 V apart. Such a bias needs a
+   generator with a positive temperature coefficient in the bias block, which is not built,
+   and the MIM part still wants a varactor reach that follows the MIM corner or a smaller
+   bank step, so that the steps can keep their 0.45 V stagger.
+
 Divider and counter
 -------------------
 
