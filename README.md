@@ -322,7 +322,9 @@ lock. It takes hours at one corner, so it stays outside CI, and it has not been 
 `make crossings` runs each block's design bench at eight crossing corners of the
 specification's ranges (about 3.5 hours), and `make qvco-grid` runs the QVCO's shortest design
 deck over the whole grid of process, supply, temperature and passives (40 points, three at a
-time). doc/crossings.rst records both.
+time). doc/crossings.rst records both. `make varactor-cv` gives the small-signal C(V) of one
+side of each varactor segment against vctrl at 2.4 GHz, at the grid's process and temperature
+corners, with the place of each segment's step and its reach over the window.
 
 ## Sign-off
 
