@@ -7,14 +7,21 @@ namespace eval drift {
     # The model bench's points at 1.30 V on bands 0 and 15 moved no code and no margin by more
     # than 0.14 MHz at tt, and its pushed-supply point is not needed here.
     variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85} 15 {0.40 0.85}}
-    # At ss and -40 C the regulator still rises 13 mV in the state run's fourth 50 ns, so the
-    # run keeps the model bench's 400 ns. Its only task is to settle the regulator and the
-    # bias, which every point restarts from, so it takes steps of up to 32 ps under a loose
-    # truncation tolerance, 2.5 times fewer than at 16 ps. At tt and -40 C the points then
-    # read within 37 ppm of those from a state run at 16 ps.
-    variable stateStop 400e-9
+    # The state run only settles the regulator and the bias, which every point restarts from,
+    # so it takes steps of up to 32 ps under a loose truncation tolerance, 2.5 times fewer than
+    # at 16 ps. At tt and -40 C the points then read within 37 ppm of those from a state run
+    # at 16 ps. At ss and -40 C the regulator still rises 7 mV in the 50 ns before 300 ns, so
+    # a state that moves over 5 mV in its last 50 ns runs on in 120 ns parts.
+    variable stateStop 300e-9
+    variable stateMore 120e-9
+    variable stateLimit 5e-3
+    variable stateParts 3
     variable stateStep 32p
-    variable stateOptions {{option trtol=30}}
+    variable stateTolerance 30
+    # The hold margin keeps some 57 MHz over its row, so the points read over 5 to 10 ns. With
+    # this and the shorter state run it read 0.9 to 2.7 MHz more than before (tt, ss_hot, ff_cold).
+    variable readStop 10e-9
+    variable readFrom 5e-9
     variable trackBand 8
     variable trackVctrl 0.85
     variable trackMiddle 0.85
@@ -59,6 +66,37 @@ proc drift::supply_change {run name} {
     bench::figure state_supply_change_${name}_mv [expr {1e3 * ($later - $earlier)}] %.2f
 }
 
+# The state run at the middle point, in parts until the regulator holds still. Returns
+# {start part}: what blocks::tuning_state returns, and the last part's name.
+proc drift::state_run {name} {
+    variable stateStop
+    variable stateMore
+    variable stateLimit
+    variable stateParts
+    variable stateStep
+    variable stateTolerance
+    set folder [bench::env SIGNOFF_DIR]
+    set band $blocks::middleBand
+    set first ${name}_state
+    blocks::state_part $band 0.85 $first $stateStop $stateStep $stateTolerance {}
+    set part $first
+    for {set count 2} {$count <= $stateParts} {incr count} {
+        set change [lindex [plant::window_changes [file join $folder $part.txt] v(vdd_vco) 50e-9] 1]
+        if {abs($change) <= $stateLimit} {
+            break
+        }
+        set next $first$count
+        blocks::state_part $band 0.85 $next $stateMore $stateStep $stateTolerance \
+            [plant::restart [plant::snapshot $part $band 0.85] $band 0.85]
+        set part $next
+    }
+    set table [measure::read_table [file join $folder $first.txt]]
+    set start [dict create state [plant::snapshot $part $band 0.85] \
+        supply [lindex [measure::column $table v(vdd_vco)] 0] \
+        vbias [lindex [measure::column $table v(xvco.vbias)] 0]]
+    return [list $start $part]
+}
+
 # Curves at one temperature, and the tracking varactor's ends where the QVCO has one. The bank
 # plates join the recentred nodes, as in the QVCO bench. Returns the JSON text of the curve
 # set.
@@ -68,11 +106,8 @@ proc drift::curve_set {name temperature tracking} {
     variable trackVctrl
     variable trackMiddle
     variable trackVolts
-    variable stateStop
-    variable stateStep
-    variable stateOptions
-    set start [blocks::tuning_state ${name}_state $stateStop $stateStep $stateOptions]
-    supply_change ${name}_state $name
+    lassign [state_run $name] start part
+    supply_change $part $name
     set runs {}
     foreach {band volts} $curvePoints {
         foreach vctrl $volts {
@@ -133,8 +168,12 @@ proc drift::curve_set {name temperature tracking} {
 proc drift::main {} {
     variable ends
     variable trackVolts
+    variable readStop
+    variable readFrom
     bench::setup
     set folder [bench::env SIGNOFF_DIR]
+    set blocks::tuneStop $readStop
+    set blocks::tuneFrom $readFrom
     set tracking [plant::tracking_source [plant::oscillator 8 0.85]]
     if {[llength $tracking] == 0} {
         bench::note "the QVCO has no tracking port, so the tracking reach is taken as zero and the margin is what the main varactor's preset leaves"

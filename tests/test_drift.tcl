@@ -61,11 +61,53 @@ test supply-change-short {a state run shorter than two windows fails} -body {
     drift::supply_change short cold
 } -returnCodes error -match glob -result {*too short*}
 
+# State parts whose supply ramps at the next of some slopes, V/s, with the bias at 0.88 V
+proc with_state_parts {slopes script} {
+    set ::slopes $slopes
+    set ::parts {}
+    foreach name {::blocks::state_part ::plant::snapshot ::plant::restart} {
+        rename $name saved_[namespace tail $name]
+    }
+    proc ::blocks::state_part {band vctrl part stop step tolerance restart} {
+        set slope [lindex $::slopes [llength $::parts]]
+        lappend ::parts [list $part $stop [llength $restart]]
+        set lines [list "time v(vdd_vco) v(xvco.vbias)"]
+        for {set index 0} {$index <= 400} {incr index} {
+            set time [expr {$stop * $index / 400.0}]
+            lappend lines "$time [expr {1.3 + $slope * $time}] 0.88"
+        }
+        bench::write [file join $::folder $part.txt] [join $lines \n]\n
+    }
+    proc ::plant::snapshot {run band vctrl} {return [dict create run $run]}
+    proc ::plant::restart {state band vctrl args} {return [list ic [dict get $state run]]}
+    catch {uplevel 1 $script} result options
+    foreach name {::blocks::state_part ::plant::snapshot ::plant::restart} {
+        rename $name {}
+        rename saved_[namespace tail $name] $name
+    }
+    return -options $options $result
+}
+
+test state-run-settled {a state that moves under 5 mV in its last 50 ns is the first part alone} -body {
+    lassign [with_state_parts {1e4} {drift::state_run cold}] start part
+    list $::parts $part [dict get $start state] [dict get $start supply] [dict get $start vbias]
+} -result {{{cold_state 300e-9 0}} cold_state {run cold_state} 1.3 0.88}
+
+test state-run-moving {a state that moves 6 mV in its last 50 ns runs on from its end, 120 ns a part} -body {
+    lassign [with_state_parts {1.2e5 1e4} {drift::state_run hot}] start part
+    list $::parts $part [dict get $start state]
+} -result {{{hot_state 300e-9 0} {hot_state2 120e-9 2}} hot_state2 {run hot_state2}}
+
+test state-run-bounded {a state that never holds still stops after three parts} -body {
+    lassign [with_state_parts {-2e5 -2e5 -2e5 -2e5} {drift::state_run cold}] start part
+    list [llength $::parts] $part
+} -result {3 cold_state3}
+
 # Stand-ins for the transistor runs: every point reads 2.4 GHz, the tracking ends 1% apart
 proc stub_runs {} {
     set ::calls {}
-    proc ::blocks::tuning_state {name stop step options} {
-        return [dict create state [dict create nodes {vtrack 0.85 vtrack_source 0.85 xrtrack.1 0.85 vdd 1.8}] supply 1.35 vbias 1.0]
+    proc ::drift::state_run {name} {
+        return [list [dict create state [dict create nodes {vtrack 0.85 vtrack_source 0.85 xrtrack.1 0.85 vdd 1.8}] supply 1.35 vbias 1.0] ${name}_state]
     }
     proc ::drift::supply_change {run name} {}
     proc ::blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {moves {}}} {

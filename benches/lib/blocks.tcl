@@ -150,6 +150,16 @@ proc blocks::tuning_state {name {stop 400e-9} {step 8p} {options {}}} {
         vbias [lindex [measure::column $table v(xvco.vbias)] 0]]
 }
 
+# One part of a state run at coarse steps, from the operating point or from a restart, with a
+# trtol or none
+proc blocks::state_part {band vctrl part stop step tolerance restart} {
+    set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
+    set control [expr {$tolerance eq "" ? {} : [list "option trtol=$tolerance"]}]
+    set uic [expr {[llength $restart] > 0 ? " uic" : ""}]
+    lappend control "tran $step $stop$uic" "wrdata $part.txt v(ip) v(in) v(vdd_vco) v(xvco.vbias) [join $coils]" "wrnodev $part.ic"
+    bench::run $part [oscillator_deck "Kutiq tuning state, $part" $band $vctrl $control $restart]
+}
+
 # One tuning point restarted from a tuning state, with the supply pushed behind the regulator
 # by push. Alters and targets {node value ...} add sources to set and nodes to recentre, and
 # moves {node value ...} puts nodes of the state at new levels before the first run.
