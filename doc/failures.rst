@@ -1216,3 +1216,41 @@ beside it.
    phase moving 0.03 to 0.26 deg between the two 4 ns windows, against 0.01 to 0.03 deg in
    the single 30 ns run, and the worst sample read 0.743 deg against 0.920. The samples keep
    the single run.
+
+``The QVCO's first runs in one session moved the band edges``
+   The first runs of the 32 band ends went in two sessions from the state, one for each end
+   of the Vctrl window, to save a load each. Only the bank plates of a changed bit then
+   started at band 8's level, and the recentring put their averages on target afterwards. Band
+   8 read the same, but the other ends moved by -1081 to +554 ppm, overlap_pct went from 43.3
+   to 40.3 and f_low_change_ppm from -30.6 to -53.7, and the bench saved only 4% (677 to 648
+   core-seconds at tt, ``signoff sim signoff/kutiq.toml qvco --corner tt`` on commit
+   6297f9d with the sessions). A load costs about 1 s under signoff's start-up file (0.77 s of
+   subcircuit expansion), not the 3 s that a deck run without it shows, so sessions save
+   little. The points keep one first run each, restarted with the plates at their new level.
+
+``A shorter or coarser first run left the band ends moving``
+   With a 4 ns first run in place of 6 ns, band ends moved by -166 to -304 ppm between their
+   last two windows against -31 to -79 ppm, and with the reading cut from 8 to 6.5 ns by up to
+   -198 ppm (four band ends restarted from the state of the QVCO bench at tt, commit
+   6297f9d). A first run at 32 ps steps kept the windows' change but saved little, because
+   the truncation error still held its steps near 13 ps (457 time points against 763) and
+   each took more Newton iterations. Together with a 300 ns state run it cut the bench from
+   677 to 627 core-seconds at tt and moved overlap_pct from 43.3 to 41.8, f_high_ghz by -370
+   ppm and pushing_mhz_per_v from 5.79 to 5.07. All three are taken back.
+
+``The model bench's state run at coarse steps pushed bandwidth out of its row``
+   Tried again at ff_cold, the model bench's state run on the QVCO bench's schedule (400 ns at
+   up to 32 ps and trtol 30, then 20 ns at 8 ps) moved every tuning point down by 123 to 255
+   ppm. lock_time stayed at 19.94 us, but the trim's floored counts moved a code, and
+   bandwidth_mhz fell from 0.7668 to 0.6687 MHz, under the row's 0.7 MHz. At 32 ps the tanks
+   load the regulator differently, and 20 ns at 8 ps cannot bring vdd_vco back. A state run
+   of 250 ns at 32 ps and 150 ns at 8 ps, which saved about 100 of 310 core-seconds, still
+   moved the points by -104 to +20 ppm, and lock_time read 20.20 us and bandwidth_mhz 0.692
+   MHz (``signoff sim signoff/kutiq.toml model --corner ff_cold``, commit 6297f9d with each
+   state run). The model bench keeps its 400 ns state run at 8 ps.
+
+``A 100 ns part of the drift bench's state run was too short for its windows``
+   The drift bench's state run goes on in parts while the regulator moves over 5 mV in 50 ns.
+   A part restarted with uic writes its first row at 0.32 ps, so a 100 ns part spans just
+   under the two 50 ns windows it is judged on, and the bench stopped at ss_hot. The parts are
+   now 120 ns.
