@@ -96,6 +96,11 @@ if {[bench::sample] > 0} {
     exit 0
 }
 
+# KLU in place of SPARSE cuts a run by 15 to 20%. Its rounding moves the state run's tank
+# phase at 400 ns, and the points from it move about as much as from another snapshot, so the
+# mismatch samples keep SPARSE and their from-rest readings.
+set plant::sessionOptions [list ".options klu"]
+
 # State run at the middle of band 8, read over its last two windows
 set stateParts [plant::state_run state $middleBand 0.85 [list plant::state_part $middleBand 0.85 $plant::stateProbes]]
 lassign [plant::two_windows [file join $folder state.txt] $stateSpan] earlier later

@@ -486,6 +486,29 @@ test top-tracking-ports {the top level takes track_run and track_mid after vtrac
     list [regexp {vctrl vtrack track_run track_mid kutiq} $text] [regexp {vvtrack} $text] [regexp {track_mid_source} $text]
 } -result {1 0 1}
 
+test session-options {a bench's session options reach every oscillator deck ahead of the run's own} -setup {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    rename bench::run saved_run
+    rename plant::kit_cells saved_kit_cells
+    proc bench::run {name text} {set ::deckText $text}
+    proc plant::kit_cells {folder} {return "* kit cells"}
+    set plant::sessionOptions [list ".options klu"]
+} -body {
+    plant::oscillator_session s [list {s 8 0.85 1.8 1e-9}] "" {} {} [list ".options trtol=30"]
+    set klu [string first ".options klu" $::deckText]
+    set trtol [string first ".options trtol=30" $::deckText]
+    list [expr {$klu > 0}] [expr {$trtol > $klu}] [expr {$trtol < [string first ".control" $::deckText]}]
+} -cleanup {
+    set plant::sessionOptions {}
+    rename bench::run {}
+    rename plant::kit_cells {}
+    rename saved_run bench::run
+    rename saved_kit_cells plant::kit_cells
+} -result {1 1 1}
+
 file delete -force $folder
 
 cleanupTests

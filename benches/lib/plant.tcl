@@ -33,6 +33,8 @@ namespace eval plant {
     variable stateLimit 5e-3
     variable stateMore 200e-9
     variable stateParts 3
+    # Netlist lines that a bench adds to every oscillator session, such as its solver
+    variable sessionOptions {}
 }
 
 # Copies the kit cells the deck uses into the run folder, where the cells' netlist lacks them
@@ -486,6 +488,8 @@ proc plant::tracking_gain {band vctrl {low 0.35} {high 1.35} {stop 15e-9}} {
 # its node state in NAME.ic. With a restart from plant::restart, the session's one point
 # starts from that state instead of the operating point.
 proc plant::oscillator_session {name points {preload ""} {probes {}} {restart {}} {options {}}} {
+    variable sessionOptions
+    set options [concat $sessionOptions $options]
     set folder [bench::env SIGNOFF_DIR]
     set control [list ".control" "set wr_singlescale" "set wr_vecnames"]
     set kick 1
