@@ -77,6 +77,9 @@ check: test
 	wait $$range; status=$$?; \
 	echo "Range corners (signoff/kutiq_range.toml):"; cat $(BUILD)/kutiq_range.out; \
 	test $$synthesizer = 0 && test $$status = 0
+	@echo "Bench wall times (each run's command to its log's last write):"
+	@tclsh benches/wall_times.tcl $(BUILD)/signoff/kutiq signoff/kutiq.toml
+	@tclsh benches/wall_times.tcl $(BUILD)/signoff/kutiq_range signoff/kutiq_range.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -334,7 +334,10 @@ samples), and holds each figure to the specification's locked limits, which
 `signoff/kutiq.limits.toml` copies. `signoff run signoff/kutiq_range.toml` runs the QVCO bench
 at sf_cold and fs_hot, where the tank runs fastest and slowest, against the range rows of
 `signoff/kutiq_range.limits.toml` and the project's rows on the least tank swing and the least
-local gain. `make check` runs both, the second beside the first on two workers. Its last line is the verdict. Only a last line of
+local gain. `make check` runs both, the second beside the first on two workers, then prints the
+wall time of every bench run (benches/wall_times.tcl, which flags a run past a third of its
+bench's time limit) and the open items, and `.ci/run` ends with the whole run's wall time and
+core-minutes. The sign-off's own last line is its verdict. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in
 `signoff/pending`, the list of open items, which CI prints. A row once met fails CI when it is
 missed.
