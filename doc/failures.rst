@@ -1362,3 +1362,38 @@ beside it.
    A part restarted with uic writes its first row at 0.32 ps, so a 100 ns part spans just
    under the two 50 ns windows it is judged on, and the bench stopped at ss_hot. The parts are
    now 120 ns.
+
+Recorded attempts at ci_core_minutes
+------------------------------------
+
+The whole run must take at most 120 core-minutes (user and system time, as .ci/run prints
+them), with no bench past a third of its own time limit.
+
+``Attempt 1``
+   The QVCO bench's state run took coarse steps with a fine tail, and the loop bench's band
+   search ran only the ends of a neighbour's curve (commits 21a256e and 61f0be1). Together
+   they saved about 9 core-minutes. The whole run of commit 35ef954 (run R), the first on the
+   replica-set QVCO with its devices split into 40 um instances, then took 352.3
+   core-minutes, against 285.4 for the run before it.
+
+``Attempt 2``
+   Every bench was measured run by run and cut where its figures allowed: the drift bench's
+   state run at coarse steps for 300 ns with readings over 5 to 10 ns, the QVCO bench's
+   sessions on KLU, the divider's search in one ngspice session, the model bench's noise
+   runs as one swept analysis each, the pump bench's div falling with ref, and the loop
+   bench's band search from each corner's own band with the ten cycles stopped at 145 ns.
+   On a quiet core they saved 20 to 25% of the drift and QVCO benches, 20% of the divider,
+   12% of the pump, 28% of the model bench's block runs and 8% of the loop bench, with every
+   figure inside what its row can bear. The cuts that moved a figure are listed above. The
+   whole run of commit 690745b (run U) took 4434 s and 385.2 core-minutes, so with all the
+   benches beside each other the saving does not show, and the run's total moved by more
+   than the cuts between two runs of nearly the same work. The loop bench still costs 26 to
+   36 core-minutes a corner, 85% of it in the settling run, whose 130 time points a reference
+   cycle are set by the edges and not by the largest step, and in the ten cycles, whose
+   load and operating point alone take 75 s. The model bench's tuning points flip the
+   calibration's codes on shifts of 50 to 150 ppm, so its state run could not be cut without
+   moving bandwidth and lock_time at ff_cold. The next attempt has to take work away rather
+   than speed it up: a settling run that starts nearer lock (the open item lock_time's
+   filter change shortens the 7 us it needs), QVCO curves shared between the QVCO, model and
+   drift benches at the corners they have in common, and mismatch samples from a settled
+   state.

@@ -176,60 +176,59 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. They come from run R, one
-`.ci/run` on a clean clone of commit 35ef954 with an empty HOME on 8 cores, except
-model_agreement, which comes from run S (`signoff sim signoff/kutiq.toml loop` at each corner
-on commit 40a740e, which stopped after the step comparison because its run folders' names had capitals, which ngspice lowercases in the ten cycles' deck). In run R the model's step missed the tracking varactor's pull and read
-61.32% at ss_hot and 60.55% at ff_cold (failure notes, Loop bench). The settling runs of run S
-are the same runs as run R's, and only the model's curve moved. Jitter and phase noise are
-estimates from simulated sensitivities and device noise.
+model fitted to the block benches at that corner, as the row says. They come from run U, one
+`.ci/run` on a clean clone of commit 690745b with an empty HOME on 8 cores. The circuits are
+those of run R (commit 35ef954), and between the two runs the benches were cut for time. The
+QVCO bench's sessions now solve with KLU, which moved its band ends by up to a few hundred ppm
+and its overlap by -1.6 to +3.4 points, about the spread of its own state snapshot. Jitter
+and phase noise are estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| cover_low, lowest frequency | at most 2.34 GHz | 2.141 GHz | 2.113 GHz | 2.182 GHz | qvco bench, R |
-| cover_high, highest frequency | at least 2.46 GHz | 2.674 GHz | 2.712 GHz | 2.660 GHz | qvco bench, R |
-| band_overlap | at least 30% | 43.3% | 36.4% | 43.1% | qvco bench, R |
-| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.396 V | 1.775 V | 2.753 V | qvco bench, R |
-| iq_error, 12 mismatch samples | at most 2.0 deg | 0.344 to 1.583 deg | | 0.037 to 1.112 deg | qvco bench, 30 ns run of band 8, R |
-| duty_error (stretch) | at most 2% | 0.27% | 0.61% | 0.89% | qvco bench, R |
-| pushing (stretch) | at most 1 MHz/V | 5.8 MHz/V | 13.0 MHz/V | 3.4 MHz/V | qvco bench, R (missed) |
-| ref_spur, 16 trim codes | at most -40 dBc | -75.0 dBc worst | -81.8 dBc worst | -72.7 dBc worst | pump bench, R |
-| ref_spur_mismatch, 8 samples | at most -40 dBc | -82.7 to -74.8 dBc worst | | | pump bench, R |
-| divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, R |
-| cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, R |
-| buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, R |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 3.071 ppm | 2.430 ppm | 1.348 ppm | loop bench, settling run, R |
-| the same over 3 to 5 us | | -7.374 ppm | +5.910 ppm | -12.472 ppm | loop bench, settling run, R |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 11.8 ps | 11.9 ps | 6.3 ps | loop bench, settling run, R |
-| model_agreement, step response | at most 20% | 4.64% | 12.74% | 6.97% | loop bench, model against the settling run, S |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, R |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, R |
-| power | at most 32 mW | 26.0 mW | | | loop bench, ten cycles, R |
-| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us | 19.94 us | model bench, R (missed at tt and ss_hot) |
-| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, R |
-| phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, R |
-| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, R |
-| frac_spur (stretch) | at most -45 dBc | -46.7 dBc | -50.6 dBc | -43.6 dBc | model bench, R (missed at ff_cold) |
-| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, R |
-| temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | 64.2 MHz | 62.1 MHz | 64.2 MHz | drift bench, R |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), R; 6 listed misses |
+| cover_low, lowest frequency | at most 2.34 GHz | 2.141 GHz | 2.113 GHz | 2.182 GHz | qvco bench, U |
+| cover_high, highest frequency | at least 2.46 GHz | 2.674 GHz | 2.712 GHz | 2.661 GHz | qvco bench, U |
+| band_overlap | at least 30% | 41.7% | 36.1% | 46.5% | qvco bench, U |
+| qvco_swing, least tank swing (project row) | at least 1.5 V | 2.395 V | 1.775 V | 2.753 V | qvco bench, U |
+| iq_error, 12 mismatch samples | at most 2.0 deg | 0.344 to 1.583 deg | | 0.037 to 1.112 deg | qvco bench, 30 ns run of band 8, U |
+| duty_error (stretch) | at most 2% | 0.27% | 0.61% | 0.89% | qvco bench, U |
+| pushing (stretch) | at most 1 MHz/V | 5.4 MHz/V | 12.7 MHz/V | 3.5 MHz/V | qvco bench, U (missed) |
+| ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -81.5 dBc worst | -73.0 dBc worst | pump bench, U |
+| ref_spur_mismatch, 8 samples | at most -40 dBc | -77.4 to -75.0 dBc worst | | | pump bench, U |
+| divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, U |
+| cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, U |
+| buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, U |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 3.071 ppm | 2.430 ppm | 1.348 ppm | loop bench, settling run, U |
+| the same over 3 to 5 us | | -7.374 ppm | +5.910 ppm | -12.472 ppm | loop bench, settling run, U |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 11.8 ps | 11.9 ps | 6.3 ps | loop bench, settling run, U |
+| model_agreement, step response | at most 20% | 4.64% | 12.74% | 6.97% | loop bench, model against the settling run, U |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, U |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, U |
+| power | at most 32 mW | 26.0 mW | | | loop bench, ten cycles, U |
+| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us | 19.94 us | model bench, U (missed at tt and ss_hot) |
+| bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, U |
+| phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, U |
+| jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, U |
+| frac_spur (stretch) | at most -45 dBc | -46.7 dBc | -50.6 dBc | -43.6 dBc | model bench, U (missed at ff_cold) |
+| qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, U |
+| temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | 66.0 MHz | 64.9 MHz | 65.1 MHz | drift bench, U |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), U; 6 listed misses |
 
 The range configuration runs the QVCO bench at the two corners where the tank runs fastest
-and slowest (run R). It ended SIGNOFF PASS.
+and slowest (run U). It ended SIGNOFF PASS.
 
 | Row | Limit | sf_cold | fs_hot |
 |---|---|---|---|
 | cover_low | at most 2.34 GHz | 2.243 GHz | 2.077 GHz |
 | cover_high | at least 2.46 GHz | 2.758 GHz | 2.644 GHz |
-| band_overlap | at least 30% | 41.9% | 40.0% |
-| qvco_swing (project row) | at least 1.5 V | 2.385 V | 1.643 V |
-| qvco_gain, least local gain of band 8 (project row) | at least 10 MHz/V | 26.3 MHz/V | 38.8 MHz/V |
+| band_overlap | at least 30% | 42.0% | 40.0% |
+| qvco_swing (project row) | at least 1.5 V | 2.385 V | 1.641 V |
+| qvco_gain, least local gain of band 8 (project row) | at least 10 MHz/V | 26.2 MHz/V | 39.0 MHz/V |
 
 The QVCO runs on a 2.45 nH coil with a tank of mostly kit MIM, from a supply that a replica of
 one core branch sets, so its current holds over corners. Band 8 moves -15.8, -21.2 and
 -21.4 ppm/C at ff_cold, ss_hot and tt on the drift bench (run R), against about -400 ppm/C
 for the first 4 nH tank, and the tracking varactor, held at mid-range through calibration,
-leaves 62 to 64 MHz of reach after the die moves to the other temperature end. The QVCO grid
+leaves 65 to 66 MHz of reach (run U) after the die moves to the other temperature end. The QVCO grid
 of the crossing record covers 2.34 to 2.46 GHz at all 40 points. What it still misses is listed
 there and in the open items: overlap under 30% at -40 C with passives high, and low swing at
 ss, -40 C under the replica's ceiling. The tracking varactor's least reach over the grid, 2.8%
@@ -272,17 +271,16 @@ main varactor's bias and not the new filtered biases, so pushing is not resolved
 from those of an earlier run of the same netlist in another folder (0.579 to 1.971 deg at tt),
 which we have not explained, so the row's margin is smaller than run R shows.
 
-Run R took 4017 s of wall time and 352.3 core-minutes (user and system time), against 120 in
-the open item ``ci_core_minutes``. For its last 20 minutes three loop bench runs of run S ran
-beside it. It ended SIGNOFF FAIL on the configuration of the synthesizer, only on
-model_agreement at ss_hot and ff_cold, which commit 40a740e mends (run S), with every other
-failed item in the open items and the three planted faults caught (1423 s), and SIGNOFF PASS
-on the range configuration. Its QVCO bench took 945, 935 and 1089 s at tt, ss_hot and ff_cold
-and 966 and 913 s at sf_cold and fs_hot, the model bench 964, 958 and 885 s, the drift bench
-13.0, 12.7 and 14.8 minutes, the pump bench 225, 197 and 233 s, the divider bench 3.4, 3.3 and
-3.5 minutes, the logic bench 4.8 minutes and the loop bench 25.9, 24.0 and 28.1 minutes. Every
-bench ran with the others on the machine. The QVCO, model and drift benches are over a third
-of their own time limits. The spec rows took 2546 s.
+Run U took 4434 s of wall time and 385.2 core-minutes (user and system time), against 120 in
+the open item ``ci_core_minutes``, and run R 4017 s and 352.3 core-minutes. No other work ran
+on the machine beside run U. It ended SIGNOFF OPEN on the configuration of the synthesizer,
+every failed item in the open items and the three planted faults caught (1744 s), and SIGNOFF
+PASS on the range configuration. CI prints every bench run's wall time. In run U the QVCO
+bench took 813, 797 and 920 s at tt, ss_hot and ff_cold and 862 and 817 s at sf_cold and
+fs_hot, the model bench 1128, 1063 and 991 s, the drift bench 787, 790 and 846 s, the pump
+bench 194, 177 and 211 s, the divider bench 198, 200 and 194 s, the logic bench 334 s and the
+loop bench 1590, 1494 and 1827 s. The QVCO, model, drift and logic benches are over a third
+of their own time limits. The spec rows took 2640 s.
 
 ## Running it
 
