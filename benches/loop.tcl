@@ -26,9 +26,10 @@ set signThreshold 100e-12
 
 # Preset band and its curve on transistors. The search starts at the band that each corner
 # locks on, which saves band 8's curve and a neighbour's ends. A stale start only costs
-# curves, because the search still moves by measured steps.
+# curves, because the search still moves by measured steps. Other corners start at band 8.
 set startBands {tt 9 ss_hot 10 ff_cold 6}
-lassign [plant::preset_band $target {} 15e-9 [dict get $startBands [bench::corner]]] band lockVolts curve
+set startBand [expr {[dict exists $startBands [bench::corner]] ? [dict get $startBands [bench::corner]] : 8}]
+lassign [plant::preset_band $target {} 15e-9 $startBand] band lockVolts curve
 bench::note [format "preset band %d, lock near %.3f V" $band $lockVolts]
 foreach {vctrl frequency} $curve {
     bench::note [format "band %d, %.2f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
