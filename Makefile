@@ -5,9 +5,9 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cosim test model-test signoff check loop loop-full synth logic crossings qvco-grid varactor-cv clean
+.PHONY: all setup cosim layout layout-plot test model-test signoff check loop loop-full synth logic crossings qvco-grid varactor-cv clean
 
-all: setup cosim
+all: setup cosim layout
 
 # What the benches and the model import, installed where missing. A fresh machine has NumPy
 # but not SciPy, and the loop bench stops where it imports the model without it.
@@ -47,6 +47,23 @@ $(BUILD)/cosim/cycles_logic.vvp: $(CYCLES_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cycles_logic -o $@ $(CYCLES_SOURCES)
 
+# The drawn 2/3 cell from its Magic script. It is drawn again every time, because a planted
+# layout fault patches the script in a copy whose GDS would otherwise look up to date.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/cml23.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cml23.tcl > $(BUILD)/layout/magic.log 2>&1 \
+		|| { tail -n 30 $(BUILD)/layout/magic.log; exit 1; }
+	test -f $(BUILD)/layout/cml23.gds || { tail -n 30 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -E '^cml23:' $(BUILD)/layout/magic.log
+
+# the committed picture of the cell
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cml23.gds doc/cml23_layout.png
+
 # kutiq_ctrl to the kit's cells; fails on a latch
 synth:
 	mkdir -p $(BUILD)/synth
@@ -65,6 +82,7 @@ model-test: setup
 	python3 -m unittest discover -s model -p 'test_*.py'
 
 signoff: all
+	signoff run signoff/cml23.toml -j $(JOBS)
 	signoff run signoff/kutiq.toml -j $(JOBS)
 	signoff run signoff/kutiq_range.toml -j $(JOBS)
 
@@ -73,13 +91,17 @@ signoff: all
 check: test
 	mkdir -p $(BUILD)
 	@signoff run signoff/kutiq_range.toml -j 2 > $(BUILD)/kutiq_range.out 2>&1 & range=$$!; \
+	signoff run signoff/cml23.toml -j 3 > $(BUILD)/cml23.out 2>&1 & cell=$$!; \
 	signoff run signoff/kutiq.toml -j $(JOBS); synthesizer=$$?; \
 	wait $$range; status=$$?; \
+	wait $$cell; cellstatus=$$?; \
 	echo "Range corners (signoff/kutiq_range.toml):"; cat $(BUILD)/kutiq_range.out; \
-	test $$synthesizer = 0 && test $$status = 0
+	echo "Drawn 2/3 cell (signoff/cml23.toml):"; cat $(BUILD)/cml23.out; \
+	test $$synthesizer = 0 && test $$status = 0 && test $$cellstatus = 0
 	@echo "Bench wall times (each run's command to its log's last write):"
 	@tclsh benches/wall_times.tcl $(BUILD)/signoff/kutiq signoff/kutiq.toml
 	@tclsh benches/wall_times.tcl $(BUILD)/signoff/kutiq_range signoff/kutiq_range.toml
+	@tclsh benches/wall_times.tcl $(BUILD)/signoff/cml23 signoff/cml23.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

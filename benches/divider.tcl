@@ -7,10 +7,11 @@ set countedPeriods 12
 # behind 100 Ohm, below the QVCO's nominal swing so the search keeps some margin on the input
 # stage. The cell's current comes from the bias block, which follows the resistor corner as on
 # the chip. Each run alters the drive's frequency and p0.
-proc deck {header netlist vdd} {
+proc deck {header netlist vdd {support {}}} {
     return "divider speed
 .include $header
 .include $netlist
+$support
 vdd vdd 0 $vdd
 vddb vddb 0 $vdd
 vbias_en bias_en 0 $vdd
@@ -46,6 +47,110 @@ set num_threads=1
 .endc
 .end
 "
+}
+
+# Subcircuit names defined in a netlist's text
+proc defined_cells {text} {
+    set names {}
+    foreach {-> name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Lines of the named subcircuit, from its .subckt line to its .ends, or nothing
+proc subckt_text {text name} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+[string tolower $name]\\s" [string tolower $line]]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                return [join $lines \n]
+            }
+        }
+    }
+    return {}
+}
+
+# The 2/3 cell is the extracted layout when its body instantiates none of the schematic's own
+# subcircuits, because Magic's netlist is flat
+proc cml23_extracted {text} {
+    set body [subckt_text $text cml23]
+    if {$body eq {}} {
+        error "divider: the netlist has no cml23"
+    }
+    return [expr {![regexp -nocase {\mcml23_(latch|latchf|in)\M} $body]}]
+}
+
+# Wiring capacitance in fF of each named net of the extracted 2/3 cell, from its capacitors.
+# A coupling capacitor counts in full on both of its nets.
+proc wiring_ff {text nets} {
+    set body [subckt_text $text cml23]
+    if {$body eq {}} {
+        error "divider: the netlist has no cml23"
+    }
+    set total 0.0
+    set sums [dict create]
+    foreach net $nets {
+        dict set sums $net 0.0
+    }
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*c} $line]} {
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "divider: unread capacitor line: $line"
+        }
+        lassign $line -> a b value
+        set femto [expr {[lindex $line 3] * 1e15}]
+        set total [expr {$total + $femto}]
+        foreach net [lsort -unique [list $a $b]] {
+            if {[dict exists $sums $net]} {
+                dict set sums $net [expr {[dict get $sums $net] + $femto}]
+            }
+        }
+    }
+    dict for {net sum} $sums {
+        if {$sum == 0.0} {
+            error "divider: no wiring capacitance on $net"
+        }
+    }
+    return [dict create total $total nets $sums]
+}
+
+# The kit's own text of each named standard cell
+proc kit_cells {names} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach name $names {
+        set cell [subckt_text $text $name]
+        if {$cell eq {}} {
+            error "divider: the kit has no $name"
+        }
+        lappend cells $cell
+    }
+    return [join $cells \n]
+}
+
+# A configuration that lists the 2/3 cell alone gets the bias block and the first TSPC cell
+# from their schematics
+proc support {text root} {
+    set have [defined_cells $text]
+    set lines {}
+    if {"bias" ni $have} {
+        lappend lines [kit_cells sky130_fd_sc_hd__inv_1] ".include [file join $root spice bias.spice]"
+    }
+    if {"tspc23" ni $have} {
+        lappend lines ".include [file join $root spice tspc23.spice]"
+    }
+    return [join $lines \n]
 }
 
 # One ngspice process that holds the circuit, driven through a pipe, so that the models and
@@ -209,8 +314,12 @@ set started [clock milliseconds]
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set deckPath [file join $dir divider.sp]
+set channel [open $env(SIGNOFF_NETLIST)]
+set netlistText [read $channel]
+close $channel
+set extracted [cml23_extracted $netlistText]
 set channel [open $deckPath w]
-puts -nonewline $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
+puts -nonewline $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd [support $netlistText [pwd]]]
 close $channel
 session_open $deckPath [file join $dir divider.log]
 
@@ -219,6 +328,15 @@ set f3 [fmax 3]
 set d [delay]
 session_close
 puts [format "fmax_ghz = %.4f" [expr {min($f2, $f3) / 1e9}]]
+if {$extracted} {
+    puts [format "fmax_extracted_ghz = %.4f" [expr {min($f2, $f3) / 1e9}]]
+    set wiring [wiring_ff $netlistText {ckp ckn q1p q1n fo}]
+    puts [format "wiring_total_ff = %.2f" [dict get $wiring total]]
+    dict for {net sum} [dict get $wiring nets] {
+        puts [format "wiring_%s_ff = %.2f" $net $sum]
+    }
+}
+puts "# cml23 simulated from [expr {$extracted ? {its extracted layout} : {its schematic}}]"
 puts [format "fmax_div2_ghz = %.4f" [expr {$f2 / 1e9}]]
 puts [format "fmax_div3_ghz = %.4f" [expr {$f3 / 1e9}]]
 puts [format "delay_ps = %.1f" [expr {$d * 1e12}]]

@@ -1397,3 +1397,52 @@ them), with no bench past a third of its own time limit.
    filter change shortens the 7 us it needs), QVCO curves shared between the QVCO, model and
    drift benches at the corners they have in common, and mismatch samples from a settled
    state.
+
+Drawn 2/3 cell
+--------------
+
+Each failure met while drawing cml23 in layout/cml23.tcl and putting its extracted netlist in
+the benches. DRC and LVS are signoff's (the kit's KLayout deck and Magic's full rules, Magic's
+extraction against netgen); speeds are from the divider bench and cml23_tran on the extracted
+netlist.
+
+``Lone via stacks broke metal3's least area``
+   A via2 and via3 stacked at a pin leave a metal3 piece of about 0.14 um2, under the 0.24 um2
+   the rules ask, and Magic flagged 18 of them. A stack that passes through metal3 now paints
+   a 0.5 um pad there. Runs of 0.3 um that carried a cut's 0.33 to 0.38 um pad left notches
+   at the clock lines, so the top level's runs are 0.4 um wide.
+
+``q1p and q1n shorted where q1n crossed the q1p line``
+   The drop of q1n to the first master's dp ran down on metal3 through the q1p line. LVS
+   found q1p with two load resistors and the cell one net short. The drop runs on metal4.
+
+``The converter cell sat 0.19 um right of where it was wired``
+   The converter and retiming cell was placed by its bounding box, which takes in the
+   standard cells' n-well 0.19 um past the cell's left edge. Its vss rail then ended 0.19 um
+   short of the top level's metal1, and LVS reported a device that reached the rest of its
+   net only through the substrate. The cell is placed by its origin.
+
+``The drawn tail carries more current than the schematic's line``
+   The input stage's tail, ``w=40 nf=8`` in the schematic, is drawn as eight 5 um fingers. At
+   tt the extracted stage draws 460 uA against 422 uA for the schematic's line, and its output
+   common mode sits about 40 mV lower, which a schematic written as eight 5 um devices also
+   gives. So the difference is in how the model treats nf, and the extracted netlist is the
+   one to trust. No change was made.
+
+``The kit's flip-flops stop at slow and cold once extracted``
+   The schematic simulated the retiming flip-flops, the NAND and the latch from the kit's
+   netlists, which carry neither junction areas nor wiring. Drawn and extracted, at ss,
+   1.71 V, -40 C (cml23_tran at ss_hot moved to -40 C, tank at 2.46 GHz) the master node of
+   the request flip-flop rises only to 0.96 V in the 0.4 ns clock phase, so heldb never
+   falls. The cell then divides by 2 when asked for 3 (ratio_div3 2.000) and divout stays
+   high. With the tank at 1.5 GHz the same flip-flop works, 0.6 ns from clock to output. At
+   ss_hot itself (105 C) the extracted cell divides by 3 to 4.81 GHz. A retiming of kit
+   transistors was designed as the fix: TSPC flip-flops as in tspc23 for divin, modin and
+   the swallow request (the NAND folded into the request flip-flop's first stage), a
+   clocked inverter transparent while fo is low for the release, and the fo driver half as
+   wide again. On its schematic it gave ratio_div3 2.9995 and divout 138 ps after fo at
+   ss, 1.71 V, -40 C (633 ps with the kit's flip-flops), and 2.9996 at ff, 1.71 V, 105 C
+   with low passives. It is drawn, and extracted it gives 2.9991 and divout 182 ps at ss,
+   1.71 V, -40 C, and 2.9995 at ff, 1.71 V, 105 C (cml23_tran). The cost is speed: fo now
+   drives 13 clock gates over 9.6 fF of wiring, and the cell divides to 2.8125 GHz at ss_hot
+   against 3.44 GHz with the kit's cells (open item ``cml23_speed_margin``).

@@ -1,43 +1,5 @@
 * Kutiq first divider cell: CML input stage, CML 2/3 cell, CMOS converter and retiming
 
-* CML input stage on a tank node pair, AC coupled
-.subckt cml23_in vdd vss inp inn outp outn ib
-* 20 uA bias input, long L for mirror accuracy
-xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* input gate bias: a pair device over a wide diode, so the tail keeps about 0.5 V of headroom
-xrbias vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=30
-* narrow replica of the pair device
-xrep1 vbias vbias rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wide so it sits near threshold
-xrep2 rep rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* decoupling
-xcdec vbias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* coupling caps, 8x the pair's gate load
-xccp inp gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xccn inn gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 40 kOhm puts the coupling corner near 70 MHz
-xrbp gatep vbias vss sky130_fd_pr__res_high_po_0p35 l=40
-xrbn gaten vbias vss sky130_fd_pr__res_high_po_0p35 l=40
-
-* input pair, 4 um keeps the tank load near 8 fF a side
-xinp outn gatep tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn outp gaten tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 400 uA tail, 20x the bias device
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-
-* loads: 1 kOhm for 0.4 V swing. The shared resistor, twice as wide, drops the common mode
-* so the latch clock pairs stay saturated at fast and 1.89 V, yet leaves the latch tails
-* 0.25 V at slow, 1.71 V and -40 C.
-xrshift vdd top vss sky130_fd_pr__res_high_po_1p41 l=1
-xrlp top outp vss sky130_fd_pr__res_high_po_0p69 l=1
-xrln top outn vss sky130_fd_pr__res_high_po_0p69 l=1
-
-cwgp gatep vss 2f
-cwgn gaten vss 2f
-.ends cml23_in
-
 * CML latch, transparent while ck is high
 .subckt cml23_latch vdd vss ck ckb dp dn qp qn ib
 xckt track ck tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,8 +15,6 @@ xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=
 * 2 kOhm for 0.4 V swing
 xrp vdd qp vss sky130_fd_pr__res_high_po_0p69 l=3
 xrn vdd qn vss sky130_fd_pr__res_high_po_0p69 l=3
-cwp qp vss 2f
-cwn qn vss 2f
 .ends cml23_latch
 
 * CML latch with a force input that drives the stored bit to 0 while force is high
@@ -70,14 +30,10 @@ xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrp vdd qp vss sky130_fd_pr__res_high_po_0p69 l=3
 xrn vdd qn vss sky130_fd_pr__res_high_po_0p69 l=3
-cwp qp vss 2f
-cwn qn vss 2f
 .ends cml23_latchf
 
 .subckt cml23 vdd vss clkp clkn p0 modin fo modout divin divout ib
 xin vdd vss clkp clkn ckp ckn ib cml23_in
-cwckp ckp vss 5f
-cwckn ckn vss 5f
 
 * state: first flip-flop gives the output, second one holds the extra cycle
 * D1 = NOR(Q1, Q2), D2 = Q1 AND swallow
@@ -98,19 +54,59 @@ xcvmo amp cvmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 * restores amp to the rails
 xb1n edge amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1p edge amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the tspc23 clock and four kit clock pins
-xb2n fo edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2p fo edge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwfo fo vss 5f
+* drives the tspc23 clock and the retiming flip-flops' clock devices, about 25 fF
+xb2n fo edge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xb2p fo edge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* retiming of divin and modin on the rising edge of fo
-xdiv fo divin vss vss vdd vdd divout sky130_fd_sc_hd__dfxtp_1
-xmod fo modin vss vss vdd vdd modout sky130_fd_sc_hd__dfxtp_1
+* Retiming on the rising edge of fo in TSPC flip-flops as in tspc23, because the kit's
+* flip-flops, drawn and extracted, stop toggling at 1.23 GHz at ss, 1.71 V, -40 C. The third
+* stage holds what the first stage gave before the edge.
 
-* swallow request: sampled with fo rising, released on fo falling
-* Release on the falling edge because the second flip-flop samples Q1 while fo is high.
-xnand modin p0 vss vss vdd vdd requestb sky130_fd_sc_hd__nand2_1
-xreq fo requestb vss vss vdd vdd heldb sky130_fd_sc_hd__dfxtp_1
-xhold heldb fo vss vss vdd vdd swallowb sky130_fd_sc_hd__dlxtn_1
-cwsw swallowb vss 3f
+* divin: inverting first stage, so divout is divin after the edge
+xdf1 dx fo dxa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next to dx
+xdf2 dxa divin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdf3 dx divin vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdf4 dy fo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge, as in tspc23
+xdf5 dy dx dyn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdf6 dyn fo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdf7 dq dy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdf8 dq fo dqn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak against the glitch
+xdf9 dqn dy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdf10 divout dq vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a wire to the next block
+xdf11 divout dq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* modin, the same flip-flop
+xmf1 mx fo mxa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next to mx
+xmf2 mxa modin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf3 mx modin vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmf4 my fo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge, as in tspc23
+xmf5 my mx myn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmf6 myn fo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmf7 mq my vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf8 mq fo mqn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak against the glitch
+xmf9 mqn my vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmf10 modout mq vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a wire to the next block
+xmf11 modout mq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* swallow request: nand(modin, p0) sampled with fo rising into heldb, released on fo falling.
+* Release on the falling edge because the second flip-flop samples q1 while fo is high.
+xrf1 rx fo rxa vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rx has the whole low phase to rise
+xrf2 rxa modin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf3 rxa p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf4 rx modin rxn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xrf5 rxn p0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf6 ry fo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge, as in tspc23
+xrf7 ry rx ryn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xrf8 ryn fo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xrf9 heldb ry vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf10 heldb fo rqn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak against the glitch
+xrf11 rqn ry vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* clocked inverter, transparent while fo is low; edge is fo's complement
+xhl1 hs fo hsa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhl2 hsa heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhl3 hs edge hsn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xhl4 hsn heldb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xhl5 swallowb hs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the 9 um force device of xm2
+xhl6 swallowb hs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cml23

@@ -73,5 +73,47 @@ test session-error {an ngspice error stops the bench} -body {
     list $status [string match "*divider:*" $output] [string match "*reached*" $output]
 } -result {1 1 0}
 
+# A schematic 2/3 cell calls its latches; Magic's flat netlist calls devices only
+set schematicText ".subckt cml23 vdd vss clkp clkn p0 modin fo modout divin divout ib\nxin vdd vss clkp clkn ckp ckn ib cml23_in\nxm1 vdd vss ckn ckp q1n q1p q2p m1p m1n ib cml23_latchf\n.ends cml23\n.subckt bias vdd vss\n.ends bias\n"
+set extractedText "* cml23, extracted\n.subckt cml23 vdd vss clkp clkn p0 modin fo modout divin divout ib\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\nCw0 fo vss 1f\n.ends cml23\n.subckt cml23_in vdd vss inp inn outp outn ib\nxbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends cml23_in\n"
+
+test extracted-or-schematic {the flat cell reads as extracted, the one with latches as the schematic, in either order} -body {
+    list [cml23_extracted $schematicText] [cml23_extracted $extractedText] \
+        [cml23_extracted "$extractedText$schematicText"]
+} -result {0 1 1}
+
+test extracted-missing {a netlist with no 2/3 cell fails} -body {
+    catch {cml23_extracted ".subckt bias vdd vss\n.ends bias\n"} message
+    set message
+} -result {divider: the netlist has no cml23}
+
+test support-cells {cells the netlist lacks come from the schematics and the kit, others are not repeated} -body {
+    set alone [support $extractedText /project]
+    set full [support $schematicText /project]
+    list [string match "*.subckt sky130_fd_sc_hd__inv_1 *" $alone] [string match "*/project/spice/bias.spice*" $alone] \
+        [string match "*/project/spice/tspc23.spice*" $alone] [string match "*bias.spice*" $full] \
+        [string match "*tspc23.spice*" $full] [regexp -all {\.ends} $alone]
+} -result {1 1 1 0 1 1}
+
+test kit-cell-missing {a standard cell that the kit lacks fails} -body {
+    catch {kit_cells sky130_fd_sc_hd__nokit_1} message
+    set message
+} -result {divider: the kit has no sky130_fd_sc_hd__nokit_1}
+
+test wiring-known {coupling counts on both nets, ground only on its own, totals in fF} -body {
+    set text ".subckt cml23 vdd vss clkp clkn p0 modin fo modout divin divout ib\nX0 fo a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nCw0 ckp ckn 1.5e-15\nCw1 ckp vss 2e-15\nCw2 fo vss 4e-16\n.ends cml23\n"
+    set wiring [wiring_ff $text {ckp ckn fo}]
+    list [format %.2f [dict get $wiring total]] [format %.2f [dict get $wiring nets ckp]] \
+        [format %.2f [dict get $wiring nets ckn]] [format %.2f [dict get $wiring nets fo]]
+} -result {3.90 3.50 1.50 0.40}
+
+test wiring-missing {a named net with no capacitor and a garbled capacitor both fail} -body {
+    set bare ".subckt cml23 vdd vss\nCw0 ckp vss 1e-15\n.ends cml23\n"
+    set garbled ".subckt cml23 vdd vss\nCw0 ckp vss 1f\nCw1 fo vss 2e-15\n.ends cml23\n"
+    catch {wiring_ff $bare {ckp fo}} first
+    catch {wiring_ff $garbled {ckp fo}} second
+    list $first $second
+} -result {{divider: no wiring capacitance on fo} {divider: unread capacitor line: Cw0 ckp vss 1f}}
+
 file delete -force $work
 cleanupTests

@@ -175,8 +175,9 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain
-model fitted to the block benches at that corner, as the row says. They come from run U, one
+Every figure below comes from the schematic or from the phase-domain model fitted to the
+block benches at that corner, as the row says. The 2/3 cell is now drawn, and the rows of the
+drawn cell below the table come from its extracted layout; the table's figures predate it. They come from run U, one
 `.ci/run` on a clean clone of commit 690745b with an empty HOME on 8 cores. The circuits are
 those of run R (commit 35ef954), and between the two runs the benches were cut for time. The
 QVCO bench's sessions now solve with KLU, which moved its band ends by up to a few hundred ppm
@@ -212,6 +213,17 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, U |
 | temperature_hold, reach left after calibration at the other temperature end | at least 5 MHz | 66.0 MHz | 64.9 MHz | 65.1 MHz | drift bench, U |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | logic bench (RTL, no corner), U; 6 listed misses |
+
+The 2/3 cell is drawn by `layout/cml23.tcl`, which Magic runs in batch (`make layout`) to
+place the kit's device generators and wire them by hand; the GDS stays in build/. Its
+configuration of kind analog, `signoff/cml23.toml`, ended SIGNOFF PASS on the commit that
+added it: DRC (the kit's KLayout deck and Magic's full rules) and LVS clean, 1886 um2 and
+242.3 fF of wiring (capacitance only), and the extracted cell loaded by the first TSPC cell
+divides correctly to 3.19, 2.81 and 3.63 GHz at tt, ss_hot and ff_cold (divider bench,
+extracted layout, against 2.8 GHz). The planted layout fault, one via2 left out, is caught by
+LVS. The synthesizer's benches now simulate the extracted cell. The retiming is TSPC
+flip-flops of kit transistors, because the kit's flip-flops, once extracted, stopped at slow
+and cold (failure notes, Drawn 2/3 cell). `make layout-plot` draws doc/cml23_layout.png.
 
 The range configuration runs the QVCO bench at the two corners where the tank runs fastest
 and slowest (run U). It ended SIGNOFF PASS.
@@ -371,6 +383,7 @@ width (bandwidth), and the I-to-Q coupling cross-wired (iq_error).
 | benches/ | ngspice decks and the Tcl scripts that drive them, the shared measurement code in `benches/lib/`, behavioural aids of the settling run in `benches/behavioural/` |
 | rtl/, tb/ | kutiq_ctrl and its modules, mash11, the cosimulation wrapper, the logic's testbench and reset test |
 | model/ | the phase-domain model and its tests |
-| signoff/ | kutiq.toml, the copy of the locked limits, pending |
+| layout/ | the Magic script of the drawn 2/3 cell and the script of its picture |
+| signoff/ | kutiq.toml, cml23.toml, the copies of the locked limits, pending |
 | doc/ | design_review.rst, failures.rst, crossings.rst |
 | tests/ | unit tests (tcltest), cases/ (written here), fixtures/ (from elsewhere), faults/ (planted patches) |
