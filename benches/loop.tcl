@@ -62,7 +62,12 @@ proc transistor_deck {name vctrl arm stop image} {
         "* a time step at 79.7 ns, as one at 7 did at 88.7 ns. 40 Newton iterations stopped at the" \
         "* same point, and gmin, rshunt and xmu only moved the stop. reltol 2e-3 put vcp 30 mV off," \
         "* and gear slowed the tank" \
-        ".options xtrtol=2" \
+        "* Every TSPC stage holds one node on leakage alone while the clocks sit at their DC" \
+        "* levels, so with the extracted 2/3 cell at ff, -40 C this operating point failed direct" \
+        "* Newton and dynamic gmin stepping and stayed in true gmin stepping for over 100 minutes." \
+        "* rshunt 1e11 ties each node to ground by 10 pA/V, 10 mV/us on 1 fF, and dynamic gmin" \
+        "* stepping then finds the point" \
+        ".options xtrtol=2 rshunt=1e11" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -96,8 +101,10 @@ exec iverilog -g2012 -Wall -s cycles_logic \
     -Pcycles_logic.STEP=[expr {round($phaseStep * 1e12)}] -o $image {*}$sources
 
 # The tenth checked count needs the eleventh div edge after the armed one, which came 110.3 to
-# 110.5 ns after it at the three corners, and the armed edge 1.3 to 1.6 ns after warmup
-set stop [expr {$warmup + 15e-9 + $cycles * 10e-9}]
+# 110.5 ns after it at the three corners, and the armed edge 1.3 to 1.6 ns after warmup. With
+# the extracted 2/3 cell at ff_cold a div edge came 0.17 ns before the end of the warm-up, so
+# the armed edge came a whole division later; the run has room for that division
+set stop [expr {$warmup + 25e-9 + $cycles * 10e-9}]
 bench::start cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
 
 # A failure of the settling run or the step comparison stops the ten cycles with it

@@ -1446,3 +1446,29 @@ netlist.
    1.71 V, -40 C, and 2.9995 at ff, 1.71 V, 105 C (cml23_tran). The cost is speed: fo now
    drives 13 clock gates over 9.6 fF of wiring, and the cell divides to 2.8125 GHz at ss_hot
    against 3.44 GHz with the kit's cells (open item ``cml23_speed_margin``).
+
+``The loop bench's ten cycles never left their operating point at ff_cold``
+   With the extracted cell in the loop, the ten-cycle transistor run at ff_cold had not
+   finished after the loop bench's 100 minutes, in the whole CI run of commit 4de199d and twice
+   more here. The same deck run by hand with the same netlist, model files and logic image
+   finished in 826 s. The difference was ngspice's start-up file, which the sign-off writes for
+   every bench run (HSPICE compatibility among its settings): under it, direct Newton and
+   dynamic gmin stepping failed on the operating point and true gmin stepping was still going
+   after 17 minutes, while without it true gmin stepping ended in about 3 minutes. Node sets
+   taken from a converged operating point did not help, and ngspice's transient operating point
+   ran one TSPC cell off to -50 V. The likely cause is that each TSPC stage, in tspc23 and in the
+   cell's retiming, holds one node on leakage alone while its clock sits at a DC level, and at
+   ff, -40 C the leakage is far below the 1 pS gmin. The schematic cell, and the earlier
+   schematic with the kit's flip-flops, also needed true gmin stepping, and under the same
+   start-up file it ended for both, so the extracted cell's operating point was the one that
+   missed, not the only one at risk. The fix is ``rshunt=1e11`` in the ten-cycle deck, 10 pA/V
+   from each node to ground, which moves a held node on 1 fF by 10 mV a microsecond against the
+   0.4 ns it holds. Dynamic gmin stepping then ends in under 90 s at ff_cold. The same run also
+   rewrote kit_cells.spice for the settling run while the ten-cycle run could still be reading
+   it; the file is now written only when its text changes.
+
+``The ten cycles ran out before the tenth checked count at ff_cold``
+   With the operating point found, the ten-cycle run at ff_cold gave 9 checked cycles, not
+   10. Its div edges fell 0.17 ns before the end of the 30 ns warm-up and 10.1 ns after it, so
+   the armed edge was the later one and the eleventh edge after it lay beyond the 145 ns the
+   run was given. The run now lasts one division longer, 155 ns, for about 7% more of its cost.

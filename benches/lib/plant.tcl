@@ -53,7 +53,10 @@ proc plant::kit_cells {folder} {
         append text $body \n
     }
     set path [file join $folder kit_cells.spice]
-    bench::write $path $text
+    # A run that is starting may be reading the file, so the same text is not written again
+    if {![file exists $path] || [bench::read $path] ne $text} {
+        bench::write $path $text
+    }
     return ".include \"$path\""
 }
 

@@ -196,6 +196,7 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | ref_spur, 16 trim codes | at most -40 dBc | -75.2 dBc worst | -81.5 dBc worst | -73.0 dBc worst | pump bench, U |
 | ref_spur_mismatch, 8 samples | at most -40 dBc | -77.4 to -75.0 dBc worst | | | pump bench, U |
 | divider_speed_schematic | at least 2.8 GHz | 5.06 GHz | 4.31 GHz | 5.94 GHz | divider bench, U |
+| divider_speed_extracted, drawn cell | at least 2.8 GHz | 3.19 GHz | 2.81 GHz | 3.63 GHz | divider bench, extracted layout, `signoff run signoff/cml23.toml` on commit 4de199d |
 | cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, U |
 | buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, U |
 | lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 3.071 ppm | 2.430 ppm | 1.348 ppm | loop bench, settling run, U |
@@ -224,6 +225,15 @@ extracted layout, against 2.8 GHz). The planted layout fault, one via2 left out,
 LVS. The synthesizer's benches now simulate the extracted cell. The retiming is TSPC
 flip-flops of kit transistors, because the kit's flip-flops, once extracted, stopped at slow
 and cold (failure notes, Drawn 2/3 cell). `make layout-plot` draws doc/cml23_layout.png.
+
+With the extracted cell in the loop, the loop bench (run W: `signoff sim signoff/kutiq.toml
+loop` at tt, ss_hot and ff_cold on the commit that gave the ten-cycle deck its shunt, not a
+whole CI run) met every lock row: 4.152, 0.276 and 0.536 ppm over 5 to 7 us, 13.4, 11.2 and
+6.0 ps of wander, 0 wrong counts of 10 checked cycles at each corner, model_agreement 4.78,
+16.56 and 6.77%, and 26.1, 22.1 and 29.4 mW (settling run, model and ten cycles on
+transistors with the extracted cell). The bench took 23.8, 20.5 and 27.2 minutes. The ten
+cycles' oscillator still runs 7884, 8753 and 3754 ppm slow over the warm-up (open item
+qvco_bench_steady).
 
 The range configuration runs the QVCO bench at the two corners where the tank runs fastest
 and slowest (run U). It ended SIGNOFF PASS.
