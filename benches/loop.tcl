@@ -64,7 +64,8 @@ proc transistor_deck {name vctrl arm stop image} {
         "* and gear slowed the tank" \
         "* Every TSPC stage holds one node on leakage alone while the clocks sit at their DC" \
         "* levels, so with the extracted 2/3 cell at ff, -40 C this operating point failed direct" \
-        "* Newton and dynamic gmin stepping and stayed in true gmin stepping for over 100 minutes." \
+        "* Newton and dynamic gmin stepping, and the run had not left it when the bench's 100" \
+        "* minutes ran out." \
         "* rshunt 1e11 ties each node to ground by 10 pA/V, 10 mV/us on 1 fF, and dynamic gmin" \
         "* stepping then finds the point" \
         ".options xtrtol=2 rshunt=1e11" \

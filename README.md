@@ -228,12 +228,20 @@ and cold (failure notes, Drawn 2/3 cell). `make layout-plot` draws doc/cml23_lay
 
 With the extracted cell in the loop, the loop bench (run W: `signoff sim signoff/kutiq.toml
 loop` at tt, ss_hot and ff_cold on the commit that gave the ten-cycle deck its shunt, not a
-whole CI run) met every lock row: 4.152, 0.276 and 0.536 ppm over 5 to 7 us, 13.4, 11.2 and
-6.0 ps of wander, 0 wrong counts of 10 checked cycles at each corner, model_agreement 4.78,
-16.56 and 6.77%, and 26.1, 22.1 and 29.4 mW (settling run, model and ten cycles on
-transistors with the extracted cell). The bench took 23.8, 20.5 and 27.2 minutes. The ten
-cycles' oscillator still runs 7884, 8753 and 3754 ppm slow over the warm-up (open item
-qvco_bench_steady).
+whole CI run) met every lock row. From the settling run (schematic bias, PFD, pump and
+filter, with the oscillator and divider fitted to transistor curves): 4.152, 0.276 and
+0.536 ppm over 5 to 7 us against -10.2, +3.2 and -2.2 ppm over 3 to 5 us, and 13.4, 11.2 and
+6.0 ps of wander. From the model against that run: model_agreement 4.78, 16.56 and 6.77%.
+From the ten cycles on transistors with the extracted 2/3 cell: 0 wrong counts of 10 checked
+cycles at each corner, and 26.1, 22.1 and 29.4 mW. The bench took 23.8, 20.5 and 27.2
+minutes. The ten cycles' oscillator still runs 7884, 8753 and 3754 ppm slow over the warm-up
+(open item qvco_bench_steady).
+The extracted cell divides by 2 and by 3 (cml23_tran, 0.25 V a side, 2.46 GHz tank) at tt,
+ss_hot and ff_cold with their own passives, each at 1.71 and 1.89 V and at -40 and 105 C: the
+12 runs read ratio_div2 1.9992 to 1.9997 and ratio_div3 2.9991 to 2.9996 (`signoff sim
+signoff/kutiq.toml cml23_tran --at vdd=1.71,1.89 --at temp=-40,105` on the same commit).
+The extracted cell has not been run at sf or fs, nor with each corner's passives swapped (open
+item cml23_extracted_grid).
 
 The range configuration runs the QVCO bench at the two corners where the tank runs fastest
 and slowest (run U). It ended SIGNOFF PASS.
