@@ -127,4 +127,47 @@ test oscillator-restart {the model's oscillator keeps its supply probe, and a re
     list [regexp -all {vpush vdd_ldo vdd_vco} $restarted] [regexp -all {\.ic } $plain] [regexp -all {\.ic } $restarted]
 } -result {1 1 0}
 
+# Divider run waveforms: a 2.4 GHz square clock, and div rising at the given times with 20 ps
+# edges, sampled every 5 ps
+proc divider_run {divRises stop} {
+    set times {}
+    set div {}
+    set clock {}
+    set period [expr {1.0 / 2.4e9}]
+    for {set index 0} {$index * 5e-12 <= $stop} {incr index} {
+        set time [expr {$index * 5e-12}]
+        lappend times $time
+        set phase [expr {fmod($time, $period) / $period}]
+        lappend clock [expr {$phase < 0.5 ? 0.35 : -0.35}]
+        set level 0.0
+        foreach rise $divRises {
+            if {$time >= $rise && $time < $rise + 4e-9} {
+                set level [expr {min(1.8, 1.8 * ($time - $rise + 10e-12) / 20e-12)}]
+            }
+        }
+        lappend div [expr {max(0.0, $level)}]
+    }
+    return [list $times $div $clock]
+}
+
+test divider-edges-known {start-up edges are left out, and the delay after the clock edge is kept} -body {
+    set period [expr {1.0 / 2.4e9}]
+    set rises [list 3.2e-9 6.5e-9 [expr {30 * $period + 60e-12}] [expr {54 * $period + 60e-12}]]
+    lassign [divider_run $rises 27e-9] times div clock
+    lassign [blocks::divider_edges $times $div $clock 2.4e9 0.9] delays slews
+    list [llength $delays] [lmap delay $delays {expr {abs($delay - 60e-12) < 4e-12}}] \
+        [format %.0f [expr {[lindex $slews 0] * 1e-9}]]
+} -result {2 {1 1} 90}
+
+test divider-edges-wrong-ratio {a divider that divides by 23 fails} -body {
+    set period [expr {1.0 / 2.4e9}]
+    lassign [divider_run [list [expr {30 * $period}] [expr {53 * $period}]] 27e-9] times div clock
+    blocks::divider_edges $times $div $clock 2.4e9 0.9
+} -returnCodes error -match glob -result {*divides by 23.0*}
+
+test divider-edges-too-few {a run with one regular edge fails} -body {
+    lassign [divider_run {3.2e-9 16e-9} 27e-9] times div clock
+    blocks::divider_edges $times $div $clock 2.4e9 0.9
+} -returnCodes error -match glob -result {*1 edges after its first division*}
+
 cleanupTests

@@ -751,9 +751,41 @@ proc blocks::filter_values {} {
     return $values
 }
 
+# Delay of each regular div edge after the last clock edge, modulo one clock period, and its
+# slew, from the waveforms of the divider run
+proc blocks::divider_edges {times div clock frequency level} {
+    set divEdges [measure::crossings $times $div $level rise]
+    set clockEdges [measure::crossings $times $clock 0.0 rise]
+    set period [expr {1.0 / $frequency}]
+
+    # The counter wakes from the operating point in any state, and at ff_cold with the extracted
+    # 2/3 cell it gave two short divisions first, so only edges after one whole division count
+    set divEdges [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {1.1 * 24 * $period}]]+1 end]
+    if {[llength $divEdges] < 2} {
+        error "blocks: the divider gave [llength $divEdges] edges after its first division, too few for its ratio"
+    }
+    set ratio [expr {([lindex $divEdges end] - [lindex $divEdges 0]) / ([llength $divEdges] - 1) / $period}]
+    if {abs($ratio - 24) > 0.01} {
+        error "blocks: the divider divides by [format %.3f $ratio], not 24"
+    }
+    set delays {}
+    set slews {}
+    foreach edge $divEdges {
+        set index [lsearch -real -sorted -bisect $clockEdges $edge]
+        if {$index < 0} {
+            error "blocks: a div edge at [format %.3f [expr {$edge * 1e9}]] ns comes before any clock edge"
+        }
+        lappend delays [expr {fmod($edge - [lindex $clockEdges $index], $period)}]
+        set low [measure::value_at $times $div [expr {$edge - 10e-12}]]
+        set high [measure::value_at $times $div [expr {$edge + 10e-12}]]
+        lappend slews [expr {($high - $low) / 20e-12}]
+    }
+    return [list $delays $slews]
+}
+
 # Divider at modulus 24 on a tank-like drive: delay of div after the last tank edge, modulo
-# one period, and the kT/C estimate of its edge jitter from the div edge's slew. The first
-# div edge comes about 16 ns in, so the run holds two.
+# one period, and the kT/C estimate of its edge jitter from the div edge's slew. The run holds
+# two regular div edges.
 proc blocks::divider {frequency} {
     variable dividerLoad
     set folder [bench::env SIGNOFF_DIR]
@@ -777,32 +809,16 @@ proc blocks::divider {frequency} {
         "xdivider vdd 0 clkp clkn p0 p1 p2 p3 ib_div div fvco2 divider" \
         "* wire, the pfd's input" \
         "cdiv div 0 10f" \
+        "* The TSPC stages hold a node on leakage alone at DC, and with the extracted 2/3 cell at" \
+        "* ff, -40 C this operating point ran on in true gmin stepping past the bench's limit." \
+        "* 10 pA/V from each node lets dynamic gmin stepping find it, as in the loop bench" \
+        ".options rshunt=1e11" \
         ".control" "set wr_singlescale" "set wr_vecnames" \
         "tran 2p $stop 0 8p" "wrdata divider.txt v(div) v(clkp,clkn)" ".endc" ".end"] \n]
     bench::run divider $deck
     set table [measure::read_table [file join $folder divider.txt]]
-    set times [measure::column $table time]
-    set level [expr {[bench::vdd] / 2.0}]
-    set divEdges [measure::crossings $times [measure::column $table v(div)] $level rise]
-    set clockEdges [measure::crossings $times [measure::column $table v(clkp,clkn)] 0.0 rise]
-    if {[llength $divEdges] < 2} {
-        error "blocks: the divider gave [llength $divEdges] edges, too few for its ratio"
-    }
-    set period [expr {1.0 / $frequency}]
-    set ratio [expr {([lindex $divEdges end] - [lindex $divEdges 0]) / ([llength $divEdges] - 1) / $period}]
-    if {abs($ratio - 24) > 0.01} {
-        error "blocks: the divider divides by [format %.3f $ratio], not 24"
-    }
-    set delays {}
-    set slews {}
-    set div [measure::column $table v(div)]
-    foreach edge $divEdges {
-        set index [lsearch -real -sorted -bisect $clockEdges $edge]
-        lappend delays [expr {fmod($edge - [lindex $clockEdges $index], $period)}]
-        set low [measure::value_at $times $div [expr {$edge - 10e-12}]]
-        set high [measure::value_at $times $div [expr {$edge + 10e-12}]]
-        lappend slews [expr {($high - $low) / 20e-12}]
-    }
+    lassign [divider_edges [measure::column $table time] [measure::column $table v(div)] \
+        [measure::column $table v(clkp,clkn)] $frequency [expr {[bench::vdd] / 2.0}]] delays slews
     set slew [measure::mean $slews]
     set boltzmann 1.380649e-23
     set kelvin [expr {[bench::env SIGNOFF_TEMP] + 273.15}]
