@@ -5,7 +5,7 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cosim layout layout-plot test model-test signoff check loop loop-full synth logic crossings qvco-grid varactor-cv clean
+.PHONY: all setup cosim layout layout-plot test model-test signoff check loop loop-words loop-full synth logic crossings qvco-grid varactor-cv clean
 
 all: setup cosim layout
 
@@ -112,6 +112,11 @@ loop: all
 	signoff sim signoff/kutiq.toml loop --corner tt | tee $(BUILD)/loop.out || true
 	grep -q '^row lock_typical' $(BUILD)/loop.out
 	! grep -qE 'not measured|exited with|timed out' $(BUILD)/loop.out
+
+# The loop bench at two more words a corner, three runs at a time (JOBS), about an hour;
+# record every figure in doc/, failures too
+loop-words: all
+	tclsh benches/loop_words.tcl
 
 # hours a corner; record its result in doc/loop_full.rst, whatever it is
 loop-full: all

@@ -14,6 +14,15 @@ if {![dict exists $words [bench::corner]]} {
     error "loop: no frequency word for corner [bench::corner]"
 }
 lassign [dict get $words [bench::corner]] integer fraction
+
+# another word, for the runs at more words outside CI (make loop-words)
+if {[info exists ::env(LOOP_WORD)]} {
+    lassign $::env(LOOP_WORD) integer fraction
+    if {![string is integer -strict $integer] || ![string is integer -strict $fraction]
+        || $integer ni {23 24} || $fraction < 0 || $fraction > 65535} {
+        error "loop: LOOP_WORD must be an integer part of 23 or 24 and a 16-bit fraction, not \"$::env(LOOP_WORD)\""
+    }
+}
 set ratio [expr {$integer + $fraction / 65536.0}]
 set target [expr {$ratio * $reference}]
 set trim 8
@@ -111,8 +120,8 @@ bench::start cycles [transistor_deck cycles $lockVolts $warmup $stop $image]
 # A failure of the settling run or the step comparison stops the ten cycles with it
 try {
     # Settling run: transistor bias, pfd, pump and filter; behavioural oscillator and divider
-    proc settle_deck {curve refStart presetCode presetVolts} {
-        global folder band trim integer fraction settleStop release trackingGain
+    proc settle_deck {curve refStart presetCode presetVolts stop output} {
+        global folder band trim integer fraction release trackingGain
         return [join [list \
             [bench::preamble "Kutiq loop bench, settling run"] \
             [plant::kit_cells $folder] \
@@ -138,15 +147,17 @@ try {
             ".control" \
             "set wr_singlescale" \
             "set wr_vecnames" \
-            "tran 1n $settleStop 0 0.5n" \
-            "wrdata settle.txt v(div) v(ref) v(vctrl) v(phase) v(c1) v(vcp) v(vtrack)" \
+            "tran 1n $stop 0 0.5n" \
+            "wrdata $output v(div) v(ref) v(vctrl) v(phase) v(c1) v(vcp) v(vtrack)" \
             ".endc" \
             ".end"] \n]
     }
 
-    # The preset holds Vctrl at the code that the calibration's counts predict, where the
-    # divider's edges can be foretold; the reference is placed 2 ns ahead of the first div edge
-    # after release, on top of the preset's frequency error
+    # The reference is placed 2 ns ahead of the divider's first edge after release, on top of
+    # the preset's frequency error. That edge comes from a short run of the same deck up to it,
+    # because the preset buffer's own voltage can leave the curve's period at the preset code
+    # some percent off, which over the 20 divisions before release moved the edge by most of a
+    # reference period at ss_hot with N = 24.05
     if {[lindex $curve end] * $settleStop > 32000} {
         error "loop: the settling run would carry the divider model's 15-bit threshold past its range"
     }
@@ -155,8 +166,16 @@ try {
     bench::figure settle_preset_error_mv [expr {($presetVolts - $lockVolts) * 1e3}] %+.1f
     set presetPeriod [expr {double($integer) / [plant::frequency_at $curve $presetVolts]}]
     set firstAfter [expr {ceil(($release + 1e-9) / $presetPeriod) * $presetPeriod}]
+    set firstStop [expr {$release + 3 * $presetPeriod}]
+    bench::run settle_first [settle_deck $curve [expr {fmod($firstAfter - 2e-9, 10e-9)}] $presetCode $presetVolts $firstStop settle_first.txt]
+    set firstEdges [edges_of [measure::read_table [file join $folder settle_first.txt]] v(div)]
+    set firstAfter [lindex $firstEdges [lsearch -real -sorted -bisect $firstEdges $release]+1]
+    if {$firstAfter eq ""} {
+        error "loop: the short settling run gave no div edge within [format %.1f [expr {($firstStop - $release) * 1e9}]] ns of release"
+    }
+    bench::figure settle_first_div_ns [expr {$firstAfter * 1e9}] %.3f
     set settleRefStart [expr {fmod($firstAfter - 2e-9, 10e-9)}]
-    bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts]
+    bench::run settle [settle_deck $curve $settleRefStart $presetCode $presetVolts $settleStop settle.txt]
     set table [measure::read_table [file join $folder settle.txt]]
     set divEdges [edges_of $table v(div)]
     set refEdges [edges_of $table v(ref)]
