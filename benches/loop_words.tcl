@@ -32,13 +32,14 @@ proc finish {channel run started} {
     set file [open $results/$name.txt w]
     puts $file $output
     close $file
+    # runs are collected in order, so a later one may have ended before this
     set seconds [expr {[clock seconds] - $started}]
     set verdict [expr {$status ? "failed" : "ran"}]
     if {$status || ![regexp -line {^row lock_} $output]} {
         incr failures
         set verdict failed
     }
-    puts "$name: $verdict in $seconds s"
+    puts "$name: $verdict, collected $seconds s after its start"
 }
 
 foreach run $runs {

@@ -150,24 +150,37 @@ proc divider_run {divRises stop} {
     return [list $times $div $clock]
 }
 
-test divider-edges-known {start-up edges are left out, and the delay after the clock edge is kept} -body {
+test divider-edges-known {a start-up edge is left out, and the delay after the clock edge is kept} -body {
     set period [expr {1.0 / 2.4e9}]
-    set rises [list 3.2e-9 6.5e-9 [expr {30 * $period + 60e-12}] [expr {54 * $period + 60e-12}]]
+    set rises [list 1.0e-9 [expr {14 * $period + 60e-12}] [expr {38 * $period + 60e-12}] [expr {62 * $period + 60e-12}]]
     lassign [divider_run $rises 27e-9] times div clock
     lassign [blocks::divider_edges $times $div $clock 2.4e9 0.9] delays slews
     list [llength $delays] [lmap delay $delays {expr {abs($delay - 60e-12) < 4e-12}}] \
-        [format %.0f [expr {[lindex $slews 0] * 1e-9}]]
-} -result {2 {1 1} 90}
+        [expr {abs([lindex $slews 0] - 90e9) < 5e9}]
+} -result {3 {1 1 1} 1}
+
+test divider-edges-regular-start {a first edge that begins a whole division is kept} -body {
+    set period [expr {1.0 / 2.4e9}]
+    lassign [divider_run [list [expr {25 * $period + 80e-12}] [expr {49 * $period + 80e-12}]] 27e-9] times div clock
+    lassign [blocks::divider_edges $times $div $clock 2.4e9 0.9] delays
+    list [llength $delays] [expr {abs([lindex $delays 0] - 80e-12) < 4e-12}]
+} -result {2 1}
 
 test divider-edges-wrong-ratio {a divider that divides by 23 fails} -body {
     set period [expr {1.0 / 2.4e9}]
-    lassign [divider_run [list [expr {30 * $period}] [expr {53 * $period}]] 27e-9] times div clock
+    lassign [divider_run [list [expr {10 * $period}] [expr {33 * $period}] [expr {56 * $period}]] 27e-9] times div clock
     blocks::divider_edges $times $div $clock 2.4e9 0.9
-} -returnCodes error -match glob -result {*divides by 23.0*}
+} -returnCodes error -match glob -result {*no two div edges lie 24 clock periods apart (spans 23.00 2*}
 
-test divider-edges-too-few {a run with one regular edge fails} -body {
-    lassign [divider_run {3.2e-9 16e-9} 27e-9] times div clock
+test divider-edges-wrong-later {a later division of 23 fails the ratio} -body {
+    set period [expr {1.0 / 2.4e9}]
+    lassign [divider_run [list [expr {5 * $period}] [expr {29 * $period}] [expr {52 * $period}]] 27e-9] times div clock
     blocks::divider_edges $times $div $clock 2.4e9 0.9
-} -returnCodes error -match glob -result {*1 edges after its first division*}
+} -returnCodes error -match glob -result {*divides by 23.5*}
+
+test divider-edges-too-few {a run with one edge fails} -body {
+    lassign [divider_run {16e-9} 27e-9] times div clock
+    blocks::divider_edges $times $div $clock 2.4e9 0.9
+} -returnCodes error -match glob -result {*gave 1 edges*}
 
 cleanupTests

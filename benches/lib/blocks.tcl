@@ -759,11 +759,25 @@ proc blocks::divider_edges {times div clock frequency level} {
     set period [expr {1.0 / $frequency}]
 
     # The counter wakes from the operating point in any state, and at ff_cold with the extracted
-    # 2/3 cell it gave two short divisions first, so only edges after one whole division count
-    set divEdges [lrange $divEdges [lsearch -real -sorted -bisect $divEdges [expr {1.1 * 24 * $period}]]+1 end]
+    # 2/3 cell it gave a short division first, so the edges count from the first pair that lies
+    # 24 clock periods apart
     if {[llength $divEdges] < 2} {
-        error "blocks: the divider gave [llength $divEdges] edges after its first division, too few for its ratio"
+        error "blocks: the divider gave [llength $divEdges] edges, too few for its ratio"
     }
+    set first -1
+    set spans {}
+    for {set index 0} {$index < [llength $divEdges] - 1} {incr index} {
+        set span [expr {([lindex $divEdges $index+1] - [lindex $divEdges $index]) / $period}]
+        lappend spans [format %.2f $span]
+        if {abs($span - 24) < 0.5} {
+            set first $index
+            break
+        }
+    }
+    if {$first < 0} {
+        error "blocks: no two div edges lie 24 clock periods apart (spans $spans)"
+    }
+    set divEdges [lrange $divEdges $first end]
     set ratio [expr {([lindex $divEdges end] - [lindex $divEdges 0]) / ([llength $divEdges] - 1) / $period}]
     if {abs($ratio - 24) > 0.01} {
         error "blocks: the divider divides by [format %.3f $ratio], not 24"
