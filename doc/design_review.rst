@@ -498,3 +498,66 @@ seed (findings 43 to 45).
        says so. The second seed's 12 samples read 0.010 to 0.791 deg at tt (QVCO bench on
        commit a2e05ff, schematic).
      - Row iq_error; the seed-7 run is recorded in doc/failures.rst.
+
+Review of the range and drift step
+----------------------------------
+
+The project as it landed after the QVCO's redesign for process, supply and temperature was
+reviewed from its QVCO and tracking netlists, the waveforms of one clean CI run (the settling
+run, the ten cycles and one mismatch sample), the grid record, and the QVCO, loop and drift
+benches run with only the corner, the word or the output folder changed. One more reviewer
+checked the findings and their fixes against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 46
+     - Band overlap at -40 C with passives high reads 15.5% at sf, 1.71 V and 26.1% at ss,
+       against 30%. The range corners miss it, because their cold corner has low passives.
+     - serious
+     - Not fixed yet. A varactor bias that follows temperature is the direction; a corner
+       sf_cold_high joins the range configuration with the fix.
+     - ``crossing_qvco_cold``.
+   * - 47
+     - The ten transistor cycles are not in lock. The reference aligner's clearing edge turns
+       UP on 11 ns before the first div edge, vcp rises 0.22 V above its lock voltage, and the
+       deck's QVCO restarts 5.1% slow, so the checked cycles run 0.42 to 0.47% slow.
+     - serious
+     - Not fixed yet. It needs the settled start of finding 48.
+     - ``cycles_in_lock``.
+   * - 48
+     - Short runs read the oscillator 0.5 to 0.75% fast, and the QVCO bench's settled points
+       still move up to 2064 ppm between windows at cold corners.
+     - serious
+     - The slow nodes and their time constants are found (Slow nodes of the QVCO): the bench's
+       own feeds of vctrl and vtrack, the regulator's 70 ns, and a 4 us mode of the tracking
+       varactor's bias and the bias string, which the state run does not watch. The bench and
+       circuit changes are not made yet. The same work found the bias networks' FM noise at
+       about -110 dBc/Hz at 1 MHz, an estimate that the model does not carry.
+     - ``qvco_slow_state`` and ``qvco_bias_noise``.
+   * - 49
+     - The mismatch samples are read on their start-up: each still moves +0.45 to +0.73 deg
+       between its last two windows.
+     - serious
+     - Not fixed yet. It waits for the shorter time constants of finding 48.
+     - ``iq_settled``.
+   * - 50
+     - CI does not fit a two-core machine, and five benches run past a third of their limits.
+     - serious
+     - The pump mirror fault is aimed at a row on the bandwidth at tt alone
+       (bandwidth_typical), so that its rerun is one model bench. The other cuts are open.
+     - ``ci_core_minutes``.
+   * - 51
+     - At ss_hot with N = 24.05 the settling run's reference lands 7.75 ns after the first div
+       edge, the loop slips a cycle, and no lock row has a value.
+     - serious
+     - The reference is placed 2 ns ahead of the divider's own first edge after release, read
+       from a short run of the same deck.
+     - The lock rows in every loop bench run; ``make loop-words`` at two more words a corner
+       (The loop at more words).

@@ -1472,3 +1472,35 @@ netlist.
    10. Its div edges fell 0.17 ns before the end of the 30 ns warm-up and 10.1 ns after it, so
    the armed edge was the later one and the eleventh edge after it lay beyond the 145 ns the
    run was given. The run now lasts one division longer, 155 ns, for about 7% more of its cost.
+
+``The model bench's divider run at ff_cold hung the same way``
+   The whole CI run of commit 41ad160 failed on the bandwidth row. The model bench's divider
+   delay deck (the divider alone on a tank-like drive) has the same TSPC stages at DC, and at
+   ff_cold with the extracted cell it sat in true gmin stepping until the bench's 30 minutes
+   ran out. So the model bench gave no figure at ff_cold, and the pump mirror fault's rerun
+   timed out there too and was read as catching nothing. The deck now carries the same
+   ``rshunt=1e11``. With it, the divider run at ff_cold, run by hand under the sign-off's
+   start-up file, ends in 20 s. Its operating point then starts the counter in another state,
+   and the run gave div edges at 3.24 and 6.55 ns before the regular ones at 16.49 and
+   26.42 ns, so the bench read a ratio of 18.667 and stopped. A cut at 1.1 divisions from the
+   start dropped the first regular edge at tt (10.43 ns). The delay is now read from the first
+   pair of edges that lies 24 clock periods apart on, with known-answer tests of both cases.
+
+Settled oscillator
+------------------
+
+Each failure met while making the figures that lean on the oscillator read it settled. The
+loop bench's figures are from its settling run (schematic bias, PFD, pump and filter with a
+fitted oscillator and divider) and its ten cycles on transistors.
+
+``The settling run's reference landed after the first div edge at another word``
+   At ss_hot with N = 24.05 the loop bench preset code 1 on band 9, and the reference arrived
+   7.75 ns after the first div edge after release instead of 2 ns before it, so the loop slipped
+   a cycle at 0.80 us and the step comparison stopped on the slip. The bench had foretold that
+   edge from the curve's period at the preset code, counted from time zero. The preset buffer's
+   own output is not exactly the code's nominal voltage, and over the 20 divisions before
+   release a few percent of period error moved the edge by most of a reference period. The
+   bench now runs the same settling deck to three divisions after release, takes the divider's
+   first edge after release from it, and places the reference 2 ns ahead of that edge. The
+   short run costs about 3% of the settling run. At ss_hot with N = 24.05 the initial error is
+   now +1.937 ns and every lock row is met (7.225 ppm, 15.2 ps, step comparison 11.1%).

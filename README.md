@@ -226,16 +226,17 @@ LVS. The synthesizer's benches now simulate the extracted cell. The retiming is 
 flip-flops of kit transistors, because the kit's flip-flops, once extracted, stopped at slow
 and cold (failure notes, Drawn 2/3 cell). `make layout-plot` draws doc/cml23_layout.png.
 
-With the extracted cell in the loop, the loop bench (run W: `signoff sim signoff/kutiq.toml
-loop` at tt, ss_hot and ff_cold on the commit that gave the ten-cycle deck its shunt, not a
-whole CI run) met every lock row. From the settling run (schematic bias, PFD, pump and
-filter, with the oscillator and divider fitted to transistor curves): 4.152, 0.276 and
-0.536 ppm over 5 to 7 us against -10.2, +3.2 and -2.2 ppm over 3 to 5 us, and 13.4, 11.2 and
-6.0 ps of wander. From the model against that run: model_agreement 4.78, 16.56 and 6.77%.
-From the ten cycles on transistors with the extracted 2/3 cell: 0 wrong counts of 10 checked
-cycles at each corner, and 26.1, 22.1 and 29.4 mW. The bench took 23.8, 20.5 and 27.2
-minutes. The ten cycles' oscillator still runs 7884, 8753 and 3754 ppm slow over the warm-up
-(open item qvco_bench_steady).
+With the extracted cell in the loop and the settling run's reference placed from the
+divider's own first edge, the loop bench (run X: `signoff sim signoff/kutiq.toml loop` at tt,
+ss_hot and ff_cold on the tree of commit 9060900, not a whole CI run) met every lock row.
+From the settling run (schematic bias, PFD, pump and filter, with the oscillator and divider
+fitted to transistor curves): 4.423, 0.644 and 0.944 ppm over 5 to 7 us against -10.1, +3.5
+and -0.2 ppm over 3 to 5 us, and 13.7, 9.1 and 6.7 ps of wander. From the model against that
+run: model_agreement 5.02, 14.25 and 4.98%. From the ten cycles on transistors with the
+extracted 2/3 cell: 0 wrong counts of 10 checked cycles at each corner, and 26.1, 22.1 and
+29.4 mW. The bench took 22.3, 18.2 and 25.5 minutes. The ten cycles' oscillator still runs
+7884, 8753 and 3754 ppm slow over the warm-up (open item cycles_in_lock). The same bench at two
+more words a corner is recorded in doc/ (The loop at more words).
 The extracted cell divides by 2 and by 3 (cml23_tran, 0.25 V a side, 2.46 GHz tank) at tt,
 ss_hot and ff_cold with their own passives, each at 1.71 and 1.89 V and at -40 and 105 C: the
 12 runs read ratio_div2 1.9992 to 1.9997 and ratio_div3 2.9991 to 2.9996 (`signoff sim
@@ -345,6 +346,11 @@ modulator and the logic checks, then the whole sign-off, then the open items:
 
 `.ci/run` installs the packages, builds everything from source and calls `make check`.
 
+`make loop-words` runs the loop bench at two more frequency words a corner (23.41 and 24.59
+at tt, 24.05 and 23.41 at ss_hot, 24.05 and 24.59 at ff_cold), three runs at a time, and keeps
+each run's output in build/loop_words/. The page The loop at more words, in doc/, records its
+figures.
+
 `make loop-full` runs the settle with every analog block on transistors, from the preset to
 lock. It takes hours at one corner, so it stays outside CI, and it has not been run yet.
 `make crossings` runs each block's design bench at eight crossing corners of the
@@ -391,7 +397,8 @@ track_tran shows the tracking integrator's gain, its mid-range preset from both 
 droop and its output noise. benches/qvco_drift.sp breaks a tank node's capacitance down by
 device (doc/drift.rst). Three planted faults run in every whole run, each a patch in tests/faults/ applied to a
 copy: the band search stepping the wrong way (logic_bench), the pump's output mirror at half
-width (bandwidth), and the I-to-Q coupling cross-wired (iq_error).
+width (bandwidth_typical, the bandwidth row at tt alone, so that its rerun is one model bench),
+and the I-to-Q coupling cross-wired (iq_error).
 
 ## Layout of the repository
 
