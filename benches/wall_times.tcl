@@ -96,6 +96,26 @@ proc walls::report {label spec limits} {
     return $lines
 }
 
+# A fault's bench runs. A fault that a layout check catches (its run's command gives --only
+# with no spec) simulates nothing, so its finished run has a report and no spec folder.
+proc walls::fault_report {fault limits} {
+    set label "wall time, fault [file tail $fault],"
+    set run [file join $fault run]
+    if {[file isdirectory [file join $run spec]]} {
+        return [report $label [file join $run spec] $limits]
+    }
+    set command [file join $fault run.log.cmd]
+    if {![file exists [file join $run report.json]] || ![file exists $command]} {
+        error "walls: fault [file tail $fault] has no finished run in $fault"
+    }
+    set text [::read [set channel [open $command]]]
+    close $channel
+    if {![regexp -- {--only\s+=(\S+)} $text -> checks] || "spec" in [split $checks ,]} {
+        error "walls: fault [file tail $fault] ran spec checks but left no spec folder"
+    }
+    return [list "$label no bench runs: its run made the checks $checks alone"]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh benches/wall_times.tcl build/signoff/NAME signoff/NAME.toml"
@@ -107,7 +127,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts $line
     }
     foreach fault [lsort [glob -nocomplain -type d -directory [file join $folder faults] *]] {
-        foreach line [walls::report "wall time, fault [file tail $fault]," [file join $fault run spec] $limits] {
+        foreach line [walls::fault_report $fault $limits] {
             puts $line
         }
     }

@@ -1486,6 +1486,14 @@ netlist.
    start dropped the first regular edge at tt (10.43 ns). The delay is now read from the first
    pair of edges that lies 24 clock periods apart on, with known-answer tests of both cases.
 
+``The wall-time report stopped on the layout fault``
+   The whole CI run of commit ad2d8ef ended all three sign-offs (OPEN on the synthesizer's
+   pending rows, PASS for the range corners and the drawn cell) and then failed in the report
+   of bench wall times. The drawn cell's fault is caught by LVS alone, so its run has a report
+   and no spec folder, and the report took the missing folder for a broken run. A fault whose
+   run made no spec check now prints that it ran no bench, and one that made spec checks and
+   left no folder still fails. The fixed report was run on that CI run's own folders.
+
 Settled oscillator
 ------------------
 

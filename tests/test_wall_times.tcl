@@ -79,5 +79,37 @@ test missing-spec {a missing folder fails} -body {
     walls::bench_runs [file join [fresh] nothing]
 } -returnCodes error -match glob -result {*no folder*}
 
+test fault-layout-only {a fault judged by LVS alone reports no bench runs} -body {
+    set fault [file join [fresh] faults fault_layout_contact]
+    file mkdir [file join $fault run]
+    close [open [file join $fault run report.json] w]
+    set channel [open [file join $fault run.log.cmd] w]
+    puts $channel "cd /tmp && signoff run signoff/cml23.toml --only =lvs --out x -j 3 --seed 0 --items="
+    close $channel
+    walls::fault_report $fault {}
+} -result {{wall time, fault fault_layout_contact, no bench runs: its run made the checks lvs alone}}
+
+test fault-spec-missing {a fault that ran spec checks and left no spec folder fails} -body {
+    set fault [file join [fresh] faults pump_mirror]
+    file mkdir [file join $fault run]
+    close [open [file join $fault run report.json] w]
+    set channel [open [file join $fault run.log.cmd] w]
+    puts $channel "cd /tmp && signoff run signoff/kutiq.toml --only =spec --out x -j 2 --items=bandwidth_typical"
+    close $channel
+    walls::fault_report $fault {}
+} -returnCodes error -match glob -result {*ran spec checks but left no spec folder*}
+
+test fault-unfinished {a fault with no finished run fails} -body {
+    set fault [file join [fresh] faults iq_crossed]
+    file mkdir $fault
+    walls::fault_report $fault {}
+} -returnCodes error -match glob -result {*no finished run*}
+
+test fault-with-spec {a fault's spec runs are reported} -body {
+    set fault [file join [fresh] faults pump_mirror]
+    run_folder [file join $fault run spec model tt] 1136
+    walls::fault_report $fault {model 30}
+} -result {{wall time, fault pump_mirror, model: tt 1136 s; longest tt 1136 s (a third of the model limit is 600 s, over)}}
+
 file delete -force $scratch
 cleanupTests
