@@ -79,23 +79,26 @@ test missing-spec {a missing folder fails} -body {
     walls::bench_runs [file join [fresh] nothing]
 } -returnCodes error -match glob -result {*no folder*}
 
-test fault-layout-only {a fault judged by LVS alone reports no bench runs} -body {
-    set fault [file join [fresh] faults fault_layout_contact]
+# A fault's finished run with no spec folder, and the command line that made it
+proc finished_fault {name command} {
+    set fault [file join [fresh] faults $name]
     file mkdir [file join $fault run]
     close [open [file join $fault run report.json] w]
     set channel [open [file join $fault run.log.cmd] w]
-    puts $channel "cd /tmp && signoff run signoff/cml23.toml --only =lvs --out x -j 3 --seed 0 --items="
+    puts $channel $command
     close $channel
+    return $fault
+}
+
+test fault-layout-only {a fault judged by LVS alone reports no bench runs} -body {
+    set fault [finished_fault fault_layout_contact \
+        "cd /tmp && signoff run signoff/cml23.toml --only =lvs --out x -j 3 --seed 0 --items="]
     walls::fault_report $fault {}
 } -result {{wall time, fault fault_layout_contact, no bench runs: its run made the checks lvs alone}}
 
 test fault-spec-missing {a fault that ran spec checks and left no spec folder fails} -body {
-    set fault [file join [fresh] faults pump_mirror]
-    file mkdir [file join $fault run]
-    close [open [file join $fault run report.json] w]
-    set channel [open [file join $fault run.log.cmd] w]
-    puts $channel "cd /tmp && signoff run signoff/kutiq.toml --only =spec --out x -j 2 --items=bandwidth_typical"
-    close $channel
+    set fault [finished_fault pump_mirror \
+        "cd /tmp && signoff run signoff/kutiq.toml --only =spec --out x -j 2 --items=bandwidth_typical"]
     walls::fault_report $fault {}
 } -returnCodes error -match glob -result {*ran spec checks but left no spec folder*}
 

@@ -177,8 +177,10 @@ so its share through the QVCO's supply gain (about 235 MHz/V at tt, model bench 
 
 Every figure below comes from the schematic or from the phase-domain model fitted to the
 block benches at that corner, as the row says. The 2/3 cell is now drawn, and the rows of the
-drawn cell below the table come from its extracted layout; the table's figures predate it. They come from run U, one
-`.ci/run` on a clean clone of commit 690745b with an empty HOME on 8 cores. The circuits are
+drawn cell below the table come from its extracted layout. The loop rows (marked X) come from
+run X, described below the table, with the extracted cell in the ten cycles. Every other row
+predates the drawn cell and comes from run U, one `.ci/run` on a clean clone of commit 690745b
+with an empty HOME on 8 cores. The circuits are
 those of run R (commit 35ef954), and between the two runs the benches were cut for time. The
 QVCO bench's sessions now solve with KLU, which moved its band ends by up to a few hundred ppm
 and its overlap by -1.6 to +3.4 points, about the spread of its own state snapshot. Jitter
@@ -199,13 +201,13 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | divider_speed_extracted, drawn cell | at least 2.8 GHz | 3.19 GHz | 2.81 GHz | 3.63 GHz | divider bench, extracted layout, `signoff run signoff/cml23.toml` on commit 4de199d |
 | cml23 rows at 0.25 V a side: divides by 2 and by 3 | 2 and 3 | | 2.0005, 2.9999 at -40 C | 1.9997, 3.0000 at 105 C, 1.71 V | cml23_tran, U |
 | buffer_weak_slow_cold, weak output swing | at least 90% | | 109.6% at -40 C | | buffer_tran, U |
-| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 3.071 ppm | 2.430 ppm | 1.348 ppm | loop bench, settling run, U |
-| the same over 3 to 5 us | | -7.374 ppm | +5.910 ppm | -12.472 ppm | loop bench, settling run, U |
-| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 11.8 ps | 11.9 ps | 6.3 ps | loop bench, settling run, U |
-| model_agreement, step response | at most 20% | 4.64% | 12.74% | 6.97% | loop bench, model against the settling run, U |
-| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, U |
-| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles, U |
-| power | at most 32 mW | 26.0 mW | | | loop bench, ten cycles, U |
+| lock_typical and lock_corners, frequency error over 5 to 7 us | at most 10 ppm | 4.423 ppm | 0.644 ppm | 0.944 ppm | loop bench, settling run (schematic, fitted oscillator and divider), X |
+| the same over 3 to 5 us | | -10.082 ppm | +3.459 ppm | -0.165 ppm | loop bench, settling run (schematic), X |
+| lock_typical_phase and lock_corners_phase, wander over 5 to 7 us | at most 50 ps | 13.7 ps | 9.1 ps | 6.7 ps | loop bench, settling run (schematic), X |
+| model_agreement, step response | at most 20% | 5.02% | 14.25% | 4.98% | loop bench, model against the settling run, X |
+| lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors with the extracted 2/3 cell, X |
+| lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
+| power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
 | lock_time, from reset | at most 20 us | 20.32 us | 20.42 us | 19.94 us | model bench, U (missed at tt and ss_hot) |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, U |
 | phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, U |
