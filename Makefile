@@ -5,7 +5,7 @@ BUILD := build
 # whole run of 4f15a5b, against 15 to 18 minutes beside six to eight other simulations.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cosim layout layout-plot test model-test signoff check loop loop-words loop-full synth logic crossings qvco-grid varactor-cv clean
+.PHONY: all setup cosim layout layout-plot test model-test signoff check loop loop-words loop-full synth logic crossings qvco-grid startup-grid varactor-cv clean
 
 all: setup cosim layout
 
@@ -131,6 +131,12 @@ crossings: setup
 # record the table in doc/crossings.rst.
 qvco-grid: setup
 	tclsh benches/qvco_grid.tcl
+
+# The start-up bench at every process corner, both passive corners, both supplies and both
+# temperature ends, four runs at a time, about 20 minutes; record the table in doc/startup.rst
+startup-grid: setup
+	signoff sim benches/grid.toml startup --at vdd=1.71,1.89 --at temp=-40,105 -j 4 \
+		--corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high
 
 # Small-signal C(V) of the varactor segments at every process and passive corner and at -40, 27
 # and 105 C, one run at a time, about a minute

@@ -122,6 +122,7 @@ REQUIRED = {
     "ldo_noise": ["frequency_hz", "voltage_v2_hz"],
     "supply_gain_hz_per_v": None,
     "tracking_gain_hz_per_v": None,
+    "startup_s": None,
 }
 
 
@@ -550,6 +551,8 @@ class Plant:
         self.pump = Pump(parameters["pump"], parameters["charge"], self.reference)
         self.filter = Filter(parameters["filter"])
         self.delay = float(parameters["divider_delay_s"])
+        # time from enable until vdd_vco holds within 2 mV of its operating point (start-up bench)
+        self.startup = float(parameters["startup_s"])
         self.noise = Noise(parameters)
         self.target_gain = trim_target(self.reference)
 
@@ -563,7 +566,10 @@ class Plant:
         the time from the enable bit to the release of the loop."""
         integer = 24 if ratio >= 24 else 23
         word = integer * 65536 + int(round((ratio - integer) * 65536))
-        elapsed = 2 + WAIT_POWER + 1 + max(WAIT_START, WAIT_PRESET) + 2
+        # The band search starts once the sequencer's waits have run out, but not before the
+        # measured start-up has put vdd_vco at its operating point
+        elapsed = max(2 + WAIT_POWER + 1 + max(WAIT_START, WAIT_PRESET) + 2,
+                      math.ceil(self.startup / self.period))
 
         def counted(band, code, cycles, settle):
             nonlocal elapsed

@@ -61,6 +61,7 @@ def synthetic_parameters():
         "ldo_noise": {"frequency_hz": grid, "voltage_v2_hz": [1e-15] * 6},
         "supply_gain_hz_per_v": 20e6,
         "tracking_gain_hz_per_v": 200e6,
+        "startup_s": 1.5e-6,
     }
 
 
@@ -454,6 +455,21 @@ class Calibration(unittest.TestCase):
         scan (91), and the preset (51): 1269 cycles."""
         self.curve(0.81)
         self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1269, delta=1e-6)
+
+    def test_time_waits_for_the_supply(self):
+        """A start-up of 4.001 us, past the sequencer's 255 cycles, puts the band search at cycle
+        401 and the release 146 cycles later; one of 2.5 us leaves it at 255."""
+        self.curve(0.81)
+        self.plant.startup = 4.001e-6
+        self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1269 + 146, delta=1e-6)
+        self.plant.startup = 2.5e-6
+        self.assertAlmostEqual(self.plant.calibrate(24.0)["time"] / 10e-9, 1269, delta=1e-6)
+
+    def test_startup_is_required(self):
+        parameters = synthetic_parameters()
+        del parameters["startup_s"]
+        with self.assertRaises(model.ModelInputError):
+            model.Plant(parameters)
 
     def test_low_lock_code_steps_down(self):
         """Band 8 locking at 0.53 V puts the first chord below code 0, so band 7 is counted at

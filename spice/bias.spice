@@ -101,35 +101,123 @@ xinv_st vstr vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
 xmsu1 gp kick sk vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long L limits the kick
 xmsu2 sk en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick only while enabled
 
-* reference string, 27 units of 50 mV, taps 9 to 24 feed the preset mux
-xms vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for 1.35 V at the top
-xrs1 vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
-xrs2 t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3 t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4 t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5 t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6 t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7 t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8 t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9 t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10 t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11 t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12 t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13 t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14 t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15 t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16 t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17 t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18 t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19 t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20 t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21 t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22 t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23 t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27 t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+* reference string, 27 steps of 50 mV, taps 9 to 24 feed the preset mux
+* Each step is four units in parallel, fed with four units' current. The varactor biases hang
+* about 5.4 pF on the taps (the QVCO's own filters), which at 143 kOhm held a mode of about
+* 2 us and kept vref and the biases off for over 10 us after enable. At 36 kOhm the taps
+* settle within 2 us of enable, and their noise falls by half.
+xmsa vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for 1.35 V at the top, four for a 36 kOhm string
+xmsb vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
+xmsc vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
+xmsd vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
+xrs1a vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
+xrs1b vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs1c vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs1d vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs2a t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs2b t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs2c t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs2d t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3a t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3b t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3c t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3d t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4a t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4b t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4c t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4d t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5a t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5b t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5c t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5d t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6a t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6b t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6c t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6d t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7a t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7b t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7c t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7d t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8a t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8b t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8c t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8d t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9a t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9b t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9c t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9d t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10a t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10b t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10c t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10d t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11a t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11b t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11c t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11d t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12a t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12b t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12c t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12d t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13a t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13b t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13c t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13d t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14a t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14b t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14c t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14d t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15a t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15b t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15c t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15d t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16a t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16b t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16c t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16d t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17a t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17b t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17c t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17d t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18a t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18b t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18c t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18d t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19a t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19b t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19c t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19d t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20a t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20b t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20c t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20d t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21a t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21b t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21c t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21d t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22a t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22b t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22c t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22d t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23a t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23b t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23c t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23d t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24a t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24b t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24c t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24d t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25a t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25b t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25c t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25d t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26a t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26b t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26c t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26d t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27a t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27b t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27c t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27d t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
 
 * QVCO supply reference
 * vref is the top of a replica of one core branch at 1/12 of its width, fed with 110 uA of
@@ -179,16 +267,50 @@ xmrc11 vref vrc rsf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.
 xmroff vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ grounds vref when off
 
 * ceiling on vref
-* Half of vref is compared with tap 15 (0.75 V). Past it the pair steers its 60 uA into a 1:8
-* sink on vref, so vref stops near 1.50 V and the LDO keeps 0.2 V at 1.71 V. A 20 uA bleed
-* on the sink's diode keeps the sink off until the pair is near balance.
+* Half of vref is compared with 0.75 V. Past it the pair steers its 60 uA into a 1:8 sink on
+* vref, so vref stops near 1.50 V and the LDO keeps 0.2 V at 1.71 V. A 20 uA bleed on the
+* sink's diode keeps the sink off until the pair is near balance.
+* The 0.75 V is tap 15 of a string of its own, one unit's current into 27 units as the
+* reference string has it a step, so its source sees the same drop. Tap 15 of the reference
+* string carries the varactor gates' 24 pF and settles in microseconds after enable, and
+* through the pair vref followed it, so the regulator handed over to a filter holding an
+* unsettled vref. A leg of 15 units alone put its source 0.6 V further from vdd and the
+* ceiling 26 mV higher.
+xmcr cstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ one string unit's current
+xrcr1 cstr c26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ string unit, only the pair's gate on tap 15
+xrcr2 c26 c25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr3 c25 c24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr4 c24 c23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr5 c23 c22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr6 c22 c21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr7 c21 c20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr8 c20 c19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr9 c19 c18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr10 c18 c17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr11 c17 c16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr12 c16 vceil vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr13 vceil c14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr14 c14 c13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr15 c13 c12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr16 c12 c11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr17 c11 c10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr18 c10 c9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr19 c9 c8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr20 c8 c7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr21 c7 c6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr22 c6 c5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr23 c5 c4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr24 c4 c3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr25 c3 c2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr26 c2 c1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrcr27 c1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
 xrcl1 vref vhalf vss sky130_fd_pr__res_high_po_0p35 l=250  $ 250 kOhm, 3 uA against the 110 uA feed
 xrcl2 vhalf vss vss sky130_fd_pr__res_high_po_0p35 l=250
 xmclt1 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
 xmclt2 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
 xmclt3 ctail gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two units, 20 uA
 xmcla vss vhalf ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64  $ weak inversion for a sharp knee
-xmclb cd t15 ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
+xmclb cd vceil ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 xmclk1 cd gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA bleed
 xmclk2 cd gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA bleed
 xmcld cd cd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -196,14 +318,13 @@ xmcls1 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=
 xmcls2 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * varactor biases
-* Taps of the bandgap string, filtered, so the C(V) steps hold their place over corners
-* and vdd_vco ripple stays off the gates.
-xrva t18 vvar_a vss sky130_fd_pr__res_high_po_0p69 l=40  $ 20 kOhm into 4 pF
-xcva vvar_a vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xrvb vstr vvar_b vss sky130_fd_pr__res_high_po_0p69 l=40
-xcvb vvar_b vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xrvt t22 vvar_t vss sky130_fd_pr__res_high_po_0p69 l=40
-xcvt vvar_t vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* Taps of the bandgap string, so the C(V) steps hold their place over corners. The QVCO
+* filters each one at its varactors (6.3 kOhm and 1.8 pF), which also keeps the swing's
+* rectified charge off the wire. A second filter here would load the string and slow its
+* start-up, so each tap leaves through a short resistor alone.
+xrva t18 vvar_a vss sky130_fd_pr__res_high_po_0p69 l=2  $ about 2 kOhm, the route to the QVCO
+xrvb vstr vvar_b vss sky130_fd_pr__res_high_po_0p69 l=2
+xrvt t22 vvar_t vss sky130_fd_pr__res_high_po_0p69 l=2
 
 * output currents
 * The current is a bandgap voltage over res_high_po, so it follows 1/R over the

@@ -53,25 +53,36 @@ xcf vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * start-up
 * Through the filter vdd_vco would take hundreds of microseconds to come up. So while the
-* timer runs, the pair follows vref directly and the filter capacitor is charged from
-* vdd_vco, and when it ends the pair moves over to the filter, which already sits within a
-* millivolt of vref. vref comes from a 143 kOhm string, so it must not charge the filter.
+* timer runs, the pair follows vref directly and the filter capacitor is charged from vref
+* itself, whose 110 uA replica feed charges it in about 0.2 us. vref settles within 2 us of
+* enable, so when the timer ends the pair moves over to a filter that holds vref, and no
+* offset of the regulator is copied into it.
 * 1/32 of the vbp diode, about 1 uA
 xtsrc tmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3.3 pF, hand-over about 2.5 us after enable at tt
-xtcap tmr vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 4 pF, hand-over 2.1 to 4.3 us after enable over the corners, once vref has settled
+xtcap tmr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xtrst tmr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long devices limit the crossover current while tmr ramps slowly
 xtinvp runb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtinvn runb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrinvp run runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinvn run runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* runb falls over about 200 ns behind the long devices, so the switches take a sharp copy of
+* it: from runb the filter switch closed 30 ns after the input switch opened, and the edge of
+* run kicked the floating input up by 2 mV
+xfinvp runf run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinvn runf run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * switches
 * Once the timer ends, every switch has about zero volts across it, so none leaks into the
 * filter. The filter switch is kept small because its turn-on charge lands on the filter.
+* Each is a transmission gate: during start-up the nodes sit anywhere from 0.1 to 1.5 V,
+* where a pmos alone, its body at vdd, hardly conducts at ss and -40 C.
 xswref vref run vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswpre vdd_vco run vfilt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswfilt vfilt runb vin vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswrefn vref runf vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conducts below 0.8 V
+xswpre vref run vfilt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswpren vref runf vfilt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts below 0.8 V
+xswfilt vfilt runf vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 5 kOhm into the pair's 1.4 pF
+xswfiltn vfilt run vin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
 * feedback goes to the mirror side so the loop is negative
@@ -111,9 +122,10 @@ xp8 vdd_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=14.
 * about 0.75 kOhm, zero near the light-load output pole. A larger resistor lets the
 * wider pair's gain through above 50 MHz.
 xrz pg pgc vss sky130_fd_pr__res_high_po_1p41 l=2
-* 2 x 20 pF, for the pair's higher gm
+* 20 pF. At 40 pF the pass gate slewed so slowly from vdd at ss, 1.71 V, -40 C that vdd_vco
+* was still 80 mV low when the band search began; 20 pF halves the load step's settling as
+* well, with the same PSR peak.
 xcc1 pgc vdd_vco sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcc2 pgc vdd_vco sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * output decoupling
 * 4 x 25 pF, low impedance for the cores at 2.4 GHz and above

@@ -1,6 +1,7 @@
 # Block measurements at one corner that the phase-domain model is fitted to
 
 source [file join [file dirname [info script]] plant.tcl]
+source [file join [file dirname [info script]] startup.tcl]
 
 namespace eval blocks {
     # the middle band along the window, the end bands at its ends and middle
@@ -874,6 +875,12 @@ proc blocks::measure_all {} {
     set charge [charge_curve]
     set filter [filter_values]
     set divider [divider $carrier]
+    # the measured start-up from enable, fast supply ramp, which the lock time waits for
+    set startup [dict get [startup::supply_run startup 10e-9] startup]
+    if {$startup eq ""} {
+        error "blocks: vdd_vco does not come within 2 mV of its operating point after enable"
+    }
+    bench::figure startup_us [expr {$startup * 1e6}] %.3f
     bench::note [format "blocks measured in %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
 
     set coilNoise [coil_noise $carrier]
@@ -905,6 +912,7 @@ proc blocks::measure_all {} {
             up_a "\[[join $ups {, }]\]" down_a "\[[join $downs {, }]\]" idle_a [json_list [dict get $pump idle]]]] \
         filter [json_object [concat {*}[lmap {key value} $filter {list $key [json_number $value]}]]] \
         divider_delay_s [json_number [dict get $divider delay]] \
+        startup_s [json_number $startup] \
         divider_jitter_s [json_number [dict get $divider jitter]] \
         charge [json_object [list phase_s [json_list [dict get $charge phases]] charge_c [json_list [dict get $charge charges]] \
             code $chargeCode up_width_s [json_number [dict get $charge up_width]] down_width_s [json_number [dict get $charge down_width]]]] \
