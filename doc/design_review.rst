@@ -561,3 +561,8 @@ checked the findings and their fixes against the budgets.
        from a short run of the same deck.
      - The lock rows in every loop bench run; ``make loop-words`` at two more words a corner
        (The loop at more words).
+   * - 52
+     - From enable, vdd_vco was 0.8 to 1.5 V low at the first band search count.
+     - serious
+     - Faster reference string, own ceiling leg, filter pre-charged from vref.
+     - Rows startup_supply and startup_swing (Start-up from enable).

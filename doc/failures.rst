@@ -1512,3 +1512,43 @@ fitted oscillator and divider) and its ten cycles on transistors.
    first edge after release from it, and places the reference 2 ns ahead of that edge. The
    short run costs about 3% of the settling run. At ss_hot with N = 24.05 the initial error is
    now +1.937 ns and every lock row is met (7.225 ppm, 15.2 ps, step comparison 11.1%).
+
+Start-up from enable
+--------------------
+
+Each failure met while making the QVCO's supply settle before the first band search count
+(page Start-up from enable). All figures are from the start-up bench on the schematic.
+
+``The regulator handed over to an unsettled reference, and the QVCO did not start``
+   The bench, run on the bias block and regulator of commit 170f101, read vdd_vco 836 to
+   1519 mV under its operating point at the first count, 2.55 us after enable, at tt, ss_hot,
+   ff_cold and ss, 1.71 V, -40 C, and the QVCO did not oscillate on that supply at any of them.
+   The reference string (143 kOhm, current-fed) carried the varactor biases' filters and gates,
+   about 30 pF, and the ceiling on vref follows its tap 15, so vref took over 10 us; the timer
+   handed over after 1.1 to 2.7 us, and the filter kept what it held through 4 MOhm and 10 pF.
+   The runs that led to the fix, in order. Runs 1 to 4 had the QVCO's own filters on the
+   varactor biases but did not yet stand in the gates.
+
+   1. The string at four units a step and four units' current, and the bias block's own 4 pF
+      filters removed, with the pmos switches made transmission gates: tt, ss_hot and ff_cold
+      within 0.9 mV, but at ss, 1.71 V, -40 C vdd_vco was 78 mV low at the first count.
+   2. The filter charged from vref instead of vdd_vco: still 82 mV low there, because the pass
+      gate slewed from vdd through the 40 pF Miller capacitance with the error amplifier's
+      cascoded mirror out of headroom near 0.45 V.
+   3. The Miller capacitance at 20 pF: 0.3 mV at the first count there, but the timer, then
+      2.5 pF, handed over at 1.3 to 2.6 us over the whole range, before vref had settled from
+      its start-up overshoot at fs and ff, 105 C, low passives (2.0 mV worst, at fs, 1.89 V,
+      105 C).
+   4. The timer at 4 pF and a smaller filter switch: 1.9 mV at tt, 1.71 V, -40 C, passives high,
+      from the hand-over itself. The switches' gates came from the timer's slow first inverter,
+      so the input switch opened about 30 ns before the filter switch closed and run's edge
+      kicked the floating input by 2 mV. A sharp inverter after run now drives them: 0.71 mV
+      worst over the 40 points of the range.
+   5. With the varactor gates stood in by their capacitance the string's mode is still about
+      1 us, and vref, through the ceiling, was 118 mV low at the first count at ss, 1.89 V,
+      105 C with high passives. The ceiling now compares with tap 15 of a string of its own.
+      A first leg of 15 units alone sat 0.6 V further from vdd than the string's source and put
+      vref 14 to 26 mV high at every corner; the leg now has all 27 units.
+
+   The varactor biases themselves still settle on the string's mode (open item
+   ``startup_varactor_bias``).

@@ -57,7 +57,14 @@ kutiq_ctrl holds the start-up sequencer, calibration, lock detection, an APB3 re
 on ref_clk and mash11. mash11 and its modulus register run on div_clk, everything else on
 ref_clk.
 
-After enable we power the bias and the LDO and wait 2 us. We then start the QVCO at band 8
+After enable we power the bias and the LDO and wait 2 us (the power wait, 200 reference
+cycles). The regulator follows vref directly while its filter is charged from vref, and its own
+timer hands it over to the filter 2.0 to 4.2 us after enable, once vref has settled. vdd_vco
+holds within 2 mV of its operating point from 0.7 to 1.6 us after enable over the whole range,
+before the first band search count at 2.55 us (start-up bench, schematic: run S, `signoff sim
+signoff/kutiq.toml startup` at tt, ss_hot and ff_cold, and run G, `make startup-grid`, both on
+the tree of commit ddf2c40; page Start-up from enable). The varactor biases are not settled by
+then (open item startup_varactor_bias). We then start the QVCO at band 8
 with the preset at code 6 and the pump enabled, because the pump's down mirror needs over
 100 ns after enable. While calcnt counts, the divider runs at modulus 26 (P = 10), so calcnt
 sees fvco/2 and div_clk stays under 112 MHz. A 4-bit binary search on 32-cycle counts at code
@@ -208,7 +215,9 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors with the extracted 2/3 cell, X |
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
 | power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
-| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us | 19.94 us | model bench, U (missed at tt and ss_hot) |
+| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us; 20.37 us on ddf2c40 | 19.94 us | model bench, U; at ss_hot also the model bench alone on the tree of ddf2c40, whose band search waits for the measured start-up where that is later (missed at tt and ss_hot) |
+| startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.082 mV | 0.070 mV; 0.560 mV at -40 C | 0.272 mV | start-up bench (schematic), run S on the tree of ddf2c40 |
+| startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.600 V | 2.116 V; 2.019 V at -40 C | 2.875 V | start-up bench (schematic), run S |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, U |
 | phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, U |
 | jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, U |
@@ -386,9 +395,10 @@ missed.
 | pump | `benches/pump.tcl` | the preset band found as the loop bench finds it, with only the curve points on transistors that the search needs, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, four codes to a load of the circuit, each code started from its own operating point at the lock point estimated so far with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 | loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump, filter and tracking integrator around an oscillator and divider fitted at that corner, the integrator held at mid-range until the release, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
-| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time, bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise, and the tracking path's gain (two tuning points with vtrack at 0.35 and 1.35 V), crossover and reach. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
+| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time (its band search waiting for the start-up deck's measured start-up, fast ramp, where that is later than the sequencer's 2.55 us), bandwidth, phase margin, jitter by source, fractional spur, QVCO phase noise, and the tracking path's gain (two tuning points with vtrack at 0.35 and 1.35 V), crossover and reach. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (26 cases), the Icarus reset test |
 | drift | `benches/drift.tcl` | the QVCO's curves at -40 and 105 C on the corner's process, supply and passives (a 400 ns state run and nine tuning points at each end, and band 8 with vtrack at 0.35 and 1.35 V), then kutiq_ctrl's calibration as the model runs it at one end, with band and preset held to the other, over N from 23.4 to 24.6 in both directions: the least reach left to hold the target (row temperature_hold) |
+| startup | `benches/startup.tcl` | bias block and regulator started together from enable as kutiq_ctrl drives them, the cores' DC load stood in by 150 Ohm and the varactor gates by their capacitance, supply rising in 10 ns and in 100 us, each run to 60 us after enable against the deck's operating point: vdd_vco's error at the first band search count (2.55 us) and through calibration (to 16 us), vref's and the varactor biases' errors, the hand-over time and the measured start-up; then the QVCO at band 8 and code 6 for 30 ns on the regulator input found at the first count and on the settled one, its tank swing and frequency difference. `make startup-grid` runs it over the whole range |
 | loop_full | `benches/loop_full.tcl` | the same settle on transistors alone (`make loop-full`) |
 
 The block design benches (`benches/*_dc.sp`, `benches/*_tran.sp`) run with `signoff sim
