@@ -76,6 +76,9 @@ class CalibrationPlant(model.Plant):
         self.oscillator = oscillator
         self.reference = reference_hz
         self.period = 1.0 / reference_hz
+        # the hold judges the band and preset that calibration picks, not its time, so the band
+        # search starts when the sequencer's waits run out
+        self.startup = 0.0
 
 
 def hold(calibrated, held, ratio):
