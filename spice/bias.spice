@@ -95,129 +95,43 @@ xmk1 gpc gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.5
 xmk2 gpc gpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/10 density, unit Vsd about 0.45 V
 
 * start-up
-* The kick pulls gp down until the string top passes the inverter threshold, about 0.65 of
-* its final value. Below that the pnp are nearly off and the amplifier has no gain.
-xinv_st vstr vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
+* The kick pulls gp down until the top of the ceiling's string passes the inverter threshold,
+* about 0.65 of its final value. Below that the pnp are nearly off and the amplifier has no
+* gain. That string carries one unit's current and no load, so it follows the core at once;
+* the reference string's top rises with the varactor gates' 24 pF and held the kick on.
+xinv_st cstr vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
 xmsu1 gp kick sk vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long L limits the kick
 xmsu2 sk en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick only while enabled
 
-* reference string, 27 steps of 50 mV, taps 9 to 24 feed the preset mux
-* Each step is four units in parallel, fed with four units' current. The varactor biases hang
-* about 5.4 pF on the taps (the QVCO's own filters), which at 143 kOhm held a mode of about
-* 2 us and kept vref and the biases off for over 10 us after enable. At 36 kOhm the taps
-* settle within 2 us of enable, and their noise falls by half.
-xmsa vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for 1.35 V at the top, four for a 36 kOhm string
-xmsb vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
-xmsc vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
-xmsd vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22
-xrs1a vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
-xrs1b vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs1c vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs1d vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs2a t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs2b t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs2c t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs2d t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3a t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3b t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3c t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs3d t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4a t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4b t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4c t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs4d t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5a t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5b t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5c t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs5d t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6a t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6b t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6c t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs6d t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7a t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7b t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7c t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs7d t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8a t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8b t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8c t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs8d t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9a t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9b t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9c t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs9d t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10a t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10b t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10c t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs10d t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11a t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11b t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11c t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs11d t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12a t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12b t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12c t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs12d t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13a t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13b t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13c t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs13d t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14a t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14b t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14c t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs14d t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15a t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15b t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15c t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs15d t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16a t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16b t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16c t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs16d t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17a t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17b t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17c t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs17d t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18a t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18b t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18c t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs18d t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19a t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19b t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19c t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs19d t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20a t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20b t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20c t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs20d t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21a t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21b t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21c t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs21d t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22a t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22b t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22c t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs22d t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23a t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23b t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23c t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs23d t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24a t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24b t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24c t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs24d t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25a t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25b t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25c t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs25d t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26a t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26b t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26c t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs26d t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27a t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27b t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27c t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
-xrs27d t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
+* reference string, 27 units of 50 mV, taps 9 to 24 feed the preset mux
+xms vstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ unit scaled to 0.94 for 1.35 V at the top
+xrs1 vstr t26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ unit, 5.3 kOhm, one length so ratios hold
+xrs2 t26 t25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs3 t25 t24 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs4 t24 t23 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs5 t23 t22 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs6 t22 t21 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs7 t21 t20 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs8 t20 t19 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs9 t19 t18 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs10 t18 t17 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs11 t17 t16 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs12 t16 t15 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs13 t15 t14 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs14 t14 t13 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs15 t13 t12 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs16 t12 t11 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs17 t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs18 t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs19 t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs20 t8 t7 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs21 t7 t6 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs22 t6 t5 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs23 t5 t4 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs24 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs25 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs26 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=10.15
+xrs27 t1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.15
 
 * QVCO supply reference
 * vref is the top of a replica of one core branch at 1/12 of its width, fed with 110 uA of
