@@ -564,5 +564,5 @@ checked the findings and their fixes against the budgets.
    * - 52
      - From enable, vdd_vco was 0.8 to 1.5 V low at the first band search count.
      - serious
-     - Faster reference string, own ceiling leg, filter pre-charged from vref.
+     - Ceiling on a string of its own, filter pre-charged from vref, later hand-over.
      - Rows startup_supply and startup_swing (Start-up from enable).

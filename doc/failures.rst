@@ -1550,5 +1550,15 @@ Each failure met while making the QVCO's supply settle before the first band sea
       A first leg of 15 units alone sat 0.6 V further from vdd than the string's source and put
       vref 14 to 26 mV high at every corner; the leg now has all 27 units.
 
+   6. The whole CI run of commit 5249c7a met every start-up row and every loop row, but the
+      model bench at ff_cold ran past its 30 minutes (tt 1484 s, ss_hot 1516 s, against about
+      1250 s before): the string at four units a step puts 81 more resistors, each with a node
+      of its own, into every QVCO deck, and the model bench's 400 ns state run took 12.6 minutes
+      at ff_cold. Only the ceiling's own string is needed for vdd_vco, so the reference string
+      is back to one unit a step. The bandgap's start-up kick sensed that string's top, which
+      now rises with the varactor gates, so the kick stayed on and vdd_vco's error at the first
+      count rose to 1.47 mV (tt, -40 C, slow ramp). The kick now senses the top of the ceiling's
+      string: 0.54 to 0.62 mV at the synthesizer's corners.
+
    The varactor biases themselves still settle on the string's mode (open item
    ``startup_varactor_bias``).

@@ -15,12 +15,12 @@ A held node is a simulation aid for these experiments and is in no bench. Freque
 from the rising zero crossings of v(ip,in) in fixed windows. Other corners, other bands and the
 mismatch samples were not run.
 
-Since these runs the start-up change (page Start-up from enable) has changed three of the
-networks below: the reference string is 36 kOhm instead of 143 kOhm, the bias block no longer
-filters the varactor biases with 4 pF of its own, and the regulator's Miller capacitance is
-20 pF instead of 40 pF. The string's mode that vbt shows is about 0.7 to 1.3 us on the start-up
-bench, with the gates stood in by capacitors. The tables and noise estimates here were not run
-again on that circuit and describe the earlier one.
+Since these runs the start-up change (page Start-up from enable) has changed two of the
+networks below: the bias block no longer filters the varactor biases with 4 pF of its own, and
+the regulator's Miller capacitance is 20 pF instead of 40 pF. The reference string is still 143
+kOhm, and vbt's mode through the gates is still several microseconds on the start-up bench. The
+tables and noise estimates here were not run again on that circuit and describe the earlier
+one.
 
 Nodes and time constants
 ------------------------

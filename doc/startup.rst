@@ -107,11 +107,14 @@ a run of this bench:
 The changes
 -----------
 
-- Bias block: the reference string is four units in parallel a step, fed with four units'
-  current (36 kOhm, 38 uA), and the bias block's own 4 pF filters on the varactor biases are
-  gone; each tap leaves through a 2 kOhm route to the QVCO, whose own filters stay. The
-  ceiling compares half of vref with tap 15 of a string of its own (one unit's current into 27
-  units, 9.4 uA), on which only the pair's gate hangs.
+- Bias block: the bias block's own 4 pF filters on the varactor biases are gone, and each tap
+  leaves through a 2 kOhm route to the QVCO, whose own filters stay. The ceiling compares half
+  of vref with tap 15 of a string of its own (one unit's current into 27 units, 9.4 uA), on
+  which only the pair's gate hangs, and the bandgap's start-up kick senses the top of that
+  string instead of the reference string's. The reference string itself stays at 143 kOhm: at
+  four units a step (36 kOhm) its varactor-bias mode fell to about 1 us, but its 81 more
+  resistors made every QVCO deck slower and ran the model bench past its time limit (failure
+  notes, Start-up from enable).
 - Regulator: the pre-charge switch charges the filter from vref, not vdd_vco; the three
   switches are transmission gates; their gates come from a sharp inverter after run; the
   filter switch is smaller (w = 2 um); the Miller capacitance is 20 pF; the timer's capacitor is
@@ -123,7 +126,7 @@ divider, the folded-cascode error amplifier and on-chip compensation. The filter
 keeps its 4 MOhm and 10 pF, so its noise share is unchanged.
 
 The regulator's own bench (ldo_dc, stand-in reference present from time zero), with the
-Miller capacitance at 20 pF (on the tree of commit ddf2c40) against 40 pF (on the working tree
+Miller capacitance at 20 pF (on the tree of commit ddf2c40, whose regulator is the present one) against 40 pF (on the working tree
 before that change), at tt, ss_hot and ff_cold: the 7 mA step in 100 ps settles within 1% in
 177, 237 and 120 ns against 355, 497 and 245 ns, its overshoot on release is 221, 267 and
 179 mV against 244, 291 and 197 mV, PSR at 1 MHz is -19.3, -17.0 and -21.5 dB against -13.8,
@@ -135,9 +138,9 @@ Results
 -------
 
 At the synthesizer's corners (run S: ``signoff sim signoff/kutiq.toml startup --corner
-tt,ss_hot,ff_cold -j 1`` on the tree of commit ddf2c40), every row is met with margin. The
-worse ramp is given; vdd_vco is its operating point, and the varactor bias error is the worst
-of vbt, vbias and vbh at the first count:
+tt,ss_hot,ff_cold`` on the tree of commit d2911b5), every row is met with margin. The worse
+ramp is given; vdd_vco is its operating point, and the varactor bias error is the worst of vbt,
+vbias and vbh at the first count:
 
 .. list-table::
    :header-rows: 1
@@ -153,50 +156,51 @@ of vbt, vbias and vbh at the first count:
      - Frequency against settled (two 30 ns runs)
    * - tt
      - 1.4609 V
-     - 2.96 us
-     - 1.04 us
-     - 0.082 mV
-     - +0.054 mV
-     - 87.5 mV
-     - 2.600 V
-     - -2.7 ppm
+     - 3.11 us
+     - 1.11 us
+     - 0.536 mV
+     - +0.505 mV
+     - 596 mV
+     - 2.602 V
+     - -24.6 ppm
    * - ss_hot
      - 1.4380 V
-     - 3.93 us
-     - 1.45 us
-     - 0.070 mV
-     - -0.068 mV
-     - 145.7 mV
+     - 4.14 us
+     - 1.42 us
+     - 0.558 mV
+     - +0.134 mV
+     - 688 mV
      - 2.116 V
-     - -6.4 ppm
+     - -12.6 ppm
    * - ff_cold
      - 1.4652 V
-     - 2.18 us
-     - 0.72 us
-     - 0.272 mV
-     - +0.063 mV
-     - 38.9 mV
-     - 2.875 V
-     - -5.9 ppm
+     - 2.29 us
+     - 0.84 us
+     - 0.560 mV
+     - -0.217 mV
+     - 472 mV
+     - 2.876 V
+     - -10.6 ppm
    * - ss, 1.71 V, -40 C, passives high
      - 1.5185 V
-     - 3.33 us
-     - 1.48 us
-     - 0.560 mV
-     - -0.504 mV
-     - 142.0 mV
-     - 2.019 V
-     - -2.4 ppm
+     - 3.45 us
+     - 1.61 us
+     - 0.594 mV
+     - +0.509 mV
+     - 658 mV
+     - 2.022 V
+     - -52.1 ppm
 
-Each run's last two 5 us windows differ by at most 0.018 mV. The bench took 75 to 166 s a
-run beside other simulations.
+Each run's last two 5 us windows differ by at most 0.020 mV. The bench took 84 to 104 s a run
+beside other simulations. The frequency difference is between two 30 ns runs of the QVCO from
+its operating point, whose common slow tail cancels in it.
 
 Over the whole range (run G: ``make startup-grid``, every process corner with both passive
-corners, 1.71 and 1.89 V, -40 and 105 C, 40 points, on the tree of commit ddf2c40, with the
+corners, 1.71 and 1.89 V, -40 and 105 C, 40 points, on the tree of commit d2911b5, with the
 coil's Q at 10 everywhere), vdd_vco's worst error from the first count through calibration is
-0.035 to 1.09 mV, the start-up takes 0.72 to 1.60 us, the hand-over comes 2.02 to 4.20 us after
+0.142 to 1.079 mV, the start-up takes 0.74 to 1.61 us, the hand-over comes 2.13 to 4.50 us after
 enable, and the tank swings 1.91 to 2.76 V on the first count's supply. The varactor biases are
-24 to 161 mV from settled at the first count.
+454 to 705 mV from settled at the first count.
 
 .. list-table::
    :header-rows: 1
@@ -209,296 +213,296 @@ enable, and the tank swings 1.91 to 2.76 V on the first count's supply. The vara
      - Varactor bias at the first count
      - Swing on the first count's supply
    * - ff, 1.71 V, -40 C, passives high
-     - 3.14 us
-     - 1.21 us
-     - 0.124 mV
-     - +0.048 mV
-     - 143.8 mV
-     - 2.566 V
+     - 3.31 us
+     - 1.37 us
+     - 0.543 mV
+     - +0.520 mV
+     - 666.4 mV
+     - 2.567 V
    * - ff, 1.89 V, -40 C, passives high
-     - 3.37 us
-     - 1.02 us
-     - 0.173 mV
-     - +0.083 mV
-     - 140.4 mV
-     - 2.608 V
+     - 3.56 us
+     - 1.26 us
+     - 0.545 mV
+     - +0.588 mV
+     - 672.5 mV
+     - 2.610 V
    * - ff, 1.71 V, 105 C, passives high
-     - 3.74 us
-     - 1.34 us
-     - 0.618 mV
-     - +0.068 mV
-     - 146.0 mV
+     - 3.98 us
+     - 1.16 us
+     - 0.316 mV
+     - +0.052 mV
+     - 690.4 mV
      - 1.908 V
    * - ff, 1.89 V, 105 C, passives high
-     - 4.00 us
-     - 1.36 us
-     - 0.477 mV
-     - +0.074 mV
-     - 149.1 mV
+     - 4.27 us
+     - 1.10 us
+     - 0.462 mV
+     - +0.049 mV
+     - 704.8 mV
      - 1.954 V
    * - ff, 1.71 V, -40 C, passives low
-     - 2.05 us
-     - 0.82 us
-     - 0.415 mV
-     - +0.112 mV
-     - 36.1 mV
-     - 2.710 V
+     - 2.15 us
+     - 0.90 us
+     - 0.648 mV
+     - -0.183 mV
+     - 462.8 mV
+     - 2.713 V
    * - ff, 1.89 V, -40 C, passives low
-     - 2.18 us
-     - 0.72 us
-     - 0.272 mV
-     - +0.063 mV
-     - 38.9 mV
-     - 2.761 V
+     - 2.31 us
+     - 0.84 us
+     - 0.560 mV
+     - -0.217 mV
+     - 472.4 mV
+     - 2.762 V
    * - ff, 1.71 V, 105 C, passives low
-     - 2.36 us
-     - 1.19 us
-     - 0.035 mV
-     - +0.047 mV
-     - 31.8 mV
-     - 2.255 V
+     - 2.56 us
+     - 0.88 us
+     - 0.989 mV
+     - +0.917 mV
+     - 492.8 mV
+     - 2.260 V
    * - ff, 1.89 V, 105 C, passives low
-     - 2.52 us
-     - 1.19 us
-     - 0.223 mV
-     - +0.349 mV
-     - 39.7 mV
-     - 2.305 V
+     - 2.72 us
+     - 0.74 us
+     - 0.630 mV
+     - +0.489 mV
+     - 508.2 mV
+     - 2.306 V
    * - fs, 1.71 V, -40 C, passives high
-     - 3.32 us
-     - 1.26 us
-     - 0.526 mV
-     - +0.302 mV
-     - 131.6 mV
-     - 2.290 V
+     - 3.50 us
+     - 1.44 us
+     - 0.410 mV
+     - +0.310 mV
+     - 658.2 mV
+     - 2.292 V
    * - fs, 1.89 V, -40 C, passives high
-     - 3.52 us
-     - 1.16 us
-     - 0.640 mV
-     - +0.077 mV
-     - 126.0 mV
-     - 2.380 V
+     - 3.75 us
+     - 1.32 us
+     - 0.826 mV
+     - +0.368 mV
+     - 666.0 mV
+     - 2.382 V
    * - fs, 1.71 V, 105 C, passives high
-     - 3.97 us
-     - 1.47 us
-     - 0.718 mV
-     - +0.092 mV
-     - 129.2 mV
+     - 4.25 us
+     - 1.25 us
+     - 0.649 mV
+     - +0.141 mV
+     - 684.1 mV
      - 1.928 V
    * - fs, 1.89 V, 105 C, passives high
-     - 4.20 us
-     - 1.54 us
-     - 0.398 mV
-     - +0.096 mV
-     - 129.6 mV
-     - 1.995 V
+     - 4.50 us
+     - 1.13 us
+     - 1.079 mV
+     - +0.169 mV
+     - 695.8 mV
+     - 1.996 V
    * - fs, 1.71 V, -40 C, passives low
-     - 2.19 us
-     - 0.84 us
-     - 0.373 mV
-     - -0.070 mV
-     - 32.6 mV
+     - 2.31 us
+     - 0.95 us
+     - 0.300 mV
+     - +0.148 mV
+     - 459.8 mV
      - 2.484 V
    * - fs, 1.89 V, -40 C, passives low
-     - 2.31 us
-     - 0.90 us
-     - 0.390 mV
-     - -0.112 mV
-     - 34.5 mV
+     - 2.45 us
+     - 0.86 us
+     - 0.427 mV
+     - +0.230 mV
+     - 465.1 mV
      - 2.579 V
    * - fs, 1.71 V, 105 C, passives low
-     - 2.52 us
-     - 1.56 us
-     - 0.181 mV
-     - +0.486 mV
-     - 24.1 mV
-     - 2.221 V
+     - 2.74 us
+     - 1.05 us
+     - 0.666 mV
+     - +0.462 mV
+     - 482.9 mV
+     - 2.224 V
    * - fs, 1.89 V, 105 C, passives low
-     - 2.65 us
-     - 1.60 us
-     - 0.077 mV
-     - +0.048 mV
-     - 31.0 mV
+     - 2.89 us
+     - 0.80 us
+     - 0.612 mV
+     - +0.463 mV
+     - 499.4 mV
      - 2.327 V
    * - sf, 1.71 V, -40 C, passives high
-     - 3.10 us
-     - 1.44 us
-     - 0.405 mV
-     - +0.030 mV
-     - 146.1 mV
+     - 3.23 us
+     - 1.58 us
+     - 0.399 mV
+     - +0.270 mV
+     - 661.9 mV
      - 2.405 V
    * - sf, 1.89 V, -40 C, passives high
-     - 3.35 us
-     - 1.24 us
-     - 0.272 mV
-     - +0.040 mV
-     - 145.2 mV
-     - 2.457 V
-   * - sf, 1.71 V, 105 C, passives high
-     - 3.69 us
-     - 1.34 us
+     - 3.52 us
+     - 1.55 us
      - 0.479 mV
-     - +0.061 mV
-     - 156.9 mV
+     - -0.068 mV
+     - 669.6 mV
+     - 2.456 V
+   * - sf, 1.71 V, 105 C, passives high
+     - 3.90 us
+     - 1.42 us
+     - 0.446 mV
+     - -0.059 mV
+     - 696.6 mV
      - 2.204 V
    * - sf, 1.89 V, 105 C, passives high
-     - 3.97 us
-     - 1.35 us
-     - 0.080 mV
-     - +0.050 mV
-     - 160.9 mV
-     - 2.267 V
-   * - sf, 1.71 V, -40 C, passives low
-     - 2.02 us
-     - 0.96 us
-     - 0.038 mV
-     - -0.004 mV
-     - 36.9 mV
-     - 2.592 V
-   * - sf, 1.89 V, -40 C, passives low
-     - 2.16 us
-     - 0.85 us
-     - 0.145 mV
-     - -0.068 mV
-     - 38.0 mV
-     - 2.605 V
-   * - sf, 1.71 V, 105 C, passives low
-     - 2.34 us
-     - 1.21 us
-     - 0.171 mV
-     - -0.163 mV
-     - 37.3 mV
-     - 2.360 V
-   * - sf, 1.89 V, 105 C, passives low
-     - 2.50 us
-     - 1.22 us
-     - 0.104 mV
-     - -0.007 mV
-     - 43.0 mV
-     - 2.434 V
-   * - ss, 1.71 V, -40 C, passives high
-     - 3.33 us
-     - 1.48 us
-     - 0.560 mV
-     - -0.504 mV
-     - 142.0 mV
-     - 2.018 V
-   * - ss, 1.89 V, -40 C, passives high
-     - 3.54 us
-     - 1.23 us
-     - 0.134 mV
-     - -0.122 mV
-     - 137.0 mV
-     - 2.143 V
-   * - ss, 1.71 V, 105 C, passives high
-     - 3.93 us
-     - 1.45 us
-     - 0.070 mV
-     - -0.068 mV
-     - 145.7 mV
-     - 2.115 V
-   * - ss, 1.89 V, 105 C, passives high
      - 4.18 us
-     - 1.50 us
-     - 0.089 mV
-     - +0.042 mV
-     - 148.4 mV
-     - 2.204 V
-   * - ss, 1.71 V, -40 C, passives low
-     - 2.18 us
-     - 0.99 us
-     - 0.564 mV
-     - +0.050 mV
-     - 34.8 mV
-     - 2.334 V
-   * - ss, 1.89 V, -40 C, passives low
-     - 2.31 us
-     - 0.85 us
-     - 0.263 mV
-     - +0.222 mV
-     - 36.7 mV
-     - 2.418 V
-   * - ss, 1.71 V, 105 C, passives low
+     - 1.31 us
+     - 0.271 mV
+     - -0.061 mV
+     - 704.3 mV
+     - 2.266 V
+   * - sf, 1.71 V, -40 C, passives low
+     - 2.14 us
+     - 1.08 us
+     - 0.573 mV
+     - +0.633 mV
+     - 464.6 mV
+     - 2.594 V
+   * - sf, 1.89 V, -40 C, passives low
+     - 2.29 us
+     - 1.01 us
+     - 0.769 mV
+     - +0.625 mV
+     - 467.7 mV
+     - 2.607 V
+   * - sf, 1.71 V, 105 C, passives low
      - 2.52 us
-     - 1.39 us
-     - 0.091 mV
-     - +0.139 mV
-     - 31.7 mV
-     - 2.268 V
-   * - ss, 1.89 V, 105 C, passives low
-     - 2.65 us
-     - 1.43 us
-     - 0.153 mV
-     - -0.072 mV
-     - 37.2 mV
-     - 2.365 V
-   * - tt, 1.71 V, -40 C, passives high
-     - 3.23 us
-     - 1.38 us
-     - 0.296 mV
-     - +0.221 mV
-     - 143.0 mV
-     - 2.462 V
-   * - tt, 1.89 V, -40 C, passives high
+     - 1.07 us
+     - 0.369 mV
+     - +0.500 mV
+     - 498.4 mV
+     - 2.362 V
+   * - sf, 1.89 V, 105 C, passives low
+     - 2.69 us
+     - 0.95 us
+     - 0.472 mV
+     - +0.347 mV
+     - 510.0 mV
+     - 2.435 V
+   * - ss, 1.71 V, -40 C, passives high
      - 3.45 us
-     - 1.14 us
-     - 0.220 mV
-     - +0.222 mV
-     - 138.6 mV
-     - 2.535 V
-   * - tt, 1.71 V, 105 C, passives high
-     - 3.83 us
-     - 1.32 us
-     - 0.047 mV
-     - +0.049 mV
-     - 145.8 mV
-     - 2.112 V
-   * - tt, 1.89 V, 105 C, passives high
-     - 4.09 us
-     - 1.32 us
-     - 0.053 mV
-     - +0.055 mV
-     - 148.3 mV
-     - 2.167 V
-   * - tt, 1.71 V, -40 C, passives low
-     - 2.10 us
+     - 1.61 us
+     - 0.594 mV
+     - +0.509 mV
+     - 657.7 mV
+     - 2.022 V
+   * - ss, 1.89 V, -40 C, passives high
+     - 3.69 us
+     - 1.40 us
+     - 0.627 mV
+     - +0.534 mV
+     - 659.2 mV
+     - 2.146 V
+   * - ss, 1.71 V, 105 C, passives high
+     - 4.14 us
+     - 1.42 us
+     - 0.558 mV
+     - +0.134 mV
+     - 687.8 mV
+     - 2.116 V
+   * - ss, 1.89 V, 105 C, passives high
+     - 4.41 us
+     - 1.35 us
+     - 0.881 mV
+     - +0.177 mV
+     - 697.6 mV
+     - 2.205 V
+   * - ss, 1.71 V, -40 C, passives low
+     - 2.26 us
+     - 1.05 us
+     - 0.597 mV
+     - +0.323 mV
+     - 454.3 mV
+     - 2.336 V
+   * - ss, 1.89 V, -40 C, passives low
+     - 2.40 us
      - 0.90 us
-     - 1.090 mV
-     - -0.209 mV
-     - 35.5 mV
-     - 2.626 V
-   * - tt, 1.89 V, -40 C, passives low
-     - 2.24 us
-     - 0.94 us
-     - 0.117 mV
-     - +0.138 mV
-     - 37.5 mV
-     - 2.698 V
-   * - tt, 1.71 V, 105 C, passives low
-     - 2.43 us
-     - 1.32 us
-     - 0.149 mV
-     - +0.433 mV
-     - 31.6 mV
-     - 2.341 V
-   * - tt, 1.89 V, 105 C, passives low
-     - 2.59 us
+     - 0.142 mV
+     - +0.768 mV
+     - 458.2 mV
+     - 2.420 V
+   * - ss, 1.71 V, 105 C, passives low
+     - 2.70 us
+     - 1.13 us
+     - 0.548 mV
+     - +0.481 mV
+     - 491.8 mV
+     - 2.270 V
+   * - ss, 1.89 V, 105 C, passives low
+     - 2.85 us
+     - 1.04 us
+     - 0.511 mV
+     - +0.506 mV
+     - 503.4 mV
+     - 2.367 V
+   * - tt, 1.71 V, -40 C, passives high
+     - 3.37 us
+     - 1.47 us
+     - 0.606 mV
+     - +0.485 mV
+     - 660.2 mV
+     - 2.463 V
+   * - tt, 1.89 V, -40 C, passives high
+     - 3.62 us
      - 1.37 us
-     - 0.402 mV
-     - -0.012 mV
-     - 38.3 mV
-     - 2.425 V
-
+     - 0.572 mV
+     - +0.427 mV
+     - 663.8 mV
+     - 2.537 V
+   * - tt, 1.71 V, 105 C, passives high
+     - 4.08 us
+     - 1.31 us
+     - 0.719 mV
+     - +0.099 mV
+     - 692.1 mV
+     - 2.113 V
+   * - tt, 1.89 V, 105 C, passives high
+     - 4.35 us
+     - 1.22 us
+     - 0.604 mV
+     - +0.099 mV
+     - 702.4 mV
+     - 2.168 V
+   * - tt, 1.71 V, -40 C, passives low
+     - 2.21 us
+     - 0.98 us
+     - 0.480 mV
+     - +0.385 mV
+     - 460.1 mV
+     - 2.625 V
+   * - tt, 1.89 V, -40 C, passives low
+     - 2.36 us
+     - 0.87 us
+     - 0.510 mV
+     - +0.558 mV
+     - 466.0 mV
+     - 2.700 V
+   * - tt, 1.71 V, 105 C, passives low
+     - 2.63 us
+     - 1.06 us
+     - 0.500 mV
+     - +0.473 mV
+     - 492.8 mV
+     - 2.342 V
+   * - tt, 1.89 V, 105 C, passives low
+     - 2.78 us
+     - 0.83 us
+     - 0.754 mV
+     - +0.474 mV
+     - 504.1 mV
+     - 2.426 V
 
 
 What is still not settled
 -------------------------
 
-The varactor biases. The reference string charges the gates' capacitance with a mode of 0.7 to
-1.3 us even at 36 kOhm, so at the first count the varactor biases still sit 24 to 161 mV low
-over the range (vbt the most), about 3000 to 18000 ppm of frequency through its -112 ppm/mV,
-and it is within 1 mV only 6 to 9 us after enable. The calibration's first counts therefore
-read the QVCO fast. The bench prints it (``bias_search_mv``, ``bias_calibration_mv``), no row
-reads it yet, and it is the open item ``startup_varactor_bias``. Waiting for it would add about
-6 us to the lock time; a stiffer source for the string needs its noise into vbt weighed first,
-because vbt's gain is 4.4 times the main varactor's.
+The varactor biases. The reference string (143 kOhm, current-fed) charges the gates'
+capacitance with a mode of about 4 us, so at the first count the varactor biases still sit 454
+to 705 mV low over the range, vbt the most, and the calibration's first counts read the QVCO
+fast. The bench prints it (``bias_search_mv``, ``bias_calibration_mv``), no row reads it yet,
+and it is the open item ``startup_varactor_bias``. The string at four units a step brought the
+mode to 0.7 to 1.3 us and the error to 24 to 161 mV (run G on the tree of commit ddf2c40), at
+the simulation cost described above. Waiting for the biases would add microseconds to the lock
+time; a stiffer source for the string needs its noise into vbt weighed first, because vbt's
+gain is 4.4 times the main varactor's.

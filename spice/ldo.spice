@@ -59,7 +59,7 @@ xcf vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * offset of the regulator is copied into it.
 * 1/32 of the vbp diode, about 1 uA
 xtsrc tmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 pF, hand-over 2.0 to 4.2 us after enable over the range, once vref has settled
+* 4 pF, hand-over 2.1 to 4.5 us after enable over the range, once vref has settled
 xtcap tmr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xtrst tmr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long devices limit the crossover current while tmr ramps slowly

@@ -59,11 +59,11 @@ ref_clk.
 
 After enable we power the bias and the LDO and wait 2 us (the power wait, 200 reference
 cycles). The regulator follows vref directly while its filter is charged from vref, and its own
-timer hands it over to the filter 2.0 to 4.2 us after enable, once vref has settled. vdd_vco
+timer hands it over to the filter 2.1 to 4.5 us after enable, once vref has settled. vdd_vco
 holds within 2 mV of its operating point from 0.7 to 1.6 us after enable over the whole range,
 before the first band search count at 2.55 us (start-up bench, schematic: run S, `signoff sim
 signoff/kutiq.toml startup` at tt, ss_hot and ff_cold, and run G, `make startup-grid`, both on
-the tree of commit ddf2c40; page Start-up from enable). The varactor biases are not settled by
+the tree of commit d2911b5; page Start-up from enable). The varactor biases are not settled by
 then (open item startup_varactor_bias). We then start the QVCO at band 8
 with the preset at code 6 and the pump enabled, because the pump's down mirror needs over
 100 ns after enable. While calcnt counts, the divider runs at modulus 26 (P = 10), so calcnt
@@ -216,8 +216,8 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
 | power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
 | lock_time, from reset | at most 20 us | 20.32 us | 20.42 us; 20.37 us on ddf2c40 | 19.94 us | model bench, U; at ss_hot also the model bench alone on the tree of ddf2c40, whose band search waits for the measured start-up where that is later (missed at tt and ss_hot) |
-| startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.082 mV | 0.070 mV; 0.560 mV at -40 C | 0.272 mV | start-up bench (schematic), run S on the tree of ddf2c40 |
-| startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.600 V | 2.116 V; 2.019 V at -40 C | 2.875 V | start-up bench (schematic), run S |
+| startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.536 mV | 0.558 mV; 0.594 mV at -40 C | 0.560 mV | start-up bench (schematic), run S on the tree of d2911b5 |
+| startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.602 V | 2.116 V; 2.022 V at -40 C | 2.876 V | start-up bench (schematic), run S |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, U |
 | phase_margin | at least 50 deg | 62.3 deg | 56.5 deg | 64.9 deg | model bench, U |
 | jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, U |
