@@ -125,14 +125,15 @@ The structure the specification names stays: the diode-connected PSR boost, no r
 divider, the folded-cascode error amplifier and on-chip compensation. The filtered reference
 keeps its 4 MOhm and 10 pF, so its noise share is unchanged.
 
-The regulator's own bench (ldo_dc, stand-in reference present from time zero), with the
-Miller capacitance at 20 pF (on the tree of commit ddf2c40, whose regulator is the present one) against 40 pF (on the working tree
-before that change), at tt, ss_hot and ff_cold: the 7 mA step in 100 ps settles within 1% in
-177, 237 and 120 ns against 355, 497 and 245 ns, its overshoot on release is 221, 267 and
-179 mV against 244, 291 and 197 mV, PSR at 1 MHz is -19.3, -17.0 and -21.5 dB against -13.8,
--11.8 and -15.8 dB, and the PSR's peak is 0.37, -0.18 and 0.81 dB against 0.09, -0.84 and
-0.96 dB. The quiescent current is 350 to 353 uA as before. A periodic noise run and a phase
-margin by a loop break were not made.
+The regulator's own bench (ldo_dc, stand-in reference present from time zero), with the Miller
+capacitance at 20 pF (on the tree of commit ddf2c40, whose regulator is the present one)
+against 40 pF (on the working tree before that change), at tt, ss_hot and ff_cold: the 7 mA
+step in 100 ps settles within 1% in 177, 237 and 120 ns against 355, 497 and 245 ns, its
+overshoot on release is 221, 267 and 179 mV against 244, 291 and 197 mV, PSR at 1 MHz is -19.3,
+-17.0 and -21.5 dB against -13.8, -11.8 and -15.8 dB, and the PSR's peak is 0.37, -0.18 and
+0.81 dB against 0.09, -0.84 and 0.96 dB. The quiescent current is 350 to 353 uA as before. A
+periodic noise run and a phase margin by a loop break were not made, and the load step and PSR
+were not run at the other points of the range (open item ``ldo_miller_range``).
 
 Results
 -------

@@ -215,7 +215,7 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors with the extracted 2/3 cell, X |
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
 | power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
-| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us; 20.37 us on ddf2c40 | 19.94 us | model bench, U; at ss_hot also the model bench alone on the tree of ddf2c40, whose band search waits for the measured start-up where that is later (missed at tt and ss_hot) |
+| lock_time, from reset | at most 20 us | 20.32 us | 20.42 us; 20.37 us on ddf2c40 | 19.94 us; 19.36 us on d2911b5 | model bench, U; at ff_cold also the model bench alone on the tree of d2911b5; at ss_hot also the model bench alone on the tree of ddf2c40, whose band search waits for the measured start-up where that is later (missed at tt and ss_hot) |
 | startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.536 mV | 0.558 mV; 0.594 mV at -40 C | 0.560 mV | start-up bench (schematic), run S on the tree of d2911b5 |
 | startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.602 V | 2.116 V; 2.022 V at -40 C | 2.876 V | start-up bench (schematic), run S |
 | bandwidth, over N after trim | 0.7 to 1.3 MHz | 0.891 to 1.087 MHz | 0.906 to 1.217 MHz | 0.767 to 1.064 MHz | model bench, U |
