@@ -1,15 +1,14 @@
-# Start-up bench: the bias block and the QVCO regulator from enable, as kutiq_ctrl drives them,
-# with a fast and a slow supply ramp; vdd_vco's error from the first band search count through
-# calibration, and the QVCO at the supply that the band search finds
+# Start-up bench: the bias block, the QVCO regulator and the preset from enable, as kutiq_ctrl
+# drives them, and the QVCO's frequency on the inputs they leave while calibration counts
 source [file join [file dirname [info script]] lib startup.tcl]
 
 set folder [bench::setup]
 set started [clock milliseconds]
 
-set runs {}
-foreach {ramp seconds} $startup::ramps {
-    dict set runs $ramp [startup::supply_run supply_$ramp $seconds]
-}
+# The fast ramp also gives the QVCO's inputs for the held runs
+set held [startup::frequency_runs supply_fast]
+set runs [dict create fast [dict get $held supply]]
+dict set runs slow [startup::supply_run supply_slow [dict get $startup::ramps slow]]
 
 # Worst of the two ramps for each figure, keeping its sign
 proc worst_of {runs key} {
@@ -44,12 +43,15 @@ if {[dict get $runs fast startup] ne "" && [dict get $runs slow startup] ne ""} 
 bench::figure search_start_us [expr {[startup::search_delay] * 1e6}] %.3f
 bench::figure supply_error_mv [expr {max(abs($search), abs($calibration)) * 1e3}] %.3f
 bench::figure vref_search_mv [expr {[worst_of $runs vref,search] * 1e3}] %.3f
+foreach node {vctrl vtrack vmid vpre} {
+    bench::figure ${node}_search_mv [expr {[worst_of $runs $node,search] * 1e3}] %.3f
+}
 # The varactor biases at the first count and through calibration, worst of the three
 set biases [lmap node {vbt vbias vbh} {worst_of $runs $node,search}]
 bench::figure bias_search_mv [expr {[lindex [measure::worst [lmap value $biases {expr {abs($value)}}]] 0] * 1e3}] %.3f
 set biases [lmap node {vbt vbias vbh} {worst_of $runs $node,calibration}]
 bench::figure bias_calibration_mv [expr {[lindex [measure::worst [lmap value $biases {expr {abs($value)}}]] 0] * 1e3}] %.3f
-set drifts [lmap node {vdd_vco vref vbt vbias vbh} {expr {abs([worst_of $runs $node,drift])}}]
+set drifts [lmap node $startup::nodes {expr {abs([worst_of $runs $node,drift])}}]
 bench::figure settled_drift_mv [expr {[lindex [measure::worst $drifts] 0] * 1e3}] %.3f
 
 # The QVCO at band 8 and the search's preset, from its operating point with the regulator's
@@ -92,4 +94,44 @@ if {$searchFrequency eq "" || $settledFrequency eq ""} {
 } else {
     bench::figure search_frequency_ppm [measure::ppm $searchFrequency $settledFrequency] %.1f
 }
+
+# The QVCO at band 8 with every input that the start-up sets held where the fast ramp leaves
+# it at each held time, against the same run on the operating point's inputs
+set settledFrequency [dict get $held settled]
+foreach time [dict get $held times] wall [lrange [dict get $held walls] 0 end-1] {
+    bench::note [format "held run at %.2f us: %.1f s" [expr {$time * 1e6}] $wall]
+}
+bench::note [format "held run on the settled inputs: %.1f s" [lindex [dict get $held walls] end]]
+bench::figure held_runs_wall_s [tcl::mathop::+ {*}[dict get $held walls]] %.1f
+if {$settledFrequency eq ""} {
+    bench::note "the QVCO does not oscillate on the settled inputs, so the held runs have no frequency error"
+} else {
+    bench::figure held_settled_frequency_mhz [expr {$settledFrequency / 1e6}] %.3f
+    set judged {}
+    set errors {}
+    set silent {}
+    foreach time [dict get $held times] frequency [dict get $held frequencies] {
+        set label [startup::time_label $time]
+        if {$frequency eq ""} {
+            lappend silent $time
+            bench::note "the QVCO does not oscillate on the inputs held at [format %.2f [expr {$time * 1e6}]] us"
+            continue
+        }
+        set relative [lindex [startup::frequency_errors [list $frequency] $settledFrequency] 0]
+        lappend judged $time
+        lappend errors $relative
+        bench::figure frequency_error_ppm_$label [expr {$relative * 1e6}] %.1f
+        bench::figure frequency_error_mhz_$label [expr {$relative * $settledFrequency / 1e6}] %.4f
+    }
+    set missed [lmap time $silent {if {$time <= $startup::calibrationEnd} {set time} else continue}]
+    if {[llength $missed] > 0} {
+        bench::note "calibration counts a QVCO that does not oscillate, so it has no frequency error"
+    } else {
+        set worst [startup::calibration_worst $judged $errors [startup::search_delay] $startup::calibrationEnd]
+        bench::figure calibration_frequency_mhz [expr {abs($worst) * $settledFrequency / 1e6}] %.4f
+        bench::figure calibration_frequency_signed_mhz [expr {$worst * $settledFrequency / 1e6}] %.4f
+        bench::figure calibration_frequency_ppm [expr {$worst * 1e6}] %.1f
+    }
+}
+
 bench::figure startup_bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}] %.1f

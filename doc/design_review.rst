@@ -566,3 +566,9 @@ checked the findings and their fixes against the budgets.
      - serious
      - Ceiling on a string of its own, filter pre-charged from vref, later hand-over.
      - Rows startup_supply and startup_swing (Start-up from enable).
+   * - 53
+     - From enable, the reference string's outputs settled for microseconds, and calibration
+       counted the QVCO up to 2.9% slow.
+     - serious
+     - Varactor biases buffered, their filters pre-charged, and a faster mid preset.
+     - Rows startup_frequency and bandwidth_slow_cold.

@@ -1560,5 +1560,54 @@ Each failure met while making the QVCO's supply settle before the first band sea
       count rose to 1.47 mV (tt, -40 C, slow ramp). The kick now senses the top of the ceiling's
       string: 0.54 to 0.62 mV at the synthesizer's corners.
 
-   The varactor biases themselves still settle on the string's mode (open item
-   ``startup_varactor_bias``).
+   The varactor biases themselves still settled on the string's mode. They are buffered since
+   (Calibration under the start-up).
+
+Calibration under the start-up
+------------------------------
+
+Each failure met while making every calibration count see the QVCO settled. The start-up
+bench's held-input runs (band 8, every input from the bias block and regulator held where the
+start-up from enable leaves it, against the same deck at the operating point) and the model
+bench, whose calibration now reads that error, are on the schematic. Hand decks are the
+start-up bench's supply deck run by hand.
+
+``Calibration counted a QVCO 2 to 3% slow and released skewed trims``
+   On the tree of commit cfc5a76 the held-input runs (run H) read the QVCO 2.51% slow at the
+   first count, 2.55 us after enable, and at worst 2.94% slow (70.4 MHz, 3.0 us) at tt; at ss,
+   1.71 V, -40 C 1.92% slow at the first count and 2.53% slow (61.0 MHz) at 5 us. At tt the
+   first count found vctrl 388 mV, vtrack 785 mV, vmid 464 mV and vbt 569 mV low, with vdd_vco
+   within 0.5 mV. The model bench calibrating under that error (run K) put the bandwidth at
+   1.178 to 1.976 MHz at tt with 51.8 deg at least. At ss, 1.71 V, -40 C it gave up to
+   1.658 MHz with 51.1 deg from N = 23.40 to 23.62, no lock within 10 us of release at
+   N = 23.50, and at N = 23.64 released band 8 with no lock voltage inside the window, where
+   the model stopped. The reference
+   string (143 kOhm, fed with 9.4 uA) carried the varactor gates, about 35 pF, which it had to
+   charge before any tap settled, and the preset, vmid and the three varactor biases all hang
+   on it. The runs that led to the fix, in order (hand decks unless named):
+
+   1. Each varactor bias tap buffered by a follower (lvt pair, native source follower) that
+      reaches the QVCO through 120 kOhm, shorted by a switch until a timer ends. The string
+      then settles with the bandgap, but at ss, -40 C vbt was still 117 mV low at the first
+      count: a standard pmos switch, body at vdd, hardly conducts at 1.1 V there.
+   2. The switches' pmos with its body on the buffer, and wider: vbt within 0.2 mV, but vtrack
+      was 138 mV low at ss_hot. The tracking integrator's mid preset slewed its 40 pF and the
+      tracking wells at about 0.5 V/us and started only when ib_track rose. Its tail doubled at
+      L = 4 put 4 pF more gate on ib, which rises on 2 uA, and started it later still. A short
+      tail of about 50 uA slews at 0.8 to 1.4 V/us from 0.6 to 1.0 us after enable.
+   3. vbt's noise at 1 MHz rose from 9.7 to 13.8 nV/rtHz at tt (.noise at the operating
+      point), because the loaded string had filtered the bandgap's noise a little better than
+      120 kOhm into vbt's 25 pF. The resistor is now 240 kOhm: 7.5 nV/rtHz.
+   4. vbias and vbh through 720 kOhm filtered well, but the main varactor's wells sit on vctrl,
+      and through the gates vctrl dragged vbias by 12% of its own move at 1 MHz, against 7% on
+      the old string, which lowers the gain that the loop sees. 120 kOhm and 20 pF after the
+      buffer give 3%, with less noise than the old string at tt, ss_hot, ff_cold and ss at
+      -40 C.
+   5. The start-up bench with the preset enabled when kutiq_ctrl enables it (2.04 us after
+      enable) read 0.834 MHz at ss, 1.71 V, -40 C: the preset's step on vctrl kicked vbias by
+      22 mV, and at 0.9 V the pmos switch, body on the buffer, still hardly conducted there, so
+      vbias came back through 120 kOhm and 20 pF and was 8 mV high at the first count. The
+      switches are now low-threshold pmos: vbias within 0.3 mV at the first count.
+
+   The timer opens the switches 8 to 18 us after enable. Both sides then sit at the buffer's
+   voltage, so the hand-over may fall inside calibration.

@@ -79,6 +79,9 @@ class CalibrationPlant(model.Plant):
         # the hold judges the band and preset that calibration picks, not its time, so the band
         # search starts when the sequencer's waits run out
         self.startup = 0.0
+        # The drift model judges the hold, not the start-up, so its counts read the settled
+        # curves through a table of zero error
+        self.startup_error = model.StartupError({"time_s": [0.0, 1.0], "relative": [0.0, 0.0]})
 
 
 def hold(calibrated, held, ratio):

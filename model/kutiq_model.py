@@ -33,6 +33,8 @@ COUNT_CYCLES = 256
 RECOUNT_CYCLES = 128
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
 COUNT_OVERHEAD = 10
+# calcnt's clear and gap, from the start flag to the gate, within the overhead
+COUNT_LEAD = 4
 SCAN_CYCLES = 90
 RETRY_CYCLES = 41
 # the scan up to the centring decision, when a centring move cuts it short
@@ -123,6 +125,7 @@ REQUIRED = {
     "supply_gain_hz_per_v": None,
     "tracking_gain_hz_per_v": None,
     "startup_s": None,
+    "startup_error": ["time_s", "relative"],
 }
 
 
@@ -130,6 +133,8 @@ def check_parameters(parameters):
     for key, fields in REQUIRED.items():
         if key not in parameters:
             raise ModelInputError(f"measurement {key} is missing")
+        if fields and not isinstance(parameters[key], dict):
+            raise ModelInputError(f"measurement {key} is no JSON object")
         if fields:
             for field in fields:
                 if field not in parameters[key]:
@@ -152,6 +157,7 @@ def check_parameters(parameters):
     for name in ("up_a", "down_a"):
         if np.any(np.asarray(parameters["pump"][name], float) <= 0):
             raise ModelInputError(f"pump {name} holds a current that is not positive")
+    StartupError(parameters["startup_error"])
     return parameters
 
 
@@ -165,6 +171,41 @@ def load_parameters(path):
 
 
 # Plant fitted to the measurements
+
+class StartupError:
+    """The QVCO's relative frequency error against its settled curve after the enable bit,
+    linear between the measured times (s)."""
+
+    def __init__(self, table):
+        values = {}
+        for name in ("time_s", "relative"):
+            column = table.get(name) if isinstance(table, dict) else None
+            if not isinstance(column, (list, tuple)) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) for value in column):
+                raise ModelInputError(f"startup_error.{name} is missing or holds a value that is no number")
+            values[name] = np.asarray(column, float)
+        self.times, self.errors = values["time_s"], values["relative"]
+        if len(self.times) < 2 or len(self.times) != len(self.errors):
+            raise ModelInputError("startup_error needs two or more times, each with its error")
+        if not (np.all(np.isfinite(self.times)) and np.all(np.isfinite(self.errors))):
+            raise ModelInputError("startup_error holds a value that is not finite")
+        if self.times[0] < 0 or np.any(np.diff(self.times) <= 0):
+            raise ModelInputError("startup_error's times do not rise from the enable bit")
+        if np.any(self.errors <= -1):
+            raise ModelInputError("startup_error holds an error of -100% or less")
+
+    def mean(self, start, stop):
+        """Mean error between two times after the enable bit (s)."""
+        if not start < stop:
+            raise ModelInputError(f"a window from {start} to {stop} s has no length")
+        if start < self.times[0] or stop > self.times[-1]:
+            raise ModelInputError(
+                f"a count from {start * 1e6:.3f} to {stop * 1e6:.3f} us after enable lies outside the start-up "
+                f"error's {self.times[0] * 1e6:.3f} to {self.times[-1] * 1e6:.3f} us")
+        inside = (self.times > start) & (self.times < stop)
+        times = np.concatenate(([start], self.times[inside], [stop]))
+        return float(np.trapezoid(np.interp(times, self.times, self.errors), times)) / (stop - start)
+
 
 class Oscillator:
     """f(band, vctrl) from the middle band's curve. Each band step switches a fixed capacitance,
@@ -553,13 +594,24 @@ class Plant:
         self.delay = float(parameters["divider_delay_s"])
         # time from enable until vdd_vco holds within 2 mV of its operating point (start-up bench)
         self.startup = float(parameters["startup_s"])
+        self.startup_error = StartupError(parameters["startup_error"])
         self.noise = Noise(parameters)
         self.target_gain = trim_target(self.reference)
 
     # calibration as the logic runs it
 
-    def count(self, band, vctrl, cycles):
-        return math.floor(self.oscillator.frequency(band, vctrl) / 2 * cycles * self.period)
+    def count(self, band, vctrl, cycles, start=None):
+        """calcnt's count over a gate of cycles. A gate that opens start reference cycles after
+        the enable bit reads the curve off by the start-up error's mean over the gate, and one
+        without a start reads the settled curve."""
+        frequency = self.oscillator.frequency(band, vctrl) * self.startup_factor(start, cycles)
+        return math.floor(frequency / 2 * cycles * self.period)
+
+    def startup_factor(self, start, cycles):
+        if start is None:
+            return 1.0
+        # the error is measured at band 8 and applied to every band and preset code
+        return 1.0 + self.startup_error.mean(start * self.period, (start + cycles) * self.period)
 
     def calibrate(self, ratio):
         """Band, trim and preset code that kutiq_ctrl picks, in its own integer arithmetic, and
@@ -573,8 +625,9 @@ class Plant:
 
         def counted(band, code, cycles, settle):
             nonlocal elapsed
+            gate = elapsed + settle + 1 + COUNT_LEAD
             elapsed += settle + 1 + cycles + COUNT_OVERHEAD
-            return self.count(band, preset_volts(code), cycles)
+            return self.count(band, preset_volts(code), cycles, gate)
 
         def result(failed, **values):
             return {"failed": failed, "time": elapsed * self.period, **values}
@@ -1140,7 +1193,23 @@ def release_lags(plant, ratio, calibration):
     return (min(ends), max(ends))
 
 
-def evaluate(parameters, ratios=None, phase_errors=None, log=print):
+def loop_response(plant, ratio):
+    """Calibration at one ratio, then bandwidth and phase margin on the settled curves at the
+    released band, trim and lock voltage."""
+    calibration = plant.calibrate(ratio)
+    if calibration["failed"]:
+        raise ModelInputError(f"calibration fails at N = {ratio}: {calibration['failed']}")
+    point = plant.operating_point(ratio, calibration["band"], calibration["trim"])
+    if point is None:
+        raise ModelInputError(f"N = {ratio} has no lock voltage inside the window on band {calibration['band']}")
+    width, margin, crossover = plant.response(point)
+    return {"ratio": ratio, "calibration": calibration, "point": point, "bandwidth": width, "margin": margin,
+            "crossover": crossover}
+
+
+def evaluate(parameters, ratios=None, phase_errors=None, log=print, response_ratios=()):
+    """Every figure over ratios, and bandwidth and phase margin alone over response_ratios as
+    well. Returns the plant, the rows of ratios and the responses of both grids."""
     plant = Plant(parameters)
     ratios = ratios or ratio_grid()
     log(f"# tuning fit: largest error {100 * plant.oscillator.fit_error:.3f}% over the measured bands")
@@ -1149,14 +1218,21 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print):
     log(f"# isf: rms {plant.noise.isf_rms:.4g} rad/C, mean {plant.noise.isf_dc:.4g} rad/C, fit residual {plant.noise.isf_residual:.3g} rad/C")
     frequency = np.logspace(np.log10(JITTER_LOW_HZ), np.log10(JITTER_HIGH_HZ), 600)
     rows = []
-    for ratio in ratios:
-        calibration = plant.calibrate(ratio)
-        if calibration["failed"]:
-            raise ModelInputError(f"calibration fails at N = {ratio}: {calibration['failed']}")
-        point = plant.operating_point(ratio, calibration["band"], calibration["trim"])
-        if point is None:
-            raise ModelInputError(f"N = {ratio} has no lock voltage inside the window on band {calibration['band']}")
-        width, margin, crossover = plant.response(point)
+    responses = []
+    full = set(ratios)
+    for ratio in sorted(full | set(response_ratios)):
+        response = loop_response(plant, ratio)
+        responses.append(response)
+        calibration, point = response["calibration"], response["point"]
+        width, margin, crossover = response["bandwidth"], response["margin"], response["crossover"]
+        settings = (f"# N {ratio:.3f}: band {calibration['band']:2d}, trim {calibration['trim']:2d}, preset "
+                    f"{preset_volts(calibration['preset']):.2f} V, lock at {point['lock_v']:.3f} V, Kvco "
+                    f"{point['kvco'] / 1e6:.1f} MHz/V, Icp {point['icp'] * 1e6:.1f} uA, bandwidth {width / 1e6:.3f} MHz, "
+                    f"PM {margin:.1f} deg")
+        if ratio not in full:
+            log(settings)
+            continue
+
         sources = plant.noise_sources(point, frequency)
         carrier = ratio * plant.reference
         tracking = tracking_crossover(TRACK_INTEGRATOR_GAIN, plant.noise.tracking_gain, point["kvco"])
@@ -1180,24 +1256,26 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print):
                     f"printed is its lower bound")
             acquisition = ACQUIRE_LIMIT if locked is None else locked
             slowest = acquisition if slowest is None else max(slowest, acquisition)
-        rows.append({"ratio": ratio, "calibration": calibration, "point": point, "bandwidth": width,
-                     "margin": margin, "crossover": crossover, "jitters": jitters, "jitter": total,
+        rows.append({**response, "jitters": jitters, "jitter": total,
                      "tracking_crossover": tracking, "tracking_share": tracking / crossover,
                      "reach_down": reach_down / carrier, "reach_up": reach_up / carrier,
                      "spur": mash["total"][1], "spur_offset": mash["total"][2],
                      "lock_time": calibration["time"] + slowest})
-        log(f"# N {ratio:.3f}: band {calibration['band']:2d}, trim {calibration['trim']:2d}, preset "
-            f"{preset_volts(calibration['preset']):.2f} V, lock at {point['lock_v']:.3f} V, Kvco "
-            f"{point['kvco'] / 1e6:.1f} MHz/V, Icp {point['icp'] * 1e6:.1f} uA, bandwidth {width / 1e6:.3f} MHz, "
-            f"PM {margin:.1f} deg, jitter {total * 1e12:.3f} ps, lock {rows[-1]['lock_time'] * 1e6:.2f} us")
-    return plant, rows
+        log(f"{settings}, jitter {total * 1e12:.3f} ps, lock {rows[-1]['lock_time'] * 1e6:.2f} us")
+    return plant, rows, responses
 
 
-def report(parameters, ratios=None, log=print):
-    plant, rows = evaluate(parameters, ratios, log=log)
-    narrowest = worst(rows, key=lambda row: row["bandwidth"], lowest=True)
-    widest = worst(rows, key=lambda row: row["bandwidth"])
-    least_margin = worst(rows, key=lambda row: row["margin"], lowest=True)
+def response_note(label, row, value):
+    calibration = row["calibration"]
+    return (f"# {label} {value} at N {row['ratio']:.3f}: band {calibration['band']}, preset {calibration['preset']} "
+            f"({preset_volts(calibration['preset']):.2f} V), trim {calibration['trim']}")
+
+
+def report(parameters, ratios=None, log=print, response_ratios=()):
+    plant, rows, responses = evaluate(parameters, ratios, log=log, response_ratios=response_ratios)
+    narrowest = worst(responses, key=lambda row: row["bandwidth"], lowest=True)
+    widest = worst(responses, key=lambda row: row["bandwidth"])
+    least_margin = worst(responses, key=lambda row: row["margin"], lowest=True)
     noisiest = worst(rows, key=lambda row: row["jitter"])
     spurious = worst(rows, key=lambda row: row["spur"])
     slowest = worst(rows, key=lambda row: row["lock_time"])
@@ -1209,7 +1287,10 @@ def report(parameters, ratios=None, log=print):
             f"at N {tracking['ratio']:.3f}, above {TRACK_CROSSOVER_SHARE * 100:.0f}%")
     log("# figures from the phase-domain model, fitted to this corner's block measurements;")
     log("# jitter and phase noise are estimates from simulated sensitivities and device noise")
-    log(f"# narrowest at N {narrowest['ratio']:.3f}, widest at N {widest['ratio']:.3f}")
+    log(f"# bandwidth and phase margin over {len(responses)} ratios, the other figures over {len(rows)}")
+    log(response_note("narrowest bandwidth", narrowest, f"{narrowest['bandwidth'] / 1e6:.4f} MHz"))
+    log(response_note("widest bandwidth", widest, f"{widest['bandwidth'] / 1e6:.4f} MHz"))
+    log(response_note("least phase margin", least_margin, f"{least_margin['margin']:.2f} deg"))
     figures = [
         ("lock_time_us", slowest["lock_time"] * 1e6, "%.3f"),
         ("bandwidth_mhz", narrowest["bandwidth"] / 1e6, "%.4f"),
@@ -1280,6 +1361,8 @@ def main(argv=None):
     corner = commands.add_parser("corner", help="every figure of one corner")
     corner.add_argument("parameters")
     corner.add_argument("--step", type=float, default=0.025, help="step of the N sweep")
+    corner.add_argument("--response-step", type=float, default=0.02,
+                        help="step of the N sweep that bandwidth and phase margin take in as well")
     step = commands.add_parser("step", help="step response from a start, against a run's if given")
     step.add_argument("parameters")
     step.add_argument("--band", type=int, required=True)
@@ -1298,7 +1381,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "corner":
-            report(load_parameters(arguments.parameters), ratio_grid(arguments.step))
+            report(load_parameters(arguments.parameters), ratio_grid(arguments.step),
+                   response_ratios=ratio_grid(arguments.response_step))
         else:
             step_command(arguments)
     except ModelInputError as error:

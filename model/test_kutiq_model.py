@@ -1,6 +1,8 @@
 """Known-answer tests of the phase-domain model."""
 
+import contextlib
 import copy
+import io
 import json
 import math
 import os
@@ -62,6 +64,7 @@ def synthetic_parameters():
         "supply_gain_hz_per_v": 20e6,
         "tracking_gain_hz_per_v": 200e6,
         "startup_s": 1.5e-6,
+        "startup_error": {"time_s": [0.0, 50e-6], "relative": [0.0, 0.0]},
     }
 
 
@@ -417,12 +420,12 @@ class Calibration(unittest.TestCase):
 
     def curve(self, lock, slope=52e6, step=25e6, chord_shift=0.0):
         """chord_shift moves the frequency of the 128 and 256-cycle counts alone, as a tank that
-        drifts after the first counts would."""
+        drifts after the first counts would. The plant's start-up error applies as in its own count."""
         def frequency(band, vctrl, cycles):
             shift = chord_shift if cycles >= 128 else 0.0
             return (2.4e9 + step * (band - 8) + slope * (vctrl - lock)) * (1 + shift)
-        self.plant.count = lambda band, vctrl, cycles: math.floor(
-            frequency(band, vctrl, cycles) / 2 * cycles * self.plant.period)
+        self.plant.count = lambda band, vctrl, cycles, start=None: math.floor(
+            frequency(band, vctrl, cycles) * self.plant.startup_factor(start, cycles) / 2 * cycles * self.plant.period)
 
     def test_known_answer(self):
         """Band 8 locks at 0.81 V, so the chord spans codes 4 to 10 (rise 20 counts) and D = 50 gives
@@ -471,6 +474,81 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(model.ModelInputError):
             model.Plant(parameters)
 
+    def record_gates(self):
+        """Wraps the count to log each gate's start, length and count."""
+        gates = []
+        count = self.plant.count
+
+        def recording(band, vctrl, cycles, start=None):
+            value = count(band, vctrl, cycles, start)
+            gates.append((start, cycles, value))
+            return value
+
+        self.plant.count = recording
+        return gates
+
+    def test_zero_error_keeps_the_codes(self):
+        """A table of zero error, however many points it holds, leaves the band, preset and trim
+        of the settled counts."""
+        self.curve(0.81)
+        self.plant.startup_error = model.StartupError(
+            {"time_s": [0.0, 3e-6, 7e-6, 20e-6], "relative": [0.0, 0.0, 0.0, 0.0]})
+        for ratio, codes in ((23.7, (7, 5, 3)), (23.86, (7, 11, 3)), (24.0, (8, 7, 3)), (24.3, (9, 9, 3))):
+            result = self.plant.calibrate(ratio)
+            self.assertEqual(result["failed"], "")
+            self.assertEqual((result["band"], result["preset"], result["trim"]), codes)
+
+    def test_gate_times(self):
+        """The gates open 15 cycles after each count starts: the first search count at cycle
+        270 (2.70 us after enable), the chord's at 578 and 865."""
+        self.curve(0.81)
+        gates = self.record_gates()
+        self.plant.calibrate(24.0)
+        self.assertEqual([gate[:2] for gate in gates],
+                         [(270, 32), (323, 32), (376, 32), (429, 32), (483, 64), (578, 256), (865, 256)])
+
+    def test_constant_error_scales_the_counts(self):
+        """+1% over the whole calibration reads band 8 at 0.85 V (2.5015 GHz) as 3233 in 256
+        cycles against 3201 settled, and -1% as 3169. The first search count, at 0.75 V on the
+        straight curve, reads 387 for 383."""
+        parameters = synthetic_parameters()
+        for error, expected in ((0.0, 3201), (0.01, 3233), (-0.01, 3169)):
+            parameters["startup_error"] = {"time_s": [0.0, 50e-6], "relative": [error, error]}
+            plant = model.Plant(parameters)
+            self.assertEqual(plant.count(8, 0.85, 256, 300), expected)
+            self.assertEqual(plant.count(8, 0.85, 256), 3201)
+        for error, expected in ((0.0, 383), (0.01, 387)):
+            self.curve(0.81)
+            self.plant.startup_error = model.StartupError({"time_s": [0.0, 50e-6], "relative": [error, error]})
+            gates = self.record_gates()
+            self.plant.calibrate(24.0)
+            self.assertEqual(gates[0], (270, 32, expected))
+
+    def test_skewed_chord_moves_the_trim(self):
+        """An error on the low chord count alone changes the rise of 20 counts. Read 0.1% slow
+        it steepens the chord to 23, so the trim falls from 3 to 1, and read 0.1% fast it
+        flattens it to 17 and the trim rises to 7."""
+        self.curve(0.81)
+        for error, rise, trim in ((-0.001, 23, 1), (0.001, 17, 7)):
+            # zero up to the end of the 64-cycle count, the error over the low chord count alone
+            times = [0.0, 5.47e-6, 5.78e-6, 8.34e-6, 8.65e-6, 50e-6]
+            self.plant.startup_error = model.StartupError(
+                {"time_s": times, "relative": [0.0, 0.0, error, error, 0.0, 0.0]})
+            result = self.plant.calibrate(24.0)
+            self.assertEqual(result["failed"], "")
+            self.assertEqual((result["band"], result["counts"]["chord"]), (8, 4))
+            self.assertEqual(result["counts"]["high"] - result["counts"]["low"], rise)
+            self.assertEqual(result["trim"], trim)
+
+    def test_count_outside_the_table_fails(self):
+        """The high chord count ends 11.21 us after enable, past a table that stops at 11 us,
+        and the first search count opens at 2.70 us, before one that starts at 3 us."""
+        self.curve(0.81)
+        for times in ([0.0, 11e-6], [3e-6, 50e-6]):
+            self.plant.startup_error = model.StartupError({"time_s": times, "relative": [0.0, 0.0]})
+            with self.assertRaises(model.ModelInputError):
+                self.plant.calibrate(24.0)
+
     def test_low_lock_code_steps_down(self):
         """Band 8 locking at 0.53 V puts the first chord below code 0, so band 7 is counted at
         code 6 as well (85 more cycles) and its lock at 1.01 V gives preset code 11."""
@@ -517,8 +595,8 @@ class Calibration(unittest.TestCase):
         self.curve(0.60)
         still = self.plant.calibrate(24.0)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles)
+        self.plant.count = lambda band, vctrl, cycles, start=None: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertTrue(result["counts"]["stepped"] and result["counts"]["returned"])
@@ -526,8 +604,8 @@ class Calibration(unittest.TestCase):
         self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 0, delta=1e-6)
         self.curve(0.55)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles)
+        self.plant.count = lambda band, vctrl, cycles, start=None: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start)
         result = self.plant.calibrate(24.0)
         self.assertTrue(result["counts"]["stepped"])
         self.assertFalse(result["counts"]["returned"])
@@ -562,7 +640,8 @@ class Calibration(unittest.TestCase):
         """A band below whose curve falls is not trusted after the step."""
         self.curve(0.53)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles: count(band, 2 * 0.53 - vctrl if band == 7 else vctrl, cycles)
+        self.plant.count = lambda band, vctrl, cycles, start=None: count(
+            band, 2 * 0.53 - vctrl if band == 7 else vctrl, cycles, start)
         result = self.plant.calibrate(24.0)
         self.assertTrue(result["counts"]["stepped"])
         self.assertIn("do not rise", result["failed"])
@@ -627,6 +706,109 @@ class Calibration(unittest.TestCase):
         """A div that starts late must be pulled earlier: the lag falls toward the lock point."""
         times, lags, phases, wide = self.plant.acquire(MIDDLE_RATIO, 8, 8, 0.85, 3e-9, 2e-6)
         self.assertLess(lags[20], lags[0])
+
+
+class StartupErrorTable(unittest.TestCase):
+    def test_ramp_mean_both_signs(self):
+        """A ramp from -1% at 2 us to +1% at 6 us averages +0.14% over a 256-cycle gate from
+        3 us, its value at the gate's middle, and the ramp the other way -0.14%."""
+        for sign in (1, -1):
+            table = model.StartupError({"time_s": [2e-6, 6e-6], "relative": [-0.01 * sign, 0.01 * sign]})
+            self.assertAlmostEqual(table.mean(3e-6, 5.56e-6), 0.0014 * sign, places=12)
+            parameters = synthetic_parameters()
+            parameters["startup_error"] = {"time_s": [2e-6, 6e-6], "relative": [-0.01 * sign, 0.01 * sign]}
+            self.assertAlmostEqual(model.Plant(parameters).startup_factor(300, 256), 1 + 0.0014 * sign, places=12)
+
+    def test_mean_over_a_corner(self):
+        """A peak of 2% at 4 us averages 1.75% from 3 to 5 us, not the 2% at the middle."""
+        for sign in (1, -1):
+            table = model.StartupError({"time_s": [0.0, 4e-6, 8e-6], "relative": [0.0, 0.02 * sign, 0.0]})
+            self.assertAlmostEqual(table.mean(3e-6, 5e-6), 0.0175 * sign, places=12)
+
+    def test_window_outside_fails(self):
+        table = model.StartupError({"time_s": [2e-6, 6e-6], "relative": [0.0, 0.0]})
+        for start, stop in ((1.9e-6, 3e-6), (5e-6, 6.1e-6), (4e-6, 4e-6)):
+            with self.assertRaises(model.ModelInputError):
+                table.mean(start, stop)
+
+    def test_bad_tables_fail(self):
+        good = {"time_s": [2.55e-6, 3e-6, 20e-6], "relative": [-0.016, -0.0024, 0.0003]}
+        tables = [None, "garbled", 0.01, {"time_s": good["time_s"]}, {"relative": good["relative"]},
+                  {"time_s": [2.55e-6], "relative": [-0.016]},
+                  {"time_s": [2.55e-6, 3e-6], "relative": [-0.016, -0.0024, 0.0003]},
+                  {"time_s": [3e-6, 2.55e-6, 20e-6], "relative": good["relative"]},
+                  {"time_s": [2.55e-6, 2.55e-6, 20e-6], "relative": good["relative"]},
+                  {"time_s": [2.55e-6, float("nan"), 20e-6], "relative": good["relative"]},
+                  {"time_s": good["time_s"], "relative": [-0.016, float("inf"), 0.0003]},
+                  {"time_s": good["time_s"], "relative": [-0.016, "fast", 0.0003]},
+                  {"time_s": good["time_s"], "relative": [-0.016, True, 0.0003]},
+                  {"time_s": [-1e-6, 3e-6, 20e-6], "relative": good["relative"]},
+                  {"time_s": good["time_s"], "relative": [-1.6, -0.0024, 0.0003]}]
+        model.check_parameters(dict(synthetic_parameters(), startup_error=good))
+        for table in tables:
+            parameters = synthetic_parameters()
+            parameters["startup_error"] = table
+            with self.assertRaises(model.ModelInputError, msg=repr(table)):
+                model.check_parameters(parameters)
+        parameters = synthetic_parameters()
+        del parameters["startup_error"]
+        with self.assertRaises(model.ModelInputError):
+            model.Plant(parameters)
+
+
+def calibrating_parameters():
+    """The synthetic plant with a varactor of 86 fF/V (52 MHz/V) and bands 25 MHz apart, which
+    the trim covers, so that calibration succeeds from N = 23.4 to 24.6."""
+    def frequency(band, vctrl):
+        capacitance = 1.9989e-12 - 41.6e-15 * (band - 8) - 86e-15 * (vctrl - 0.85)
+        return 1 / (2 * math.pi * math.sqrt(2.2e-9 * capacitance))
+
+    parameters = synthetic_parameters()
+    parameters["curves"] = {str(band): [[v, frequency(band, v)] for v in volts] for band, volts in (
+        (8, [0.40, 0.625, 0.85, 1.075, 1.30]), (0, [0.40, 0.85, 1.30]), (15, [0.40, 0.85, 1.30]))}
+    return parameters
+
+
+class ResponseGrid(unittest.TestCase):
+    def report(self, ratios, response_ratios):
+        lines = []
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            model.report(calibrating_parameters(), ratios, log=lines.append, response_ratios=response_ratios)
+        figures = [line.split(" = ") for line in output.getvalue().splitlines()]
+        return lines, figures
+
+    def test_worst_from_either_grid(self):
+        """Over N = 24.0, 24.1 and 24.15 the loop is narrowest at 24.15 (band 9, trim 2) and
+        widest at 24.0 (band 8, trim 4). Each is found whichever grid holds it."""
+        plant = model.Plant(calibrating_parameters())
+        expected = {ratio: model.loop_response(plant, ratio) for ratio in (24.0, 24.1, 24.15)}
+        self.assertLess(expected[24.15]["bandwidth"], expected[24.1]["bandwidth"])
+        self.assertLess(expected[24.1]["bandwidth"], expected[24.0]["bandwidth"])
+        for ratios, response_ratios in (([24.0], [24.1, 24.15]), ([24.15], [24.0, 24.1])):
+            lines, figures = self.report(ratios, response_ratios)
+            widths = [float(value) for name, value in figures if name == "bandwidth_mhz"]
+            self.assertAlmostEqual(widths[0], expected[24.15]["bandwidth"] / 1e6, places=4)
+            self.assertAlmostEqual(widths[1], expected[24.0]["bandwidth"] / 1e6, places=4)
+            margin = min(row["margin"] for row in expected.values())
+            self.assertAlmostEqual(float(dict(figures)["phase_margin_deg"]), margin, places=2)
+            self.assertTrue(any(line.startswith("# narrowest bandwidth") and "at N 24.150: band 9," in line
+                                and line.endswith("trim 2") for line in lines), lines)
+            self.assertTrue(any(line.startswith("# widest bandwidth") and "at N 24.000: band 8," in line
+                                and line.endswith("trim 4") for line in lines), lines)
+            self.assertIn("# bandwidth and phase margin over 3 ratios, the other figures over 1", lines)
+
+    def test_command_takes_the_response_grid(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
+            json.dump(calibrating_parameters(), handle)
+        try:
+            result = subprocess.run([sys.executable, os.path.join(HERE, "kutiq_model.py"), "corner", handle.name,
+                                     "--step", "0.6", "--response-step", "0.3"], capture_output=True, text=True)
+        finally:
+            os.unlink(handle.name)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("# bandwidth and phase margin over 5 ratios, the other figures over 3", result.stdout)
+        self.assertRegex(result.stdout, r"(?m)^# N 23\.700: band +\d+, trim +\d+, .* PM \d+\.\d deg$")
 
 
 def settling_parameters():

@@ -97,8 +97,7 @@ xmk2 gpc gpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 * start-up
 * The kick pulls gp down until the top of the ceiling's string passes the inverter threshold,
 * about 0.65 of its final value. Below that the pnp are nearly off and the amplifier has no
-* gain. That string carries one unit's current and no load, so it follows the core at once;
-* the reference string's top rises with the varactor gates' 24 pF and held the kick on.
+* gain. That string carries one unit's current and no load, so it follows the core at once.
 xinv_st cstr vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
 xmsu1 gp kick sk vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long L limits the kick
 xmsu2 sk en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick only while enabled
@@ -185,11 +184,9 @@ xmroff vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * vref, so vref stops near 1.50 V and the LDO keeps 0.2 V at 1.71 V. A 20 uA bleed on the
 * sink's diode keeps the sink off until the pair is near balance.
 * The 0.75 V is tap 15 of a string of its own, one unit's current into 27 units as the
-* reference string has it a step, so its source sees the same drop. Tap 15 of the reference
-* string carries the varactor gates' 24 pF and settles in microseconds after enable, and
-* through the pair vref followed it, so the regulator handed over to a filter holding an
-* unsettled vref. A leg of 15 units alone put its source 0.6 V further from vdd and the
-* ceiling 26 mV higher.
+* reference string has it a step, so its source sees the same drop and only the pair's gate
+* loads it. A leg of 15 units alone put its source 0.6 V further from vdd and the ceiling
+* 26 mV higher.
 xmcr cstr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.82 l=4 nf=1 ad=5.458 as=5.458 pd=38.22 ps=38.22  $ one string unit's current
 xrcr1 cstr c26 vss sky130_fd_pr__res_high_po_0p69 l=10.15  $ string unit, only the pair's gate on tap 15
 xrcr2 c26 c25 vss sky130_fd_pr__res_high_po_0p69 l=10.15
@@ -232,13 +229,72 @@ xmcls1 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=
 xmcls2 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * varactor biases
-* Taps of the bandgap string, so the C(V) steps hold their place over corners. The QVCO
-* filters each one at its varactors (6.3 kOhm and 1.8 pF), which also keeps the swing's
-* rectified charge off the wire. A second filter here would load the string and slow its
-* start-up, so each tap leaves through a short resistor alone.
-xrva t18 vvar_a vss sky130_fd_pr__res_high_po_0p69 l=2  $ about 2 kOhm, the route to the QVCO
-xrvb vstr vvar_b vss sky130_fd_pr__res_high_po_0p69 l=2
-xrvt t22 vvar_t vss sky130_fd_pr__res_high_po_0p69 l=2
+* Taps of the bandgap string, so the C(V) steps hold their place over corners. The varactor
+* gates (about 25 pF on vbt, 4.6 pF each on vbias and vbh) would hold the current-fed string
+* and every tap on it for microseconds after enable, so each tap is buffered. The buffer
+* reaches the QVCO's own filter through a long resistor, which filters the bandgap's noise
+* at least as well as the loaded string did. Until the timer ends, a switch shorts that
+* resistor so the gates have charged before the band search starts. The buffer drives both
+* paths, so its offset never shows as a step.
+* The main varactor's wells sit on vctrl, so vctrl drags vbias and vbh through the gates. The
+* 20 pF after their resistors holds them, so vbias moves 3% of vctrl at 1 MHz instead of 12%.
+* tracking varactor bias, tap 22
+xvt_t vt_t gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA tail
+xvi_t vd_t t22 vt_t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long L for gain, about 35 dB
+xvf_t vg_t vb_t vt_t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvd_t vd_t vd_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt, so the pair keeps its Vds with 1.35 V in
+xvm_t vg_t vd_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvc_t vg_t vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
+xvo_t vdd vg_t vb_t vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, sources the gates' charge at start-up
+xvs_t vb_t gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA
+xvoff_t vg_t enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvr_t1 vb_t vr_t1 vss sky130_fd_pr__res_high_po_0p35 l=114  $ 2 x 120 kOhm into 25 pF, 26 kHz
+xvr_t2 vr_t1 vvar_t vss sky130_fd_pr__res_high_po_0p35 l=114
+xvp_t vb_t run vvar_t vb_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64  $ lvt, body on the buffer: a standard pmos stayed off at 0.9 V at ss and -40 C
+xvn_t vb_t runf vvar_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* main varactor bias, tap 18
+xvt_a vt_a gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA tail
+xvi_a vd_a t18 vt_a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long L for gain
+xvf_a vg_a vb_a vt_a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvd_a vd_a vd_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt, so the pair keeps its Vds with 1.35 V in
+xvm_a vg_a vd_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvc_a vg_a vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
+xvo_a vdd vg_a vb_a vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, sources the gates' charge at start-up
+xvs_a vb_a gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA
+xvoff_a vg_a enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvr_a vb_a vvar_a vss sky130_fd_pr__res_high_po_0p35 l=114  $ 120 kOhm into 20 pF, 66 kHz
+xvcf_a vvar_a vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ holds vbias when vctrl moves the gates
+xvp_a vb_a run vvar_a vb_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
+xvn_a vb_a runf vvar_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* segment b bias, top of the string
+xvt_b vt_b gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA tail
+xvi_b vd_b vstr vt_b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long L for gain
+xvf_b vg_b vb_b vt_b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvd_b vd_b vd_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt, so the pair keeps its Vds with 1.35 V in
+xvm_b vg_b vd_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvc_b vg_b vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
+xvo_b vdd vg_b vb_b vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, sources the gates' charge at start-up
+xvs_b vb_b gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA
+xvoff_b vg_b enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvr_b vb_b vvar_b vss sky130_fd_pr__res_high_po_0p35 l=114
+xvcf_b vvar_b vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xvp_b vb_b run vvar_b vb_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
+xvn_b vb_b runf vvar_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pre-charge timer
+* About 0.25 uA into 5 pF opens the switches 8 to 18 us after enable over the range. Each
+* switch has the same voltage on both sides by then, so the hand-over may fall in calibration.
+xtsrc tmr gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1/40 of a unit
+xtcap tmr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xtrst tmr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinvp runb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long devices limit the crossover current
+xtinvn runb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrinvp run runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrinvn run runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfinvp runf run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinvn runf run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output currents
 * The current is a bandgap voltage over res_high_po, so it follows 1/R over the
@@ -260,9 +316,10 @@ xmic_track ib_track gpc si_track vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 
 
 * mid-range tap for the tracking integrator, 0.85 V
 * The tap feeds only gates, so the filter carries no current. It keeps the preset mux's
-* switching off vmid, which the integrator's mid preset copies onto vtrack.
+* switching off vmid, which the integrator's mid preset copies onto vtrack. With the string
+* unloaded, vmid is within 1 mV about 1 us after enable.
 xrmid t17 vmid vss sky130_fd_pr__res_high_po_0p35 l=95  $ about 100 kOhm
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, 0.2 us, settles inside the 2 us power wait
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, 0.1 us with the string
 
 * preset code, one inverter load on each port
 xinv_pre0 pre0 vss vss vdd vdd preb0 sky130_fd_sc_hd__inv_1

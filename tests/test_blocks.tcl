@@ -67,6 +67,20 @@ test json-garbled {a value that is no finite number is refused} -body {
     list [catch {blocks::json_number nan}] [catch {blocks::json_number abc}] [blocks::json_list {1 2.5e-3}]
 } -result {1 1 {[1, 0.0025]}}
 
+test startup-error-json {the table goes out as the model's time_s and relative, in order, and other keys stay out} -body {
+    blocks::startup_error_json {startup 2.3e-6 times {2.55e-6 3e-6 11e-6} errors {-0.016 -0.0024 0.0003}}
+} -result {{"time_s": [2.55e-06, 3e-06, 1.1e-05], "relative": [-0.016, -0.0024, 0.0003]}}
+
+test startup-error-json-bad {a missing key, a lone point, unequal lengths or a garbled value fail} -body {
+    lmap table {
+        {times {2.55e-6 3e-6}}
+        {times {} errors {}}
+        {times {2.55e-6} errors {-0.016}}
+        {times {2.55e-6 3e-6} errors {-0.016}}
+        {times {2.55e-6 3e-6} errors {-0.016 nan}}
+    } {catch {blocks::startup_error_json $table}}
+} -result {1 1 1 1 1}
+
 test edge-sources-lag {div follows ref by the asked lag in each cycle, either way} -body {
     set ::env(SIGNOFF_VDD) 1.8
     lassign [blocks::edge_sources {0.5e-9 -0.3e-9}] ref div

@@ -50,6 +50,21 @@ proc blocks::json_object {pairs} {
     return "{[join $items {, }]}"
 }
 
+# The start-up error table (a dict of times after enable and relative errors) as the model reads it
+proc blocks::startup_error_json {table} {
+    foreach key {times errors} {
+        if {![dict exists $table $key]} {
+            error "blocks: the start-up error table has no $key"
+        }
+    }
+    set times [dict get $table times]
+    set errors [dict get $table errors]
+    if {[llength $times] < 2 || [llength $times] != [llength $errors]} {
+        error "blocks: the start-up error table needs two or more times, each with its error"
+    }
+    return [json_object [list time_s [json_list $times] relative [json_list $errors]]]
+}
+
 # Oscillator decks
 
 # The bench oscillator with a probe source between the regulator and the QVCO's supply
@@ -875,11 +890,15 @@ proc blocks::measure_all {} {
     set charge [charge_curve]
     set filter [filter_values]
     set divider [divider $carrier]
-    # the measured start-up from enable, fast supply ramp, which the lock time waits for
-    set startup [dict get [startup::supply_run startup 10e-9] startup]
+    # The measured start-up from enable (fast supply ramp), which the lock time waits for, and
+    # the QVCO's frequency error after enable (times and errors) that calibration counts. The
+    # error comes from the start-up bench's held-input runs, and a dict without it is refused.
+    set startupRuns [startup::frequency_table startup]
+    set startup [dict get $startupRuns startup]
     if {$startup eq ""} {
         error "blocks: vdd_vco does not come within 2 mV of its operating point after enable"
     }
+    set startupErrorJson [startup_error_json $startupRuns]
     bench::figure startup_us [expr {$startup * 1e6}] %.3f
     bench::note [format "blocks measured in %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
 
@@ -913,6 +932,7 @@ proc blocks::measure_all {} {
         filter [json_object [concat {*}[lmap {key value} $filter {list $key [json_number $value]}]]] \
         divider_delay_s [json_number [dict get $divider delay]] \
         startup_s [json_number $startup] \
+        startup_error $startupErrorJson \
         divider_jitter_s [json_number [dict get $divider jitter]] \
         charge [json_object [list phase_s [json_list [dict get $charge phases]] charge_c [json_list [dict get $charge charges]] \
             code $chargeCode up_width_s [json_number [dict get $charge up_width]] down_width_s [json_number [dict get $charge down_width]]]] \
@@ -931,7 +951,7 @@ proc blocks::measure_all {} {
 # The model on a parameter file; its figures go to the bench's output, and any failure is fatal
 proc blocks::run_model {path} {
     set script [file join $bench::root model kutiq_model.py]
-    if {[catch {exec python3 $script corner $path --step 0.05 2>@1} output]} {
+    if {[catch {exec python3 $script corner $path --step 0.05 --response-step 0.02 2>@1} output]} {
         error "blocks: the model failed: $output"
     }
     puts $output
