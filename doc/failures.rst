@@ -1608,6 +1608,12 @@ start-up bench's supply deck run by hand.
       22 mV, and at 0.9 V the pmos switch, body on the buffer, still hardly conducted there, so
       vbias came back through 120 kOhm and 20 pF and was 8 mV high at the first count. The
       switches are now low-threshold pmos: vbias within 0.3 mV at the first count.
+   6. With the switches closed the buffers of vbias and vbh drove the 20 pF directly, and their
+      loops, broken at the feedback gate, had 30 to 63 deg of phase margin at six points of the
+      range. 6.3 kOhm in series with each 20 pF puts a zero near 1.3 MHz: 64.9 to 78.6 deg with
+      the switches closed or open. vbias then moves 4% of vctrl at 1 MHz, and its noise at
+      1 MHz rose 0.3 to 0.8 nV/rtHz above the old string's at ff_cold and ss at -40 C, so its
+      resistor and vbh's are 180 kOhm: 12.4 to 14.8 nV/rtHz on vbias against 14.2 to 17.5.
 
    The timer opens the switches 8 to 18 us after enable. Both sides then sit at the buffer's
    voltage, so the hand-over may fall inside calibration.

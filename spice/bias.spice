@@ -237,7 +237,7 @@ xmcls2 vref cd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=
 * resistor so the gates have charged before the band search starts. The buffer drives both
 * paths, so its offset never shows as a step.
 * The main varactor's wells sit on vctrl, so vctrl drags vbias and vbh through the gates. The
-* 20 pF after their resistors holds them, so vbias moves 3% of vctrl at 1 MHz instead of 12%.
+* 20 pF after their resistors holds them, so vbias moves 4% of vctrl at 1 MHz instead of 12%.
 * tracking varactor bias, tap 22
 xvt_t vt_t gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA tail
 xvi_t vd_t t22 vt_t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long L for gain, about 35 dB
@@ -263,8 +263,9 @@ xvc_a vg_a vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
 xvo_a vdd vg_a vb_a vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, sources the gates' charge at start-up
 xvs_a vb_a gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA
 xvoff_a vg_a enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvr_a vb_a vvar_a vss sky130_fd_pr__res_high_po_0p35 l=114  $ 120 kOhm into 20 pF, 66 kHz
-xvcf_a vvar_a vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ holds vbias when vctrl moves the gates
+xvr_a vb_a vvar_a vss sky130_fd_pr__res_high_po_0p35 l=171  $ 180 kOhm into 20 pF, 44 kHz
+xvrc_a vvar_a vc_a vss sky130_fd_pr__res_high_po_0p35 l=5.4  $ zero near 1.3 MHz keeps the buffer stable on the 20 pF
+xvcf_a vc_a vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ holds vbias when vctrl moves the gates
 xvp_a vb_a run vvar_a vb_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 xvn_a vb_a runf vvar_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -278,8 +279,9 @@ xvc_b vg_b vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
 xvo_b vdd vg_b vb_b vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, sources the gates' charge at start-up
 xvs_b vb_b gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA
 xvoff_b vg_b enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvr_b vb_b vvar_b vss sky130_fd_pr__res_high_po_0p35 l=114
-xvcf_b vvar_b vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xvr_b vb_b vvar_b vss sky130_fd_pr__res_high_po_0p35 l=171
+xvrc_b vvar_b vc_b vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xvcf_b vc_b vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xvp_b vb_b run vvar_b vb_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 xvn_b vb_b runf vvar_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -317,7 +319,7 @@ xmic_track ib_track gpc si_track vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 
 * mid-range tap for the tracking integrator, 0.85 V
 * The tap feeds only gates, so the filter carries no current. It keeps the preset mux's
 * switching off vmid, which the integrator's mid preset copies onto vtrack. With the string
-* unloaded, vmid is within 1 mV about 1 us after enable.
+* unloaded, vmid is within 0.3 mV of its settled value at the first count over the range.
 xrmid t17 vmid vss sky130_fd_pr__res_high_po_0p35 l=95  $ about 100 kOhm
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, 0.1 us with the string
 
