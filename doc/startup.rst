@@ -5,21 +5,25 @@ kutiq_ctrl raises en and ldo_en together, and its first band search count starts
 reference cycles later (2.55 us at the register defaults: two cycles to synchronise the
 enable bit, the power wait of 200, one, the start wait of 50 and two). The QVCO must then run
 on its operating supply, or every count of the calibration reads another oscillator. This page
-records the start-up bench, the fault it found in the bias block and the regulator, the
-changes that mend it, and what is still not settled. Every figure is from the schematic.
+records the start-up bench, the faults it found in the bias block and the regulator, and the
+changes that mend them. Every figure is from the schematic.
 
 The bench
 ---------
 
-``benches/startup.tcl`` (bench startup in signoff/kutiq.toml) runs the bias block and the
-regulator as the top level wires them. The supply rises in 10 ns or in 100 us through 0.1 Ohm,
-and en and ldo_en rise 2 us after the supply through 1 kOhm each, with a 50 ps edge, as from
-kutiq_ctrl's flip-flop. The preset bits hold code 6. The cores' DC load is stood in by 150 Ohm
-on vdd_vco (about 10 mA, more than the 7 mA they draw at tt), the varactor biases end in the
-QVCO's own filters, and the varactor gates of both cores are stood in by their small-signal
-capacitance behind their own resistors (four tracking gates of 5.2 pF on vbt, four main gates
-of 0.7 pF each on vbias and vbh). The tank's swing and its rectified charge on the gates are
-not in this deck. The bias currents end in their receiving diodes.
+``benches/startup.tcl`` (bench startup in signoff/kutiq.toml) runs the bias block, the
+regulator, the pump with its preset, the loop filter and the tracking integrator as the top
+level wires them. The supply rises in 10 ns or in 100 us through 0.1 Ohm, and en and ldo_en
+rise 2 us after the supply through 1 kOhm each, with a 50 ps edge, as from kutiq_ctrl's
+flip-flop. pump_en and pre_en follow 2.04 us later, when kutiq_ctrl raises them, with the
+preset bits at code 6, the trim at its reset code 8, up and dn low, track_mid high and
+track_run low. The cores' DC load is stood in by 150 Ohm on vdd_vco (about 10 mA, more than the
+7 mA they draw at tt), the varactor biases end in the QVCO's own filters, and each varactor
+gate of both cores is stood in by its tap and its varactor capacitance to the well behind its
+own resistor (four tracking gates of 5.2 pF on vbt with their wells on vtrack, four main gates
+of 0.7 pF each on vbias and vbh with their wells on vctrl). The tank's swing and its rectified
+charge on the gates are not in this deck. The other bias currents end in their receiving
+diodes.
 
 Each ramp's run lasts until 60 us after enable, and its settled values are the operating
 point of the same deck with both enables high. From it the bench prints vdd_vco's error
@@ -32,12 +36,20 @@ change between the run's last two 5 us windows. Then the QVCO, with its coils, b
 divider input stages, runs 30 ns at band 8 and preset code 6 (0.75 V) from its operating point
 with the regulator's input held where the worse ramp left it at the first count, and again
 where it settles: the tank swing over 26 to 30 ns and the frequency difference between the two.
+Last, the same QVCO deck runs for 12 ns with every input that the start-up sets held where the
+fast ramp leaves it (the regulator's input, vctrl, vtrack, vbias, vbh and vbt) at 2.55, 3.0,
+3.5, 4.0, 5.0, 6.5, 11 and 18 us after enable, and once at the operating point. Every run
+starts from the same kick, so the difference of each against the last, read over 8 to 12 ns,
+is the error that a calibration count at that time sees (``frequency_error_ppm_*``). The model
+bench runs the same deck and calibrates with that error table.
 ``tests/test_startup.tcl`` holds the measurement to known answers.
 
 The rows, in signoff/kutiq.toml: startup_supply and startup_supply_slow_cold, at most 2 mV
 (0.7 MHz through the cores' 350 MHz/V at band 8, under one count of the 256-cycle chord counts
-and 11 mV of the main varactor), and startup_swing and startup_swing_slow_cold, at least 1.5 V.
-The slow-cold rows run ss_hot at -40 C (ss, 1.71 V, -40 C, passives high).
+and 11 mV of the main varactor), startup_swing and startup_swing_slow_cold, at least 1.5 V,
+and startup_frequency and startup_frequency_slow_cold, the worst frequency error from the first
+count to 16 us, at most the same 0.7 MHz. The slow-cold rows run ss_hot at -40 C (ss, 1.71 V,
+-40 C, passives high).
 
 The fault
 ---------
@@ -107,8 +119,8 @@ a run of this bench:
 The changes
 -----------
 
-- Bias block: the bias block's own 4 pF filters on the varactor biases are gone, and each tap
-  leaves through a 2 kOhm route to the QVCO, whose own filters stay. The ceiling compares half
+- Bias block: the bias block's own 4 pF filters on the varactor biases are gone (the taps are
+  now buffered, see Calibration under the start-up). The ceiling compares half
   of vref with tap 15 of a string of its own (one unit's current into 27 units, 9.4 uA), on
   which only the pair's gate hangs, and the bandgap's start-up kick senses the top of that
   string instead of the reference string's. The reference string itself stays at 143 kOhm: at
@@ -137,6 +149,10 @@ were not run at the other points of the range (open item ``ldo_miller_range``).
 
 Results
 -------
+
+The tables in this section were made on the tree of commit d2911b5, before the varactor
+biases were buffered and before the bench held the preset and the tracking integrator. The
+supply rows on the present tree are given under Calibration under the start-up.
 
 At the synthesizer's corners (run S: ``signoff sim signoff/kutiq.toml startup --corner
 tt,ss_hot,ff_cold`` on the tree of commit d2911b5), every row is met with margin. The worse
@@ -495,15 +511,124 @@ enable, and the tank swings 1.91 to 2.76 V on the first count's supply. The vara
      - 2.426 V
 
 
-What is still not settled
--------------------------
+Calibration under the start-up
+------------------------------
 
-The varactor biases. The reference string (143 kOhm, current-fed) charges the gates'
-capacitance with a mode of about 4 us, so at the first count the varactor biases still sit 454
-to 705 mV low over the range, vbt the most, and the calibration's first counts read the QVCO
-fast. The bench prints it (``bias_search_mv``, ``bias_calibration_mv``), no row reads it yet,
-and it is the open item ``startup_varactor_bias``. The string at four units a step brought the
-mode to 0.7 to 1.3 us and the error to 24 to 161 mV (run G on the tree of commit ddf2c40), at
-the simulation cost described above. Waiting for the biases would add microseconds to the lock
-time; a stiffer source for the string needs its noise into vbt weighed first, because vbt's
-gain is 4.4 times the main varactor's.
+The reference string (143 kOhm, fed with 9.4 uA) gives the preset (taps 9 to 24 through the
+preset amplifier), vmid (tap 17, which the tracking integrator's mid preset copies onto vtrack
+during calibration) and the three varactor biases. While it also carried the varactor gates,
+about 35 pF, every tap settled over microseconds after enable. On the tree of commit cfc5a76
+the held-input runs (run H, ``signoff sim signoff/kutiq.toml startup`` at tt and at ss_hot with
+``--at temp=-40``) found at tt, at the first count, vctrl 388 mV, vtrack 785 mV, vmid 464 mV
+and vbt 569 mV low, and the QVCO 2.51% slow then and 2.94% slow (70.4 MHz) at worst; at ss,
+1.71 V, -40 C it read 2.53% slow (61.0 MHz) at 5 us. The model bench calibrating under that
+error (run K) put the bandwidth at 1.178 to 1.976 MHz at tt, and at ss, 1.71 V, -40 C it
+released band 8 at N = 23.64 with no lock voltage inside the window.
+
+The bias block now buffers each varactor bias tap. The buffer (an lvt pair with a native
+follower, 10 uA) reaches the QVCO's own filter through 240 kOhm on vbt, and through 180 kOhm
+on vbias and vbh, each with 20 pF to ground behind 6.3 kOhm. Until a timer in the bias block ends, 8 to 18 us after
+enable, low-threshold switches short those resistors, so the gates charge from the buffer
+before the band search starts. The buffer drives both paths, so the hand-over leaves no step.
+The string then carries only gates and vmid's 0.5 pF. The 20 pF holds vbias and vbh when vctrl
+pulls the main varactor's gates through their wells: vbias moves 4% of vctrl at 1 MHz, against
+7% on the string (AC runs of the QVCO deck at its operating point, tt). The tracking
+integrator's mid preset has a short tail of about 50 uA, so vtrack has settled by the first
+count. The noise at 1 MHz of a .noise run at the start-up deck's operating point (hand runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbt, string / buffered
+     - vbias, string / buffered
+     - vbh, string / buffered
+   * - tt
+     - 9.7 / 7.5 nV/rtHz
+     - 17.0 / 14.2 nV/rtHz
+     - 51.6 / 17.2 nV/rtHz
+   * - ss_hot
+     - 7.7 / 5.8 nV/rtHz
+     - 17.5 / 14.8 nV/rtHz
+     - 45.6 / 16.4 nV/rtHz
+   * - ff_cold
+     - 11.7 / 8.9 nV/rtHz
+     - 16.5 / 13.7 nV/rtHz
+     - 51.4 / 17.6 nV/rtHz
+   * - ss, 1.71 V, -40 C
+     - 7.4 / 6.0 nV/rtHz
+     - 14.2 / 12.4 nV/rtHz
+     - 45.6 / 14.8 nV/rtHz
+
+The buffers' loops, broken at the feedback gate, have 64.9 to 78.6 deg of phase margin at six points
+of the range with the switches closed and open (open item ``bias_buffer_range`` for the rest).
+The bias block draws 740 uA at tt (bias_dc), 28 uA more than before.
+
+Results on the present tree (commit 1a9e7d7): the start-up bench at tt (run N) and over the 40
+points of the range (run Z, ``make startup-grid``, whose coils are at Q = 10 everywhere).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd_vco error, first count to 16 us
+     - Worst frequency error through calibration
+     - Swing on the first count's supply
+   * - tt (run N)
+     - 0.055 mV
+     - 0.174 MHz
+     - 2.599 V
+   * - ss, 1.71 V, 105 C, passives high (run Z)
+     - 0.049 mV
+     - 0.263 MHz
+     - 2.114 V
+   * - ff, 1.89 V, -40 C, passives low (run Z)
+     - 0.196 mV
+     - 0.093 MHz
+     - 2.761 V
+   * - ss, 1.71 V, -40 C, passives high (run Z)
+     - 0.495 mV
+     - 0.479 MHz
+     - 2.024 V
+   * - the 40 points of run Z
+     - 0.034 to 0.763 mV
+     - 0.086 to 0.640 MHz
+     - 1.906 to 2.761 V
+
+The worst point of run Z is ss, 1.71 V, -40 C with low passives: +255 ppm at the first count,
+most of it vctrl still about 8 mV high from the preset that pre_en started 0.5 us before. The
+start-up time to 2 mV is 0.78 to 2.06 us over the range, the late ones from the small kick that
+pre_en gives vdd_vco at 2.04 us. vmid and vtrack are within 0.15 mV at the first count.
+
+The model bench calibrating under the measured error (run Q: ``signoff sim signoff/kutiq.toml
+model`` at each corner on commit 1a9e7d7) gives the bandwidth and phase margin in the table
+below, over 73 ratios (the 0.02 and 0.05 grids of N). N = 24.34 at ss, 1.71 V, -40 C, where a
+calibration on settled curves once gave 0.458 MHz, gives 1.034 MHz (band 9, trim 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth
+     - Least phase margin
+     - Lock time
+   * - tt
+     - 0.853 to 1.180 MHz
+     - 61.3 deg
+     - 19.66 us
+   * - ss_hot
+     - 0.903 to 1.168 MHz
+     - 57.3 deg
+     - 20.50 us
+   * - ff_cold
+     - not measured outside the whole run
+     - not measured outside the whole run
+     - not measured outside the whole run
+   * - ss, 1.71 V, -40 C
+     - 0.752 to 1.088 MHz
+     - 59.6 deg
+     - 21.03 us (no lock_time row is judged there)
+
+On the tree of commit 81d093a, before the series 6.3 kOhm, the same corner gave 0.512 MHz at
+N = 24.44, also on settled curves: the centring step from band 9 to band 10 takes its trim from
+band 9's counts, and band 10 locked on its curve's foot (open item ``case_centre_trim``).
