@@ -41,7 +41,8 @@ fast ramp leaves it (the regulator's input, vctrl, vtrack, vbias, vbh and vbt) a
 3.5, 4.0, 5.0, 6.5, 11 and 18 us after enable, and once at the operating point. Every run
 starts from the same kick, so the difference of each against the last, read over 8 to 12 ns,
 is the error that a calibration count at that time sees (``frequency_error_ppm_*``). The model
-bench runs the same deck and calibrates with that error table.
+bench runs the same deck at four of those times (2.55, 3.5, 6.5 and 18 us) and calibrates with
+that error table.
 ``tests/test_startup.tcl`` holds the measurement to known answers.
 
 The rows, in signoff/kutiq.toml: startup_supply and startup_supply_slow_cold, at most 2 mV
@@ -621,9 +622,9 @@ calibration on settled curves once gave 0.458 MHz, gives 1.034 MHz (band 9, trim
      - 57.3 deg
      - 20.50 us
    * - ff_cold
-     - not measured outside the whole run
-     - not measured outside the whole run
-     - not measured outside the whole run
+     - no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4
+     - no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4
+     - no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4
    * - ss, 1.71 V, -40 C
      - 0.752 to 1.088 MHz
      - 59.6 deg

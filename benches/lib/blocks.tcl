@@ -6,6 +6,9 @@ source [file join [file dirname [info script]] startup.tcl]
 namespace eval blocks {
     # the middle band along the window, the end bands at its ends and middle
     variable curvePoints {8 {0.40 0.625 0.85 1.075 1.30} 0 {0.40 0.85 1.30} 15 {0.40 0.85 1.30}}
+    # times after enable at which the QVCO is held as the start-up leaves it, the first count
+    # first and the last past the calibration's end
+    variable startupTimes {2.55e-6 3.5e-6 6.5e-6 18e-6}
     variable middleBand 8
     variable tuneStop 14e-9
     variable tuneFrom 7e-9
@@ -873,6 +876,7 @@ proc blocks::coil_noise {carrier {inductance 4e-9} {design 2.4e9} {oxide 40e-15}
 proc blocks::measure_all {} {
     variable curvePoints
     variable chargeCode
+    variable startupTimes
     set folder [bench::env SIGNOFF_DIR]
     set started [clock milliseconds]
 
@@ -893,7 +897,10 @@ proc blocks::measure_all {} {
     # The measured start-up from enable (fast supply ramp), which the lock time waits for, and
     # the QVCO's frequency error after enable (times and errors) that calibration counts. The
     # error comes from the start-up bench's held-input runs, and a dict without it is refused.
-    set startupRuns [startup::frequency_table startup]
+    # Four held times here against the start-up bench's eight, because the model bench at ff_cold
+    # ran past its 30 minutes in the whole run with all eight. The model takes the error as
+    # linear between them.
+    set startupRuns [startup::frequency_table startup $startupTimes]
     set startup [dict get $startupRuns startup]
     if {$startup eq ""} {
         error "blocks: vdd_vco does not come within 2 mV of its operating point after enable"

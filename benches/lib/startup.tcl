@@ -429,15 +429,19 @@ proc startup::calibration_worst {times errors start stop} {
 # the operating point. Returns a dict: times (seconds after enable), frequencies (Hz, or ""
 # where the QVCO does not oscillate) and settled (the same at the operating point), startup
 # (the fast ramp's start-up time in seconds, or "" where vdd_vco never settles within 2 mV),
-# supply (the fast ramp's figures) and walls (seconds of each QVCO run, settled last).
-proc startup::frequency_runs {name} {
+# supply (the fast ramp's figures) and walls (seconds of each QVCO run, settled last). times
+# replaces the held times where given.
+proc startup::frequency_runs {name {times {}}} {
     variable ramps
     variable heldTimes
+    if {[llength $times] == 0} {
+        set times $heldTimes
+    }
     set folder [bench::env SIGNOFF_DIR]
     set cells [plant::kit_cells $folder]
-    set supply [supply_run $name [dict get $ramps fast] $heldTimes]
+    set supply [supply_run $name [dict get $ramps fast] $times]
     set runs {}
-    foreach time $heldTimes inputs [dict get $supply held] {
+    foreach time $times inputs [dict get $supply held] {
         lappend runs ${name}_qvco_[time_label $time] $inputs
     }
     lappend runs ${name}_qvco_settled [dict get $supply held,settled]
@@ -449,15 +453,15 @@ proc startup::frequency_runs {name} {
         lappend walls [expr {([clock milliseconds] - $started) / 1e3}]
         lappend frequencies [held_frequency [measure::read_table [file join $folder $run.txt]]]
     }
-    return [dict create times $heldTimes frequencies [lrange $frequencies 0 end-1] \
+    return [dict create times $times frequencies [lrange $frequencies 0 end-1] \
         settled [lindex $frequencies end] startup [dict get $supply startup] supply $supply walls $walls]
 }
 
 # The QVCO's frequency error against settled over the held times, for the model. Returns the
 # dict of frequency_runs with errors added (f / f_settled - 1 at each time), and fails where
 # the QVCO does not oscillate at a time or settled.
-proc startup::frequency_table {name} {
-    set table [frequency_runs $name]
+proc startup::frequency_table {name {times {}}} {
+    set table [frequency_runs $name $times]
     dict set table errors [frequency_errors [dict get $table frequencies] [dict get $table settled]]
     return $table
 }
