@@ -1615,5 +1615,12 @@ start-up bench's supply deck run by hand.
       1 MHz rose 0.3 to 0.8 nV/rtHz above the old string's at ff_cold and ss at -40 C, so its
       resistor and vbh's are 180 kOhm: 12.4 to 14.8 nV/rtHz on vbias against 14.2 to 17.5.
 
+   7. The whole run of commit df107c4 ran the model bench past its 30 minutes at ff_cold. Its
+      divider delay deck, which holds the bias block, no longer found its operating point there:
+      with 1e11 Ohm shunts on every node gmin and source stepping failed and the transient op
+      crawled. With 1e9 Ohm it converges in dynamic gmin stepping, and the div edges at ff_cold
+      match the old bias block's run with 1e11 Ohm to 0.1 ps (hand runs of the bench's deck).
+      The model bench also holds the QVCO at four times after enable instead of eight.
+
    The timer opens the switches 8 to 18 us after enable. Both sides then sit at the buffer's
    voltage, so the hand-over may fall inside calibration.

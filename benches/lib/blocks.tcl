@@ -844,8 +844,10 @@ proc blocks::divider {frequency} {
         "cdiv div 0 10f" \
         "* The TSPC stages hold a node on leakage alone at DC, and with the extracted 2/3 cell at" \
         "* ff, -40 C this operating point ran on in true gmin stepping past the bench's limit." \
-        "* 10 pA/V from each node lets dynamic gmin stepping find it, as in the loop bench" \
-        ".options rshunt=1e11" \
+        "* 10 pA/V from each node let dynamic gmin stepping find it, until the buffered varactor" \
+        "* biases: at ff_cold gmin and source stepping then failed and the transient op crawled." \
+        "* At 1 nA/V it converges, and the div edges at ff_cold move by under 0.1 ps." \
+        ".options rshunt=1e9" \
         ".control" "set wr_singlescale" "set wr_vecnames" \
         "tran 2p $stop 0 8p" "wrdata divider.txt v(div) v(clkp,clkn)" ".endc" ".end"] \n]
     bench::run divider $deck
