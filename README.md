@@ -219,12 +219,12 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors with the extracted 2/3 cell, X |
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
 | power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
-| lock_time, from reset | at most 20 us | 19.66 us | 20.50 us; 21.03 us at -40 C (no row there) | no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4 | model bench alone, calibrating under the start-up bench's measured frequency error, run Q on commit 1a9e7d7 (missed at ss_hot) |
+| lock_time, from reset | at most 20 us | 19.66 us | 20.50 us; 21.03 us at -40 C (no row there) | 19.69 us (model bench alone on commit e19ae86; no figure in the whole run of df107c4, whose model bench ran past its 30 minutes at ff_cold) | model bench alone, calibrating under the start-up bench's measured frequency error, run Q on commit 1a9e7d7 (missed at ss_hot) |
 | startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.055 mV | 0.049 mV; 0.495 mV at -40 C | 0.196 mV | start-up bench (schematic), tt run N, the others from run Z (coil Q 10) on commit 1a9e7d7 |
 | startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.599 V | 2.114 V; 2.024 V at -40 C | 2.761 V | start-up bench (schematic), runs N and Z |
 | startup_frequency, the QVCO's error at band 8 from the first count through calibration | at most 0.7 MHz | 0.174 MHz | 0.263 MHz; 0.479 MHz at -40 C | 0.093 MHz | start-up bench (schematic), runs N and Z |
-| bandwidth, over N after trim, calibrated under the start-up from enable | 0.7 to 1.3 MHz | 0.853 to 1.180 MHz | 0.903 to 1.168 MHz; 0.752 to 1.088 MHz at -40 C | no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4 | model bench, run Q on commit 1a9e7d7, 73 ratios |
-| phase_margin, the same calibration | at least 50 deg | 61.3 deg | 57.3 deg; 59.6 deg at -40 C | no figure: the model bench ran past its 30 minutes in the whole run of commit df107c4 | model bench, run Q |
+| bandwidth, over N after trim, calibrated under the start-up from enable | 0.7 to 1.3 MHz | 0.853 to 1.180 MHz | 0.903 to 1.168 MHz; 0.752 to 1.088 MHz at -40 C | 0.752 to 1.037 MHz (model bench alone on commit e19ae86) | model bench, run Q on commit 1a9e7d7, 73 ratios |
+| phase_margin, the same calibration | at least 50 deg | 61.3 deg | 57.3 deg; 59.6 deg at -40 C | 65.1 deg (model bench alone on commit e19ae86) | model bench, run Q |
 | jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, U |
 | frac_spur (stretch) | at most -45 dBc | -46.7 dBc | -50.6 dBc | -43.6 dBc | model bench, U (missed at ff_cold) |
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, U |
