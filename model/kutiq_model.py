@@ -600,11 +600,12 @@ class Plant:
 
     # calibration as the logic runs it
 
-    def count(self, band, vctrl, cycles, start=None):
+    def count(self, band, vctrl, cycles, start=None, offset=0.0):
         """calcnt's count over a gate of cycles. A gate that opens start reference cycles after
         the enable bit reads the curve off by the start-up error's mean over the gate, and one
-        without a start reads the settled curve."""
-        frequency = self.oscillator.frequency(band, vctrl) * self.startup_factor(start, cycles)
+        without a start reads the settled curve. offset is a relative error that every count
+        carries as well, as a reference off its frequency or a count's own noise would give."""
+        frequency = self.oscillator.frequency(band, vctrl) * self.startup_factor(start, cycles) * (1.0 + offset)
         return math.floor(frequency / 2 * cycles * self.period)
 
     def startup_factor(self, start, cycles):
@@ -613,9 +614,10 @@ class Plant:
         # the error is measured at band 8 and applied to every band and preset code
         return 1.0 + self.startup_error.mean(start * self.period, (start + cycles) * self.period)
 
-    def calibrate(self, ratio):
+    def calibrate(self, ratio, count_offset=0.0):
         """Band, trim and preset code that kutiq_ctrl picks, in its own integer arithmetic, and
-        the time from the enable bit to the release of the loop."""
+        the time from the enable bit to the release of the loop. count_offset is a relative
+        error on every count."""
         integer = 24 if ratio >= 24 else 23
         word = integer * 65536 + int(round((ratio - integer) * 65536))
         # The band search starts once the sequencer's waits have run out, but not before the
@@ -627,7 +629,7 @@ class Plant:
             nonlocal elapsed
             gate = elapsed + settle + 1 + COUNT_LEAD
             elapsed += settle + 1 + cycles + COUNT_OVERHEAD
-            return self.count(band, preset_volts(code), cycles, gate)
+            return self.count(band, preset_volts(code), cycles, gate, offset=count_offset)
 
         def result(failed, **values):
             return {"failed": failed, "time": elapsed * self.period, **values}
@@ -1193,18 +1195,41 @@ def release_lags(plant, ratio, calibration):
     return (min(ends), max(ends))
 
 
-def loop_response(plant, ratio):
-    """Calibration at one ratio, then bandwidth and phase margin on the settled curves at the
-    released band, trim and lock voltage."""
-    calibration = plant.calibrate(ratio)
+def loop_response(plant, ratio, count_offset=0.0):
+    """Calibration at one ratio, every count carrying count_offset, then bandwidth and phase
+    margin on the settled curves at the released band, trim and lock voltage."""
+    calibration = plant.calibrate(ratio, count_offset)
+    setting = f"N = {ratio}" + (f" with counts {count_offset * 1e6:+.0f} ppm" if count_offset else "")
     if calibration["failed"]:
-        raise ModelInputError(f"calibration fails at N = {ratio}: {calibration['failed']}")
+        raise ModelInputError(f"calibration fails at {setting}: {calibration['failed']}")
     point = plant.operating_point(ratio, calibration["band"], calibration["trim"])
     if point is None:
-        raise ModelInputError(f"N = {ratio} has no lock voltage inside the window on band {calibration['band']}")
+        raise ModelInputError(f"{setting} has no lock voltage inside the window on band {calibration['band']}")
     width, margin, crossover = plant.response(point)
-    return {"ratio": ratio, "calibration": calibration, "point": point, "bandwidth": width, "margin": margin,
-            "crossover": crossover}
+    return {"ratio": ratio, "count_offset": count_offset, "calibration": calibration, "point": point,
+            "bandwidth": width, "margin": margin, "crossover": crossover}
+
+
+def offset_responses(plant, ratios, count_offsets, responses, log=print):
+    """Bandwidth and phase margin over ratios with every count off by each of count_offsets
+    (relative); an offset of zero reuses responses where they hold the ratio. Each calibration
+    that moved a band after its first chord is logged."""
+    settled = {response["ratio"]: response for response in responses}
+    results = []
+    for offset in count_offsets:
+        for ratio in ratios:
+            if offset == 0 and ratio in settled:
+                results.append(settled[ratio])
+                continue
+            response = loop_response(plant, ratio, offset)
+            results.append(response)
+            calibration = response["calibration"]
+            if not calibration["moved"]:
+                continue
+            log(f"# N {ratio:.3f}, counts {offset * 1e6:+.0f} ppm: band {calibration['band']:2d}, trim "
+                f"{calibration['trim']:2d}, preset {calibration['preset']:2d}, moved {calibration['moved']:+d}, "
+                f"bandwidth {response['bandwidth'] / 1e6:.3f} MHz, PM {response['margin']:.1f} deg")
+    return results
 
 
 def evaluate(parameters, ratios=None, phase_errors=None, log=print, response_ratios=()):
@@ -1267,11 +1292,13 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print, response_rat
 
 def response_note(label, row, value):
     calibration = row["calibration"]
-    return (f"# {label} {value} at N {row['ratio']:.3f}: band {calibration['band']}, preset {calibration['preset']} "
-            f"({preset_volts(calibration['preset']):.2f} V), trim {calibration['trim']}")
+    offset = row.get("count_offset", 0.0)
+    return (f"# {label} {value} at N {row['ratio']:.3f}" + (f", counts {offset * 1e6:+.0f} ppm" if offset else "")
+            + f": band {calibration['band']}, preset {calibration['preset']} "
+            f"({preset_volts(calibration['preset']):.2f} V), trim {calibration['trim']}, moved {calibration['moved']:+d}")
 
 
-def report(parameters, ratios=None, log=print, response_ratios=()):
+def report(parameters, ratios=None, log=print, response_ratios=(), count_offsets=(), offset_ratios=()):
     plant, rows, responses = evaluate(parameters, ratios, log=log, response_ratios=response_ratios)
     narrowest = worst(responses, key=lambda row: row["bandwidth"], lowest=True)
     widest = worst(responses, key=lambda row: row["bandwidth"])
@@ -1313,9 +1340,38 @@ def report(parameters, ratios=None, log=print, response_ratios=()):
         ("tracking_reach_down_pct", short_down["reach_down"] * 100, "%.3f"),
         ("tracking_reach_up_pct", short_up["reach_up"] * 100, "%.3f"),
     ]
+    if count_offsets:
+        grid = sorted(offset_ratios or {response["ratio"] for response in responses})
+        shifted = offset_responses(plant, grid, count_offsets, responses, log)
+        offset_narrowest = worst(shifted, key=lambda row: row["bandwidth"], lowest=True)
+        offset_widest = worst(shifted, key=lambda row: row["bandwidth"])
+        offset_margin = worst(shifted, key=lambda row: row["margin"], lowest=True)
+        named = ", ".join(f"{offset * 1e6:+.0f}" for offset in count_offsets)
+        log(f"# bandwidth and phase margin over {len(grid)} ratios with every count off by {named} ppm")
+        log(response_note("narrowest bandwidth with a count offset", offset_narrowest,
+                          f"{offset_narrowest['bandwidth'] / 1e6:.4f} MHz"))
+        log(response_note("widest bandwidth with a count offset", offset_widest,
+                          f"{offset_widest['bandwidth'] / 1e6:.4f} MHz"))
+        log(response_note("least phase margin with a count offset", offset_margin, f"{offset_margin['margin']:.2f} deg"))
+        figures += [
+            ("count_offset_bandwidth_mhz", offset_narrowest["bandwidth"] / 1e6, "%.4f"),
+            ("count_offset_bandwidth_mhz", offset_widest["bandwidth"] / 1e6, "%.4f"),
+            ("count_offset_phase_margin_deg", offset_margin["margin"], "%.2f"),
+        ]
     for name, value, form in figures:
         print(f"{name} = {form % value}")
     return figures
+
+
+def offset_list(text):
+    """Comma-separated count offsets in ppm, as relative values."""
+    try:
+        values = [float(item) * 1e-6 for item in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"count offsets need numbers in ppm: {text}") from error
+    if not all(math.isfinite(value) and abs(value) < 0.01 for value in values):
+        raise argparse.ArgumentTypeError(f"count offsets must lie within 10000 ppm: {text}")
+    return values
 
 
 def step_command(arguments):
@@ -1363,6 +1419,11 @@ def main(argv=None):
     corner.add_argument("--step", type=float, default=0.025, help="step of the N sweep")
     corner.add_argument("--response-step", type=float, default=0.02,
                         help="step of the N sweep that bandwidth and phase margin take in as well")
+    corner.add_argument("--count-offsets-ppm", type=offset_list, default=[],
+                        help="comma-separated offsets on every calibration count, in ppm, over which bandwidth "
+                        "and phase margin are taken again on the --offset-step grid")
+    corner.add_argument("--offset-step", type=float, default=0.001,
+                        help="step of the N sweep that the count offsets are taken over")
     step = commands.add_parser("step", help="step response from a start, against a run's if given")
     step.add_argument("parameters")
     step.add_argument("--band", type=int, required=True)
@@ -1382,7 +1443,8 @@ def main(argv=None):
     try:
         if arguments.command == "corner":
             report(load_parameters(arguments.parameters), ratio_grid(arguments.step),
-                   response_ratios=ratio_grid(arguments.response_step))
+                   response_ratios=ratio_grid(arguments.response_step), count_offsets=arguments.count_offsets_ppm,
+                   offset_ratios=ratio_grid(arguments.offset_step))
         else:
             step_command(arguments)
     except ModelInputError as error:

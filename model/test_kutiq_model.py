@@ -1,5 +1,6 @@
 """Known-answer tests of the phase-domain model."""
 
+import argparse
 import contextlib
 import copy
 import io
@@ -424,8 +425,9 @@ class Calibration(unittest.TestCase):
         def frequency(band, vctrl, cycles):
             shift = chord_shift if cycles >= 128 else 0.0
             return (2.4e9 + step * (band - 8) + slope * (vctrl - lock)) * (1 + shift)
-        self.plant.count = lambda band, vctrl, cycles, start=None: math.floor(
-            frequency(band, vctrl, cycles) * self.plant.startup_factor(start, cycles) / 2 * cycles * self.plant.period)
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: math.floor(
+            frequency(band, vctrl, cycles) * self.plant.startup_factor(start, cycles) * (1 + offset) / 2 * cycles
+            * self.plant.period)
 
     def test_known_answer(self):
         """Band 8 locks at 0.81 V, so the chord spans codes 4 to 10 (rise 20 counts) and D = 50 gives
@@ -479,8 +481,8 @@ class Calibration(unittest.TestCase):
         gates = []
         count = self.plant.count
 
-        def recording(band, vctrl, cycles, start=None):
-            value = count(band, vctrl, cycles, start)
+        def recording(band, vctrl, cycles, start=None, offset=0.0):
+            value = count(band, vctrl, cycles, start, offset)
             gates.append((start, cycles, value))
             return value
 
@@ -595,8 +597,8 @@ class Calibration(unittest.TestCase):
         self.curve(0.60)
         still = self.plant.calibrate(24.0)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start)
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start, offset)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertTrue(result["counts"]["stepped"] and result["counts"]["returned"])
@@ -604,8 +606,8 @@ class Calibration(unittest.TestCase):
         self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 0, delta=1e-6)
         self.curve(0.55)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start)
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start, offset)
         result = self.plant.calibrate(24.0)
         self.assertTrue(result["counts"]["stepped"])
         self.assertFalse(result["counts"]["returned"])
@@ -640,8 +642,8 @@ class Calibration(unittest.TestCase):
         """A band below whose curve falls is not trusted after the step."""
         self.curve(0.53)
         count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None: count(
-            band, 2 * 0.53 - vctrl if band == 7 else vctrl, cycles, start)
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, 2 * 0.53 - vctrl if band == 7 else vctrl, cycles, start, offset)
         result = self.plant.calibrate(24.0)
         self.assertTrue(result["counts"]["stepped"])
         self.assertIn("do not rise", result["failed"])
@@ -778,6 +780,50 @@ class ResponseGrid(unittest.TestCase):
         figures = [line.split(" = ") for line in output.getvalue().splitlines()]
         return lines, figures
 
+    def test_count_offset_scales_the_count(self):
+        """Band 8 at 0.85 V (2.5015 GHz, 3201.9 counts) reads 3201 in 256 cycles, 3205 with every
+        count 1000 ppm fast and 3198 with it 1000 ppm slow, on top of the start-up error."""
+        plant = model.Plant(synthetic_parameters())
+        for offset, expected in ((0.0, 3201), (1e-3, 3205), (-1e-3, 3198)):
+            self.assertEqual(plant.count(8, 0.85, 256, offset=offset), expected)
+            self.assertEqual(plant.count(8, 0.85, 256, 300, offset), expected)
+
+    def test_offset_grid_takes_the_worst(self):
+        """The offset figures are the narrowest and widest bandwidth and the least margin over
+        every ratio and offset, whichever order the offsets come in, and the zero-offset figures
+        stay those of the settled counts."""
+        plant = model.Plant(calibrating_parameters())
+        ratios = [24.0, 24.1, 24.15]
+        offsets = [-3e-3, 0.0, 3e-3]
+        every = [model.loop_response(plant, ratio, offset) for ratio in ratios for offset in offsets]
+        widths = [row["bandwidth"] for row in every]
+        self.assertGreater(max(widths) - min(widths), 1e3)
+        for order in (offsets, offsets[::-1]):
+            lines = []
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                model.report(calibrating_parameters(), [24.0], log=lines.append, response_ratios=ratios,
+                             count_offsets=order)
+            figures = [line.split(" = ") for line in output.getvalue().splitlines()]
+            shifted = [float(value) for name, value in figures if name == "count_offset_bandwidth_mhz"]
+            self.assertEqual(len(shifted), 2)
+            self.assertAlmostEqual(shifted[0], min(widths) / 1e6, places=4)
+            self.assertAlmostEqual(shifted[1], max(widths) / 1e6, places=4)
+            self.assertAlmostEqual(float(dict(figures)["count_offset_phase_margin_deg"]),
+                                   min(row["margin"] for row in every), places=2)
+            settled = [float(value) for name, value in figures if name == "bandwidth_mhz"]
+            self.assertAlmostEqual(settled[0], min(row["bandwidth"] for row in every if row["count_offset"] == 0) / 1e6,
+                                   places=4)
+
+    def test_garbled_offsets_fail(self):
+        """Offsets that are no numbers, or 1% and more, stop the command."""
+        for text in ("-50,x", "", "20000"):
+            with self.assertRaises(argparse.ArgumentTypeError):
+                model.offset_list(text)
+        self.assertEqual([round(value * 1e6) for value in model.offset_list("-50,0,50")], [-50, 0, 50])
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+            model.main(["corner", "missing.json", "--count-offsets-ppm=-50,y"])
+
     def test_worst_from_either_grid(self):
         """Over N = 24.0, 24.1 and 24.15 the loop is narrowest at 24.15 (band 9, trim 2) and
         widest at 24.0 (band 8, trim 4). Each is found whichever grid holds it."""
@@ -793,9 +839,9 @@ class ResponseGrid(unittest.TestCase):
             margin = min(row["margin"] for row in expected.values())
             self.assertAlmostEqual(float(dict(figures)["phase_margin_deg"]), margin, places=2)
             self.assertTrue(any(line.startswith("# narrowest bandwidth") and "at N 24.150: band 9," in line
-                                and line.endswith("trim 2") for line in lines), lines)
+                                and line.endswith("trim 2, moved +0") for line in lines), lines)
             self.assertTrue(any(line.startswith("# widest bandwidth") and "at N 24.000: band 8," in line
-                                and line.endswith("trim 4") for line in lines), lines)
+                                and line.endswith("trim 4, moved +0") for line in lines), lines)
             self.assertIn("# bandwidth and phase margin over 3 ratios, the other figures over 1", lines)
 
     def test_command_takes_the_response_grid(self):

@@ -957,10 +957,13 @@ proc blocks::measure_all {} {
     return $path
 }
 
-# The model on a parameter file; its figures go to the bench's output, and any failure is fatal
+# The model on a parameter file; its figures go to the bench's output, and any failure is fatal.
+# Bandwidth and phase margin are also taken with every calibration count 50 ppm slow and fast,
+# which decides the path of a ratio near a band boundary as a count's own error would.
 proc blocks::run_model {path} {
     set script [file join $bench::root model kutiq_model.py]
-    if {[catch {exec python3 $script corner $path --step 0.05 --response-step 0.02 2>@1} output]} {
+    if {[catch {exec python3 $script corner $path --step 0.05 --response-step 0.02 \
+            --count-offsets-ppm=-50,0,50 2>@1} output]} {
         error "blocks: the model failed: $output"
     }
     puts $output
