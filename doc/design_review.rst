@@ -572,3 +572,9 @@ checked the findings and their fixes against the budgets.
      - serious
      - Varactor biases buffered, their filters pre-charged, and a faster mid preset.
      - Rows startup_frequency and bandwidth_slow_cold.
+   * - 54
+     - After a band move the trim came from the old band's counts: 0.51 MHz at ss, -40 C near
+       a band boundary.
+     - serious
+     - A chord on the new band after any move.
+     - Rows bandwidth_count_offset and phase_margin_count_offset.

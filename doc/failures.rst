@@ -1624,3 +1624,48 @@ start-up bench's supply deck run by hand.
 
    The timer opens the switches 8 to 18 us after enable. Both sides then sit at the buffer's
    voltage, so the hand-over may fall inside calibration.
+
+Band moves after the chord
+--------------------------
+
+Each failure met while making the trim and preset that kutiq_ctrl releases after a band move
+come from counts on the band that it releases. Runs: AA, the model bench alone (``signoff sim
+signoff/kutiq.toml model``) at tt, ss_hot, ff_cold and ss, 1.71 V, -40 C on the circuits of
+commit 556eb58, whose block measurements every model run below reads; AB, the model of
+commit 0f6091e on them; the rest, the model with each change on them, over N from 23.4 to
+24.6 in steps of 0.001 with every count -50, 0 and +50 ppm off unless said.
+
+``The centring move's trim came from the old band's counts``
+   At ss, 1.71 V, -40 C, N = 24.441 to 24.445 released 0.512 to 0.524 MHz at every offset
+   (run AB). Band 10's first count put the lock low, so band 9 was counted before the chord;
+   band 9's chord put the lock high, and the centring move went back to band 10 with the
+   preset from one 128-cycle count and the trim predicted from band 9's slope. Band 10 locks
+   at 0.51 V on its curve's foot, 35 MHz/V against the 66 MHz/V that band 9's chord counted,
+   so trim 0 was 8 to 12 codes under what band 10's own chord gives. The rows' 0.02 grid held no ratio in that window, and a few tens
+   of ppm in a count decide which path a ratio near a band boundary takes. The fix is
+   attempts 1 and 3 together.
+
+   1. After any move, a chord of two 128-cycle counts on the new band, three codes either side
+      of the lock code predicted there, and preset and trim from it alone: 0.728 to 1.091 MHz
+      at ss, -40 C. The move itself stayed: band 9 then band 10 again, released 17.2 to
+      17.8 us after enable and locked 24.05 us (ss, -40 C) and 25.02 us (ss_hot, N = 23.944)
+      after it, the latter from a preset 35 mV slow that the doubled counts' floors and the
+      foot's curvature left. At ss, -40 C the same ratios took trim 8 at +-50 ppm and 12 at 0.
+   2. The new band's chord at 256 cycles a count: trims 8 to 10 there, but release at 19.8 to
+      20.3 us and lock at 24.0 to 26.6 us (the start-up error's last value held past its
+      18 us for this run alone).
+   3. With attempt 1, the chord's centring move no longer goes back to a band that the step
+      before the chord left because its lock lay low. No calibration of the sweep moves a band
+      at the four corners, and the ratios that moved lock on the band below at 1.15 to 1.19 V
+      (ss, -40 C, N = 24.444: 1.19 V, 1.091 MHz, 2.6 us from release to lock).
+
+``The reach move's chord missed the lock``
+   With every count 250 to 400 ppm slow, at ss, -40 C, N = 24.438 to 24.445 the target lies
+   above band 9's chord at code 15, and band 10's chord was placed MOVE_SHIFT (9) codes down,
+   at codes 3 to 9, against a lock at code 1.3: its steeper slope gave trim 4 and 0.640 to
+   0.667 MHz. The chord after a move for reach is now placed with the band step that the
+   neighbours' counts measure, as the centring move's is: codes 0 to 6, 0.732 to 0.800 MHz,
+   lock 20.45 to 24.33 us after enable. At ss_hot with counts 350 to 400 ppm fast, N = 24.344
+   to 24.351 moves to band 10 as well: 0.991 to 1.141 MHz, lock 24.64 to 25.74 us. Such
+   offsets lie outside the rows; they show what a move costs where one is taken (about
+   3.7 us of counts and scans, lock_time, open).

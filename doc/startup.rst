@@ -631,5 +631,7 @@ calibration on settled curves once gave 0.458 MHz, gives 1.034 MHz (band 9, trim
      - 21.03 us (no lock_time row is judged there)
 
 On the tree of commit 81d093a, before the series 6.3 kOhm, the same corner gave 0.512 MHz at
-N = 24.44, also on settled curves: the centring step from band 9 to band 10 takes its trim from
-band 9's counts, and band 10 locked on its curve's foot (open item ``case_centre_trim``).
+N = 24.44, also on settled curves: the centring step from band 9 to band 10 took its trim from
+band 9's counts, and band 10 locked on its curve's foot. kutiq_ctrl now takes the preset and
+trim after any band move from a chord on the new band, and the centring move no longer goes
+back to a band left because its lock lay low (failure notes, Band moves after the chord).

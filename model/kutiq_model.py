@@ -30,17 +30,15 @@ WAIT_BAND = 10
 SEARCH_CYCLES = 32
 PLACE_CYCLES = 64
 COUNT_CYCLES = 256
-RECOUNT_CYCLES = 128
+# counts of the chord on a new band after a band move
+RECHORD_CYCLES = 128
 # calcnt's clear, the gap before the gate, the synchronisers' hold and the done flag
 COUNT_OVERHEAD = 10
 # calcnt's clear and gap, from the start flag to the gate, within the overhead
 COUNT_LEAD = 4
 SCAN_CYCLES = 90
-RETRY_CYCLES = 41
-# the scan up to the centring decision, when a centring move cuts it short
+# the scan up to the move decision, when a band move after the chord cuts it short
 CENTRE_SCAN_CYCLES = 50
-# the preset wait after a retry, when the aligner starts with it
-ALIGN_WAIT = 128
 # Where the aligner leaves the ideal edge against ref, in oscillator cycles. It slips one cycle
 # while an edge that the modulator put at least a quarter cycle late (offset o >= 16/64) still
 # leads, so it ends with the ideal edge from -o_min to 1 - o_min, o_min being the smallest such
@@ -734,9 +732,9 @@ class Plant:
 
         # centring from the chord: the floored counts put a step within 8 (difference +- 1)
         # 256-cycle counts, and a lock more than half the largest of those from code 8 moves one
-        # band, so that the move never leaves it further off. A 128-cycle count on the new band
-        # near its lock code places the preset again. A band below already found on the flat top
-        # is not tried again.
+        # band, so that the move never leaves it further off. A band below already found on the
+        # flat top is not tried again, nor the band above that the step to this one left because
+        # its lock lay low.
         centre_error = CHORD_SPAN * ((word >> 5) - 16 * low - 8) - 16 * rise * (MIDDLE_CODE - chord)
         step = 768 * difference
         limit = 384 * (difference + 1)
@@ -744,53 +742,72 @@ class Plant:
         if not moved and difference > 0:
             if centre_error < -limit and found != 0 and not returned:
                 centred = -1
-            elif centre_error > limit and found != 15:
+            elif centre_error > limit and found != 15 and not (stepped and not returned):
                 centred = 1
         counts["centred"] = centred
-        recounted = False
-        if centred:
-            code = int(np.clip(nearest(16 * low + 8, chord, centred * step), 0, 15))
-            elapsed += CENTRE_SCAN_CYCLES
-            found += centred
-            recount = counted(found, code, RECOUNT_CYCLES, CHORD_SETTLE)
-            counts.update(recount=recount, recount_code=code)
-            best, slow = scan(32 * recount + 16, code)
-            recounted = True
 
-        # trim from the chord's slope
-        local = min(CHORD_FACTOR * rise, 65535)
-        mean = (low + high) >> 1
-        product = (word >> 5) * mean
-        goal = sum(product >> shift for shift in TRIM_GOAL_SHIFTS)
-
-        def trim_for(band_move):
-            preset = int(np.clip(best - (0 if recounted else MOVE_SHIFT * band_move), 0, 15))
-            factor = mean + 3 * (target_count - mean) if band_move else mean
-            unit = local * (factor & 0xFFFF)
+        # trim from the chord's slope: (16 + trim) x D / N nearest 40
+        def trim_for(low, high, rise):
+            local = min(CHORD_FACTOR * rise, 65535)
+            mean = (low + high) >> 1
+            product = (word >> 5) * mean
+            goal = sum(product >> shift for shift in TRIM_GOAL_SHIFTS)
+            unit = local * (mean & 0xFFFF)
             errors = [abs((TRIM_BASE + code) * unit - goal) for code in range(16)]
             code = int(np.argmin(errors))
             high_gain = 23 * unit > 2 * goal
             out_of_range = high_gain or 63 * unit < 2 * goal
-            kvco = local / 56 * factor / max(mean, 1) * 2 / (COUNT_CYCLES * self.period) / 0.75
-            return preset, code, out_of_range, high_gain, kvco
+            kvco = local / 56 * 2 / (COUNT_CYCLES * self.period) / 0.75
+            return code, out_of_range, high_gain, kvco
 
-        preset, trim, out_of_range, high_gain, kvco = trim_for(moved or centred)
-        retried = False
+        trim, out_of_range, high_gain, kvco = trim_for(low, high, rise)
+        preset = int(np.clip(best, 0, 15))
+
+        # Outside the trim range, the neighbour band that puts the lock voltage on the other half
+        # of the curve is tried once
+        retried = 0
         if out_of_range and not moved and not centred:
             if not high_gain and preset > MIDDLE_CODE and found != 15:
-                moved = 1
+                retried = 1
             elif high_gain and preset < MIDDLE_CODE and found != 0:
-                moved = -1
-            if moved:
-                retried = True
-                elapsed += RETRY_CYCLES
-                preset, trim, out_of_range, high_gain, kvco = trim_for(moved)
+                retried = -1
+
+        # Any band move counts a chord on the new band about the lock code that the old chord
+        # and the band step predict (the step that the neighbours' counts measure where they
+        # are known, else MOVE_SHIFT codes), and the preset and trim come from it alone
+        move = moved or centred or retried
+        counts["rechord"] = None
+        if move:
+            if centred:
+                code = nearest(16 * low + 8, chord, centred * step)
+                elapsed += CENTRE_SCAN_CYCLES
+            elif moved and difference > 0:
+                code = nearest(16 * low + 8, chord, moved * step)
+                elapsed += CENTRE_SCAN_CYCLES
+            elif moved:
+                code = best - MOVE_SHIFT * moved
+                elapsed += CENTRE_SCAN_CYCLES
+            else:
+                code = preset - MOVE_SHIFT * retried
+                elapsed += SCAN_CYCLES
+            found += move
+            chord = int(np.clip(code - CHORD_SPAN // 2, 0, 15 - CHORD_SPAN))
+            scale = COUNT_CYCLES // RECHORD_CYCLES
+            low = scale * counted(found, chord, RECHORD_CYCLES, CHORD_SETTLE)
+            high = scale * counted(found, chord + CHORD_SPAN, RECHORD_CYCLES, CHORD_SETTLE)
+            elapsed += 1
+            counts["rechord"] = {"code": int(code), "chord": chord, "low": low, "high": high}
+            rise = high - low
+            if high <= low or rise > 511:
+                return result("the counts on the new band do not rise with the preset", counts=counts)
+            best, slow = scan(16 * low + 8 * scale, chord)
+            trim, out_of_range, high_gain, kvco = trim_for(low, high, rise)
+            preset = int(np.clip(best, 0, 15))
         if out_of_range:
             return result("the counted slope lies outside the trim range", counts=counts)
-        elapsed += (max(WAIT_PRESET, ALIGN_WAIT) if retried else WAIT_PRESET) + 1
-        late = slow and (recounted or not moved)
-        return result("", band=found + moved, trim=trim, preset=preset, moved=moved or centred, counts=counts,
-                      kvco_counted=kvco, late=late)
+        elapsed += WAIT_PRESET + 1
+        return result("", band=found, trim=trim, preset=preset, moved=move, counts=counts,
+                      kvco_counted=kvco, late=slow)
 
     # small-signal loop at the lock voltage
 
@@ -1213,7 +1230,8 @@ def loop_response(plant, ratio, count_offset=0.0):
 def offset_responses(plant, ratios, count_offsets, responses, log=print):
     """Bandwidth and phase margin over ratios with every count off by each of count_offsets
     (relative); an offset of zero reuses responses where they hold the ratio. Each calibration
-    that moved a band after its first chord is logged."""
+    that moved a band after its first chord is logged with its lock time, which its own grid
+    does not hold."""
     settled = {response["ratio"]: response for response in responses}
     results = []
     for offset in count_offsets:
@@ -1222,14 +1240,34 @@ def offset_responses(plant, ratios, count_offsets, responses, log=print):
                 results.append(settled[ratio])
                 continue
             response = loop_response(plant, ratio, offset)
-            results.append(response)
             calibration = response["calibration"]
-            if not calibration["moved"]:
-                continue
-            log(f"# N {ratio:.3f}, counts {offset * 1e6:+.0f} ppm: band {calibration['band']:2d}, trim "
-                f"{calibration['trim']:2d}, preset {calibration['preset']:2d}, moved {calibration['moved']:+d}, "
-                f"bandwidth {response['bandwidth'] / 1e6:.3f} MHz, PM {response['margin']:.1f} deg")
+            if calibration["moved"]:
+                response = {**response, "lock_time": lock_time(plant, ratio, calibration, log=log)}
+                log(f"# N {ratio:.3f}, counts {offset * 1e6:+.0f} ppm: band {calibration['band']:2d}, trim "
+                    f"{calibration['trim']:2d}, preset {calibration['preset']:2d}, moved {calibration['moved']:+d}, "
+                    f"bandwidth {response['bandwidth'] / 1e6:.3f} MHz, PM {response['margin']:.1f} deg, "
+                    f"lock {response['lock_time'] * 1e6:.2f} us")
+            results.append(response)
     return results
+
+
+def lock_time(plant, ratio, calibration, phase_errors=None, log=print):
+    """Time from the enable bit to lock: the calibration, then the slowest acquisition from
+    the released preset over the release lags."""
+    fraction_word = int(round((ratio - math.floor(ratio)) * (1 << MASH_BITS)))
+    slowest = None
+    for phase_error in phase_errors or release_lags(plant, ratio, calibration):
+        times, lags, phases, wide = plant.acquire(
+            ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
+            phase_error, ACQUIRE_LIMIT, fraction_word)
+        locked = plant.lock_time(ratio, times, phases, wide)
+        if locked is None:
+            log(f"# N {ratio:.3f}, start {phase_error * 1e9:+.1f} ns: no lock within "
+                f"{ACQUIRE_LIMIT * 1e6:.0f} us of release, so calibration fails and the lock time "
+                f"printed is its lower bound")
+        acquisition = ACQUIRE_LIMIT if locked is None else locked
+        slowest = acquisition if slowest is None else max(slowest, acquisition)
+    return calibration["time"] + slowest
 
 
 def evaluate(parameters, ratios=None, phase_errors=None, log=print, response_ratios=()):
@@ -1269,23 +1307,11 @@ def evaluate(parameters, ratios=None, phase_errors=None, log=print, response_rat
         jitters["mash_folded"] = mash["folded"][0]
         independent = [value for name, value in jitters.items() if not name.startswith("mash")]
         total = math.sqrt(sum(value ** 2 for value in independent) + mash["total"][0] ** 2)
-        slowest = None
-        for phase_error in phase_errors or release_lags(plant, ratio, calibration):
-            times, lags, phases, wide = plant.acquire(
-                ratio, calibration["band"], calibration["trim"], preset_volts(calibration["preset"]),
-                phase_error, ACQUIRE_LIMIT, fraction_word)
-            locked = plant.lock_time(ratio, times, phases, wide)
-            if locked is None:
-                log(f"# N {ratio:.3f}, start {phase_error * 1e9:+.1f} ns: no lock within "
-                    f"{ACQUIRE_LIMIT * 1e6:.0f} us of release, so calibration fails and the lock time "
-                    f"printed is its lower bound")
-            acquisition = ACQUIRE_LIMIT if locked is None else locked
-            slowest = acquisition if slowest is None else max(slowest, acquisition)
         rows.append({**response, "jitters": jitters, "jitter": total,
                      "tracking_crossover": tracking, "tracking_share": tracking / crossover,
                      "reach_down": reach_down / carrier, "reach_up": reach_up / carrier,
                      "spur": mash["total"][1], "spur_offset": mash["total"][2],
-                     "lock_time": calibration["time"] + slowest})
+                     "lock_time": lock_time(plant, ratio, calibration, phase_errors, log)})
         log(f"{settings}, jitter {total * 1e12:.3f} ps, lock {rows[-1]['lock_time'] * 1e6:.2f} us")
     return plant, rows, responses
 
@@ -1305,7 +1331,13 @@ def report(parameters, ratios=None, log=print, response_ratios=(), count_offsets
     least_margin = worst(responses, key=lambda row: row["margin"], lowest=True)
     noisiest = worst(rows, key=lambda row: row["jitter"])
     spurious = worst(rows, key=lambda row: row["spur"])
-    slowest = worst(rows, key=lambda row: row["lock_time"])
+    shifted = []
+    if count_offsets:
+        grid = sorted(offset_ratios or {response["ratio"] for response in responses})
+        shifted = offset_responses(plant, grid, count_offsets, responses, log)
+    # the lock time also takes every calibration of the offset sweep that moved a band
+    moved = [row for row in shifted if "lock_time" in row]
+    slowest = worst(rows + moved, key=lambda row: row["lock_time"])
     tracking = worst(rows, key=lambda row: row["tracking_share"])
     short_down = worst(rows, key=lambda row: row["reach_down"], lowest=True)
     short_up = worst(rows, key=lambda row: row["reach_up"], lowest=True)
@@ -1341,8 +1373,8 @@ def report(parameters, ratios=None, log=print, response_ratios=(), count_offsets
         ("tracking_reach_up_pct", short_up["reach_up"] * 100, "%.3f"),
     ]
     if count_offsets:
-        grid = sorted(offset_ratios or {response["ratio"] for response in responses})
-        shifted = offset_responses(plant, grid, count_offsets, responses, log)
+        log(f"# {len(moved)} calibrations of the offset sweep moved a band after the first chord"
+            + (f"; the slowest locks {max(row['lock_time'] for row in moved) * 1e6:.2f} us after enable" if moved else ""))
         offset_narrowest = worst(shifted, key=lambda row: row["bandwidth"], lowest=True)
         offset_widest = worst(shifted, key=lambda row: row["bandwidth"])
         offset_margin = worst(shifted, key=lambda row: row["margin"], lowest=True)

@@ -615,8 +615,9 @@ class Calibration(unittest.TestCase):
     def test_centring_after_chord(self):
         """The first counts see band 8 lock at 0.675 V, but the chord's counts run 0.5% fast, so
         the chord puts the lock near 0.44 V, 27 counts below the count at code 8 against a limit
-        of 20. Band 7 is taken with a 128-cycle count at code 10, near where 0.44 V plus a step
-        of 0.48 V lies, and 209 more cycles."""
+        of 20. Band 7 is taken with a chord of two 128-cycle counts at codes 7 and 13, about code
+        10, where 0.44 V plus a step of 0.48 V lies: 369 more cycles (the scan up to the move, two
+        counts of 159 and the solve)."""
         self.curve(0.675)
         still = self.plant.calibrate(24.0)
         self.curve(0.675, chord_shift=0.005)
@@ -624,10 +625,30 @@ class Calibration(unittest.TestCase):
         self.assertEqual(result["failed"], "")
         self.assertFalse(result["counts"]["stepped"])
         self.assertEqual(result["counts"]["centred"], -1)
-        self.assertEqual(result["counts"]["recount_code"], 10)
+        self.assertEqual((result["counts"]["rechord"]["code"], result["counts"]["rechord"]["chord"]), (10, 7))
         self.assertEqual((result["band"], result["moved"]), (7, -1))
         self.assertIn(result["preset"], (9, 10))
-        self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 209, delta=1e-6)
+        self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 369, delta=1e-6)
+
+    def test_trim_from_the_new_band(self):
+        """As above, but band 7 gains 39 MHz/V, three quarters of band 8's 52 MHz/V. Its chord
+        of doubled 128-cycle counts rises 16 (15.05 unfloored) against band 8's 20, so D = 40
+        and the trim is 8, where (16 + 8) x 40 / 24 = 40, and not band 8's 3. Band 7's lock at
+        1.008 V gives preset code 11."""
+        def frequency(band, vctrl, cycles):
+            slope = 39e6 if band == 7 else 52e6
+            shift = 0.005 if cycles >= 128 else 0.0
+            return (2.4e9 + 25e6 * (band - 8) + slope * (vctrl - 0.675)) * (1 + shift)
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: math.floor(
+            frequency(band, vctrl, cycles) * self.plant.startup_factor(start, cycles) * (1 + offset) / 2 * cycles
+            * self.plant.period)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertEqual((result["band"], result["counts"]["centred"]), (7, -1))
+        rechord = result["counts"]["rechord"]
+        self.assertEqual(rechord["high"] - rechord["low"], 16)
+        self.assertEqual((result["trim"], result["preset"]), (8, 11))
+        self.assertAlmostEqual(result["kvco_counted"] / 39e6, 1.0, delta=0.1)
 
     def test_centring_up_after_chord(self):
         """Chord counts 1% slow put band 8's lock at 1.26 V, above the centre by more than half
@@ -637,6 +658,61 @@ class Calibration(unittest.TestCase):
         self.assertEqual(result["failed"], "")
         self.assertEqual((result["band"], result["counts"]["centred"]), (9, 1))
         self.assertIn(result["preset"], (6, 7))
+
+    def test_no_return_to_the_band_left_low(self):
+        """Band 8 locking at 0.58 V (code 2.6) steps to band 7 before the chord. Band 7 runs 6 MHz
+        slow in the 256-cycle counts alone, so the chord puts its lock near 1.17 V, 0.32 V above the
+        centre against a limit of 0.30 V. Band 8, left because its lock lay low, is not taken
+        again: band 7 is released with its own chord (codes 9 to 15) and no move."""
+        self.curve(0.58)
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, vctrl - (6e6 / 52e6 if band == 7 and cycles >= 128 else 0), cycles, start, offset)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertTrue(result["counts"]["stepped"])
+        self.assertFalse(result["counts"]["returned"])
+        self.assertEqual((result["band"], result["moved"], result["counts"]["centred"]), (7, 0, 0))
+        self.assertEqual(result["counts"]["chord"], 9)
+        self.assertIsNone(result["counts"]["rechord"])
+        self.assertIn(result["preset"], (14, 15))
+
+    def test_reach_move_counts_the_new_band(self):
+        """Band 8 locking at 0.57 V (code 2.4) steps to band 7, whose 64-cycle count puts the chord
+        at codes 9 to 15. Band 7 runs 10 MHz slow in the 256-cycle counts, so the target lies above
+        the chord's count at code 15 and band 8 is taken again, with a chord of its own about code
+        6, where band 7's chord less the band step that the neighbours' counts measure puts the
+        lock, codes 3 to 9, rising 20 doubled counts. Trim 3 and preset code 3 (0.60 V) come from
+        that chord: the count at code 3 floors 1536.998 to 1536, so the chord puts the lock at
+        code 2.7 against 2.4."""
+        self.curve(0.57)
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, vctrl - (10e6 / 52e6 if band == 7 and cycles >= 128 else 0), cycles, start, offset)
+        result = self.plant.calibrate(24.0)
+        self.assertEqual(result["failed"], "")
+        self.assertEqual((result["band"], result["moved"], result["counts"]["chord"]), (8, 1, 9))
+        rechord = result["counts"]["rechord"]
+        self.assertEqual((rechord["code"], rechord["chord"], rechord["high"] - rechord["low"]), (6, 3, 20))
+        self.assertEqual((result["preset"], result["trim"]), (3, 3))
+
+    def test_retry_counts_the_new_band(self):
+        """Band 8 gains 26 MHz/V at 0.90 V (code 9), half what the trim can serve, so band 9 is
+        tried with a chord of its own at codes 0 to 6, where a slope of 52 MHz/V gives trim 3; a
+        band 9 as flat as band 8 fails."""
+        for slope9, trim in ((52e6, 3), (26e6, None)):
+            def frequency(band, vctrl, cycles, slope9=slope9):
+                slope = slope9 if band == 9 else 26e6 if band == 8 else 52e6
+                return 2.4e9 + 25e6 * (band - 8) + slope * (vctrl - 0.90)
+            self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0, frequency=frequency: math.floor(
+                frequency(band, vctrl, cycles) * (1 + offset) / 2 * cycles * self.plant.period)
+            result = self.plant.calibrate(24.0)
+            if trim is None:
+                self.assertIn("trim range", result["failed"])
+                continue
+            self.assertEqual(result["failed"], "")
+            self.assertEqual((result["band"], result["moved"], result["trim"]), (9, 1, trim))
+            self.assertIsNotNone(result["counts"]["rechord"])
 
     def test_step_to_falling_band_fails(self):
         """A band below whose curve falls is not trusted after the step."""

@@ -4,8 +4,11 @@
 // code 6 places the lock code roughly (a code below 3, or one more than half a band step below
 // code 8, sends us once to the band below, counted the same way), and two 256-cycle counts at
 // three codes either side of it give a chord centred on the lock voltage. From the chord we
-// move one band if the target is out of reach or the lock still sits more than half a step off
-// the window's centre, place the preset and pick the trim code. The modulator and the aligner
+// move one band if the target is out of reach, the lock still sits more than half a step off
+// the window's centre, or the slope lies outside the trim range. After a move two 128-cycle
+// counts on the new band, three codes either side of the lock code that the first chord
+// predicts there, give its own chord, and the preset and trim come from the chord of the band
+// that is released, never from another band's counts. The modulator and the aligner
 // start while the preset settles, the loop is released with div next to ref (a little behind
 // it where the chord puts the preset slow) and watched for lock, and the tracking varactor
 // integrates only while the loop is locked.
@@ -81,8 +84,8 @@ module kutiq_cal (
     localparam logic [12:0] CHORD_SETTLE  = 13'd20;
     // The modulator starts, and the aligner with it, once the scan has set the preset code.
     // From div half a period early and a preset 1600 ppm fast the aligner needs about 100
-    // reference cycles. The rest of the scan and the preset wait give it 80 or more, and after a
-    // retry or in manual mode it starts with a preset wait of at least 128 cycles instead.
+    // reference cycles. The rest of the scan and the preset wait give it 80 or more, and in
+    // manual mode it starts with a preset wait of at least 128 cycles instead.
     localparam logic [6:0]  ALIGN_STEP    = 7'd50;
     localparam logic [11:0] ALIGN_WAIT    = 12'd128;
     // The aligner is stopped this many cycles before release. The word synchroniser takes up
@@ -92,7 +95,7 @@ module kutiq_cal (
     // 256-cycle count (about 160 ppm) below the target. Scan errors are 96 times counts.
     localparam logic signed [27:0] LATE_ERROR = 28'sd48;
     // After a one-band move the lock voltage shifts by about 9 preset codes, because a band
-    // reaches about 1.6 band steps over the 15 codes.
+    // reaches about 1.6 band steps over the 15 codes. This only places the new band's chord.
     localparam int          MOVE_SHIFT   = 9;
     // (16 + trim) x D / N aims at 40, D being the chord's slope in 256-cycle counts per 15
     // codes. Slopes are kept as 56 D = 140 x the chord's rise over 6 codes, and the goal
@@ -104,7 +107,7 @@ module kutiq_cal (
     logic         started;
     logic [1:0]   bit_index;
     logic [3:0]   band_found, band_trial, trim_code, preset_code, chord_low;
-    logic         have_below, have_above, measure_above, stepped_down, retried;
+    logic         have_below, have_above, measure_above, stepped_down;
     logic         centre_step, returned;
     logic [15:0]  count_below, count_above, first_mid;
     logic [3:0]   first_chord;
@@ -130,11 +133,9 @@ module kutiq_cal (
     // Solve registers, counts in 1/16 of a count for the preset scan
     logic [8:0]         slope;
     logic               moved_up, moved_down;
-    logic               centre_up, centre_down, recounted;
+    logic               centre_up, centre_down, rechorded, move_high;
     logic signed [27:0] move_error, move_best_error;
     logic signed [6:0]  move_best;
-    logic [3:0]         recount_code;
-    logic [15:0]        count_recount;
     logic signed [27:0] preset_error, preset_best_error;
     logic signed [6:0]  preset_index, preset_best;
     logic               preset_slow, preset_late;
@@ -159,7 +160,7 @@ module kutiq_cal (
     assign distance_above = $signed({2'b0, count_above, 16'd0}) - $signed({1'b0, target_short});
 
     // Solve inputs
-    logic [15:0]        mean_count, factor, target_sixteenths, rise;
+    logic [15:0]        mean_count, target_sixteenths, rise;
     logic [11:0]        target_count;
     logic signed [21:0] lock_offset;
     logic signed [17:0] chord_delta;
@@ -171,10 +172,10 @@ module kutiq_cal (
     assign mean_count        = 16'(({1'b0, count_low} + {1'b0, count_high}) >> 1);
     assign target_count      = target_long[27:16];
     assign target_sixteenths = n_word[20:5];
-    // Counts are floored, so the target is set against the low count plus half a count
-    assign lock_offset       = recounted
-                             ? $signed({6'd0, target_sixteenths}) - $signed({1'd0, count_recount, 5'd0}) - 22'sd16
-                             : $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0}) - 22'sd8;
+    // Counts are floored, so the target is set against the low count plus half a count. A
+    // new band's 128-cycle counts are kept doubled, and half of one is then 16 sixteenths.
+    assign lock_offset       = $signed({6'd0, target_sixteenths}) - $signed({2'd0, count_low, 4'd0})
+                             - (rechorded ? 22'sd16 : 22'sd8);
     assign rise              = count_high - count_low;
 
     // First chord code: the lock code that the count at code 6 gives on a nominal slope of
@@ -197,22 +198,22 @@ module kutiq_cal (
     assign centre_low = step_known
                      && 21'sd17 * (21'(chord_delta) + 21'(step_count <<< 2)) < 21'sd128;
 
-    // Preset scan from the chord's low end, or from the recount after a centring move. The
-    // scan's error at code i is 96 times the target less the chord's count there, in 256-cycle
-    // counts, and a move is only made when the lock lies more than half the largest step that
-    // the floored neighbour counts allow (8 (difference + 1) counts) from code 8.
-    logic [3:0]         base_code;
+    // Preset scan from the chord's low end. The scan's error at code i is 96 times the target
+    // less the chord's count there, in 256-cycle counts, and a move is only made when the lock
+    // lies more than half the largest step that the floored neighbour counts allow
+    // (8 (difference + 1) counts) from code 8. It never goes back to a band that the step
+    // before the chord left: below, one whose chord would pass code 15; above, one whose lock
+    // lay low.
     logic signed [27:0] scan_first, centre_error, centre_limit, step_error;
     logic               move_down, move_up;
-    assign base_code    = recounted ? recount_code : chord_low;
     assign scan_first   = 28'sd6 * 28'(lock_offset) + 28'($signed({1'b0, slope}) <<< 4)
-                        * (28'sd16 + 28'(signed'({1'b0, base_code})));
+                        * (28'sd16 + 28'(signed'({1'b0, chord_low})));
     assign centre_error = scan_first - 28'($signed({1'b0, slope}) <<< 4) * 28'sd24;
     assign centre_limit = 28'sd384 * (28'(step_count) + 28'sd1);
     assign step_error   = 28'sd768 * 28'(step_count);
-    assign move_down    = step_known && !moved_up && !moved_down && !recounted && !returned
+    assign move_down    = step_known && !moved_up && !moved_down && !rechorded && !returned
                        && centre_error < -centre_limit && band_found != 4'd0;
-    assign move_up      = step_known && !moved_up && !moved_down && !recounted
+    assign move_up      = step_known && !moved_up && !moved_down && !rechorded && !(stepped_down && !returned)
                        && centre_error > centre_limit && band_found != 4'd15;
 
     // The best trim code must lie within -4.5 to 15.5. Below code 0 the loop is only faster
@@ -222,10 +223,22 @@ module kutiq_cal (
     assign gain_high = 39'd23 * {7'd0, gain_unit} > {4'd0, gain_goal, 1'b0};
     assign gain_low  = 39'd63 * {7'd0, gain_unit} < {4'd0, gain_goal, 1'b0};
 
-    // One multiplier serves the gain goal (N x mean count) and then the gain unit (slope x factor)
+    // The new band's chord after a move for centring or reach lies about the lock code that
+    // the measured band step predicts, or MOVE_SHIFT codes over where the step is not known;
+    // after a retry for the trim range, MOVE_SHIFT codes over the preset code
+    logic [3:0] move_chord, retry_chord;
+    logic       retry_up, retry_down;
+    assign move_chord  = chord_about(centre_down || centre_up || step_known ? move_best
+                       : preset_best + (moved_up ? -7'(MOVE_SHIFT) : 7'(MOVE_SHIFT)));
+    assign retry_up    = gain_low && preset_code > MIDDLE_CODE && band_found != 4'd15;
+    assign retry_down  = gain_high && preset_code < MIDDLE_CODE && band_found != 4'd0;
+    assign retry_chord = chord_about(7'(signed'({3'd0, preset_code})) + (retry_up ? -7'(MOVE_SHIFT) : 7'(MOVE_SHIFT)));
+
+    // One multiplier serves the gain goal (N x mean count) and then the gain unit (slope x mean
+    // count), both from the chord of the band that is released
     assign multiply_start = scan_step == 7'd0 || scan_step == 7'd53;
     assign multiply_a     = scan_step < 7'd53 ? target_sixteenths : local_slope;
-    assign multiply_b     = scan_step < 7'd53 ? mean_count : factor;
+    assign multiply_b     = mean_count;
 
     kutiq_multiply multiplier (
         .clk     (clk),
@@ -235,11 +248,6 @@ module kutiq_cal (
         .b       (multiply_b),
         .product (product)
     );
-
-    // Kvco of the new band after a move, scaled by (f_new / f_old)^3 to first order
-    assign factor = (moved_up || moved_down)
-                  ? 16'($signed({1'b0, mean_count}) + 17'sd3 * ($signed({5'd0, target_count}) - $signed({1'b0, mean_count})))
-                  : mean_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -256,7 +264,6 @@ module kutiq_cal (
             have_above        <= 1'b0;
             measure_above     <= 1'b0;
             stepped_down      <= 1'b0;
-            retried           <= 1'b0;
             centre_step       <= 1'b0;
             returned          <= 1'b0;
             first_mid         <= '0;
@@ -275,12 +282,11 @@ module kutiq_cal (
             moved_down        <= 1'b0;
             centre_up         <= 1'b0;
             centre_down       <= 1'b0;
-            recounted         <= 1'b0;
+            rechorded         <= 1'b0;
+            move_high         <= 1'b0;
             move_error        <= '0;
             move_best_error   <= '0;
             move_best         <= '0;
-            recount_code      <= '0;
-            count_recount     <= '0;
             local_slope       <= '0;
             preset_error      <= '0;
             preset_best_error <= '0;
@@ -327,7 +333,12 @@ module kutiq_cal (
                             have_below  <= 1'b0;
                             have_above  <= 1'b0;
                             stepped_down <= 1'b0;
-                            retried     <= 1'b0;
+                            moved_up    <= 1'b0;
+                            moved_down  <= 1'b0;
+                            centre_up   <= 1'b0;
+                            centre_down <= 1'b0;
+                            rechorded   <= 1'b0;
+                            move_high   <= 1'b0;
                             preset_late <= 1'b0;
                             centre_step <= 1'b0;
                             returned    <= 1'b0;
@@ -485,18 +496,13 @@ module kutiq_cal (
                             current    <= SOLVE;
                         end
 
-                    // Band move where the target lies beyond an end of the curve, and the set-up of
-                    // both scans
+                    // Band move where the target lies beyond an end of the first chord's curve, and
+                    // the set-up of both scans
                     SOLVE: begin
-                        slope       <= rise[8:0];
-                        moved_up    <= 1'b0;
-                        moved_down  <= 1'b0;
-                        centre_up   <= 1'b0;
-                        centre_down <= 1'b0;
-                        recounted   <= 1'b0;
+                        slope <= rise[8:0];
                         if (count_high <= count_low || rise > 16'd511) begin
                             current <= FAIL;
-                        end else if (target_long < {1'b0, count_low, 16'd0} && chord_low == 4'd0) begin
+                        end else if (!rechorded && target_long < {1'b0, count_low, 16'd0} && chord_low == 4'd0) begin
                             if (band_found == 4'd0)
                                 current <= FAIL;
                             else begin
@@ -504,7 +510,8 @@ module kutiq_cal (
                                 moved_down <= 1'b1;
                                 current    <= SCAN;
                             end
-                        end else if (target_long > {1'b0, count_high, 16'd0} && chord_low == 4'd15 - CHORD_SPAN) begin
+                        end else if (!rechorded && target_long > {1'b0, count_high, 16'd0}
+                                     && chord_low == 4'd15 - CHORD_SPAN) begin
                             if (band_found == 4'd15)
                                 current <= FAIL;
                             else begin
@@ -526,7 +533,8 @@ module kutiq_cal (
                             preset_best_error <= {1'b0, {27{1'b1}}};
                             centre_down       <= move_down;
                             centre_up         <= move_up;
-                            move_error        <= move_down ? scan_first + step_error : scan_first - step_error;
+                            move_error        <= move_down || moved_down ? scan_first + step_error
+                                               : scan_first - step_error;
                             move_best_error   <= {1'b0, {27{1'b1}}};
                         end else if (scan_step <= 7'd48) begin
                             // 2240 / 2048 = 1 + 1/16 + 1/32
@@ -545,21 +553,26 @@ module kutiq_cal (
                             preset_error <= preset_error - 28'($signed({1'b0, slope}) <<< 4);
                             move_error   <= move_error - 28'($signed({1'b0, slope}) <<< 4);
                             preset_index <= preset_index + 7'sd1;
-                        end else if (scan_step == 7'd49 && (centre_down || centre_up)) begin
-                            // Off centre: one band over, and a short count near its lock code
-                            band_found   <= centre_up ? band_found + 4'd1 : band_found - 4'd1;
-                            moved_up     <= centre_up;
-                            moved_down   <= centre_down;
-                            recount_code <= clamp_code(move_best);
-                            preset_code  <= clamp_code(move_best);
-                            current      <= MOVE_SETTLE;
-                            timer        <= CHORD_SETTLE;
+                        end else if (scan_step == 7'd49 && !rechorded
+                                     && (centre_down || centre_up || moved_up || moved_down)) begin
+                            // Off centre or out of reach: one band over (SOLVE has taken the
+                            // band for reach), and a chord there about the lock code that the
+                            // measured band step predicts, or MOVE_SHIFT codes over where the
+                            // step is not known
+                            if (centre_down || centre_up) begin
+                                band_found <= centre_up ? band_found + 4'd1 : band_found - 4'd1;
+                                moved_up   <= centre_up;
+                                moved_down <= centre_down;
+                            end
+                            chord_low   <= move_chord;
+                            preset_code <= move_chord;
+                            rechorded   <= 1'b1;
+                            move_high   <= 1'b0;
+                            current     <= MOVE_SETTLE;
+                            timer       <= CHORD_SETTLE;
                         end else if (scan_step == 7'd49) begin
-                            // The shifted code after a move has no error of its own
-                            preset_late <= preset_slow && (recounted || !(moved_up || moved_down));
-                            preset_code <= clamp_code(preset_best
-                                         + (moved_up && !recounted ? -7'(MOVE_SHIFT) : 7'sd0)
-                                         + (moved_down && !recounted ? 7'(MOVE_SHIFT) : 7'sd0));
+                            preset_late <= preset_slow;
+                            preset_code <= clamp_code(preset_best);
                         end else if (scan_step == 7'd52) begin
                             local_slope <= chord_slope > 17'd65535 ? 16'hFFFF : chord_slope[15:0];
                         end else if (scan_step < 7'd72) begin
@@ -577,26 +590,23 @@ module kutiq_cal (
                             trim_index <= trim_index + 5'd1;
                         end else begin
                             current <= PRESET;
-                            timer   <= {1'b0, retried ? aligned_wait : wait_preset};
+                            timer   <= {1'b0, wait_preset};
 
                             // Outside the trim range, try once the neighbour band that puts the
-                            // lock voltage on the other half of the curve, then give up
+                            // lock voltage on the other half of the curve, with a chord of its
+                            // own about the code MOVE_SHIFT codes over, then give up
                             if (gain_low || gain_high) begin
                                 current <= FAIL;
-                                if (!moved_up && !moved_down) begin
-                                    if (gain_low && preset_code > MIDDLE_CODE && band_found != 4'd15) begin
-                                        band_found <= band_found + 4'd1;
-                                        moved_up   <= 1'b1;
-                                        retried    <= 1'b1;
-                                        current    <= SCAN;
-                                        scan_step  <= 7'd49;
-                                    end else if (gain_high && preset_code < MIDDLE_CODE && band_found != 4'd0) begin
-                                        band_found <= band_found - 4'd1;
-                                        moved_down <= 1'b1;
-                                        retried    <= 1'b1;
-                                        current    <= SCAN;
-                                        scan_step  <= 7'd49;
-                                    end
+                                if (!rechorded && (retry_up || retry_down)) begin
+                                    band_found  <= retry_up ? band_found + 4'd1 : band_found - 4'd1;
+                                    moved_up    <= retry_up;
+                                    moved_down  <= retry_down;
+                                    chord_low   <= retry_chord;
+                                    preset_code <= retry_chord;
+                                    rechorded   <= 1'b1;
+                                    move_high   <= 1'b0;
+                                    current     <= MOVE_SETTLE;
+                                    timer       <= CHORD_SETTLE;
                                 end
                             end
                         end
@@ -610,12 +620,19 @@ module kutiq_cal (
                         end else
                             timer <= timer - 13'd1;
 
+                    // The new band's chord, at 128 cycles a count, kept doubled as 256-cycle counts
                     MOVE_COUNT:
                         if (count_done) begin
-                            count_recount <= count;
-                            recounted     <= 1'b1;
-                            current       <= SCAN;
-                            scan_step     <= '0;
+                            if (!move_high) begin
+                                count_low   <= {count[14:0], 1'b0};
+                                move_high   <= 1'b1;
+                                preset_code <= chord_low + CHORD_SPAN;
+                                current     <= MOVE_SETTLE;
+                                timer       <= CHORD_SETTLE;
+                            end else begin
+                                count_high <= {count[14:0], 1'b0};
+                                current    <= SOLVE;
+                            end
                         end
 
                     PRESET:
@@ -658,9 +675,21 @@ module kutiq_cal (
             return code[3:0];
     endfunction
 
+    // Low end of a chord that spans CHORD_SPAN codes about a lock code, kept within the codes
+    function automatic logic [3:0] chord_about(input logic signed [6:0] code);
+        logic signed [6:0] low;
+        low = code - 7'(CHORD_SPAN >> 1);
+        if (low < 0)
+            return 4'd0;
+        else if (low > 7'(15 - CHORD_SPAN))
+            return 4'(15 - CHORD_SPAN);
+        else
+            return low[3:0];
+    endfunction
+
     // Analog-side controls, registered so that they change cleanly
     logic calibrating, closed, searching, aligning, lock_held;
-    assign aligning    = current == SCAN && scan_step >= ALIGN_STEP && !retried;
+    assign aligning    = current == SCAN && scan_step >= ALIGN_STEP;
     assign closed      = current == ACQUIRE || current == RUN;
     assign calibrating = current != OFF && current != POWER && !closed;
     assign lock_held   = closed && locked;

@@ -685,8 +685,8 @@ module kutiq_tb;
 
         // Band centring from the chord: band 8 locks at 0.675 V, within half a step of the
         // centre by the first count, but the tank turns 0.5% fast before the chord, which then
-        // finds the lock more than half a step below the centre. The band below is taken after
-        // a 128-cycle count on it.
+        // finds the lock more than half a step below the centre. The band below is taken, and
+        // preset and trim come from a chord of two 128-cycle counts on it.
         else if (case_name == "tt_centre_chord") begin
             n = n_of(word_of(n_at(8, 0.675)));
             start(n, 4'b0001);
@@ -695,7 +695,7 @@ module kutiq_tb;
             plant.drift = 0.005;
             wait_lock(30.0, lock_us);
             check("no_first_step", dut.sequencer.stepped_down === 1'b0, "");
-            check("moved_after_chord", dut.sequencer.recounted === 1'b1 && dut.sequencer.moved_down === 1'b1
+            check("moved_after_chord", dut.sequencer.rechorded === 1'b1 && dut.sequencer.moved_down === 1'b1
                   && band == 4'd7, $sformatf("band %0d", band));
             check("premise", plant.frequency(8, 0.85) * 1.005 - n * 100.0e6
                   > (plant.frequency(8, 0.85) - plant.frequency(7, 0.85)) / 2.0,
