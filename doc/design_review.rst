@@ -306,7 +306,8 @@ event model of the tri-state PFD. No circuit was simulated in the review.
      - serious
      - Count again on the new band (at least one count at code 8), or preset code 8 after a
        move.
-     - Not built: a logic bench case with a band move (``case_band_move_preset``).
+     - Built: after any move a chord of two counts on the new band places preset and trim
+       (finding 54); logic bench case tt_centre_chord and the model's move tests.
    * - A3
      - The preset error is not bounded by half a code. The chord across a curve whose slope
        falls from 55 to 40 MHz/V misses by about 30 mV, and one count at each end adds 14 to
@@ -315,7 +316,7 @@ event model of the tri-state PFD. No circuit was simulated in the review.
      - The bound is carried into the settling run's start case. A quadratic through codes 0,
        8 and 15 would cut it.
      - Loop bench settling run, which starts from the code predicted by counts on the
-       transistor curve; the bound itself is open (``case_band_move_preset``).
+       transistor curve; the bound itself is open (``preset_curvature``).
    * - A4
      - With the pump enabled while the preset holds, the divider at modulus 26 slips cycles
        against the reference and the pump's average output of about half of Icp flows into

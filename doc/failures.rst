@@ -1669,3 +1669,13 @@ commit 0f6091e on them; the rest, the model with each change on them, over N fro
    to 24.351 moves to band 10 as well: 0.991 to 1.141 MHz, lock 24.64 to 25.74 us. Such
    offsets lie outside the rows; they show what a move costs where one is taken (about
    3.7 us of counts and scans, lock_time, open).
+
+``The chord on the foot at tt and -40 C`` (open)
+   Run AE, the model bench alone at tt, 1.8 V, -40 C on the circuits of commit 556eb58, with
+   the model of commit 8ab0363: N = 23.696 releases 0.699 MHz, and N = 24.352 to 24.355 with
+   every count 50 ppm slow 0.676 to 0.695 MHz (0.729 MHz on the rows' 0.02 grid). No band
+   moves. Band 10 is kept after the step below is undone, and locks at 0.477 V on its curve's
+   foot at 30.5 MHz/V, while the chord over codes 0 to 6 counts 39 to 42 MHz/V, so the trim is
+   8 to 10 codes where the local slope wants more. The same run with the model of commit
+   0f6091e gives the same figures. At ff, 1.71 V, 105 C (run AF, the same way) every figure of
+   the offset sweep holds: 0.870 to 1.112 MHz, 64.09 deg, no band move, lock_time 19.60 us.

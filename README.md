@@ -88,11 +88,16 @@ side of the lock code, give a chord centred on the lock voltage. Each starts 0.2
 preset code, because a count sums frequency and the rest of the preset's settling adds under
 a fifth of a count. If the target lies outside the reach of the chord at an end of the code
 range, or the chord still puts the lock more than half the largest step that the counts allow
-from code 8, we move one band and place the preset again from one 128-cycle count on the new
-band. The preset is the code nearest the target on the chord, and the trim code is the one
-whose (16 + code) x D / N lies nearest 40, where D is the chord's slope in 256-cycle counts
-over 15 codes. A slope that wants a code below -4.5 or above 15.5 is out of range, and the
-neighbour band is then tried once.
+from code 8, we move one band. The centring move never goes back to a band that the step
+before the chord left: the band below where its chord would pass code 15, the band above
+where its lock lay low. The preset is the code nearest the target on the chord, and the trim
+code is the one whose (16 + code) x D / N lies nearest 40, where D is the chord's slope in
+256-cycle counts over 15 codes. A slope that wants a code below -4.5 or above 15.5 is out of
+range, and the neighbour band that puts the lock on the other half of the curve is then tried
+once. After any band move, two 128-cycle counts on the new band, three codes either side of
+the lock code that the first chord and the measured band step predict there, give that
+band's own chord, kept as doubled counts, and the preset and trim come from it alone: what is
+released always comes from counts on the released band.
 
 Once the scan has set the preset code, the modulator starts, and kutiq_align on div_clk brings
 the divider's edge next to the reference edge while the preset settles. Two flip-flops on
@@ -111,7 +116,8 @@ logic bench's cases the released edge lies from 0.600 ns ahead to 0.669 ns behin
 (1.46 and 1.63 cycles), and the ideal edge from 1.13 cycles ahead to 1.23 behind (logic bench
 on commit 7910106, RTL). Calibration
 takes 12.7 to 14.1 us at the register defaults (model on the block measurements of run P, every
-corner).
+corner). A band move after the chord adds 369 reference cycles (the scan up to the move, the
+new band's two counts and the solve), a retry for the trim range 409.
 
 The loop counts as locked after 64 consecutive reference cycles with the PFD's wide flag low,
 and as lost at 4 wide cycles in any 16. Loss of lock restarts calibration when auto_relock is
@@ -156,8 +162,8 @@ start 10, preset 50, band 4 reference cycles). State codes: 0 OFF, 1 POWER, 2 ST
 3 SEARCH_SETTLE, 4 SEARCH_COUNT, 5 CHOOSE, 6 CENTRE_SETTLE, 7 CENTRE_COUNT, 8 MID_SETTLE,
 9 MID_COUNT, 10 LOW_SETTLE, 11 LOW_COUNT, 12 HIGH_SETTLE, 13 HIGH_COUNT, 14 SOLVE, 15 SCAN,
 16 PRESET, 17 ACQUIRE, 18 RUN, 19 FAIL, 20 MOVE_SETTLE, 21 MOVE_COUNT. MID_COUNT returns to
-MID_SETTLE once after a step to the band below, and MOVE_SETTLE and MOVE_COUNT place the preset
-on the new band after a centring move.
+MID_SETTLE once after a step to the band below, and MOVE_SETTLE and MOVE_COUNT, twice over,
+count the new band's chord after a band move.
 
 The logic bench (`make logic`) synthesises kutiq_ctrl to sky130_fd_sc_hd with Yosys's
 read_slang and fails on any latch or combinational loop (8051 cells in run P). It then
@@ -177,7 +183,10 @@ measures the blocks on transistors at the corner and fits the phase-domain model
 the pump's currents at every code, its noise and its charge against phase, the filter's R and
 C, the divider's delay, the tank's sensitivity from 20 charge kicks in one run, and .noise at
 eight points of the cycle. The model sweeps N from 23.4 to 24.6 in steps of 0.05, runs the
-calibration against the fitted plant, and prints the worst of each figure. Jitter and phase
+calibration against the fitted plant, and prints the worst of each figure. Bandwidth and phase
+margin are also taken in steps of 0.02, and again in steps of 0.001 with every calibration
+count -50, 0 and +50 ppm off, because a few tens of ppm decide which path a ratio near a band
+boundary takes; a calibration there that moves a band also counts in lock_time. Jitter and phase
 noise are estimates from simulated sensitivities and device noise. Most of the jitter comes
 from the modulator's quantization noise, then from the regulator and the pump. The regulator
 reads its reference through a 4 MOhm, 10 pF filter and gives about 10 nV/rtHz at 1 MHz at tt,
@@ -195,7 +204,15 @@ with an empty HOME on 8 cores. The circuits are
 those of run R (commit 35ef954), and between the two runs the benches were cut for time. The
 QVCO bench's sessions now solve with KLU, which moved its band ends by up to a few hundred ppm
 and its overlap by -1.6 to +3.4 points, about the spread of its own state snapshot. Jitter
-and phase noise are estimates from simulated sensitivities and device noise.
+and phase noise are estimates from simulated sensitivities and device noise. Run AA is the
+model bench alone (`signoff sim signoff/kutiq.toml model`) at tt, ss_hot, ff_cold and ss,
+1.71 V, -40 C on the circuits of commit 556eb58, and run AC the model of commit 8ab0363
+(`model/kutiq_model.py corner` with the model bench's arguments) on run AA's block
+measurements. The same model on the model bench alone at two crossings of the same commit's
+circuits gives, at ff, 1.71 V, 105 C (run AF), 0.870 to 1.112 MHz and 64.09 deg over the offset
+sweep and lock_time 19.60 us, and at tt, 1.8 V, -40 C (run AE) 0.676 to 1.163 MHz and
+61.84 deg, the low end on a band's foot with no band move (open item case_foot_chord_cold),
+and lock_time 20.36 us. No calibration of the sweep moves a band at any of the six.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -219,12 +236,14 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | lock_typical_cycles and lock_corners_cycles, wrong counts or signs | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors with the extracted 2/3 cell, X |
 | lock_typical_checked and lock_corners_checked | at least 10 | 10 | 10 | 10 | loop bench, ten cycles (extracted 2/3 cell), X |
 | power | at most 32 mW | 26.1 mW | | | loop bench, ten cycles (extracted 2/3 cell), X |
-| lock_time, from reset | at most 20 us | 19.66 us | 20.50 us; 21.03 us at -40 C (no row there) | 19.69 us (model bench alone on commit e19ae86; no figure in the whole run of df107c4, whose model bench ran past its 30 minutes at ff_cold) | model bench alone, calibrating under the start-up bench's measured frequency error, run Q on commit 1a9e7d7 (missed at ss_hot) |
+| lock_time, from reset | at most 20 us | 19.65 us | 20.50 us; 21.03 us at -40 C (no row there) | 19.69 us | model, run AC, with the slowest calibration of the offset sweep that moves a band, where one does (none at these corners; a move adds about 3.7 us, failure notes, Band moves after the chord) (missed at ss_hot) |
 | startup_supply, vdd_vco's error from the first band search count through calibration, both ramps | at most 2 mV | 0.055 mV | 0.049 mV; 0.495 mV at -40 C | 0.196 mV | start-up bench (schematic), tt run N, the others from run Z (coil Q 10) on commit 1a9e7d7 |
 | startup_swing, tank swing on the first count's supply | at least 1.5 V | 2.599 V | 2.114 V; 2.024 V at -40 C | 2.761 V | start-up bench (schematic), runs N and Z |
 | startup_frequency, the QVCO's error at band 8 from the first count through calibration | at most 0.7 MHz | 0.174 MHz | 0.263 MHz; 0.479 MHz at -40 C | 0.093 MHz | start-up bench (schematic), runs N and Z |
-| bandwidth, over N after trim, calibrated under the start-up from enable | 0.7 to 1.3 MHz | 0.853 to 1.180 MHz | 0.903 to 1.168 MHz; 0.752 to 1.088 MHz at -40 C | 0.752 to 1.037 MHz (model bench alone on commit e19ae86) | model bench, run Q on commit 1a9e7d7, 73 ratios |
-| phase_margin, the same calibration | at least 50 deg | 61.3 deg | 57.3 deg; 59.6 deg at -40 C | 65.1 deg (model bench alone on commit e19ae86) | model bench, run Q |
+| bandwidth, over N after trim, calibrated under the start-up from enable | 0.7 to 1.3 MHz | 0.858 to 1.180 MHz | 0.848 to 1.168 MHz; 0.752 to 1.088 MHz at -40 C | 0.752 to 1.037 MHz | model, run AC, 73 ratios |
+| bandwidth_count_offset, the same with every count -50, 0 and +50 ppm off, N in steps of 0.001 | 0.7 to 1.3 MHz | 0.833 to 1.182 MHz | 0.846 to 1.168 MHz; 0.728 to 1.091 MHz at -40 C | 0.735 to 1.083 MHz | model, run AC; no calibration moves a band after its chord |
+| phase_margin, the same calibration | at least 50 deg | 61.32 deg | 57.25 deg; 59.63 deg at -40 C | 65.05 deg | model, run AC |
+| phase_margin_count_offset, the offset sweep | at least 50 deg | 61.29 deg | 57.24 deg; 59.59 deg at -40 C | 64.79 deg | model, run AC |
 | jitter, 10 kHz to 50 MHz (estimate) | at most 2.5 ps | 1.46 ps | 1.46 ps | 1.80 ps | model bench, U |
 | frac_spur (stretch) | at most -45 dBc | -46.7 dBc | -50.6 dBc | -43.6 dBc | model bench, U (missed at ff_cold) |
 | qvco_phase_noise at 1 MHz (stretch, estimate) | at most -118 dBc/Hz | -127.2 dBc/Hz | -124.9 dBc/Hz | -128.5 dBc/Hz | model bench, U |
