@@ -1641,12 +1641,12 @@ commit 0f6091e on them; the rest, the model with each change on them, over N fro
    band 9's chord put the lock high, and the centring move went back to band 10 with the
    preset from one 128-cycle count and the trim predicted from band 9's slope. Band 10 locks
    at 0.51 V on its curve's foot, 35 MHz/V against the 66 MHz/V that band 9's chord counted,
-   so trim 0 was 8 to 12 codes under what band 10's own chord gives. The rows' 0.02 grid held no ratio in that window, and a few tens
-   of ppm in a count decide which path a ratio near a band boundary takes. The fix is
-   attempts 1 and 3 together.
+   so trim 0 was 8 to 12 codes under what band 10's own chord gives. The rows' 0.02 grid held
+   no ratio in that window, and a few tens of ppm in a count decide which path a ratio near a
+   band boundary takes. The fix is attempts 1 and 3 together.
 
    1. After any move, a chord of two 128-cycle counts on the new band, three codes either side
-      of the lock code predicted there, and preset and trim from it alone: 0.728 to 1.091 MHz
+      of the lock code predicted there, and preset and trim from it alone: 0.728 to 1.088 MHz
       at ss, -40 C. The move itself stayed: band 9 then band 10 again, released 17.2 to
       17.8 us after enable and locked 24.05 us (ss, -40 C) and 25.02 us (ss_hot, N = 23.944)
       after it, the latter from a preset 35 mV slow that the doubled counts' floors and the
@@ -1679,3 +1679,13 @@ commit 0f6091e on them; the rest, the model with each change on them, over N fro
    8 to 10 codes where the local slope wants more. The same run with the model of commit
    0f6091e gives the same figures. At ff, 1.71 V, 105 C (run AF, the same way) every figure of
    the offset sweep holds: 0.870 to 1.112 MHz, 64.09 deg, no band move, lock_time 19.60 us.
+
+``The model bench ran past its 30 minutes in the whole run``
+   The whole run of commit 96ee2cc ran the model bench past its 30 minutes at tt, ss_hot and
+   ff_cold: beside the other benches its tuning took 1470 to 1493 s, against 583 s for the
+   bench alone at tt in run AA, and the model's offset sweep, which takes about 45 s, never
+   started. The fourteen tuning points, each a first run and a main run from the same state
+   run and none reading another's, now go four at a time, each ngspice run on one thread. At
+   tt, run alone with the rest of the whole run's fault reruns beside it, the points read the
+   same frequencies and tracking gain to the last printed digit as run AA and took 2.5
+   minutes after a state run of 10.5 minutes, which itself took 5 minutes in run AA.

@@ -49,5 +49,21 @@ test bench-unknown {finishing a run that was never started fails} -body {
     set message
 } -result {bench: no run named never was started}
 
+test bench-pool {a pool two wide runs three decks and returns each log under its name, in order} -body {
+    set logs [bench::pool [list p1 [divider_deck 1k 2k] p2 [divider_deck 2k 1k] p3 [divider_deck 3k 1k]] 2]
+    list [dict keys $logs] [lmap {name log} $logs {printed $log}]
+} -result {{p1 p2 p3} {1.200 0.600 0.450}}
+
+test bench-pool-error {a deck that fails fails the pool, and the run still going is stopped} -body {
+    set long "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1u\n.endc\n.end"
+    set failed [catch {bench::pool [list bad "* bad\nv1 a 0 1.8\nx1 a 0 nosuch\n.control\nop\n.endc\n.end" \
+        slow $long] 2} message]
+    list $failed [string match "*ngspice run bad failed*" $message] [catch {bench::finish slow}]
+} -result {1 1 1}
+
+test bench-pool-width {a pool of no width fails before any run} -body {
+    list [catch {bench::pool [list w [divider_deck 1k 1k]] 0} message] $message
+} -result {1 {bench: a pool needs a width of one run or more, not 0}}
+
 file delete -force $work
 cleanupTests

@@ -137,6 +137,39 @@ proc bench::finish {name} {
     return [read $log]
 }
 
+# Runs decks {name text ...} in the bench's folder with at most width of them at a time, each
+# ngspice on one thread, and returns their logs {name log ...} in the order given. A failure
+# stops the runs still going and is fatal.
+proc bench::pool {jobs width} {
+    if {![string is integer -strict $width] || $width < 1} {
+        error "bench: a pool needs a width of one run or more, not $width"
+    }
+    set active {}
+    set logs {}
+    if {[catch {
+        foreach {name text} $jobs {
+            if {[llength $active] >= $width} {
+                set first [lindex $active 0]
+                set active [lrange $active 1 end]
+                lappend logs $first [finish $first]
+            }
+            start $name $text
+            lappend active $name
+        }
+        while {[llength $active] > 0} {
+            set first [lindex $active 0]
+            set active [lrange $active 1 end]
+            lappend logs $first [finish $first]
+        }
+    } message]} {
+        foreach name $active {
+            stop $name
+        }
+        error $message
+    }
+    return $logs
+}
+
 # Value of a .meas or print result in a log, which must be there and be a number
 proc bench::result {log name} {
     if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]} {

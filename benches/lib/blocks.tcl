@@ -13,6 +13,10 @@ namespace eval blocks {
     variable tuneStop 14e-9
     variable tuneFrom 7e-9
     variable supplyStep 0.01
+    # vtrack at the ends of its range, for the tracking varactor's gain
+    variable trackEnds {0.35 1.35}
+    # tuning points whose ngspice runs go side by side, one thread each
+    variable tuneWidth 4
     variable kicks 20
     variable kickSpacing 6
     variable kickCharge 40e-15
@@ -107,6 +111,8 @@ proc blocks::tuning {} {
     variable curvePoints
     variable middleBand
     variable supplyStep
+    variable trackEnds
+    variable tuneWidth
     set start [tuning_state tune_state]
     set runs {}
     foreach {band volts} $curvePoints {
@@ -115,9 +121,12 @@ proc blocks::tuning {} {
         }
     }
     lappend runs pushed $middleBand 0.85 $supplyStep
-    foreach {run band vctrl push} $runs {
-        tuning_point $start $run $band $vctrl $push
+    set points [lmap {run band vctrl push} $runs {list $run $band $vctrl $push {} {} {}}]
+    foreach vtrack $trackEnds {
+        lappend points [list tune_track_$vtrack $middleBand 0.85 0 [list "alter vvtrack dc = $vtrack"] {} \
+            [list vtrack $vtrack vtrack_source $vtrack]]
     }
+    tuning_points $start $points $tuneWidth
 
     set frequencies [dict create]
     set changes {}
@@ -136,18 +145,16 @@ proc blocks::tuning {} {
     set plain [dict get $frequencies tune_${middleBand}_0.85]
     set pushed [dict get $frequencies pushed]
     return [dict create curves $curves supply_gain [expr {($pushed - $plain) / $supplyStep}] \
-        drift [dict get $frequencies tune_${middleBand}_0.85,change] tracking_gain [tracking_gain $start]]
+        drift [dict get $frequencies tune_${middleBand}_0.85,change] tracking_gain [tracking_gain {*}$trackEnds]]
 }
 
-# Gain of the tracking varactor at the middle point, from two tuning points with vtrack at the
-# ends of its range. The port's source moves with it, so the runs start where it holds them.
-proc blocks::tracking_gain {start {low 0.35} {high 1.35}} {
-    variable middleBand
+# Gain of the tracking varactor at the middle point, from the two tuning points with vtrack at
+# the ends of its range (tune_track_LOW and tune_track_HIGH, run with the others). The port's
+# source moves with it, so those runs start where it holds them.
+proc blocks::tracking_gain {low high} {
     set readings {}
     foreach vtrack [list $low $high] {
-        set run tune_track_$vtrack
-        tuning_point $start $run $middleBand 0.85 0 [list "alter vvtrack dc = $vtrack"] {} [list vtrack $vtrack vtrack_source $vtrack]
-        lappend readings $vtrack [lindex [tuning_reading $run] 0]
+        lappend readings $vtrack [lindex [tuning_reading tune_track_$vtrack] 0]
     }
     set gain [measure::tracking_slope {*}$readings]
     bench::note [format "tracking varactor: %.3f MHz/V over vtrack %.2f to %.2f V" [expr {$gain / 1e6}] $low $high]
@@ -183,25 +190,43 @@ proc blocks::state_part {band vctrl part stop step tolerance restart} {
 # by push. Alters and targets {node value ...} add sources to set and nodes to recentre, and
 # moves {node value ...} puts nodes of the state at new levels before the first run.
 proc blocks::tuning_point {start run band vctrl push {alters {}} {targets {}} {moves {}}} {
+    tuning_points $start [list [list $run $band $vctrl $push $alters $targets $moves]] 1
+}
+
+# Tuning points {run band vctrl push alters targets moves} from one tuning state: the first
+# runs side by side, then, each recentred on its own first run, the main runs, at most width
+# ngspice runs at a time. No point reads another's run.
+proc blocks::tuning_points {start points width} {
     variable tuneStop
     set coils {l.xcoil_i.lseries#branch l.xcoil_q.lseries#branch}
     set vbias [dict get $start vbias]
-    set state [dict get $start state]
-    dict for {node value} $moves {
-        dict set state nodes $node $value
+    set firsts {}
+    set plans {}
+    foreach point $points {
+        lassign $point run band vctrl push alters targets moves
+        set state [dict get $start state]
+        dict for {node value} $moves {
+            dict set state nodes $node $value
+        }
+        set alters [concat [list [plant::alter_band $band] "alter vvctrl dc = $vctrl" "alter vpush dc = $push"] $alters]
+        set probes [concat [plant::bias_probes] [lmap node [dict keys $targets] {string cat v( $node )}]]
+        lappend firsts ${run}_first [oscillator_deck "Kutiq tuning, ${run} first run" $band $vctrl [concat $alters [list \
+            "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join $probes] [join $coils]" "wrnodev ${run}_first.ic"]] \
+            [plant::restart $state $band $vctrl 0 $push]]
+        foreach node $plant::biasNodes {
+            dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias}]
+        }
+        lappend plans $run $band $vctrl $alters $targets
     }
-    set alters [concat [list [plant::alter_band $band] "alter vvctrl dc = $vctrl" "alter vpush dc = $push"] $alters]
-    set probes [concat [plant::bias_probes] [lmap node [dict keys $targets] {string cat v( $node )}]]
-    bench::run ${run}_first [oscillator_deck "Kutiq tuning, ${run} first run" $band $vctrl [concat $alters [list \
-        "tran 8p 6e-9 uic" "wrdata ${run}_first.txt v(ip) v(in) [join $probes] [join $coils]" "wrnodev ${run}_first.ic"]] \
-        [plant::restart $state $band $vctrl 0 $push]]
-    foreach node $plant::biasNodes {
-        dict set targets $node [expr {$node eq "vctrl" ? $vctrl : $vbias}]
+    bench::pool $firsts $width
+    set mains {}
+    foreach {run band vctrl alters targets} $plans {
+        set recentred [plant::recentre ${run}_first $band $vctrl $targets]
+        lappend mains $run [oscillator_deck "Kutiq tuning, $run" $band $vctrl [concat $alters [list \
+            "tran 8p $tuneStop uic" "wrdata $run.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)"]] \
+            [plant::restart $recentred $band $vctrl]]
     }
-    set recentred [plant::recentre ${run}_first $band $vctrl $targets]
-    bench::run $run [oscillator_deck "Kutiq tuning, $run" $band $vctrl [concat $alters [list \
-        "tran 8p $tuneStop uic" "wrdata $run.txt v(clk_i_p) v(clk_q_p) v(clk_i_n) v(ip) v(in) v(qp) v(qn)"]] \
-        [plant::restart $recentred $band $vctrl]]
+    bench::pool $mains $width
 }
 
 # Frequency of a tuning point over tuneFrom to its end, and its change in ppm between the
