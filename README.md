@@ -419,7 +419,7 @@ missed.
 | pump | `benches/pump.tcl` | the preset band found as the loop bench finds it, with only the curve points on transistors that the search needs, then bias, PFD, pump and filter driven by ref and div through kit buffers at all 16 trim codes in one session, four codes to a load of the circuit, each code started from its own operating point at the lock point estimated so far with the filter at the lock voltage, two cycles in lock and steps of the lag by -0.4 and +0.4 ns: charge against lag, lock point, charge per edge and its scatter, Vctrl's drift between two windows, the reference spur |
 | divider | `benches/divider.tcl` | the 2/3 cell loaded by a TSPC cell, highest input frequency in divide-by-2 and divide-by-3 |
 | loop | `benches/loop.tcl` | the preset band's curve on transistors; the settling run (transistor bias, PFD, pump, filter and tracking integrator around an oscillator and divider fitted at that corner, the integrator held at mid-range until the release, mash11 and the divider model in a Verilator library) from the preset code that the calibration's counts predict, 7 us, judged over 5 to 7 us with 3 to 5 us printed beside; ten reference cycles with every analog block on transistors, which run beside the settling run as a second ngspice process, started at the pump's lock point (the zero of a charge run of PFD and pump at the lock voltage and trim code), with the reference stepped early and late on alternate cycles, each cycle's count checked against the modulus and its correction's sign against that lock point; power over those cycles. After the settling run, the pump's charge against lag at the trim code, its capacitance on vcp (a 20 mV, 2 MHz sine on vcp while PFD and pump switch at the lock point) and the filter's values at the corner are measured, and the model's step response, started from C1, vcp and vctrl at the first reference edge, is compared with the run's 10% settling time and first overshoot (1.3 to 2 min) |
-| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time (its band search waiting for the start-up deck's measured start-up, fast ramp, where that is later than the sequencer's 2.55 us), bandwidth and phase margin over 73 ratios of N, every calibration count reading the curves off by the start-up bench's held-input frequency error (measured here at 2.55, 3.5, 6.5 and 18 us after enable) over its own gate, jitter by source, fractional spur, QVCO phase noise, and the tracking path's gain (two tuning points with vtrack at 0.35 and 1.35 V), crossover and reach. The tuning points start from a 400 ns state run as in the QVCO bench, and each prints its change between the halves of its window |
+| model | `benches/model.tcl` | the block measurements at the corner, then the phase-domain model: lock time (its band search waiting for the start-up deck's measured start-up, fast ramp, where that is later than the sequencer's 2.55 us), bandwidth and phase margin over 73 ratios of N, every calibration count reading the curves off by the start-up bench's held-input frequency error (measured here at 2.55, 3.5, 6.5 and 18 us after enable) over its own gate, jitter by source, fractional spur, QVCO phase noise, and the tracking path's gain (two tuning points with vtrack at 0.35 and 1.35 V), crossover and reach. Bandwidth and phase margin are taken again over N in steps of 0.001 with every calibration count -50, 0 and +50 ppm off (rows bandwidth_count_offset and phase_margin_count_offset), and a calibration there that moves a band counts in lock_time. The tuning points start from a 400 ns state run as in the QVCO bench, run four at a time, one thread each, and each prints its change between the halves of its window |
 | logic | `benches/logic.tcl` | synthesis of kutiq_ctrl with a latch and loop check, the self-checking testbench around the plant at three corners (26 cases), the Icarus reset test |
 | drift | `benches/drift.tcl` | the QVCO's curves at -40 and 105 C on the corner's process, supply and passives (a 400 ns state run and nine tuning points at each end, and band 8 with vtrack at 0.35 and 1.35 V), then kutiq_ctrl's calibration as the model runs it at one end, with band and preset held to the other, over N from 23.4 to 24.6 in both directions: the least reach left to hold the target (row temperature_hold) |
 | startup | `benches/startup.tcl` | bias block, regulator, pump with its preset, loop filter and tracking integrator started from enable as kutiq_ctrl drives them (pump_en and pre_en 2.04 us after en), the cores' DC load stood in by 150 Ohm and the varactor gates by their capacitance to their wells, supply rising in 10 ns and in 100 us, each run to 60 us after enable against the deck's operating point: vdd_vco's error at the first band search count (2.55 us) and through calibration (to 16 us), vref's and the varactor biases' errors, the hand-over time and the measured start-up; then the QVCO at band 8 and code 6 for 30 ns on the regulator input found at the first count and on the settled one, its tank swing and frequency difference; last the QVCO at band 8 for 12 ns with every input that the start-up sets held where the fast ramp leaves it at eight times from 2.55 to 18 us after enable, against the same deck at the operating point: the frequency error that each calibration count sees. `make startup-grid` runs it over the whole range |
