@@ -1688,4 +1688,9 @@ commit 0f6091e on them; the rest, the model with each change on them, over N fro
    run and none reading another's, now go four at a time, each ngspice run on one thread. At
    tt, run alone with the rest of the whole run's fault reruns beside it, the points read the
    same frequencies and tracking gain to the last printed digit as run AA and took 2.5
-   minutes after a state run of 10.5 minutes, which itself took 5 minutes in run AA.
+   minutes after a state run of 10.5 minutes, which itself took 5 minutes in run AA. The whole
+   run of commit 8c648a5 on the same machine still took 1700.8 s (ss_hot) and 1768.8 s (tt) for
+   the tuning, of which the state run alone 21.7 minutes at tt, against about 8 cores' worth of
+   other benches. The points four wide cut only the part that can run side by side; the state
+   run and the rest of the block runs do not fit 30 minutes at that load (open item
+   ci_core_minutes).
