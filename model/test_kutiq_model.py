@@ -429,6 +429,12 @@ class Calibration(unittest.TestCase):
             frequency(band, vctrl, cycles) * self.plant.startup_factor(start, cycles) * (1 + offset) / 2 * cycles
             * self.plant.period)
 
+    def slow_band(self, hertz, shortest):
+        """Band 7 reads hertz slow in counts of more than shortest cycles, on top of the curve."""
+        count = self.plant.count
+        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
+            band, vctrl - (hertz / 52e6 if band == 7 and cycles > shortest else 0), cycles, start, offset)
+
     def test_known_answer(self):
         """Band 8 locks at 0.81 V, so the chord spans codes 4 to 10 (rise 20 counts) and D = 50 gives
         (16 + 3) x 50 / 24 nearest 40."""
@@ -596,18 +602,14 @@ class Calibration(unittest.TestCase):
         again. A step taken for a lock code below 3 (0.55 V) is kept."""
         self.curve(0.60)
         still = self.plant.calibrate(24.0)
-        count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start, offset)
+        self.slow_band(20e6, 32)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertTrue(result["counts"]["stepped"] and result["counts"]["returned"])
         self.assertEqual((result["band"], result["preset"], result["counts"]["centred"]), (8, 3, 0))
         self.assertAlmostEqual((result["time"] - still["time"]) / 10e-9, 0, delta=1e-6)
         self.curve(0.55)
-        count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
-            band, vctrl - (20e6 / 52e6 if band == 7 and cycles > 32 else 0), cycles, start, offset)
+        self.slow_band(20e6, 32)
         result = self.plant.calibrate(24.0)
         self.assertTrue(result["counts"]["stepped"])
         self.assertFalse(result["counts"]["returned"])
@@ -665,9 +667,7 @@ class Calibration(unittest.TestCase):
         centre against a limit of 0.30 V. Band 8, left because its lock lay low, is not taken
         again: band 7 is released with its own chord (codes 9 to 15) and no move."""
         self.curve(0.58)
-        count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
-            band, vctrl - (6e6 / 52e6 if band == 7 and cycles >= 128 else 0), cycles, start, offset)
+        self.slow_band(6e6, 127)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertTrue(result["counts"]["stepped"])
@@ -686,9 +686,7 @@ class Calibration(unittest.TestCase):
         that chord: the count at code 3 floors 1536.998 to 1536, so the chord puts the lock at
         code 2.7 against 2.4."""
         self.curve(0.57)
-        count = self.plant.count
-        self.plant.count = lambda band, vctrl, cycles, start=None, offset=0.0: count(
-            band, vctrl - (10e6 / 52e6 if band == 7 and cycles >= 128 else 0), cycles, start, offset)
+        self.slow_band(10e6, 127)
         result = self.plant.calibrate(24.0)
         self.assertEqual(result["failed"], "")
         self.assertEqual((result["band"], result["moved"], result["counts"]["chord"]), (8, 1, 9))
